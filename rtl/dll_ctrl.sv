@@ -59,6 +59,7 @@ module dll_ctrl
   logic [5:0]  timer_q, timer_d;
   logic [9:0]  cal_sum_q, cal_sum_d;
   logic [1:0]  sat_last_q, sat_last_d;
+  logic [1:0]  slew_last_q, slew_last_d;
   logic [3:0]  sat_run_q, sat_run_d;
   logic [4:0]  lock_run_q, lock_run_d;
   sign_t       sign_q, sign_d;
@@ -91,6 +92,8 @@ module dll_ctrl
   // Tracking step
   logic signed [9:0] error;
   logic [1:0]        saturated;
+  logic [1:0]        slewed;
+  logic              take_back;
   logic              range_end;
   logic [4:0]        track_coarse;
   logic [5:0]        track_fine;
@@ -106,8 +109,11 @@ module dll_ctrl
     .fine           (fine_q),
     .acc            (acc_q),
     .saturated_last (sat_last_q),
+    .slewed_last    (slew_last_q),
     .error          (error),
     .saturated      (saturated),
+    .slewed         (slewed),
+    .take_back      (take_back),
     .range_end      (range_end),
     .coarse_next    (track_coarse),
     .fine_next      (track_fine),
@@ -172,6 +178,7 @@ module dll_ctrl
     timer_d        = timer_q;
     cal_sum_d      = cal_sum_q;
     sat_last_d     = 2'b00;
+    slew_last_d    = 2'b00;
     sat_run_d      = 4'd0;
     lock_run_d     = lock_run_q;
     sign_d         = sign_q;
@@ -273,11 +280,15 @@ module dll_ctrl
 
       // The first count after calibration or the search was sampled before the
       // mode or code changed, so that update only refills the detector register.
+      // The count after a take-back was sampled on the code that was taken back,
+      // and is passed over in the same way.
       ST_TRACK: if (!discard_q) begin
-        coarse_d   = track_coarse;
-        fine_d     = track_fine;
-        acc_d      = track_acc;
-        sat_last_d = saturated;
+        coarse_d    = track_coarse;
+        fine_d      = track_fine;
+        acc_d       = track_acc;
+        sat_last_d  = take_back ? 2'b00 : saturated;
+        slew_last_d = slewed;
+        discard_d   = take_back;
 
         // Qualify lock
         if (in_window) begin
@@ -288,6 +299,12 @@ module dll_ctrl
             short_window_d = 1'b0;
           end
         end else begin
+          lock_run_d = 5'd0;
+        end
+
+        // Drop lock on any slew
+        if (|slewed) begin
+          locked_d   = 1'b0;
           lock_run_d = 5'd0;
         end
 
@@ -425,6 +442,7 @@ module dll_ctrl
       timer_q        <= 6'd0;
       cal_sum_q      <= 10'd0;
       sat_last_q     <= 2'b00;
+      slew_last_q    <= 2'b00;
       sat_run_q      <= 4'd0;
       lock_run_q     <= 5'd0;
       sign_q         <= SIGN_NONE;
@@ -455,6 +473,7 @@ module dll_ctrl
       timer_q        <= timer_d;
       cal_sum_q      <= cal_sum_d;
       sat_last_q     <= state_d == ST_TRACK ? sat_last_d : 2'b00;
+      slew_last_q    <= state_d == ST_TRACK ? slew_last_d : 2'b00;
       sat_run_q      <= state_d == ST_TRACK ? sat_run_d : 4'd0;
       lock_run_q     <= lock_run_d;
       sign_q         <= sign_d;

@@ -1,6 +1,8 @@
 // DLL tracking step
 
-module dll_ctrl_track (
+module dll_ctrl_track
+  import dll_ctrl_pkg::*;
+(
   input  logic [4:0]        count,
   input  logic [7:0]        zero,
   input  logic [2:0]        shift,
@@ -10,8 +12,11 @@ module dll_ctrl_track (
   input  logic [5:0]        fine,
   input  logic [4:0]        acc,
   input  logic [1:0]        saturated_last,
+  input  logic [1:0]        slewed_last,
   output logic signed [9:0] error,
   output logic [1:0]        saturated,
+  output logic [1:0]        slewed,
+  output logic              take_back,
   output logic              range_end,
   output logic [4:0]        coarse_next,
   output logic [5:0]        fine_next,
@@ -23,10 +28,10 @@ module dll_ctrl_track (
   logic signed [11:0] increment;
   logic signed [12:0] sum;
   logic signed [7:0]  carry;
+  logic signed [7:0]  step;
   logic signed [7:0]  delta;
   logic signed [7:0]  target;
   logic signed [7:0]  landed;
-  logic               slewing;
 
   always_comb begin
     // Error in sixteenths of a count
@@ -42,12 +47,22 @@ module dll_ctrl_track (
     carry    = 8'(sum >>> 5);
     acc_next = 5'(sum);
 
+    // A slew field of 0 would stall the slew, so it counts as 1
+    step = (slew == 4'd0) ? 8'sd1 : $signed({4'b0, slew});
+
     // Slew on a second saturated count in the same direction
+    // The count lags the code by two updates, so the slew that follows the one
+    // which reached the linear range was taken blind. The first count that is no
+    // longer saturated in the slew's direction takes that step back.
     saturated = {count == 5'd16, count == 5'd0};
-    slewing   = |(saturated & saturated_last);
-    if (slewing) begin
-      delta    = count == 5'd16 ? $signed({4'b0, slew}) : -$signed({4'b0, slew});
+    slewed    = saturated & saturated_last;
+    take_back = |slewed_last && !(|(saturated & slewed_last));
+    if (|slewed) begin
+      delta    = (count == 5'd16) ? step : -step;
       acc_next = acc;
+    end else if (take_back) begin
+      delta    = (slewed_last == 2'b10) ? -step : step;
+      acc_next = ACC_START;
     end else begin
       delta = carry;
     end

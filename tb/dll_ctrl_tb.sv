@@ -126,7 +126,7 @@ module dll_ctrl_tb;
   endtask
 
   task automatic track_from(input int coarse_code, input int fine_code,
-                            input logic [7:0] zero = 8'h80, input logic [7:0] gain = 8'h44,
+                            input logic [7:0] zero = 8'h80, input logic [7:0] gain = GAIN_RESET,
                             input logic [7:0] lockwin = 8'h6f);
     write_reg(ADDR_COARSE, 8'(coarse_code));
     write_reg(ADDR_FINE, 8'(fine_code));
@@ -193,6 +193,73 @@ module dll_ctrl_tb;
                     when, coarse, units(), coarse_code, fine_code));
   endtask
 
+  // Fit the threshold spread to a detector gain
+  // The arbiter bench takes the gain from the counts at -1 and +1 ps of tap4
+  // offset, so the spread is set to put the same number of the seed's
+  // thresholds within 1 ps of the median.
+  function automatic real fit_spread(input real kpd_counts_per_ps, input int seed);
+    real magnitude [16];
+    real swap;
+    int  near;
+    model.spread_ps = 1.0;
+    model.draw(seed);
+    foreach (magnitude[i]) magnitude[i] = model.threshold_ps[i] < 0.0 ? -model.threshold_ps[i] : model.threshold_ps[i];
+    for (int i = 0; i < 16; i++)
+      for (int j = 0; j < 15 - i; j++)
+        if (magnitude[j] > magnitude[j + 1]) begin
+          swap             = magnitude[j];
+          magnitude[j]     = magnitude[j + 1];
+          magnitude[j + 1] = swap;
+        end
+    near = $rtoi(2.0 * kpd_counts_per_ps + 0.5);
+    if (near < 1) near = 1;
+    if (near > 15) near = 15;
+    return 2.0 / (magnitude[near - 1] + magnitude[near]);
+  endfunction
+
+  // Set the model to one corner's transistor figures
+  // Line delay at coarse 0 and fine 0, coarse step in ps (coarse step in fine
+  // units times the fine unit) and fine unit come from the line bench, and the
+  // detector gain from the arbiter bench, all in the sign-off run of commit 1cc29e9.
+  task automatic use_corner(input string corner);
+    real kpd;
+    if (corner == "tt") begin
+      model.delay0_ps      = 161.8;
+      model.coarse_step_ps = 20.2 * 0.85;
+      model.fine_unit_ps   = 0.85;
+      kpd                  = 5.5;
+    end else if (corner == "ss") begin
+      model.delay0_ps      = 242.9;
+      model.coarse_step_ps = 19.9 * 1.41;
+      model.fine_unit_ps   = 1.41;
+      kpd                  = 4.5;
+    end else begin
+      model.delay0_ps      = 109.2;
+      model.coarse_step_ps = 20.4 * 0.50;
+      model.fine_unit_ps   = 0.50;
+      kpd                  = 5.5;
+    end
+    model.spread_ps = fit_spread(kpd, 1);
+    model.draw(1);
+  endtask
+
+  // Code of one period with fine nearest mid-range, as the loop bench picks it
+  task automatic period_code(output int coarse_code, output int fine_code);
+    real best = 1.0e9;
+    real units_needed;
+    coarse_code = 0;
+    fine_code   = 0;
+    for (int c = 0; c < 32; c++) begin
+      units_needed = (model.period_ps - model.delay0_ps - c * model.coarse_step_ps) / model.fine_unit_ps;
+      if (units_needed >= 0.0 && units_needed <= 32.0 &&
+          (units_needed - 16.0 < 0.0 ? 16.0 - units_needed : units_needed - 16.0) < best) begin
+        best        = units_needed - 16.0 < 0.0 ? 16.0 - units_needed : units_needed - 16.0;
+        coarse_code = c;
+        fine_code   = $rtoi(units_needed + 0.5);
+      end
+    end
+  endtask
+
   // Cases
   task automatic case_reset();
     int waited;
@@ -215,7 +282,7 @@ module dll_ctrl_tb;
 
   task automatic case_registers();
     logic [7:0] data;
-    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h44, 8'h6f, 8'h18};
+    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h24, 8'h6f, 8'h18};
     begin_case("register reset values and writes");
     restart(250.0);
     for (int addr = 0; addr < 8; addr++) begin
@@ -275,7 +342,7 @@ module dll_ctrl_tb;
   endtask
 
   task automatic case_slew();
-    begin_case("saturated count slews");
+    begin_case("saturated count slews and takes back its blind step");
     restart(250.0);
     forced_track(10, 8, 16);
     updates(1);
@@ -287,17 +354,57 @@ module dll_ctrl_tb;
     model.forced_count = 15;
     updates(1);
     expect_codes(10, 21, "last count 16 in the detector register");
-    updates(2);
-    expect_codes(10, 21, "count 15 after saturation");
+    check(dut.acc_q == 5'd0, "accumulator moved while slewing");
     updates(1);
-    expect_codes(10, 22, "third count 15");
+    expect_codes(10, 17, "take-back on the first count 15");
+    updates(1);
+    expect_codes(10, 17, "count of the taken-back code passed over");
+    updates(1);
+    expect_codes(10, 17, "first integrated count 15");
+    updates(1);
+    expect_codes(10, 18, "second integrated count 15");
     model.forced_count = 0;
     updates(1);
-    expect_codes(10, 22, "last count 15 in the detector register");
+    expect_codes(10, 18, "last count 15 in the detector register");
     updates(1);
-    expect_codes(10, 22, "first count 0");
+    expect_codes(10, 18, "first count 0");
     updates(1);
-    expect_codes(10, 18, "second count 0");
+    expect_codes(10, 14, "second count 0");
+    end_case();
+  endtask
+
+  task automatic case_slew_overshoot();
+    begin_case("slew that lands past the linear range takes back its blind step");
+    restart(250.0);
+    forced_track(10, 20, 0);
+    updates(1);
+    expect_codes(10, 20, "first count 0 integrates");
+    updates(1);
+    expect_codes(10, 16, "second count 0 slews");
+    updates(1);
+    expect_codes(10, 12, "blind slew");
+    model.forced_count = 16;
+    updates(1);
+    expect_codes(10, 8, "last count 0 in the detector register");
+    updates(1);
+    expect_codes(10, 12, "take-back on a count of 16");
+    updates(1);
+    expect_codes(10, 12, "count of the taken-back code passed over");
+    updates(1);
+    expect_codes(10, 13, "first count 16 after the take-back integrates");
+    updates(1);
+    expect_codes(10, 17, "second count 16 slews");
+    end_case();
+  endtask
+
+  task automatic case_slew_zero();
+    begin_case("slew field 0 steps one unit");
+    restart(250.0);
+    forced_track(10, 8, 16, 8'h04);
+    updates(2);
+    expect_codes(10, 10, "second saturated update");
+    updates(1);
+    expect_codes(10, 11, "third saturated update");
     end_case();
   endtask
 
@@ -328,20 +435,22 @@ module dll_ctrl_tb;
   task automatic case_loss();
     int waited;
     logic [7:0] data;
-    begin_case("loss of lock on 8 saturated counts");
+    begin_case("lock falls on a slew, loss of lock on 8 saturated counts");
     restart(250.0);
     track_from(9, 10);
     wait_lock(100, waited);
     check(locked, "no lock before the test");
     model.forced_count = 0;
+    updates(2);
+    check(locked, "lock lost before the first slew");
     updates(1);
-    check(locked, "lock lost on the last free-running count");
-    updates(7);
-    check(locked, "lock lost before 8 saturated counts");
+    check(!locked, "lock kept through a slew");
+    check(!dut.loss_q, "loss of lock flagged before 8 saturated counts");
+    updates(5);
+    check(!dut.loss_q, "loss of lock flagged before 8 saturated counts");
     updates(1);
-    check(!locked, "lock kept after 8 saturated counts");
     read_reg(ADDR_STATUS, data);
-    check(data[1] && !data[0], "STATUS does not show loss of lock");
+    check(data[1] && !data[0], "STATUS does not show loss of lock after 8 saturated counts");
     model.forced_count = -1;
     wait_lock(100, waited);
     check(locked, "no relock after the saturated counts");
@@ -485,6 +594,56 @@ module dll_ctrl_tb;
     check(waited < 40, "phase step not corrected within 40 updates");
     updates(16);
     hold_lock(32, model.median_threshold(), 0.5);
+    end_case();
+  endtask
+
+  // Track-only start off lock on one corner's figures, as the transistor loop starts
+  task automatic case_corner_start(input string corner, input int offset, input logic [7:0] gain);
+    int waited;
+    int coarse_code;
+    int fine_code;
+    int low;
+    int high;
+    int dropped = 0;
+    int moved = 0;
+    int near;
+    real sum_ps = 0.0;
+    real mean_ps;
+    begin_case($sformatf("%s figures, track-only start %0d units off, GAIN %h", corner, offset, gain));
+    restart(250.0);
+    use_corner(corner);
+    period_code(coarse_code, fine_code);
+    near = 0;
+    for (int i = 0; i < 16; i++) near += model.threshold_ps[i] > -1.0 && model.threshold_ps[i] < 1.0;
+    $display("  unit %.2f ps, spread %.2f ps, %.1f counts/ps within 1 ps, period code coarse %0d fine %0d",
+             model.fine_unit_ps, model.spread_ps, near / 2.0, coarse_code, fine_code);
+    track_from(coarse_code, fine_code + offset, 8'h80, gain, 8'h63);
+    wait_state(ST_TRACK, 10, waited);
+    $display("  start phase error %.2f ps", model.phase_error_ps);
+    wait_lock(60, waited);
+    $display("  locked after %0d updates at coarse %0d fine %0d", waited, coarse, units());
+    check(locked, "no lock within 60 updates");
+
+    // Hold lock with the code still
+    low  = units();
+    high = units();
+    for (int i = 0; i < 32; i++) begin
+      updates(1);
+      sum_ps += model.phase_error_ps;
+      dropped += !locked;
+      moved += coarse != 5'(coarse_code);
+      if (units() < low) low = units();
+      if (units() > high) high = units();
+    end
+    mean_ps = sum_ps / 32.0;
+    $display("  held 32 updates: fine %0d to %0d, mean phase error %.2f ps (target %.2f ps)",
+             low, high, mean_ps, model.median_threshold());
+    check(dropped == 0, $sformatf("locked dropped in %0d of 32 updates", dropped));
+    check(moved == 0, "coarse moved while locked");
+    check(high - low <= 2, $sformatf("fine moved over %0d units while locked", high - low));
+    check(mean_ps > model.median_threshold() - model.fine_unit_ps &&
+          mean_ps < model.median_threshold() + model.fine_unit_ps,
+          $sformatf("mean phase error %.2f ps", mean_ps));
     end_case();
   endtask
 
@@ -705,6 +864,9 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
+  string corner_names [3] = '{"tt", "ss", "ff"};
+  int    start_offsets [4] = '{5, -5, 3, -3};
+
   initial begin
     $display("DLL controller bench");
     case_reset();
@@ -713,6 +875,12 @@ module dll_ctrl_tb;
     case_constant(3);
     case_constant(-3);
     case_slew();
+    case_slew_overshoot();
+    case_slew_zero();
+    foreach (corner_names[c])
+      foreach (start_offsets[o]) begin
+        case_corner_start(corner_names[c], start_offsets[o], GAIN_RESET);
+      end
     case_phase_step(5.0);
     case_phase_step(-5.0);
     case_handover();

@@ -29,7 +29,7 @@ Every output comes from a flop with an asynchronous reset, except `locked`, whic
 | 0x2 | COARSE | [4:0] coarse code | 0x00 |
 | 0x3 | FINE | [5:0] fine units, 0 to 32 | 0x00 |
 | 0x4 | ZERO | [7:0] zero point in counts, 4 fractional bits | 0x80 (8.0) |
-| 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units | 0x44 |
+| 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x24 |
 | 0x6 | LOCKWIN | [3:0] updates to hold, less one, [7:4] window in counts | 0x6F (16 updates, 6 counts) |
 | 0x7 | STEP | [5:0] coarse step in fine units | 0x18 (24) |
 
@@ -54,11 +54,11 @@ Because the count comes from the detector register, the two samples at a code ar
 
 Calibration then runs at the code that the search found. It raises `cal`, waits 4 updates and sums the next 32 counts. ZERO receives the rounded average with 4 fractional bits. An average outside 3 to 13 counts sets calibration failed and returns the controller to idle with ZERO unchanged. Calibration takes 36 updates. It is placed after the search because the skew between the two detector paths depends on the edge rate of the taps, and the edges at coarse 0 are about twice as fast as at the lock code. A zero point taken at coarse 0 leaves up to about 1.6 ps of that skew uncorrected at lock.
 
-Tracking takes the error e = 16 count - ZERO in sixteenths of a count. The increment round(2e / 2^shift), in 1/32 of a fine unit, is added to an accumulator with 5 fractional bits, and the carry steps the fine code. The accumulator starts at one half on every entry to tracking. When the count is 16 (or 0) for a second update in a row, fine steps up (or down) by the slew step instead and the accumulator holds. Past fine 32 the coarse code rises by one and fine falls by STEP, and below fine 0 the reverse applies. At coarse 31 or coarse 0 the fine code saturates instead.
+Tracking takes the error e = 16 count - ZERO in sixteenths of a count. The increment round(2e / 2^shift), in 1/32 of a fine unit, is added to an accumulator with 5 fractional bits, and the carry steps the fine code. The accumulator starts at one half on every entry to tracking. When the count is 16 (or 0) for a second update in a row, fine steps up (or down) by the slew step instead and the accumulator holds. A slew field of 0 steps one unit. Past fine 32 the coarse code rises by one and fine falls by STEP, and below fine 0 the reverse applies. At coarse 31 or coarse 0 the fine code saturates instead.
 
 STEP is the coarse step in fine units at a handover. It is one number for every code, and you write it from the line bench's measurement of the coarse step over the fine unit. The search does not measure it, because it sees only the sign of the count at fine 0 of each code and never a delay. A STEP that is too large or too small leaves a phase jump at every handover, which tracking then removes.
 
-Lock is declared when the count stays within the window of ZERO for the hold number of updates in a row. It is kept until loss of lock, sleep, a ZERO write or a new start. A ZERO write during tracking clears `locked` so that lock is qualified again on the new target. Loss of lock is 8 saturated counts in a row, or a fine code that saturates at either end of the coarse range. It clears `locked` and sets the sticky STATUS flag, and tracking continues.
+Lock is declared when the count stays within the window of ZERO for the hold number of updates in a row. It is kept until a slew, loss of lock, sleep, a ZERO write or a new start. A ZERO write during tracking clears `locked` so that lock is qualified again on the new target. Loss of lock is 8 saturated counts in a row, or a fine code that saturates at either end of the coarse range. It clears `locked` and sets the sticky STATUS flag, and tracking continues.
 
 With the loop at GAIN shift s, the small-signal gain per update is Kpd x Kfine x 2^-s, where Kpd is in counts per ps and Kfine in ps per fine unit. Choose s so that this gain lies between 0.1 and 0.35.
 
@@ -68,7 +68,7 @@ A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill ta
 
 The transistor flops launch pd about 1000 ps (four input cycles at 4 GHz) before the ck_div edge that reads it, and the flow takes 1250 ps of the 2000 ps update as pd's input delay. That leaves about 700 ps, while the count, the tracking step and the coarse handover take about 1.7 ns on LVT cells at the slow corner. The 16 pd bits are therefore registered on ck_div, and every use of the count runs from the registered value: tracking, slew detection, calibration averaging, search signs, lock and loss of lock. The bits are registered rather than the 5-bit count so that the input path holds no logic and keeps its margin if the detector's launch time moves.
 
-The register adds one update of latency to the loop. A code change reaches the count two updates later, so the slew continues for one update after the phase has entered the detector's linear range and overshoots by up to one slew step. The slew step is at most half the linear range, so the overshoot stays within it and tracking removes it. The integrator loop at a gain of 0.35 or less stays well damped with the extra update.
+The register adds one update of latency to the loop. A code change reaches the count two updates later, so the slew continues for one update after the phase has entered the detector's linear range, and that last step is taken blind. The first count that is no longer saturated in the slew's direction therefore takes the last slew step back, and the accumulator restarts at one half. The count of the next update was sampled on the code that was taken back, so that update holds the codes and the accumulator, as after the search. The loop thus lands on the first code whose count was seen unsaturated. This needs one slew step to stay shorter than the linear range, or a step could carry the phase across it, and the step of 2 units is 2.8 ps at ss against a linear range of about 3 ps. The integrator loop at a gain of 0.35 or less stays well damped with the extra update.
 
 When tracking starts after the search or after calibration, the registered count was sampled before the last code step or while `cal` was still high. The first tracking update therefore only refills the register and holds the codes, the accumulator and the lock count. A track-only start and the wake from standby need no such update, because the codes and `cal` are unchanged through the fill and the blanking.
 
