@@ -23,6 +23,10 @@ xline lin_t lin_c tap0_t tap0_c tap4_t tap4_c ph0 ph90 ph180 ph270 c0 c1 c2 c3 c
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + vdd_line 0 dll_line
 
+* Split nets, as in the top level
+Cw_lin_t lin_t 0 {0.15e-15*cap_scale}
+Cw_lin_c lin_c 0 {0.15e-15*cap_scale}
+
 * Reference clock load, the divider's input inverter
 Cck_ref ck_ref 0 {0.3e-15*cap_scale}
 

@@ -26,4 +26,5 @@ cw_ck_ref ck_ref vss {0.15e-15*cap_scale}
 cw_smp_en smp_en vss {0.15e-15*cap_scale}
 cw_lin_t lin_t vss {0.15e-15*cap_scale}
 cw_lin_c lin_c vss {0.15e-15*cap_scale}
+cw_cal cal vss {0.15e-15*cap_scale}
 .ends dll_top

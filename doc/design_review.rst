@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
+The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, and a reading of the first closed loop on transistors added the L rows. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,18 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - medium
      - The search runs first with the mid count as its sign threshold, and calibration follows at the code found. The closed-loop bench takes its zero point at the lock code.
      - Controller testbench case with a path skew that grows with the line delay. The arbiter bench still takes its zero point at a fixed near-lock code per rate, listed as arbiter_zero_at_lock.
+   * - L1
+     - The slew step of 4 fine units moves the line 2.0, 3.4 and 5.6 ps at ff, tt and ss, against a detector linear range of about 1.5 ps either side of lock. The registered count adds an update, so every slew overshoots, and tt and ss limit-cycle over 8 units with the lock flag low.
+     - high
+     - The first count that is no longer saturated in the slew's direction takes back the step taken blind, and the next count, sampled on the code taken back, is passed over. The slew step is 2 units, 2.8 ps at ss. A slew field of 0 steps one unit.
+     - Controller testbench (slew with take-back, slew past the linear range, slew field 0, and starts 3 and 5 units either side of the period code on each corner's transistor figures). Closed loop on transistors at tt, ss and ff.
+   * - L3
+     - The lock flag stayed high through a slew limit cycle, because loss of lock needs 8 saturated counts in a row and a cycle gives 3 or 4.
+     - high
+     - The lock flag falls on any slew. Loss of lock on a count outside the window in k of N updates is not built yet.
+     - Controller testbench case in which lock falls on the first slew and loss of lock is flagged after 8 saturated counts.
+   * - L4
+     - The static error was the mean of a limit cycle (0.12 ps at tt with the lock flag low), and the uncalibrated window still held the acquisition.
+     - high
+     - The loop bench prints a static error and a jitter only from a window in which the lock flag is high at every update and the fine code moves by at most 2 units, for the uncalibrated window as well. Otherwise the figure is left out, so its row fails, and the peak-to-peak tap error is printed beside it.
+     - Loop bench at every corner (settled, settled_uncal, tap_error_pp_ps), and the short tests of the window and lock decision.

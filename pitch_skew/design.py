@@ -2,11 +2,11 @@
 
 # Loop gain shift and slew step, the controller's reset values
 GAIN = 4
-SLEW = 4
+SLEW = 2
 
 # Lock window in counts, the reset value, held for the short window of a relock
 LOCK_WINDOW = 6
 LOCK_HOLD = 4
 
-# Coarse step in fine units, from the line bench
+# Coarse step in fine units, the controller's reset value. The loop bench writes its own measurement.
 STEP = 24

@@ -34,3 +34,24 @@ def choose(delays, period):
         raise ValueError(f"no measured code reaches {period * 1e12:.1f} ps")
     _, coarse, fine = min(found)
     return coarse, fine
+
+
+def coarse_step_units(delays, coarse):
+    """Coarse step at one code in units of that code's fine step, from delays at fine 0 and full fine.
+
+    The step is taken to the next code up, or to the next code down where the code above was not measured.
+    """
+    low, high = delays.get((coarse, 0)), delays.get((coarse, FINE_UNITS))
+    if low is None or high is None:
+        raise ValueError(f"coarse {coarse} lacks a delay at fine 0 or full fine")
+    if not high > low:
+        raise ValueError(f"the fine range of coarse {coarse} does not grow")
+    if (coarse + 1, 0) in delays:
+        step = delays[coarse + 1, 0] - low
+    elif (coarse - 1, 0) in delays:
+        step = low - delays[coarse - 1, 0]
+    else:
+        raise ValueError(f"no neighbour of coarse {coarse} was measured")
+    if not step > 0:
+        raise ValueError(f"the coarse step at {coarse} does not lengthen the line")
+    return step / ((high - low) / FINE_UNITS)

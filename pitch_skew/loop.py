@@ -27,13 +27,18 @@ def update_window(updates, count, end=None):
     return updates[end - count], updates[end]
 
 
-def mean_in_window(times, values, start, stop):
-    """Mean of the values whose times lie in [start, stop); an empty window is an error."""
+def values_in_window(times, values, start, stop):
+    """The values whose times lie in [start, stop); an empty window is an error."""
     times, values = np.asarray(times, float), np.asarray(values, float)
     inside = (times >= start) & (times < stop)
     if not np.any(inside):
         raise ValueError(f"no value between {start:g} and {stop:g}")
-    return float(values[inside].mean())
+    return values[inside]
+
+
+def mean_in_window(times, values, start, stop):
+    """Mean of the values whose times lie in [start, stop); an empty window is an error."""
+    return float(values_in_window(times, values, start, stop).mean())
 
 
 def jitter_pp(edges, period, start, stop):
@@ -53,3 +58,27 @@ def level_at(time, values, instant):
     if not time[0] <= instant <= time[-1]:
         raise ValueError(f"{instant:g} lies outside the run")
     return float(np.interp(instant, time, values))
+
+
+def midpoints(updates, start, stop):
+    """The middle of every update interval that lies in [start, stop]."""
+    updates = np.asarray(updates, float)
+    inside = updates[(updates >= start) & (updates <= stop)]
+    if len(inside) < 2:
+        raise ValueError(f"no whole update between {start:g} and {stop:g}")
+    return (inside[:-1] + inside[1:]) / 2
+
+
+def settled(flags, fines, coarses, span=2):
+    """Whether the lock flag stays high, coarse holds and fine moves by at most `span` units over a window."""
+    flags, fines, coarses = (np.asarray(values) for values in (flags, fines, coarses))
+    if not len(flags) == len(fines) == len(coarses) or len(flags) == 0:
+        raise ValueError("a window needs the flag and both codes at every update")
+    return bool(np.all(flags) and np.ptp(coarses) == 0 and np.ptp(fines) <= span)
+
+
+def lock_decision(is_settled, static_error, saturated, limit=3e-12):
+    """Locked: a settled window whose mean tap error is within the limit and whose codes are not saturated."""
+    if not np.isfinite(static_error):
+        raise ValueError("the static error is not finite")
+    return bool(is_settled and abs(static_error) <= limit and not saturated)

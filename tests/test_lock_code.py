@@ -46,3 +46,32 @@ def test_choose_with_a_missing_point_fails():
     del delays[5, 32]
     with pytest.raises(ValueError):
         lock_code.choose(delays, PERIOD)
+
+
+def test_coarse_step_in_fine_units():
+    # 20 ps a coarse step over a 32-unit fine range of 32 ps is 20 units
+    delays = table(150e-12, 20e-12, 32e-12, [4, 5, 6])
+    assert lock_code.coarse_step_units(delays, 5) == pytest.approx(20.0)
+
+
+def test_coarse_step_takes_the_lower_neighbour_at_the_top():
+    delays = table(150e-12, 20e-12, 40e-12, [4, 5])
+    assert lock_code.coarse_step_units(delays, 5) == pytest.approx(16.0)
+
+
+def test_coarse_step_up_and_down_differ():
+    delays = table(150e-12, 20e-12, 32e-12, [4, 5, 6])
+    delays[6, 0] += 4e-12
+    delays[6, 32] += 4e-12
+    assert lock_code.coarse_step_units(delays, 5) == pytest.approx(24.0)
+    assert lock_code.coarse_step_units(delays, 6) == pytest.approx(24.0)
+    assert lock_code.coarse_step_units(delays, 4) == pytest.approx(20.0)
+
+
+def test_coarse_step_without_a_neighbour_or_growth_fails():
+    with pytest.raises(ValueError):
+        lock_code.coarse_step_units(table(150e-12, 20e-12, 32e-12, [5]), 5)
+    with pytest.raises(ValueError):
+        lock_code.coarse_step_units(table(150e-12, -20e-12, 32e-12, [4, 5]), 4)
+    with pytest.raises(ValueError):
+        lock_code.coarse_step_units(table(150e-12, 20e-12, 0.0, [4, 5]), 4)

@@ -95,3 +95,50 @@ def test_level_outside_the_run_fails():
     with pytest.raises(ValueError):
         loop.level_at([0, 1], [0, 1], 2)
     assert loop.level_at([0, 1], [0, 0.7], 0.5) == pytest.approx(0.35)
+
+
+# Settling and lock
+
+def test_midpoints_of_the_updates_in_a_window():
+    updates = 2e-9 * np.arange(10)
+    assert np.allclose(loop.midpoints(updates, 4e-9, 10e-9), [5e-9, 7e-9, 9e-9])
+    with pytest.raises(ValueError):
+        loop.midpoints(updates, 30e-9, 40e-9)
+
+
+def test_settled_window():
+    assert loop.settled([1] * 8, [12, 13, 14, 13, 12, 13, 14, 13], [5] * 8)
+
+
+def test_a_low_flag_is_not_settled_wherever_it_falls():
+    fines, coarses = [12] * 8, [5] * 8
+    assert not loop.settled([0] + [1] * 7, fines, coarses)
+    assert not loop.settled([1] * 7 + [0], fines, coarses)
+
+
+def test_a_fine_swing_of_three_units_is_not_settled_in_either_order():
+    flags, coarses = [1] * 8, [5] * 8
+    assert not loop.settled(flags, [8, 11, 9, 9, 9, 9, 9, 9], coarses)
+    assert not loop.settled(flags, [11, 8, 9, 9, 9, 9, 9, 9], coarses)
+    assert loop.settled(flags, [8, 10, 9, 9, 9, 9, 9, 9], coarses)
+
+
+def test_a_coarse_handover_is_not_settled():
+    assert not loop.settled([1] * 8, [12] * 8, [5] * 7 + [6])
+
+
+def test_settled_needs_matching_samples():
+    with pytest.raises(ValueError):
+        loop.settled([1] * 8, [12] * 7, [5] * 8)
+    with pytest.raises(ValueError):
+        loop.settled([], [], [])
+
+
+def test_lock_decision():
+    assert loop.lock_decision(True, -2.9e-12, False)
+    assert not loop.lock_decision(True, 3.1e-12, False)
+    assert not loop.lock_decision(True, -3.1e-12, False)
+    assert not loop.lock_decision(False, 0.1e-12, False)
+    assert not loop.lock_decision(True, 0.1e-12, True)
+    with pytest.raises(ValueError):
+        loop.lock_decision(True, float("nan"), False)
