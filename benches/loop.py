@@ -23,9 +23,10 @@ CLOCK_START = 200e-12
 
 # The fill runs on the controller's preset clock, and tracking starts on the fourth ck_div edge
 TRACK_START = 4.06e-9
-# The fitted model locks 8 to 9 updates after a start 5 fine units long at every corner, so each
-# phase holds lock for a whole window before it ends. A new ZERO takes 4 updates to requalify lock.
-UNCAL_UPDATES = 20
+# The fitted model locks 8 to 9 tracking updates after a start 5 fine units long, and the transistor
+# loop 10 to 14 at tt, ss and ff. Each phase must hold lock for a whole window before it ends, and a
+# new ZERO takes 4 updates to requalify lock, so both phases keep 2 updates of margin.
+UNCAL_UPDATES = 23
 CAL_UPDATES = 14
 WINDOW = 8
 FINE_SPAN = 2

@@ -39,6 +39,12 @@ xctrl ck_div rst_n
 + line_en cal locked a0 a1 a2 a3 a4 zcal vdd 0 dll_ctrl_cosim
 
 .options method=trap
+
+* Keep only the vectors that the bench reads, which saves memory and a little time
+.save v(xdll.tap0_t) v(xdll.tap4_t) v(ph0) v(ph90) v(ph180) v(ph270) v(ck_div) v(locked) v(zcal) v(line_en)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11)
++ v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26)
++ v(f27) v(f28) v(f29) v(f30) v(f31) i(vdd)
 .tran 1p @STOP@ 0 1p
 
 .control
