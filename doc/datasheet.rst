@@ -10,7 +10,6 @@ Blocks
 
 .. list-table::
    :header-rows: 1
-
    * - Block
      - Devices
      - Function
@@ -46,7 +45,6 @@ Ports
 
 .. list-table::
    :header-rows: 1
-
    * - Port
      - Direction
      - Description
@@ -85,11 +83,10 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit 1cc29e9 on the schematic netlists (line, arbiter and loop benches at tt, ss and ff). None comes from the model, which is not built yet, or from a layout.
+Every figure comes from the sign-off run of commit c2e7f2e on the schematic netlists (line, arbiter and loop benches at tt, ss and ff, and the doubled arbiter-bank wire loads at tt). None comes from the model, which is not built yet, or from a layout.
 
 .. list-table::
    :header-rows: 1
-
    * - Figure
      - Limit
      - tt
@@ -97,14 +94,14 @@ Every figure comes from the sign-off run of commit 1cc29e9 on the schematic netl
      - ff
    * - Line delay at coarse 0, fine 0
      - at most 250 ps
-     - 161.8 ps
-     - 242.9 ps
-     - 109.2 ps
+     - 161.6 ps
+     - 242.7 ps
+     - 109.1 ps
    * - Line delay at coarse 31, fine 32
      - at least 400 ps
-     - 718.4 ps
+     - 718.3 ps
      - 1160.3 ps
-     - 441.2 ps
+     - 441.1 ps
    * - Least overlap of adjacent coarse codes
      - at least 0.25 step
      - 0.52
@@ -116,24 +113,24 @@ Every figure comes from the sign-off run of commit 1cc29e9 on the schematic netl
      - 1
      - 1
    * - Fine unit
-     - 
+     -
      - 0.85 ps
      - 1.41 ps
      - 0.50 ps
    * - Coarse step in fine units
-     - 
+     -
      - 20.2
      - 19.9
      - 20.4
    * - Segment spacing drift over four fine codes
-     - 
+     -
      - 0.04 ps
      - 0.07 ps
      - 0.03 ps
    * - Sampling margin, 2.5 and 4.0 GHz
      - at least 10 ps
-     - 41.7 ps
-     - 45.8 ps
+     - 41.6 ps
+     - 45.7 ps
      - 32.5 ps
    * - Zero-point count, fixed-seed instance (seed 4217)
      - 3 to 13
@@ -141,42 +138,52 @@ Every figure comes from the sign-off run of commit 1cc29e9 on the schematic netl
      - 8
      - 8
    * - Detector gain
-     - 
+     -
      - 5.5 counts/ps
      - 4.5 counts/ps
      - 5.5 counts/ps
    * - Closed loop locked at 4.0 GHz
      - 1
-     - 0
-     - 0
+     - 1
+     - 1
      - 1
    * - Static phase error of tap4 after calibration
      - at most 3 ps
-     - 0.12 ps
-     - 0.02 ps
-     - 0.20 ps
+     - 0.08 ps
+     - 0.16 ps
+     - 0.33 ps
    * - Static phase error before calibration
      - reported
-     - 0.43 ps
-     - 1.07 ps
-     - 0.74 ps
+     - 0.08 ps
+     - 0.20 ps
+     - 0.33 ps
    * - Deterministic jitter, worst phase
      - at most 5 ps
-     - 5.79 ps
-     - 10.07 ps
-     - 0.001 ps
+     - below 0.001 ps
+     - 1.02 ps
+     - below 0.001 ps
    * - Analog power, controller excluded
      - at most 3 mW at tt
-     - 0.80 mW
-     - 0.59 mW
-     - 1.03 mW
+     - 0.85 mW
+     - 0.70 mW
+     - 1.07 mW
+   * - Static phase error, arbiter-bank wire loads doubled
+     - reported
+     - 0.08 ps
+     -
+     -
+   * - Least coarse overlap, arbiter-bank wire loads doubled
+     - reported
+     - 0.52
+     -
+     -
 
-The loop does not lock at tt and ss. Its slew step of 4 fine units jumps across the detector's linear range of about 1.5 ps either side of lock, and the registered count adds an update of delay, so the fine code cycles over 8 units. The failure notes give the cause and the fix.
+The loop locks at every corner from a start 5 fine units long, about 10 updates after tracking starts. The slew steps 2 units while the count is saturated, and the first count that is no longer saturated takes back the step taken blind in the update before. At tt and ff the fine code then holds one value, and at ss it alternates between 4 and 5, which sets the 1.02 ps of jitter there. The fixed-seed arbiter instance counts 8 at the lock code at every corner, so the calibrated zero point equals the uncalibrated one.
 
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 1cc29e9, on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit c2e7f2e, on the schematic netlists.
 
 .. image:: tuning_curves.png
 
@@ -184,9 +191,40 @@ The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse code
 
 .. image:: lock_transient_tt.png
 
-The closed loop at tt, started 5 fine units long. The red line marks the update that writes the calibrated zero point. The fine code cycles over 8 units in slew steps of 4.
+The closed loop at tt, started 5 fine units long. The fine code slews from 17 to 11 in steps of 2, takes back its last step to 13 and settles at 12 by integration. The red line marks the update that writes the calibrated zero point.
 
 Simulation cost
 ---------------
 
-The closed loop holds 924 devices. A development run at tt took 20 minutes of CPU for 30 ns (about 40 s a simulated nanosecond, one thread), and each corner of the sign-off run, 52 ns of loop after about 5 minutes of line and arbiter measurements, took about 40 minutes of wall time with eight runs sharing eight cores. That is over the 30 minutes a corner at which the specification asks for its two-run fallback, which is planned for the next change to the loop and listed in the pending file.
+The closed loop holds 924 devices and 79 ns of simulated time, 23 updates on the uncalibrated zero point and 14 on the calibrated one. In the sign-off run of commit c2e7f2e each corner took about 36 minutes of ngspice CPU for the loop (26 s a simulated nanosecond, one thread) after about 2 minutes of line and arbiter measurements, and the whole run took 43 minutes on 8 cores and 215 CPU-minutes. That is over the 30 minutes a corner at which the specification asks for its two-run fallback, which is listed in the pending file.
+
+.. list-table::
+   :header-rows: 1
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - line (wall time, one thread)
+     - 9.2 min
+     - 13.6 min
+     - 6.1 min
+   * - arbiter
+     - 5.7 min
+     - 5.5 min
+     - 5.8 min
+   * - loop
+     - 37.7 min
+     - 37.9 min
+     - 38.7 min
+   * - line, doubled arbiter-bank wire loads
+     - 8.8 min
+     -
+     -
+   * - loop, doubled arbiter-bank wire loads
+     - 37.6 min
+     -
+     -
+   * - controller flow (up to 4 threads)
+     - 9.2 min
+     -
+     -

@@ -46,12 +46,12 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - At the lowest gain a 2 ps start error enters the lock window only after about 27 updates, so a 30-update transistor run ends unlocked. 170 ns of 800 devices costs about 50 minutes a corner.
      - high
      - The gain is held between 0.1 and 0.35 at every corner, the run length follows the expected settling, the bench writes a 4-update lock window, and flops are at most 12 devices. A short loop is timed at every corner before the run length is fixed.
-     - Loop CPU time from a development run at tt and the sign-off run's wall time at every corner (datasheet). The closed loop at every corner. A short timed run at each corner was not made.
+     - The loop bench prints its ngspice CPU time (loop_cpu_s). Development runs at tt, ss and ff locked 10 to 14 updates after tracking starts, against 8 to 9 on the fitted model, and the run was sized from them (79 ns). In the sign-off run of commit c2e7f2e each corner took about 36 CPU-minutes, over the 20-minute budget, so the two-run fallback stays open.
    * - R8
      - At 2.5 GHz the forwarded clock can stop 4 ns after sleep rises, before the synchroniser sees sleep, so standby is never entered and locked stays high.
      - high
      - Sleep needs 4 controller cycles of running clock, stated as an interface requirement. locked falls at once with sleep, and every register holds in standby.
-     - Controller bench cases for standby (not built yet).
+     - Controller testbench cases: standby with 15 ps of drift either way and the clock stopped in standby, a clock that stops one cycle after sleep, and a sleep pulse while the clock is stopped.
    * - S1
      - Reset is released with sleep high, as before a first burst. On waking, the controller blanked and tracked from coarse 0, fine 0, about 128 ps at ff and 2.5 GHz, which is under half the period, so tracking ran the line to its bottom and stayed there. Sleep during calibration left cal high and ZERO unset.
      - high

@@ -199,22 +199,26 @@ module dll_ctrl_tb;
   // thresholds within 1 ps of the median.
   function automatic real fit_spread(input real kpd_counts_per_ps, input int seed);
     real magnitude [16];
-    real swap;
+    real inner;
+    real outer;
     int  near;
+    int  rank;
     model.spread_ps = 1.0;
     model.draw(seed);
-    foreach (magnitude[i]) magnitude[i] = model.threshold_ps[i] < 0.0 ? -model.threshold_ps[i] : model.threshold_ps[i];
     for (int i = 0; i < 16; i++)
-      for (int j = 0; j < 15 - i; j++)
-        if (magnitude[j] > magnitude[j + 1]) begin
-          swap             = magnitude[j];
-          magnitude[j]     = magnitude[j + 1];
-          magnitude[j + 1] = swap;
-        end
+      magnitude[i] = model.threshold_ps[i] < 0.0 ? -model.threshold_ps[i] : model.threshold_ps[i];
+
+    // Place 1 ps between the near-th and the next threshold from zero
     near = $rtoi(2.0 * kpd_counts_per_ps + 0.5);
     if (near < 1) near = 1;
     if (near > 15) near = 15;
-    return 2.0 / (magnitude[near - 1] + magnitude[near]);
+    for (int i = 0; i < 16; i++) begin
+      rank = 0;
+      for (int j = 0; j < 16; j++) rank += magnitude[j] < magnitude[i];
+      if (rank == near - 1) inner = magnitude[i];
+      if (rank == near) outer = magnitude[i];
+    end
+    return 2.0 / (inner + outer);
   endfunction
 
   // Set the model to one corner's transistor figures

@@ -93,28 +93,35 @@ The command benches build through the make targets logic-tb-build and logic-rese
 
 The reset testbench asserts rst_n with every other input and ck_div unknown, runs the clock in reset, releases it with known inputs, and asserts reset again while tracking with the inputs unknown. It samples all 48 output bits 12 times and ends with `reset unknown outputs: N`, the number of output bits that were ever unknown. It reads 0.
 
-The main testbench closes the loop around a real-number model of the line and detector (delay from coarse and fine code, 16 Gaussian thresholds of 1 ps sigma from a fixed seed, a level-sensitive count that wraps at one and at half a period). The model uses a 12 ps coarse step and a 0.5 ps fine unit unless a case sets others, and it flags any unknown or non-thermometer code. It drives pd half an update after each edge, so a code change or a forced count reaches the controller's count two updates later, as on the chip. It can add a skew between the detector paths that scales with the line delay at the current code, as the edge time does, and is the same with `cal` high and low. When delay(31,32) equals the period exactly, the full-fine test sees a count equal to the mid count and the search fails, so the sweep at 2.5 GHz starts 1 ps above it. The bench prints each case and ends with `N passed, N failed`. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep.
+The main testbench closes the loop around a real-number model of the line and detector (delay from coarse and fine code, 16 Gaussian thresholds from a fixed seed, a level-sensitive count that wraps at one and at half a period). The model uses a 12 ps coarse step, a 0.5 ps fine unit and a 1 ps threshold sigma unless a case sets others, and it flags any unknown or non-thermometer code. It drives pd half an update after each edge, so a code change or a forced count reaches the controller's count two updates later, as on the chip. It can add a skew between the detector paths that scales with the line delay at the current code, as the edge time does, and is the same with `cal` high and low. When delay(31,32) equals the period exactly, the full-fine test sees a count equal to the mid count and the search fails, so the sweep at 2.5 GHz starts 1 ps above it. The bench prints each case and ends with `N passed, N failed`. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep.
+
+The corner cases set the model to the transistor figures of tt, ss and ff from the sign-off run of commit 1cc29e9: the line delay at coarse 0 and fine 0, the coarse step and the fine unit from the line bench, and a threshold spread that puts as many of the seed's thresholds within 1 ps of zero as the arbiter bench's gain (5.5, 4.5 and 5.5 counts/ps) implies. Each starts tracking 3 or 5 fine units either side of the code of one period with the loop bench's 4-update lock window, and must lock within 60 updates and then hold the flag for 32 updates with coarse fixed and fine within 2 units. The previous controller, with a slew step of 4 and no take-back, fails these cases at ss by cycling over fine 1 to 10, as the transistor loop did.
+
+The results below are from `make logic-tb` on commit c2e7f2e, the commit of the sign-off run that the project's README reports.
 
 | Case | Result |
 |---|---|
 | reset in tracking clears codes and flags at once | pass |
 | register reset values and writes | pass |
-| track-only start 3 ps off, locks and holds 64 updates in the window | locked after 29 updates |
+| track-only start 3 ps off, locks and holds 64 updates in the window | locked after 25 updates |
 | constant error of +3 and -3 counts at shift 4 | fine moves by +3 and -3 units in 16 updates, lock after exactly 16 |
-| saturated count slews, not on a single saturated count, one update after the count changes | pass |
-| phase step of +5 and -5 ps in lock | back within 0.5 ps after 10 and 12 updates |
+| saturated count slews, takes back its blind step on the first count 15, passes over the next count and integrates | pass |
+| slew that lands past the linear range (count 16 after count 0) takes back its blind step | pass |
+| slew field 0 steps one unit | pass |
+| tt, ss and ff figures, starts 3 and 5 units either side of the period code | all 12 lock within 4 to 14 updates, fine then within 2 units |
+| phase step of +5 and -5 ps in lock | back within 0.5 ps after 7 and 14 updates |
 | coarse handover at both ends of fine, saturation at coarse 31 | pass |
-| loss of lock after 8 saturated counts in the register, cleared by a STATUS write | pass |
+| lock falls on the first slew, loss of lock after 8 saturated counts in the register, cleared by a STATUS write | pass |
 | calibration cannot succeed (counts 16 and 0) | calibration failed, line gated |
 | cold start at 4.0 GHz | search 48, calibration 36, locked after 101 updates (202 ns) |
-| cold start at 2.5 GHz | search 96, calibration 36, locked after 149 updates (477 ns) |
-| cold start at 4.0 GHz with the tap leading at code 0 | search keeps code 0, locked after 65 updates |
+| cold start at 2.5 GHz | search 96, calibration 36, locked after 158 updates (506 ns) |
+| cold start at 4.0 GHz with the tap leading at code 0 | search keeps code 0, locked after 76 updates |
 | cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 (2 ps spread) | ZERO 7.0 at the lock code against 10 at coarse 0, mean error -0.30 ps |
 | cold start at 4.0 GHz, delay(0,0) from 230 to 249 ps in 1 ps steps | all 20 lock at one period |
 | cold start at 2.5 GHz, delay(31,32) from 401 to 431 ps in 3 ps steps | all 11 lock |
 | search ending in the fine range of code 31 | locked at coarse 31 |
 | search beyond the line range | search failed |
-| standby with +15 and -15 ps of drift, clock stopped in standby | relocked 27 and 21 updates after release |
+| standby with +15 and -15 ps of drift, clock stopped in standby | relocked 29 and 37 updates after release |
 | clock stopped one cycle after sleep, sleep pulse while stopped | codes kept, locked low, standby taken on restart |
 | ZERO write during tracking | lock qualified again, mean error 0.0 ps |
 | manual codes | pass |
@@ -122,16 +129,20 @@ The main testbench closes the loop around a real-number model of the line and de
 | sleep asserted through reset release, start written while asleep | line gated until release, locked 105 updates after it |
 | sleep during the search, calibration or tracking before the first lock | new search and calibration, locked 105 updates after release |
 
-`make logic-lint` reads rtl/ with read_slang in Yosys and synthesises `dll_ctrl`. The generic netlist has 1298 cells. The `sleep` input drives the asynchronous set of the catch flop and must be constrained as an asynchronous input.
+The relock after -15 ps of drift takes 37 updates, exactly the 37 that 120 ns allows at 2.5 GHz. The slew of 2 units covers 1 ps an update on the hand-set 0.5 ps unit, against 2 ps with the old step of 4. The relock row itself needs the model fitted at each corner and the drift measured on transistors, and is still open.
+
+`make logic-lint` reads rtl/ with read_slang in Yosys and synthesises `dll_ctrl`. The generic netlist has 1336 cells. The `sleep` input drives the asynchronous set of the catch flop and must be constrained as an asynchronous input.
 
 The kit's OpenROAD flow (`bash flow/run.sh`, read by `python3 benches/flow.py`) maps the controller on LVT cells, because on RVT cells the tracking step does not fit the 2 ns update at the slow corner. It is timed at the slow and fast corners with a 5% derate.
 
+The figures below are from the flow bench of the sign-off run of commit c2e7f2e.
+
 | Flow result | Value |
 |---|---|
-| placed cells, without fill and tap cells | 1677 |
-| design area | 194 um2 |
-| worst setup slack (slow corner, pd_q to fine) | +121 ps |
-| worst hold slack (fast corner) | +18.6 ps |
+| placed cells, without fill and tap cells | 1709 |
+| design area | 199 um2 |
+| worst setup slack (slow corner) | +98.6 ps |
+| worst hold slack (fast corner) | +18.9 ps |
 | route violations | 0 |
 
 
@@ -170,7 +181,7 @@ The preset file holds one key and value a line, and `#` starts a comment line. E
 coarse 9
 fine 10
 gain 4
-slew 4
+slew 2
 window 6
 hold 4
 step 24
