@@ -41,7 +41,7 @@ Every figure below comes from the sign-off run of commit c2e7f2e (`.ci/run`, whi
 | Controller outputs unknown after reset | 0 | 0 | | |
 | Routed controller: setup / hold slack, violations | at least 0 / 0, 0 | 98.6 ps / 18.9 ps, 0 | | |
 
-The closed loop locks at every corner. Each run starts 5 fine units long with ZERO at 8, slews 2 units an update while the count is saturated, takes back the step taken blind, and locks 10 to 14 updates after tracking starts. It then writes the calibrated ZERO and locks again. A static error and a jitter are printed only from an 8-update window in which the lock flag is high at every update and fine moves by at most 2 units. At tt and ff the fine code holds one value through both windows, so the jitter is the simulator's floor. At ss fine alternates between 4 and 5 (1.41 ps a unit), which gives 1.02 ps on ph270. The fixed-seed arbiter instance counts 8 at the lock code at every corner, so the calibrated ZERO equals the uncalibrated one and the two static errors differ only by where the dither falls in the window.
+The closed loop locks at every corner. Each run starts 5 fine units long with ZERO at 8, slews 2 units an update while the count is saturated, takes back the step taken blind, and locks 10 updates after tracking starts. It then writes the calibrated ZERO and locks again. A static error and a jitter are printed only from an 8-update window in which the lock flag is high at every update and fine moves by at most 2 units. At tt and ff the fine code holds one value through both windows, so the jitter is the simulator's floor. At ss fine alternates between 4 and 5 (1.41 ps a unit), which gives 1.02 ps on ph270. The fixed-seed arbiter instance counts 8 at the lock code at every corner, so the calibrated ZERO equals the uncalibrated one and the two static errors differ only by where the dither falls in the window.
 
 The rows of the model (cold lock, relock, loop bandwidth, agreement with the transistors), the random-jitter budget, the supply-induced jitter and the phase spacing under mismatch are not built yet. They stand in `signoff/pending`, with every other part of the specification that is still open.
 
