@@ -196,7 +196,7 @@ module dll_ctrl_tb;
   // Fit the threshold spread to a detector gain
   // The arbiter bench takes the gain from the counts at -1 and +1 ps of tap4
   // offset, so the spread is set to put the same number of the seed's
-  // thresholds within 1 ps of the median.
+  // thresholds within 1 ps of zero offset.
   function automatic real fit_spread(input real kpd_counts_per_ps, input int seed);
     real magnitude [16];
     real inner;
@@ -251,13 +251,14 @@ module dll_ctrl_tb;
   task automatic period_code(output int coarse_code, output int fine_code);
     real best = 1.0e9;
     real units_needed;
+    real from_mid;
     coarse_code = 0;
     fine_code   = 0;
     for (int c = 0; c < 32; c++) begin
       units_needed = (model.period_ps - model.delay0_ps - c * model.coarse_step_ps) / model.fine_unit_ps;
-      if (units_needed >= 0.0 && units_needed <= 32.0 &&
-          (units_needed - 16.0 < 0.0 ? 16.0 - units_needed : units_needed - 16.0) < best) begin
-        best        = units_needed - 16.0 < 0.0 ? 16.0 - units_needed : units_needed - 16.0;
+      from_mid     = units_needed < 16.0 ? 16.0 - units_needed : units_needed - 16.0;
+      if (units_needed >= 0.0 && units_needed <= 32.0 && from_mid < best) begin
+        best        = from_mid;
         coarse_code = c;
         fine_code   = $rtoi(units_needed + 0.5);
       end
@@ -602,7 +603,7 @@ module dll_ctrl_tb;
   endtask
 
   // Track-only start off lock on one corner's figures, as the transistor loop starts
-  task automatic case_corner_start(input string corner, input int offset, input logic [7:0] gain);
+  task automatic case_corner_start(input string corner, input int offset);
     int waited;
     int coarse_code;
     int fine_code;
@@ -613,7 +614,7 @@ module dll_ctrl_tb;
     int near;
     real sum_ps = 0.0;
     real mean_ps;
-    begin_case($sformatf("%s figures, track-only start %0d units off, GAIN %h", corner, offset, gain));
+    begin_case($sformatf("%s figures, track-only start %0d units off", corner, offset));
     restart(250.0);
     use_corner(corner);
     period_code(coarse_code, fine_code);
@@ -621,7 +622,7 @@ module dll_ctrl_tb;
     for (int i = 0; i < 16; i++) near += model.threshold_ps[i] > -1.0 && model.threshold_ps[i] < 1.0;
     $display("  unit %.2f ps, spread %.2f ps, %.1f counts/ps within 1 ps, period code coarse %0d fine %0d",
              model.fine_unit_ps, model.spread_ps, near / 2.0, coarse_code, fine_code);
-    track_from(coarse_code, fine_code + offset, 8'h80, gain, 8'h63);
+    track_from(coarse_code, fine_code + offset, 8'h80, GAIN_RESET, 8'h63);
     wait_state(ST_TRACK, 10, waited);
     $display("  start phase error %.2f ps", model.phase_error_ps);
     wait_lock(60, waited);
@@ -882,9 +883,7 @@ module dll_ctrl_tb;
     case_slew_overshoot();
     case_slew_zero();
     foreach (corner_names[c])
-      foreach (start_offsets[o]) begin
-        case_corner_start(corner_names[c], start_offsets[o], GAIN_RESET);
-      end
+      foreach (start_offsets[o]) case_corner_start(corner_names[c], start_offsets[o]);
     case_phase_step(5.0);
     case_phase_step(-5.0);
     case_handover();
