@@ -10,6 +10,8 @@ CORNER ?= tt
 all: loop
 
 -include mk/ctrl.mk
+-include mk/crossings.mk
+-include mk/model.mk
 
 # Closed loop at one corner
 loop: build

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from collections import namedtuple
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,11 +16,10 @@ ARBITERS = 16
 CYCLES_PER_SAMPLE = 8
 EDGE = 20e-12
 FIRST_EDGE = 300e-12
-
-# Lead cell codes, low for 4.0 GHz and high for 2.5 GHz as in the locked line, which set the tap edge rate
-FINE_UNITS = 16
-COARSE_4G0 = 4
-COARSE_2G5 = 24
+PERIOD_4G0 = 1 / 4.0e9
+PERIOD_2G5 = 1 / 2.5e9
+FINE_UNITS = 32
+COARSE_CODES = 32
 
 # Cal switches while both taps are low, and the code lines switch while no edge is in the lead cells.
 CAL_SWITCH = 40e-12
@@ -28,46 +28,118 @@ CODE_SWITCH = -10e-12
 # Least delay from a source edge to the arbiter inputs, below which a sample is put in the wrong cycle
 MIN_LATENCY = 40e-12
 
+# The divider's first samples come at irregular cycles, so no group is measured before this
+START_CYCLES = 3
+
+# Tap4 leads in ps of the threshold sweep, 1 ps apart where the thresholds crowd
+THRESHOLD_LEADS = (-12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 9, 12)
+
+# Tap4 leads in ps of the bench's own sweep, which with its settling cycles spans two samples
+SWEEP_LEADS = (-9, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 9)
+SWEEP_SETTLE = 3
+
+# Leads that set the gain and the sign check, and how near a gain edge a threshold counts half
+GAIN_HALF_WIDTH = 1.0
+SIGN_LEAD = 5.0
+TIE = 0.1
+
+# Arbiter outputs are read where the earlier input has fallen to this share of the supply
+READ_LEVEL = 0.9
+
+
+# One read cycle: arbiter bits, tap4 lead, each tap's delay from its source edge, and input b less input a
+CycleRead = namedtuple("CycleRead", "bits lead tap0_delay tap4_delay fan_skew")
+
 
 @dataclass(frozen=True)
 class Group:
-    """Eight input cycles at one rate, mode and tap4 offset, holding exactly one sample."""
+    """Input cycles at one rate, mode and code.
+
+    offset_ps moves the tap4 source edge, negative for an earlier edge. A group with offsets_ps takes one
+    offset a cycle instead. A measured group's flop samples give figures, and a read group's arbiter latches
+    are read on every cycle.
+    """
     name: str
     period: float
     cal: int
     offset_ps: float
     coarse: int
     measured: bool = True
+    fine: int = None
+    cycles: int = CYCLES_PER_SAMPLE
+    offsets_ps: tuple = ()
+    read: bool = False
+
+    def shifts(self):
+        if self.offsets_ps:
+            return [offset * 1e-12 for offset in self.offsets_ps]
+        return [self.offset_ps * 1e-12] * self.cycles
 
 
-def schedule():
-    period_4g0, period_2g5 = 1 / 4.0e9, 1 / 2.5e9
-    groups = [Group("start", period_4g0, 1, 0.0, COARSE_4G0, measured=False),
-              Group("cal", period_4g0, 1, 0.0, COARSE_4G0)]
-    groups += [Group(f"offset{offset:+g}", period_4g0, 0, offset, COARSE_4G0) for offset in (-5, -1, 1, 5)]
-    groups.append(Group("cal_2g5", period_2g5, 1, 0.0, COARSE_2G5))
+def sweep_groups(coarse, fine, leads=SWEEP_LEADS, settle=SWEEP_SETTLE, measured=True):
+    """Tracking cycles that step the tap4 lead once a cycle, after a few cycles at the first lead."""
+    offsets = tuple(-lead for lead in leads)
+    return [Group("settle", PERIOD_4G0, 0, offsets[0], coarse, measured=False, fine=fine, cycles=settle),
+            Group("sweep", PERIOD_4G0, 0, 0.0, coarse, measured=measured, fine=fine, offsets_ps=offsets, read=True)]
+
+
+def schedule(coarse, fine):
+    """Both ends of the search range and the lock code at 4.0 GHz, in rising code order.
+
+    Coarse 0 is where the search starts at either rate, and coarse 31 at full fine is reached only at 2.5 GHz.
+    """
+    groups = [Group("start", PERIOD_4G0, 1, 0.0, 0, measured=False, fine=0, cycles=START_CYCLES),
+              Group("cal_c0", PERIOD_4G0, 1, 0.0, 0, fine=0),
+              Group("cal", PERIOD_4G0, 1, 0.0, coarse, fine=fine, read=True)]
+    groups += sweep_groups(coarse, fine)
+    groups.append(Group("cal_2g5_c31", PERIOD_2G5, 1, 0.0, COARSE_CODES - 1, fine=FINE_UNITS))
     return groups
 
 
-def cycle_table(groups):
-    """Rising edge time, period and group index of every input cycle."""
-    starts, periods, owners = [], [], []
+def cycle_table(groups, fine=FINE_UNITS):
+    """Source edge, period, group index, tap4 shift, cal level and codes of every input cycle."""
+    table = {key: [] for key in ("starts", "periods", "owners", "shifts", "cal", "coarse", "fine")}
     time = FIRST_EDGE
     for index, group in enumerate(groups):
-        for _ in range(CYCLES_PER_SAMPLE):
-            starts.append(time)
-            periods.append(group.period)
-            owners.append(index)
+        shifts = group.shifts()
+        if not shifts:
+            raise ValueError(f"group {group.name} has no cycles")
+        code = fine if group.fine is None else group.fine
+        if not (0 <= group.coarse < COARSE_CODES and 0 <= code <= FINE_UNITS):
+            raise ValueError(f"group {group.name} has codes outside the line's range")
+        for shift in shifts:
+            if abs(shift) >= group.period / 4:
+                raise ValueError(f"group {group.name} moves tap4 by a quarter period or more")
+            if abs(shift * 1e12 - round(shift * 1e12)) > 1e-6:
+                raise ValueError(f"group {group.name} moves tap4 off a whole picosecond")
+            for key, value in (("starts", time), ("periods", group.period), ("owners", index),
+                               ("shifts", shift), ("cal", group.cal), ("coarse", group.coarse), ("fine", code)):
+                table[key].append(value)
             time += group.period
-    return np.array(starts), np.array(periods), np.array(owners)
+    return {key: np.array(values) for key, values in table.items()}
+
+
+def picoseconds(moment):
+    """A PWL time on a whole picosecond, because one at 10415.5 ps stopped a run with "timestep too small"."""
+    whole = round(moment * 1e12)
+    if abs(moment * 1e12 - whole) > 1e-3:
+        raise ValueError(f"the breakpoint at {moment * 1e12:.4f} ps is off a whole picosecond")
+    return f"{whole}p"
 
 
 def clock_pwl(starts, periods, shifts):
+    """A clock whose rises move by shifts, each fall moving with the next rise.
+
+    Every low time is then exactly half a period. The detector mux remembers the low time before an edge
+    (about 0.3 ps a ps at ss), so a sweep that moved whole pulses would bias every cycle after a step.
+    """
     points = ["0 0"]
-    for start, period, shift in zip(starts, periods, shifts):
+    following = np.append(shifts[1:], shifts[-1:])
+    for start, period, shift, next_shift in zip(starts, periods, shifts, following):
         rise = start + shift
-        fall = rise + period / 2
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
+        fall = start + period / 2 + next_shift
+        points += [f"{picoseconds(rise)} 0", f"{picoseconds(rise + EDGE)} {{vdd}}", f"{picoseconds(fall)} {{vdd}}",
+                   f"{picoseconds(fall + EDGE)} 0"]
     return " ".join(points)
 
 
@@ -77,31 +149,34 @@ def level_pwl(starts, levels, delay):
     for start, before, after in zip(starts[1:], levels[:-1], levels[1:]):
         if before != after:
             moment = start + delay
-            points += [f"{moment:.6e} {{{before}*vdd}}", f"{moment + 10e-12:.6e} {{{after}*vdd}}"]
+            points += [f"{picoseconds(moment)} {{{before}*vdd}}", f"{picoseconds(moment + 10e-12)} {{{after}*vdd}}"]
     return " ".join(points)
 
 
-def stimulus(groups, fine=FINE_UNITS):
-    starts, periods, owners = cycle_table(groups)
-    offsets = np.array([groups[owner].offset_ps * 1e-12 for owner in owners])
-    cal = [groups[owner].cal for owner in owners]
-    coarse = [groups[owner].coarse for owner in owners]
-    stop = starts[-1] + 2 * periods[-1]
+def stimulus(groups, fine=FINE_UNITS, tail=2):
+    """Sources of the bench, the source edge of every cycle and the group that owns it.
+
+    fine is the code of groups that name none, and the run ends tail periods after the last source edge.
+    """
+    table = cycle_table(groups, fine)
+    starts, owners = table["starts"], table["owners"]
+    stop = starts[-1] + tail * table["periods"][-1]
 
     # Write the sources
     # The tap4 source repeats each reference edge one period later, which at a steady rate is the same waveform.
     lines = ["* Generated by benches/arbiter.py", f".param t_stop={stop:.6e}",
-             f"Vsrc_ref src_ref 0 PWL({clock_pwl(starts, periods, np.zeros(len(starts)))})",
-             f"Vsrc_tap4 src_tap4 0 PWL({clock_pwl(starts, periods, offsets)})",
-             f"Vcal cal 0 PWL({level_pwl(starts, cal, CAL_SWITCH)})"]
+             f"Vsrc_ref src_ref 0 PWL({clock_pwl(starts, table['periods'], np.zeros(len(starts)))})",
+             f"Vsrc_tap4 src_tap4 0 PWL({clock_pwl(starts, table['periods'], table['shifts'])})",
+             f"Vcal cal 0 PWL({level_pwl(starts, table['cal'], CAL_SWITCH)})"]
     for bit in range(5):
-        levels = [(code >> bit) & 1 for code in coarse]
+        levels = [(code >> bit) & 1 for code in table["coarse"]]
         lines.append(f"Vc{bit} c{bit} 0 PWL({level_pwl(starts, levels, CODE_SWITCH)})")
 
-    # Tie the lead cell's fine loads, which are units 4i+2 (true rail) and 4i+3 (complement) of the line
+    # Drive the lead cell's fine loads, which are units 4i+2 (true rail) and 4i+3 (complement) of the line
     for index in range(8):
-        lines.append(f"Vft{index} ft{index} 0 {{{int(4 * index + 2 < fine)}*vdd}}")
-        lines.append(f"Vfc{index} fc{index} 0 {{{int(4 * index + 3 < fine)}*vdd}}")
+        for rail, unit in (("t", 4 * index + 2), ("c", 4 * index + 3)):
+            levels = [int(unit < code) for code in table["fine"]]
+            lines.append(f"Vf{rail}{index} f{rail}{index} 0 PWL({level_pwl(starts, levels, CODE_SWITCH)})")
     return "\n".join(lines) + "\n", starts, owners
 
 
@@ -149,10 +224,10 @@ def decision_time(time, q, qb, start, stop, vdd):
 
 
 def cycle_window(edges_a, edges_b, falls_a, falls_b, instant, period):
-    """Rise of both arbiter inputs in the sampled cycle and the earliest fall after them."""
+    """Rise of both arbiter inputs in the cycle before an instant and the earliest fall after them."""
     rise_a = edges_a[edges_a < instant]
     if len(rise_a) == 0:
-        raise ValueError(f"no rise of input a before the sample at {instant:g}")
+        raise ValueError(f"no rise of input a before {instant:g}")
     rise_a = rise_a[-1]
     near = edges_b[np.abs(edges_b - rise_a) < period / 4]
     if len(near) != 1:
@@ -176,6 +251,94 @@ def margins(time, fan_a, fan_b, arbiters, instant, period, vdd):
     return instant - latest, fall - instant, rise_a
 
 
+def latch_bits(time, fan_a, fan_b, arbiters, rise_a, period, vdd):
+    """Decisions of every arbiter in the cycle whose input a rises at rise_a, True where tap4 won.
+
+    They are read just before the earlier input falls, and an arbiter still undecided there is an error.
+    """
+    if len(arbiters) == 0:
+        raise ValueError("no arbiters to read")
+    level = READ_LEVEL * vdd
+    _, _, read = cycle_window(np.array([rise_a]), waves.crossings(time, fan_b, vdd / 2),
+                              waves.crossings(time, fan_a, level, rising=False),
+                              waves.crossings(time, fan_b, level, rising=False), rise_a + 1e-15, period)
+    bits = []
+    for index, (q, qb) in enumerate(arbiters):
+        apart = np.interp(read, time, q) - np.interp(read, time, qb)
+        if abs(apart) < vdd / 2:
+            raise ValueError(f"arbiter {index} is undecided at {read:g}")
+        bits.append(bool(apart > 0))
+    return np.array(bits)
+
+
+def thresholds(leads, decisions):
+    """Tap4 lead at which each arbiter turns from 0 to 1, midway between the leads on either side.
+
+    leads holds one lead a cycle and decisions one row of arbiter bits a cycle. An arbiter that does not
+    turn exactly once within the leads is an error.
+    """
+    leads = np.asarray(leads, float)
+    decisions = np.asarray(decisions, bool)
+    if leads.ndim != 1 or decisions.ndim != 2 or decisions.shape[0] != len(leads):
+        raise ValueError("one row of decisions is needed for every lead")
+    if not np.all(np.isfinite(leads)):
+        raise ValueError("a lead is not finite")
+    found = []
+    for index, column in enumerate(decisions.T):
+        lows, highs = leads[~column], leads[column]
+        if len(lows) == 0 or len(highs) == 0:
+            raise ValueError(f"arbiter {index} does not turn within {leads.min():g} to {leads.max():g} ps")
+        if lows.max() >= highs.min():
+            raise ValueError(f"arbiter {index} turns more than once")
+        found.append((lows.max() + highs.min()) / 2)
+    return np.array(found)
+
+
+def zero_lead(thresholds_ps, count):
+    """Tap4 lead at which the count equals a zero point, the middle of that count's step.
+
+    A fractional count is interpolated between the steps on either side, and a count of 0 or 16 has no step.
+    """
+    ordered = np.sort(np.asarray(thresholds_ps, float))
+    if len(ordered) < 2 or not np.all(np.isfinite(ordered)):
+        raise ValueError("at least two finite thresholds are needed")
+    steps = np.arange(1, len(ordered))
+    if not steps[0] <= count <= steps[-1]:
+        raise ValueError(f"a count of {count} has no step of its own")
+    return float(np.interp(count, steps, (ordered[:-1] + ordered[1:]) / 2))
+
+
+def gain_at(thresholds_ps, count, half_width=GAIN_HALF_WIDTH):
+    """Counts per ps of tap4 lead across half_width either side of the zero point.
+
+    Thresholds sit midway between sweep leads 1 ps apart, so an edge of the window often falls on one.
+    A threshold within TIE of an edge counts half, which is its chance of lying below the edge.
+    """
+    middle = zero_lead(thresholds_ps, count)
+    thresholds_ps = np.asarray(thresholds_ps, float)
+
+    def below(lead):
+        return np.sum(thresholds_ps < lead - TIE) + 0.5 * np.sum(np.abs(thresholds_ps - lead) <= TIE)
+
+    return float(below(middle + half_width) - below(middle - half_width)) / (2 * half_width)
+
+
+def counts_from(thresholds_ps, leads):
+    """Count at each lead: the thresholds below it."""
+    thresholds_ps = np.asarray(thresholds_ps, float)
+    return np.array([int(np.sum(thresholds_ps < lead)) for lead in np.atleast_1d(leads)])
+
+
+def path_offset(cal, tracking):
+    """Tap4 lead at which the arbiter inputs are skewed as in calibration, so the loop locks there.
+
+    It is what the paths from tap0 and tap4 to the arbiters add in tracking and not in calibration.
+    """
+    if len(cal) == 0 or len(tracking) == 0:
+        raise ValueError("a path offset needs cal and tracking cycles")
+    return float(np.mean([read.fan_skew + read.lead for read in tracking]) - np.mean([read.fan_skew for read in cal]))
+
+
 def skew_before(reference, other, instant, window):
     """Time from the last reference rise before instant to the other rise paired with it."""
     reference, other = np.asarray(reference, float), np.asarray(other, float)
@@ -196,22 +359,102 @@ def least_separation(edges, references):
     return float(np.min(np.abs(edges[:, None] - references[None, :])))
 
 
-def slope(offsets, counts):
-    """Least-squares slope of count against offset."""
-    offsets, counts = np.asarray(offsets, float), np.asarray(counts, float)
-    if offsets.shape != counts.shape or len(np.unique(offsets)) < 2:
-        raise ValueError("a slope needs counts at two offsets at least")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(counts))):
-        raise ValueError("an offset or count is not finite")
-    return float(np.polyfit(offsets, counts, 1)[0])
-
-
 def cycle_of(rise_a, starts):
     """Index of the input cycle whose source edge gave this rise of input a."""
     index = np.searchsorted(starts, rise_a, side="right") - 1
     if index < 0:
         raise ValueError(f"the rise at {rise_a:g} comes before the first input edge")
     return int(index)
+
+
+# Runs
+
+def run_deck(folder, groups, fine, wire_scale, tail=2):
+    """Write the fixed-seed instance and the stimulus, run the deck, and return its waveforms."""
+    mismatch.write(mismatch.FIXED_SEED, folder / "arbiter_mismatch.spice")
+    text, starts, owners = stimulus(groups, fine, tail)
+    (folder / "arbiter_stimulus.spice").write_text(text)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    deck = spice.place_deck("arbiter.sp", folder, replace={
+        ".include cells.spice": f".include {netlist}",
+        ".param arb_wire_scale=1": f".param arb_wire_scale={float(wire_scale):g}"})
+    started = os.times().children_user
+    spice.run(deck, analyses=1, minutes=30)
+    used = os.times().children_user - started
+    spice.log(f"arbiter deck: {used:.0f} s of ngspice CPU for {(starts[-1] + tail * groups[-1].period) * 1e9:.2f} ns")
+    return read_waves(folder / "arbiter_waves.txt"), starts, owners, used
+
+
+def read_waves(path):
+    """Waveforms of the deck, with every vector that the measurements read."""
+    vectors = waves.read_wrdata(path)
+    names = ["v(xdet.fan_a)", "v(xdet.fan_b)", "v(xdet.ck_smp)", "v(xdet.xsmp.ck_d)", "v(smp_en)", "v(tap0_t)",
+             "v(tap4_t)", "i(vdd_det)"]
+    names += [f"v(xdet.arb_q{index})" for index in range(ARBITERS)]
+    names += [f"v(xdet.arb_qb{index})" for index in range(ARBITERS)]
+    names += [f"v(pd{index})" for index in range(ARBITERS)]
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise spice.SimulationError(f"waveforms lack {', '.join(missing)}")
+    return vectors
+
+
+def cycle_reads(vectors, groups, starts, owners, vdd):
+    """A CycleRead for every cycle of the read groups."""
+    shifts = np.concatenate([group.shifts() for group in groups])
+    time = vectors["time"]
+    fan_a, fan_b = vectors["v(xdet.fan_a)"], vectors["v(xdet.fan_b)"]
+    arbiters = [(vectors[f"v(xdet.arb_q{index})"], vectors[f"v(xdet.arb_qb{index})"]) for index in range(ARBITERS)]
+    tap0 = waves.crossings(time, vectors["v(tap0_t)"], vdd / 2)
+    tap4 = waves.crossings(time, vectors["v(tap4_t)"], vdd / 2)
+    edges_a, edges_b = waves.crossings(time, fan_a, vdd / 2), waves.crossings(time, fan_b, vdd / 2)
+    found = {}
+    for rise_a in edges_a:
+        if rise_a < starts[0]:
+            continue
+        cycle = cycle_of(rise_a, starts)
+        group = groups[owners[cycle]]
+        if not group.read:
+            continue
+        if cycle in found:
+            raise ValueError(f"input a rises twice in cycle {cycle}")
+        period = group.period
+        latency = rise_a - starts[cycle]
+        if not MIN_LATENCY < latency < period:
+            raise ValueError(f"input a rises {latency * 1e12:.0f} ps after its source edge")
+        skew = skew_before(tap0, tap4, rise_a, period / 4)
+        rise_tap0 = tap0[tap0 < rise_a][-1]
+        found[cycle] = CycleRead(latch_bits(time, fan_a, fan_b, arbiters, rise_a, period, vdd), -skew,
+                                 rise_tap0 - starts[cycle], rise_tap0 + skew - starts[cycle] - shifts[cycle],
+                                 skew_before(edges_a, edges_b, rise_a + 1e-15, period / 4))
+    wanted = [cycle for cycle, owner in enumerate(owners) if groups[owner].read]
+    absent = sorted(set(wanted) - set(found))
+    if absent:
+        raise ValueError(f"no arbiter decision in cycles {absent[0]} to {absent[-1]}")
+    return {cycle: found[cycle] for cycle in wanted}
+
+
+def thresholds_at(folder, vdd, wire_scale, coarse, fine):
+    """Thresholds of the fixed-seed instance in tracking at one line code at 4.0 GHz, and its zero-point count.
+
+    Each threshold is the tap4 lead in ps, positive for a tap4 edge earlier than the input edge one period
+    later, at which that arbiter turns from 0 to 1. The latches are read on every cycle while the lead steps
+    once a cycle, and the zero point is the mean count of the cal cycles.
+    """
+    folder = Path(folder)
+    groups = [Group("start", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=2),
+              Group("cal", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=2, read=True)]
+    groups += sweep_groups(coarse, fine, leads=THRESHOLD_LEADS, settle=1, measured=False)
+    vectors, starts, owners, used = run_deck(folder, groups, fine, wire_scale)
+    reads = cycle_reads(vectors, groups, starts, owners, vdd)
+
+    # Split the cal cycles from the sweep
+    cal = [read for cycle, read in reads.items() if groups[owners[cycle]].cal]
+    sweep = [read for cycle, read in reads.items() if not groups[owners[cycle]].cal]
+    zero = float(np.mean([np.sum(read.bits) for read in cal]))
+    found = thresholds([read.lead * 1e12 for read in sweep], [read.bits for read in sweep])
+    spice.log(f"thresholds at coarse {coarse} fine {fine}: {used:.0f} s of ngspice CPU, zero count {zero:.2f}")
+    return found, zero
 
 
 def main():
@@ -221,41 +464,26 @@ def main():
     wire_scale = float(os.environ.get("SIGNOFF_ARB_WIRE_SCALE", "1"))
     spice.log(f"arbiter bench at {corner}, vdd {vdd} V, arbiter wire scale {wire_scale}")
 
-    # Write the mismatch instance and the stimulus
-    mismatch.write(mismatch.FIXED_SEED, folder / "arbiter_mismatch.spice")
-    groups = schedule()
-    text, starts, owners = stimulus(groups)
-    (folder / "arbiter_stimulus.spice").write_text(text)
-    spice.log(f"seed {mismatch.FIXED_SEED}, {len(groups)} groups of {CYCLES_PER_SAMPLE} cycles")
+    # Find the lock code of 4.0 GHz on the line
+    from loop import find_lock_code
+    coarse, fine, _ = find_lock_code(folder, vdd / 2)
+    spice.log(f"lock code coarse {coarse} fine {fine}")
 
-    # Run the deck
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    deck = spice.place_deck("arbiter.sp", folder, replace={
-        ".include cells.spice": f".include {netlist}",
-        ".param arb_wire_scale=1": f".param arb_wire_scale={wire_scale:g}"})
-    spice.run(deck, analyses=1, minutes=30)
-
-    # Read the waveforms
-    vectors = waves.read_wrdata(folder / "arbiter_waves.txt")
-    names = ["v(xdet.fan_a)", "v(xdet.fan_b)", "v(xdet.ck_smp)", "v(xdet.xsmp.ck_d)", "v(smp_en)", "v(tap0_t)",
-             "v(tap4_t)", "i(vdd_det)"]
-    names += [f"v(xdet.arb_q{index})" for index in range(ARBITERS)]
-    names += [f"v(xdet.arb_qb{index})" for index in range(ARBITERS)]
-    names += [f"v(pd{index})" for index in range(ARBITERS)]
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        raise spice.SimulationError(f"waveforms lack {', '.join(missing)}")
+    # Run the schedule
+    groups = schedule(coarse, fine)
+    spice.log(f"seed {mismatch.FIXED_SEED}, {len(groups)} groups: {', '.join(group.name for group in groups)}")
+    vectors, starts, owners, used = run_deck(folder, groups, fine, wire_scale)
     time = vectors["time"]
     fan_a, fan_b = vectors["v(xdet.fan_a)"], vectors["v(xdet.fan_b)"]
     arbiters = [(vectors[f"v(xdet.arb_q{index})"], vectors[f"v(xdet.arb_qb{index})"]) for index in range(ARBITERS)]
     bits = [vectors[f"v(pd{index})"] for index in range(ARBITERS)]
+    reads = cycle_reads(vectors, groups, starts, owners, vdd)
 
-    # Place each sample in its group
-    shortest = min(group.period for group in groups)
-    found = {}
+    # Place each sample in its cycle
     level = vdd / 2
     edges_a = waves.crossings(time, fan_a, level)
     taps = [waves.crossings(time, vectors[name], level) for name in ("v(tap0_t)", "v(tap4_t)")]
+    samples = []
     for instant in sample_instants(time, vectors["v(xdet.ck_smp)"], vdd, after=starts[0]):
         before = edges_a[edges_a < instant]
         if len(before) == 0:
@@ -267,62 +495,87 @@ def main():
         latency = before[-1] - starts[cycle]
         if not MIN_LATENCY < latency < group.period:
             raise spice.SimulationError(f"input a rises {latency * 1e12:.0f} ps after its source edge")
+        if cycle == 0 or owners[cycle - 1] != owners[cycle]:
+            raise spice.SimulationError(f"the sample of {group.name} falls in its first cycle")
         read = instant + group.period
         if read > time[-1]:
             raise spice.SimulationError(f"the sample of {group.name} comes too late in the run")
-        decision, fall, _ = margins(time, fan_a, fan_b, arbiters, instant, shortest, vdd)
+        decision, fall, _ = margins(time, fan_a, fan_b, arbiters, instant, PERIOD_4G0, vdd)
         count = count_at(time, bits, read, vdd)
 
         # Check that the bits hold until just before the next sample
         last_read = instant + (CYCLES_PER_SAMPLE - 1) * group.period
         if last_read < time[-1] and count_at(time, bits, last_read, vdd) != count:
             raise spice.SimulationError(f"the pd bits of {group.name} change between samples")
-        if group.name in found:
-            raise spice.SimulationError(f"group {group.name} holds two samples")
-        found[group.name] = (group, count, decision, fall)
-        skew = skew_before(*taps, instant, shortest / 4)
+
+        # Check the flops against the latches they sampled
+        if cycle in reads and int(np.sum(reads[cycle].bits)) != count:
+            raise spice.SimulationError(f"the flops of {group.name} read {count}, the latches"
+                                        f" {int(np.sum(reads[cycle].bits))}")
+        skew = skew_before(*taps, instant, PERIOD_4G0 / 4)
+        samples.append((group, count, decision, fall))
         spice.log(f"{group.name:12s} tap4 skew {skew * 1e12:+6.2f} ps  count {count:2d}"
                   f"  margin to decision {decision * 1e12:6.1f} ps  to fall {fall * 1e12:6.1f} ps")
-    absent = [group.name for group in groups if group.measured and group.name not in found]
+    absent = [group.name for group in groups if group.measured and group.name not in {s[0].name for s in samples}]
     if absent:
         raise spice.SimulationError(f"no sample in {', '.join(absent)}")
-    measured = list(found.values())
+    twice = [group.name for group in groups if not group.read and sum(s[0] is group for s in samples) > 1]
+    if twice:
+        raise spice.SimulationError(f"{', '.join(twice)} hold two samples")
 
     # Check that smp_en stays clear of the gate latch closing
     closing = waves.crossings(time, vectors["v(xdet.xsmp.ck_d)"], level)
     enable = np.concatenate([waves.crossings(time, vectors["v(smp_en)"], level, rising=rising)
                              for rising in (True, False)])
-    spice.log(f"smp_en edges stay {least_separation(enable[enable > starts[0]], closing) * 1e12:.1f} ps"
-              " from a rise of the gate latch clock")
+    separation = least_separation(enable[enable > starts[0]], closing[closing > starts[0]])
 
-    # Counts at 4 GHz
-    zero = float(np.mean([count for group, count, _, _ in measured if group.cal and group.period == shortest]))
-    normal = {group.offset_ps: count for group, count, _, _ in measured if not group.cal}
-    early, late = normal[-5], normal[5]
-    near = [offset for offset in normal if abs(offset) <= 1]
+    # Thresholds and counts of the tracking sweep
+    sweep = [read for cycle, read in reads.items() if not groups[owners[cycle]].cal]
+    leads = np.array([read.lead for read in sweep]) * 1e12
+    found = thresholds(leads, [read.bits for read in sweep])
+    spice.log("thresholds " + " ".join(f"{value:+.2f}" for value in found) + " ps")
+    for read in sweep:
+        spice.log(f"tap4 lead {read.lead * 1e12:+6.2f} ps  count {int(np.sum(read.bits)):2d}")
 
-    # Gain is counted per ps of tap4 lead, so that it comes out positive
-    kpd = -slope(near, [normal[offset] for offset in near])
+    # Zero count, and the gain where the loop holds it
+    zero = float(np.mean([count for group, count, _, _ in samples if group.name == "cal"]))
+    early, late = counts_from(found, [SIGN_LEAD, -SIGN_LEAD])
+    kpd = gain_at(found, zero)
+    spice.log(f"zero count {zero:g} at tap4 lead {zero_lead(found, zero):+.2f} ps")
+
+    # Offset that calibration leaves in the detector's paths
+    cal = [read for cycle, read in reads.items() if groups[owners[cycle]].cal]
+    offset = path_offset(cal, [read for read in sweep if abs(read.lead * 1e12) <= GAIN_HALF_WIDTH + 1e-3])
+
+    # Kick-back, as the spread of each tap's delay from its source edge over the sweep
+    kickback = max(waves.peak_to_peak([read.tap0_delay for read in sweep]),
+                   waves.peak_to_peak([read.tap4_delay for read in sweep]))
 
     # Margins over both rates
-    margin_decision = min(decision for _, _, decision, _ in measured)
-    margin_fall = min(fall for _, _, _, fall in measured)
+    margin_decision = min(decision for _, _, decision, _ in samples)
+    margin_fall = min(fall for _, _, _, fall in samples)
 
-    # Detector power over the 4 GHz tracking groups
-    tracking = [index for index, group in enumerate(groups) if not group.cal and group.period == shortest]
-    first = starts[np.nonzero(owners == tracking[0])[0][0]]
-    last = starts[np.nonzero(owners == tracking[-1])[0][-1]] + shortest
-    power = waves.average_power(time, vectors["i(vdd_det)"], vdd, first, last)
+    # Detector power over the sweep
+    swept = np.nonzero([groups[owner].read and not groups[owner].cal for owner in owners])[0]
+    power = waves.average_power(time, vectors["i(vdd_det)"], vdd, starts[swept[0]],
+                                starts[swept[-1]] + PERIOD_4G0)
 
     spice.figure("zero_count", zero)
     spice.figure("sample_margin_ps", min(margin_decision, margin_fall) * 1e12)
     spice.figure("margin_decision_ps", margin_decision * 1e12)
     spice.figure("margin_fall_ps", margin_fall * 1e12)
+    spice.figure("smp_en_separation_ps", separation * 1e12)
     spice.figure("count_early5", early)
     spice.figure("count_late5", late)
     spice.figure("sign_ok", 1 if early > zero > late else 0)
     spice.figure("kpd_counts_per_ps", kpd)
+    spice.figure("threshold_sigma_ps", float(np.std(found)))
+    spice.figure("kickback_pp_ps", kickback * 1e12)
+    spice.figure("path_offset_ps", offset * 1e12)
     spice.figure("power_mw", power * 1e3)
+    spice.figure("lock_coarse", coarse)
+    spice.figure("lock_fine", fine)
+    spice.figure("arbiter_cpu_s", used)
     return 0
 
 

@@ -164,7 +164,7 @@ module ctrl_cosim (
     dut_rst_n = 1'b1;
     repeat (2) tick();
     zero_code = 8'($rtoi(preset_zero * 16.0 + 0.5));
-    preset_write(ADDR_ZERO, ZERO_RESET);
+    preset_write(ADDR_ZERO, preset_zero_update == 0 ? zero_code : ZERO_RESET);
     preset_write(ADDR_COARSE, 8'(preset_coarse));
     preset_write(ADDR_FINE, 8'(preset_fine));
     preset_write(ADDR_GAIN, {4'(preset_slew), 1'b0, 3'(preset_gain)});
@@ -181,9 +181,10 @@ module ctrl_cosim (
     repeat (2) @(posedge ck_div);
     wait (!ck_div);
     preset_done = 1'b1;
-    $display("ctrl_cosim: track-only start at %0t ps, ZERO %h, calibrated ZERO %h", $time, ZERO_RESET, zero_code);
+    $display("ctrl_cosim: track-only start at %0t ps, ZERO %h, calibrated ZERO %h", $time,
+             preset_zero_update == 0 ? zero_code : ZERO_RESET, zero_code);
 
-    // Write the calibrated ZERO in tracking update N so that it serves from N + 1
+    // Write the calibrated ZERO in tracking update N so that it serves from N + 1, or at the preset for N = 0
     if (preset_zero_update > 0) begin
       int updates = 0;
       forever begin

@@ -1,5 +1,6 @@
 """Delay line bench"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from pitch_skew import spice, waves  # noqa: E402
+from pitch_skew import lock_code, spice, waves  # noqa: E402
 
 COARSE_CODES = 32
 FINE_UNITS = 32
@@ -21,14 +22,10 @@ SWEEP_COARSE = 4
 SWEEP_FINE = list(range(12, 17))
 SPACING_FINE = [12, 13, 14, 15]
 
-# Power at a code near one period at tt, 4 GHz, run at tt alone to save time at the other corners
-POWER_CODE = (5, 16)
-POWER_PERIOD = 250e-12
-POWER_CYCLES = 6
-POWER_AVERAGED = 4
-
 # Timing of the stimulus
 CODE_EDGE = 10e-12
+# The code drivers take up to about 50 ps to swing the bit 4 switches at ss
+CODE_SETTLE = 60e-12
 CLOCK_EDGE = 20e-12
 CELLS = 8
 SETTLE_CELLS = 3.0
@@ -42,10 +39,23 @@ LEAD_TIME = 5e-12
 FINE_RANGE_GUESS = 1.5
 
 # Probe guesses of the shortest and longest line delay and the input delay, generous for each corner
-PROBE_GUESS = {"tt": (200e-12, 950e-12, 70e-12), "ss": (280e-12, 1400e-12, 90e-12), "ff": (140e-12, 600e-12, 50e-12)}
+PROBE_GUESS = {"tt": (175e-12, 800e-12, 70e-12), "ss": (255e-12, 1250e-12, 90e-12), "ff": (120e-12, 490e-12, 50e-12)}
 PROBE_UNKNOWN = (400e-12, 2000e-12, 100e-12)
 PROBE_LEAD = 0.25
 PROBE_SPREAD = 50e-12
+
+# Lead cell share of the line for the model's first run, measured at 0.127 to 0.129 at tt, ss and ff
+FIT_LEAD = 0.15
+
+# Largest simulator steps
+# Runs under a running clock keep 1 ps (200 steps a 4.0 GHz cycle), because the handover hit is a jitter figure.
+# Single-pulse runs take 2 ps, which moved no difference between two codes by more than 0.04 ps at ss or ff.
+# Their breakpoints must sit on multiples of the step, because one on an odd picosecond stopped a 2 ps run.
+RUNNING_STEP = 1e-12
+PULSE_STEP = 2e-12
+
+# ngspice CPU seconds of each run, by run name
+CPU_SECONDS = {}
 
 
 class Point:
@@ -64,7 +74,7 @@ def linear_estimate(low, high):
     return estimate
 
 
-def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12, start=100e-12):
+def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12, start=100e-12, grid=1e-12):
     """Place code changes and clock edges so that every measured edge crosses the line at one code.
 
     A point that switches loads off changes its code while the whole line is high. The falling edge
@@ -72,24 +82,24 @@ def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12
     low time before the measured rising edge grows with the released delay. A point that only switches
     loads in changes its code as soon as the previous edge has left tap4. input_delay is the delay from
     the clock source to the lead cell input, within input_spread, and lead_share the lead cell's delay as a
-    share of the line's.
+    share of the line's. Every time falls on a multiple of grid.
     """
-    def picoseconds(value):
-        return round(value * 1e12) * 1e-12
+    def on_grid(value):
+        return round(value / grid) * grid
 
     now, previous = start, None
     for point in points:
         point.estimate = estimate(point.coarse, point.fine)
         cell = point.estimate / CELLS
         low = max(SETTLE_CELLS * cell, LOW_MIN)
-        point.code_time = picoseconds(now)
+        point.code_time = on_grid(now)
         grows = previous is not None and previous.coarse & point.coarse == previous.coarse and point.fine >= previous.fine
         if grows:
             point.kind = "grow"
-            rise = point.code_time + CODE_EDGE + GLITCH_CELLS * cell - (input_delay - input_spread)
+            rise = point.code_time + CODE_SETTLE + GLITCH_CELLS * cell - (input_delay - input_spread)
             fall = max(rise - low, previous.rise + CLOCK_EDGE + HIGH_CELLS * cell)
-            point.fall = picoseconds(fall)
-            point.rise = picoseconds(max(rise, fall + low))
+            point.fall = on_grid(fall)
+            point.rise = on_grid(max(rise, fall + low))
         else:
             point.kind = "reset"
             # At the operating point every plate sits at vss under a high rail, as if just released
@@ -97,9 +107,9 @@ def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12
                 released = estimate(COARSE_CODES - 1, FINE_UNITS) - point.estimate
             else:
                 released = previous.estimate - estimate(previous.coarse & point.coarse, min(previous.fine, point.fine))
-            point.fall = picoseconds(point.code_time + CODE_EDGE - (input_delay - input_spread))
-            point.rise = picoseconds(point.fall + low + RELEASE_SLOWING * max(released, 0.0))
-        point.end = picoseconds(point.rise + input_delay + input_spread + (1 + lead_share) * point.estimate + LEAD_TIME)
+            point.fall = on_grid(point.code_time + CODE_SETTLE - (input_delay - input_spread))
+            point.rise = on_grid(point.fall + low + RELEASE_SLOWING * max(released, 0.0))
+        point.end = on_grid(point.rise + input_delay + input_spread + (1 + lead_share) * point.estimate + LEAD_TIME)
         now, previous = point.end, point
     return points
 
@@ -157,7 +167,7 @@ def edge_times(vectors, point, level):
         times.append(single_crossing(time, vectors[name], level, point.code_time, point.end, f"{name} at {point.coarse}/{point.fine}"))
     if np.any(np.diff(times) <= 0):
         raise ValueError(f"edges out of order at {point.coarse}/{point.fine}")
-    if times[1] < point.code_time + CODE_EDGE:
+    if times[1] < point.code_time + CODE_SETTLE:
         raise ValueError(f"tap0 rose before the code settled at {point.coarse}/{point.fine}")
     return times
 
@@ -211,15 +221,24 @@ def spacing_drift(segments):
     return float(np.max(offsets.max(axis=0) - offsets.min(axis=0)))
 
 
-def write_deck(folder, name, points, stop, tail_clock=(), tail_codes=()):
-    """The bench deck with this run's stimulus beside it."""
+def write_deck(folder, name, points, stop, tail_clock=(), tail_codes=(), temperature=None, step=RUNNING_STEP):
+    """The bench deck with this run's stimulus beside it, at the corner's temperature unless one is given."""
+    if not 0 < step <= CLOCK_EDGE / 4:
+        raise ValueError(f"a largest step of {step * 1e12:g} ps does not resolve the clock edges")
     stimulus = folder / f"{name}_stimulus.spice"
     stimulus.write_text(f"* Stimulus of {name}, written by benches/line.py\n"
                         + clock_source(points, tail=tail_clock) + "\n" + code_sources(points, tail=tail_codes) + "\n")
     text = (ROOT / "benches" / "line.sp").read_text()
     words = {"HEADER_FILE": os.environ["SIGNOFF_HEADER"], "NETLIST_FILE": os.environ["SIGNOFF_NETLIST"],
              "ARB_WIRE_SCALE": os.environ.get("SIGNOFF_ARB_WIRE_SCALE", "1"), "STIMULUS_FILE": stimulus.name,
-             "STOP_TIME": f"{round(stop * 1e12)}p", "WAVE_FILE": f"{name}_waves.txt"}
+             "STOP_TIME": f"{round(stop * 1e12)}p", "WAVE_FILE": f"{name}_waves.txt",
+             "TEMPERATURE_CARD": "" if temperature is None else f".temp {temperature:g}"}
+
+    # Set the largest step on the .tran card, where line.sp holds 1 ps
+    card = "STOP_TIME 0 1p"
+    if card not in text:
+        raise spice.SimulationError("line.sp holds no .tran card ending in STOP_TIME 0 1p")
+    text = text.replace(card, f"STOP_TIME 0 {step * 1e12:g}p")
     for word, value in words.items():
         if word not in text:
             raise spice.SimulationError(f"line.sp holds no {word}")
@@ -229,11 +248,12 @@ def write_deck(folder, name, points, stop, tail_clock=(), tail_codes=()):
     return deck
 
 
-def simulate(folder, name, points, stop, **tails):
-    deck = write_deck(folder, name, points, stop, **tails)
+def simulate(folder, name, points, stop, **options):
+    deck = write_deck(folder, name, points, stop, **options)
     started = os.times().children_user
     spice.run(deck, minutes=40)
     used = os.times().children_user - started
+    CPU_SECONDS[name] = used
     spice.log(f"{name}: {used:.0f} s of ngspice CPU for {stop * 1e9:.1f} ns")
     return waves.read_wrdata(folder / f"{name}_waves.txt")
 
@@ -243,17 +263,329 @@ def warm_up(coarse, fine):
     return [Point(coarse, fine, measured=False) for _ in range(2)]
 
 
+# Running clock
+CLOCK_PERIOD = 250e-12
+CLOCK_START = 100e-12
+HANDOVER_CYCLES = 4
+
+# Released plates reach their running level slowly after the operating point, where every plate of a
+# high rail sits at vss. At ss code 0 reads 16 ps short on the first edge and comes within 0.1 ps after
+# 12 cycles, so the code-0 row waits MIN_CYCLES. The model's figures wait SETTLE_CYCLES, within 1 ps.
+SETTLE_CYCLES = 6
+MIN_CYCLES = 12
+
+
+class Hold:
+    """A code held under a running clock, with `warm` unmeasured cycles before `edges` measured ones.
+
+    Without a period the hold runs at 4.0 GHz, or slower where a half period would be shorter than
+    SETTLE_CELLS cell delays, because such pulses die in the line.
+    """
+
+    def __init__(self, coarse, fine, period=None, edges=1, warm=0):
+        self.coarse, self.fine, self.period, self.edges, self.warm = coarse, fine, period, edges, warm
+        self.code_time = self.end = None
+        self.rises = []
+
+
+def hold_period(delay):
+    """The clock period of a hold: 4.0 GHz, unless the half period would be under SETTLE_CELLS cell delays."""
+    half = math.ceil(SETTLE_CELLS * delay / CELLS * 1e12) * 1e-12
+    return max(CLOCK_PERIOD, 2 * half)
+
+
+def clock_schedule(holds, estimate, input_delay, lead_share, input_spread=8e-12, start=CLOCK_START):
+    """Source cycles (fall, rise) and code changes (time, coarse, fine) for a list of holds.
+
+    Each hold changes the code once the previous hold's last measured edge has left tap4, lets the next
+    falling edge reach the lead cell after the code has settled, so that every released plate clamps on it,
+    and measures the rising edges that follow. After the high pulse behind a hold's last measured edge the
+    cycles run at the next hold's period, so the edges in flight at a code change already belong to the
+    next rate. hold.rises holds the source rise times of the measured edges.
+    """
+    def picoseconds(value):
+        return round(value * 1e12) * 1e-12
+
+    cycles, changes = [], []
+    last_rise = None
+    for number, hold in enumerate(holds):
+        if hold.period is None:
+            hold.period = hold_period(estimate(hold.coarse, hold.fine))
+        if round(hold.period * 1e12) % 2:
+            raise ValueError("every period must be an even number of picoseconds")
+        half = hold.period / 2
+        hold.code_time = 0.0 if number == 0 else holds[number - 1].end
+        changes.append((hold.code_time, hold.coarse, hold.fine))
+
+        # Keep the high pulse behind the last measured edge at least as long as that hold's, because a
+        # shorter one dies in the slower line and takes the measured edge with it
+        fall = start if last_rise is None else picoseconds(last_rise + max(half, holds[number - 1].period / 2))
+        ready = hold.code_time + CODE_SETTLE - (input_delay - input_spread)
+        while fall < ready:
+            cycles.append((fall, picoseconds(fall + half)))
+            fall = picoseconds(fall + hold.period)
+        for _ in range(hold.warm):
+            cycles.append((fall, picoseconds(fall + half)))
+            fall = picoseconds(fall + hold.period)
+        hold.rises = []
+        for _ in range(hold.edges):
+            cycles.append((fall, picoseconds(fall + half)))
+            hold.rises.append(cycles[-1][1])
+            fall = picoseconds(fall + hold.period)
+        last_rise = cycles[-1][1]
+        delay = (1 + lead_share) * estimate(hold.coarse, hold.fine)
+        hold.end = picoseconds(last_rise + input_delay + input_spread + delay + LEAD_TIME)
+    return cycles, changes
+
+
+def carry_on(cycles, stop, period):
+    """The cycles, carried on at `period` while a whole cycle fits before the stop time."""
+    cycles = list(cycles)
+    fall = cycles[-1][1] + period / 2
+    while fall + period / 2 + CLOCK_EDGE < stop:
+        cycles.append((round(fall * 1e12) * 1e-12, round((fall + period / 2) * 1e12) * 1e-12))
+        fall += period
+    return cycles
+
+
+def clock_pairs(cycles, vdd="{vdd}"):
+    """PWL pairs of a running clock that starts high."""
+    pairs = []
+    for fall, rise in cycles:
+        pairs += [(fall, vdd), (fall + CLOCK_EDGE, 0), (rise, 0), (rise + CLOCK_EDGE, vdd)]
+    return pairs
+
+
+def rising_edges(vectors, level):
+    """Rising crossings of the lead cell input and of every tap, in order from the start of the run."""
+    time = vectors["time"]
+    return [waves.crossings(time, vectors[name], level, rising=True) for name in [INPUT] + TAPS]
+
+
+def follow_edge(edges, source_rise, window, what):
+    """Lead cell input and tap times of the edge that leaves the source at `source_rise`.
+
+    Each node's edge is the first rising crossing after the previous node's, which is the same edge as long
+    as every hop takes less than one period, because the edge ahead left that node a period earlier. A hop
+    longer than `window` means a lost pulse.
+    """
+    times, start = [], source_rise
+    for found in edges:
+        index = int(np.searchsorted(found, start, side="right"))
+        if index == len(found) or found[index] - start > window:
+            raise ValueError(f"{what}: no edge within {window * 1e12:.0f} ps of {start * 1e12:.0f} ps")
+        start = float(found[index])
+        times.append(start)
+    return times
+
+
+def hold_edges(edges, hold):
+    """Input and tap times of each measured edge of a hold, checked against the hold's code change and end."""
+    found = []
+    for rise in hold.rises:
+        what = f"{hold.coarse}/{hold.fine} edge at {rise * 1e12:.0f} ps"
+        times = follow_edge(edges, rise, hold.period, what)
+        if times[1] < hold.code_time + CODE_SETTLE:
+            raise ValueError(f"{what}: tap0 rose before the code settled")
+        if times[-1] > hold.end:
+            raise ValueError(f"{what}: tap4 rose after the next code change")
+        found.append(times)
+    return found
+
+
+def run_holds(folder, name, holds, estimate, input_delay, lead_share, level, temperature=None):
+    """Simulate a list of holds under a running clock.
+
+    Returns each hold's line delay by code, the longest delay from the source to the lead cell input and
+    the largest lead cell delay as a share of the line's.
+    """
+    cycles, changes = clock_schedule(holds, estimate, input_delay, lead_share)
+    stop = holds[-1].end + 20e-12
+    pairs = clock_pairs(carry_on(cycles, stop, holds[-1].period))
+    vectors = simulate(folder, name, [], stop, tail_clock=pairs, tail_codes=changes, temperature=temperature)
+    edges = rising_edges(vectors, level)
+    delays, inputs, shares = {}, [], []
+    for hold in holds:
+        found = hold_edges(edges, hold)
+        delays[hold.coarse, hold.fine] = float(np.mean([times[-1] - times[1] for times in found]))
+        inputs += [times[0] - rise for times, rise in zip(found, hold.rises)]
+        shares += [(times[1] - times[0]) / (times[-1] - times[1]) for times in found]
+    return delays, max(inputs), max(shares)
+
+
+def handover_codes(coarse, step):
+    """The codes of a coarse handover up from full-scale tracking: (coarse, 31), then (coarse + 1, 31 - step)."""
+    top = FINE_UNITS - 1
+    if not 0 <= coarse < COARSE_CODES - 1 or not 0 < step <= top:
+        raise ValueError(f"no handover from coarse {coarse} with a step of {step} units")
+    return (coarse, top), (coarse + 1, top - step)
+
+
+def phase_hit(source_rises, tap_times, last_times, switch, stable, back):
+    """Worst move of any tap's phase against its phase before a code switch, over the edges after it.
+
+    tap_times holds one row an edge and one column a judged tap, and last_times the time at which each edge
+    left the line. Edges that left after `stable` and before `switch` give the reference, and edges that
+    left after `switch` and before `back` are judged.
+    """
+    source_rises, tap_times = np.asarray(source_rises, float), np.asarray(tap_times, float)
+    last_times = np.asarray(last_times, float)
+    if tap_times.ndim != 2 or not len(tap_times) == len(source_rises) == len(last_times):
+        raise ValueError("a phase hit needs tap times and an exit time for every source rise")
+    if not (np.all(np.isfinite(tap_times)) and np.all(np.isfinite(last_times))):
+        raise ValueError("a phase hit needs finite tap times")
+    phases = tap_times - source_rises[:, None]
+    reference = (last_times >= stable) & (last_times < switch)
+    judged = (last_times > switch) & (last_times < back)
+    if not reference.any() or not judged.any():
+        raise ValueError("a phase hit needs edges both before and after the switch")
+    moves = phases[judged] - phases[reference].mean(axis=0)
+    return float(np.max(np.abs(moves)))
+
+
+def clock_run(folder, level, vdd, lock, step, estimate, input_delay, lead_share, with_power):
+    """Code 0 and coarse handovers at the lock code under a running 4.0 GHz clock.
+
+    The handover goes up and back twice, HANDOVER_CYCLES apart, and each switch lands a quarter period later
+    in the clock than the one before, so the four switches meet the edges in flight at four phases.
+    """
+    first, second = handover_codes(lock, step)
+    holds = [Hold(0, 0, warm=MIN_CYCLES, edges=2, period=CLOCK_PERIOD), Hold(*first, edges=4, period=CLOCK_PERIOD)]
+    cycles, changes = clock_schedule(holds, estimate, input_delay, lead_share)
+    period = CLOCK_PERIOD
+    spacing = HANDOVER_CYCLES * period + round(period / 4 * 1e12) * 1e-12
+    switches = [cycles[-1][1] + period + number * spacing for number in range(4)]
+    stop = switches[-1] + HANDOVER_CYCLES * period + input_delay + 2 * estimate(*second)
+    changes += [(time, *(second if number % 2 == 0 else first)) for number, time in enumerate(switches)]
+    cycles = carry_on(cycles, stop, period)
+    vectors = simulate(folder, "line_clock", [], stop, tail_clock=clock_pairs(cycles), tail_codes=changes)
+
+    # Line delay at code 0, which must have settled
+    edges = rising_edges(vectors, level)
+    zero = [times[-1] - times[1] for times in hold_edges(edges, holds[0])]
+    if abs(zero[1] - zero[0]) > 0.2e-12:
+        raise ValueError(f"code 0 still moves by {(zero[1] - zero[0]) * 1e12:.2f} ps a cycle")
+    zero = float(np.mean(zero))
+
+    # Tap phases of every edge from the stable hold on
+    settled = hold_edges(edges, holds[1])[0][-1]
+    rises = np.array([rise for _, rise in cycles if holds[1].rises[0] <= rise < stop - period - estimate(*second)])
+    times = np.array([follow_edge(edges, rise, period, "handover")[1:] for rise in rises])
+    phases, last = times[:, :4], times[:, -1]
+
+    # Judge each switch against the two edges before it
+    hits = []
+    for number, switch in enumerate(switches):
+        stable = max(settled, switch - 2 * period)
+        until = switches[number + 1] if number + 1 < len(switches) else stop
+        hits.append(phase_hit(rises, phases, last, switch, stable, until))
+    result = {"delay_min": zero, "handover_up": max(hits[0::2]), "handover_down": max(hits[1::2])}
+    if with_power:
+        result["power"] = waves.average_power(vectors["time"], vectors[SUPPLY], vdd, switches[0] - 4 * period,
+                                              switches[0])
+    return result
+
+
+def releases(previous, code):
+    """True where going from one (coarse, fine) code to the next switches any load out."""
+    return bool(previous[0] & ~code[0]) or code[1] < previous[1]
+
+
+def bit_estimate(zero, bits, unit):
+    """Line delay guess from code 0, the bit weights and the fine unit, with a margin."""
+    def estimate(coarse, fine):
+        return lock_code.bit_code_delay(zero, bits, coarse) * (1 + 3 * MARGIN) + fine * unit * 1.2 + 2 * MARGIN_TIME
+    return estimate
+
+
+def line_fit(folder, level, vdd):
+    """Line figures for the loop model at this corner, measured under a running clock.
+
+    Delays are taken at 4.0 GHz, except where a half period would be shorter than three cell delays (long
+    codes at ss), which run slower (see hold_period). A first run measures code 0, full fine at code 0
+    and each bit alone. The search code comes from those bits, and a second run measures the bits at that code,
+    two fine codes around one period and the longest code. A third run holds the lock code 40 C away.
+    Each run starts with SETTLE_CYCLES, which leaves code 0 up to about 1 ps short of its settled delay.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    other = lock_code.drift_temperature(temperature)
+    period = CLOCK_PERIOD
+    low, high, input_delay = PROBE_GUESS.get(corner, PROBE_UNKNOWN)
+    longest = (COARSE_CODES - 1, FINE_UNITS)
+
+    # Measure code 0, full fine at code 0 and each bit alone, with a clamp cycle after every release
+    codes = [(0, 0), (0, FINE_UNITS)] + [(1 << bit, 0) for bit in range(5)]
+    holds = [Hold(0, 0, warm=SETTLE_CYCLES)]
+    for previous, code in zip(codes, codes[1:]):
+        holds.append(Hold(*code, warm=int(releases(previous, code))))
+    delays, input_delay, lead_share = run_holds(folder, "fit_probe", holds, linear_estimate(low, high), input_delay,
+                                                FIT_LEAD, level)
+    lead_share *= 1 + 5 * MARGIN
+    zero = delays[0, 0]
+    bits = [delays[1 << bit, 0] - zero for bit in range(5)]
+    unit = (delays[0, FINE_UNITS] - zero) / FINE_UNITS
+    estimate = bit_estimate(zero, bits, unit)
+    spice.log(f"fit probe: code 0 {zero * 1e12:.2f} ps, unit {unit * 1e12:.3f} ps,"
+              f" bits {' '.join(f'{b * 1e12:.2f}' for b in bits)} ps")
+
+    # Measure the bits and the fine codes around one period at the search code, then the longest code
+    coarse = lock_code.search_coarse(zero, bits, period)
+    for attempt in range(2):
+        guess = int(np.clip(round((period - lock_code.bit_code_delay(zero, bits, coarse)) / unit), 2, FINE_UNITS - 2))
+        wanted = [(coarse, 0)] + [(coarse ^ 1 << bit, 0) for bit in range(5)]
+        if coarse < COARSE_CODES - 1:
+            wanted.append((coarse + 1, 0))
+        wanted += [(coarse, guess - 2), (coarse, guess + 2)]
+        if longest not in delays:
+            wanted.append(longest)
+        missing = [code for code in dict.fromkeys(wanted) if code not in delays]
+        holds = [Hold(*missing[0], warm=SETTLE_CYCLES)]
+        for previous, code in zip(missing, missing[1:]):
+            holds.append(Hold(*code, warm=int(releases(previous, code))))
+        found, _, _ = run_holds(folder, f"fit_code{attempt}", holds, estimate, input_delay, lead_share, level)
+        delays.update(found)
+        if delays[coarse, 0] > period:
+            coarse -= 1
+        elif coarse < COARSE_CODES - 1 and delays[coarse + 1, 0] <= period:
+            coarse += 1
+        else:
+            break
+    else:
+        raise ValueError(f"the search code did not settle near coarse {coarse}")
+    fine_delays = {fine: delay for (code, fine), delay in delays.items() if code == coarse}
+    fine = lock_code.fine_for_period(fine_delays, period)
+    unit = lock_code.fine_unit(fine_delays, guess - 2, guess + 2)
+
+    # Hold the lock code at the other temperature
+    drift_hold = [Hold(coarse, fine, warm=SETTLE_CYCLES)]
+    found, _, _ = run_holds(folder, "fit_drift", drift_hold, estimate, input_delay, 2 * lead_share, level,
+                            temperature=other)
+    other_delay = found[coarse, fine]
+    drift = lock_code.temperature_drift(fine_delays, fine, other_delay)
+    # Give the model the fine-0 intercept of the straight line through the codes around one period, so that it is
+    # exact where the loop runs. The delay of the first fine units bends away from that line.
+    intercept = fine_delays[guess - 2] - (guess - 2) * unit
+    spice.log(f"lock coarse {coarse}: {delays[coarse, 0] * 1e12:.2f} ps at fine 0, intercept of the lock-code"
+              f" line {intercept * 1e12:.2f} ps")
+    return {"lock_coarse": coarse, "lock_fine": fine, "delay_lock_ps": intercept * 1e12,
+            "bit_ps": [value * 1e12 for value in lock_code.bit_weights(delays, coarse)],
+            "fine_unit_ps": unit * 1e12, "delay_min_ps": zero * 1e12, "delay_max_ps": delays[longest] * 1e12,
+            "drift_ps": drift * 1e12, "drift_temp_c": other}
+
+
 def main():
     folder = spice.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = vdd / 2
-    spice.log(f"line bench at {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    spice.log(f"line bench at {corner}, vdd {vdd} V")
 
     # Probe the shortest and longest codes to size the main run
-    low, high, input_delay = PROBE_GUESS.get(os.environ.get("SIGNOFF_CORNER", ""), PROBE_UNKNOWN)
+    low, high, input_delay = PROBE_GUESS.get(corner, PROBE_UNKNOWN)
     probe = [Point(0, 0), Point(COARSE_CODES - 1, FINE_UNITS)]
-    build_schedule(probe, linear_estimate(low, high), input_delay, PROBE_LEAD, PROBE_SPREAD)
-    vectors = simulate(folder, "line_probe", probe, probe[-1].end + 20e-12)
+    build_schedule(probe, linear_estimate(low, high), input_delay, PROBE_LEAD, PROBE_SPREAD, grid=PULSE_STEP)
+    vectors = simulate(folder, "line_probe", probe, probe[-1].end + 20e-12, step=PULSE_STEP)
     edges = [edge_times(vectors, point, level) for point in probe]
     low, high = (times[-1] - times[1] for times in edges)
     input_delay = float(np.mean([times[0] - point.rise for times, point in zip(edges, probe)]))
@@ -269,20 +601,8 @@ def main():
         if coarse == SWEEP_COARSE:
             points += [Point(coarse, fine) for fine in SWEEP_FINE]
         points.append(Point(coarse, FINE_UNITS))
-    build_schedule(points, linear_estimate(low, high), input_delay, lead_share)
-
-    # Finish with a 4 GHz stretch at the power code
-    with_power = os.environ.get("SIGNOFF_CORNER") == "tt"
-    power_code_time = points[-1].end
-    first = power_code_time + CODE_EDGE + 5e-12
-    tail_clock = []
-    for cycle in range(POWER_CYCLES if with_power else 0):
-        fall = first + cycle * POWER_PERIOD
-        rise = fall + POWER_PERIOD / 2
-        tail_clock += [(fall, "{vdd}"), (fall + CLOCK_EDGE, 0), (rise, 0), (rise + CLOCK_EDGE, "{vdd}")]
-    stop = first + POWER_CYCLES * POWER_PERIOD if with_power else power_code_time + 10e-12
-    tail_codes = [(power_code_time, *POWER_CODE)] if with_power else []
-    vectors = simulate(folder, "line", points, stop, tail_clock=tail_clock, tail_codes=tail_codes)
+    build_schedule(points, linear_estimate(low, high), input_delay, lead_share, grid=PULSE_STEP)
+    vectors = simulate(folder, "line", points, points[-1].end + 10e-12, step=PULSE_STEP)
 
     # Measure every point
     delays, segments = {}, {}
@@ -304,7 +624,21 @@ def main():
         spice.log(f"  {coarse:2d} {fine0[coarse] * 1e12:8.2f} {fine_full[coarse] * 1e12:8.2f}")
     spice.log("fine sweep at coarse %d: %s ps" % (SWEEP_COARSE, " ".join(f"{d * 1e12:.2f}" for d in sweep)))
 
-    spice.figure("delay_min_ps", fine0[0] * 1e12)
+    # Run code 0 and a handover at the search code under a 4.0 GHz clock
+    try:
+        lock = min(lock_code.search_code(fine0, CLOCK_PERIOD), COARSE_CODES - 2)
+    except ValueError as error:
+        spice.log(f"{error}: the handover is taken at code 0")
+        lock = 0
+    step = round((fine0[lock + 1] - fine0[lock]) / ((fine_full[lock] - fine0[lock]) / FINE_UNITS))
+    first, second = handover_codes(lock, step)
+    spice.log(f"handover {first[0]}/{first[1]} to {second[0]}/{second[1]} and back")
+    with_power = corner == "tt"
+    clock = clock_run(folder, level, vdd, lock, step, linear_estimate(low, high), input_delay, lead_share, with_power)
+    spice.log(f"code 0 under the 4.0 GHz clock {clock['delay_min'] * 1e12:.2f} ps, single pulse {fine0[0] * 1e12:.2f} ps;"
+              f" handover up {clock['handover_up'] * 1e12:.2f} ps, back {clock['handover_down'] * 1e12:.2f} ps")
+
+    spice.figure("delay_min_ps", clock["delay_min"] * 1e12)
     spice.figure("delay_max_ps", fine_full[-1] * 1e12)
     spice.figure("overlap_min_steps", float(np.min(overlap_steps(fine0, fine_full))))
     spice.figure("monotonic", is_monotonic(fine0, fine_full, sweep, *zip(fine0, fine_full)))
@@ -314,9 +648,10 @@ def main():
     spice.figure("fine_range_steps", fine_range_steps(fine0, fine_full))
     spice.figure("coarse_step_units", mean_step / fine_unit)
     spice.figure("seg_spacing_drift_ps", spacing_drift(spacing) * 1e12)
+    spice.figure("handover_jump_ps", max(clock["handover_up"], clock["handover_down"]) * 1e12)
     if with_power:
-        power = waves.average_power(vectors["time"], vectors[SUPPLY], vdd, stop - POWER_AVERAGED * POWER_PERIOD, stop)
-        spice.figure("power_mw", power * 1e3)
+        spice.figure("power_mw", clock["power"] * 1e3)
+    spice.figure("line_cpu_s", sum(CPU_SECONDS.values()))
 
 
 if __name__ == "__main__":

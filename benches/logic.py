@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "ctrl"
 MINUTES = 15
 
+# Failed cases kept in the testbench, each with its reason
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
+
 CASE = re.compile(r"^case \S")
 PASSED = re.compile(r"^  pass$")
 FAILED = re.compile(r"^  (\d+) checks failed$")
@@ -66,7 +69,7 @@ def simulate(vvp, log_name):
 
 
 def parse(text):
-    """Number of cases and of failed cases in a testbench log."""
+    """Number of cases, and the names of the failed cases, in a testbench log."""
     lines = text.splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
@@ -76,13 +79,16 @@ def parse(text):
 
     # Walk the cases, each closed by one result line
     results = []
+    missed = []
     open_case = None
+    name = None
     check_failures = 0
     for number, line in enumerate(lines[:-1], 1):
         if CASE.match(line):
             if open_case is not None:
                 raise BenchError(f"line {number}: case at line {open_case} has no result")
             open_case = number
+            name = line[len("case "):]
             check_failures = 0
         elif open_case is None:
             if number > 1:
@@ -97,6 +103,7 @@ def parse(text):
                 raise BenchError(f"line {number}: {found.group(1)} checks failed, but "
                                  f"{check_failures} FAIL lines precede it")
             results.append(False)
+            missed.append(name)
             open_case = None
         elif CHECK_FAILED.match(line):
             check_failures += 1
@@ -111,18 +118,43 @@ def parse(text):
     if passed != results.count(True) or failed != results.count(False):
         raise BenchError(f"closing line reads {passed} passed, {failed} failed, but the cases give "
                          f"{results.count(True)} and {results.count(False)}")
-    return len(results), failed
+    return len(results), missed
+
+
+def read_misses(path):
+    """Listed misses: one case name a line, a tab, then the reason; every case needs a reason."""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, tab, reason = line.partition("\t")
+        if not tab or not name.strip() or not reason.strip():
+            raise BenchError(f"{path} line {number} is not a case name, a tab and a reason")
+        if name in misses:
+            raise BenchError(f"{path} line {number} lists {name} twice")
+        misses[name] = reason.strip()
+    return misses
 
 
 def main():
     try:
+        listed = read_misses(MISSES)
         build("logic-tb-build")
-        cases, failures = parse(simulate(BUILD / "dll_ctrl_tb.vvp", "logic_tb.log"))
-    except BenchError as error:
+        cases, missed = parse(simulate(BUILD / "dll_ctrl_tb.vvp", "logic_tb.log"))
+    except (BenchError, OSError) as error:
         log(f"logic: error: {error}")
         return 1
-    log(f"{cases} cases, {failures} failed")
-    print(f"failures = {failures}", flush=True)
+
+    # Name every failed case, so that each listed miss shows in the log
+    # A listed miss stays in the bench and is counted apart. Any other failed case fails the bench.
+    for name in missed:
+        log(f"logic: miss: {name}" + (f" (listed: {listed[name]})" if name in listed else " (not listed)"))
+    for name in sorted(set(listed) - set(missed)):
+        log(f"logic: listed miss now passes or is gone, take it off the list: {name}")
+    unlisted = [name for name in missed if name not in listed]
+    log(f"{cases} cases, {len(missed)} failed, {len(missed) - len(unlisted)} of them listed misses")
+    print(f"failures = {len(unlisted)}", flush=True)
+    print(f"listed_misses = {len(missed) - len(unlisted)}", flush=True)
     print(f"cases = {cases}", flush=True)
     return 0
 

@@ -6,7 +6,11 @@
 
 * Input muxes
 Xmux_a tap0_t tap4_t vss fan_a vdd vss dll_pd_mux
++ dv1={mux_a_dv1} dv2={mux_a_dv2} dv3={mux_a_dv3} dv4={mux_a_dv4} dv5={mux_a_dv5} dv6={mux_a_dv6} dv7={mux_a_dv7}
++ dv8={mux_a_dv8} dv9={mux_a_dv9} dv10={mux_a_dv10} dv11={mux_a_dv11} dv12={mux_a_dv12} dv13={mux_a_dv13} dv14={mux_a_dv14}
 Xmux_b tap4_t tap0_t cal fan_b vdd vss dll_pd_mux
++ dv1={mux_b_dv1} dv2={mux_b_dv2} dv3={mux_b_dv3} dv4={mux_b_dv4} dv5={mux_b_dv5} dv6={mux_b_dv6} dv7={mux_b_dv7}
++ dv8={mux_b_dv8} dv9={mux_b_dv9} dv10={mux_b_dv10} dv11={mux_b_dv11} dv12={mux_b_dv12} dv13={mux_b_dv13} dv14={mux_b_dv14}
 
 * Arbiters
 Xarb0 fan_a fan_b arb_q0 arb_qb0 vdd vss dll_arbiter
@@ -44,28 +48,47 @@ Xarb15 fan_a fan_b arb_q15 arb_qb15 vdd vss dll_arbiter
 
 * Sample flops
 Xflop0 arb_q0 ck_smp pd0 vdd vss dll_pd_flop
++ dv1={flop0_dv1} dv2={flop0_dv2} dv3={flop0_dv3} dv4={flop0_dv4} dv5={flop0_dv5} dv6={flop0_dv6} dv7={flop0_dv7} dv8={flop0_dv8} dv9={flop0_dv9} dv10={flop0_dv10} dv11={flop0_dv11} dv12={flop0_dv12}
 Xflop1 arb_q1 ck_smp pd1 vdd vss dll_pd_flop
++ dv1={flop1_dv1} dv2={flop1_dv2} dv3={flop1_dv3} dv4={flop1_dv4} dv5={flop1_dv5} dv6={flop1_dv6} dv7={flop1_dv7} dv8={flop1_dv8} dv9={flop1_dv9} dv10={flop1_dv10} dv11={flop1_dv11} dv12={flop1_dv12}
 Xflop2 arb_q2 ck_smp pd2 vdd vss dll_pd_flop
++ dv1={flop2_dv1} dv2={flop2_dv2} dv3={flop2_dv3} dv4={flop2_dv4} dv5={flop2_dv5} dv6={flop2_dv6} dv7={flop2_dv7} dv8={flop2_dv8} dv9={flop2_dv9} dv10={flop2_dv10} dv11={flop2_dv11} dv12={flop2_dv12}
 Xflop3 arb_q3 ck_smp pd3 vdd vss dll_pd_flop
++ dv1={flop3_dv1} dv2={flop3_dv2} dv3={flop3_dv3} dv4={flop3_dv4} dv5={flop3_dv5} dv6={flop3_dv6} dv7={flop3_dv7} dv8={flop3_dv8} dv9={flop3_dv9} dv10={flop3_dv10} dv11={flop3_dv11} dv12={flop3_dv12}
 Xflop4 arb_q4 ck_smp pd4 vdd vss dll_pd_flop
++ dv1={flop4_dv1} dv2={flop4_dv2} dv3={flop4_dv3} dv4={flop4_dv4} dv5={flop4_dv5} dv6={flop4_dv6} dv7={flop4_dv7} dv8={flop4_dv8} dv9={flop4_dv9} dv10={flop4_dv10} dv11={flop4_dv11} dv12={flop4_dv12}
 Xflop5 arb_q5 ck_smp pd5 vdd vss dll_pd_flop
++ dv1={flop5_dv1} dv2={flop5_dv2} dv3={flop5_dv3} dv4={flop5_dv4} dv5={flop5_dv5} dv6={flop5_dv6} dv7={flop5_dv7} dv8={flop5_dv8} dv9={flop5_dv9} dv10={flop5_dv10} dv11={flop5_dv11} dv12={flop5_dv12}
 Xflop6 arb_q6 ck_smp pd6 vdd vss dll_pd_flop
++ dv1={flop6_dv1} dv2={flop6_dv2} dv3={flop6_dv3} dv4={flop6_dv4} dv5={flop6_dv5} dv6={flop6_dv6} dv7={flop6_dv7} dv8={flop6_dv8} dv9={flop6_dv9} dv10={flop6_dv10} dv11={flop6_dv11} dv12={flop6_dv12}
 Xflop7 arb_q7 ck_smp pd7 vdd vss dll_pd_flop
++ dv1={flop7_dv1} dv2={flop7_dv2} dv3={flop7_dv3} dv4={flop7_dv4} dv5={flop7_dv5} dv6={flop7_dv6} dv7={flop7_dv7} dv8={flop7_dv8} dv9={flop7_dv9} dv10={flop7_dv10} dv11={flop7_dv11} dv12={flop7_dv12}
 Xflop8 arb_q8 ck_smp pd8 vdd vss dll_pd_flop
++ dv1={flop8_dv1} dv2={flop8_dv2} dv3={flop8_dv3} dv4={flop8_dv4} dv5={flop8_dv5} dv6={flop8_dv6} dv7={flop8_dv7} dv8={flop8_dv8} dv9={flop8_dv9} dv10={flop8_dv10} dv11={flop8_dv11} dv12={flop8_dv12}
 Xflop9 arb_q9 ck_smp pd9 vdd vss dll_pd_flop
++ dv1={flop9_dv1} dv2={flop9_dv2} dv3={flop9_dv3} dv4={flop9_dv4} dv5={flop9_dv5} dv6={flop9_dv6} dv7={flop9_dv7} dv8={flop9_dv8} dv9={flop9_dv9} dv10={flop9_dv10} dv11={flop9_dv11} dv12={flop9_dv12}
 Xflop10 arb_q10 ck_smp pd10 vdd vss dll_pd_flop
++ dv1={flop10_dv1} dv2={flop10_dv2} dv3={flop10_dv3} dv4={flop10_dv4} dv5={flop10_dv5} dv6={flop10_dv6} dv7={flop10_dv7} dv8={flop10_dv8} dv9={flop10_dv9} dv10={flop10_dv10} dv11={flop10_dv11} dv12={flop10_dv12}
 Xflop11 arb_q11 ck_smp pd11 vdd vss dll_pd_flop
++ dv1={flop11_dv1} dv2={flop11_dv2} dv3={flop11_dv3} dv4={flop11_dv4} dv5={flop11_dv5} dv6={flop11_dv6} dv7={flop11_dv7} dv8={flop11_dv8} dv9={flop11_dv9} dv10={flop11_dv10} dv11={flop11_dv11} dv12={flop11_dv12}
 Xflop12 arb_q12 ck_smp pd12 vdd vss dll_pd_flop
++ dv1={flop12_dv1} dv2={flop12_dv2} dv3={flop12_dv3} dv4={flop12_dv4} dv5={flop12_dv5} dv6={flop12_dv6} dv7={flop12_dv7} dv8={flop12_dv8} dv9={flop12_dv9} dv10={flop12_dv10} dv11={flop12_dv11} dv12={flop12_dv12}
 Xflop13 arb_q13 ck_smp pd13 vdd vss dll_pd_flop
++ dv1={flop13_dv1} dv2={flop13_dv2} dv3={flop13_dv3} dv4={flop13_dv4} dv5={flop13_dv5} dv6={flop13_dv6} dv7={flop13_dv7} dv8={flop13_dv8} dv9={flop13_dv9} dv10={flop13_dv10} dv11={flop13_dv11} dv12={flop13_dv12}
 Xflop14 arb_q14 ck_smp pd14 vdd vss dll_pd_flop
++ dv1={flop14_dv1} dv2={flop14_dv2} dv3={flop14_dv3} dv4={flop14_dv4} dv5={flop14_dv5} dv6={flop14_dv6} dv7={flop14_dv7} dv8={flop14_dv8} dv9={flop14_dv9} dv10={flop14_dv10} dv11={flop14_dv11} dv12={flop14_dv12}
 Xflop15 arb_q15 ck_smp pd15 vdd vss dll_pd_flop
++ dv1={flop15_dv1} dv2={flop15_dv2} dv3={flop15_dv3} dv4={flop15_dv4} dv5={flop15_dv5} dv6={flop15_dv6} dv7={flop15_dv7} dv8={flop15_dv8} dv9={flop15_dv9} dv10={flop15_dv10} dv11={flop15_dv11} dv12={flop15_dv12}
 
 * Sampling clock from the mux A fan-out
 Xsmp fan_a smp_en ck_smp vdd vss dll_smp_clk
++ dv1={smp_dv1} dv2={smp_dv2} dv3={smp_dv3} dv4={smp_dv4} dv5={smp_dv5} dv6={smp_dv6} dv7={smp_dv7} dv8={smp_dv8} dv9={smp_dv9} dv10={smp_dv10} dv11={smp_dv11} dv12={smp_dv12} dv13={smp_dv13}
++ dv14={smp_dv14} dv15={smp_dv15} dv16={smp_dv16} dv17={smp_dv17} dv18={smp_dv18} dv19={smp_dv19} dv20={smp_dv20} dv21={smp_dv21} dv22={smp_dv22} dv23={smp_dv23} dv24={smp_dv24} dv25={smp_dv25} dv26={smp_dv26}
 
 * Balance for the sampling clock input
 * Its b input loads fan_b as the sampling clock's input inverter loads fan_a.
 Xarb_dummy vss fan_b dummy_q dummy_qb vdd vss dll_arbiter
++ dv1={arb_dummy_dv1} dv2={arb_dummy_dv2} dv3={arb_dummy_dv3} dv4={arb_dummy_dv4} dv5={arb_dummy_dv5} dv6={arb_dummy_dv6} dv7={arb_dummy_dv7} dv8={arb_dummy_dv8} dv9={arb_dummy_dv9} dv10={arb_dummy_dv10}
 
 * Bank routes
 * Estimate for each long net: 16 rows of 0.27 um plus a 0.5 um stub a row, 12.5 um at 0.2 fF/um.

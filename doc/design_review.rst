@@ -16,7 +16,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - With 2 to 8 counts a fine unit, a shift of 4 or 5 gives the wanted gain, but ``(count - ZERO) >> GAIN`` of a count error below 14 rounds to zero, so the loop never moves up. A shift of 3 overshoots to 40 to 80 MHz of bandwidth.
      - high
      - The error is integrated in an accumulator with 5 fractional bits, and only its carry steps the fine code. Two saturated counts in a row switch to a slew step of at most half the detector's linear range.
-     - Controller testbench (constant errors of plus and minus 3 counts, saturated count), closed loop at every corner. Bandwidth from the model is not built yet.
+     - Controller testbench (constant errors of plus and minus 3 counts, saturated count), closed loop at every corner, and the model bench's loop_bw_mhz and counts_per_unit at every corner.
    * - R2
      - At ss the arbiter inputs lag ck_ref by about 60 ps and a balanced latch needs 10 to 20 ps more, so a sampling clock 30 to 40 ps after ck_ref finds every latch undecided. Calibration then averages 0 or 16 and fails.
      - high
@@ -26,7 +26,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - At ss and 4 GHz with 240 ps at code 0, code 0 reads tap-leading once and code 1 input-leading, so a sign taken over two codes is never confirmed and the search locks 180 degrees off. At ff and 2.5 GHz a line that reaches 400 ps only at full fine shows no change at fine 0.
      - high
      - Both samples are taken at one code. At code 31 still tap-leading, fine goes to full scale for one more test. Cold lock grows to 224 updates.
-     - Model cold start at ss, 4 GHz, and at ff, 2.5 GHz (not built yet).
+     - Controller testbench: cold starts at 4.0 GHz with delay(0,0) from 230 to 249 ps and at 2.5 GHz with delay(31,32) from 401 to 431 ps. Model bench: cold start at 2.5 and 4.0 GHz and the rate sweep at every corner.
    * - R4
      - tap0 driven by the input buffer has a faster edge than tap4 driven by a loaded cell. A mux delay moves with its input edge, by about 2.6 ps between ss and ff, and a calibration with both muxes on tap0 cannot see it. Static error reaches about 4.9 ps.
      - high
@@ -61,29 +61,74 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - The search sees only signs at fine 0, so it cannot measure the coarse step, and steps differ from code to code. At ss, bit 4 3% low makes the 15 to 16 step about 8.5 ps against a handover that removes 17 ps of fine, so ph270 jumps by about 6 ps while locked.
      - high
      - The handover uses one constant number of fine units (the STEP register), written from the line bench's mean coarse step. A line bench row that bounds the handover jump at every coarse code is not built yet.
-     - Still open, listed as handover_jump.
+     - Line bench handover_jump_ps at every corner (review row L8), still open. The ss fit's coarse step at coarse 7 is 18.4 units against STEP 20, which a controller testbench case shows as a listed miss.
    * - S3
      - The tap-leading band runs from half a period plus the sampling delay up to one period. With 17 ps coarse steps at ss and a sampling edge 10 ps before the input fall, the band at 3.9 GHz can hold no coarse code, so the search runs past one period.
      - high
      - The sampling edge must precede the earliest input fall by more than the largest coarse step plus the detector's range. The arbiter bench prints that margin (margin_fall_ps). A sweep of the search over 2.5 to 4.0 GHz needs the fitted model.
-     - Arbiter bench margin at every corner. The rate sweep is listed as search_rate_sweep.
+     - Arbiter bench margin at every corner, and the model bench's rate sweep (rate_sweep_failures) at every corner.
    * - S4
      - Calibration at coarse 0 sees detector edges about twice as fast as at the lock code, so a 20 mV threshold difference between the two detector paths leaves up to about 1.6 ps of skew uncorrected.
      - medium
      - The search runs first with the mid count as its sign threshold, and calibration follows at the code found. The closed-loop bench takes its zero point at the lock code.
-     - Controller testbench case with a path skew that grows with the line delay. The arbiter bench still takes its zero point at a fixed near-lock code per rate, listed as arbiter_zero_at_lock.
+     - Controller testbench case with a path skew that grows with the line delay. The arbiter bench and the model bench take the zero point at each corner's lock code.
    * - L1
      - The slew step of 4 fine units moves the line 2.0, 3.4 and 5.6 ps at ff, tt and ss, against a detector linear range of about 1.5 ps either side of lock. The registered count adds an update, so every slew overshoots, and tt and ss limit-cycle over 8 units with the lock flag low.
      - high
      - The first count that is no longer saturated in the slew's direction takes back the step taken blind, and the next count, sampled on the code taken back, is passed over. The slew step is 2 units, 2.8 ps at ss. A slew field of 0 steps one unit.
-     - Controller testbench (slew with take-back, slew past the linear range, slew field 0, and starts 3 and 5 units either side of the period code on each corner's transistor figures). Closed loop on transistors at tt, ss and ff.
+     - Controller testbench (slew with take-back, slew past the linear range, slew field 0, and starts 3 and 5 units either side of the period code on each corner's fit). Model bench relock and rate sweep at every corner, and the closed loop on transistors at tt, ss and ff.
+   * - L2
+     - The bandwidth estimate, gain times update rate over 2 pi, ignored the register's update of delay. The exact closed loop gave about 50, 79 and 20 MHz at tt, ss and ff with shift 4, against 30 MHz.
+     - high
+     - The shift is chosen from the exact closed loop L(z) = g z^-2 / (1 - z^-1). GAIN resets to 0x25 (shift 5, slew 2), which with the measured detector and line gives 6 to 11 MHz.
+     - Model bench at every corner: loop_bw_mhz from the closed loop with the register's delay, loop_gain and counts_per_unit, and the fault that quadruples the fine load.
    * - L3
      - The lock flag stayed high through a slew limit cycle, because loss of lock needs 8 saturated counts in a row and a cycle gives 3 or 4.
      - high
-     - The lock flag falls on any slew. Loss of lock on a count outside the window in k of N updates is not built yet.
-     - Controller testbench case in which lock falls on the first slew and loss of lock is flagged after 8 saturated counts.
+     - The lock flag falls on any slew, and on a count outside the lock window in 3 of the last 8 updates. Two outliers are tolerated because one fine unit can move the count by up to 5 counts, close to the window.
+     - Controller testbench: lock falls on the first slew, loss of lock after 8 saturated counts, 2 outliers in 8 keep lock and 3 drop it, and a gain raised to shift 1 on each corner's fit makes the loop cycle and drop lock. With shift 2 on the tt fit the loop only dithers and keeps lock, a listed miss.
    * - L4
      - The static error was the mean of a limit cycle (0.12 ps at tt with the lock flag low), and the uncalibrated window still held the acquisition.
      - high
      - The loop bench prints a static error and a jitter only from a window in which the lock flag is high at every update and the fine code moves by at most 2 units, for the uncalibrated window as well. Otherwise the figure is left out, so its row fails, and the peak-to-peak tap error is printed beside it.
      - Loop bench at every corner (settled, settled_uncal, tap_error_pp_ps), and the short tests of the window and lock decision.
+   * - L5
+     - delay(0,0) at ss was 242.7 ps, 7 ps under the period, and a line just past one period locked silently at two periods.
+     - high
+     - Keepers of 1 fin bring delay(0,0) at ss to 226 ps under a running 4.0 GHz clock, and to 200 ps at the slow-cold crossing. The search probes the direction of the count at coarse 0 when it reads input leading but unsaturated, and reports a search failure when the count falls.
+     - Line bench range_low at every corner under a running clock, the slow-cold crossing, and controller testbench cases with delay(0,0) of 250.2 to 252.2 ps. On the ss fit and for a saturated count at coarse 0 these cases are listed misses, because the detector's path offset or a saturated count hides the direction.
+   * - L6
+     - No mux device carried mismatch, and calibration cannot see the difference between the two paths of the detector-B mux.
+     - high
+     - Every device of the detector (arbiters, muxes, flops and sampling clock) now carries delvtrand from the named seed 4217. The two mux paths then differ by 1.6 to 1.7 ps at tt and ff, which calibration does not see and which shows in the static error. The line, phase buffers and input buffer still carry no mismatch, and the mux is not yet made so that calibration sees the tracking path.
+     - Arbiter bench path_offset_ps at every corner, and the closed-loop static error. Open in the pending list.
+   * - L7
+     - The code lines came from ideal sources straight onto the switch gates.
+     - high
+     - dll_code_drv, two sized inverters on each of the 37 code lines with wire loads, sits between the controller and the line in the line bench and in dll_top, so the loop deck has it too.
+     - Line and loop benches through the drivers.
+   * - L8
+     - A released bank plate floats and clamps below ground on its rail's next fall, so a coarse handover hits the edges in flight.
+     - high
+     - The line bench measures the hit, handover_jump_ps, under a running clock at every corner, against a project limit of 2.5 ps (the deterministic-jitter budget's 1.0 ps for code changes on edges in flight and its unallocated 1.5 ps). It is 0.9 ps at tt, 5.7 ps at ss and 6.1 ps at ff, and the plates are not yet given a defined level.
+     - Line bench at every corner. Open in the pending list.
+   * - L9
+     - The controller's testbench model used a hand-set line, reset its error count between runs of one case, and asserted nothing on code range or steps.
+     - high
+     - Real-number models of the line and detector load each corner's fit, measured by the model bench and kept as generated files in tests/cases/. The error count is reset once per case, and every update is checked for range, single steps and the direction of the delay.
+     - Controller testbench on the tt, ss and ff fits.
+   * - L10
+     - The arbiter bench sampled at fixed codes and only logged the smp_en separation.
+     - medium
+     - The arbiter bench finds each corner's lock code and runs there and at both ends of the search range, and prints smp_en_separation_ps against a project limit of 10 ps.
+     - Arbiter bench at every corner.
+   * - L11
+     - Tests that could not fail, measurements without a known-answer test, and a review table that called rows covered against the run.
+     - medium
+     - Fine unit, coarse step, detector gain, zero lead, lock decision, settling and the model's agreement are functions with known-answer tests, in both orders where a worst is picked. .ci/run checks every tool it calls, and the controller's guide names the run behind each figure.
+     - pytest in make check, and this table read against the last sign-off run.
+   * - L12
+     - One fine unit moved the count by 4.7, 6.3 and 2.8 at tt, ss and ff, so at ss one step took the count from mid-range to saturation.
+     - high
+     - The mux output stage drives the arbiters with slower edges (4P/8N fins), which spreads the same threshold mismatch over more time. One fine unit now moves the count by 2.1 to 3.6 at every corner.
+     - Model bench counts_per_unit at every corner, against a project limit of 5.

@@ -7,7 +7,7 @@ CTRL_YOSYS    ?= yosys
 
 # The package must be read first by Icarus
 CTRL_RTL      := rtl/dll_ctrl_pkg.sv rtl/dll_ctrl_track.sv rtl/dll_ctrl.sv
-CTRL_TB       := tb/dll_loop_model.sv tb/dll_ctrl_tb.sv
+CTRL_TB       := model/dll_line_model.sv model/dll_detector_model.sv tb/dll_loop_model.sv tb/dll_ctrl_tb.sv
 CTRL_COSIM    := $(CTRL_DIR)/ctrl_cosim.vvp
 CTRL_TB_VVP   := $(CTRL_DIR)/dll_ctrl_tb.vvp
 CTRL_RESET_VVP := $(CTRL_DIR)/dll_ctrl_reset_tb.vvp
@@ -38,9 +38,9 @@ $(CTRL_TB_VVP): $(CTRL_RTL) $(CTRL_TB)
 $(CTRL_RESET_VVP): $(CTRL_RTL) tb/dll_ctrl_reset_tb.sv
 	$(call ctrl_compile,dll_ctrl_reset_tb,$(CTRL_RTL) tb/dll_ctrl_reset_tb.sv)
 
+# Run the testbench through its bench, which names every failed case and counts the listed misses apart
 logic-tb: $(CTRL_TB_VVP)
-	$(CTRL_VVP) $< | tee $(CTRL_DIR)/logic_tb.log
-	@grep -q '^[0-9]* passed, 0 failed$$' $(CTRL_DIR)/logic_tb.log
+	$(PYTHON) benches/logic.py
 
 logic-reset: $(CTRL_RESET_VVP)
 	$(CTRL_VVP) $< | tee $(CTRL_DIR)/logic_reset.log

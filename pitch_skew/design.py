@@ -1,7 +1,7 @@
 """Register values that the benches write"""
 
 # Loop gain shift and slew step, the controller's reset values
-GAIN = 4
+GAIN = 5
 SLEW = 2
 
 # Lock window in counts, the reset value, held for the short window of a relock
@@ -9,4 +9,4 @@ LOCK_WINDOW = 6
 LOCK_HOLD = 4
 
 # Coarse step in fine units, the controller's reset value. The loop bench writes its own measurement.
-STEP = 24
+STEP = 20

@@ -82,3 +82,58 @@ def lock_decision(is_settled, static_error, saturated, limit=3e-12):
     if not np.isfinite(static_error):
         raise ValueError("the static error is not finite")
     return bool(is_settled and abs(static_error) <= limit and not saturated)
+
+
+def step_offset(counts_per_unit, counts=6.0, largest=8):
+    """Start offset in fine units for a phase step that keeps the count inside the detector's linear range."""
+    if not counts_per_unit > 0:
+        raise ValueError("the count must grow with the line delay's error")
+    return int(np.clip(np.floor(counts / counts_per_unit), 1, largest))
+
+
+def update_means(updates, times, values):
+    """Mean of the values in every interval between successive updates; an empty interval is an error."""
+    updates, times, values = (np.asarray(array, float) for array in (updates, times, values))
+    if len(updates) < 2 or np.any(np.diff(updates) <= 0):
+        raise ValueError("the updates must be at least two rising times")
+    return np.array([mean_in_window(times, values, start, stop) for start, stop in zip(updates[:-1], updates[1:])])
+
+
+def response_area(errors, final):
+    """Area between a step response and its final value, in error units times updates."""
+    errors = np.asarray(errors, float)
+    if len(errors) == 0 or not np.all(np.isfinite(errors)) or not np.isfinite(final):
+        raise ValueError("a response needs finite errors")
+    return float(np.sum(errors - final))
+
+
+def model_error_pct(model_area, transistor_area):
+    """Model against transistors on the area of the phase-step response, in percent of the transistors'."""
+    if not (np.isfinite(model_area) and np.isfinite(transistor_area)) or transistor_area == 0:
+        raise ValueError("the transistor response has no area to compare against")
+    return float(abs(model_area - transistor_area) / abs(transistor_area) * 100)
+
+
+def settle_update(flags, fines, span=2):
+    """First update from which the lock flag stays high and fine stays within `span` units to the end."""
+    flags, fines = np.asarray(flags, bool), np.asarray(fines, float)
+    if len(flags) != len(fines) or len(flags) == 0:
+        raise ValueError("settling needs the flag and the fine code at every update")
+    for first in range(len(flags)):
+        if np.all(flags[first:]) and np.ptp(fines[first:]) <= span:
+            return first
+    raise ValueError("the response never settles")
+
+
+def coarse_step_units(coarse, bit_ps, fine_unit_ps):
+    """Coarse step from a code to the next one up (down from 31) in fine units, from the bits' delays."""
+    bit_ps = np.asarray(bit_ps, float)
+    if len(bit_ps) != 5 or np.any(bit_ps <= 0) or not fine_unit_ps > 0:
+        raise ValueError("five positive bit delays and a positive fine unit are needed")
+    if not 0 <= coarse <= 31:
+        raise ValueError(f"coarse {coarse} is outside 0 to 31")
+    low, high = (coarse, coarse + 1) if coarse < 31 else (30, 31)
+
+    def delay(code):
+        return sum(bit_ps[bit] for bit in range(5) if code >> bit & 1)
+    return float((delay(high) - delay(low)) / fine_unit_ps)

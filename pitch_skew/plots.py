@@ -10,6 +10,7 @@ import numpy as np
 from pitch_skew import loop, waves
 
 ROW = re.compile(r"^\s+(\d+)\s+([-0-9.]+)\s+([-0-9.]+)\s*$")
+RESPONSE = re.compile(r"^\s*(\d+)\s+([-+0-9.]+)\s+([-+0-9.]+)\s+(\d+)\s*$")
 
 
 def line_table(log):
@@ -19,6 +20,41 @@ def line_table(log):
     if len(table) != 32:
         raise ValueError(f"{log}: {len(table)} coarse codes in the delay table, not 32")
     return table
+
+
+def response_table(log):
+    """Update, transistor and model phase error of the phase-step response, from the loop bench's log."""
+    lines = Path(log).read_text().splitlines()
+    heads = [index for index, line in enumerate(lines) if line.startswith("update  transistors  model")]
+    if len(heads) != 1:
+        raise ValueError(f"{log}: {len(heads)} phase-step tables, not 1")
+    rows = []
+    for line in lines[heads[0] + 1:]:
+        found = RESPONSE.match(line)
+        if not found:
+            break
+        rows.append([float(value) for value in found.groups()[:3]])
+    if len(rows) < 4 or [row[0] for row in rows] != list(range(len(rows))):
+        raise ValueError(f"{log}: the phase-step table is short or out of order")
+    return np.array(rows)
+
+
+def step_response(log, corner, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    table = response_table(log)
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.step(table[:, 0], table[:, 1], where="post", label="transistors (loop bench)")
+    axes.step(table[:, 0], table[:, 2], where="post", linestyle="--", label="model (fitted at the same corner)")
+    axes.set_xlabel("tracking update")
+    axes.set_ylabel("tap4 phase error (ps)")
+    axes.set_title(f"Phase-step response at 4.0 GHz, {corner}", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
 
 
 def tuning_curves(logs, out):
@@ -90,6 +126,8 @@ def main(argv=None):
     tuning_curves(logs, out / "tuning_curves.png")
     print("plots: lock transient", file=sys.stderr)
     lock_transient(spec / "loop" / "tt", 0.7, out / "lock_transient_tt.png")
+    print("plots: phase-step response", file=sys.stderr)
+    step_response(spec / "loop" / "ss" / "command.log", "ss", out / "step_response_ss.png")
     return 0
 
 

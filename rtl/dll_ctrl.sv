@@ -62,8 +62,12 @@ module dll_ctrl
   logic [1:0]  slew_last_q, slew_last_d;
   logic [3:0]  sat_run_q, sat_run_d;
   logic [4:0]  lock_run_q, lock_run_d;
+  logic [OUTSIDE_SPAN-1:0] outside_q, outside_d, outside_next;
   sign_t       sign_q, sign_d;
   logic        seen_tap_q, seen_tap_d;
+  logic        probe_q, probe_d;
+  logic [4:0]  first_sample_q, first_sample_d;
+  logic [5:0]  probe_sum_q, probe_sum_d;
   logic        full_test_q, full_test_d;
   logic        short_window_q, short_window_d;
   logic        lock_seen_q, lock_seen_d;
@@ -139,6 +143,8 @@ module dll_ctrl
   logic [4:0]        hold;
   sign_t             sample_sign;
   logic              search_done;
+  logic [5:0]        sample_sum;
+  logic              at_edge;
   logic [9:0]        cal_total;
   logic              restart;
   logic              track_only, calibrate, write_enable;
@@ -155,12 +161,17 @@ module dll_ctrl
   assign window      = $signed({2'b00, lockwin_q[7:4], 4'b0000});
   assign in_window   = error <= window && error >= -window;
   assign hold        = short_window_q ? 5'(RELOCK_HOLD) : {1'b0, lockwin_q[3:0]} + 5'd1;
+  assign outside_next = {outside_q[OUTSIDE_SPAN-2:0], !in_window};
 
   // The search runs before calibration, so it takes its sign from the mid count
   always_comb
     if (count > SEARCH_MID)      sample_sign = SIGN_TAP;
     else if (count < SEARCH_MID) sample_sign = SIGN_INPUT;
     else                         sample_sign = SIGN_NONE;
+
+  // Sum of the two samples at a code, and a reading near an edge but not tap leading
+  assign sample_sum = {1'b0, first_sample_q} + {1'b0, count};
+  assign at_edge    = !(sign_q == SIGN_TAP && sample_sign == SIGN_TAP) && sample_sum != 6'd0;
 
   assign cal_total   = cal_sum_q + {5'b0, count};
 
@@ -181,8 +192,12 @@ module dll_ctrl
     slew_last_d    = 2'b00;
     sat_run_d      = 4'd0;
     lock_run_d     = lock_run_q;
+    outside_d      = outside_q;
     sign_d         = sign_q;
     seen_tap_d     = seen_tap_q;
+    probe_d        = probe_q;
+    first_sample_d = first_sample_q;
+    probe_sum_d    = probe_sum_q;
     full_test_d    = full_test_q;
     short_window_d = short_window_q;
     lock_seen_d    = lock_seen_q;
@@ -209,6 +224,7 @@ module dll_ctrl
           end else begin
             state_d     = ST_SEARCH;
             seen_tap_d  = 1'b0;
+            probe_d     = 1'b0;
             full_test_d = 1'b0;
           end
         end
@@ -237,10 +253,25 @@ module dll_ctrl
       // Two settling updates and two samples at every code
       ST_SEARCH: begin
         timer_d = timer_q + 6'd1;
-        if (timer_q == 6'd2) sign_d = sample_sign;
+        if (timer_q == 6'd2) begin
+          sign_d         = sample_sign;
+          first_sample_d = count;
+        end
         if (timer_q == 6'd3) begin
           timer_d = 6'd0;
-          if (full_test_q) begin
+
+          // Judge the probe at coarse 0
+          // A count that rose with the probe's delay lies at the start of the
+          // tap-leading band, and one that did not lies just past one period.
+          if (probe_q) begin
+            probe_d = 1'b0;
+            fine_d  = 6'd0;
+            if (sample_sum > probe_sum_q) coarse_d = coarse_q + 5'd1;
+            else begin
+              search_fail_d = 1'b1;
+              state_d       = ST_IDLE;
+            end
+          end else if (full_test_q) begin
             if (sign_q == SIGN_INPUT && sample_sign == SIGN_INPUT) begin
               search_done = 1'b1;
             end else begin
@@ -250,6 +281,11 @@ module dll_ctrl
           end else if (sign_q == SIGN_INPUT && sample_sign == SIGN_INPUT && seen_tap_q) begin
             search_done = 1'b1;
             coarse_d    = coarse_q - 5'd1;
+          end else if (coarse_q == 5'd0 && at_edge) begin
+            // Probe the direction of a count that is neither tap leading nor 0
+            probe_d     = 1'b1;
+            probe_sum_d = sample_sum;
+            fine_d      = PROBE_FINE;
           end else begin
             if (sign_q == sample_sign && sample_sign != SIGN_NONE)
               seen_tap_d = sample_sign == SIGN_TAP;
@@ -299,6 +335,13 @@ module dll_ctrl
             short_window_d = 1'b0;
           end
         end else begin
+          lock_run_d = 5'd0;
+        end
+
+        // Drop lock on repeated counts outside the window
+        outside_d = outside_next;
+        if (locked_q && $countones(outside_d) >= OUTSIDE_LIMIT) begin
+          locked_d   = 1'b0;
           lock_run_d = 5'd0;
         end
 
@@ -445,8 +488,12 @@ module dll_ctrl
       slew_last_q    <= 2'b00;
       sat_run_q      <= 4'd0;
       lock_run_q     <= 5'd0;
+      outside_q      <= '0;
       sign_q         <= SIGN_NONE;
       seen_tap_q     <= 1'b0;
+      probe_q        <= 1'b0;
+      first_sample_q <= 5'd0;
+      probe_sum_q    <= 6'd0;
       full_test_q    <= 1'b0;
       short_window_q <= 1'b0;
       lock_seen_q    <= 1'b0;
@@ -476,8 +523,12 @@ module dll_ctrl
       slew_last_q    <= state_d == ST_TRACK ? slew_last_d : 2'b00;
       sat_run_q      <= state_d == ST_TRACK ? sat_run_d : 4'd0;
       lock_run_q     <= lock_run_d;
+      outside_q      <= locked_d && state_d == ST_TRACK ? outside_d : '0;
       sign_q         <= sign_d;
       seen_tap_q     <= seen_tap_d;
+      probe_q        <= probe_d;
+      first_sample_q <= first_sample_d;
+      probe_sum_q    <= probe_sum_d;
       full_test_q    <= full_test_d;
       short_window_q <= short_window_d;
       lock_seen_q    <= lock_seen_d;

@@ -19,11 +19,14 @@ package dll_ctrl_pkg;
   localparam int CTRL_MANUAL    = 3;
 
   // Reset values
+  // GAIN holds shift 5, because shift 4 puts the closed-loop bandwidth at
+  // 50 to 79 MHz at tt and ss. STEP is the coarse step of the transistor line
+  // at its lock codes, 19.5 to 21.2 fine units.
   localparam logic [3:0] CTRL_RESET    = 4'h0;
   localparam logic [7:0] ZERO_RESET    = 8'h80;
-  localparam logic [7:0] GAIN_RESET    = 8'h24;
+  localparam logic [7:0] GAIN_RESET    = 8'h25;
   localparam logic [7:0] LOCKWIN_RESET = 8'h6f;
-  localparam logic [5:0] STEP_RESET    = 6'd24;
+  localparam logic [5:0] STEP_RESET    = 6'd20;
 
   // Sequencer timing in updates
   localparam int FINE_FULL     = 32;
@@ -34,8 +37,17 @@ package dll_ctrl_pkg;
   localparam int RELOCK_HOLD   = 4;
   localparam int LOSS_RUN      = 8;
 
+  // Drop lock on this many counts outside the window in the last OUTSIDE_SPAN updates
+  localparam int OUTSIDE_SPAN  = 8;
+  localparam int OUTSIDE_LIMIT = 3;
+
   // Coarse search sign threshold
   localparam logic [4:0] SEARCH_MID = 5'd8;
+
+  // Fine code of the search's direction probe at coarse 0
+  // Half of full fine (8 to 23 ps over the corners) stays inside the
+  // tap-leading band, which is as wide as the margin to the input fall.
+  localparam logic [5:0] PROBE_FINE = 6'd16;
 
   // Start the accumulator at one half so that the first carry needs half a
   // fine unit of error in either direction.

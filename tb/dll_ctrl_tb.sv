@@ -21,14 +21,43 @@ module dll_ctrl_tb;
 
   dll_ctrl dut (.*);
 
+  // Hand-set line and detector
+  logic [15:0] hand_pd;
+
   dll_loop_model model (
     .ck_div  (ck_div),
     .coarse  (coarse),
     .fine    (fine),
     .line_en (line_en),
     .cal     (cal),
-    .pd      (pd)
+    .pd      (hand_pd)
   );
+
+  // Line and detector fitted to one corner
+  real         fit_period_ps = 250.0;
+  real         line_delay_ps;
+  logic        line_running;
+  logic [15:0] fit_pd;
+  bit          use_fit = 1'b0;
+
+  dll_line_model line (
+    .coarse   (coarse),
+    .fine     (fine),
+    .line_en  (line_en),
+    .delay_ps (line_delay_ps),
+    .running  (line_running)
+  );
+
+  dll_detector_model detector (
+    .ck_div    (ck_div),
+    .period_ps (fit_period_ps),
+    .delay_ps  (line_delay_ps),
+    .running   (line_running),
+    .cal       (cal),
+    .pd        (fit_pd)
+  );
+
+  assign pd = use_fit ? fit_pd : hand_pd;
 
   // Controller clock at one eighth of the input rate
   // A stopped clock finishes its high phase and stays low.
@@ -45,9 +74,15 @@ module dll_ctrl_tb;
   int    case_failures;
   string case_name;
 
+  // Count bad codes and steps over the whole case, across every restart in it
+  int code_errors = 0;
+
   task automatic begin_case(input string name);
     case_name     = name;
     case_failures = 0;
+    model.errors  = 0;
+    line.errors   = 0;
+    code_errors   = 0;
     $display("case %s", name);
   endtask
 
@@ -60,6 +95,8 @@ module dll_ctrl_tb;
 
   task automatic end_case();
     if (model.errors != 0) check(1'b0, $sformatf("model saw %0d bad codes", model.errors));
+    if (line.errors != 0) check(1'b0, $sformatf("line model saw %0d bad codes or steps", line.errors));
+    if (code_errors != 0) check(1'b0, $sformatf("%0d code range or step errors", code_errors));
     if (case_failures == 0) begin
       cases_passed++;
       $display("  pass");
@@ -95,10 +132,128 @@ module dll_ctrl_tb;
     return $countones(fine);
   endfunction
 
-  function automatic real distance_ps(input real target_ps);
-    real difference = model.phase_error_ps - target_ps;
+  // Figures of whichever line and detector drive pd
+  function automatic real phase_error_ps();
+    return use_fit ? line_delay_ps - fit_period_ps : model.phase_error_ps;
+  endfunction
+
+  function automatic real code_delay_ps();
+    return use_fit ? line.code_delay(coarse, $countones(fine)) : model.code_delay_ps;
+  endfunction
+
+  function automatic real fine_unit_ps();
+    return use_fit ? line.fine_unit_ps : model.fine_unit_ps;
+  endfunction
+
+  function automatic int sampled_count();
+    return $countones(pd);
+  endfunction
+
+  // Phase error at which the count equals ZERO
+  // Count k holds between the k-th and (k+1)-th threshold, so its phase error is taken in the middle of that
+  // step, and a fractional ZERO is interpolated between the steps either side.
+  function automatic real target_ps();
+    real sorted [16];
+    real swap;
+    real zero;
+    real lower, upper;
+    int  step;
+    if (!use_fit) return model.median_threshold();
+    foreach (sorted[i]) sorted[i] = detector.threshold_ps[i];
+    for (int i = 0; i < 16; i++)
+      for (int j = 0; j < 15 - i; j++)
+        if (sorted[j] > sorted[j + 1]) begin
+          swap          = sorted[j];
+          sorted[j]     = sorted[j + 1];
+          sorted[j + 1] = swap;
+        end
+    zero = dut.zero_q / 16.0;
+    if (zero < 1.0) zero = 1.0;
+    if (zero > 15.0) zero = 15.0;
+    step  = $rtoi(zero);
+    if (step > 14) step = 14;
+    lower = (sorted[step - 1] + sorted[step]) / 2.0;
+    upper = (sorted[step] + sorted[step + 1]) / 2.0;
+    return -(lower + (upper - lower) * (zero - step));
+  endfunction
+
+  function automatic real distance_ps(input real target);
+    real difference = phase_error_ps() - target;
     return difference < 0.0 ? -difference : difference;
   endfunction
+
+  // Check the codes at every update
+  // Codes are read on the falling edge, half an update after they change, and
+  // GAIN and STEP are kept from the edge before, when the step was computed.
+  bit     have_last = 1'b0;
+  int     last_coarse;
+  int     last_units;
+  int     last_shift;
+  int     last_slew;
+  int     last_step;
+  real    last_delay_ps;
+  state_t last_state;
+
+  function automatic void code_error(input string what);
+    code_errors++;
+    $display("  code error: %s", what);
+  endfunction
+
+  always @(negedge ck_div) begin
+    int  units_now;
+    int  coarse_change;
+    int  fine_change;
+    int  code_change;
+    int  bound;
+    real delay_now_ps;
+    if ((^{coarse, fine}) === 1'bx || (^dut.fine_q) === 1'bx) begin
+      have_last = 1'b0;
+    end else begin
+      units_now    = $countones(fine);
+      delay_now_ps = code_delay_ps();
+
+      // Range of the fine register and its thermometer code
+      if (dut.fine_q > 6'd32 || units_now != int'(dut.fine_q))
+        code_error($sformatf("fine register %0d against %0d thermometer units", dut.fine_q, units_now));
+
+      // Tracking steps
+      if (have_last && last_state == ST_TRACK && dut.state_q == ST_TRACK) begin
+        coarse_change = int'(coarse) - last_coarse;
+        fine_change   = units_now - last_units;
+        code_change   = coarse_change * last_step + fine_change;
+        bound         = (16 >> last_shift) + 1;
+        if (last_slew > bound) bound = last_slew;
+        if (coarse_change < -1 || coarse_change > 1)
+          code_error($sformatf("coarse moved from %0d to %0d in one update", last_coarse, coarse));
+        if (code_change > bound || code_change < -bound)
+          code_error($sformatf("step of %0d units from coarse %0d fine %0d, at most %0d allowed",
+                               code_change, last_coarse, last_units, bound));
+        if (coarse_change != 0 && (code_change == 0 || (code_change > 0) != (coarse_change > 0)))
+          code_error($sformatf("handover from coarse %0d fine %0d against the step", last_coarse, last_units));
+        if ((code_change > 0 && delay_now_ps <= last_delay_ps) ||
+            (code_change < 0 && delay_now_ps >= last_delay_ps))
+          code_error($sformatf("step of %0d units from coarse %0d fine %0d moved the delay by %.2f ps",
+                               code_change, last_coarse, last_units, delay_now_ps - last_delay_ps));
+      end
+
+      // Search steps
+      if (have_last && last_state == ST_SEARCH && dut.state_q == ST_SEARCH) begin
+        if (int'(coarse) < last_coarse || int'(coarse) > last_coarse + 1 ||
+            (int'(coarse) == last_coarse && delay_now_ps < last_delay_ps))
+          code_error($sformatf("search stepped from coarse %0d fine %0d to coarse %0d fine %0d",
+                               last_coarse, last_units, coarse, units_now));
+      end
+
+      have_last     = 1'b1;
+      last_coarse   = int'(coarse);
+      last_units    = units_now;
+      last_shift    = int'(dut.gain_q[2:0]);
+      last_slew     = dut.gain_q[7:4] == 4'd0 ? 1 : int'(dut.gain_q[7:4]);
+      last_step     = int'(dut.step_q);
+      last_delay_ps = delay_now_ps;
+      last_state    = dut.state_q;
+    end
+  end
 
   // Reset the controller and put the model back to its defaults
   task automatic restart(input real period_ps, input real delay0_ps = 140.0,
@@ -119,10 +274,13 @@ module dll_ctrl_tb;
     model.path_skew_ps   = 0.0;
     model.forced_count   = -1;
     model.draw(seed);
+    use_fit              = 1'b0;
+    fit_period_ps        = period_ps;
+    line.drift_ps        = 0.0;
+    line.refresh();
     updates(3);
     @(negedge ck_div) rst_n = 1'b1;
     updates(3);
-    model.errors = 0;
   endtask
 
   task automatic track_from(input int coarse_code, input int fine_code,
@@ -163,9 +321,9 @@ module dll_ctrl_tb;
     window = 16 * int'(dut.lockwin_q[7:4]);
     for (int i = 0; i < n; i++) begin
       updates(1);
-      sum_ps += model.phase_error_ps;
+      sum_ps += phase_error_ps();
       if (!locked) dropped++;
-      difference = model.count * 16 - int'(dut.zero_q);
+      difference = sampled_count() * 16 - int'(dut.zero_q);
       if (difference > window || -difference > window) outside++;
     end
     mean_ps = sum_ps / n;
@@ -193,76 +351,118 @@ module dll_ctrl_tb;
                     when, coarse, units(), coarse_code, fine_code));
   endtask
 
-  // Fit the threshold spread to a detector gain
-  // The arbiter bench takes the gain from the counts at -1 and +1 ps of tap4
-  // offset, so the spread is set to put the same number of the seed's
-  // thresholds within 1 ps of zero offset.
-  function automatic real fit_spread(input real kpd_counts_per_ps, input int seed);
-    real magnitude [16];
-    real inner;
-    real outer;
-    int  near;
-    int  rank;
-    model.spread_ps = 1.0;
-    model.draw(seed);
-    for (int i = 0; i < 16; i++)
-      magnitude[i] = model.threshold_ps[i] < 0.0 ? -model.threshold_ps[i] : model.threshold_ps[i];
+  // Read one corner's fit into the line and detector models
+  // Every key must be present once with its number of values, so that a
+  // garbled file fails the case instead of running on defaults.
+  string fit_words [$];
+  int    fit_lock_coarse;
+  int    fit_lock_fine;
 
-    // Place 1 ps between the near-th and the next threshold from zero
-    near = $rtoi(2.0 * kpd_counts_per_ps + 0.5);
-    if (near < 1) near = 1;
-    if (near > 15) near = 15;
-    for (int i = 0; i < 16; i++) begin
-      rank = 0;
-      for (int j = 0; j < 16; j++) rank += magnitude[j] < magnitude[i];
-      if (rank == near - 1) inner = magnitude[i];
-      if (rank == near) outer = magnitude[i];
-    end
-    return 2.0 / (inner + outer);
-  endfunction
-
-  // Set the model to one corner's transistor figures
-  // Line delay at coarse 0 and fine 0, coarse step in ps (coarse step in fine
-  // units times the fine unit) and fine unit come from the line bench, and the
-  // detector gain from the arbiter bench, all in the sign-off run of commit 1cc29e9.
-  task automatic use_corner(input string corner);
-    real kpd;
-    if (corner == "tt") begin
-      model.delay0_ps      = 161.8;
-      model.coarse_step_ps = 20.2 * 0.85;
-      model.fine_unit_ps   = 0.85;
-      kpd                  = 5.5;
-    end else if (corner == "ss") begin
-      model.delay0_ps      = 242.9;
-      model.coarse_step_ps = 19.9 * 1.41;
-      model.fine_unit_ps   = 1.41;
-      kpd                  = 4.5;
-    end else begin
-      model.delay0_ps      = 109.2;
-      model.coarse_step_ps = 20.4 * 0.50;
-      model.fine_unit_ps   = 0.50;
-      kpd                  = 5.5;
-    end
-    model.spread_ps = fit_spread(kpd, 1);
-    model.draw(1);
-  endtask
-
-  // Code of one period with fine nearest mid-range, as the loop bench picks it
-  task automatic period_code(output int coarse_code, output int fine_code);
-    real best = 1.0e9;
-    real units_needed;
-    real from_mid;
-    coarse_code = 0;
-    fine_code   = 0;
-    for (int c = 0; c < 32; c++) begin
-      units_needed = (model.period_ps - model.delay0_ps - c * model.coarse_step_ps) / model.fine_unit_ps;
-      from_mid     = units_needed < 16.0 ? 16.0 - units_needed : units_needed - 16.0;
-      if (units_needed >= 0.0 && units_needed <= 32.0 && from_mid < best) begin
-        best        = from_mid;
-        coarse_code = c;
-        fine_code   = $rtoi(units_needed + 0.5);
+  // Split a line into words, and give none for a comment line
+  // Tab, line feed and carriage return are compared by code, because Icarus
+  // reads the escape \r in a string literal as the letter r.
+  function automatic int split_words(input string text);
+    int  start = -1;
+    byte letter;
+    fit_words.delete();
+    for (int i = 0; i <= text.len(); i++) begin
+      letter = i < text.len() ? text[i] : " ";
+      if (letter == "#" && fit_words.size() == 0 && start < 0) return 0;
+      if (letter == " " || letter == 8'd9 || letter == 8'd10 || letter == 8'd13) begin
+        if (start >= 0) fit_words.push_back(text.substr(start, i - 1));
+        start = -1;
+      end else if (start < 0) begin
+        start = i;
       end
     end
+    return fit_words.size();
+  endfunction
+
+  task automatic word_value(input string word, output real value, output bit ok);
+    string rest;
+    ok = $sscanf(word, "%f%s", value, rest) == 1;
+  endtask
+
+  task automatic load_fit(input string corner, output bit ok);
+    string path;
+    string text;
+    string key;
+    string keys [12] = '{"corner", "lock_coarse", "lock_fine", "delay_lock_ps", "bit_ps", "fine_unit_ps",
+                         "delay_min_ps", "delay_max_ps", "drift_ps", "drift_temp_c", "thresholds_ps",
+                         "cal_count"};
+    int    sizes [12] = '{1, 1, 1, 1, 5, 1, 1, 1, 1, 1, 16, 1};
+    int    found [12] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
+    real   values [16];
+    int    fd;
+    int    number = 0;
+    int    which;
+    int    faults = 0;
+    string word;
+    real   value;
+    bit    number_ok;
+    path = {"tests/cases/fit_", corner, ".txt"};
+    fd   = $fopen(path, "r");
+    if (fd == 0) begin
+      check(1'b0, $sformatf("%s cannot be read", path));
+      ok = 1'b0;
+      return;
+    end
+    while ($fgets(text, fd) != 0) begin
+      number++;
+      if (split_words(text) == 0) continue;
+      key   = fit_words[0];
+      which = -1;
+      foreach (keys[k]) if (keys[k] == key) which = k;
+      if (which < 0 || found[which] != 0 || fit_words.size() != sizes[which] + 1) begin
+        faults++;
+        $display("  %s line %0d: unknown, repeated or wrongly sized key %s", path, number, key);
+        continue;
+      end
+      found[which]++;
+
+      // Check the corner name, and every other value as a number
+      if (key == "corner") begin
+        if (fit_words[1] != corner) begin
+          faults++;
+          $display("  %s line %0d: corner %s", path, number, fit_words[1]);
+        end
+        continue;
+      end
+      for (int i = 0; i < sizes[which]; i++) begin
+        word = fit_words[i + 1];
+        word_value(word, value, number_ok);
+        values[i] = value;
+        if (!number_ok) begin
+          faults++;
+          $display("  %s line %0d: %s is not a number", path, number, word);
+        end
+      end
+
+      // Load the models
+      if (key == "lock_coarse") fit_lock_coarse = $rtoi(values[0]);
+      else if (key == "lock_fine") fit_lock_fine = $rtoi(values[0]);
+      else if (key == "delay_lock_ps") line.delay_lock_ps = values[0];
+      else if (key == "bit_ps") for (int b = 0; b < 5; b++) line.bit_ps[b] = values[b];
+      else if (key == "fine_unit_ps") line.fine_unit_ps = values[0];
+      else if (key == "thresholds_ps") for (int i = 0; i < 16; i++) detector.threshold_ps[i] = values[i];
+      else if (key == "cal_count") detector.cal_count = values[0];
+    end
+    $fclose(fd);
+    foreach (found[k])
+      if (found[k] == 0) begin
+        faults++;
+        $display("  %s lacks %s", path, keys[k]);
+      end
+    line.lock_coarse = fit_lock_coarse;
+    line.refresh();
+    ok = faults == 0;
+    check(ok, $sformatf("%s holds %0d faults", path, faults));
+  endtask
+
+  // Drive pd from one corner's fitted line and detector
+  task automatic use_corner(input string corner, output bit ok);
+    load_fit(corner, ok);
+    use_fit = ok;
   endtask
 
   // Cases
@@ -287,7 +487,7 @@ module dll_ctrl_tb;
 
   task automatic case_registers();
     logic [7:0] data;
-    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h24, 8'h6f, 8'h18};
+    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h25, 8'h6f, 8'h14};
     begin_case("register reset values and writes");
     restart(250.0);
     for (int addr = 0; addr < 8; addr++) begin
@@ -421,13 +621,13 @@ module dll_ctrl_tb;
     updates(2);
     expect_codes(10, 32, "rising to full fine");
     updates(1);
-    expect_codes(11, 9, "handover up");
+    expect_codes(11, 13, "handover up");
     restart(250.0);
     forced_track(10, 2, 7, 8'h40);
     updates(2);
     expect_codes(10, 0, "falling to fine 0");
     updates(1);
-    expect_codes(9, 23, "handover down");
+    expect_codes(9, 19, "handover down");
     restart(250.0);
     forced_track(31, 31, 9, 8'h40);
     updates(3);
@@ -462,6 +662,96 @@ module dll_ctrl_tb;
     write_reg(ADDR_STATUS, 8'h00);
     read_reg(ADDR_STATUS, data);
     check(!data[1], "STATUS write did not clear loss of lock");
+    end_case();
+  endtask
+
+  // Force one detector sample, and return once the controller has acted on it
+  task automatic outlier(input int forced);
+    model.forced_count = forced;
+    updates(1);
+    model.forced_count = -1;
+    updates(1);
+  endtask
+
+  task automatic case_window_outliers();
+    int waited;
+    logic [7:0] data;
+    begin_case("counts outside the window, 2 in 8 updates keep lock, 3 drop it");
+    restart(250.0);
+    track_from(9, 10);
+    wait_lock(100, waited);
+    check(locked, "no lock before the test");
+
+    // Unsaturated outliers, so that no slew can act
+    outlier(15);
+    updates(2);
+    outlier(1);
+    updates(2);
+    check(locked, "lock dropped on 2 outliers 4 updates apart");
+    outlier(15);
+    check(locked, "lock dropped on 2 outliers in the last 8 updates");
+    outlier(1);
+    check(!locked, "lock kept on 3 outliers in the last 8 updates");
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "outliers set the loss-of-lock flag");
+    wait_lock(40, waited);
+    $display("  lock qualified again %0d updates later", waited);
+    check(locked, "no lock after the outliers");
+    end_case();
+  endtask
+
+  // Lock on one corner's fit, then raise the gain and step the phase so that the loop cycles
+  task automatic case_gain_cycle(input string corner, input logic [7:0] gain);
+    int  waited;
+    int  fell = -1;
+    int  slews = 0;
+    int  low;
+    int  high;
+    int  relocked = 0;
+    real error_low_ps = 1.0e9;
+    real error_high_ps = -1.0e9;
+    int  count_low = 16;
+    int  count_high = 0;
+    bit  fitted;
+    begin_case($sformatf("%s fit, lock, then GAIN %h and a 2 ps step make the loop cycle", corner, gain));
+    restart(250.0);
+    use_corner(corner, fitted);
+    if (!fitted) begin
+      end_case();
+      return;
+    end
+    track_from(fit_lock_coarse, fit_lock_fine);
+    wait_lock(100, waited);
+    check(locked, "no lock before the gain step");
+    write_reg(ADDR_GAIN, gain);
+    line.drift_ps = 2.0;
+    line.refresh();
+
+    // Let the cycle build up, then watch it for 32 updates
+    for (int i = 0; i < 32; i++) begin
+      if (fell < 0) slews += |dut.slewed;
+      updates(1);
+      if (!locked && fell < 0) fell = i + 1;
+    end
+    if (fell < 0) $display("  lock still high 32 updates after the write, after %0d slews", slews);
+    else $display("  lock fell %0d updates after the write, after %0d slews", fell, slews);
+    check(fell >= 0, "lock kept as the cycle built up");
+    low  = units();
+    high = units();
+    for (int i = 0; i < 32; i++) begin
+      updates(1);
+      relocked += locked;
+      if (units() < low) low = units();
+      if (units() > high) high = units();
+      if (phase_error_ps() < error_low_ps) error_low_ps = phase_error_ps();
+      if (phase_error_ps() > error_high_ps) error_high_ps = phase_error_ps();
+      if (sampled_count() < count_low) count_low = sampled_count();
+      if (sampled_count() > count_high) count_high = sampled_count();
+    end
+    $display("  next 32 updates: fine %0d to %0d, phase error %.2f to %.2f ps, count %0d to %0d, locked in %0d",
+             low, high, error_low_ps, error_high_ps, count_low, count_high, relocked);
+    check(high - low > 2, "the loop did not cycle");
+    check(relocked == 0, $sformatf("locked high in %0d updates of the cycle", relocked));
     end_case();
   endtask
 
@@ -602,29 +892,30 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
-  // Track-only start off lock on one corner's figures, as the transistor loop starts
+  // Track-only start off lock on one corner's fit, as the transistor loop starts
   task automatic case_corner_start(input string corner, input int offset);
     int waited;
-    int coarse_code;
-    int fine_code;
     int low;
     int high;
     int dropped = 0;
     int moved = 0;
-    int near;
+    int near = 0;
     real sum_ps = 0.0;
     real mean_ps;
-    begin_case($sformatf("%s figures, track-only start %0d units off", corner, offset));
+    bit fitted;
+    begin_case($sformatf("%s fit, track-only start %0d units off", corner, offset));
     restart(250.0);
-    use_corner(corner);
-    period_code(coarse_code, fine_code);
-    near = 0;
-    for (int i = 0; i < 16; i++) near += model.threshold_ps[i] > -1.0 && model.threshold_ps[i] < 1.0;
-    $display("  unit %.2f ps, spread %.2f ps, %.1f counts/ps within 1 ps, period code coarse %0d fine %0d",
-             model.fine_unit_ps, model.spread_ps, near / 2.0, coarse_code, fine_code);
-    track_from(coarse_code, fine_code + offset, 8'h80, GAIN_RESET, 8'h63);
+    use_corner(corner, fitted);
+    if (!fitted) begin
+      end_case();
+      return;
+    end
+    for (int i = 0; i < 16; i++) near += detector.threshold_ps[i] > -1.0 && detector.threshold_ps[i] < 1.0;
+    $display("  unit %.3f ps, %.1f counts/ps within 1 ps, lock code coarse %0d fine %0d",
+             fine_unit_ps(), near / 2.0, fit_lock_coarse, fit_lock_fine);
+    track_from(fit_lock_coarse, fit_lock_fine + offset, 8'h80, GAIN_RESET, 8'h63);
     wait_state(ST_TRACK, 10, waited);
-    $display("  start phase error %.2f ps", model.phase_error_ps);
+    $display("  start phase error %.2f ps", phase_error_ps());
     wait_lock(60, waited);
     $display("  locked after %0d updates at coarse %0d fine %0d", waited, coarse, units());
     check(locked, "no lock within 60 updates");
@@ -634,21 +925,49 @@ module dll_ctrl_tb;
     high = units();
     for (int i = 0; i < 32; i++) begin
       updates(1);
-      sum_ps += model.phase_error_ps;
+      sum_ps += phase_error_ps();
       dropped += !locked;
-      moved += coarse != 5'(coarse_code);
+      moved += coarse != 5'(fit_lock_coarse);
       if (units() < low) low = units();
       if (units() > high) high = units();
     end
     mean_ps = sum_ps / 32.0;
     $display("  held 32 updates: fine %0d to %0d, mean phase error %.2f ps (target %.2f ps)",
-             low, high, mean_ps, model.median_threshold());
+             low, high, mean_ps, target_ps());
     check(dropped == 0, $sformatf("locked dropped in %0d of 32 updates", dropped));
     check(moved == 0, "coarse moved while locked");
     check(high - low <= 2, $sformatf("fine moved over %0d units while locked", high - low));
-    check(mean_ps > model.median_threshold() - model.fine_unit_ps &&
-          mean_ps < model.median_threshold() + model.fine_unit_ps,
+    check(mean_ps > target_ps() - fine_unit_ps() && mean_ps < target_ps() + fine_unit_ps(),
           $sformatf("mean phase error %.2f ps", mean_ps));
+    end_case();
+  endtask
+
+  // Cold start with calibration on one corner's fit
+  task automatic case_cold_fit(input string corner, input real period_ps);
+    int waited;
+    int search_updates;
+    bit fitted;
+    logic [7:0] data;
+    begin_case($sformatf("%s fit, cold start at %.1f GHz", corner, 1000.0 / period_ps));
+    restart(period_ps);
+    use_corner(corner, fitted);
+    if (!fitted) begin
+      end_case();
+      return;
+    end
+    write_reg(ADDR_CTRL, 8'h03);
+    wait_state(ST_CAL, 300, search_updates);
+    $display("  search stopped at coarse %0d fine %0d after %0d updates, delay(0,0) %.1f ps",
+             coarse, units(), search_updates, line.code_delay(5'd0, 0));
+    wait_lock(312 - search_updates, waited);
+    waited += search_updates;
+    read_reg(ADDR_STATUS, data);
+    $display("  cold lock after %0d updates (%.0f ns) at coarse %0d fine %0d, phase error %.2f ps",
+             waited, waited * 8.0 * period_ps / 1000.0, coarse, units(), phase_error_ps());
+    check(locked, "no cold lock within 312 updates");
+    check(data[2], "calibration done not flagged");
+    check(distance_ps(target_ps()) < 2.0, $sformatf("locked %.2f ps from one period", phase_error_ps()));
+    hold_lock(32, target_ps(), fine_unit_ps());
     end_case();
   endtask
 
@@ -692,6 +1011,52 @@ module dll_ctrl_tb;
     end
     $display("  %0d of 11 starts missed lock", wrong);
     check(wrong == 0, "cold start did not lock at the top of the range");
+    end_case();
+  endtask
+
+  // Start a line just past one period, which reads as a line under half a period
+  // A fitted line is moved by its drift, so that delay(0,0) takes the value asked for.
+  task automatic case_two_periods(input string corner, input real delay0_ps);
+    int ever_locked = 0;
+    int tracked = 0;
+    int waited = 0;
+    int first_count = -1;
+    int probe_count = -1;
+    string label = "hand-set line";
+    bit fitted;
+    logic [7:0] data;
+    if (corner != "") label = {corner, " fit"};
+    begin_case($sformatf("%s, cold start at 4.0 GHz, delay(0,0) %.1f ps past one period", label, delay0_ps));
+    restart(250.0, delay0_ps);
+    if (corner != "") begin
+      use_corner(corner, fitted);
+      if (!fitted) begin
+        end_case();
+        return;
+      end
+      line.drift_ps = delay0_ps - line.code_delay(5'd0, 0);
+      line.refresh();
+    end
+    write_reg(ADDR_CTRL, 8'h03);
+    while (waited < 400 && !(waited > 8 && dut.state_q == ST_IDLE)) begin
+      updates(1);
+      waited++;
+      if (dut.state_q == ST_SEARCH && dut.timer_q == 6'd3 && coarse == 5'd0) begin
+        if (dut.probe_q) probe_count = dut.count;
+        else first_count = dut.count;
+      end
+      ever_locked += locked;
+      tracked     += dut.state_q == ST_TRACK;
+    end
+    updates(1);
+    read_reg(ADDR_STATUS, data);
+    if (probe_count < 0) $display("  coarse 0 counts %0d, no probe", first_count);
+    else $display("  coarse 0 counts %0d at fine 0 and %0d at fine %0d", first_count, probe_count, PROBE_FINE);
+    $display("  after %0d updates: state %0d, coarse %0d fine %0d, locked in %0d updates",
+             waited, dut.state_q, coarse, units(), ever_locked);
+    check(data[4], "search failure not flagged");
+    check(ever_locked == 0 && tracked == 0, $sformatf("tracked %0d and locked %0d updates", tracked, ever_locked));
+    check(!line_en, "line left enabled after the search failure");
     end_case();
   endtask
 
@@ -761,11 +1126,12 @@ module dll_ctrl_tb;
     end
     check(blanked == 4, $sformatf("blanked %0d updates", blanked));
     total += blanked;
-    wait_lock(37 - total, waited);
+    wait_lock(100 - total, waited);
     total += waited;
     $display("  relocked %0d updates after release, coarse %0d -> %0d, fine %0d -> %0d",
              total, held_coarse, coarse, $countones(held_fine), units());
-    check(locked, "no relock within 37 updates");
+    check(locked, "no relock within 100 updates");
+    check(total <= 37, $sformatf("relock took %0d updates, against 37", total));
     hold_lock(16, model.median_threshold(), 0.5);
     end_case();
   endtask
@@ -888,13 +1254,24 @@ module dll_ctrl_tb;
     case_phase_step(-5.0);
     case_handover();
     case_loss();
+    case_window_outliers();
+    foreach (corner_names[c]) case_gain_cycle(corner_names[c], 8'h21);
+    case_gain_cycle("tt", 8'h22);
     case_cal_fail(10.0);
     case_cal_fail(-10.0);
     case_cold("cold start at 4.0 GHz", 250.0, 140.2, 9);
     case_cold("cold start at 2.5 GHz", 400.0, 140.2, 21);
     case_cold("cold start at 4.0 GHz, tap leading at code 0", 250.0, 240.2, 0);
     case_cold("cold start at 4.0 GHz, detector path skew 1.6 ps at coarse 0", 250.0, 140.2, 9, 2.2, 2.0, 1.6);
+    foreach (corner_names[c]) begin
+      case_cold_fit(corner_names[c], 250.0);
+      case_cold_fit(corner_names[c], 400.0);
+    end
     case_sweep_short();
+    for (int delay = 250; delay <= 252; delay++) case_two_periods("", real'(delay) + 0.2);
+    for (int delay = 250; delay <= 252; delay++) case_two_periods("ss", real'(delay) + 0.2);
+    case_cold("cold start at 4.0 GHz, delay(0,0) 124.2 ps, input leading but unsaturated at code 0",
+              250.0, 124.2, 10);
     case_sweep_long();
     case_full_fine();
     case_search_fail();

@@ -158,35 +158,74 @@ def test_margin_needs_a_paired_edge(time):
         arbiter.margins(time, fan_a, fan_b, [latch(time, 105e-12, 140e-12, "q")], 180e-12, 250e-12, VDD)
 
 
-# Slope
-
-def test_slope_of_a_known_line():
-    assert arbiter.slope([-1, 0, 1], [12, 8, 4]) == pytest.approx(-4.0)
-    assert arbiter.slope([-2, -1, 0, 1, 2], [4, 6, 8, 10, 12]) == pytest.approx(2.0)
-
-
-def test_slope_needs_two_offsets():
-    with pytest.raises(ValueError):
-        arbiter.slope([1, 1], [3, 4])
-    with pytest.raises(ValueError):
-        arbiter.slope([0, 1], [3])
-    with pytest.raises(ValueError):
-        arbiter.slope([0, 1], [3, float("nan")])
-
-
 # Stimulus
+
+def seconds(word):
+    return float(word[:-1]) * 1e-12 if word.endswith("p") else float(word)
+
+
+def pwl_times(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name))
+    return np.array([seconds(word) for word in line.split("(")[1].rstrip(")").split()[::2]])
+
 
 def test_tap4_source_moves_by_the_programmed_offset():
     groups = [arbiter.Group("a", 250e-12, 0, 0.0, 4), arbiter.Group("b", 250e-12, 0, -5.0, 4)]
     text, starts, owners = arbiter.stimulus(groups)
-    reference = next(line for line in text.splitlines() if line.startswith("Vsrc_ref"))
-    shifted = next(line for line in text.splitlines() if line.startswith("Vsrc_tap4"))
-    times_ref = [float(word) for word in reference.split("(")[1].split()[::2]]
-    times_tap4 = [float(word) for word in shifted.split("(")[1].split()[::2]]
-    difference = np.array(times_tap4) - np.array(times_ref)
-    assert np.allclose(difference[1:33], 0, atol=1e-18)
-    assert np.allclose(difference[33:], -5e-12, atol=1e-18)
+    difference = pwl_times(text, "Vsrc_tap4") - pwl_times(text, "Vsrc_ref")
+
+    # Each cycle is "0 0" then rise, rise end, fall, fall end; the fall moves with the next rise
+    rises = difference[1::4]
+    falls = difference[3::4]
+    assert np.allclose(rises, [0] * 8 + [-5e-12] * 8, atol=1e-18)
+    assert np.allclose(falls, [0] * 7 + [-5e-12] * 9, atol=1e-18)
     assert len(starts) == 16 and list(owners) == [0] * 8 + [1] * 8
+
+
+def test_every_low_time_is_half_a_period():
+    starts = np.array([0.0, 250e-12, 500e-12, 750e-12])
+    shifts = np.array([0.0, -1e-12, -3e-12, 3e-12])
+    times = np.array([seconds(word) for word in arbiter.clock_pwl(starts, np.full(4, 250e-12), shifts).split()[::2]])
+    rises, falls = times[1::4], times[3::4]
+    assert np.allclose(rises, starts + shifts, atol=1e-18)
+    assert np.allclose(rises[1:] - falls[:-1], 125e-12, atol=1e-18)
+
+
+def test_breakpoints_sit_on_whole_picoseconds():
+    assert arbiter.picoseconds(10415e-12) == "10415p"
+    with pytest.raises(ValueError):
+        arbiter.picoseconds(10415.5e-12)
+
+
+def test_sweep_steps_the_lead_once_a_cycle():
+    groups = arbiter.sweep_groups(5, 13, leads=(-1.0, 0.0, 2.0), settle=2)
+    table = arbiter.cycle_table(groups)
+    # A lead is a tap4 edge earlier than the reference, so the source moves the other way
+    assert np.allclose(table["shifts"], [1e-12, 1e-12, 1e-12, 0.0, -2e-12], atol=1e-18)
+    assert list(table["cal"]) == [0] * 5 and list(table["coarse"]) == [5] * 5 and list(table["fine"]) == [13] * 5
+    assert not groups[0].read and groups[1].read
+
+
+def test_fine_lines_follow_each_group():
+    groups = [arbiter.Group("a", 250e-12, 1, 0.0, 0, fine=0, cycles=2),
+              arbiter.Group("b", 250e-12, 1, 0.0, 0, fine=4, cycles=2)]
+    text, starts, _ = arbiter.stimulus(groups)
+    # Fine 4 turns on units 2 and 3 (lead cell loads 0 of either rail) and nothing above
+    switched = {name: pwl_times(text, name) for name in ("Vft0", "Vfc0", "Vft1")}
+    moment = starts[2] + arbiter.CODE_SWITCH
+    assert np.allclose(switched["Vft0"][1:], [moment, moment + 10e-12])
+    assert np.allclose(switched["Vfc0"][1:], switched["Vft0"][1:])
+    assert len(switched["Vft1"]) == 1
+
+
+@pytest.mark.parametrize("group", [arbiter.Group("a", 250e-12, 0, 0.0, 32),
+                                   arbiter.Group("a", 250e-12, 0, 0.0, 4, fine=33),
+                                   arbiter.Group("a", 250e-12, 0, -70.0, 4),
+                                   arbiter.Group("a", 250e-12, 0, 0.0, 4, cycles=0),
+                                   arbiter.Group("a", 250e-12, 0, -2.5, 4)])
+def test_bad_group_is_refused(group):
+    with pytest.raises(ValueError):
+        arbiter.cycle_table([group])
 
 
 def test_cycle_of_finds_the_source_edge():
@@ -219,3 +258,249 @@ def test_least_separation_in_either_order(edges, references):
 def test_least_separation_needs_edges():
     with pytest.raises(ValueError):
         arbiter.least_separation([], [1e-12])
+
+
+# Latch reads
+
+def pulse_pair(time, rise, fall, edge=10e-12):
+    return ramp(time, rise, 0, VDD, edge) - ramp(time, fall, 0, VDD, edge)
+
+
+def deciding(time, rise, fall, won):
+    """Arbiter outputs for one cycle: the loser falls 20 ps after the inputs rise and recovers as they fall."""
+    low = VDD - ramp(time, rise + 20e-12, 0, VDD, 4e-12) + ramp(time, fall, 0, VDD, 4e-12)
+    high = np.full(time.shape, VDD)
+    return (high, low) if won else (low, high)
+
+
+def one_cycle(time, winners, decide_late=None):
+    fan_a = pulse_pair(time, 100e-12, 225e-12)
+    fan_b = pulse_pair(time, 101e-12, 226e-12)
+    arbiters = [deciding(time, 100e-12, 226e-12, won) for won in winners]
+    if decide_late is not None:
+        arbiters[decide_late] = (np.full(time.shape, VDD / 2), np.full(time.shape, VDD / 2))
+    return fan_a, fan_b, arbiters
+
+
+def test_latch_bits_read_the_winners(time):
+    winners = [True, False, False, True, True]
+    fan_a, fan_b, arbiters = one_cycle(time, winners)
+    bits = arbiter.latch_bits(time, fan_a, fan_b, arbiters, 105e-12, 250e-12, VDD)
+    assert list(bits) == winners
+
+
+def test_latch_bits_refuse_an_undecided_arbiter(time):
+    fan_a, fan_b, arbiters = one_cycle(time, [True, False], decide_late=1)
+    with pytest.raises(ValueError):
+        arbiter.latch_bits(time, fan_a, fan_b, arbiters, 105e-12, 250e-12, VDD)
+
+
+def test_latch_bits_need_arbiters(time):
+    fan_a, fan_b, _ = one_cycle(time, [True])
+    with pytest.raises(ValueError):
+        arbiter.latch_bits(time, fan_a, fan_b, [], 105e-12, 250e-12, VDD)
+
+
+# Thresholds
+
+LEADS = np.array([-3.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 3.0])
+
+
+def decisions_for(true_thresholds, leads=LEADS):
+    return np.array([[lead > threshold for threshold in true_thresholds] for lead in leads])
+
+
+def test_thresholds_lie_midway_between_the_leads():
+    found = arbiter.thresholds(LEADS, decisions_for([-2.6, -0.7, 0.2, 1.4, 2.9]))
+    assert np.allclose(found, [-2.5, -0.75, 0.25, 1.5, 2.5])
+
+
+def test_thresholds_do_not_depend_on_the_order_of_the_cycles():
+    order = np.array([4, 0, 8, 2, 6, 1, 7, 3, 5])
+    truth = [-1.7, 0.3, 0.6, 2.2]
+    found = arbiter.thresholds(LEADS[order], decisions_for(truth)[order])
+    assert np.allclose(found, arbiter.thresholds(LEADS, decisions_for(truth)))
+
+
+def test_threshold_outside_the_leads_is_refused():
+    with pytest.raises(ValueError, match="does not turn"):
+        arbiter.thresholds(LEADS, decisions_for([0.1, 4.0]))
+    with pytest.raises(ValueError, match="does not turn"):
+        arbiter.thresholds(LEADS, decisions_for([-3.5, 0.1]))
+
+
+def test_arbiter_that_turns_twice_is_refused():
+    decisions = decisions_for([0.1, 0.2])
+    decisions[6, 1] = False
+    with pytest.raises(ValueError, match="more than once"):
+        arbiter.thresholds(LEADS, decisions)
+
+
+def test_swapped_lead_sign_is_refused():
+    with pytest.raises(ValueError):
+        arbiter.thresholds(-LEADS, decisions_for([0.1, 0.7]))
+
+
+@pytest.mark.parametrize("leads, decisions", [(LEADS[:-1], decisions_for([0.1])),
+                                              (LEADS, decisions_for([0.1])[:, 0]),
+                                              (np.where(LEADS == 0, np.nan, LEADS), decisions_for([0.1]))])
+def test_garbled_threshold_input_is_refused(leads, decisions):
+    with pytest.raises(ValueError):
+        arbiter.thresholds(leads, decisions)
+
+
+def test_zero_lead_is_the_middle_of_its_step():
+    found = [-3.0, -1.0, 0.0, 2.0, 5.0]
+    assert arbiter.zero_lead(found, 2) == pytest.approx(-0.5)
+    assert arbiter.zero_lead(found[::-1], 3) == pytest.approx(1.0)
+    assert arbiter.zero_lead(found, 2.5) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("count", [0, 5, 5.5])
+def test_saturated_zero_has_no_lead(count):
+    with pytest.raises(ValueError):
+        arbiter.zero_lead([-3.0, -1.0, 0.0, 2.0, 5.0], count)
+
+
+def test_gain_counts_the_thresholds_within_a_ps_of_the_zero_lead():
+    # Zero lead -0.5: the thresholds at -1.0 and 0.0 lie within a ps of it, -3.0 and 2.0 outside
+    assert arbiter.gain_at([-3.0, -1.0, 0.0, 2.0, 5.0], 2) == pytest.approx(1.0)
+    assert arbiter.gain_at([-3.0, -1.0, -0.9, -0.2, 0.0, 2.0], 3, half_width=0.5) == pytest.approx(3.0)
+
+
+def test_threshold_on_a_gain_edge_counts_half():
+    # Zero lead -1.5: the window edges -2.5 and -0.5 fall on thresholds, whichever side rounding puts them
+    found = [-3.5, -2.5 + 1e-9, -1.5, -1.5, -0.5 - 1e-9, 0.5]
+    assert arbiter.gain_at(found, 3) == pytest.approx((4.5 - 1.5) / 2)
+    assert arbiter.gain_at([value + 2e-9 for value in found], 3) == pytest.approx((4.5 - 1.5) / 2)
+
+
+def test_counts_are_the_thresholds_below_the_lead():
+    assert list(arbiter.counts_from([-1.5, -0.25, 0.25, 2.0], [-2, -1, 0, 1, 5])) == [0, 1, 2, 3, 4]
+
+
+# Cycle reads of a whole run
+
+TRUTH = [-2.3, -1.4, -0.8, -0.3, 0.2, 0.7, 1.2, 1.9, -2.3, -1.4, -0.8, -0.3, 0.2, 0.7, 1.2, 1.9]
+
+
+def synthetic_run(cal_cycles=2, leads=(-3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0)):
+    """Waveforms of a detector with known thresholds, taps 60 ps and arbiter inputs 110 ps after each source edge."""
+    groups = [arbiter.Group("cal", 250e-12, 1, 0.0, 5, measured=False, fine=13, cycles=cal_cycles, read=True),
+              arbiter.Group("sweep", 250e-12, 0, 0.0, 5, measured=False, fine=13,
+                            offsets_ps=tuple(-lead for lead in leads), read=True)]
+    table = arbiter.cycle_table(groups)
+    starts = table["starts"]
+    time = np.arange(0, starts[-1] + 400e-12, STEP)
+    vectors = {"time": time}
+    tap0 = sum(pulse_pair(time, start + 60e-12, start + 185e-12) for start in starts)
+    tap4 = sum(pulse_pair(time, start + 60e-12 + shift, start + 185e-12 + shift)
+               for start, shift in zip(starts, table["shifts"]))
+    vectors["v(tap0_t)"], vectors["v(tap4_t)"] = tap0, tap4
+    vectors["v(xdet.fan_a)"] = sum(pulse_pair(time, start + 110e-12, start + 250e-12) for start in starts)
+    vectors["v(xdet.fan_b)"] = sum(pulse_pair(time, start + 110e-12 + (0 if cal else shift), start + 250e-12)
+                                   for start, shift, cal in zip(starts, table["shifts"], table["cal"]))
+    for index, threshold in enumerate(TRUTH):
+        q, qb = np.full(time.shape, VDD), np.full(time.shape, VDD)
+        for start, shift, cal in zip(starts, table["shifts"], table["cal"]):
+            won = (index % 2 == 0) if cal else -shift * 1e12 > threshold
+            high, low = deciding(time, start + 110e-12, start + 250e-12, won)
+            q, qb = q + high - VDD, qb + low - VDD
+        vectors[f"v(xdet.arb_q{index})"], vectors[f"v(xdet.arb_qb{index})"] = q, qb
+    return vectors, groups, starts, table["owners"]
+
+
+def test_cycle_reads_give_leads_and_thresholds_of_a_known_run():
+    vectors, groups, starts, owners = synthetic_run()
+    reads = arbiter.cycle_reads(vectors, groups, starts, owners, VDD)
+    assert sorted(reads) == list(range(9))
+    cal = [int(np.sum(reads[cycle].bits)) for cycle in (0, 1)]
+    assert cal == [8, 8]
+    leads = [reads[cycle].lead * 1e12 for cycle in range(2, 9)]
+    assert np.allclose(leads, [-3, -2, -1, 0, 1, 2, 3], atol=0.01)
+    found = arbiter.thresholds(leads, [reads[cycle].bits for cycle in range(2, 9)])
+    assert np.allclose(found, [-2.5, -1.5, -0.5, -0.5, 0.5, 0.5, 1.5, 1.5] * 2, atol=0.01)
+
+    # Both taps leave at a steady delay from their own source edges
+    assert np.allclose([reads[cycle].tap0_delay for cycle in reads], 65e-12, atol=0.1e-12)
+    assert np.allclose([reads[cycle].tap4_delay for cycle in reads], 65e-12, atol=0.1e-12)
+
+    # Input b follows tap4 in tracking and tap0 in calibration
+    assert np.allclose([reads[cycle].fan_skew * 1e12 for cycle in range(9)], [0, 0] + [-lead for lead in leads],
+                       atol=0.01)
+    assert arbiter.path_offset([reads[0], reads[1]], [reads[cycle] for cycle in range(2, 9)]) == \
+        pytest.approx(0, abs=0.01e-12)
+
+
+def read_with(lead, fan_skew):
+    return arbiter.CycleRead(np.zeros(16, bool), lead * 1e-12, 60e-12, 60e-12, fan_skew * 1e-12)
+
+
+def test_path_offset_is_the_lead_left_after_calibration():
+    # Calibration sees b 0.3 ps late; in tracking b's path adds 0.5 ps more than a's
+    cal = [read_with(0.0, 0.3), read_with(0.0, 0.3)]
+    tracking = [read_with(lead, -lead + 0.5) for lead in (-1.0, 0.0, 1.0)]
+    assert arbiter.path_offset(cal, tracking) == pytest.approx(0.2e-12)
+
+    # The other way round the loop locks with tap4 late
+    cal = [read_with(0.0, 0.5)]
+    tracking = [read_with(lead, -lead + 0.3) for lead in (-0.5, 0.5)]
+    assert arbiter.path_offset(cal, tracking) == pytest.approx(-0.2e-12)
+
+
+def test_path_offset_needs_both_modes():
+    with pytest.raises(ValueError):
+        arbiter.path_offset([], [read_with(0.0, 0.1)])
+
+
+def test_cycle_reads_refuse_a_missing_cycle():
+    vectors, groups, starts, owners = synthetic_run()
+    cut = vectors["time"] < starts[-1]
+    vectors = {name: values[cut] for name, values in vectors.items()}
+    with pytest.raises(ValueError):
+        arbiter.cycle_reads(vectors, groups, starts, owners, VDD)
+
+
+# Waveform file
+
+def write_waves(path, vectors, drop=None):
+    names = [name for name in vectors if name != drop]
+    rows = np.column_stack([vectors[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows))
+
+
+def full_vectors():
+    vectors, _, _, _ = synthetic_run(cal_cycles=1, leads=(-1.0, 1.0))
+    vectors = {name: values[::20] for name, values in vectors.items()}
+    for name in ("v(xdet.ck_smp)", "v(xdet.xsmp.ck_d)", "v(smp_en)", "i(vdd_det)"):
+        vectors[name] = np.zeros(vectors["time"].shape)
+    for index in range(arbiter.ARBITERS):
+        vectors[f"v(pd{index})"] = np.zeros(vectors["time"].shape)
+    return vectors
+
+
+def test_wave_file_is_read_whole(tmp_path):
+    vectors = full_vectors()
+    write_waves(tmp_path / "waves.txt", vectors)
+    found = arbiter.read_waves(tmp_path / "waves.txt")
+    assert np.allclose(found["v(xdet.fan_a)"], vectors["v(xdet.fan_a)"], atol=1e-9)
+
+
+def test_wave_file_without_a_vector_fails(tmp_path):
+    write_waves(tmp_path / "waves.txt", full_vectors(), drop="v(xdet.arb_qb7)")
+    with pytest.raises(arbiter.spice.SimulationError):
+        arbiter.read_waves(tmp_path / "waves.txt")
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    write_waves(tmp_path / "waves.txt", full_vectors())
+    text = (tmp_path / "waves.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "waves.txt").write_text("\n".join(text))
+    with pytest.raises(ValueError):
+        arbiter.read_waves(tmp_path / "waves.txt")
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        arbiter.read_waves(tmp_path / "absent.txt")

@@ -168,12 +168,53 @@ def test_schedule_keeps_codes_still_during_each_edge():
             assert point.fall + 52 * PS >= point.code_time + line.CODE_EDGE - 1 * PS
 
 
+def test_schedule_keeps_every_time_on_its_grid():
+    estimate = line.linear_estimate(223 * PS, 1141 * PS)
+
+    def times(grid):
+        points = [line.Point(coarse, fine) for coarse in range(8) for fine in (0, 32)]
+        line.build_schedule(points, estimate, 83 * PS, 0.14, grid=grid)
+        return [round(time / PS) for point in points for time in (point.code_time, point.fall, point.rise, point.end)]
+
+    assert all(time % 2 == 0 for time in times(2 * PS))
+    assert any(time % 2 for time in times(1 * PS))
+
+
 def test_schedule_slows_low_time_after_release():
     estimate = line.linear_estimate(200 * PS, 1000 * PS)
     small = line.build_schedule([line.Point(14, 0), line.Point(15, 0)], estimate, 60 * PS, 0.15)[1]
     large = line.build_schedule([line.Point(15, 0), line.Point(16, 0)], estimate, 60 * PS, 0.15)[1]
     assert small.kind == "grow" and large.kind == "reset"
     assert large.rise - large.fall > line.SETTLE_CELLS * large.estimate / line.CELLS + 40 * PS
+
+
+def deck_card(tmp_path, monkeypatch, **options):
+    """The .tran card of a deck written for two points."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    points = line.build_schedule([line.Point(0, 0), line.Point(31, 32)], line.linear_estimate(200 * PS, 1000 * PS),
+                                 60 * PS, 0.15)
+    deck = line.write_deck(tmp_path, "probe", points, points[-1].end, **options)
+    cards = [row for row in deck.read_text().splitlines() if row.startswith(".tran")]
+    assert len(cards) == 1
+    return cards[0].split()
+
+
+def test_deck_keeps_1ps_steps_unless_told(tmp_path, monkeypatch):
+    card = deck_card(tmp_path, monkeypatch)
+    assert card[-1] == "1p"
+
+
+def test_deck_takes_the_pulse_step(tmp_path, monkeypatch):
+    card = deck_card(tmp_path, monkeypatch, step=line.PULSE_STEP)
+    assert card[-1] == f"{line.PULSE_STEP / PS:g}p"
+    assert card[-2] == "0" and card[2].endswith("p")
+
+
+def test_deck_rejects_a_step_that_misses_the_edges(tmp_path, monkeypatch):
+    for step in (0.0, -1 * PS, 10 * PS):
+        with pytest.raises(ValueError):
+            deck_card(tmp_path, monkeypatch, step=step)
 
 
 def test_pwl_source_whole_picoseconds():
@@ -184,3 +225,166 @@ def test_pwl_source_whole_picoseconds():
 def test_pwl_source_rejects_unsorted_breakpoints():
     with pytest.raises(ValueError):
         line.pwl_source("Vx", "x", [(0, 0), (100 * PS, 0), (100.2 * PS, 1)])
+
+
+def test_hold_period_slows_only_long_cells():
+    assert line.hold_period(250 * PS) == pytest.approx(250 * PS)
+    # 690 ps over 8 cells is 86.25 ps a cell, and three of them need a 259 ps half period
+    assert line.hold_period(690 * PS) == pytest.approx(518 * PS)
+
+
+def test_clock_schedule_settles_each_code_before_its_falling_edge():
+    estimate = line.linear_estimate(200 * PS, 1000 * PS)
+    holds = [line.Hold(0, 0, warm=2), line.Hold(0, 32), line.Hold(3, 0, edges=2)]
+    cycles, changes = line.clock_schedule(holds, estimate, 60 * PS, 0.15)
+    assert [change[1:] for change in changes] == [(0, 0), (0, 32), (3, 0)]
+    falls = np.array([fall for fall, _ in cycles])
+    rises = np.array([rise for _, rise in cycles])
+    assert np.all(rises - falls == pytest.approx(125 * PS))
+    assert len(holds[0].rises) == 1 and len(holds[2].rises) == 2
+    assert holds[0].rises[0] == pytest.approx(rises[2])
+    for before, hold in zip(holds, holds[1:]):
+        assert hold.code_time == pytest.approx(before.end)
+        # The edge before each measured rise reaches the lead cell after the code settled
+        fall = hold.rises[0] - hold.period / 2
+        assert fall + 52 * PS >= hold.code_time + line.CODE_SETTLE
+        # The previous hold's measured edge leaves tap4 before the code changes
+        assert before.end >= before.rises[-1] + 68 * PS + 1.15 * estimate(before.coarse, before.fine)
+
+
+def test_clock_schedule_keeps_the_clock_running():
+    estimate = line.linear_estimate(200 * PS, 1000 * PS)
+    holds = [line.Hold(0, 0), line.Hold(1, 0), line.Hold(2, 0)]
+    cycles, _ = line.clock_schedule(holds, estimate, 60 * PS, 0.15)
+    assert np.diff([fall for fall, _ in cycles]) == pytest.approx([250 * PS] * (len(cycles) - 1))
+
+
+def test_clock_schedule_switches_rate_after_the_last_measured_edge():
+    estimate = line.linear_estimate(200 * PS, 1000 * PS)
+    holds = [line.Hold(0, 0), line.Hold(31, 32, period=400 * PS)]
+    cycles, _ = line.clock_schedule(holds, estimate, 60 * PS, 0.15)
+    first_rise = holds[0].rises[0]
+    after = [fall for fall, _ in cycles if fall > first_rise]
+    assert after[0] == pytest.approx(first_rise + 200 * PS)
+    assert np.diff(after) == pytest.approx([400 * PS] * (len(after) - 1))
+
+
+def test_clock_schedule_rejects_an_odd_period():
+    with pytest.raises(ValueError):
+        line.clock_schedule([line.Hold(0, 0, period=251 * PS)], line.linear_estimate(200 * PS, 1000 * PS), 60 * PS, 0.15)
+
+
+def edge_lists(source_rises, delays):
+    """Crossing lists of the lead cell input and five taps for edges with the given hop delays."""
+    lists = [[] for _ in range(6)]
+    for rise in source_rises:
+        time = rise
+        for node, hop in enumerate(delays):
+            time += hop
+            lists[node].append(time)
+    return [np.array(found) for found in lists]
+
+
+def test_follow_edge_known_times_with_edges_in_flight():
+    # 80 ps to the lead cell input, 30 ps of lead cell and four 120 ps segments, with a 250 ps clock
+    rises = [250 * PS * k for k in range(1, 8)]
+    edges = edge_lists(rises, [80 * PS, 30 * PS, 120 * PS, 120 * PS, 120 * PS, 120 * PS])
+    times = line.follow_edge(edges, rises[3], 250 * PS, "test")
+    assert np.array(times) / PS == pytest.approx([1080, 1110, 1230, 1350, 1470, 1590])
+
+
+def test_follow_edge_lost_pulse_fails():
+    rises = [250 * PS * k for k in range(1, 8)]
+    edges = edge_lists(rises, [80 * PS, 30 * PS, 120 * PS, 120 * PS, 120 * PS, 120 * PS])
+    edges[3] = np.delete(edges[3], 3)
+    with pytest.raises(ValueError, match="no edge"):
+        line.follow_edge(edges, rises[3], 250 * PS, "test")
+
+
+def test_hold_edges_rejects_an_edge_still_in_the_line():
+    rises = [250 * PS * k for k in range(1, 8)]
+    edges = edge_lists(rises, [80 * PS, 30 * PS, 120 * PS, 120 * PS, 120 * PS, 120 * PS])
+    hold = line.Hold(0, 0, period=250 * PS)
+    hold.code_time, hold.rises = 500 * PS, [rises[3]]
+    hold.end = 1600 * PS
+    times = line.hold_edges(edges, hold)[0]
+    assert (times[-1] - times[1]) / PS == pytest.approx(480)
+    hold.end = 1500 * PS
+    with pytest.raises(ValueError, match="after the next code change"):
+        line.hold_edges(edges, hold)
+    hold.end, hold.code_time = 1600 * PS, 1100 * PS
+    with pytest.raises(ValueError, match="before the code settled"):
+        line.hold_edges(edges, hold)
+
+
+def test_handover_codes():
+    assert line.handover_codes(5, 20) == ((5, 31), (6, 11))
+    with pytest.raises(ValueError):
+        line.handover_codes(31, 20)
+    with pytest.raises(ValueError):
+        line.handover_codes(5, 0)
+
+
+def handover_table(jumps):
+    """Four taps with phases 10, 20, 30 and 40 ps, plus a move per edge, and their exit times."""
+    rises = np.arange(10) * 250 * PS
+    phases = np.array([[10, 20, 30, 40]] * 10, float) * PS + np.asarray(jumps, float)[:, None] * PS
+    return rises, rises[:, None] + phases, rises + 100 * PS
+
+
+def test_phase_hit_known_step_and_spike():
+    # A 2 ps step from edge 4 and a 5 ps spike on edge 5, switched at 1 ns
+    rises, taps, last = handover_table([0, 0, 0, 0, 2, 5, 2, 2, 2, 2])
+    assert line.phase_hit(rises, taps, last, 1000 * PS, 0, 3000 * PS) == pytest.approx(5 * PS)
+    rises, taps, last = handover_table([0, 0, 0, 0, 2, -5, 2, 2, 2, 2])
+    assert line.phase_hit(rises, taps, last, 1000 * PS, 0, 3000 * PS) == pytest.approx(5 * PS)
+
+
+def test_phase_hit_picks_the_worst_tap_in_either_order():
+    rises, taps, last = handover_table([0] * 10)
+    taps[6, 1] += 3 * PS
+    taps[7, 3] -= 4 * PS
+    assert line.phase_hit(rises, taps, last, 1000 * PS, 0, 3000 * PS) == pytest.approx(4 * PS)
+    taps[6, 1] += 3 * PS
+    assert line.phase_hit(rises, taps, last, 1000 * PS, 0, 3000 * PS) == pytest.approx(6 * PS)
+
+
+def test_phase_hit_ignores_edges_outside_the_windows():
+    rises, taps, last = handover_table([9, 0, 0, 0, 1, 1, 1, 1, 8, 8])
+    # The first edge is before `stable` and the last two after `back`
+    assert line.phase_hit(rises, taps, last, 1000 * PS, 300 * PS, 1900 * PS) == pytest.approx(1 * PS)
+
+
+def test_phase_hit_rejects_garbled_input():
+    rises, taps, last = handover_table([0] * 10)
+    with pytest.raises(ValueError):
+        line.phase_hit(rises[:-1], taps, last, 1000 * PS, 0, 3000 * PS)
+    with pytest.raises(ValueError):
+        line.phase_hit(rises, taps, last, 5000 * PS, 0, 6000 * PS)
+    taps[2, 2] = np.nan
+    with pytest.raises(ValueError):
+        line.phase_hit(rises, taps, last, 1000 * PS, 0, 3000 * PS)
+
+
+def test_carry_on_keeps_the_period_to_the_stop():
+    cycles = line.carry_on([(100 * PS, 225 * PS)], 1200 * PS, 250 * PS)
+    assert [round(fall / PS) for fall, _ in cycles] == [100, 350, 600, 850]
+    assert all(round((rise - fall) / PS) == 125 for fall, rise in cycles)
+
+
+def test_clock_schedule_keeps_a_slow_hold_pulse_behind_its_edge():
+    estimate = line.linear_estimate(200 * PS, 1000 * PS)
+    holds = [line.Hold(16, 0, period=600 * PS), line.Hold(0, 32, period=250 * PS)]
+    cycles, _ = line.clock_schedule(holds, estimate, 60 * PS, 0.15)
+    falls = [fall for fall, _ in cycles]
+    after = [fall for fall in falls if fall > holds[0].rises[0]]
+    assert after[0] - holds[0].rises[0] == pytest.approx(300 * PS)
+    assert np.diff(after) == pytest.approx([250 * PS] * (len(after) - 1))
+
+
+def test_releases_finds_any_load_switched_out():
+    assert not line.releases((4, 10), (5, 10))
+    assert not line.releases((4, 10), (4, 32))
+    assert line.releases((4, 10), (5, 9))
+    assert line.releases((5, 0), (6, 0))
+    assert line.releases((15, 32), (16, 0))

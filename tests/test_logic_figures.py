@@ -33,13 +33,19 @@ reset unknown outputs: 32
 
 
 def test_logic_log_gives_cases_and_failures():
-    assert logic.parse(LOGIC_LOG) == (3, 1)
+    assert logic.parse(LOGIC_LOG) == (3, ["cold start at 4.0 GHz"])
+
+
+def test_logic_log_names_every_failed_case_in_order():
+    text = LOGIC_LOG.replace("case manual codes\n  pass\n", "case manual codes\n  FAIL codes not held\n  1 checks failed\n")
+    text = text.replace("2 passed, 1 failed", "1 passed, 2 failed")
+    assert logic.parse(text) == (3, ["cold start at 4.0 GHz", "manual codes"])
 
 
 def test_logic_log_without_failures():
     text = LOGIC_LOG.replace("  FAIL no cold lock within 312 updates\n", "")
     text = text.replace("  FAIL calibration done not flagged\n  2 checks failed\n", "  pass\n")
-    assert logic.parse(text.replace("2 passed, 1 failed", "3 passed, 0 failed")) == (3, 0)
+    assert logic.parse(text.replace("2 passed, 1 failed", "3 passed, 0 failed")) == (3, [])
 
 
 def test_logic_log_without_closing_line_fails():
@@ -69,11 +75,49 @@ def test_logic_stray_line_fails():
         logic.parse(LOGIC_LOG.replace("case manual codes\n", "ERROR: vvp stopped\ncase manual codes\n"))
 
 
-def test_logic_prints_both_figures(monkeypatch, capsys):
+def test_logic_prints_every_figure(monkeypatch, tmp_path, capsys):
+    misses = tmp_path / "misses.txt"
+    misses.write_text("# none\n")
+    monkeypatch.setattr(logic, "MISSES", misses)
     monkeypatch.setattr(logic, "build", lambda target: None)
     monkeypatch.setattr(logic, "simulate", lambda vvp, name: LOGIC_LOG)
     assert logic.main() == 0
-    assert capsys.readouterr().out == "failures = 1\ncases = 3\n"
+    output = capsys.readouterr()
+    assert output.out == "failures = 1\nlisted_misses = 0\ncases = 3\n"
+    assert "logic: miss: cold start at 4.0 GHz (not listed)\n" in output.err
+
+
+def test_a_listed_miss_does_not_count_as_a_failure(monkeypatch, tmp_path, capsys):
+    misses = tmp_path / "misses.txt"
+    misses.write_text("cold start at 4.0 GHz\tthe line's shortest delay lies past one period\n"
+                      "manual codes\tan old miss\n")
+    monkeypatch.setattr(logic, "MISSES", misses)
+    monkeypatch.setattr(logic, "build", lambda target: None)
+    monkeypatch.setattr(logic, "simulate", lambda vvp, name: LOGIC_LOG)
+    assert logic.main() == 0
+    output = capsys.readouterr()
+    assert output.out == "failures = 0\nlisted_misses = 1\ncases = 3\n"
+    assert "take it off the list: manual codes" in output.err
+
+
+@pytest.mark.parametrize("text", ["cold start at 4.0 GHz\n", "cold start at 4.0 GHz\t \n",
+                                  "a\treason\na\tagain\n"])
+def test_a_garbled_miss_list_fails(monkeypatch, tmp_path, capsys, text):
+    misses = tmp_path / "misses.txt"
+    misses.write_text(text)
+    monkeypatch.setattr(logic, "MISSES", misses)
+    monkeypatch.setattr(logic, "build", lambda target: None)
+    monkeypatch.setattr(logic, "simulate", lambda vvp, name: LOGIC_LOG)
+    assert logic.main() != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_a_missing_miss_list_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(logic, "MISSES", tmp_path / "absent.txt")
+    monkeypatch.setattr(logic, "build", lambda target: None)
+    monkeypatch.setattr(logic, "simulate", lambda vvp, name: LOGIC_LOG)
+    assert logic.main() != 0
+    assert capsys.readouterr().out == ""
 
 
 def test_logic_simulator_failure_exits_non_zero(monkeypatch, tmp_path, capsys):

@@ -142,3 +142,112 @@ def test_lock_decision():
     assert not loop.lock_decision(True, 0.1e-12, True)
     with pytest.raises(ValueError):
         loop.lock_decision(True, float("nan"), False)
+
+
+# Phase step
+
+def test_step_offset_keeps_the_count_linear():
+    assert loop.step_offset(2.8) == 2
+    assert loop.step_offset(4.7) == 1
+    assert loop.step_offset(1.4) == 4
+
+
+def test_step_offset_is_at_least_one_unit():
+    assert loop.step_offset(9.0) == 1
+
+
+def test_step_offset_needs_a_rising_count():
+    with pytest.raises(ValueError):
+        loop.step_offset(-2.0)
+    with pytest.raises(ValueError):
+        loop.step_offset(0.0)
+
+
+def test_update_means_of_a_ramp():
+    updates = np.array([0.0, 2.0, 4.0, 6.0])
+    times = np.arange(0.0, 6.0, 0.5)
+    means = loop.update_means(updates, times, times)
+    assert np.allclose(means, [0.75, 2.75, 4.75])
+
+
+def test_update_means_needs_samples_in_every_interval():
+    with pytest.raises(ValueError):
+        loop.update_means([0.0, 2.0, 4.0], [0.5, 1.0], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        loop.update_means([2.0, 0.0], [0.5, 1.0], [1.0, 1.0])
+
+
+def test_response_area_of_a_decay():
+    errors = [3.0, 3.0, 1.0, 0.0, 0.0]
+    assert loop.response_area(errors, 0.0) == pytest.approx(7.0)
+    assert loop.response_area(np.array(errors) + 0.5, 0.5) == pytest.approx(7.0)
+
+
+def test_response_area_keeps_the_sign():
+    assert loop.response_area([-2.0, -1.0, 0.0], 0.0) == pytest.approx(-3.0)
+
+
+def test_response_area_rejects_a_garbled_response():
+    with pytest.raises(ValueError):
+        loop.response_area([], 0.0)
+    with pytest.raises(ValueError):
+        loop.response_area([1.0, float("nan")], 0.0)
+
+
+def test_model_error_of_a_doubled_gain():
+    # A loop gain twice as high halves the area of a first-order response
+    assert loop.model_error_pct(3.5, 7.0) == pytest.approx(50.0)
+    assert loop.model_error_pct(14.0, 7.0) == pytest.approx(100.0)
+
+
+def test_model_error_is_symmetric_in_sign():
+    assert loop.model_error_pct(-6.0, -5.0) == pytest.approx(20.0)
+
+
+def test_model_error_needs_a_transistor_area():
+    with pytest.raises(ValueError):
+        loop.model_error_pct(1.0, 0.0)
+
+
+def test_settle_update_of_a_late_lock():
+    flags = [0, 0, 1, 0, 1, 1, 1, 1]
+    fines = [20, 19, 18, 17, 17, 16, 17, 17]
+    assert loop.settle_update(flags, fines) == 4
+
+
+def test_settle_update_waits_for_the_code():
+    flags = [1, 1, 1, 1, 1, 1]
+    fines = [22, 20, 18, 17, 17, 17]
+    assert loop.settle_update(flags, fines) == 2
+    assert loop.settle_update(flags, fines, span=0) == 3
+
+
+def test_settle_update_fails_without_lock():
+    with pytest.raises(ValueError):
+        loop.settle_update([0, 0, 1, 0], [3, 3, 3, 3])
+    with pytest.raises(ValueError):
+        loop.settle_update([1, 1], [3])
+
+
+# Coarse step from bit delays
+
+def test_coarse_step_without_a_carry():
+    assert loop.coarse_step_units(4, [10.0, 21.0, 40.0, 80.0, 160.0], 0.5) == pytest.approx(20.0)
+
+
+def test_coarse_step_over_a_carry():
+    # 7 to 8 drops bits 0 to 2 and adds bit 3
+    assert loop.coarse_step_units(7, [10.0, 21.0, 40.0, 80.0, 160.0], 0.5) == pytest.approx(2 * (80 - 71))
+
+
+def test_coarse_step_at_the_top_looks_down():
+    assert loop.coarse_step_units(31, [10.0, 20.0, 40.0, 80.0, 160.0], 1.0) == pytest.approx(10.0)
+
+
+def test_coarse_step_rejects_bad_figures():
+    with pytest.raises(ValueError):
+        loop.coarse_step_units(3, [10.0, 20.0, 40.0, 80.0], 1.0)
+    with pytest.raises(ValueError):
+        loop.coarse_step_units(3, [10.0, -20.0, 40.0, 80.0, 160.0], 1.0)
+    with pytest.raises(ValueError):
+        loop.coarse_step_units(32, [10.0, 20.0, 40.0, 80.0, 160.0], 1.0)

@@ -23,3 +23,36 @@ def test_line_table_short_of_codes_fails(tmp_path):
     log.write_text(table_text(31))
     with pytest.raises(ValueError):
         plots.line_table(log)
+
+
+RESPONSE_LOG = """the calibrated ZERO of 12.0000 is met +0.03 ps from one period
+update  transistors  model  (phase error in ps, model fine code)
+     0       +4.210  +4.290   22
+     1       +4.210  +4.290   22
+     2       +2.800  +4.290   22
+     3       +1.380  +2.860   21
+response area: transistors 6.00, model 8.00 ps x updates
+"""
+
+
+def test_response_table_reads_both_responses(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(RESPONSE_LOG)
+    table = plots.response_table(log)
+    assert table.shape == (4, 3)
+    assert table[2].tolist() == [2, 2.8, 4.29]
+    assert table[3].tolist() == [3, 1.38, 2.86]
+
+
+def test_response_table_without_a_table_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("loop bench failed\n")
+    with pytest.raises(ValueError):
+        plots.response_table(log)
+
+
+def test_response_table_out_of_order_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(RESPONSE_LOG.replace("     2       +2.800", "     5       +2.800"))
+    with pytest.raises(ValueError):
+        plots.response_table(log)

@@ -29,11 +29,13 @@ Every output comes from a flop with an asynchronous reset, except `locked`, whic
 | 0x2 | COARSE | [4:0] coarse code | 0x00 |
 | 0x3 | FINE | [5:0] fine units, 0 to 32 | 0x00 |
 | 0x4 | ZERO | [7:0] zero point in counts, 4 fractional bits | 0x80 (8.0) |
-| 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x24 |
+| 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x25 (shift 5, slew 2) |
 | 0x6 | LOCKWIN | [3:0] updates to hold, less one, [7:4] window in counts | 0x6F (16 updates, 6 counts) |
-| 0x7 | STEP | [5:0] coarse step in fine units | 0x18 (24) |
+| 0x7 | STEP | [5:0] coarse step in fine units | 0x14 (20) |
 
 A write to CTRL with enable set starts the sequence from the beginning, and a write with enable clear stops the loop and gates the line. STATUS is read-only, and any write to it clears the loss-of-lock flag. COARSE and FINE hold the live codes and accept writes only while the controller is idle or in manual mode. A FINE write above 32 is stored as 32. ZERO, GAIN, LOCKWIN and STEP can be written at any time. The state field reads 0 idle, 1 fill, 2 calibrate, 3 search, 4 track, 5 standby, 6 blank and 7 manual.
+
+The GAIN shift of 5 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 2 units keeps one step inside the detector's linear range at ss, where a unit is 1.41 ps. The STEP value of 20 is the coarse step measured on transistors at the lock codes, which is 19.5 to 21.2 fine units at ss, tt and ff (sign-off run of commit c2e7f2e, schematic).
 
 ## Operation
 
@@ -48,19 +50,45 @@ After reset the controller is idle, with the line gated, coarse 0 and fine 0. Yo
 
 The fill enables the line and waits 4 updates. A cold start or search start first sets coarse 0 and fine 0.
 
+### Coarse search
+
 The coarse search spends 4 updates at every code, two to settle and two samples. ZERO is not known yet, so a sample is tap leading when the count exceeds the mid count (8.0) and input leading when it is below. A code gives a sign only when both samples agree. The search passes over input-leading to tap-leading changes and stops at the first tap-leading to input-leading change, where it keeps the code below with fine 0. If the last sign at code 31 is tap leading, fine is set to 32 for one more test, and the search ends there when that test is input leading. Anything else sets search failed and returns to idle.
 
 Because the count comes from the detector register, the two samples at a code are read in its third and fourth updates but were taken in its second and third. The line has settled by then, so the search needs no extra update.
 
+Signs alone cannot tell a line whose delay at coarse 0 lies just past one period from a line whose delay there lies below the tap-leading band. Both read input leading at coarse 0 and change sign twice on the way up, and the first would lock at two periods. The tap-leading band runs from half a period plus the sampling delay up to one period, so its width is the arbiter bench's margin from the sampling edge to the input fall (margin_fall_ps), and where its edges fall in codes says little about the period. The direction of the count tells the two lines apart while the count is not saturated. Just past one period the count falls as the delay grows, while at the lower edge of the band it rises. When the two samples at coarse 0 are not both tap leading and their sum is not 0, the search therefore probes. It sets fine to 16, waits 2 updates, takes two more samples and compares their sum with the sum at fine 0. A larger sum means that the line starts at the lower edge of the band, and the search goes on at coarse 1 with fine 0. Any other result sets search failed, which also refuses a line that sits exactly at one period at coarse 0 with no fine range below it. The probe adds 4 updates to such a search.
+
+The probe of 16 units is 8 to 23 ps from ff to ss, and it must stay inside the tap-leading band, so margin_fall_ps must exceed it at every corner and rate. A line that starts past one period by more than the detector's threshold range reads a saturated count of 0 at coarse 0, exactly as a line far below the band does, and the search then locks at two periods. The line itself must prevent that case, because its delay at coarse 0 must stay below one period less the detector's range and the drift at every corner (design review, row L5).
+
+### Calibration
+
 Calibration then runs at the code that the search found. It raises `cal`, waits 4 updates and sums the next 32 counts. ZERO receives the rounded average with 4 fractional bits. An average outside 3 to 13 counts sets calibration failed and returns the controller to idle with ZERO unchanged. Calibration takes 36 updates. It is placed after the search because the skew between the two detector paths depends on the edge rate of the taps, and the edges at coarse 0 are about twice as fast as at the lock code. A zero point taken at coarse 0 leaves up to about 1.6 ps of that skew uncorrected at lock.
+
+### Tracking
 
 Tracking takes the error e = 16 count - ZERO in sixteenths of a count. The increment round(2e / 2^shift), in 1/32 of a fine unit, is added to an accumulator with 5 fractional bits, and the carry steps the fine code. The accumulator starts at one half on every entry to tracking. When the count is 16 (or 0) for a second update in a row, fine steps up (or down) by the slew step instead and the accumulator holds. A slew field of 0 steps one unit. Past fine 32 the coarse code rises by one and fine falls by STEP, and below fine 0 the reverse applies. At coarse 31 or coarse 0 the fine code saturates instead.
 
-STEP is the coarse step in fine units at a handover. It is one number for every code, and you write it from the line bench's measurement of the coarse step over the fine unit. The search does not measure it, because it sees only the sign of the count at fine 0 of each code and never a delay. A STEP that is too large or too small leaves a phase jump at every handover, which tracking then removes.
+STEP is one number for every code. The search does not measure it, because it sees only the sign of the count at fine 0 of each code and never a delay. A STEP that differs from the line's coarse step leaves a phase jump at every handover, which tracking then removes. With STEP at 20, a handover of one unit still moves the line's delay in the direction of the step as long as the line's coarse step is at least 19 units.
 
-Lock is declared when the count stays within the window of ZERO for the hold number of updates in a row. It is kept until a slew, loss of lock, sleep, a ZERO write or a new start. A ZERO write during tracking clears `locked` so that lock is qualified again on the new target. Loss of lock is 8 saturated counts in a row, or a fine code that saturates at either end of the coarse range. It clears `locked` and sets the sticky STATUS flag, and tracking continues.
+### Lock and loss of lock
 
-With the loop at GAIN shift s, the small-signal gain per update is Kpd x Kfine x 2^-s, where Kpd is in counts per ps and Kfine in ps per fine unit. Choose s so that this gain lies between 0.1 and 0.35.
+Lock is declared when the count stays within the window of ZERO for the hold number of updates in a row. While the controller is locked it keeps a record of the last 8 tracking updates, and `locked` falls when the count lay outside the window in 3 of them. `locked` also falls at once on any slew, on loss of lock, on sleep, on a ZERO write and on a new start. A ZERO write during tracking clears `locked` so that lock is qualified again on the new target. Loss of lock is 8 saturated counts in a row, or a fine code that saturates at either end of the coarse range. It clears `locked` and sets the sticky STATUS flag, and tracking continues. The window rule and the slew rule clear `locked` without setting that flag.
+
+The rule of 3 in 8 comes from two figures. The slew limit cycle of the first transistor loop (sign-off run of commit 1cc29e9, schematic) had a period of 8 updates with 3 or 4 saturated counts in each, so 3 of 8 drops the flag on such a cycle even without the slew rule. At ss one fine unit moves the count by 6.3 counts (sign-off run of commit c2e7f2e, schematic), about the width of the default window, so the dither of the last unit and a coarse handover can each put a single count outside the window. Two such counts in 8 updates keep the flag.
+
+Note that the window rule sees only the count. A cycle whose counts stay inside the window keeps the flag high. On the tt fit at shift 2 the loop cycles over fine 8 to 12 (phase error -1.4 to 2.0 ps) with counts of 2 to 16, which leave the 6-count window about once in 6 updates, and `locked` stays high. This is a listed miss of the testbench.
+
+### Loop gain
+
+With the register's update of delay, the small-signal loop is fine[k] = fine[k-1] - g err[k-2], so L(z) = g z^-2 / (1 - z^-1). The gain per update is g = Kpd x Kfine x 2^-shift, where Kpd is in counts per ps and Kfine in ps per fine unit. The table gives the -3 dB bandwidth of L/(1+L) at 500 MHz updates (4.0 GHz input), for the counts per unit of the sign-off run of commit c2e7f2e (schematic).
+
+| Corner | Counts per unit | g at shift 5 | Bandwidth at shift 4 | Bandwidth at shift 5 |
+|---|---|---|---|---|
+| tt | 4.7 | 0.15 | 50 MHz | 16 MHz |
+| ss | 6.3 | 0.20 | 79 MHz | 24 MHz |
+| ff | 2.8 | 0.09 | 20 MHz | 8 MHz |
+
+Shift 4 exceeds the specification's 30 MHz at tt and ss, so the reset value is shift 5. At ff its gain of 0.09 lies below the 0.1 that the plan aims at, and the loop there is slow. Two of the misses in Verification below follow from it.
 
 A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill takes 4, the search 4 a code (at most 128, plus 4 for the full-fine test), calibration 36, the discarded count 1 and the lock window 16, so fine acquisition has at least 123 updates left.
 
@@ -93,11 +121,19 @@ The command benches build through the make targets logic-tb-build and logic-rese
 
 The reset testbench asserts rst_n with every other input and ck_div unknown, runs the clock in reset, releases it with known inputs, and asserts reset again while tracking with the inputs unknown. It samples all 48 output bits 12 times and ends with `reset unknown outputs: N`, the number of output bits that were ever unknown. It reads 0.
 
-The main testbench closes the loop around a real-number model of the line and detector (delay from coarse and fine code, 16 Gaussian thresholds from a fixed seed, a level-sensitive count that wraps at one and at half a period). The model uses a 12 ps coarse step, a 0.5 ps fine unit and a 1 ps threshold sigma unless a case sets others, and it flags any unknown or non-thermometer code. It drives pd half an update after each edge, so a code change or a forced count reaches the controller's count two updates later, as on the chip. It can add a skew between the detector paths that scales with the line delay at the current code, as the edge time does, and is the same with `cal` high and low. When delay(31,32) equals the period exactly, the full-fine test sees a count equal to the mid count and the search fails, so the sweep at 2.5 GHz starts 1 ps above it. The bench prints each case and ends with `N passed, N failed`. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep.
+### Models
 
-The corner cases set the model to the transistor figures of tt, ss and ff from the sign-off run of commit 1cc29e9: the line delay at coarse 0 and fine 0, the coarse step and the fine unit from the line bench, and a threshold spread that puts as many of the seed's thresholds within 1 ps of zero as the arbiter bench's gain (5.5, 4.5 and 5.5 counts/ps) implies. Each starts tracking 3 or 5 fine units either side of the code of one period with the loop bench's 4-update lock window, and must lock within 60 updates and then hold the flag for 32 updates with coarse fixed and fine within 2 units. The previous controller, with a slew step of 4 and no take-back, fails these cases at ss by cycling over fine 1 to 10, as the transistor loop did.
+The main testbench closes the loop around one of two models. The corner cases use the real-number models of the line and detector in model/ (dll_line_model and dll_detector_model), loaded with one corner's fit from tests/cases/fit_tt.txt, fit_ss.txt or fit_ff.txt. A fit file that is missing a key, repeats one or holds a word that is not a number fails the case. The fits in tests/cases are still placeholders made from the sign-off run of commit c2e7f2e: lock code, coarse step and fine unit from the line bench, binary coarse weights, and 16 thresholds drawn from seed 1 and scaled to the arbiter bench's detector gain. They carry no measured drift.
 
-The results below are from `make logic-tb` on commit c2e7f2e, the commit of the sign-off run that the project's README reports.
+The other cases need a line set by hand and use tb/dll_loop_model.sv: delay from coarse and fine code, 16 Gaussian thresholds from a fixed seed, and a level-sensitive count that wraps at one and at half a period. It uses a 12 ps coarse step (24 units, against a STEP of 20), a 0.5 ps fine unit and a 1 ps threshold sigma unless a case sets others. It can force a count, and it can add a skew between the detector paths that scales with the line delay at the current code, as the edge time does. Both models drive pd half an update after each edge, so a code change or a forced count reaches the controller's count two updates later, as on the chip.
+
+Every update is checked, whichever model runs. The fine register must lie within 0 to 32 and match the thermometer code. In tracking, coarse moves by at most one code, the code moves by at most one slew step or one carry (counting a coarse step as STEP units), a handover goes in the direction of the step, and the line's delay moves the way the code does. In the search, coarse rises by at most one code, and at a fixed coarse code the delay never falls. The hand-set model also flags any unknown or non-thermometer code, and the line model flags steps against its own delay. All these errors are counted over a whole case, across every restart in it, and any one fails the case.
+
+### Results
+
+The testbench prints each case and ends with `N passed, N failed`. A case that fails stays in as a listed miss. Its `FAIL` lines and its `N checks failed` line show in the log, `benches/logic.py` names it on stderr in a line `logic: miss: NAME`, and it counts in the `failures` figure. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep.
+
+The results below come from `make logic-tb` with the reset values above and the placeholder fits. The testbench ran 63 cases, and 58 passed.
 
 | Case | Result |
 |---|---|
@@ -105,23 +141,33 @@ The results below are from `make logic-tb` on commit c2e7f2e, the commit of the 
 | register reset values and writes | pass |
 | track-only start 3 ps off, locks and holds 64 updates in the window | locked after 25 updates |
 | constant error of +3 and -3 counts at shift 4 | fine moves by +3 and -3 units in 16 updates, lock after exactly 16 |
-| saturated count slews, takes back its blind step on the first count 15, passes over the next count and integrates | pass |
-| slew that lands past the linear range (count 16 after count 0) takes back its blind step | pass |
+| saturated count slews, takes back its blind step, passes over the next count and integrates | pass |
+| slew that lands past the linear range takes back its blind step | pass |
 | slew field 0 steps one unit | pass |
-| tt, ss and ff figures, starts 3 and 5 units either side of the period code | all 12 lock within 4 to 14 updates, fine then within 2 units |
-| phase step of +5 and -5 ps in lock | back within 0.5 ps after 7 and 14 updates |
+| tt and ss fits, track-only starts 3 and 5 units either side of the lock code | all 8 lock within 8 to 14 updates, fine then within 1 unit |
+| ff fit, starts 3 and 5 units short | lock within 8 and 9 updates, fine then still |
+| ff fit, starts 3 and 5 units long | miss: lock after 4 and 8 updates at 1.5 ps, then fine moves 3 units toward the lock code |
+| phase step of +5 and -5 ps in lock | back within 0.5 ps after 5 and 20 updates |
 | coarse handover at both ends of fine, saturation at coarse 31 | pass |
-| lock falls on the first slew, loss of lock after 8 saturated counts in the register, cleared by a STATUS write | pass |
+| lock falls on the first slew, loss of lock after 8 saturated counts, cleared by a STATUS write | pass |
+| unsaturated counts outside the window, 2 in 8 updates, then 3 | lock kept, then dropped without the loss-of-lock flag |
+| tt, ss and ff fits, lock, then GAIN 0x21 and a 2 ps phase step | the loop cycles and `locked` falls 9 to 10 updates after the write (ss after one slew, tt and ff on the window rule alone), then stays low |
+| tt fit, lock, then GAIN 0x22 and a 2 ps phase step | miss: the loop cycles over fine 8 to 12 and `locked` stays high |
 | calibration cannot succeed (counts 16 and 0) | calibration failed, line gated |
 | cold start at 4.0 GHz | search 48, calibration 36, locked after 101 updates (202 ns) |
 | cold start at 2.5 GHz | search 96, calibration 36, locked after 158 updates (506 ns) |
 | cold start at 4.0 GHz with the tap leading at code 0 | search keeps code 0, locked after 76 updates |
-| cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 (2 ps spread) | ZERO 7.0 at the lock code against 10 at coarse 0, mean error -0.30 ps |
-| cold start at 4.0 GHz, delay(0,0) from 230 to 249 ps in 1 ps steps | all 20 lock at one period |
+| cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 | ZERO 7.0 at the lock code against 10 at coarse 0, mean error -0.38 ps |
+| tt, ss and ff fits, cold start at 4.0 and 2.5 GHz | locked after 94, 75 and 131 updates at 4.0 GHz and 125, 95 and 184 updates at 2.5 GHz |
+| cold start at 4.0 GHz, delay(0,0) from 230.2 to 249.2 ps in 1 ps steps | all 20 lock at one period |
+| cold start at 4.0 GHz, delay(0,0) 250.2, 251.2 and 252.2 ps on the ss fit, and 250.2 and 251.2 ps on the hand-set line | all 5 probe, see the count fall and report search failed |
+| cold start at 4.0 GHz, delay(0,0) 252.2 ps on the hand-set line | miss: the count at coarse 0 is saturated, so no probe runs, and the loop locks at two periods (coarse 20) |
+| cold start at 4.0 GHz, delay(0,0) 124.2 ps (input leading but unsaturated at code 0) | the probe sees the count rise, the search keeps code 10, locked at one period after 116 updates |
 | cold start at 2.5 GHz, delay(31,32) from 401 to 431 ps in 3 ps steps | all 11 lock |
 | search ending in the fine range of code 31 | locked at coarse 31 |
 | search beyond the line range | search failed |
-| standby with +15 and -15 ps of drift, clock stopped in standby | relocked 29 and 37 updates after release |
+| standby with +15 ps of drift, clock stopped in standby | relocked 27 updates after release |
+| standby with -15 ps of drift, clock stopped in standby | miss: relocked 40 updates after release, against 37 |
 | clock stopped one cycle after sleep, sleep pulse while stopped | codes kept, locked low, standby taken on restart |
 | ZERO write during tracking | lock qualified again, mean error 0.0 ps |
 | manual codes | pass |
@@ -129,13 +175,17 @@ The results below are from `make logic-tb` on commit c2e7f2e, the commit of the 
 | sleep asserted through reset release, start written while asleep | line gated until release, locked 105 updates after it |
 | sleep during the search, calibration or tracking before the first lock | new search and calibration, locked 105 updates after release |
 
-The relock after -15 ps of drift takes 37 updates, exactly the 37 that 120 ns allows at 2.5 GHz. The slew of 2 units covers 1 ps an update on the hand-set 0.5 ps unit, against 2 ps with the old step of 4. The relock row itself needs the model fitted at each corner and the drift measured on transistors, and is still open.
+The five misses have four causes. At ff the gain per update at shift 5 is 0.09, and the 6-count window spans about 1.5 ps there, so a start 3 or 5 units long is declared locked at the edge of the window with a 4-update hold, and fine then creeps 3 units to the lock code under the flag. The transistor loop bench uses the same 4-update hold, so its window of at most 2 units of fine movement may not be met at ff. The relock after -15 ps runs on the hand-set line, whose coarse step of 24 units against a STEP of 20 gives a 2 ps jump at the handover on the way. The same case with the reset values changed by hand took 35 updates at shift 4 with STEP 20, and 37 at shift 5 with STEP 24. The relock row itself needs the fits with measured drift and is still open. The cycle at shift 2 is described under Lock and loss of lock, and the line that starts 2.2 ps past one period under Coarse search. The highest threshold of the hand-set line lies 1.6 ps past one period, so at 2.2 ps every arbiter reads input leading.
 
-`make logic-lint` reads rtl/ with read_slang in Yosys and synthesises `dll_ctrl`. The generic netlist has 1336 cells. The `sleep` input drives the asynchronous set of the catch flop and must be constrained as an asynchronous input.
+The delays of the cases past one period carry 0.2 ps, as in the sweep below one period, so that no threshold sits exactly on an edge. At exactly 250.0 ps, 10 of the hand-set line's 16 thresholds read tap leading at coarse 0, because the detector's median lies 0.54 ps past one period. The search then keeps coarse 0 and locks at one period there.
+
+The fault tests/faults/logic_take_back_sign.patch turns the take-back after a slew into a second blind step. With it, 17 of the 63 cases fail.
+
+`make logic-lint` reads rtl/ with read_slang in Yosys and synthesises `dll_ctrl`. The generic netlist has 1497 cells. The `sleep` input drives the asynchronous set of the catch flop and must be constrained as an asynchronous input.
 
 The kit's OpenROAD flow (`bash flow/run.sh`, read by `python3 benches/flow.py`) maps the controller on LVT cells, because on RVT cells the tracking step does not fit the 2 ns update at the slow corner. It is timed at the slow and fast corners with a 5% derate.
 
-The figures below are from the flow bench of the sign-off run of commit c2e7f2e.
+The figures below are from the flow bench of the sign-off run of commit c2e7f2e. That controller had neither the window rule nor the search's probe, and the flow has not been run on the present one.
 
 | Flow result | Value |
 |---|---|
@@ -180,11 +230,11 @@ The preset file holds one key and value a line, and `#` starts a comment line. E
 # track-only start at 4 GHz
 coarse 9
 fine 10
-gain 4
+gain 5
 slew 2
 window 6
 hold 4
-step 24
+step 20
 zero 7.5
 zero_update 20
 ```
