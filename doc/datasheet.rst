@@ -24,7 +24,7 @@ Blocks
      - two-stage buffer from a tap's true rail to one phase output
    * - dll_pd_mux
      - 14
-     - matched 2:1 mux with the fan-out driver for 16 arbiters
+     - matched 2:1 mux with a slow fan-out driver for 16 arbiters, which widens their spread in time
    * - dll_arbiter
      - 10
      - cross-coupled NAND2 latch of 1-fin devices
@@ -37,8 +37,11 @@ Blocks
    * - dll_div8
      - 68
      - self-starting synchronous divide-by-8 giving ck_div and smp_en
+   * - dll_code_drv
+     - 148
+     - two sized inverters with wire loads on each of the 37 code lines, between the controller and the switch gates
 
-The line holds a lead cell, eight cells in four segments and a dummy cell on tap4 (402 devices with its phase buffers and dummy muxes). The detector holds 416 devices, and the closed loop 924.
+The line holds a lead cell, eight cells in four segments and a dummy cell on tap4 (402 devices with its phase buffers and dummy muxes). The detector holds 416 devices, and the closed loop 1072 with the code drivers.
 
 Ports
 -----
@@ -83,148 +86,254 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit c2e7f2e on the schematic netlists (line, arbiter and loop benches at tt, ss and ff, and the doubled arbiter-bank wire loads at tt). None comes from the model, which is not built yet, or from a layout.
+Every figure comes from the sign-off run of commit 4ca62ff: the line, arbiter, model and loop benches at tt, ss and ff on the schematic netlists, and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
 
 .. list-table::
    :header-rows: 1
+
    * - Figure
+     - Source
      - Limit
      - tt
      - ss
      - ff
-   * - Line delay at coarse 0, fine 0
+   * - Line delay at coarse 0, fine 0, running 4.0 GHz clock
+     - schematic
      - at most 250 ps
-     - 161.6 ps
-     - 242.7 ps
-     - 109.1 ps
+     - 150.2 ps
+     - 226.2 ps
+     - 100.5 ps
    * - Line delay at coarse 31, fine 32
+     - schematic
      - at least 400 ps
-     - 718.3 ps
-     - 1160.3 ps
-     - 441.1 ps
+     - 707.7 ps
+     - 1140.3 ps
+     - 433.7 ps
    * - Least overlap of adjacent coarse codes
+     - schematic
      - at least 0.25 step
-     - 0.52
-     - 0.54
-     - 0.51
+     - 0.46
+     - 0.49
+     - 0.42
    * - Every coarse and fine step lengthens the line
+     - schematic
      - 1
      - 1
      - 1
      - 1
-   * - Fine unit
+   * - Fine unit, mean over the range
+     - schematic
      -
-     - 0.85 ps
-     - 1.41 ps
-     - 0.50 ps
-   * - Coarse step in fine units
+     - 0.82 ps
+     - 1.37 ps
+     - 0.48 ps
+   * - Fine unit at the lock code
+     - schematic
      -
-     - 20.2
-     - 19.9
-     - 20.4
+     - 1.01 ps
+     - 1.43 ps
+     - 0.52 ps
+   * - Coarse step in mean fine units
+     - schematic
+     -
+     - 21.0
+     - 20.6
+     - 21.2
    * - Segment spacing drift over four fine codes
+     - schematic
      -
-     - 0.04 ps
-     - 0.07 ps
-     - 0.03 ps
+     - 0.09 ps
+     - 0.14 ps
+     - 0.05 ps
+   * - Phase hit of a coarse handover, running clock
+     - schematic
+     - at most 2.5 ps (project)
+     - 0.86 ps
+     - 5.68 ps
+     - 6.10 ps
    * - Sampling margin, 2.5 and 4.0 GHz
+     - schematic
      - at least 10 ps
-     - 41.6 ps
-     - 45.7 ps
-     - 32.5 ps
+     - 39.8 ps
+     - 25.1 ps
+     - 31.2 ps
+   * - smp_en separation from the gate latch clock
+     - schematic
+     - at least 10 ps (project)
+     - 62.9 ps
+     - 89.7 ps
+     - 43.0 ps
    * - Zero-point count, fixed-seed instance (seed 4217)
+     - schematic
      - 3 to 13
-     - 8
-     - 8
-     - 8
-   * - Detector gain
+     - 10
+     - 12
+     - 9
+   * - Detector gain at the zero point
+     - schematic
      -
-     - 5.5 counts/ps
+     - 3.5 counts/ps
+     - 1.5 counts/ps
      - 4.5 counts/ps
-     - 5.5 counts/ps
+   * - Threshold spread, one sigma
+     - schematic
+     -
+     - 1.57 ps
+     - 2.66 ps
+     - 1.09 ps
+   * - Detector-B mux path offset
+     - schematic
+     -
+     - -1.57 ps
+     - +0.01 ps
+     - -1.71 ps
+   * - Count change of one fine unit at the lock code
+     - model fit
+     - at most 5 (project)
+     - 3.55
+     - 2.14
+     - 2.32
+   * - Loop gain per update (shift 5)
+     - model fit
+     -
+     - 0.111
+     - 0.067
+     - 0.073
+   * - Loop bandwidth, 500 MHz updates
+     - model
+     - at most 30 MHz
+     - 10.8 MHz
+     - 6.0 MHz
+     - 6.5 MHz
+   * - Cold lock with calibration, 2.5 GHz
+     - model
+     - at most 1000 ns
+     - 420.8 ns
+     - 305.6 ns
+     - 609.6 ns
+   * - Cold lock with calibration, 4.0 GHz
+     - model
+     - at most 1000 ns
+     - 195 ns
+     - 143 ns
+     - 255 ns
+   * - Drift at the lock code 40 C away, at 2.5 GHz
+     - schematic
+     -
+     - +11.9 ps
+     - -5.3 ps
+     - +18.1 ps
+   * - Relock from standby after that drift, either sign, 2.5 GHz
+     - model
+     - at most 120 ns
+     - 84.8 ns
+     - 59.2 ns
+     - 116.8 ns
+   * - Cold starts failing at one period, 2.5 to 4.0 GHz by 0.1 GHz
+     - model
+     - 0 (project)
+     - 0
+     - 0
+     - 0
    * - Closed loop locked at 4.0 GHz
+     - schematic
      - 1
      - 1
      - 1
      - 1
    * - Static phase error of tap4 after calibration
+     - schematic
      - at most 3 ps
-     - 0.08 ps
-     - 0.16 ps
-     - 0.33 ps
-   * - Static phase error before calibration
-     - reported
-     - 0.08 ps
-     - 0.20 ps
-     - 0.33 ps
+     - 2.11 ps
+     - 1.39 ps
+     - 1.88 ps
    * - Deterministic jitter, worst phase
+     - schematic
      - at most 5 ps
-     - below 0.001 ps
-     - 1.02 ps
-     - below 0.001 ps
+     - 0.0006 ps
+     - 0.87 ps
+     - 0.0002 ps
    * - Analog power, controller excluded
+     - schematic
      - at most 3 mW at tt
-     - 0.85 mW
-     - 0.70 mW
-     - 1.07 mW
+     - 0.82 mW
+     - 0.68 mW
+     - 1.02 mW
+   * - Model against transistors on the phase step
+     - model and schematic
+     - at most 20%
+     - 8.3%
+     - 16.7%
+     - 119.8%
    * - Static phase error, arbiter-bank wire loads doubled
+     - schematic
      - reported
-     - 0.08 ps
+     - 2.81 ps
      -
      -
    * - Least coarse overlap, arbiter-bank wire loads doubled
+     - schematic
      - reported
-     - 0.52
+     - 0.46
      -
      -
 
-The loop locks at every corner from a start 5 fine units long, about 10 updates after tracking starts. The slew steps 2 units while the count is saturated, and the first count that is no longer saturated takes back the step taken blind in the update before. At tt and ff the fine code then holds one value, and at ss it alternates between 4 and 5, which sets the 1.02 ps of jitter there. The fixed-seed arbiter instance counts 8 at the lock code at every corner, so the calibrated zero point equals the uncalibrated one.
+The transistor loop starts one phase step from the code where the count meets the calibrated ZERO (1, 3 and 2 fine units at tt, ss and ff) and runs for the model's settling at that corner plus an 8-update window. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. At ss fine alternates between 20 and 21, which sets the 0.87 ps of jitter there. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback in all but the length of the transistor run (13 to 17 updates, for the jitter window).
+
+The static error is mostly the offset between the two paths of the detector-B mux, which calibration does not see, because it ties both detector inputs to tap0 through the path that tracking does not use. The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
+
+The model's response to the phase step is compared with the transistors' through the area of each response above its own final value, which a factor of 2 in loop gain moves by 50 to 100%. At ff the model's zero point lies half a fine unit from the transistors', because the thresholds are measured on a 1 ps grid, and the model takes one more step late in the run.
 
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit c2e7f2e, on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 4ca62ff, on the schematic netlists.
 
 .. image:: tuning_curves.png
 
-The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse codes, at tt, ss and ff. The grey lines are one period at 4.0 and 2.5 GHz.
+The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse codes, at tt, ss and ff (line bench). The grey lines are one period at 4.0 and 2.5 GHz.
 
 .. image:: lock_transient_tt.png
 
-The closed loop at tt, started 5 fine units long. The fine code slews from 17 to 11 in steps of 2, takes back its last step to 13 and settles at 12 by integration. The red line marks the update that writes the calibrated zero point.
+The closed loop at tt (loop bench), started one fine unit long of the code where the count meets the calibrated ZERO. Fine steps from 8 to 7 in the fourth tracking update and holds there through the 8-update window. At the last update of the run the accumulator, which integrates a residual count error of about one count, takes fine to 6, which moves tap4 by a further 0.95 ps. The static error is the mean over the window, as the loop bench defines it.
+
+.. image:: step_response_ss.png
+
+The phase-step response at ss, three fine units long: the tap4 error of the transistor loop in each update against the model's, from the same preset and the fit measured in the same run. The model steps one update early and one update late, and the areas above the final values differ by 17%.
 
 Simulation cost
 ---------------
 
-The closed loop holds 924 devices and 79 ns of simulated time, 23 updates on the uncalibrated zero point and 14 on the calibrated one. In the sign-off run of commit c2e7f2e each corner took about 36 minutes of ngspice CPU for the loop (26 s a simulated nanosecond, one thread) after about 2 minutes of line and arbiter measurements, and the whole run took 43 minutes on 8 cores and 215 CPU-minutes. That is over the 30 minutes a corner at which the specification asks for its two-run fallback, which is listed in the pending file.
+The closed loop holds 1072 devices and runs 37 to 39 ns at ss, tt and ff. In the sign-off run of commit 4ca62ff each corner took 24 to 29 minutes of ngspice CPU (one thread): 6 to 8 minutes for the line and arbiter measurements of the model, then 18 to 20 minutes for the deck at about 29 s a simulated nanosecond under load. The whole run took 45 minutes on 8 cores and 220 CPU-minutes, over the 30 minutes and 150 CPU-minutes that CI aims at, and over the 20 CPU-minutes a corner given to the loop. This is listed in the pending file. The specification's two-run fallback is used in form, with the settling from a large phase error on the model, but the transistor run is longer than ten cycles because it holds the 8-update jitter window.
 
 .. list-table::
    :header-rows: 1
-   * - Bench
+
+   * - Bench, ngspice CPU of the sign-off run of commit 4ca62ff
      - tt
      - ss
      - ff
-   * - line (wall time, one thread)
-     - 9.2 min
-     - 13.6 min
-     - 6.1 min
+   * - line
+     - 8.5 min
+     - 10.7 min
+     - 6.7 min
+   * - line, arbiter-bank wire loads doubled
+     - 9.7 min
+     -
+     -
    * - arbiter
-     - 5.7 min
-     - 5.5 min
-     - 5.8 min
-   * - loop
-     - 37.7 min
-     - 37.9 min
-     - 38.7 min
-   * - line, doubled arbiter-bank wire loads
-     - 8.8 min
-     -
-     -
-   * - loop, doubled arbiter-bank wire loads
-     - 37.6 min
-     -
-     -
-   * - controller flow (up to 4 threads)
-     - 9.2 min
+     - 5.0 min
+     - 5.0 min
+     - 4.3 min
+   * - model, measurements and Icarus
+     - 6.1 min
+     - 6.2 min
+     - 8.5 min
+   * - loop, measurements and transistor deck
+     - 25.4 min
+     - 23.9 min
+     - 28.5 min
+   * - loop, arbiter-bank wire loads doubled
+     - 23.3 min
      -
      -

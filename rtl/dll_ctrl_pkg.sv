@@ -19,9 +19,9 @@ package dll_ctrl_pkg;
   localparam int CTRL_MANUAL    = 3;
 
   // Reset values
-  // GAIN holds shift 5, because shift 4 puts the closed-loop bandwidth at
-  // 50 to 79 MHz at tt and ss. STEP is the coarse step of the transistor line
-  // at its lock codes, 19.5 to 21.2 fine units.
+  // GAIN holds shift 5, which keeps the closed-loop bandwidth well under 30 MHz
+  // at every corner with one fine unit moving the count by up to 5. STEP is the
+  // line's mean coarse step, 20.6 to 21.2 fine units over the corners.
   localparam logic [3:0] CTRL_RESET    = 4'h0;
   localparam logic [7:0] ZERO_RESET    = 8'h80;
   localparam logic [7:0] GAIN_RESET    = 8'h25;

@@ -17,35 +17,61 @@ The circuits are hand-written SPICE on the ASAP7 predictive models at 0.7 V, sim
 
 ## Results
 
-Every figure below comes from the sign-off run of commit c2e7f2e (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone, schematic netlists). Nothing on ASAP7 is drawn, and the real-number model is not built yet, so no figure comes from an extracted layout or from the model.
+Every figure below comes from the sign-off run of commit 4ca62ff (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone). Transistor figures are from the schematic netlists. Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Line delay at coarse 0, fine 0 (range_low) | at most 250 ps | 161.6 ps | 242.7 ps | 109.1 ps |
-| Line delay at coarse 31, fine 32 (range_high) | at least 400 ps | 718.3 ps | 1160.3 ps | 441.1 ps |
-| Least overlap of adjacent coarse codes | at least 0.25 step | 0.52 | 0.54 | 0.51 |
-| Every coarse and fine step lengthens the line | 1 | 1 | 1 | 1 |
-| Fine unit | at most 1 ps (plan) | 0.85 ps | 1.41 ps | 0.50 ps |
-| Coarse step in fine units | | 20.2 | 19.9 | 20.4 |
-| Sampling margin, 2.5 and 4.0 GHz | at least 10 ps | 41.6 ps | 45.7 ps | 32.5 ps |
-| Zero-point count, fixed-seed instance | 3 to 13 | 8 | 8 | 8 |
-| Detector gain | | 5.5 counts/ps | 4.5 counts/ps | 5.5 counts/ps |
-| Closed loop on transistors, 4.0 GHz: locked | 1 | 1 | 1 | 1 |
-| Static phase error of tap4 after calibration | at most 3 ps | 0.08 ps | 0.16 ps | 0.33 ps |
-| Static phase error before calibration (ZERO of 8) | reported | 0.08 ps | 0.20 ps | 0.33 ps |
-| Deterministic jitter, worst phase | at most 5 ps | below 0.001 ps | 1.02 ps | below 0.001 ps |
-| Analog power, 4.0 GHz, controller excluded | at most 3 mW (tt) | 0.85 mW | 0.70 mW | 1.07 mW |
-| Static phase error, arbiter-bank wire loads doubled | reported | 0.08 ps | | |
-| Least coarse overlap, arbiter-bank wire loads doubled | reported | 0.52 | | |
-| Controller testbench failures / cases | 0 / at least 6 | 0 / 45 | | |
-| Controller outputs unknown after reset | 0 | 0 | | |
-| Routed controller: setup / hold slack, violations | at least 0 / 0, 0 | 98.6 ps / 18.9 ps, 0 | | |
+| Row | Source | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| Line delay at coarse 0, fine 0, running 4.0 GHz clock (range_low) | schematic | at most 250 ps | 150.2 ps | 226.2 ps | 100.5 ps |
+| Line delay at coarse 31, fine 32 (range_high) | schematic | at least 400 ps | 707.7 ps | 1140.3 ps | 433.7 ps |
+| Least overlap of adjacent coarse codes | schematic | at least 0.25 step | 0.46 | 0.49 | 0.42 |
+| Every coarse and fine step lengthens the line | schematic | 1 | 1 | 1 | 1 |
+| Fine unit, mean over the range | schematic | at most 1 ps (plan) | 0.82 ps | 1.37 ps | 0.48 ps |
+| Coarse step in mean fine units | schematic | | 21.0 | 20.6 | 21.2 |
+| Phase hit of a coarse handover under a running clock | schematic | at most 2.5 ps (project) | 0.86 ps | 5.68 ps | 6.10 ps |
+| Sampling margin, 2.5 and 4.0 GHz | schematic | at least 10 ps | 39.8 ps | 25.1 ps | 31.2 ps |
+| smp_en separation from the gate latch clock | schematic | at least 10 ps (project) | 62.9 ps | 89.7 ps | 43.0 ps |
+| Zero-point count, fixed-seed instance | schematic | 3 to 13 | 10 | 12 | 9 |
+| Detector gain at the zero point | schematic | | 3.5 counts/ps | 1.5 counts/ps | 4.5 counts/ps |
+| Detector-B mux path offset, not seen by calibration | schematic | | -1.57 ps | +0.01 ps | -1.71 ps |
+| Count change of one fine unit at the lock code | model fit | at most 5 (project) | 3.55 | 2.14 | 2.32 |
+| Cold lock with calibration, 2.5 GHz | model | at most 1000 ns | 420.8 ns | 305.6 ns | 609.6 ns |
+| Cold lock with calibration, 4.0 GHz | model | at most 1000 ns | 195 ns | 143 ns | 255 ns |
+| Relock from standby after the measured 40 C drift, 2.5 GHz | model | at most 120 ns | 84.8 ns | 59.2 ns | 116.8 ns |
+| Drift at the lock code, 40 C away, scaled to 2.5 GHz | schematic | | 11.9 ps | 5.3 ps | 18.1 ps |
+| Loop bandwidth, 500 MHz updates | model | at most 30 MHz | 10.8 MHz | 6.0 MHz | 6.5 MHz |
+| Cold starts failing to lock at one period, 2.5 to 4.0 GHz in 0.1 GHz steps | model | 0 (project) | 0 | 0 | 0 |
+| Closed loop locked at 4.0 GHz | schematic | 1 | 1 | 1 | 1 |
+| Static phase error of tap4 after calibration | schematic | at most 3 ps | 2.11 ps | 1.39 ps | 1.88 ps |
+| Deterministic jitter, worst phase | schematic | at most 5 ps | 0.0006 ps | 0.87 ps | 0.0002 ps |
+| Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 0.82 mW | 0.68 mW | 1.02 mW |
+| Model against transistors on the phase step | model and schematic | at most 20% | 8.3% | 16.7% | 119.8% |
+| Static phase error, arbiter-bank wire loads doubled | schematic | reported | 2.81 ps | | |
+| Least coarse overlap, arbiter-bank wire loads doubled | schematic | reported | 0.46 | | |
+| Controller testbench: failures / listed misses / cases | model | 0 / - / at least 6 | 0 / 7 / 63 | | |
+| Controller outputs unknown after reset | logic | 0 | 0 | | |
+| Routed controller: setup / hold slack, violations | flow | at least 0 / 0, 0 | 107.2 ps / 16.3 ps, 0 | | |
 
-The closed loop locks at every corner. Each run starts 5 fine units long with ZERO at 8, slews 2 units an update while the count is saturated, takes back the step taken blind, and locks 10 updates after tracking starts. It then writes the calibrated ZERO and locks again. A static error and a jitter are printed only from an 8-update window in which the lock flag is high at every update and fine moves by at most 2 units. At tt and ff the fine code holds one value through both windows, so the jitter is the simulator's floor. At ss fine alternates between 4 and 5 (1.41 ps a unit), which gives 1.02 ps on ph270. The fixed-seed arbiter instance counts 8 at the lock code at every corner, so the calibrated ZERO equals the uncalibrated one and the two static errors differ only by where the dither falls in the window.
+The loop bench measures the line and the arbiter bank at each corner, fits the model, and starts the transistor loop one phase step from the code where the count meets the calibrated ZERO (1, 3 and 2 fine units at tt, ss and ff). The run is sized from the model's settling at that corner plus an 8-update window, in which the lock flag must be high at every update and fine may move by at most 2 units before a static error or a jitter is printed. All three corners lock and hold. At ss the fine code alternates between 20 and 21 (1.43 ps), which sets the 0.87 ps of jitter there.
 
-The rows of the model (cold lock, relock, loop bandwidth, agreement with the transistors), the random-jitter budget, the supply-induced jitter and the phase spacing under mismatch are not built yet. They stand in `signoff/pending`, with every other part of the specification that is still open.
+The static error is set by the detector. Every detector device now carries mismatch from the named seed, and the two paths of the detector-B mux then differ by about 1.6 ps at tt and ff. Calibration ties both detector inputs to tap0 through the mux path that tracking does not use, so it cannot see that difference, which appears almost whole in the static error. The fix (calibration through the tracking path, or larger mux devices) is open in `signoff/pending`.
 
-The transistor loop (924 devices, 79 ns) takes about 36 minutes of CPU a corner, and the whole sign-off run took 43 minutes on 8 cores and 215 CPU-minutes. Both are over the 30 minutes and 150 CPU-minutes that CI aims at, which the specification's two-run fallback is meant to bring down. It is not built yet and is listed in `signoff/pending`.
+The transistor loop now starts from the calibrated ZERO alone, so the figure before calibration is printed only where the calibrated ZERO equals the reset ZERO of 8, which it does not at any corner with the present detector. The model meets every row of its own at every corner. Its response to the phase step agrees with the transistors' within 8% at tt and 17% at ss, but not at ff, where its zero point lies half a fine unit from the transistors' because the thresholds are measured on a 1 ps grid.
+
+Still open, and listed in `signoff/pending`: the model's agreement at ff, the handover hit at ss and ff, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, mismatch on the line and buffers, the slow-cold crossing, two of the four planted faults, and the run cost below.
+
+The sign-off run of commit 4ca62ff took 45 minutes on 8 cores and 220 CPU-minutes (13,083 s user, 102 s system), over the 30 minutes and 150 CPU-minutes that CI aims at. A 2-core machine would need about 110 minutes of its 120. The transistor loop takes 24 to 29 CPU-minutes a corner, of which 6 to 8 go to the line and arbiter measurements for the model and 18 to 20 to the deck (1072 devices, 37 to 39 ns at about 29 s of CPU a simulated ns under load). The loop already runs as the specification's two-run fallback does, with the settling from a large error on the model and the transistors started one phase step from lock, but its 8-update jitter window and the model's settling keep it at 13 to 17 updates. The cost is listed in `signoff/pending`.
+
+| Bench (one ngspice thread) | tt | ss | ff |
+|---|---|---|---|
+| line | 8.5 min | 10.7 min | 6.7 min |
+| line, arbiter-bank wire loads doubled | 9.7 min | | |
+| arbiter | 5.0 min | 5.0 min | 4.3 min |
+| model (measurements, then 1 to 2 s of Icarus) | 6.1 min | 6.2 min | 8.5 min |
+| loop (measurements + transistor deck) | 6.7 + 18.7 min | 6.3 + 17.6 min | 8.4 + 20.1 min |
+| loop, arbiter-bank wire loads doubled | 7.4 + 15.9 min | | |
+| logic, reset | under 1 min | | |
+| flow | about 15 min of wall time, up to 4 threads | | |
+| faults (logic bench once, model bench at every corner) | 11 min of wall time | | |
 
 ## Using it
 
@@ -56,7 +82,9 @@ You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under 
 | `make` | runs the closed loop at the typical corner and prints its figures |
 | `make check` | builds the controller's co-simulation, runs the short tests, then `signoff run signoff/dll.toml` whole |
 | `make test` | runs the short tests of the measurement code |
-| `make logic-tb` | runs the controller's self-checking testbench in Icarus |
+| `make logic-tb` | runs the controller's self-checking testbench in Icarus through its bench, naming every failed case |
+| `make model-figures CORNER=tt` | runs the real-number model with the RTL on one corner's fit in tests/cases/ and prints its figures |
+| `make crossings` | runs the line and arbiter benches at the four crossings outside CI and writes the crossings document (`make -j2 crossings` runs two at once) |
 | `make plots` | draws the datasheet plots from the last whole sign-off run (needs matplotlib) |
 
 A whole sign-off run takes about 45 minutes on 8 cores, because the closed loop on transistors sets the critical path.
@@ -69,7 +97,9 @@ A whole sign-off run takes about 45 minutes on 8 cores, because the closed loop 
 | `rtl/` | the SystemVerilog controller and its user guide |
 | `benches/` | ngspice decks and the command scripts that signoff runs |
 | `pitch_skew/` | waveform measurements and generators used by the benches |
-| `tb/` | the controller's testbenches and real-number loop model |
+| `tb/` | the controller's testbenches and its hand-set loop model |
+| `model/` | the real-number models of the line and detector, and their closed loop with the controller |
+| `tests/` | short tests; `tests/cases/` holds the fitted corners and the listed misses of the controller's testbench, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `flow/` | the controller's OpenROAD flow on the kit's standard cells |
 | `doc/` | datasheet, design review and failure notes |

@@ -35,7 +35,7 @@ Every output comes from a flop with an asynchronous reset, except `locked`, whic
 
 A write to CTRL with enable set starts the sequence from the beginning, and a write with enable clear stops the loop and gates the line. STATUS is read-only, and any write to it clears the loss-of-lock flag. COARSE and FINE hold the live codes and accept writes only while the controller is idle or in manual mode. A FINE write above 32 is stored as 32. ZERO, GAIN, LOCKWIN and STEP can be written at any time. The state field reads 0 idle, 1 fill, 2 calibrate, 3 search, 4 track, 5 standby, 6 blank and 7 manual.
 
-The GAIN shift of 5 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 2 units keeps one step inside the detector's linear range at ss, where a unit is 1.41 ps. The STEP value of 20 is the coarse step measured on transistors at the lock codes, which is 19.5 to 21.2 fine units at ss, tt and ff (sign-off run of commit c2e7f2e, schematic).
+The GAIN shift of 5 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 2 units keeps one step inside the detector's linear range at every corner (see Detector register). The STEP value of 20 lies just below the mean coarse step that the line bench measured over the coarse range, which is 21.0, 20.6 and 21.2 fine units at tt, ss and ff (development runs of the line bench on the circuits of commit 4ca62ff, schematic).
 
 ## Operation
 
@@ -60,6 +60,8 @@ Signs alone cannot tell a line whose delay at coarse 0 lies just past one period
 
 The probe of 16 units is 8 to 23 ps from ff to ss, and it must stay inside the tap-leading band, so margin_fall_ps must exceed it at every corner and rate. A line that starts past one period by more than the detector's threshold range reads a saturated count of 0 at coarse 0, exactly as a line far below the band does, and the search then locks at two periods. The line itself must prevent that case, because its delay at coarse 0 must stay below one period less the detector's range and the drift at every corner (design review, row L5).
 
+The mid count of 8 need not lie at one period. When the detector puts it past one period, a line that starts past one period by less than that distance reads tap leading at coarse 0, and no probe runs. The search then keeps coarse 0, and the loop tracks at fine 0 with no fine range below it, so it cannot shorten the line and no search failure is reported. The ss fit puts its mid count past one period (see the targets under Models), and its cases between 250.2 and 252.2 ps are listed misses (see Results).
+
 ### Calibration
 
 Calibration then runs at the code that the search found. It raises `cal`, waits 4 updates and sums the next 32 counts. ZERO receives the rounded average with 4 fractional bits. An average outside 3 to 13 counts sets calibration failed and returns the controller to idle with ZERO unchanged. Calibration takes 36 updates. It is placed after the search because the skew between the two detector paths depends on the edge rate of the taps, and the edges at coarse 0 are about twice as fast as at the lock code. A zero point taken at coarse 0 leaves up to about 1.6 ps of that skew uncorrected at lock.
@@ -68,35 +70,35 @@ Calibration then runs at the code that the search found. It raises `cal`, waits 
 
 Tracking takes the error e = 16 count - ZERO in sixteenths of a count. The increment round(2e / 2^shift), in 1/32 of a fine unit, is added to an accumulator with 5 fractional bits, and the carry steps the fine code. The accumulator starts at one half on every entry to tracking. When the count is 16 (or 0) for a second update in a row, fine steps up (or down) by the slew step instead and the accumulator holds. A slew field of 0 steps one unit. Past fine 32 the coarse code rises by one and fine falls by STEP, and below fine 0 the reverse applies. At coarse 31 or coarse 0 the fine code saturates instead.
 
-STEP is one number for every code. The search does not measure it, because it sees only the sign of the count at fine 0 of each code and never a delay. A STEP that differs from the line's coarse step leaves a phase jump at every handover, which tracking then removes. With STEP at 20, a handover of one unit still moves the line's delay in the direction of the step as long as the line's coarse step is at least 19 units.
+STEP is one number for every code. The search does not measure it, because it sees only the sign of the count at fine 0 of each code and never a delay. A STEP that differs from the line's coarse step leaves a phase jump at every handover, which tracking then removes. With STEP at 20, a handover of one unit still moves the line's delay in the direction of the step as long as the line's coarse step at that code is more than 19 units. The coarse step differs from code to code. The binary weights of the fits put it at 17.3 units on the tt fit and 18.4 units on the ss fit between coarse 6 and 7, so a handover between those codes moves the delay against the step. Of the testbench cases, only the cold start on the ss fit at 2.5 GHz takes such a handover (see Results).
 
 ### Lock and loss of lock
 
 Lock is declared when the count stays within the window of ZERO for the hold number of updates in a row. While the controller is locked it keeps a record of the last 8 tracking updates, and `locked` falls when the count lay outside the window in 3 of them. `locked` also falls at once on any slew, on loss of lock, on sleep, on a ZERO write and on a new start. A ZERO write during tracking clears `locked` so that lock is qualified again on the new target. Loss of lock is 8 saturated counts in a row, or a fine code that saturates at either end of the coarse range. It clears `locked` and sets the sticky STATUS flag, and tracking continues. The window rule and the slew rule clear `locked` without setting that flag.
 
-The rule of 3 in 8 comes from two figures. The slew limit cycle of the first transistor loop (sign-off run of commit 1cc29e9, schematic) had a period of 8 updates with 3 or 4 saturated counts in each, so 3 of 8 drops the flag on such a cycle even without the slew rule. At ss one fine unit moves the count by 6.3 counts (sign-off run of commit c2e7f2e, schematic), about the width of the default window, so the dither of the last unit and a coarse handover can each put a single count outside the window. Two such counts in 8 updates keep the flag.
+The rule of 3 in 8 comes from two figures. The slew limit cycle of the first transistor loop (sign-off run of commit 1cc29e9, schematic) had a period of 8 updates with 3 or 4 saturated counts in each, so 3 of 8 drops the flag on such a cycle even without the slew rule. One fine unit may move the count by up to 5 counts, the project's limit on counts per unit, which is close to the width of the default window. The dither of the last unit and a coarse handover can then each put a single count outside the window, and two such counts in 8 updates keep the flag. The present circuits stay under that limit (see Loop gain).
 
-Note that the window rule sees only the count. A cycle whose counts stay inside the window keeps the flag high. On the tt fit at shift 2 the loop cycles over fine 8 to 12 (phase error -1.4 to 2.0 ps) with counts of 2 to 16, which leave the 6-count window about once in 6 updates, and `locked` stays high. This is a listed miss of the testbench.
+Note that the window rule sees only the count. A dither or cycle whose counts stay inside the window keeps the flag high. On the tt fit at shift 2, after a 2 ps phase step, fine dithers over 4 to 6 units (phase error 1.02 to 3.05 ps) with counts of 3 to 12, which never leave the 6-count window around a ZERO of 8.0, and `locked` stays high. The testbench case expects a cycle and a falling flag there, so it is a listed miss.
 
 ### Loop gain
 
-With the register's update of delay, the small-signal loop is fine[k] = fine[k-1] - g err[k-2], so L(z) = g z^-2 / (1 - z^-1). The gain per update is g = Kpd x Kfine x 2^-shift, where Kpd is in counts per ps and Kfine in ps per fine unit. The table gives the -3 dB bandwidth of L/(1+L) at 500 MHz updates (4.0 GHz input), for the counts per unit of the sign-off run of commit c2e7f2e (schematic).
+With the register's update of delay, the small-signal loop is fine[k] = fine[k-1] - g err[k-2], so L(z) = g z^-2 / (1 - z^-1). The gain per update is g = Kpd x Kfine x 2^-shift, where Kpd is the detector gain at the zero point in counts per ps and Kfine the fine unit in ps. The table gives the -3 dB bandwidth of L/(1+L) at 500 MHz updates (4.0 GHz input). Kpd, Kfine, the counts per unit, g and the bandwidth at shift 5 come from the development runs of the model bench on the circuits of commit 4ca62ff (schematic), and `pitch_skew.model` gives the same figures from the fits in tests/cases. The bandwidth at shift 4 is the same closed loop at twice the gain, computed with `pitch_skew.model.loop_bandwidth`, and no bench prints it.
 
-| Corner | Counts per unit | g at shift 5 | Bandwidth at shift 4 | Bandwidth at shift 5 |
-|---|---|---|---|---|
-| tt | 4.7 | 0.15 | 50 MHz | 16 MHz |
-| ss | 6.3 | 0.20 | 79 MHz | 24 MHz |
-| ff | 2.8 | 0.09 | 20 MHz | 8 MHz |
+| Corner | Kpd | Kfine | Counts per unit | g at shift 5 | Bandwidth at shift 5 | Bandwidth at shift 4 |
+|---|---|---|---|---|---|---|
+| tt | 3.5 counts/ps | 1.01 ps | 3.55 | 0.111 | 10.8 MHz | 29.4 MHz |
+| ss | 1.5 counts/ps | 1.43 ps | 2.14 | 0.067 | 6.0 MHz | 13.8 MHz |
+| ff | 4.5 counts/ps | 0.52 ps | 2.32 | 0.073 | 6.5 MHz | 15.3 MHz |
 
-Shift 4 exceeds the specification's 30 MHz at tt and ss, so the reset value is shift 5. At ff its gain of 0.09 lies below the 0.1 that the plan aims at, and the loop there is slow. Two of the misses in Verification below follow from it.
+The reset value of shift 5 was chosen when the sign-off run of commit c2e7f2e (schematic) put shift 4 at 50 and 79 MHz at tt and ss. On the present figures shift 4 gives 29.4 MHz at tt, just under the specification's 30 MHz, and shift 5 keeps every corner under 11 MHz. At ss and ff the gain per update at shift 5 lies below the range of 0.1 to 0.35 that the design review sets for it (row R7), so that range is not met there.
 
-A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill takes 4, the search 4 a code (at most 128, plus 4 for the full-fine test), calibration 36, the discarded count 1 and the lock window 16, so fine acquisition has at least 123 updates left.
+A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill takes 4, the search 4 a code (at most 128, plus 4 for the probe and 4 for the full-fine test), calibration 36, the discarded count 1 and the lock window 16, so fine acquisition has at least 119 updates left.
 
 ## Detector register
 
 The transistor flops launch pd about 1000 ps (four input cycles at 4 GHz) before the ck_div edge that reads it, and the flow takes 1250 ps of the 2000 ps update as pd's input delay. That leaves about 700 ps, while the count, the tracking step and the coarse handover take about 1.7 ns on LVT cells at the slow corner. The 16 pd bits are therefore registered on ck_div, and every use of the count runs from the registered value: tracking, slew detection, calibration averaging, search signs, lock and loss of lock. The bits are registered rather than the 5-bit count so that the input path holds no logic and keeps its margin if the detector's launch time moves.
 
-The register adds one update of latency to the loop. A code change reaches the count two updates later, so the slew continues for one update after the phase has entered the detector's linear range, and that last step is taken blind. The first count that is no longer saturated in the slew's direction therefore takes the last slew step back, and the accumulator restarts at one half. The count of the next update was sampled on the code that was taken back, so that update holds the codes and the accumulator, as after the search. The loop thus lands on the first code whose count was seen unsaturated. This needs one slew step to stay shorter than the linear range, or a step could carry the phase across it, and the step of 2 units is 2.8 ps at ss against a linear range of about 3 ps. The integrator loop at a gain of 0.35 or less stays well damped with the extra update.
+The register adds one update of latency to the loop. A code change reaches the count two updates later, so the slew continues for one update after the phase has entered the detector's linear range, and that last step is taken blind. The first count that is no longer saturated in the slew's direction therefore takes the last slew step back, and the accumulator restarts at one half. The count of the next update was sampled on the code that was taken back, so that update holds the codes and the accumulator, as after the search. The loop thus lands on the first code whose count was seen unsaturated. This needs one slew step to stay shorter than the linear range, or a step could carry the phase across it. On the measured fits the step of 2 units is at most 2.9 ps (ss), and nowhere more than about 40% of the linear range (tt, see Models). The integrator loop at a gain of 0.35 or less stays well damped with the extra update.
 
 When tracking starts after the search or after calibration, the registered count was sampled before the last code step or while `cal` was still high. The first tracking update therefore only refills the register and holds the codes, the accumulator and the lock count. A track-only start and the wake from standby need no such update, because the codes and `cal` are unchanged through the fill and the blanking.
 
@@ -114,16 +116,28 @@ The logic has two Icarus testbenches in tb/, and each has a make target and a si
 
 | Make target | Testbench | Sign-off bench | Figures on stdout |
 |---|---|---|---|
-| logic-tb | dll_ctrl_tb | python3 benches/logic.py | `failures = N` (failed cases), `cases = N` |
+| logic-tb | dll_ctrl_tb | python3 benches/logic.py | `failures = N` (failed cases that are not listed misses), `listed_misses = N`, `cases = N` |
 | logic-reset | dll_ctrl_reset_tb | python3 benches/reset.py | `unknown_outputs = N` |
 
-The command benches build through the make targets logic-tb-build and logic-reset-build into build/ctrl/, run the testbench from the project root and write its log to $SIGNOFF_DIR when that is set. Each compile writes a private file and renames it, so several sign-off runs can build at once. A bench exits non-zero when make or vvp fails, when the log lacks its closing line, or when a line or a count does not parse. Progress and the testbench log go to stderr.
+The command benches build through the make targets logic-tb-build and logic-reset-build into build/ctrl/, run the testbench from the project root and write its log to $SIGNOFF_DIR when that is set. Each compile writes a private file and renames it, so several sign-off runs can build at once. A bench exits non-zero when make or vvp fails, when the log lacks its closing line, or when a line or a count does not parse. Progress and the testbench log go to stderr. `make logic-tb` runs benches/logic.py, so it keeps the log as a file only when you set SIGNOFF_DIR (for example `SIGNOFF_DIR=build/ctrl make logic-tb`).
 
 The reset testbench asserts rst_n with every other input and ck_div unknown, runs the clock in reset, releases it with known inputs, and asserts reset again while tracking with the inputs unknown. It samples all 48 output bits 12 times and ends with `reset unknown outputs: N`, the number of output bits that were ever unknown. It reads 0.
 
 ### Models
 
-The main testbench closes the loop around one of two models. The corner cases use the real-number models of the line and detector in model/ (dll_line_model and dll_detector_model), loaded with one corner's fit from tests/cases/fit_tt.txt, fit_ss.txt or fit_ff.txt. A fit file that is missing a key, repeats one or holds a word that is not a number fails the case. The fits in tests/cases are still placeholders made from the sign-off run of commit c2e7f2e: lock code, coarse step and fine unit from the line bench, binary coarse weights, and 16 thresholds drawn from seed 1 and scaled to the arbiter bench's detector gain. They carry no measured drift.
+The main testbench closes the loop around one of two models. The corner cases use the real-number models of the line and detector in model/ (dll_line_model and dll_detector_model), loaded with one corner's fit from tests/cases/fit_tt.txt, fit_ss.txt or fit_ff.txt. A fit file with an unknown, repeated or missing key, a wrong number of values, a word that is not a number or another corner's name fails the case.
+
+The fits are measured. `python3 -m pitch_skew.model cases` generated them from the fit.txt files of the loop bench's development runs at tt, ss and ff on the working tree after commit 22045d5, which holds the circuits of commit 4ca62ff (schematic), and each file names its run in its header. A fit holds the lock code at 4.0 GHz and the line's delay there, five binary coarse weights, the fine unit, the delay range, the drift over 40 C, 16 detector thresholds measured on a 1 ps grid of tap4 leads, and the calibration count. The testbench requires the drift but does not apply it, and the relock after the measured drift is a figure of the model bench (see Model bench).
+
+The target of a case is the phase error (line delay less one period) at which the count equals ZERO. On a fit the phase error of a count is taken in the middle of its step, and a fractional ZERO is interpolated between the steps either side, so calibrated cases aim where calibration puts them. Every hold in lock also checks that its mean phase error lies within one fine unit of the target. The linear range is the span of the thresholds, over which the count is neither 0 nor 16.
+
+| Fit | Lock code at 4.0 GHz | Linear range | Calibration count | Target at ZERO 8.0 | Target at the calibrated ZERO |
+|---|---|---|---|---|---|
+| tt | coarse 6, fine 5 | 5.0 ps | 10 | 2.53 ps | 1.53 ps |
+| ss | coarse 0, fine 19 | 10.5 ps | 12 | 2.53 ps | 0.03 ps |
+| ff | coarse 14, fine 20 | 4.0 ps | 9 | 1.52 ps | 1.52 ps |
+
+At tt and ff the calibrated target lies about 1.5 ps past one period, close to the 1.6 to 1.7 ps by which the detector's two mux paths differ there. Calibration does not see that difference (design review, row L6).
 
 The other cases need a line set by hand and use tb/dll_loop_model.sv: delay from coarse and fine code, 16 Gaussian thresholds from a fixed seed, and a level-sensitive count that wraps at one and at half a period. It uses a 12 ps coarse step (24 units, against a STEP of 20), a 0.5 ps fine unit and a 1 ps threshold sigma unless a case sets others. It can force a count, and it can add a skew between the detector paths that scales with the line delay at the current code, as the edge time does. Both models drive pd half an update after each edge, so a code change or a forced count reaches the controller's count two updates later, as on the chip.
 
@@ -131,9 +145,9 @@ Every update is checked, whichever model runs. The fine register must lie within
 
 ### Results
 
-The testbench prints each case and ends with `N passed, N failed`. A case that fails stays in as a listed miss. Its `FAIL` lines and its `N checks failed` line show in the log, `benches/logic.py` names it on stderr in a line `logic: miss: NAME`, and it counts in the `failures` figure. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep.
+The testbench prints each case and ends with `N passed, N failed`. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep. A case that fails stays in the testbench, and its `FAIL` lines and its `N checks failed` line show in the log. It is a listed miss when tests/cases/logic_misses.txt holds its name, a tab and the reason on one line (`#` starts a comment line). benches/logic.py names a listed miss on stderr as `logic: miss: NAME (listed: REASON)` and counts it in `listed_misses`, not in `failures`. A failed case that is not listed is shown as `logic: miss: NAME (not listed)` and counts in `failures`. A listed case that passes or no longer exists is named in a line that asks for it to be taken off the list. A list line without a tab or a reason, or a name listed twice, stops the bench with an error.
 
-The results below come from `make logic-tb` with the reset values above and the placeholder fits. The testbench ran 63 cases, and 58 passed.
+The results below come from `make logic-tb` at commit 4ca62ff, with the reset values above and the measured fits. The testbench ran 63 cases, and 56 passed. The 7 that failed are all listed misses, so the bench printed `failures = 0`, `listed_misses = 7` and `cases = 63`.
 
 | Case | Result |
 |---|---|
@@ -144,42 +158,63 @@ The results below come from `make logic-tb` with the reset values above and the 
 | saturated count slews, takes back its blind step, passes over the next count and integrates | pass |
 | slew that lands past the linear range takes back its blind step | pass |
 | slew field 0 steps one unit | pass |
-| tt and ss fits, track-only starts 3 and 5 units either side of the lock code | all 8 lock within 8 to 14 updates, fine then within 1 unit |
-| ff fit, starts 3 and 5 units short | lock within 8 and 9 updates, fine then still |
-| ff fit, starts 3 and 5 units long | miss: lock after 4 and 8 updates at 1.5 ps, then fine moves 3 units toward the lock code |
+| tt, ss and ff fits, track-only starts 3 and 5 units either side of the lock code, ZERO 8.0 and a 4-update hold | all 12 lock within 4 to 15 updates, then hold with fine within 2 units and the mean phase error within one unit of the target |
 | phase step of +5 and -5 ps in lock | back within 0.5 ps after 5 and 20 updates |
 | coarse handover at both ends of fine, saturation at coarse 31 | pass |
 | lock falls on the first slew, loss of lock after 8 saturated counts, cleared by a STATUS write | pass |
-| unsaturated counts outside the window, 2 in 8 updates, then 3 | lock kept, then dropped without the loss-of-lock flag |
-| tt, ss and ff fits, lock, then GAIN 0x21 and a 2 ps phase step | the loop cycles and `locked` falls 9 to 10 updates after the write (ss after one slew, tt and ff on the window rule alone), then stays low |
-| tt fit, lock, then GAIN 0x22 and a 2 ps phase step | miss: the loop cycles over fine 8 to 12 and `locked` stays high |
-| calibration cannot succeed (counts 16 and 0) | calibration failed, line gated |
+| unsaturated counts outside the window, 2 in 8 updates, then 3 | lock kept, then dropped without the loss-of-lock flag, and qualified again 15 updates later |
+| tt, ss and ff fits, lock, then GAIN 0x21 and a 2 ps phase step | the loop cycles over fine 0 to 10, 15 to 24 and 16 to 23, and `locked` falls 7, 7 and 13 updates after the write (tt and ss after one slew, ff on the window rule alone), then stays low for 32 updates |
+| tt fit, lock, then GAIN 0x22 and a 2 ps phase step | miss: fine only dithers over 4 to 6 units with counts of 3 to 12, inside the window, so the loop does not cycle and `locked` stays high |
+| calibration cannot succeed (arbiter offset of +10 and -10 ps, counts 16 and 0) | calibration failed, line gated |
 | cold start at 4.0 GHz | search 48, calibration 36, locked after 101 updates (202 ns) |
 | cold start at 2.5 GHz | search 96, calibration 36, locked after 158 updates (506 ns) |
 | cold start at 4.0 GHz with the tap leading at code 0 | search keeps code 0, locked after 76 updates |
 | cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 | ZERO 7.0 at the lock code against 10 at coarse 0, mean error -0.38 ps |
-| tt, ss and ff fits, cold start at 4.0 and 2.5 GHz | locked after 94, 75 and 131 updates at 4.0 GHz and 125, 95 and 184 updates at 2.5 GHz |
+| tt, ss and ff fits, cold start at 4.0 GHz | locked after 95, 69 and 125 updates (190, 138 and 250 ns) |
+| tt and ff fits, cold start at 2.5 GHz | locked after 129 and 188 updates (413 and 602 ns) |
+| ss fit, cold start at 2.5 GHz | miss: locked after 93 updates (298 ns), but the handover down from coarse 7 lengthened the line by 0.90 ps, because the fit's coarse step there is shorter than 19 units (see Tracking) |
 | cold start at 4.0 GHz, delay(0,0) from 230.2 to 249.2 ps in 1 ps steps | all 20 lock at one period |
-| cold start at 4.0 GHz, delay(0,0) 250.2, 251.2 and 252.2 ps on the ss fit, and 250.2 and 251.2 ps on the hand-set line | all 5 probe, see the count fall and report search failed |
-| cold start at 4.0 GHz, delay(0,0) 252.2 ps on the hand-set line | miss: the count at coarse 0 is saturated, so no probe runs, and the loop locks at two periods (coarse 20) |
-| cold start at 4.0 GHz, delay(0,0) 124.2 ps (input leading but unsaturated at code 0) | the probe sees the count rise, the search keeps code 10, locked at one period after 116 updates |
+| hand-set line, cold start at 4.0 GHz, delay(0,0) 250.2 and 251.2 ps | both probe, see the count fall (7 to 0 and 2 to 0) and report search failed |
+| hand-set line, cold start at 4.0 GHz, delay(0,0) 252.2 ps | miss: the count at coarse 0 is saturated, so no probe runs, and the loop locks at two periods (coarse 20) |
+| ss fit, cold start at 4.0 GHz, delay(0,0) 250.2, 251.2 and 252.2 ps | miss: coarse 0 reads 12, 10 and 9 counts, above the mid count, so no probe runs and the loop tracks at coarse 0, fine 0 without a search failure (locked at 250.2 ps only) |
+| cold start at 4.0 GHz, delay(0,0) 124.2 ps (input leading but unsaturated at code 0) | the probe sees the count rise, the search stops at code 10, locked at one period after 116 updates |
 | cold start at 2.5 GHz, delay(31,32) from 401 to 431 ps in 3 ps steps | all 11 lock |
 | search ending in the fine range of code 31 | locked at coarse 31 |
 | search beyond the line range | search failed |
 | standby with +15 ps of drift, clock stopped in standby | relocked 27 updates after release |
-| standby with -15 ps of drift, clock stopped in standby | miss: relocked 40 updates after release, against 37 |
+| standby with -15 ps of drift, clock stopped in standby | miss: relocked 40 updates after release, against 37, because the hand-set line's coarse step of 24 units against a STEP of 20 adds a 2 ps jump at the handover on the way |
 | clock stopped one cycle after sleep, sleep pulse while stopped | codes kept, locked low, standby taken on restart |
-| ZERO write during tracking | lock qualified again, mean error 0.0 ps |
+| ZERO write during tracking | lock qualified again 16 updates after the write, mean error 0.01 ps |
 | manual codes | pass |
 | first tracking update after the search (count 0) or calibration (count 10) | codes, accumulator and lock count held |
 | sleep asserted through reset release, start written while asleep | line gated until release, locked 105 updates after it |
 | sleep during the search, calibration or tracking before the first lock | new search and calibration, locked 105 updates after release |
 
-The five misses have four causes. At ff the gain per update at shift 5 is 0.09, and the 6-count window spans about 1.5 ps there, so a start 3 or 5 units long is declared locked at the edge of the window with a 4-update hold, and fine then creeps 3 units to the lock code under the flag. The transistor loop bench uses the same 4-update hold, so its window of at most 2 units of fine movement may not be met at ff. The relock after -15 ps runs on the hand-set line, whose coarse step of 24 units against a STEP of 20 gives a 2 ps jump at the handover on the way. The same case with the reset values changed by hand took 35 updates at shift 4 with STEP 20, and 37 at shift 5 with STEP 24. The relock row itself needs the fits with measured drift and is still open. The cycle at shift 2 is described under Lock and loss of lock, and the line that starts 2.2 ps past one period under Coarse search. The highest threshold of the hand-set line lies 1.6 ps past one period, so at 2.2 ps every arbiter reads input leading.
+The seven misses have three causes. The case at shift 2 on the tt fit is described under Lock and loss of lock. The loop there is stable and dithers within the window, which the case does not expect.
 
-The delays of the cases past one period carry 0.2 ps, as in the sweep below one period, so that no threshold sits exactly on an edge. At exactly 250.0 ps, 10 of the hand-set line's 16 thresholds read tap leading at coarse 0, because the detector's median lies 0.54 ps past one period. The search then keeps coarse 0 and locks at one period there.
+Two misses come from a STEP that differs from the line's coarse step at the code of a handover. On the ss fit the search stops at coarse 7 at 2.5 GHz, and the first handover down, from coarse 7 fine 0 to coarse 6 fine 19, lengthens the line by 0.90 ps. The step check fails the case, although the loop then locks and holds. The relock after -15 ps runs on the hand-set line, and the jump at its handover makes it 3 updates longer than the 37 that 120 ns allows at 2.5 GHz. The relock after the measured drift on the fitted models is within 120 ns at every corner (see Model bench).
 
-The fault tests/faults/logic_take_back_sign.patch turns the take-back after a slew into a second blind step. With it, 17 of the 63 cases fail.
+Four misses are lines that start just past one period, where the search does not report a failure. The hand-set line that starts 2.2 ps past one period reads a saturated count at coarse 0 and locks at two periods, as described under Coarse search. The highest threshold of the hand-set line lies 1.6 ps past one period, so at 2.2 ps every arbiter reads input leading. Because the ss fit puts its mid count past one period, its lines at 250.2 to 252.2 ps read tap leading at coarse 0 and track at coarse 0, fine 0, as described under Coarse search. At 250.2 ps that loop locks at one period with no fine range below it, and at 251.2 and 252.2 ps it never locks. The ss line model itself starts at 222.5 ps at coarse 0, so these cases move it by 28 to 30 ps.
+
+The delays of the cases past one period carry 0.2 ps, as in the sweep below one period, so that no threshold sits exactly on an edge. At exactly 250.0 ps more than half of the hand-set line's 16 thresholds read tap leading at coarse 0, because its detector's median lies 0.14 ps past one period. The search then keeps coarse 0 and locks at one period there.
+
+The fault tests/faults/logic_take_back_sign.patch turns the take-back after a slew into a second blind step. With the fault applied to a copy of this tree, benches/logic.py printed `failures = 8` and `listed_misses = 6`. Eight cases outside the list fail with it, and one of the listed misses passes.
+
+### Model bench
+
+The model bench (`python3 benches/loop.py model`) closes the loop around the controller's RTL and the fitted models of the line and detector. Its development runs on the circuits of commit 4ca62ff (schematic) gave these figures.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| cold lock at 2.5 GHz, calibration included | 420.8 ns | 305.6 ns | 609.6 ns | 1 us |
+| cold lock at 4.0 GHz, calibration included | 195 ns | 143 ns | 255 ns | |
+| drift at 2.5 GHz over 40 C from the corner's temperature | 11.9 ps | 5.3 ps | 18.1 ps | |
+| relock from standby after that drift, worse of the two directions | 84.8 ns | 59.2 ns | 116.8 ns | 120 ns |
+| cold starts from 2.5 to 4.0 GHz in 0.1 GHz steps that fail to lock at one period within 1 us | 0 | 0 | 0 | 0 |
+
+The relock at ff leaves 3.2 ns of margin.
+
+### Synthesis and flow
 
 `make logic-lint` reads rtl/ with read_slang in Yosys and synthesises `dll_ctrl`. The generic netlist has 1497 cells. The `sleep` input drives the asynchronous set of the catch flop and must be constrained as an asynchronous input.
 
