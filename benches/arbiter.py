@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pitch_skew import mismatch, spice, waves  # noqa: E402
+from pitch_skew import mismatch, model, spice, waves  # noqa: E402
+from pitch_skew.model import zero_lead  # noqa: E402
 
 ARBITERS = 16
 CYCLES_PER_SAMPLE = 8
@@ -38,10 +39,9 @@ THRESHOLD_LEADS = (-12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 
 SWEEP_LEADS = (-9, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 9)
 SWEEP_SETTLE = 3
 
-# Leads that set the gain and the sign check, and how near a gain edge a threshold counts half
+# Leads that set the gain and the sign check
 GAIN_HALF_WIDTH = 1.0
 SIGN_LEAD = 5.0
-TIE = 0.1
 
 # Arbiter outputs are read where the earlier input has fallen to this share of the supply
 READ_LEVEL = 0.9
@@ -294,33 +294,9 @@ def thresholds(leads, decisions):
     return np.array(found)
 
 
-def zero_lead(thresholds_ps, count):
-    """Tap4 lead at which the count equals a zero point, the middle of that count's step.
-
-    A fractional count is interpolated between the steps on either side, and a count of 0 or 16 has no step.
-    """
-    ordered = np.sort(np.asarray(thresholds_ps, float))
-    if len(ordered) < 2 or not np.all(np.isfinite(ordered)):
-        raise ValueError("at least two finite thresholds are needed")
-    steps = np.arange(1, len(ordered))
-    if not steps[0] <= count <= steps[-1]:
-        raise ValueError(f"a count of {count} has no step of its own")
-    return float(np.interp(count, steps, (ordered[:-1] + ordered[1:]) / 2))
-
-
 def gain_at(thresholds_ps, count, half_width=GAIN_HALF_WIDTH):
-    """Counts per ps of tap4 lead across half_width either side of the zero point.
-
-    Thresholds sit midway between sweep leads 1 ps apart, so an edge of the window often falls on one.
-    A threshold within TIE of an edge counts half, which is its chance of lying below the edge.
-    """
-    middle = zero_lead(thresholds_ps, count)
-    thresholds_ps = np.asarray(thresholds_ps, float)
-
-    def below(lead):
-        return np.sum(thresholds_ps < lead - TIE) + 0.5 * np.sum(np.abs(thresholds_ps - lead) <= TIE)
-
-    return float(below(middle + half_width) - below(middle - half_width)) / (2 * half_width)
+    """Counts per ps of tap4 lead across half_width either side of the zero point, as the loop model takes it."""
+    return model.detector_gain(thresholds_ps, count, half_width)
 
 
 def counts_from(thresholds_ps, leads):
