@@ -65,8 +65,8 @@ def write_rst(folder, run):
             continue
         rows = measured(read_table(table))
         if not rows:
-            text += ["No row was measured, because every bench at this point stopped before its figures "
-                     f"(see the logs under {Path(folder).name}/{name} of the run).", ""]
+            text += ["No row was measured, because every bench at this point stopped before its figures. The "
+                     "reason is in each bench's log of the run.", ""]
             continue
         text += [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - Worst",
                  "     - Status"]
