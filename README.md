@@ -51,7 +51,7 @@ Every figure below comes from the sign-off run of commit 4ca62ff (`.ci/run`, whi
 | Controller outputs unknown after reset | logic | 0 | 0 | | |
 | Routed controller: setup / hold slack, violations | flow | at least 0 / 0, 0 | 107.2 ps / 16.3 ps, 0 | | |
 
-The loop bench measures the line and the arbiter bank at each corner, fits the model, and starts the transistor loop one phase step from the code where the count meets the calibrated ZERO (1, 3 and 2 fine units at tt, ss and ff). The run is sized from the model's settling at that corner plus an 8-update window, in which the lock flag must be high at every update and fine may move by at most 2 units before a static error or a jitter is printed. All three corners lock and hold. At ss the fine code alternates between 20 and 21 (1.43 ps), which sets the 0.87 ps of jitter there.
+The loop bench measures the line and the arbiter bank at each corner, fits the model, and starts the transistor loop one phase step from the code where the count meets the calibrated ZERO (1, 3 and 2 fine units at tt, ss and ff). The run is sized from the model's settling at that corner plus an 8-update window, in which the lock flag must be high at every update and fine may move by at most 2 units before a static error or a jitter is printed. All three corners lock and hold. At ss the fine code alternates between 20 and 21 (1.43 ps), which sets the 0.87 ps of jitter there. Note that at tt, at ff and at tt with the wire loads doubled the fine code held one value through the window and then moved one unit down at the run's last update, as the accumulator integrated a residual error of about one count. That meets the bench's rule of at most 2 units in the window, but the loop had not stopped moving, and at tt the tap4 error after that step was 1.16 ps against the window's 2.11 ps. A run long enough to show the dither between the two codes is still to be made.
 
 The static error is set by the detector. Every detector device now carries mismatch from the named seed, and the two paths of the detector-B mux then differ by about 1.6 ps at tt and ff. Calibration ties both detector inputs to tap0 through the mux path that tracking does not use, so it cannot see that difference, which appears almost whole in the static error. The fix (calibration through the tracking path, or larger mux devices) is open in `signoff/pending`.
 
