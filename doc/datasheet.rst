@@ -278,7 +278,7 @@ Every figure comes from the sign-off run of commit 4ca62ff: the line, arbiter, m
      -
      -
 
-The transistor loop starts one phase step from the code where the count meets the calibrated ZERO (1, 3 and 2 fine units at tt, ss and ff) and runs for the model's settling at that corner plus an 8-update window. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. At ss fine alternates between 20 and 21, which sets the 0.87 ps of jitter there. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback in all but the length of the transistor run (13 to 17 updates, for the jitter window).
+The transistor loop starts one phase step from the code where the count meets the calibrated ZERO (1, 3 and 2 fine units at tt, ss and ff) and runs for the model's settling at that corner plus an 8-update window. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. At ss fine alternates between 20 and 21, which sets the 0.87 ps of jitter there. At tt and ff fine held one value through the window and moved one unit at the run's last update, so the loop was still integrating a residual error of about one count when the run ended. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback in all but the length of the transistor run (13 to 17 updates, for the jitter window).
 
 The static error is mostly the offset between the two paths of the detector-B mux, which calibration does not see, because it ties both detector inputs to tap0 through the path that tracking does not use. The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
 
