@@ -10,7 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pitch_skew import mismatch, model, spice, waves  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import line as line_bench  # noqa: E402
+from pitch_skew import lock_code, mismatch, model, spice, waves  # noqa: E402
 from pitch_skew.model import zero_lead  # noqa: E402
 
 ARBITERS = 16
@@ -433,6 +436,38 @@ def thresholds_at(folder, vdd, wire_scale, coarse, fine):
     return found, zero
 
 
+def find_lock_code(folder, level):
+    """Code of one period and the coarse step there in fine units, from the end codes and the codes around the guess."""
+    Point = line_bench.Point
+    low, high, input_delay = line_bench.PROBE_GUESS.get(os.environ.get("SIGNOFF_CORNER", ""), line_bench.PROBE_UNKNOWN)
+    probe = [Point(0, 0), Point(31, lock_code.FINE_UNITS)]
+    line_bench.build_schedule(probe, line_bench.linear_estimate(low, high), input_delay, line_bench.PROBE_LEAD,
+                              line_bench.PROBE_SPREAD, grid=line_bench.PULSE_STEP)
+    vectors = line_bench.simulate(folder, "lock_probe", probe, probe[-1].end + 20e-12, step=line_bench.PULSE_STEP)
+    edges = [line_bench.edge_times(vectors, point, level) for point in probe]
+    low, high = (times[-1] - times[1] for times in edges)
+    input_delay = float(np.mean([times[0] - point.rise for times, point in zip(edges, probe)]))
+    lead_share = max((times[1] - times[0]) / (times[-1] - times[1]) for times in edges) * 1.1
+    guess = lock_code.coarse_guess(low, high, PERIOD_4G0)
+    spice.log(f"line {low * 1e12:.1f} to {high * 1e12:.1f} ps, coarse guess {guess}")
+
+    # Measure both fine ends of the codes around the guess
+    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
+    points = line_bench.warm_up(codes[0], 0)
+    for code in codes:
+        points += [Point(code, 0), Point(code, lock_code.FINE_UNITS)]
+    line_bench.build_schedule(points, line_bench.linear_estimate(low, high), input_delay, lead_share,
+                              grid=line_bench.PULSE_STEP)
+    vectors = line_bench.simulate(folder, "lock_codes", points, points[-1].end + 20e-12, step=line_bench.PULSE_STEP)
+    delays = {}
+    for point in points:
+        if point.measured:
+            times = line_bench.edge_times(vectors, point, level)
+            delays[point.coarse, point.fine] = times[-1] - times[1]
+    coarse, fine = lock_code.choose(delays, PERIOD_4G0)
+    return coarse, fine, lock_code.coarse_step_units(delays, coarse)
+
+
 def main():
     folder = spice.run_folder()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -441,7 +476,6 @@ def main():
     spice.log(f"arbiter bench at {corner}, vdd {vdd} V, arbiter wire scale {wire_scale}")
 
     # Find the lock code of 4.0 GHz on the line
-    from loop import find_lock_code
     coarse, fine, _ = find_lock_code(folder, vdd / 2)
     spice.log(f"lock code coarse {coarse} fine {fine}")
 

@@ -92,7 +92,8 @@ Cw_cal cal vss {0.15e-15*cap_scale}
 + v(pd15) v(smp_en) v(xdet.xsmp.ck_d) v(tap0_t) v(tap4_t) i(vdd_det)
 
 .options method=trap
-.tran 1p {t_stop} 0 1p
+* A largest step of 1.25 ps keeps 200 steps a 4.0 GHz cycle
+.tran 1.25p {t_stop} 0 1.25p
 
 .control
 set wr_singlescale

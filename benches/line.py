@@ -48,11 +48,13 @@ PROBE_SPREAD = 50e-12
 FIT_LEAD = 0.15
 
 # Largest simulator steps
-# Runs under a running clock keep 1 ps (200 steps a 4.0 GHz cycle), because the handover hit is a jitter figure.
-# Single-pulse runs take 2 ps, which moved no difference between two codes by more than 0.04 ps at ss or ff.
-# Their breakpoints must sit on multiples of the step, because one on an odd picosecond stopped a 2 ps run.
+# The handover run keeps 1 ps (250 steps a 4.0 GHz cycle), because the handover hit is a jitter figure.
+# Single-pulse runs and the model's holds take 2 ps, which moved no difference between two codes by more than
+# 0.04 ps at ss or ff. Their breakpoints must sit on multiples of the step, because one on an odd picosecond
+# stopped a 2 ps run, so a hold's 125 ps half period becomes 124 ps low and 126 ps high.
 RUNNING_STEP = 1e-12
 PULSE_STEP = 2e-12
+FIT_STEP = 2e-12
 
 # ngspice CPU seconds of each run, by run name
 CPU_SECONDS = {}
@@ -284,7 +286,7 @@ class Hold:
 
     def __init__(self, coarse, fine, period=None, edges=1, warm=0):
         self.coarse, self.fine, self.period, self.edges, self.warm = coarse, fine, period, edges, warm
-        self.code_time = self.end = None
+        self.code_time = self.end = self.low = None
         self.rises = []
 
 
@@ -294,42 +296,49 @@ def hold_period(delay):
     return max(CLOCK_PERIOD, 2 * half)
 
 
-def clock_schedule(holds, estimate, input_delay, lead_share, input_spread=8e-12, start=CLOCK_START):
+def clock_schedule(holds, estimate, input_delay, lead_share, input_spread=8e-12, start=CLOCK_START, grid=1e-12):
     """Source cycles (fall, rise) and code changes (time, coarse, fine) for a list of holds.
 
     Each hold changes the code once the previous hold's last measured edge has left tap4, lets the next
     falling edge reach the lead cell after the code has settled, so that every released plate clamps on it,
     and measures the rising edges that follow. After the high pulse behind a hold's last measured edge the
     cycles run at the next hold's period, so the edges in flight at a code change already belong to the
-    next rate. hold.rises holds the source rise times of the measured edges.
+    next rate. hold.rises holds the source rise times of the measured edges. Every time falls on a multiple
+    of grid.
     """
     def picoseconds(value):
-        return round(value * 1e12) * 1e-12
+        return round(value / grid) * grid
 
     cycles, changes = [], []
     last_rise = None
     for number, hold in enumerate(holds):
         if hold.period is None:
             hold.period = hold_period(estimate(hold.coarse, hold.fine))
-        if round(hold.period * 1e12) % 2:
-            raise ValueError("every period must be an even number of picoseconds")
-        half = hold.period / 2
+        if round(hold.period * 1e12) % 2 or abs(hold.period / grid - round(hold.period / grid)) > 1e-6:
+            raise ValueError("every period must be an even number of picoseconds and a multiple of the grid")
+        # The low pulse is the half period rounded down to the grid, and the high pulse takes the rest
+        hold.low = math.floor(hold.period / 2 / grid + 1e-6) * grid
+        high = hold.period - hold.low
         hold.code_time = 0.0 if number == 0 else holds[number - 1].end
         changes.append((hold.code_time, hold.coarse, hold.fine))
 
         # Keep the high pulse behind the last measured edge at least as long as that hold's, because a
         # shorter one dies in the slower line and takes the measured edge with it
-        fall = start if last_rise is None else picoseconds(last_rise + max(half, holds[number - 1].period / 2))
+        if last_rise is None:
+            fall = start
+        else:
+            previous = holds[number - 1]
+            fall = picoseconds(last_rise + max(high, previous.period - previous.low))
         ready = hold.code_time + CODE_SETTLE - (input_delay - input_spread)
         while fall < ready:
-            cycles.append((fall, picoseconds(fall + half)))
+            cycles.append((fall, picoseconds(fall + hold.low)))
             fall = picoseconds(fall + hold.period)
         for _ in range(hold.warm):
-            cycles.append((fall, picoseconds(fall + half)))
+            cycles.append((fall, picoseconds(fall + hold.low)))
             fall = picoseconds(fall + hold.period)
         hold.rises = []
         for _ in range(hold.edges):
-            cycles.append((fall, picoseconds(fall + half)))
+            cycles.append((fall, picoseconds(fall + hold.low)))
             hold.rises.append(cycles[-1][1])
             fall = picoseconds(fall + hold.period)
         last_rise = cycles[-1][1]
@@ -338,12 +347,13 @@ def clock_schedule(holds, estimate, input_delay, lead_share, input_spread=8e-12,
     return cycles, changes
 
 
-def carry_on(cycles, stop, period):
-    """The cycles, carried on at `period` while a whole cycle fits before the stop time."""
+def carry_on(cycles, stop, period, grid=1e-12):
+    """The cycles, carried on at `period` while a whole cycle fits before the stop time, on multiples of grid."""
     cycles = list(cycles)
-    fall = cycles[-1][1] + period / 2
-    while fall + period / 2 + CLOCK_EDGE < stop:
-        cycles.append((round(fall * 1e12) * 1e-12, round((fall + period / 2) * 1e12) * 1e-12))
+    low = math.floor(period / 2 / grid + 1e-6) * grid
+    fall = cycles[-1][1] + period - low
+    while fall + low + CLOCK_EDGE < stop:
+        cycles.append((round(fall / grid) * grid, round((fall + low) / grid) * grid))
         fall += period
     return cycles
 
@@ -394,15 +404,16 @@ def hold_edges(edges, hold):
 
 
 def run_holds(folder, name, holds, estimate, input_delay, lead_share, level, temperature=None):
-    """Simulate a list of holds under a running clock.
+    """Simulate a list of holds under a running clock, at the largest step FIT_STEP.
 
     Returns each hold's line delay by code, the longest delay from the source to the lead cell input and
     the largest lead cell delay as a share of the line's.
     """
-    cycles, changes = clock_schedule(holds, estimate, input_delay, lead_share)
-    stop = holds[-1].end + 20e-12
-    pairs = clock_pairs(carry_on(cycles, stop, holds[-1].period))
-    vectors = simulate(folder, name, [], stop, tail_clock=pairs, tail_codes=changes, temperature=temperature)
+    cycles, changes = clock_schedule(holds, estimate, input_delay, lead_share, grid=FIT_STEP)
+    stop = round((holds[-1].end + 20e-12) / FIT_STEP) * FIT_STEP
+    pairs = clock_pairs(carry_on(cycles, stop, holds[-1].period, grid=FIT_STEP))
+    vectors = simulate(folder, name, [], stop, tail_clock=pairs, tail_codes=changes, temperature=temperature,
+                       step=FIT_STEP)
     edges = rising_edges(vectors, level)
     delays, inputs, shares = {}, [], []
     for hold in holds:

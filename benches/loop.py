@@ -26,8 +26,9 @@ TRACK_START = 4.06e-9
 WINDOW = 8
 FINE_SPAN = 2
 
-# The phase step keeps the count this far from the zero point, inside the detector's linear range
-STEP_COUNTS = 6.5
+# The phase step starts at least this many counts from the zero point, by the model's own count, and short of
+# saturation
+STEP_COUNTS = 4.0
 
 # Updates after the model's window: one of margin
 SETTLE_MARGIN = 1
@@ -37,37 +38,6 @@ RESET_ZERO = 8.0
 
 # Longest model response that the run is sized from
 MODEL_UPDATES = 40
-
-def find_lock_code(folder, level):
-    """Code of one period and the coarse step there in fine units, from the end codes and the codes around the guess."""
-    Point = line_bench.Point
-    low, high, input_delay = line_bench.PROBE_GUESS.get(os.environ.get("SIGNOFF_CORNER", ""), line_bench.PROBE_UNKNOWN)
-    probe = [Point(0, 0), Point(31, lock_code.FINE_UNITS)]
-    line_bench.build_schedule(probe, line_bench.linear_estimate(low, high), input_delay, line_bench.PROBE_LEAD,
-                              line_bench.PROBE_SPREAD)
-    vectors = line_bench.simulate(folder, "lock_probe", probe, probe[-1].end + 20e-12)
-    edges = [line_bench.edge_times(vectors, point, level) for point in probe]
-    low, high = (times[-1] - times[1] for times in edges)
-    input_delay = float(np.mean([times[0] - point.rise for times, point in zip(edges, probe)]))
-    lead_share = max((times[1] - times[0]) / (times[-1] - times[1]) for times in edges) * 1.1
-    guess = lock_code.coarse_guess(low, high, PERIOD)
-    spice.log(f"line {low * 1e12:.1f} to {high * 1e12:.1f} ps, coarse guess {guess}")
-
-    # Measure both fine ends of the codes around the guess
-    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
-    points = line_bench.warm_up(codes[0], 0)
-    for code in codes:
-        points += [Point(code, 0), Point(code, lock_code.FINE_UNITS)]
-    line_bench.build_schedule(points, line_bench.linear_estimate(low, high), input_delay, lead_share)
-    vectors = line_bench.simulate(folder, "lock_codes", points, points[-1].end + 20e-12)
-    delays = {}
-    for point in points:
-        if point.measured:
-            times = line_bench.edge_times(vectors, point, level)
-            delays[point.coarse, point.fine] = times[-1] - times[1]
-    coarse, fine = lock_code.choose(delays, PERIOD)
-    return coarse, fine, lock_code.coarse_step_units(delays, coarse)
-
 
 def measure(folder, vdd, wire_scale):
     """Line and detector figures at this corner, written as the model's fit file."""
@@ -121,15 +91,17 @@ def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
     step = round(loop.coarse_step_units(coarse, line["bit_ps"], line["fine_unit_ps"]))
 
     # Start one phase step off the code where the count meets the calibrated ZERO, line too long where fine has room
-    # The detector's path offset puts that code a few units from the code of one period.
+    # The detector's path offset puts that code a few units from the code of one period. The thresholds bunch on
+    # the fit's 1 ps grid, so the model's count moves unevenly from code to code and picks the start.
     zero_code = int(zero * 16 + 0.5)
-    offset = loop.step_offset(counts_per_unit, STEP_COUNTS)
     lead = model.zero_lead(fit.thresholds_ps, zero_code / 16)
     settle_fine = int(np.clip(fine + round(-lead / fit.fine_unit_ps), 0, lock_code.FINE_UNITS))
-    start_fine = settle_fine + offset if settle_fine + offset <= lock_code.FINE_UNITS else settle_fine - offset
+    counts = {code: model.count_at(fit.thresholds_ps, PERIOD * 1e12 - model.line_delay(fit, coarse, code))
+              for code in range(lock_code.FINE_UNITS + 1)}
+    start_fine = loop.step_start(counts, zero_code / 16, settle_fine, STEP_COUNTS, top=lock_code.FINE_UNITS)
     spice.log(f"the calibrated ZERO of {zero_code / 16:.4f} is met {-lead:+.2f} ps from one period, near fine"
-              f" {settle_fine}; phase step of {start_fine - settle_fine:+d} fine units, {counts_per_unit:.2f} counts"
-              " a unit")
+              f" {settle_fine}; phase step of {start_fine - settle_fine:+d} fine units to a count of"
+              f" {counts[start_fine]} ({counts_per_unit:.2f} counts a unit on average)")
     preset = {"coarse": coarse, "fine": start_fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
               "hold": LOCK_HOLD, "step": step, "zero": zero_code / 16, "zero_update": 0}
     write_preset(folder, preset)

@@ -84,11 +84,25 @@ def lock_decision(is_settled, static_error, saturated, limit=3e-12):
     return bool(is_settled and abs(static_error) <= limit and not saturated)
 
 
-def step_offset(counts_per_unit, counts=6.0, largest=8):
-    """Start offset in fine units for a phase step that keeps the count inside the detector's linear range."""
-    if not counts_per_unit > 0:
-        raise ValueError("the count must grow with the line delay's error")
-    return int(np.clip(np.floor(counts / counts_per_unit), 1, largest))
+def step_start(counts, zero, settle, least=4.0, largest=8, top=32):
+    """Start fine code of a phase step, from the count at each fine code of the lock coarse code.
+
+    The nearest code past `settle` whose count lies at least `least` from the zero point and is not saturated
+    is taken, on the side where the line is too long (higher fine, lower count) first.
+    """
+    if not 0 <= settle <= top:
+        raise ValueError(f"fine {settle} is outside 0 to {top}")
+    for side in (1, -1):
+        for offset in range(1, largest + 1):
+            fine = settle + side * offset
+            if not 0 <= fine <= top or fine not in counts:
+                break
+            error = side * (zero - counts[fine])
+            if 0 < counts[fine] < 16 and error >= least:
+                return fine
+            if counts[fine] in (0, 16):
+                break
+    raise ValueError(f"no fine code within {largest} units of {settle} holds a count {least:g} from the zero point")
 
 
 def update_means(updates, times, values):

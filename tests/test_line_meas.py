@@ -269,6 +269,30 @@ def test_clock_schedule_switches_rate_after_the_last_measured_edge():
     assert np.diff(after) == pytest.approx([400 * PS] * (len(after) - 1))
 
 
+def test_clock_schedule_puts_every_time_on_its_grid():
+    estimate = line.linear_estimate(200 * PS, 1000 * PS)
+    holds = [line.Hold(0, 0, warm=2), line.Hold(0, 32), line.Hold(3, 0, edges=2)]
+    cycles, changes = line.clock_schedule(holds, estimate, 60 * PS, 0.15, grid=2 * PS)
+    times = [time for cycle in cycles for time in cycle] + [change[0] for change in changes]
+    times += [hold.end for hold in holds]
+    assert all(round(time / PS) % 2 == 0 for time in times)
+    # The 125 ps half period of 4.0 GHz rounds to 124 ps low, and the period stays 250 ps
+    assert all(round((rise - fall) / PS) == 124 for fall, rise in cycles)
+    assert np.diff([fall for fall, _ in cycles]) == pytest.approx([250 * PS] * (len(cycles) - 1))
+
+
+def test_carry_on_keeps_its_grid():
+    cycles = line.carry_on([(100 * PS, 224 * PS)], 1200 * PS, 250 * PS, grid=2 * PS)
+    assert [round(fall / PS) for fall, _ in cycles] == [100, 350, 600, 850]
+    assert all(round(time / PS) % 2 == 0 for cycle in cycles for time in cycle)
+
+
+def test_clock_schedule_rejects_a_period_off_its_grid():
+    with pytest.raises(ValueError):
+        line.clock_schedule([line.Hold(0, 0, period=250 * PS)], line.linear_estimate(200 * PS, 1000 * PS), 60 * PS,
+                            0.15, grid=4 * PS)
+
+
 def test_clock_schedule_rejects_an_odd_period():
     with pytest.raises(ValueError):
         line.clock_schedule([line.Hold(0, 0, period=251 * PS)], line.linear_estimate(200 * PS, 1000 * PS), 60 * PS, 0.15)

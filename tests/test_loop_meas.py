@@ -146,21 +146,28 @@ def test_lock_decision():
 
 # Phase step
 
-def test_step_offset_keeps_the_count_linear():
-    assert loop.step_offset(2.8) == 2
-    assert loop.step_offset(4.7) == 1
-    assert loop.step_offset(1.4) == 4
+def test_step_start_takes_the_nearest_code_far_enough_from_zero():
+    counts = {5: 14, 6: 12, 7: 9, 8: 3, 9: 2, 10: 0}
+    assert loop.step_start(counts, 10.0, 6) == 8
+    assert loop.step_start(counts, 10.0, 7) == 8
+    assert loop.step_start(counts, 10.0, 6, least=1.0) == 7
 
 
-def test_step_offset_is_at_least_one_unit():
-    assert loop.step_offset(9.0) == 1
+def test_step_start_turns_where_the_count_saturates():
+    counts = {4: 16, 5: 15, 6: 13, 7: 9, 8: 0}
+    assert loop.step_start(counts, 10.0, 7) == 5
 
 
-def test_step_offset_needs_a_rising_count():
+def test_step_start_turns_at_the_top_of_fine():
+    counts = {28: 15, 29: 14, 30: 12, 31: 10, 32: 9}
+    assert loop.step_start(counts, 10.0, 31, top=32) == 29
+
+
+def test_step_start_needs_a_usable_code():
     with pytest.raises(ValueError):
-        loop.step_offset(-2.0)
+        loop.step_start({5: 16, 6: 11, 7: 10, 8: 0}, 10.0, 7)
     with pytest.raises(ValueError):
-        loop.step_offset(0.0)
+        loop.step_start({6: 10}, 10.0, 40)
 
 
 def test_update_means_of_a_ramp():
