@@ -110,7 +110,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - L8
      - A released bank plate floats and clamps below ground on its rail's next fall, so a coarse handover hits the edges in flight.
      - high
-     - The line bench measures the hit, handover_jump_ps, under a running clock at every corner, against a project limit of 2.5 ps (the deterministic-jitter budget's 1.0 ps for code changes on edges in flight and its unallocated 1.5 ps). It is 0.9 ps at tt, 5.7 ps at ss and 6.1 ps at ff, and the plates are not yet given a defined level.
+     - The line bench measures the hit, handover_jump_ps, under a running clock at every corner, against a project limit of 2.5 ps (the deterministic-jitter budget's 1.0 ps for code changes on edges in flight and its unallocated 1.5 ps). It is 0.9 ps at tt, 5.7 ps at ss and 6.1 ps at ff. The hit comes from loads engaged or released while their own rail is high, which kicks the rail or leaves a plate to clamp on the next fall. Aligned code lines, slower switch gates and switch gates retimed to their own rail were tried, and none lowered the hit (see the failure note on the handover hit).
      - Line bench at every corner. Open in the pending list.
    * - L9
      - The controller's testbench model used a hand-set line, reset its error count between runs of one case, and asserted nothing on code range or steps.
