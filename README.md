@@ -57,7 +57,7 @@ The static error is set by the detector. Every detector device now carries misma
 
 The transistor loop now starts from the calibrated ZERO alone, so the figure before calibration is printed only where the calibrated ZERO equals the reset ZERO of 8, which it does not at any corner with the present detector. The model meets every row of its own at every corner. Its response to the phase step agrees with the transistors' within 8% at tt and 17% at ss, but not at ff, where its zero point lies half a fine unit from the transistors' because the thresholds are measured on a 1 ps grid.
 
-Still open, and listed in `signoff/pending`: the model's agreement at ff, the handover hit at ss and ff, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, mismatch on the line and buffers, two of the four planted faults, and the run cost below. The four crossings of `make crossings` meet every row of the line and arbiter benches outside CI (see doc/crossings.rst).
+Still open, and listed in `signoff/pending`: the model's agreement at ff, the handover hit at ss and ff, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, mismatch on the line and buffers, two of the four planted faults, and the run cost below. The four crossings of `make crossings` meet every row of the line and arbiter benches outside CI (see Crossings in the documents).
 
 The sign-off run of commit 4ca62ff took 45 minutes on 8 cores and 220 CPU-minutes (13,083 s user, 102 s system), over the 30 minutes and 150 CPU-minutes that CI aims at. A 2-core machine would need about 110 minutes of its 120. The transistor loop takes 24 to 29 CPU-minutes a corner, of which 6 to 8 go to the line and arbiter measurements for the model and 18 to 20 to the deck (1072 devices, 37 to 39 ns at about 29 s of CPU a simulated ns under load). The loop already runs as the specification's two-run fallback does, with the settling from a large error on the model and the transistors started one phase step from lock, but its 8-update jitter window and the model's settling keep it at 13 to 17 updates. The cost is listed in `signoff/pending`.
 
