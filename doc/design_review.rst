@@ -46,7 +46,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - At the lowest gain a 2 ps start error enters the lock window only after about 27 updates, so a 30-update transistor run ends unlocked. 170 ns of 800 devices costs about 50 minutes a corner.
      - high
      - The gain is held between 0.1 and 0.35 at every corner, the run length follows the expected settling, the bench writes a 4-update lock window, and flops are at most 12 devices. A short loop is timed at every corner before the run length is fixed.
-     - The loop bench prints its ngspice CPU time (loop_cpu_s) and sizes its run from the fitted model's settling at each corner. In the sign-off run of commit 4ca62ff the loop took 24 to 29 CPU-minutes a corner against 20, and the whole run 45 minutes and 220 CPU-minutes against 30 and 150, which stays open in the pending list. At shift 5 the gain per update is 0.111, 0.067 and 0.073 at tt, ss and ff, below the 0.1 to 0.35 of this row at ss and ff, which the model bench's cold lock and relock figures cover.
+     - The loop bench prints its ngspice CPU time (loop_cpu_s) and sizes its run from the fitted model's settling at each corner. In the sign-off run of commit 464237e the loop bench took 18.5 to 25.3 CPU-minutes a corner against 20, and the whole run 37 minutes and 199 CPU-minutes against 30 and 150 (45 and 220 for commit 4ca62ff), which stays open in the pending list. At shift 5 the gain per update is 0.112, 0.067 and 0.073 at tt, ss and ff, below the 0.1 to 0.35 of this row at ss and ff, which the model bench's cold lock and relock figures cover.
    * - R8
      - At 2.5 GHz the forwarded clock can stop 4 ns after sleep rises, before the synchroniser sees sleep, so standby is never entered and locked stays high.
      - high

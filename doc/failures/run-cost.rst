@@ -1,0 +1,43 @@
+Sign-off run over its CPU aim
+=============================
+
+CI aims at 30 minutes on 8 cores and 150 CPU-minutes for the whole sign-off run, and gives the transistor loop 20 CPU-minutes a corner. The run of commit 4ca62ff took 45 minutes and 220 CPU-minutes. Its ngspice CPU went to the loop bench (101 minutes over tt, ss, ff and the doubled wire loads, 6 to 8 of each for the model's measurements and 16 to 20 for the deck), the line bench (36), the model bench (21), the model bench again under the planted mux fault (about 21), the arbiter bench (18) and the controller's flow (13).
+
+Every ngspice run of the model's measurements happens ten times in a sign-off run: in the model bench and the loop bench at every corner, at tt with the doubled wire loads, and in the fault's model bench at every corner. The loop deck ran at its 1 ps step limit almost everywhere (40990 time points for 39.1 ns at tt), so the step and not the circuit set its cost.
+
+First attempt
+-------------
+
+Each change was compared with the deck it replaced before it was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU
+     - Effect on the figures
+   * - Loop deck at a 1.25 ps step (200 steps a 4.0 GHz cycle), against 1 ps, 14 ns at tt
+     - -15%
+     - tap edges moved by 0.01 ps
+   * - Loop deck at a 2 ps step, not kept, because it gives 125 steps a cycle in the jitter window
+     - -43%
+     - tap edges moved by 0.055 ps, static error by 0.05 ps
+   * - Loop deck with reltol 2e-3, not kept
+     - none
+     - the step limit, not the tolerance, sets the time points
+   * - KLU in the loop deck, 8 ns at tt
+     - -8%
+     - tap edges within 0.0001 ps
+   * - Arbiter deck at 1.25 ps and on KLU, at tt
+     - about -4% for KLU
+     - the same thresholds, and every arbiter figure within 0.1 ps
+   * - The model's line holds at a 2 ps step on a 2 ps grid (124 ps low, 126 ps high at 4.0 GHz)
+     - -20 to -40% under load
+     - lock-code delay within 0.1 ps, fine unit within 1%, drift unchanged
+   * - Flow at 30% core utilization, not kept
+     - about -2 CPU-minutes
+     - a floorplan change for a small gain
+
+The sign-off run of commit 464237e, which holds every kept change, took 37 minutes and 199 CPU-minutes (11,848 s user, 93 s system). Its loop bench took 22.8, 21.7 and 25.3 CPU-minutes at tt, ss and ff and 18.5 with the doubled wire loads, and its model bench 5.2 to 6.6. The line bench, whose decks are the same in both runs, took 43.4 CPU-minutes against 35.6, so the machine ran about 22% slower in the later run. At the earlier speed the later run would have taken about 165 CPU-minutes.
+
+What is left is set by simulated time. The loop deck runs 31 to 39 ns, which is the model's settling at that corner, an 8-update window and one update of margin, at 26 to 28 s of CPU a nanosecond under load. The line bench's 64 code points must each cross the whole line alone. A shorter jitter window would make the settled test weaker, and the model's measurements already take the fewest holds that give its figures, so neither was cut.
