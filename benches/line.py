@@ -49,9 +49,10 @@ FIT_LEAD = 0.15
 
 # Largest simulator steps
 # The handover run keeps 1 ps (250 steps a 4.0 GHz cycle), because the handover hit is a jitter figure.
-# Single-pulse runs and the model's holds take 2 ps, which moved no difference between two codes by more than
-# 0.04 ps at ss or ff. Their breakpoints must sit on multiples of the step, because one on an odd picosecond
-# stopped a 2 ps run, so a hold's 125 ps half period becomes 124 ps low and 126 ps high.
+# Single-pulse runs take 2 ps, which moved no difference between two codes by more than 0.04 ps at ss or ff,
+# and so do the model's holds, which it moved by under 0.1 ps at the lock code and 1% in the fine unit. Their
+# breakpoints must sit on multiples of the step, because one on an odd picosecond stopped a 2 ps run, so a hold's
+# 125 ps half period becomes 124 ps low and 126 ps high.
 RUNNING_STEP = 1e-12
 PULSE_STEP = 2e-12
 FIT_STEP = 2e-12
