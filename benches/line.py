@@ -297,6 +297,11 @@ def hold_period(delay):
     return max(CLOCK_PERIOD, 2 * half)
 
 
+def low_time(period, grid):
+    """Low pulse of a clock cycle: the half period rounded down to the grid, the high pulse taking the rest."""
+    return math.floor(period / 2 / grid + 1e-6) * grid
+
+
 def clock_schedule(holds, estimate, input_delay, lead_share, input_spread=8e-12, start=CLOCK_START, grid=1e-12):
     """Source cycles (fall, rise) and code changes (time, coarse, fine) for a list of holds.
 
@@ -317,8 +322,7 @@ def clock_schedule(holds, estimate, input_delay, lead_share, input_spread=8e-12,
             hold.period = hold_period(estimate(hold.coarse, hold.fine))
         if round(hold.period * 1e12) % 2 or abs(hold.period / grid - round(hold.period / grid)) > 1e-6:
             raise ValueError("every period must be an even number of picoseconds and a multiple of the grid")
-        # The low pulse is the half period rounded down to the grid, and the high pulse takes the rest
-        hold.low = math.floor(hold.period / 2 / grid + 1e-6) * grid
+        hold.low = low_time(hold.period, grid)
         high = hold.period - hold.low
         hold.code_time = 0.0 if number == 0 else holds[number - 1].end
         changes.append((hold.code_time, hold.coarse, hold.fine))
@@ -351,7 +355,7 @@ def clock_schedule(holds, estimate, input_delay, lead_share, input_spread=8e-12,
 def carry_on(cycles, stop, period, grid=1e-12):
     """The cycles, carried on at `period` while a whole cycle fits before the stop time, on multiples of grid."""
     cycles = list(cycles)
-    low = math.floor(period / 2 / grid + 1e-6) * grid
+    low = low_time(period, grid)
     fall = cycles[-1][1] + period - low
     while fall + low + CLOCK_EDGE < stop:
         cycles.append((round(fall / grid) * grid, round((fall + low) / grid) * grid))
