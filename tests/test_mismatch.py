@@ -1,6 +1,7 @@
-"""Detector mismatch generator tests"""
+"""Mismatch generator tests"""
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,132 +11,299 @@ import pytest
 
 from pitch_skew import mismatch
 
-PARAM = re.compile(r"arb(\d+)_dv(\d+)=([-+0-9.eE]+)")
-ANY_PARAM = re.compile(r"(\w+)_dv(\d+)=([-+0-9.eE]+)")
+ROOT = Path(__file__).resolve().parent.parent
+PARAM = re.compile(r"(\w+)_dv(\d+)=([-+0-9.eE]+)")
 
 
 def generate(tmp_path, *arguments):
     target = tmp_path / "mismatch.spice"
     done = subprocess.run([sys.executable, "-m", "pitch_skew.mismatch", *arguments, "--out", str(target)],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, cwd=ROOT)
     return done, target
 
 
 def values(text):
-    return {(int(arbiter), int(device)): float(value) for arbiter, device, value in PARAM.findall(text)}
+    return {(name, int(device)): float(value) for name, device, value in PARAM.findall(text)}
 
 
-# File contents
+def copy_circuits(tmp_path):
+    folder = tmp_path / "circuits"
+    shutil.copytree(ROOT / "circuits", folder)
+    return folder
 
-def test_file_holds_every_arbiter_and_device(tmp_path):
-    done, target = generate(tmp_path, "--seed", "4217")
+
+def add_device(path, cell_count):
+    """Append one 1-fin transistor to a leaf cell and declare its default."""
+    text = path.read_text()
+    added = cell_count + 1
+    text = text.replace(f"dv{cell_count}=0", f"dv{cell_count}=0 dv{added}=0", 1)
+    device = f"Nn_extra vss vss vss vss nmos_rvt nfin=1 l=20n delvtrand={{dv{added}}}\n.ends"
+    head, _, tail = text.rpartition(".ends")
+    path.write_text(head + device + tail)
+
+
+def fins_by_path(cells):
+    return dict(mismatch.instances(cells))
+
+
+# Named seeds
+
+def test_named_seeds_are_the_given_ones_in_order():
+    assert list(mismatch.NAMED_SEEDS.items()) == [("anchor", 4217), ("birch", 1103), ("cobalt", 2291), ("dune", 3307),
+                                                 ("ember", 5519), ("flint", 6421), ("garnet", 7717), ("harbor", 8803)]
+    assert mismatch.FIXED_NAME == "anchor" and mismatch.FIXED_SEED == 4217
+
+
+def test_header_names_the_seed_and_its_number(tmp_path):
+    done, target = generate(tmp_path, "cobalt")
     assert done.returncode == 0, done.stderr
-    found = values(target.read_text())
-    expected = {(arbiter, device) for arbiter in range(16) for device in range(1, len(mismatch.ARBITER_FINS) + 1)}
-    assert set(found) == expected
+    first = target.read_text().splitlines()[0]
+    assert first.startswith("*") and "pitch_skew.mismatch" in first
+    assert "cobalt" in first and "2291" in first
+    assert mismatch.label() == "anchor (4217)"
 
 
-def test_header_says_generated_and_by_what(tmp_path):
-    generate(tmp_path, "--seed", "4217")
-    first = (tmp_path / "mismatch.spice").read_text().splitlines()[0]
-    assert first.startswith("*")
-    assert "generated" in first.lower() and "pitch_skew.mismatch" in first and "4217" in first
-
-
-def test_values_are_volts_of_the_right_size():
-    offsets = np.array([row for name, row in mismatch.draw_all(4217).items() if name.startswith("arb")])
-    assert offsets.shape == (17, len(mismatch.ARBITER_FINS))
-    assert 0.005 < np.abs(offsets).mean() < 0.035
-
-
-def test_file_holds_every_instance(tmp_path):
-    text = mismatch.write(4217, tmp_path / "mismatch.spice")
-    found = {(name, int(device)) for name, device, _ in ANY_PARAM.findall(text)}
-    expected = {(name, device) for name, fins in mismatch.instances() for device in range(1, len(fins) + 1)}
-    assert found == expected
-    assert {name for name, _ in found} >= {"mux_a", "mux_b", "arb_dummy", "flop15", "smp"}
-
-
-# Seeds
-
-def test_same_seed_gives_the_same_file(tmp_path):
-    first = mismatch.write(11, tmp_path / "a.spice")
-    second = mismatch.write(11, tmp_path / "b.spice")
-    assert first == second
-
-
-def test_another_seed_gives_another_file(tmp_path):
-    first = mismatch.write(11, tmp_path / "a.spice")
-    second = mismatch.write(12, tmp_path / "b.spice")
-    assert first != second
-
-
-def test_fixed_seed_is_stable():
-    assert mismatch.FIXED_SEED == 4217
-
-
-# Statistics
-
-def test_sigma_of_a_large_draw_is_twenty_millivolts_for_one_fin():
-    offsets = mismatch.scaled(np.random.default_rng(5), 4000, (1, 1, 1, 1, 1))
-    assert offsets.std() == pytest.approx(0.020, rel=0.02)
-    assert abs(offsets.mean()) < 0.001
-
-
-def test_sigma_falls_with_the_root_of_the_fin_count():
-    offsets = mismatch.scaled(np.random.default_rng(5), 20000, (1, 4, 9))
-    assert offsets[:, 0].std() == pytest.approx(0.020, rel=0.03)
-    assert offsets[:, 1].std() == pytest.approx(0.010, rel=0.03)
-    assert offsets[:, 2].std() == pytest.approx(0.020 / 3, rel=0.03)
-
-
-# Bad input
-
-@pytest.mark.parametrize("arguments", [["--seed", "many"], ["--seed", "-3"], ["--seed"], []])
-def test_garbled_argument_fails(tmp_path, arguments):
+@pytest.mark.parametrize("arguments", [["nosuch"], ["4217"], ["Anchor"], []])
+def test_unknown_or_missing_seed_name_fails(tmp_path, arguments):
     done, target = generate(tmp_path, *arguments)
     assert done.returncode != 0
     assert not target.exists()
 
 
-@pytest.mark.parametrize("rows, fins", [(1, ()), (1, (1, 0)), (0, (1,))])
-def test_no_devices_is_refused(rows, fins):
+def test_unknown_seed_name_is_refused_in_code(tmp_path):
+    with pytest.raises(KeyError):
+        mismatch.write("nosuch", tmp_path / "m.spice")
+    assert not (tmp_path / "m.spice").exists()
+
+
+# Statistics
+
+def test_sigma_and_fin_scaling_of_a_large_draw():
+    offsets = mismatch.scaled(np.random.default_rng(5), 40000, (1, 2, 4, 9))
+    expected = [0.020, 0.020 / np.sqrt(2), 0.010, 0.020 / 3]
+    assert offsets.std(axis=0) == pytest.approx(expected, rel=0.02)
+    assert np.all(np.abs(offsets.mean(axis=0)) < 0.0005)
+
+
+def test_every_written_value_has_the_sigma_of_its_fins(tmp_path):
+    fins = fins_by_path(mismatch.read_cells())
+    found = values(mismatch.write("anchor", tmp_path / "m.spice"))
+    normal = np.array([value * np.sqrt(fins[name][device - 1]) / 0.020 for (name, device), value in found.items()])
+    wide = np.array([value * np.sqrt(fins[name][device - 1]) / 0.020 for (name, device), value in found.items()
+                     if fins[name][device - 1] >= 4])
+    assert normal.std() == pytest.approx(1.0, abs=0.08)
+    assert len(wide) > 100
+    assert 0.8 < wide.std() < 1.25
+
+
+def test_instances_outside_the_detector_are_not_drawn_alike():
+    drawn = mismatch.draw_all(4217)
+    assert not np.array_equal(drawn["line_seg0_a"], drawn["line_seg0_b"])
+    assert not np.array_equal(drawn["line_buf0"], drawn["line_buf1"])
+
+
+# Seeds
+
+def test_same_seed_gives_the_same_file(tmp_path):
+    assert mismatch.write("birch", tmp_path / "a.spice") == mismatch.write("birch", tmp_path / "b.spice")
+
+
+def test_another_seed_gives_other_values_on_every_instance(tmp_path):
+    first = mismatch.draw_all(mismatch.NAMED_SEEDS["birch"])
+    second = mismatch.draw_all(mismatch.NAMED_SEEDS["dune"])
+    assert first.keys() == second.keys()
+    for name in first:
+        assert np.all(first[name] != second[name]), name
+
+
+@pytest.mark.parametrize("seed", [-1, 1.5, "4217", True])
+def test_a_bad_seed_is_refused(seed):
     with pytest.raises(ValueError):
-        mismatch.scaled(np.random.default_rng(1), rows, fins)
+        mismatch.draw_all(seed)
 
-
-# Earlier instances keep their values
 
 def test_arbiters_and_muxes_keep_the_values_of_the_seed():
     generator = np.random.default_rng(4217)
     arbiters = generator.standard_normal((16, 10)) * 0.020
-    muxes = generator.standard_normal((2, len(mismatch.MUX_FINS))) * 0.020 / np.sqrt(mismatch.MUX_FINS)
+    muxes = generator.standard_normal((2, 14)) * 0.020 / np.sqrt([1, 2, 1, 2, 1, 1, 1, 1, 3, 3, 3, 3, 4, 8])
     found = mismatch.draw_all(4217)
     assert np.array_equal(np.array([found[f"arb{index}"] for index in range(16)]), arbiters)
     assert np.array_equal(np.array([found["mux_a"], found["mux_b"]]), muxes)
 
 
-# Fin counts against the netlists
+def test_detector_instances_come_first_in_their_order():
+    names = [name for name, _ in mismatch.instances()]
+    assert names[:len(mismatch.detector_order())] == mismatch.detector_order()
 
-def device_fins(cell):
-    """nfin of each device that takes dvN, keyed by N, read from the cell's netlist."""
-    text = (Path(__file__).resolve().parent.parent / "circuits" / f"{cell}.sp").read_text()
+
+# Stability when a cell changes
+
+def test_a_device_added_outside_the_detector_moves_no_other_value(tmp_path):
+    before = mismatch.draw_all(4217)
+    folder = copy_circuits(tmp_path)
+    add_device(folder / "dll_phase_buf.sp", 4)
+    after = mismatch.draw_all(4217, mismatch.read_cells(folder))
+    assert after.keys() == before.keys()
+    for name in before:
+        if name.startswith("line_buf"):
+            assert len(after[name]) == 5
+            assert np.array_equal(after[name][:4], before[name]), name
+        else:
+            assert np.array_equal(after[name], before[name]), name
+
+
+def test_a_device_added_to_the_mux_keeps_the_arbiters_and_every_block_outside_the_detector(tmp_path):
+    before = mismatch.draw_all(4217)
+    folder = copy_circuits(tmp_path)
+    count = len(fins_by_path(mismatch.read_cells())["mux_a"])
+    add_device(folder / "dll_pd_mux.sp", count)
+    after = mismatch.draw_all(4217, mismatch.read_cells(folder))
+    arbiters = [f"arb{index}" for index in range(16)]
+    outside = [name for name in before if name not in mismatch.detector_order() and not name.startswith("line_mux")]
+    for name in arbiters + outside:
+        assert np.array_equal(after[name], before[name]), name
+    for name in ("line_mux1", "line_mux2", "line_mux3"):
+        assert np.array_equal(after[name][:count], before[name]), name
+
+
+# Netlist convention
+
+GARBLED = {
+    "no delvtrand": (r" delvtrand=\{dv2\}", ""),
+    "misnumbered": (r"delvtrand=\{dv2\}", "delvtrand={dv3}"),
+    "expression": (r"delvtrand=\{dv2\}", "delvtrand={2*dv2}"),
+    "no default": (r" dv4=0", ""),
+    "nonzero default": (r"dv4=0", "dv4=1m"),
+    "extra default": (r"dv4=0", "dv4=0 dv5=0"),
+    "no nfin": (r"(Nn_out\s.*?) nfin=20", r"\1"),
+    "zero fins": (r"nfin=24", "nfin=0"),
+    "no ends": (r"\.ends dll_phase_buf", ""),
+}
+
+
+@pytest.mark.parametrize("fault", GARBLED)
+def test_a_garbled_cell_fails(tmp_path, fault):
+    folder = copy_circuits(tmp_path)
+    path = folder / "dll_phase_buf.sp"
+    pattern, replacement = GARBLED[fault]
+    text, count = re.subn(pattern, replacement, path.read_text(), count=1)
+    assert count == 1, fault
+    path.write_text(text)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.draw_all(4217, mismatch.read_cells(folder))
+
+
+def test_an_undefined_subcircuit_fails(tmp_path):
+    folder = copy_circuits(tmp_path)
+    path = folder / "dll_top.sp"
+    path.write_text(path.read_text().replace(" dll_div8\n", " dll_div9\n", 1))
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.instances(mismatch.read_cells(folder))
+
+
+def test_the_command_fails_on_a_garbled_cell(tmp_path):
+    folder = copy_circuits(tmp_path)
+    path = folder / "dll_inbuf.sp"
+    path.write_text(path.read_text().replace("delvtrand={dv7}", "delvtrand={dv8}", 1))
+    done = subprocess.run([sys.executable, "-c", "import sys; from pitch_skew import mismatch;"
+                           f" mismatch.CIRCUITS = __import__('pathlib').Path(r'{folder}');"
+                           " sys.exit(mismatch.main(sys.argv[1:]))", "anchor", "--out", str(tmp_path / "m.spice")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert "dll_inbuf" in done.stderr
+    assert not (tmp_path / "m.spice").exists()
+
+
+# Counts against the netlists
+
+def subcircuit_lines():
+    """Statements of each subcircuit, read with a parser of the test's own."""
+    cells = {}
+    for path in (ROOT / "circuits").glob("*.sp"):
+        statements = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+"):
+                statements[-1] += " " + line[1:]
+            elif line.strip() and not line.startswith("*"):
+                statements.append(line.split("$")[0])
+        for statement in statements:
+            words = statement.split()
+            if words[0].lower() == ".subckt":
+                body = cells.setdefault(words[1].lower(), [])
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None:
+                body.append(words)
+    return cells
+
+
+def transistor_count(cell, cells):
+    count = 0
+    for words in cells[cell]:
+        if words[0][0] in "Nn":
+            count += 1
+        elif words[0][0] in "Xx":
+            count += transistor_count([word for word in words if "=" not in word][-1].lower(), cells)
+    return count
+
+
+def test_parameter_count_equals_the_transistors_under_the_top(tmp_path):
+    found = values(mismatch.write("anchor", tmp_path / "m.spice"))
+    assert len(found) == transistor_count("dll_top", subcircuit_lines())
+    assert len(found) > 1000
+
+
+def test_every_device_under_the_top_takes_its_own_parameter(tmp_path):
+    reached = mismatch.global_names()
+    written = values(mismatch.write("anchor", tmp_path / "m.spice"))
+    assert {(path, device): f"{path}_dv{device}" for path, device in reached} == reached
+    assert set(reached) == set(written)
+
+
+def test_no_circuit_or_bench_keeps_random_functions():
+    for folder in ("circuits", "benches"):
+        for path in (ROOT / folder).glob("*.sp"):
+            text = path.read_text().lower()
+            assert "agauss" not in text and "mm_line" not in text, path.name
+
+
+# Benches carry the top level's values
+
+BENCH_INSTANCES = {
+    "arbiter.sp": {"xdrv": "drv", "xinbuf_ref": "inbuf", "xlead_ref": "line_lead", "xnext_ref": "line_seg0_a",
+                   "xbuf_ref": "line_buf0", "xinbuf_tap4": "inbuf", "xlead_tap4": "line_seg3_b",
+                   "xdiv_tap4": "div", "xnext_tap4": "line_dummy", "xbuf_tap4": "line_buf4", "xdiv": "div"},
+    "line.sp": {"xinbuf": "inbuf", "xdrv": "drv", "xmux_a": "mux_a", "xmux_b": "mux_b"},
+}
+
+
+def bench_instances(name):
     found = {}
-    for line in text.splitlines():
-        parameter = re.search(r"delvtrand=\{dv(\d+)\}", line)
-        if parameter and not line.startswith("*"):
-            found[int(parameter.group(1))] = int(re.search(r"nfin=(\d+)", line).group(1))
+    for line in mismatch.logical_lines((ROOT / "benches" / name).read_text()):
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            found[words[0].lower()] = (words, mismatch.assignments(words[1:]))
     return found
 
 
-@pytest.mark.parametrize("cell, fins", [("dll_arbiter", mismatch.ARBITER_FINS), ("dll_pd_mux", mismatch.MUX_FINS),
-                                        ("dll_pd_flop", mismatch.FLOP_FINS), ("dll_smp_clk", mismatch.SAMPLING_FINS)])
-def test_fins_match_the_netlist(cell, fins):
-    assert device_fins(cell) == {device: fin for device, fin in enumerate(fins, start=1)}
+@pytest.mark.parametrize("bench", BENCH_INSTANCES)
+def test_bench_instances_take_the_values_of_the_top(bench):
+    fins = fins_by_path(mismatch.read_cells())
+    found = bench_instances(bench)
+    for instance, path in BENCH_INSTANCES[bench].items():
+        _, passed = found[instance]
+        assert passed == {f"dv{device}": f"{{{path}_dv{device}}}" for device in range(1, len(fins[path]) + 1)}, instance
 
 
-def test_every_detector_parameter_is_written(tmp_path):
-    text = (Path(__file__).resolve().parent.parent / "circuits" / "dll_detector.sp").read_text()
-    used = set(re.findall(r"\{(\w+_dv\d+)\}", text))
-    written = {f"{name}_dv{device}" for name, device, _ in ANY_PARAM.findall(mismatch.write(4217, tmp_path / "m.spice"))}
-    assert used == written
+def test_line_bench_passes_the_whole_line_of_the_top():
+    cells = mismatch.read_cells()
+    top_passed = {instance: passed for instance, _, passed in cells["dll_top"].instances}["xline"]
+    _, passed = bench_instances("line.sp")["xline"]
+    assert passed == top_passed
+    assert len(passed) == len(cells["dll_line"].parameters)
+
+
+@pytest.mark.parametrize("bench", ["line.sp", "arbiter.sp", "loop.sp"])
+def test_benches_include_the_generated_file(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    assert re.search(r"^\.include (mismatch\.spice|MISMATCH_FILE)$", text, flags=re.M)
