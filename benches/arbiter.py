@@ -350,7 +350,7 @@ def cycle_of(rise_a, starts):
 
 def run_deck(folder, groups, fine, wire_scale, tail=2):
     """Write the fixed-seed instance and the stimulus, run the deck, and return its waveforms."""
-    mismatch.write(mismatch.FIXED_SEED, folder / "arbiter_mismatch.spice")
+    mismatch.place(folder)
     text, starts, owners = stimulus(groups, fine, tail)
     (folder / "arbiter_stimulus.spice").write_text(text)
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -481,7 +481,7 @@ def main():
 
     # Run the schedule
     groups = schedule(coarse, fine)
-    spice.log(f"seed {mismatch.FIXED_SEED}, {len(groups)} groups: {', '.join(group.name for group in groups)}")
+    spice.log(f"mismatch seed {mismatch.label()}, {len(groups)} groups: {', '.join(group.name for group in groups)}")
     vectors, starts, owners, used = run_deck(folder, groups, fine, wire_scale)
     time = vectors["time"]
     fan_a, fan_b = vectors["v(xdet.fan_a)"], vectors["v(xdet.fan_b)"]

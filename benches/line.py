@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from pitch_skew import lock_code, spice, waves  # noqa: E402
+from pitch_skew import lock_code, mismatch, spice, waves  # noqa: E402
 
 COARSE_CODES = 32
 FINE_UNITS = 32
@@ -235,7 +235,8 @@ def write_deck(folder, name, points, stop, tail_clock=(), tail_codes=(), tempera
     words = {"HEADER_FILE": os.environ["SIGNOFF_HEADER"], "NETLIST_FILE": os.environ["SIGNOFF_NETLIST"],
              "ARB_WIRE_SCALE": os.environ.get("SIGNOFF_ARB_WIRE_SCALE", "1"), "STIMULUS_FILE": stimulus.name,
              "STOP_TIME": f"{round(stop * 1e12)}p", "WAVE_FILE": f"{name}_waves.txt",
-             "TEMPERATURE_CARD": "" if temperature is None else f".temp {temperature:g}"}
+             "TEMPERATURE_CARD": "" if temperature is None else f".temp {temperature:g}",
+             "MISMATCH_FILE": mismatch.place(folder).name}
 
     # Set the largest step on the .tran card, where line.sp holds 1 ps
     card = "STOP_TIME 0 1p"
@@ -595,7 +596,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     level = vdd / 2
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    spice.log(f"line bench at {corner}, vdd {vdd} V")
+    spice.log(f"line bench at {corner}, vdd {vdd} V, mismatch seed {mismatch.label()}")
 
     # Probe the shortest and longest codes to size the main run
     low, high, input_delay = PROBE_GUESS.get(corner, PROBE_UNKNOWN)

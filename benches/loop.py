@@ -212,8 +212,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     wire_scale = os.environ.get("SIGNOFF_ARB_WIRE_SCALE", "1")
 
-    # Fix the arbiter instance
-    mismatch.write(mismatch.FIXED_SEED, folder / "arbiter_mismatch.spice")
+    # Fix the mismatch instance
+    mismatch.place(folder)
+    spice.log(f"{mode} bench, mismatch seed {mismatch.label()}")
 
     # Measure the blocks and run the model
     started = os.times().children_user

@@ -1,8 +1,9 @@
 * DLL closed loop at 4.0 GHz
 .include header.spice
 .include cells.spice
-.include arbiter_mismatch.spice
-.param arb_wire_scale=@ARB_WIRE_SCALE@ mm_line=0
+* Mismatch of the fixed instance
+.include mismatch.spice
+.param arb_wire_scale=@ARB_WIRE_SCALE@
 .param period=@PERIOD@
 .include circuits/dll_line.sp
 .include circuits/dll_detector.sp
