@@ -43,6 +43,8 @@ Blocks
 
 The line holds a lead cell, eight cells in four segments and a dummy cell on tap4 (402 devices with its phase buffers and dummy muxes). The detector holds 416 devices, and the closed loop 1072 with the code drivers.
 
+Every one of the 1072 transistors carries a threshold offset (delvtrand), Gaussian with a sigma of 20 mV / sqrt(nfin). The benches carry the instance of the named seed anchor (4217), which ``python3 -m pitch_skew.mismatch anchor --out FILE`` writes as one parameter a device, named after the instance path (for example line_seg2_b_dv7). The other named seeds are birch, cobalt, dune, ember, flint, garnet and harbor. In the sign-off run of commit 464237e only the detector's 416 devices carried mismatch.
+
 Ports
 -----
 
@@ -163,7 +165,7 @@ Every figure comes from the sign-off run of commit 464237e: the line, arbiter, m
      - 62.9 ps
      - 89.7 ps
      - 43.1 ps
-   * - Zero-point count, fixed-seed instance (seed 4217)
+   * - Zero-point count, fixed-seed instance (seed anchor, 4217)
      - schematic
      - 3 to 13
      - 10

@@ -53,11 +53,11 @@ Every figure below comes from the sign-off run of commit 464237e (`.ci/run`, whi
 
 The loop bench measures the line and the arbiter bank at each corner, fits the model, and starts the transistor loop one phase step from the code where the count meets the calibrated ZERO, at the nearest code whose count in the model lies at least 4 counts from ZERO (2, 3 and 2 fine units at tt, ss and ff). The run is sized from the model's settling at that corner plus an 8-update window, in which the lock flag must be high at every update and fine may move by at most 2 units before a static error or a jitter is printed. All three corners lock and hold. At ss the fine code alternates between 20 and 21 (1.44 ps), which sets the 0.87 ps of jitter there. Note that at tt and at ff the fine code held one value through the window and then moved one unit down at the run's last update, as the accumulator integrated a residual error of about one count. That meets the bench's rule of at most 2 units in the window, but the loop had not stopped moving. In the run of commit 4ca62ff the tap4 error at tt after that step was 1.16 ps against the window's 2.11 ps. A run long enough to show the dither between the two codes is still to be made.
 
-The static error is set by the detector. Every detector device now carries mismatch from the named seed, and the two paths of the detector-B mux then differ by about 1.6 ps at tt and ff. Calibration ties both detector inputs to tap0 through the mux path that tracking does not use, so it cannot see that difference, which appears almost whole in the static error. The fix (calibration through the tracking path, or larger mux devices) is open in `signoff/pending`.
+The static error is set by the detector. Every transistor of the DLL now carries mismatch from the named seed anchor (4217), the line, phase buffers, input buffer, code drivers and divider as well as the detector. In the sign-off run above only the detector's devices carried it, and the two paths of the detector-B mux then differed by about 1.6 ps at tt and ff. Calibration ties both detector inputs to tap0 through the mux path that tracking does not use, so it cannot see that difference, which appears almost whole in the static error. The fix (calibration through the tracking path, or larger mux devices) is open in `signoff/pending`.
 
 The transistor loop now starts from the calibrated ZERO alone, so the figure before calibration is printed only where the calibrated ZERO equals the reset ZERO of 8, which it does not at any corner with the present detector. The model meets every row of its own at every corner. Its response to the phase step agrees with the transistors' within 10% at tt and 17% at ss, but not at ff, where its zero point lies half a fine unit from the transistors' because the thresholds are measured on a 1 ps grid.
 
-Still open, and listed in `signoff/pending`: the model's agreement at ff, the handover hit at ss and ff, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, mismatch on the line and buffers, two of the four planted faults, and the run cost below. The four crossings of `make crossings` meet every row of the line and arbiter benches outside CI (see Crossings in the documents).
+Still open, and listed in `signoff/pending`: the model's agreement at ff, the handover hit at ss and ff, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, two of the four planted faults, and the run cost below. The four crossings of `make crossings` meet every row of the line and arbiter benches outside CI (see Crossings in the documents).
 
 The sign-off run of commit 464237e took 37 minutes on 8 cores and 199 CPU-minutes (11,848 s user, 93 s system), still over the 30 minutes and 150 CPU-minutes that CI aims at. The run of commit 4ca62ff took 45 minutes and 220 CPU-minutes. Between the two, the model's line holds moved to a 2 ps step, the loop and arbiter decks to a 1.25 ps step (200 steps a 4.0 GHz cycle) and the KLU solver, and the lock-code pulses of the arbiter bench to the 2 ps grid. The line bench, whose decks did not change, took 22% more CPU in the later run, so the machine itself ran slower, and the later run would have taken about 165 CPU-minutes at the earlier speed. A 2-core machine would need about 105 minutes of its 120. The loop bench takes 18.5 to 25.3 CPU-minutes a corner, 5 to 7 of them for the line and arbiter measurements of the model and 13 to 18 for the deck (1072 devices, 31 to 39 ns at 26 to 28 s of CPU a simulated ns under load), against the 20 a corner that the loop is given. The loop already runs as the specification's two-run fallback does, with the settling from a large error on the model and the transistors started one phase step from lock, but its 8-update jitter window and the model's settling keep it at 13 to 17 updates. The cost is listed in `signoff/pending`, and the failure note on the run cost gives the figures of each bench.
 
