@@ -211,6 +211,14 @@ def test_deck_takes_the_pulse_step(tmp_path, monkeypatch):
     assert card[-2] == "0" and card[2].endswith("p")
 
 
+def test_deck_includes_the_anchor_instance_beside_it(tmp_path, monkeypatch):
+    deck_card(tmp_path, monkeypatch)
+    text = (tmp_path / "probe.sp").read_text()
+    assert ".include mismatch.spice" in text.splitlines()
+    first = (tmp_path / "mismatch.spice").read_text().splitlines()[0]
+    assert "anchor (4217)" in first
+
+
 def test_deck_rejects_a_step_that_misses_the_edges(tmp_path, monkeypatch):
     for step in (0.0, -1 * PS, 10 * PS):
         with pytest.raises(ValueError):
