@@ -123,9 +123,10 @@ def test_a_bad_seed_is_refused(seed):
 
 
 def test_arbiters_and_muxes_keep_the_values_of_the_seed():
+    mux_fins = fins_by_path(mismatch.read_cells())["mux_a"]
     generator = np.random.default_rng(4217)
     arbiters = generator.standard_normal((16, 10)) * 0.020
-    muxes = generator.standard_normal((2, 14)) * 0.020 / np.sqrt([1, 2, 1, 2, 1, 1, 1, 1, 3, 3, 3, 3, 4, 8])
+    muxes = generator.standard_normal((2, len(mux_fins))) * 0.020 / np.sqrt(mux_fins)
     found = mismatch.draw_all(4217)
     assert np.array_equal(np.array([found[f"arb{index}"] for index in range(16)]), arbiters)
     assert np.array_equal(np.array([found["mux_a"], found["mux_b"]]), muxes)
