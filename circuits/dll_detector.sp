@@ -6,11 +6,11 @@
 
 * Input muxes
 Xmux_a tap0_t tap4_t vss fan_a vdd vss dll_pd_mux
-+ dv1={mux_a_dv1} dv2={mux_a_dv2} dv3={mux_a_dv3} dv4={mux_a_dv4} dv5={mux_a_dv5} dv6={mux_a_dv6} dv7={mux_a_dv7}
-+ dv8={mux_a_dv8} dv9={mux_a_dv9} dv10={mux_a_dv10} dv11={mux_a_dv11} dv12={mux_a_dv12} dv13={mux_a_dv13} dv14={mux_a_dv14}
++ dv1={mux_a_dv1} dv2={mux_a_dv2} dv3={mux_a_dv3} dv4={mux_a_dv4} dv5={mux_a_dv5} dv6={mux_a_dv6} dv7={mux_a_dv7} dv8={mux_a_dv8} dv9={mux_a_dv9} dv10={mux_a_dv10}
++ dv11={mux_a_dv11} dv12={mux_a_dv12} dv13={mux_a_dv13} dv14={mux_a_dv14} dv15={mux_a_dv15} dv16={mux_a_dv16} dv17={mux_a_dv17} dv18={mux_a_dv18} dv19={mux_a_dv19} dv20={mux_a_dv20}
 Xmux_b tap4_t tap0_t cal fan_b vdd vss dll_pd_mux
-+ dv1={mux_b_dv1} dv2={mux_b_dv2} dv3={mux_b_dv3} dv4={mux_b_dv4} dv5={mux_b_dv5} dv6={mux_b_dv6} dv7={mux_b_dv7}
-+ dv8={mux_b_dv8} dv9={mux_b_dv9} dv10={mux_b_dv10} dv11={mux_b_dv11} dv12={mux_b_dv12} dv13={mux_b_dv13} dv14={mux_b_dv14}
++ dv1={mux_b_dv1} dv2={mux_b_dv2} dv3={mux_b_dv3} dv4={mux_b_dv4} dv5={mux_b_dv5} dv6={mux_b_dv6} dv7={mux_b_dv7} dv8={mux_b_dv8} dv9={mux_b_dv9} dv10={mux_b_dv10}
++ dv11={mux_b_dv11} dv12={mux_b_dv12} dv13={mux_b_dv13} dv14={mux_b_dv14} dv15={mux_b_dv15} dv16={mux_b_dv16} dv17={mux_b_dv17} dv18={mux_b_dv18} dv19={mux_b_dv19} dv20={mux_b_dv20}
 
 * Arbiters
 Xarb0 fan_a fan_b arb_q0 arb_qb0 vdd vss dll_arbiter

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -9,12 +10,16 @@ import numpy as np
 # Seed of the fixed detector instance that the benches and the closed loop carry
 FIXED_SEED = 4217
 
+# Named seeds of the mismatch runs, the fixed instance first
+NAMED_SEEDS = {"anchor": 4217, "birch": 1103, "cobalt": 2291, "dune": 3307, "ember": 5519, "flint": 6421,
+               "garnet": 7717, "harbor": 8803}
+
 ARBITERS = 16
 SIGMA_ONE_FIN = 0.020
 
 # Fins of dv1, dv2 and so on, in the order of the devices in each cell
 ARBITER_FINS = (1,) * 10
-MUX_FINS = (1, 2, 1, 2, 1, 1, 1, 1, 3, 3, 3, 3, 4, 8)
+MUX_FINS = (1, 1, 1, 1, 2, 2, 2, 2, 2, 2, 2, 2, 1, 1, 4, 8, 1, 1, 4, 8)
 FLOP_FINS = (1,) * 12
 SAMPLING_FINS = (1,) * 20 + (2, 2, 2, 2, 6, 6)
 MUXES = ("mux_a", "mux_b")
@@ -32,6 +37,30 @@ def instances(arbiters=ARBITERS):
     found += [(f"flop{index}", FLOP_FINS) for index in range(arbiters)]
     found.append(("smp", SAMPLING_FINS))
     return found
+
+
+Spread = namedtuple("Spread", "figure mean sigma worst_name worst_value")
+
+
+def seed_spread(values):
+    """|mean| plus 3 sigma of one figure over named seeds, with the seed farthest from zero.
+
+    values maps seed names to the figure. Sigma is the sample deviation (n - 1), because a handful of
+    seeds stands for the whole population.
+    """
+    if not isinstance(values, dict) or len(values) < 2:
+        raise ValueError("a spread needs a figure from at least two named seeds")
+    names = list(values)
+    try:
+        numbers = np.array([float(values[name]) for name in names])
+    except (TypeError, ValueError):
+        raise ValueError("a seed's figure is not a number") from None
+    if not np.all(np.isfinite(numbers)):
+        raise ValueError("a seed's figure is not finite")
+    mean = float(np.mean(numbers))
+    sigma = float(np.std(numbers, ddof=1))
+    worst = int(np.argmax(np.abs(numbers)))
+    return Spread(abs(mean) + 3 * sigma, mean, sigma, names[worst], float(numbers[worst]))
 
 
 def scaled(generator, rows, fins):

@@ -139,3 +139,43 @@ def test_every_detector_parameter_is_written(tmp_path):
     used = set(re.findall(r"\{(\w+_dv\d+)\}", text))
     written = {f"{name}_dv{device}" for name, device, _ in ANY_PARAM.findall(mismatch.write(4217, tmp_path / "m.spice"))}
     assert used == written
+
+
+# Spread over named seeds
+
+def test_named_seeds_start_with_the_fixed_instance():
+    assert list(mismatch.NAMED_SEEDS.values())[0] == mismatch.FIXED_SEED
+    assert len(set(mismatch.NAMED_SEEDS.values())) == 8
+
+
+def test_spread_is_mean_plus_three_sigma():
+    found = mismatch.seed_spread({"a": 0.1, "b": 0.3, "c": 0.2})
+    assert found.mean == pytest.approx(0.2)
+    assert found.sigma == pytest.approx(0.1)
+    assert found.figure == pytest.approx(0.5)
+
+
+def test_spread_doubles_with_the_figures():
+    single = mismatch.seed_spread({"a": 0.1, "b": 0.3, "c": 0.2})
+    double = mismatch.seed_spread({"a": 0.2, "b": 0.6, "c": 0.4})
+    assert double.figure == pytest.approx(2 * single.figure)
+
+
+def test_negative_mean_counts_as_its_size():
+    found = mismatch.seed_spread({"a": -0.1, "b": -0.3, "c": -0.2})
+    assert found.mean == pytest.approx(-0.2)
+    assert found.figure == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("values", [{"a": 0.1, "b": -0.4, "c": 0.3}, {"c": 0.3, "b": -0.4, "a": 0.1}])
+def test_worst_seed_is_the_farthest_from_zero_in_either_order(values):
+    found = mismatch.seed_spread(values)
+    assert found.worst_name == "b"
+    assert found.worst_value == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": 0.1}, {"a": 0.1, "b": float("nan")}, {"a": 0.1, "b": "x"},
+                                    {"a": 0.1, "b": None}, [0.1, 0.2]])
+def test_garbled_spread_input_is_refused(values):
+    with pytest.raises(ValueError):
+        mismatch.seed_spread(values)
