@@ -21,7 +21,13 @@ CYCLES_PER_SAMPLE = 8
 EDGE = 20e-12
 FIRST_EDGE = 300e-12
 PERIOD_4G0 = 1 / 4.0e9
+# 3.2 GHz on a whole-picosecond period, so that its half period falls on a PWL breakpoint grid
+PERIOD_3G2 = 312e-12
 PERIOD_2G5 = 1 / 2.5e9
+
+# Rates whose lock codes carry a calibration count, as figure suffix and period
+RATES = (("4g0", PERIOD_4G0), ("3g2", PERIOD_3G2), ("2g5", PERIOD_2G5))
+ZERO_MIDDLE = 8
 FINE_UNITS = 32
 COARSE_CODES = 32
 
@@ -86,17 +92,30 @@ def sweep_groups(coarse, fine, leads=SWEEP_LEADS, settle=SWEEP_SETTLE, measured=
             Group("sweep", PERIOD_4G0, 0, 0.0, coarse, measured=measured, fine=fine, offsets_ps=offsets, read=True)]
 
 
-def schedule(coarse, fine):
-    """Both ends of the search range and the lock code at 4.0 GHz, in rising code order.
+def schedule(codes):
+    """Both ends of the search range and the lock code of every rate, in rising code order.
 
-    Coarse 0 is where the search starts at either rate, and coarse 31 at full fine is reached only at 2.5 GHz.
+    codes maps each rate's suffix to its lock code. Coarse 0 is where the search starts at either rate,
+    and coarse 31 at full fine is reached only at 2.5 GHz. Each rate's calibration runs at its own period.
     """
+    coarse, fine = codes["4g0"]
     groups = [Group("start", PERIOD_4G0, 1, 0.0, 0, measured=False, fine=0, cycles=START_CYCLES),
               Group("cal_c0", PERIOD_4G0, 1, 0.0, 0, fine=0),
-              Group("cal", PERIOD_4G0, 1, 0.0, coarse, fine=fine, read=True)]
+              Group("cal_4g0", PERIOD_4G0, 1, 0.0, coarse, fine=fine, read=True)]
     groups += sweep_groups(coarse, fine)
+    for suffix, period in RATES[1:]:
+        coarse, fine = codes[suffix]
+        groups.append(Group(f"cal_{suffix}", period, 1, 0.0, coarse, fine=fine))
     groups.append(Group("cal_2g5_c31", PERIOD_2G5, 1, 0.0, COARSE_CODES - 1, fine=FINE_UNITS))
     return groups
+
+
+def farthest_from_middle(counts, middle=ZERO_MIDDLE):
+    """The count farthest from the middle of the detector's range, the later one on a tie."""
+    counts = [float(count) for count in counts]
+    if not counts or not all(np.isfinite(counts)):
+        raise ValueError("no finite calibration count")
+    return max(reversed(counts), key=lambda count: abs(count - middle))
 
 
 def cycle_table(groups, fine=FINE_UNITS):
@@ -346,6 +365,159 @@ def cycle_of(rise_a, starts):
     return int(index)
 
 
+# Mux pairs
+
+# Cycles in each mode, of which the last PAIR_READS are read
+PAIR_CYCLES = 4
+PAIR_READS = 2
+
+# Code lines of a cell loaded like a segment's cell B
+CELL_CODES = "cg0 cg1 cg2 cg3 cg4 fg2 fg6 fg10 fg14 fg18 fg22 fg26 fg30 fg3 fg7 fg11 fg15 fg19 fg23 fg27 fg31"
+
+
+def pair_groups(coarse, fine):
+    """Tracking cycles, then calibration cycles, at the 4.0 GHz lock code with tap4 on time."""
+    return [Group("pair_track", PERIOD_4G0, 0, 0.0, coarse, fine=fine, cycles=PAIR_CYCLES),
+            Group("pair_cal", PERIOD_4G0, 1, 0.0, coarse, fine=fine, cycles=PAIR_CYCLES)]
+
+
+def device_params(row):
+    return " ".join(f"dv{device}={value:.6e}" for device, value in enumerate(row, start=1))
+
+
+def pair_netlist(seeds):
+    """One detector input pair a named seed, each on its own tap0 and tap4 with the line's tap loads.
+
+    Every pair carries its seed's mux and arbiter offsets. The sample flops and the sampling clock are left
+    out, on both fan-out nets alike.
+    """
+    lines = [f"* Mux pairs of seeds {', '.join(f'{name} {seed}' for name, seed in seeds.items())}"]
+    for name, seed in seeds.items():
+        draws = mismatch.draw_all(seed)
+
+        # Build both taps as the arbiter bench does, with the line's loads on each
+        for side, source in (("0", "ck_in"), ("4", "ck_in4")):
+            tap, lin, nxt = f"tap{side}_{name}", f"lin{side}_{name}", f"next{side}_{name}"
+            lines += [f"Xinbuf{side}_{name} {source} vdd ckref{side}_{name} {lin}_t {lin}_c vdd vss dll_inbuf",
+                      f"Xlead{side}_{name} {lin}_t {lin}_c {tap} {tap}_c {CELL_CODES} vdd vss dll_delay_cell",
+                      f"Xnext{side}_{name} {tap} {tap}_c {nxt}_t {nxt}_c {CELL_CODES} vdd vss dll_delay_cell",
+                      f"Xbuf{side}_{name} {tap} ph{side}_{name} vdd vss dll_phase_buf",
+                      f"Cph{side}_{name} ph{side}_{name} vss {{36e-15*cap_scale}}"]
+            for node in (f"ckref{side}_{name}", f"{lin}_t", f"{lin}_c", tap, f"{tap}_c", f"{nxt}_t", f"{nxt}_c"):
+                lines.append(f"Cw_{node} {node} vss {{0.15e-15*cap_scale}}")
+
+        # Connect the muxes as the detector does
+        lines += [f"Xmux_a_{name} tap0_{name} tap4_{name} vss fan_a_{name} vdd_det vss dll_pd_mux "
+                  f"{device_params(draws['mux_a'])}",
+                  f"Xmux_b_{name} tap4_{name} tap0_{name} cal fan_b_{name} vdd_det vss dll_pd_mux "
+                  f"{device_params(draws['mux_b'])}"]
+        for node in (f"fan_a_{name}", f"fan_b_{name}"):
+            lines += [f"Np_load_{node} vdd_det {node} vdd_det vdd_det pmos_slvt nfin={ARBITERS} l=20n",
+                      f"Nn_load_{node} vss {node} vss vss nmos_slvt nfin={ARBITERS} l=20n",
+                      f"Cw_{node} {node} vss {{2.5e-15*cap_scale*arb_wire_scale}}"]
+    return "\n".join(lines) + "\n"
+
+
+def pair_vectors(seeds):
+    found = [f"v({net}_{name})" for name in seeds for net in ("tap0", "tap4", "fan_a", "fan_b")]
+    return found + [f"v(x{mux}_{name}.mid_b)" for name in seeds for mux in ("mux_a", "mux_b")]
+
+
+def settle_shortfall(time, node, rises, vdd):
+    """Worst distance below vdd of a late-fall node at its highest in each low time before an input rise.
+
+    node is the shared stage's output, which rises slowly while the input is low, and rises holds the
+    input rises that end each low time. A node that has not settled when the next rise comes leaves the
+    mux delay dependent on the low time.
+    """
+    time, node, rises = (np.asarray(values, float) for values in (time, node, rises))
+    if time.ndim != 1 or time.shape != node.shape or not np.all(np.isfinite(node)):
+        raise ValueError("time and node must be equal one-dimensional finite vectors")
+    if len(rises) < 2:
+        raise ValueError("a settling check needs at least two input rises")
+    worst = 0.0
+    for before, after in zip(rises[:-1], rises[1:]):
+        inside = (time > before) & (time < after)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"no waveform between the rises at {before:g} and {after:g}")
+        worst = max(worst, vdd - float(np.max(node[inside])))
+    return worst
+
+
+def pair_offset(time, taps, fans, starts, owners, groups, vdd, reads=PAIR_READS):
+    """Offset of one mux pair that calibration cannot see, as path_offset takes it, from the last cycles of each mode.
+
+    taps holds the tap0 and tap4 waveforms and fans those of arbiter inputs a and b. groups must hold
+    exactly one tracking group and one calibration group.
+    """
+    if sorted(group.cal for group in groups) != [0, 1]:
+        raise ValueError("a pair offset needs one tracking group and one calibration group")
+    level = vdd / 2
+    tap0, tap4 = (waves.crossings(time, values, level) for values in taps)
+    edges_a, edges_b = (waves.crossings(time, values, level) for values in fans)
+    owners = np.asarray(owners)
+    wanted = {}
+    for index, group in enumerate(groups):
+        cycles = np.nonzero(owners == index)[0]
+        if len(cycles) < reads + 1:
+            raise ValueError(f"group {group.name} has too few cycles to settle and read")
+        wanted.update({int(cycle): group for cycle in cycles[-reads:]})
+    found = {}
+    for rise_a in edges_a[edges_a >= starts[0]]:
+        cycle = cycle_of(rise_a, starts)
+        if cycle not in wanted:
+            continue
+        if cycle in found:
+            raise ValueError(f"input a rises twice in cycle {cycle}")
+        period = wanted[cycle].period
+        if not MIN_LATENCY < rise_a - starts[cycle] < period:
+            raise ValueError(f"input a rises {(rise_a - starts[cycle]) * 1e12:.0f} ps after its source edge")
+        lead = -skew_before(tap0, tap4, rise_a, period / 4)
+        found[cycle] = CycleRead(None, lead, None, None, skew_before(edges_a, edges_b, rise_a + 1e-15, period / 4))
+    absent = sorted(set(wanted) - set(found))
+    if absent:
+        raise ValueError(f"no rise of input a in cycles {absent}")
+    cal = [read for cycle, read in found.items() if wanted[cycle].cal]
+    tracking = [read for cycle, read in found.items() if not wanted[cycle].cal]
+    return path_offset(cal, tracking)
+
+
+def run_pairs(folder, coarse, fine, wire_scale, vdd, seeds=None):
+    """Offset that calibration cannot see for every named seed in seconds, the late-fall node's worst
+    shortfall from vdd, and the ngspice CPU it took."""
+    seeds = dict(mismatch.NAMED_SEEDS if seeds is None else seeds)
+    groups = pair_groups(coarse, fine)
+    text, starts, owners = stimulus(groups, fine)
+    (folder / "mux_pairs_stimulus.spice").write_text(text)
+    (folder / "mux_pairs_instances.spice").write_text(pair_netlist(seeds))
+    vectors = pair_vectors(seeds)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    deck = spice.place_deck("mux_pairs.sp", folder, replace={
+        ".include cells.spice": f".include {netlist}",
+        ".param arb_wire_scale=1": f".param arb_wire_scale={float(wire_scale):g}",
+        "WRITE_VECTORS": "wrdata mux_pairs_waves.txt " + " ".join(vectors)})
+    started = os.times().children_user
+    spice.run(deck, analyses=1, minutes=30)
+    used = os.times().children_user - started
+    spice.log(f"mux pair deck: {used:.0f} s of ngspice CPU for {len(seeds)} seeds")
+    found = waves.read_wrdata(folder / "mux_pairs_waves.txt")
+    missing = [name for name in vectors if name not in found]
+    if missing:
+        raise spice.SimulationError(f"mux pair waveforms lack {', '.join(missing)}")
+    offsets, shortfall = {}, 0.0
+    for name in seeds:
+        taps = [found[f"v(tap0_{name})"], found[f"v(tap4_{name})"]]
+        fans = [found[f"v(fan_a_{name})"], found[f"v(fan_b_{name})"]]
+        offsets[name] = pair_offset(found["time"], taps, fans, starts, owners, groups, vdd)
+        for mux, fan in (("mux_a", fans[0]), ("mux_b", fans[1])):
+            rises = waves.crossings(found["time"], fan, vdd / 2)
+            shortfall = max(shortfall, settle_shortfall(found["time"], found[f"v(x{mux}_{name}.mid_b)"],
+                                                        rises[rises > starts[1]], vdd))
+        spice.log(f"seed {name:8s} {seeds[name]:5d}: offset calibration cannot see {offsets[name] * 1e12:+.3f} ps")
+    spice.log(f"late-fall node of the muxes at most {shortfall * 1e3:.1f} mV below vdd before an input rise")
+    return offsets, shortfall, used
+
+
 # Runs
 
 def run_deck(folder, groups, fine, wire_scale, tail=2):
@@ -436,8 +608,12 @@ def thresholds_at(folder, vdd, wire_scale, coarse, fine):
     return found, zero
 
 
-def find_lock_code(folder, level):
-    """Code of one period and the coarse step there in fine units, from the end codes and the codes around the guess."""
+def find_lock_code(folder, level, periods=(PERIOD_4G0,)):
+    """Code of one period at each rate, from the end codes and both fine ends of the codes around each guess.
+
+    Returns one (coarse, fine) a period, in the order given. One probe run and one run of all the codes
+    serve every rate.
+    """
     Point = line_bench.Point
     low, high, input_delay = line_bench.PROBE_GUESS.get(os.environ.get("SIGNOFF_CORNER", ""), line_bench.PROBE_UNKNOWN)
     probe = [Point(0, 0), Point(31, lock_code.FINE_UNITS)]
@@ -448,11 +624,11 @@ def find_lock_code(folder, level):
     low, high = (times[-1] - times[1] for times in edges)
     input_delay = float(np.mean([times[0] - point.rise for times, point in zip(edges, probe)]))
     lead_share = max((times[1] - times[0]) / (times[-1] - times[1]) for times in edges) * 1.1
-    guess = lock_code.coarse_guess(low, high, PERIOD_4G0)
-    spice.log(f"line {low * 1e12:.1f} to {high * 1e12:.1f} ps, coarse guess {guess}")
+    guesses = [lock_code.coarse_guess(low, high, period) for period in periods]
+    spice.log(f"line {low * 1e12:.1f} to {high * 1e12:.1f} ps, coarse guesses {guesses}")
 
-    # Measure both fine ends of the codes around the guess
-    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
+    # Measure both fine ends of the codes around every guess
+    codes = sorted({code for guess in guesses for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31})
     points = line_bench.warm_up(codes[0], 0)
     for code in codes:
         points += [Point(code, 0), Point(code, lock_code.FINE_UNITS)]
@@ -464,8 +640,7 @@ def find_lock_code(folder, level):
         if point.measured:
             times = line_bench.edge_times(vectors, point, level)
             delays[point.coarse, point.fine] = times[-1] - times[1]
-    coarse, fine = lock_code.choose(delays, PERIOD_4G0)
-    return coarse, fine, lock_code.coarse_step_units(delays, coarse)
+    return [lock_code.choose(delays, period) for period in periods]
 
 
 def main():
@@ -475,12 +650,20 @@ def main():
     wire_scale = float(os.environ.get("SIGNOFF_ARB_WIRE_SCALE", "1"))
     spice.log(f"arbiter bench at {corner}, vdd {vdd} V, arbiter wire scale {wire_scale}")
 
-    # Find the lock code of 4.0 GHz on the line
-    coarse, fine, _ = find_lock_code(folder, vdd / 2)
-    spice.log(f"lock code coarse {coarse} fine {fine}")
+    # Find the lock code of every rate on the line
+    codes = dict(zip((suffix for suffix, _ in RATES), find_lock_code(folder, vdd / 2, [period for _, period in RATES])))
+    for suffix, (coarse, fine) in codes.items():
+        spice.log(f"lock code at {suffix}: coarse {coarse} fine {fine}")
+    coarse, fine = codes["4g0"]
+
+    # Measure the offset that calibration cannot see on a mux pair of every named seed
+    offsets, shortfall, pair_cpu = run_pairs(folder, coarse, fine, wire_scale, vdd)
+    blind = mismatch.seed_spread({name: value * 1e12 for name, value in offsets.items()})
+    spice.log(f"offset calibration cannot see: mean {blind.mean:+.3f} ps, sigma {blind.sigma:.3f} ps,"
+              f" worst seed {blind.worst_name} {blind.worst_value:+.3f} ps, |mean| + 3 sigma {blind.figure:.3f} ps")
 
     # Run the schedule
-    groups = schedule(coarse, fine)
+    groups = schedule(codes)
     spice.log(f"seed {mismatch.FIXED_SEED}, {len(groups)} groups: {', '.join(group.name for group in groups)}")
     vectors, starts, owners, used = run_deck(folder, groups, fine, wire_scale)
     time = vectors["time"]
@@ -510,7 +693,7 @@ def main():
         read = instant + group.period
         if read > time[-1]:
             raise spice.SimulationError(f"the sample of {group.name} comes too late in the run")
-        decision, fall, _ = margins(time, fan_a, fan_b, arbiters, instant, PERIOD_4G0, vdd)
+        decision, fall, _ = margins(time, fan_a, fan_b, arbiters, instant, group.period, vdd)
         count = count_at(time, bits, read, vdd)
 
         # Check that the bits hold until just before the next sample
@@ -547,8 +730,11 @@ def main():
     for read in sweep:
         spice.log(f"tap4 lead {read.lead * 1e12:+6.2f} ps  count {int(np.sum(read.bits)):2d}")
 
-    # Zero count, and the gain where the loop holds it
-    zero = float(np.mean([count for group, count, _, _ in samples if group.name == "cal"]))
+    # Zero count of every rate, and the gain where the loop holds the 4.0 GHz one
+    zeros = {}
+    for suffix, _ in RATES:
+        zeros[suffix] = float(np.mean([count for group, count, _, _ in samples if group.name == f"cal_{suffix}"]))
+    zero = zeros["4g0"]
     early, late = counts_from(found, [SIGN_LEAD, -SIGN_LEAD])
     kpd = gain_at(found, zero)
     spice.log(f"zero count {zero:g} at tap4 lead {zero_lead(found, zero):+.2f} ps")
@@ -570,7 +756,9 @@ def main():
     power = waves.average_power(time, vectors["i(vdd_det)"], vdd, starts[swept[0]],
                                 starts[swept[-1]] + PERIOD_4G0)
 
-    spice.figure("zero_count", zero)
+    spice.figure("zero_count", farthest_from_middle(zeros.values()))
+    for suffix, _ in RATES:
+        spice.figure(f"zero_count_{suffix}", zeros[suffix])
     spice.figure("sample_margin_ps", min(margin_decision, margin_fall) * 1e12)
     spice.figure("margin_decision_ps", margin_decision * 1e12)
     spice.figure("margin_fall_ps", margin_fall * 1e12)
@@ -582,10 +770,18 @@ def main():
     spice.figure("threshold_sigma_ps", float(np.std(found)))
     spice.figure("kickback_pp_ps", kickback * 1e12)
     spice.figure("path_offset_ps", offset * 1e12)
+    spice.figure("cal_blind_offset_ps", blind.figure)
+    spice.figure("cal_blind_mean_ps", blind.mean)
+    spice.figure("cal_blind_sigma_ps", blind.sigma)
+    spice.figure("cal_blind_worst_ps", blind.worst_value)
+    fixed = next(name for name, seed in mismatch.NAMED_SEEDS.items() if seed == mismatch.FIXED_SEED)
+    spice.figure("cal_blind_fixed_seed_ps", offsets[fixed] * 1e12)
+    spice.figure("late_fall_shortfall_mv", shortfall * 1e3)
     spice.figure("power_mw", power * 1e3)
     spice.figure("lock_coarse", coarse)
     spice.figure("lock_fine", fine)
     spice.figure("arbiter_cpu_s", used)
+    spice.figure("pair_cpu_s", pair_cpu)
     return 0
 
 

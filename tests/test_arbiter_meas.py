@@ -504,3 +504,128 @@ def test_garbled_wave_file_fails(tmp_path):
 def test_missing_wave_file_fails(tmp_path):
     with pytest.raises(OSError):
         arbiter.read_waves(tmp_path / "absent.txt")
+
+
+# Offset of a mux pair that calibration cannot see
+
+PAIR_GROUPS = [arbiter.Group("pair_track", 250e-12, 0, 0.0, 5, fine=16, cycles=4),
+               arbiter.Group("pair_cal", 250e-12, 1, 0.0, 5, fine=16, cycles=4)]
+PAIR_STARTS = 300e-12 + 250e-12 * np.arange(8)
+PAIR_OWNERS = np.array([0] * 4 + [1] * 4)
+
+
+def pair_waves(tap4_late, track_b_late, cal_b_late, garble_cycle=None):
+    """Taps and arbiter inputs of a pair whose input b rises late by the given skews in each mode."""
+    time = np.arange(0, 2.6e-9, STEP)
+    taps = [np.zeros(time.shape), np.zeros(time.shape)]
+    fans = [np.zeros(time.shape), np.zeros(time.shape)]
+    for cycle, start in enumerate(PAIR_STARTS):
+        if cycle == garble_cycle:
+            continue
+        b_late = cal_b_late if PAIR_OWNERS[cycle] else track_b_late
+        taps[0] += pulse(time, start + 100e-12, start + 220e-12)
+        taps[1] += pulse(time, start + 100e-12 + tap4_late, start + 220e-12)
+        fans[0] += pulse(time, start + 150e-12, start + 240e-12)
+        fans[1] += pulse(time, start + 150e-12 + b_late, start + 240e-12)
+    return time, taps, fans
+
+
+def pair_offset(tap4_late, track_b_late, cal_b_late, **options):
+    time, taps, fans = pair_waves(tap4_late, track_b_late, cal_b_late, **options)
+    return arbiter.pair_offset(time, taps, fans, PAIR_STARTS, PAIR_OWNERS, PAIR_GROUPS, VDD)
+
+
+def test_pair_offset_is_tracking_skew_less_tap_skew_less_cal_skew():
+    assert pair_offset(1e-12, 2.5e-12, 0.5e-12) == pytest.approx(1e-12, abs=0.01e-12)
+
+
+def test_pair_offset_doubles_with_the_skews():
+    assert pair_offset(0.0, 3e-12, 1e-12) == pytest.approx(2 * pair_offset(0.0, 2e-12, 1e-12), abs=0.01e-12)
+
+
+@pytest.mark.parametrize("track, cal, expected", [(1.5e-12, 0.0, 1.5e-12), (0.0, 1.5e-12, -1.5e-12)])
+def test_pair_offset_sign_follows_the_mode(track, cal, expected):
+    assert pair_offset(0.0, track, cal) == pytest.approx(expected, abs=0.01e-12)
+
+
+def test_late_tap4_alone_gives_no_offset():
+    assert pair_offset(2e-12, 2e-12, 0.0) == pytest.approx(0.0, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("cycle", [3, 7])
+def test_pair_offset_needs_every_read_cycle(cycle):
+    with pytest.raises(ValueError):
+        pair_offset(0.0, 1e-12, 0.0, garble_cycle=cycle)
+
+
+def test_pair_offset_needs_both_modes():
+    time, taps, fans = pair_waves(0.0, 1e-12, 0.0)
+    with pytest.raises(ValueError):
+        arbiter.pair_offset(time, taps, fans, PAIR_STARTS, PAIR_OWNERS, [PAIR_GROUPS[0], PAIR_GROUPS[0]], VDD)
+
+
+def test_pair_offset_refuses_unequal_waveforms():
+    time, taps, fans = pair_waves(0.0, 1e-12, 0.0)
+    with pytest.raises(ValueError):
+        arbiter.pair_offset(time, taps, [fans[0][:-5], fans[1]], PAIR_STARTS, PAIR_OWNERS, PAIR_GROUPS, VDD)
+
+
+# Calibration count farthest from the middle
+
+@pytest.mark.parametrize("counts", [(8, 12, 9), (9, 12, 8), (12, 8, 9)])
+def test_farthest_count_in_any_order(counts):
+    assert arbiter.farthest_from_middle(counts) == 12
+
+
+def test_farthest_count_below_the_middle():
+    assert arbiter.farthest_from_middle((7, 3, 10)) == 3
+
+
+@pytest.mark.parametrize("counts", [(), (8, float("nan")), (8, "x")])
+def test_garbled_counts_are_refused(counts):
+    with pytest.raises(ValueError):
+        arbiter.farthest_from_middle(counts)
+
+
+def test_schedule_calibrates_each_rate_at_its_own_code_and_period():
+    groups = arbiter.schedule({"4g0": (6, 14), "3g2": (9, 20), "2g5": (13, 10)})
+    found = {group.name: group for group in groups}
+    for suffix, period, coarse, fine in (("4g0", 250e-12, 6, 14), ("3g2", 312.5e-12, 9, 20), ("2g5", 400e-12, 13, 10)):
+        group = found[f"cal_{suffix}"]
+        assert group.cal == 1 and group.measured
+        assert group.period == pytest.approx(period)
+        assert (group.coarse, group.fine) == (coarse, fine)
+
+
+# Settling of the late-fall node
+
+def late_fall_node(time, rises, peaks):
+    """A node that falls at each rise and climbs back to its peak level before the next one."""
+    node = np.zeros(time.shape)
+    for rise, after, peak in zip(rises[:-1], rises[1:], peaks):
+        inside = (time > rise + 130e-12) & (time < after)
+        node[inside] = peak
+    return node
+
+
+def test_settled_node_has_no_shortfall():
+    time = np.arange(0, 1e-9, STEP)
+    rises = np.array([100e-12, 350e-12, 600e-12, 850e-12])
+    assert arbiter.settle_shortfall(time, late_fall_node(time, rises, [VDD] * 3), rises, VDD) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("peaks", [(0.70, 0.64, 0.69), (0.64, 0.69, 0.70)])
+def test_shortfall_is_the_worst_low_time_in_either_order(peaks):
+    time = np.arange(0, 1e-9, STEP)
+    rises = np.array([100e-12, 350e-12, 600e-12, 850e-12])
+    assert arbiter.settle_shortfall(time, late_fall_node(time, rises, peaks), rises, VDD) == pytest.approx(0.06)
+
+
+def test_shortfall_needs_two_rises_and_a_waveform_between():
+    time = np.arange(0, 1e-9, STEP)
+    with pytest.raises(ValueError):
+        arbiter.settle_shortfall(time, np.zeros(time.shape), [100e-12], VDD)
+    with pytest.raises(ValueError):
+        arbiter.settle_shortfall(time, np.zeros(time.shape), [100e-12, 100.1e-12], VDD)
+    with pytest.raises(ValueError):
+        arbiter.settle_shortfall(time, np.zeros(len(time) - 1), [100e-12, 500e-12], VDD)
