@@ -19,7 +19,7 @@ SIGMA_ONE_FIN = 0.020
 
 # Fins of dv1, dv2 and so on, in the order of the devices in each cell
 ARBITER_FINS = (1,) * 10
-MUX_FINS = (1, 1, 1, 1, 2, 2, 2, 2, 2, 2, 2, 2, 1, 1, 4, 8, 1, 1, 4, 8)
+MUX_FINS = (1, 1, 1, 1, 2, 2, 2, 2, 2, 2, 2, 2, 1, 3, 4, 8, 1, 3, 4, 8)
 FLOP_FINS = (1,) * 12
 SAMPLING_FINS = (1,) * 20 + (2, 2, 2, 2, 6, 6)
 MUXES = ("mux_a", "mux_b")
