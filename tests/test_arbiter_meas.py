@@ -587,13 +587,19 @@ def test_garbled_counts_are_refused(counts):
         arbiter.farthest_from_middle(counts)
 
 
+def test_schedule_puts_every_breakpoint_on_a_whole_picosecond():
+    groups = arbiter.schedule({"4g0": (6, 14), "3g2": (9, 20), "2g5": (13, 10)})
+    text, _, _ = arbiter.stimulus(groups, 16)
+    assert "Vsrc_ref" in text and "Vcal" in text
+
+
 def test_schedule_calibrates_each_rate_at_its_own_code_and_period():
     groups = arbiter.schedule({"4g0": (6, 14), "3g2": (9, 20), "2g5": (13, 10)})
     found = {group.name: group for group in groups}
-    for suffix, period, coarse, fine in (("4g0", 250e-12, 6, 14), ("3g2", 312.5e-12, 9, 20), ("2g5", 400e-12, 13, 10)):
+    for suffix, period_ps, coarse, fine in (("4g0", 250, 6, 14), ("3g2", 312, 9, 20), ("2g5", 400, 13, 10)):
         group = found[f"cal_{suffix}"]
         assert group.cal == 1 and group.measured
-        assert group.period == pytest.approx(period)
+        assert group.period * 1e12 == pytest.approx(period_ps)
         assert (group.coarse, group.fine) == (coarse, fine)
 
 
