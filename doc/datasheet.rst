@@ -23,8 +23,8 @@ Blocks
      - 4
      - two-stage buffer from a tap's true rail to one phase output
    * - dll_pd_mux
-     - 14
-     - matched 2:1 mux with a slow fan-out driver for 16 arbiters, which widens their spread in time
+     - 20
+     - 2:1 mux whose select sits ahead of one shared input stage (matched pass gates, a spare stage for the input not selected), with a slow fan-out driver for 16 arbiters, which widens their spread in time
    * - dll_arbiter
      - 10
      - cross-coupled NAND2 latch of 1-fin devices
@@ -41,7 +41,7 @@ Blocks
      - 148
      - two sized inverters with wire loads on each of the 37 code lines, between the controller and the switch gates
 
-The line holds a lead cell, eight cells in four segments and a dummy cell on tap4 (402 devices with its phase buffers and dummy muxes). The detector holds 416 devices, and the closed loop 1072 with the code drivers.
+The line holds a lead cell, eight cells in four segments and a dummy cell on tap4 (420 devices with its phase buffers and dummy muxes). The detector holds 428 devices, and the closed loop 1102 with the code drivers.
 
 Ports
 -----
@@ -280,7 +280,7 @@ Every figure comes from the sign-off run of commit 464237e: the line, arbiter, m
 
 The transistor loop starts one phase step from the code where the count meets the calibrated ZERO, at the nearest code whose count in the model lies at least 4 counts from ZERO (2, 3 and 2 fine units at tt, ss and ff), and runs for the model's settling at that corner plus an 8-update window. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. At ss fine alternates between 20 and 21, which sets the 0.87 ps of jitter there. At tt and ff fine held one value through the window and moved one unit at the run's last update, so the loop was still integrating a residual error of about one count when the run ended. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback in all but the length of the transistor run (13 to 17 updates, for the jitter window).
 
-The static error is mostly the offset between the two paths of the detector-B mux, which calibration does not see, because it ties both detector inputs to tap0 through the path that tracking does not use. The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
+In that run the static error was mostly the offset between the two input stages of the detector-B mux, which calibration did not see, because it tied both detector inputs to tap0 through the stage that tracking does not use. The mux now puts its select ahead of one shared input stage, and the arbiter bench prints the offset that calibration cannot see as |mean| plus 3 sigma over the 8 named seeds (at most 0.5 ps as a project row). The rebuilt mux loads every tap of the line more, which is open (see the failure notes on the shared stage, its tap load and its zero count). The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
 
 The model's response to the phase step is compared with the transistors' through the area of each response above its own final value, which a factor of 2 in loop gain moves by 50 to 100%. At ff the model's zero point lies half a fine unit from the transistors', because the thresholds are measured on a 1 ps grid, and the model takes one more step late in the run.
 

@@ -1,0 +1,30 @@
+Tap load of the shared-stage mux
+================================
+
+Every tap of the line carries two mux inputs (the detector's on tap0 and tap4, dummies on tap1 to tap3). The old mux put one 3-fin inverter gate on each input. The shared-stage mux puts two pass gates on each input, one of them open into a stage and its 0.15 fF net, and that loads every tap more. In the mux-pair deck the cell that drives tap0 slowed against the old mux as follows (development runs, anchor seed, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass gates into the shared stage and the spare stage
+     - tt
+     - ss
+   * - 2-fin RVT, no spare stage
+     - +2.8 ps
+     -
+   * - 1-fin SLVT with spare stage
+     - +3.4 ps
+     -
+   * - 2-fin SLVT with spare stage, shared diffusion
+     - +4.2 ps
+     - +5.8 ps
+   * - 2-fin SLVT with spare stage
+     - +6.1 ps
+     -
+   * - 4-fin SLVT with spare stage
+     - +10.9 ps
+     -
+
+Each segment's second cell drives a tap, so the line grows by about four times that figure. The line bench at ss read a delay at the lowest code of 250.13 ps with a 1-fin shared-stage NMOS and 253.33 ps with the 3 fins that the mux keeps (build/c_line_ss), against 226.2 ps in the sign-off run of 464237e and at most 250 ps in the specification. The model bench at ss then stops, because the line at code 0 is longer than one period at 4.0 GHz, and the arbiter bench finds the 4.0 GHz lock code at coarse 0 and fine 0 to 2.
+
+Pass gates smaller than 2 SLVT fins miss the offset that calibration cannot see (see the failure note on pass-gate mismatch), and a mux without the spare stage leaves an offset that follows cal (see the failure note on tap loads that change with cal). This is not fixed. The line's shortest delay at ss has to come down by about 25 ps, or the mux load per tap has to fall well below its present value.

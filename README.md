@@ -53,7 +53,7 @@ Every figure below comes from the sign-off run of commit 464237e (`.ci/run`, whi
 
 The loop bench measures the line and the arbiter bank at each corner, fits the model, and starts the transistor loop one phase step from the code where the count meets the calibrated ZERO, at the nearest code whose count in the model lies at least 4 counts from ZERO (2, 3 and 2 fine units at tt, ss and ff). The run is sized from the model's settling at that corner plus an 8-update window, in which the lock flag must be high at every update and fine may move by at most 2 units before a static error or a jitter is printed. All three corners lock and hold. At ss the fine code alternates between 20 and 21 (1.44 ps), which sets the 0.87 ps of jitter there. Note that at tt and at ff the fine code held one value through the window and then moved one unit down at the run's last update, as the accumulator integrated a residual error of about one count. That meets the bench's rule of at most 2 units in the window, but the loop had not stopped moving. In the run of commit 4ca62ff the tap4 error at tt after that step was 1.16 ps against the window's 2.11 ps. A run long enough to show the dither between the two codes is still to be made.
 
-The static error is set by the detector. Every detector device now carries mismatch from the named seed, and the two paths of the detector-B mux then differ by about 1.6 ps at tt and ff. Calibration ties both detector inputs to tap0 through the mux path that tracking does not use, so it cannot see that difference, which appears almost whole in the static error. The fix (calibration through the tracking path, or larger mux devices) is open in `signoff/pending`.
+The static error in the table is set by the detector of that run, whose mux B ran calibration and tracking through separate input stages. Their difference (about 1.6 ps at tt and ff for the fixed seed) was not seen by calibration and appears almost whole in the static error. The mux now puts its select ahead of one shared input stage, so the two modes differ only by a matched pass gate, and the arbiter bench prints the offset that calibration cannot see over the 8 named seeds (`cal_blind_offset_ps`, at most 0.5 ps as a project row). In the bench runs of the rebuilt mux it is 0.34, 0.43 and 0.23 ps at tt, ss and ff (schematic), but the fixed seed's calibration count fell to 2 or 3 at every corner and the line's shortest delay at ss rose to 253.3 ps, because the new mux loads every tap more. Both are open, and the failure notes on the shared stage, its tap load and its zero count give the figures.
 
 The transistor loop now starts from the calibrated ZERO alone, so the figure before calibration is printed only where the calibrated ZERO equals the reset ZERO of 8, which it does not at any corner with the present detector. The model meets every row of its own at every corner. Its response to the phase step agrees with the transistors' within 10% at tt and 17% at ss, but not at ff, where its zero point lies half a fine unit from the transistors' because the thresholds are measured on a 1 ps grid.
 
