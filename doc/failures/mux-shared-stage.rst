@@ -5,7 +5,7 @@ Each detector mux used to give each data input its own input inverter and pass g
 
 The select now sits ahead of one shared input stage. Each input reaches the stage through a matched 2-fin SLVT pass gate, so calibration and tracking differ only by which pass gate is open. The input that is not selected drives a spare copy of the stage through a second pass gate, so every tap carries one open gate and one stage in either mode (see the failure note on tap loads that change with cal). The weak pull-up that delays the fall of the arbiter inputs sits in the shared stage and the output driver is unchanged. Mux A has the same structure with sel tied low, and the dummy muxes of the line keep their wiring (both inputs on one tap, sel low).
 
-The arbiter bench measures the offset that calibration cannot see on a deck of its own, with one mux pair for each of the 8 named seeds. Each pair has its own tap0 and tap4, each from an input buffer and a lead cell at the lock code and loaded by the next cell, a phase buffer with 36 fF and the pair's two mux inputs, and it carries its seed's mux offsets. The arbiter inputs are loaded by SLVT gates of the same fin count as the 16 arbiters, and the sampling clock and the flops are left out on both sides alike. The deck runs four cycles in tracking and four in calibration at the 4.0 GHz lock code and compares the skew of the arbiter inputs, less the skew of the taps, in the last two cycles of each mode. On the old mux it read -1.59 and +0.03 ps for the fixed seed at tt and ss, against -1.57 and +0.01 ps from the full bench's path offset.
+The arbiter bench measures the offset that calibration cannot see on a deck of its own, with one mux pair for each of the 8 named seeds. Each pair has its own tap0 and tap4, each from an input buffer and a lead cell at the lock code and loaded by the next cell, a phase buffer with 36 fF and the pair's two mux inputs, and it carries its seed's mux offsets. The arbiter inputs are loaded by SLVT gates of the same fin count as the 16 arbiters, and the sampling clock and the flops are left out on both sides alike. The deck runs four cycles in tracking and four in calibration at the 4.0 GHz lock code and compares the skew of the arbiter inputs, less the skew of the taps, in the last two cycles of each mode. On the old mux it read -1.59 and +0.03 ps for the fixed seed at tt and ss, against -1.57 and +0.01 ps from the full bench's path offset. Over the 8 named seeds the old mux gave 5.78 ps at tt (mean -0.86 ps, sigma 1.64 ps, worst ember at -2.42 ps) and 7.41 ps at ss (development runs of the mux-pair deck at the lock codes of the arbiter bench runs below, schematic).
 
 .. list-table:: Arbiter bench on the shared-stage mux (schematic)
    :header-rows: 1
