@@ -93,11 +93,11 @@ xline lin_t lin_c tap0_t tap0_c tap4_t tap4_c ph0 ph90 ph180 ph270 cg0 cg1 cg2 c
 + buf3_dv3={line_buf3_dv3} buf3_dv4={line_buf3_dv4} buf4_dv1={line_buf4_dv1} buf4_dv2={line_buf4_dv2} buf4_dv3={line_buf4_dv3} buf4_dv4={line_buf4_dv4}
 + mux1_dv1={line_mux1_dv1} mux1_dv2={line_mux1_dv2} mux1_dv3={line_mux1_dv3} mux1_dv4={line_mux1_dv4} mux1_dv5={line_mux1_dv5} mux1_dv6={line_mux1_dv6}
 + mux1_dv7={line_mux1_dv7} mux1_dv8={line_mux1_dv8} mux1_dv9={line_mux1_dv9} mux1_dv10={line_mux1_dv10} mux1_dv11={line_mux1_dv11} mux1_dv12={line_mux1_dv12}
-+ mux1_dv13={line_mux1_dv13} mux1_dv14={line_mux1_dv14} mux2_dv1={line_mux2_dv1} mux2_dv2={line_mux2_dv2} mux2_dv3={line_mux2_dv3} mux2_dv4={line_mux2_dv4}
++ mux1_dv13={line_mux1_dv13} mux1_dv14={line_mux1_dv14} mux1_dv15={line_mux1_dv15} mux1_dv16={line_mux1_dv16} mux1_dv17={line_mux1_dv17} mux1_dv18={line_mux1_dv18} mux1_dv19={line_mux1_dv19} mux1_dv20={line_mux1_dv20} mux2_dv1={line_mux2_dv1} mux2_dv2={line_mux2_dv2} mux2_dv3={line_mux2_dv3} mux2_dv4={line_mux2_dv4}
 + mux2_dv5={line_mux2_dv5} mux2_dv6={line_mux2_dv6} mux2_dv7={line_mux2_dv7} mux2_dv8={line_mux2_dv8} mux2_dv9={line_mux2_dv9} mux2_dv10={line_mux2_dv10}
-+ mux2_dv11={line_mux2_dv11} mux2_dv12={line_mux2_dv12} mux2_dv13={line_mux2_dv13} mux2_dv14={line_mux2_dv14} mux3_dv1={line_mux3_dv1} mux3_dv2={line_mux3_dv2}
++ mux2_dv11={line_mux2_dv11} mux2_dv12={line_mux2_dv12} mux2_dv13={line_mux2_dv13} mux2_dv14={line_mux2_dv14} mux2_dv15={line_mux2_dv15} mux2_dv16={line_mux2_dv16} mux2_dv17={line_mux2_dv17} mux2_dv18={line_mux2_dv18} mux2_dv19={line_mux2_dv19} mux2_dv20={line_mux2_dv20} mux3_dv1={line_mux3_dv1} mux3_dv2={line_mux3_dv2}
 + mux3_dv3={line_mux3_dv3} mux3_dv4={line_mux3_dv4} mux3_dv5={line_mux3_dv5} mux3_dv6={line_mux3_dv6} mux3_dv7={line_mux3_dv7} mux3_dv8={line_mux3_dv8}
-+ mux3_dv9={line_mux3_dv9} mux3_dv10={line_mux3_dv10} mux3_dv11={line_mux3_dv11} mux3_dv12={line_mux3_dv12} mux3_dv13={line_mux3_dv13} mux3_dv14={line_mux3_dv14}
++ mux3_dv9={line_mux3_dv9} mux3_dv10={line_mux3_dv10} mux3_dv11={line_mux3_dv11} mux3_dv12={line_mux3_dv12} mux3_dv13={line_mux3_dv13} mux3_dv14={line_mux3_dv14} mux3_dv15={line_mux3_dv15} mux3_dv16={line_mux3_dv16} mux3_dv17={line_mux3_dv17} mux3_dv18={line_mux3_dv18} mux3_dv19={line_mux3_dv19} mux3_dv20={line_mux3_dv20}
 
 * Code drivers, fed by the code sources as by the controller
 xdrv c0 c1 c2 c3 c4
@@ -143,10 +143,10 @@ Cph270 ph270 0 {36e-15*cap_scale}
 * Detector muxes, wired as in the detector
 xmux_a tap0_t tap4_t 0 fan_a vdd 0 dll_pd_mux
 + dv1={mux_a_dv1} dv2={mux_a_dv2} dv3={mux_a_dv3} dv4={mux_a_dv4} dv5={mux_a_dv5} dv6={mux_a_dv6} dv7={mux_a_dv7} dv8={mux_a_dv8}
-+ dv9={mux_a_dv9} dv10={mux_a_dv10} dv11={mux_a_dv11} dv12={mux_a_dv12} dv13={mux_a_dv13} dv14={mux_a_dv14}
++ dv9={mux_a_dv9} dv10={mux_a_dv10} dv11={mux_a_dv11} dv12={mux_a_dv12} dv13={mux_a_dv13} dv14={mux_a_dv14} dv15={mux_a_dv15} dv16={mux_a_dv16} dv17={mux_a_dv17} dv18={mux_a_dv18} dv19={mux_a_dv19} dv20={mux_a_dv20}
 xmux_b tap4_t tap0_t 0 fan_b vdd 0 dll_pd_mux
 + dv1={mux_b_dv1} dv2={mux_b_dv2} dv3={mux_b_dv3} dv4={mux_b_dv4} dv5={mux_b_dv5} dv6={mux_b_dv6} dv7={mux_b_dv7} dv8={mux_b_dv8}
-+ dv9={mux_b_dv9} dv10={mux_b_dv10} dv11={mux_b_dv11} dv12={mux_b_dv12} dv13={mux_b_dv13} dv14={mux_b_dv14}
++ dv9={mux_b_dv9} dv10={mux_b_dv10} dv11={mux_b_dv11} dv12={mux_b_dv12} dv13={mux_b_dv13} dv14={mux_b_dv14} dv15={mux_b_dv15} dv16={mux_b_dv16} dv17={mux_b_dv17} dv18={mux_b_dv18} dv19={mux_b_dv19} dv20={mux_b_dv20}
 
 * Fan-out stand-in, the detector's 2.5 fF bank route and 17 arbiter inputs of about 0.14 fF
 Cfan_a fan_a 0 {(2.5e-15*arb_wire_scale+2.4e-15)*cap_scale}

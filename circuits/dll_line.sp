@@ -43,10 +43,10 @@
 + buf0_dv1=0 buf0_dv2=0 buf0_dv3=0 buf0_dv4=0 buf1_dv1=0 buf1_dv2=0 buf1_dv3=0 buf1_dv4=0 buf2_dv1=0 buf2_dv2=0
 + buf2_dv3=0 buf2_dv4=0 buf3_dv1=0 buf3_dv2=0 buf3_dv3=0 buf3_dv4=0 buf4_dv1=0 buf4_dv2=0 buf4_dv3=0 buf4_dv4=0
 + mux1_dv1=0 mux1_dv2=0 mux1_dv3=0 mux1_dv4=0 mux1_dv5=0 mux1_dv6=0 mux1_dv7=0 mux1_dv8=0 mux1_dv9=0 mux1_dv10=0
-+ mux1_dv11=0 mux1_dv12=0 mux1_dv13=0 mux1_dv14=0 mux2_dv1=0 mux2_dv2=0 mux2_dv3=0 mux2_dv4=0 mux2_dv5=0 mux2_dv6=0
-+ mux2_dv7=0 mux2_dv8=0 mux2_dv9=0 mux2_dv10=0 mux2_dv11=0 mux2_dv12=0 mux2_dv13=0 mux2_dv14=0 mux3_dv1=0 mux3_dv2=0
++ mux1_dv11=0 mux1_dv12=0 mux1_dv13=0 mux1_dv14=0 mux1_dv15=0 mux1_dv16=0 mux1_dv17=0 mux1_dv18=0 mux1_dv19=0 mux1_dv20=0 mux2_dv1=0 mux2_dv2=0 mux2_dv3=0 mux2_dv4=0 mux2_dv5=0 mux2_dv6=0
++ mux2_dv7=0 mux2_dv8=0 mux2_dv9=0 mux2_dv10=0 mux2_dv11=0 mux2_dv12=0 mux2_dv13=0 mux2_dv14=0 mux2_dv15=0 mux2_dv16=0 mux2_dv17=0 mux2_dv18=0 mux2_dv19=0 mux2_dv20=0 mux3_dv1=0 mux3_dv2=0
 + mux3_dv3=0 mux3_dv4=0 mux3_dv5=0 mux3_dv6=0 mux3_dv7=0 mux3_dv8=0 mux3_dv9=0 mux3_dv10=0 mux3_dv11=0 mux3_dv12=0
-+ mux3_dv13=0 mux3_dv14=0
++ mux3_dv13=0 mux3_dv14=0 mux3_dv15=0 mux3_dv16=0 mux3_dv17=0 mux3_dv18=0 mux3_dv19=0 mux3_dv20=0
 
 * Lead cell, loaded like a segment's cell B
 xlead lin_t lin_c tap0_t tap0_c c0 c1 c2 c3 c4
@@ -153,13 +153,13 @@ Cph360 ph360 vss {36e-15*cap_scale}
 * The real muxes on tap0 and tap4 sit in the detector.
 xmux1 tap1_t tap1_t vss mux1 vdd vss dll_pd_mux
 + dv1={mux1_dv1} dv2={mux1_dv2} dv3={mux1_dv3} dv4={mux1_dv4} dv5={mux1_dv5} dv6={mux1_dv6} dv7={mux1_dv7}
-+ dv8={mux1_dv8} dv9={mux1_dv9} dv10={mux1_dv10} dv11={mux1_dv11} dv12={mux1_dv12} dv13={mux1_dv13} dv14={mux1_dv14}
++ dv8={mux1_dv8} dv9={mux1_dv9} dv10={mux1_dv10} dv11={mux1_dv11} dv12={mux1_dv12} dv13={mux1_dv13} dv14={mux1_dv14} dv15={mux1_dv15} dv16={mux1_dv16} dv17={mux1_dv17} dv18={mux1_dv18} dv19={mux1_dv19} dv20={mux1_dv20}
 xmux2 tap2_t tap2_t vss mux2 vdd vss dll_pd_mux
 + dv1={mux2_dv1} dv2={mux2_dv2} dv3={mux2_dv3} dv4={mux2_dv4} dv5={mux2_dv5} dv6={mux2_dv6} dv7={mux2_dv7}
-+ dv8={mux2_dv8} dv9={mux2_dv9} dv10={mux2_dv10} dv11={mux2_dv11} dv12={mux2_dv12} dv13={mux2_dv13} dv14={mux2_dv14}
++ dv8={mux2_dv8} dv9={mux2_dv9} dv10={mux2_dv10} dv11={mux2_dv11} dv12={mux2_dv12} dv13={mux2_dv13} dv14={mux2_dv14} dv15={mux2_dv15} dv16={mux2_dv16} dv17={mux2_dv17} dv18={mux2_dv18} dv19={mux2_dv19} dv20={mux2_dv20}
 xmux3 tap3_t tap3_t vss mux3 vdd vss dll_pd_mux
 + dv1={mux3_dv1} dv2={mux3_dv2} dv3={mux3_dv3} dv4={mux3_dv4} dv5={mux3_dv5} dv6={mux3_dv6} dv7={mux3_dv7}
-+ dv8={mux3_dv8} dv9={mux3_dv9} dv10={mux3_dv10} dv11={mux3_dv11} dv12={mux3_dv12} dv13={mux3_dv13} dv14={mux3_dv14}
++ dv8={mux3_dv8} dv9={mux3_dv9} dv10={mux3_dv10} dv11={mux3_dv11} dv12={mux3_dv12} dv13={mux3_dv13} dv14={mux3_dv14} dv15={mux3_dv15} dv16={mux3_dv16} dv17={mux3_dv17} dv18={mux3_dv18} dv19={mux3_dv19} dv20={mux3_dv20}
 
 * Wire loads
 Cw_mux1 mux1 vss {0.15e-15*cap_scale}

@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+from collections import namedtuple
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -230,6 +231,30 @@ def instances(cells=None):
 
 
 # Drawing
+
+Spread = namedtuple("Spread", "figure mean sigma worst_name worst_value")
+
+
+def seed_spread(values):
+    """|mean| plus 3 sigma of one figure over named seeds, with the seed farthest from zero.
+
+    values maps seed names to the figure. Sigma is the sample deviation (n - 1), because a handful of
+    seeds stands for the whole population.
+    """
+    if not isinstance(values, dict) or len(values) < 2:
+        raise ValueError("a spread needs a figure from at least two named seeds")
+    names = list(values)
+    try:
+        numbers = np.array([float(values[name]) for name in names])
+    except (TypeError, ValueError):
+        raise ValueError("a seed's figure is not a number") from None
+    if not np.all(np.isfinite(numbers)):
+        raise ValueError("a seed's figure is not finite")
+    mean = float(np.mean(numbers))
+    sigma = float(np.std(numbers, ddof=1))
+    worst = int(np.argmax(np.abs(numbers)))
+    return Spread(abs(mean) + 3 * sigma, mean, sigma, names[worst], float(numbers[worst]))
+
 
 def scaled(generator, rows, fins):
     """Offsets in volts from a generator, one row an instance and one column a device of the given fins."""
