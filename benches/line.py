@@ -211,6 +211,27 @@ def fine_range_steps(fine0, fine_full):
     return float(np.min(fine_full - fine0) / mean_step)
 
 
+def carry_spread(fine0, fine_full):
+    """Worst distance of a carry from the mean coarse step, in mean fine units, and the code the carry leaves.
+
+    A carry is the fine-0 delay of one coarse code less that of the code below. The mean fine unit divides,
+    not the unit at the carry's code: the controller hands over with one STEP of fine units at every code, and
+    coarse_step_units is taken in the same unit, so a spread of 0 means that every carry is exactly that STEP.
+    """
+    fine0, fine_full = np.asarray(fine0, float), np.asarray(fine_full, float)
+    if fine0.shape != fine_full.shape or fine0.ndim != 1 or len(fine0) < 2:
+        raise ValueError("the carry spread needs equal delay lists of at least two coarse codes")
+    if not (np.all(np.isfinite(fine0)) and np.all(np.isfinite(fine_full))):
+        raise ValueError("the carry spread needs finite delays")
+    unit = np.mean(fine_full - fine0) / FINE_UNITS
+    if not unit > 0:
+        raise ValueError("the fine range does not lengthen the line")
+    carries = np.diff(fine0)
+    misses = (carries - carries.mean()) / unit
+    worst = int(np.argmax(np.abs(misses)))
+    return float(abs(misses[worst])), worst
+
+
 def spacing_drift(segments):
     """Largest move of one segment against the mean segment over consecutive fine codes.
 
@@ -269,7 +290,15 @@ def warm_up(coarse, fine):
 # Running clock
 CLOCK_PERIOD = 250e-12
 CLOCK_START = 100e-12
+
+# Handovers at the heaviest carries that drift can bring, each direction at four clock phases
+HANDOVER_CARRIES = (7, 15)
+HANDOVER_PHASES = 4
 HANDOVER_CYCLES = 4
+HANDOVER_WARM = 2
+PHASES = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
+JUDGED = PHASES + ["v(tap4_t)"]
+JUDGED_NAMES = ["ph0", "ph90", "ph180", "ph270", "tap4"]
 
 # Released plates reach their running level slowly after the operating point, where every plate of a
 # high rail sits at vss. At ss code 0 reads 16 ps short on the first edge and comes within 0.1 ps after
@@ -459,21 +488,82 @@ def phase_hit(source_rises, tap_times, last_times, switch, stable, back):
     return float(np.max(np.abs(moves)))
 
 
-def clock_run(folder, level, vdd, lock, step, estimate, input_delay, lead_share, with_power):
-    """Code 0 and coarse handovers at the lock code under a running 4.0 GHz clock.
+def handover_switches(first_rise, period, cycles=HANDOVER_CYCLES, phases=HANDOVER_PHASES, grid=1e-12):
+    """Code switch times of one carry: up at even numbers, back at odd ones.
 
-    The handover goes up and back twice, HANDOVER_CYCLES apart, and each switch lands a quarter period later
-    in the clock than the one before, so the four switches meet the edges in flight at four phases.
+    Switches lie `cycles` periods apart from `cycles` periods after first_rise, and each up and back pair lands
+    1/phases of a period later in the clock than the pair before, so either direction meets the edges in
+    flight at every phase. Every time falls on a multiple of grid.
     """
-    first, second = handover_codes(lock, step)
-    holds = [Hold(0, 0, warm=MIN_CYCLES, edges=2, period=CLOCK_PERIOD), Hold(*first, edges=4, period=CLOCK_PERIOD)]
+    if cycles < 1 or phases < 1:
+        raise ValueError("a handover needs at least one cycle between switches and one phase")
+    shift = period / phases
+    return [round((first_rise + (number + 1) * cycles * period + (number // 2) * shift) / grid) * grid
+            for number in range(2 * phases)]
+
+
+def handover_edges(phases):
+    """Measured edges of a carry's hold: enough for every switch and a judged window after the last one."""
+    return (2 * phases + 1) * HANDOVER_CYCLES + 2
+
+
+def output_times(output_edges, tap_times, window, what):
+    """Rising crossings of ph0 to ph270, each the first after its tap's crossing and within `window` of it."""
+    times = []
+    for name, found, start in zip(PHASES, output_edges, tap_times):
+        index = int(np.searchsorted(found, start, side="right"))
+        if index == len(found) or found[index] - start > window:
+            raise ValueError(f"{what}: no {name} edge within {window * 1e12:.0f} ps of its tap")
+        times.append(float(found[index]))
+    return times
+
+
+def worst_handover(hits):
+    """The largest hit of a list of (hit, where) pairs; an empty list or one that is not finite is an error."""
+    if not hits:
+        raise ValueError("no handover was judged")
+    values = np.array([hit for hit, _ in hits], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a handover hit is not finite")
+    return hits[int(np.argmax(values))]
+
+
+def handover_plan(carries, lock, estimate, input_delay, lead_share, with_power):
+    """Holds, clock cycles, code changes and stop time of the running-clock run.
+
+    carries holds (coarse, step) pairs. Each carry holds (coarse, 31) at 4.0 GHz, or slower where the line is too
+    long for that (see hold_period), then hands over up and back at HANDOVER_PHASES clock phases. At tt the lock
+    coarse code with fine 31 is held at 4.0 GHz for the power. Returns the holds, the (hold, first, second) of
+    each carry, the cycles, the code changes in time order and the stop time.
+    """
+    holds = [Hold(0, 0, warm=MIN_CYCLES, edges=2, period=CLOCK_PERIOD)]
+    if with_power:
+        holds.append(Hold(lock, FINE_UNITS - 1, edges=4, period=CLOCK_PERIOD))
+    handovers = []
+    for coarse, step in carries:
+        first, second = handover_codes(coarse, step)
+        period = hold_period(max(estimate(*first), estimate(*second)))
+        hold = Hold(*first, warm=HANDOVER_WARM, edges=handover_edges(HANDOVER_PHASES), period=period)
+        holds.append(hold)
+        handovers.append((hold, first, second))
     cycles, changes = clock_schedule(holds, estimate, input_delay, lead_share)
-    period = CLOCK_PERIOD
-    spacing = HANDOVER_CYCLES * period + round(period / 4 * 1e12) * 1e-12
-    switches = [cycles[-1][1] + period + number * spacing for number in range(4)]
-    stop = switches[-1] + HANDOVER_CYCLES * period + input_delay + 2 * estimate(*second)
-    changes += [(time, *(second if number % 2 == 0 else first)) for number, time in enumerate(switches)]
-    cycles = carry_on(cycles, stop, period)
+    for hold, first, second in handovers:
+        hold.switches = handover_switches(hold.rises[0], hold.period)
+        if hold.switches[-1] + HANDOVER_CYCLES * hold.period > hold.rises[-1] + hold.period / 2:
+            raise ValueError(f"the hold of {first[0]}/{first[1]} ends before its last judged window")
+        changes += [(time, *(second if number % 2 == 0 else first)) for number, time in enumerate(hold.switches)]
+    changes.sort(key=lambda change: change[0])
+    stop = holds[-1].end + 20e-12
+    return holds, handovers, carry_on(cycles, stop, holds[-1].period), changes, stop
+
+
+def clock_run(folder, level, vdd, carries, lock, estimate, input_delay, lead_share, with_power):
+    """Code 0 and coarse handovers under a running clock, in one transient (see handover_plan).
+
+    ph0 to ph270 and tap4 are judged at every switch against the two edges before it.
+    """
+    holds, handovers, cycles, changes, stop = handover_plan(carries, lock, estimate, input_delay, lead_share,
+                                                            with_power)
     vectors = simulate(folder, "line_clock", [], stop, tail_clock=clock_pairs(cycles), tail_codes=changes)
 
     # Line delay at code 0, which must have settled
@@ -481,24 +571,35 @@ def clock_run(folder, level, vdd, lock, step, estimate, input_delay, lead_share,
     zero = [times[-1] - times[1] for times in hold_edges(edges, holds[0])]
     if abs(zero[1] - zero[0]) > 0.2e-12:
         raise ValueError(f"code 0 still moves by {(zero[1] - zero[0]) * 1e12:.2f} ps a cycle")
-    zero = float(np.mean(zero))
-
-    # Tap phases of every edge from the stable hold on
-    settled = hold_edges(edges, holds[1])[0][-1]
-    rises = np.array([rise for _, rise in cycles if holds[1].rises[0] <= rise < stop - period - estimate(*second)])
-    times = np.array([follow_edge(edges, rise, period, "handover")[1:] for rise in rises])
-    phases, last = times[:, :4], times[:, -1]
-
-    # Judge each switch against the two edges before it
-    hits = []
-    for number, switch in enumerate(switches):
-        stable = max(settled, switch - 2 * period)
-        until = switches[number + 1] if number + 1 < len(switches) else stop
-        hits.append(phase_hit(rises, phases, last, switch, stable, until))
-    result = {"delay_min": zero, "handover_up": max(hits[0::2]), "handover_down": max(hits[1::2])}
+    result = {"delay_min": float(np.mean(zero))}
     if with_power:
-        result["power"] = waves.average_power(vectors["time"], vectors[SUPPLY], vdd, switches[0] - 4 * period,
-                                              switches[0])
+        power_hold = holds[1]
+        hold_edges(edges, power_hold)
+        result["power"] = waves.average_power(vectors["time"], vectors[SUPPLY], vdd, power_hold.rises[0],
+                                              power_hold.rises[-1] + power_hold.period)
+
+    # Judge ph0 to ph270 and tap4 at every switch of every carry
+    outputs = [waves.crossings(vectors["time"], vectors[name], level, rising=True) for name in PHASES]
+    hits = []
+    for hold, first, second in handovers:
+        settled = hold_edges(edges, hold)[0][-1]
+        rises = np.array(hold.rises)
+        judged, last = [], []
+        for rise in rises:
+            what = f"handover at {first[0]}/{first[1]}, edge at {rise * 1e12:.0f} ps"
+            times = follow_edge(edges, rise, hold.period, what)
+            judged.append(output_times(outputs, times[1:5], hold.period, what) + [times[-1]])
+            last.append(times[-1])
+        judged, last = np.array(judged), np.array(last)
+        for number, switch in enumerate(hold.switches):
+            stable = max(settled, switch - 2 * hold.period)
+            until = hold.switches[number + 1] if number + 1 < len(hold.switches) else hold.end
+            direction = "up" if number % 2 == 0 else "down"
+            phase = (number // 2) * 360 // HANDOVER_PHASES
+            for column, name in enumerate(JUDGED_NAMES):
+                hit = phase_hit(rises, judged[:, [column]], last, switch, stable, until)
+                hits.append((hit, f"{first[0]} to {second[0]} {direction}, clock phase {phase} degrees, {name}"))
+    result["handover"] = hits
     return result
 
 
@@ -640,19 +741,27 @@ def main():
         spice.log(f"  {coarse:2d} {fine0[coarse] * 1e12:8.2f} {fine_full[coarse] * 1e12:8.2f}")
     spice.log("fine sweep at coarse %d: %s ps" % (SWEEP_COARSE, " ".join(f"{d * 1e12:.2f}" for d in sweep)))
 
-    # Run code 0 and a handover at the search code under a 4.0 GHz clock
+    # Run code 0 and the handovers at the heaviest carries under a running clock
     try:
         lock = min(lock_code.search_code(fine0, CLOCK_PERIOD), COARSE_CODES - 2)
     except ValueError as error:
-        spice.log(f"{error}: the handover is taken at code 0")
+        spice.log(f"{error}: the power is taken at code 0")
         lock = 0
-    step = round((fine0[lock + 1] - fine0[lock]) / ((fine_full[lock] - fine0[lock]) / FINE_UNITS))
-    first, second = handover_codes(lock, step)
-    spice.log(f"handover {first[0]}/{first[1]} to {second[0]}/{second[1]} and back")
+    carries = []
+    for coarse in HANDOVER_CARRIES:
+        step = round((fine0[coarse + 1] - fine0[coarse]) / ((fine_full[coarse] - fine0[coarse]) / FINE_UNITS))
+        first, second = handover_codes(coarse, step)
+        spice.log(f"handover {first[0]}/{first[1]} to {second[0]}/{second[1]} and back")
+        carries.append((coarse, step))
     with_power = corner == "tt"
-    clock = clock_run(folder, level, vdd, lock, step, linear_estimate(low, high), input_delay, lead_share, with_power)
-    spice.log(f"code 0 under the 4.0 GHz clock {clock['delay_min'] * 1e12:.2f} ps, single pulse {fine0[0] * 1e12:.2f} ps;"
-              f" handover up {clock['handover_up'] * 1e12:.2f} ps, back {clock['handover_down'] * 1e12:.2f} ps")
+    clock = clock_run(folder, level, vdd, carries, lock, linear_estimate(low, high), input_delay, lead_share,
+                      with_power)
+    hit, where = worst_handover(clock["handover"])
+    spread, worst_carry = carry_spread(fine0, fine_full)
+    spice.log(f"code 0 under the 4.0 GHz clock {clock['delay_min'] * 1e12:.2f} ps, single pulse {fine0[0] * 1e12:.2f} ps")
+    spice.log(f"worst handover hit {hit * 1e12:.2f} ps, {where}")
+    spice.log(f"worst carry {worst_carry} to {worst_carry + 1}: {(fine0[worst_carry + 1] - fine0[worst_carry]) * 1e12:.2f} ps"
+              f" against a mean step of {mean_step * 1e12:.2f} ps, {spread:.2f} units off")
 
     spice.figure("delay_min_ps", clock["delay_min"] * 1e12)
     spice.figure("delay_max_ps", fine_full[-1] * 1e12)
@@ -664,7 +773,8 @@ def main():
     spice.figure("fine_range_steps", fine_range_steps(fine0, fine_full))
     spice.figure("coarse_step_units", mean_step / fine_unit)
     spice.figure("seg_spacing_drift_ps", spacing_drift(spacing) * 1e12)
-    spice.figure("handover_jump_ps", max(clock["handover_up"], clock["handover_down"]) * 1e12)
+    spice.figure("carry_spread_units", spread)
+    spice.figure("handover_jump_ps", hit * 1e12)
     if with_power:
         spice.figure("power_mw", clock["power"] * 1e3)
     spice.figure("line_cpu_s", sum(CPU_SECONDS.values()))

@@ -59,6 +59,7 @@ Cfan_b fan_b 0 {(2.5e-15*arb_wire_scale+2.4e-15)*cap_scale}
 
 * Keep only the vectors that the bench reads
 .save v(lin_t) v(tap0_t) v(xline.tap1_t) v(xline.tap2_t) v(xline.tap3_t) v(tap4_t) i(vline)
++ v(ph0) v(ph90) v(ph180) v(ph270)
 
 .tran 1p STOP_TIME 0 1p
 
@@ -66,7 +67,7 @@ Cfan_b fan_b 0 {(2.5e-15*arb_wire_scale+2.4e-15)*cap_scale}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata WAVE_FILE v(lin_t) v(tap0_t) v(xline.tap1_t) v(xline.tap2_t) v(xline.tap3_t) v(tap4_t) i(vline)
+wrdata WAVE_FILE v(lin_t) v(tap0_t) v(xline.tap1_t) v(xline.tap2_t) v(xline.tap3_t) v(tap4_t) i(vline) v(ph0) v(ph90) v(ph180) v(ph270)
 .endc
 
 .end

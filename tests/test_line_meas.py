@@ -412,3 +412,127 @@ def test_releases_finds_any_load_switched_out():
     assert line.releases((4, 10), (5, 9))
     assert line.releases((5, 0), (6, 0))
     assert line.releases((15, 32), (16, 0))
+
+
+def carry_ladder(misses, unit=0.8 * PS, step_units=20.0):
+    """Fine-0 and full-fine delays of 32 coarse codes whose carries miss the mean step by the given units.
+
+    misses maps a carry's lower code to its miss; the other carries share the opposite, so the mean step holds.
+    """
+    carries = np.full(31, step_units)
+    for code, miss in misses.items():
+        carries[code] += miss
+    others = [code for code in range(31) if code not in misses]
+    carries[others] -= sum(misses.values()) / len(others)
+    fine0 = 150 * PS + unit * np.concatenate([[0.0], np.cumsum(carries)])
+    return fine0, fine0 + line.FINE_UNITS * unit
+
+
+def test_carry_spread_perfect_ladder_is_zero():
+    units, _ = line.carry_spread(*carry_ladder({}))
+    assert units == pytest.approx(0, abs=1e-9)
+
+
+def test_carry_spread_one_short_carry():
+    units, code = line.carry_spread(*carry_ladder({7: -3.0}))
+    assert units == pytest.approx(3.0, abs=1e-6)
+    assert code == 7
+
+
+def test_carry_spread_divides_by_the_fine_unit():
+    print("carry spread: a 1.5 ps short carry on a 0.5 ps unit")
+    units, _ = line.carry_spread(*carry_ladder({15: -3.0}, unit=0.5 * PS))
+    assert units == pytest.approx(3.0, abs=1e-6)
+
+
+def test_carry_spread_picks_the_worst_in_either_order():
+    units, code = line.carry_spread(*carry_ladder({7: -3.0, 15: 2.0}))
+    assert (units, code) == (pytest.approx(3.0, abs=1e-6), 7)
+    units, code = line.carry_spread(*carry_ladder({7: 2.0, 15: -3.0}))
+    assert (units, code) == (pytest.approx(3.0, abs=1e-6), 15)
+
+
+def test_carry_spread_rejects_garbled_input():
+    fine0, fine_full = carry_ladder({})
+    with pytest.raises(ValueError):
+        line.carry_spread(fine0[:-1], fine_full)
+    with pytest.raises(ValueError):
+        line.carry_spread(fine0[:1], fine_full[:1])
+    broken = fine0.copy()
+    broken[4] = np.nan
+    with pytest.raises(ValueError):
+        line.carry_spread(broken, fine_full)
+    with pytest.raises(ValueError):
+        line.carry_spread(fine0, fine0)
+
+
+def test_handover_switches_meet_four_phases_in_each_direction():
+    switches = line.handover_switches(1000 * PS, 250 * PS)
+    assert len(switches) == 8
+    offsets = [round((time - 1000 * PS) / PS) for time in switches]
+    assert offsets == [1000, 2000, 3062, 4062, 5125, 6125, 7188, 8188]
+    # Up at even numbers, back at odd ones, each at 0, 90, 180 and 270 degrees after a source rise
+    for direction in (0, 1):
+        phases = sorted(round((offset % 250) / 250 * 4) % 4 for offset in offsets[direction::2])
+        assert phases == [0, 1, 2, 3]
+
+
+def test_handover_switches_reject_no_cycles():
+    with pytest.raises(ValueError):
+        line.handover_switches(0, 250 * PS, cycles=0)
+
+
+def test_handover_plan_switches_inside_each_carry_hold():
+    print("handover plan at tt-like delays, carries 7 and 15")
+    estimate = line.linear_estimate(150 * PS, 710 * PS)
+    holds, handovers, cycles, changes, stop = line.handover_plan([(7, 21), (15, 20)], 6, estimate, 64 * PS, 0.14, True)
+    assert [(hold.coarse, hold.fine) for hold in holds] == [(0, 0), (6, 31), (7, 31), (15, 31)]
+    times = [time for time, _, _ in changes]
+    assert times == sorted(times)
+    for hold, first, second in handovers:
+        assert len(hold.switches) == 8
+        assert hold.rises[0] < hold.switches[0] and hold.switches[-1] < hold.rises[-1] < hold.end
+        assert all(round(time / PS) * PS == pytest.approx(time) for time in hold.switches)
+        codes = [(coarse, fine) for time, coarse, fine in changes if hold.code_time < time <= hold.switches[-1]]
+        assert codes == [second, first] * 4
+    # The 15/31 hold runs slower than 4.0 GHz, because its half period would be under three cell delays
+    assert handovers[0][0].period == pytest.approx(250 * PS)
+    assert handovers[1][0].period > 250 * PS
+    assert stop > holds[-1].end
+
+
+def test_output_times_follow_their_taps():
+    taps = [100 * PS, 200 * PS, 300 * PS, 400 * PS]
+    outputs = [np.array([t - 150 * PS, t + 30 * PS, t + 280 * PS]) for t in taps]
+    assert line.output_times(outputs, taps, 250 * PS, "test") == pytest.approx([t + 30 * PS for t in taps])
+
+
+def test_output_times_missing_edge_fails():
+    taps = [100 * PS, 200 * PS, 300 * PS, 400 * PS]
+    outputs = [np.array([t + 30 * PS]) for t in taps]
+    outputs[2] = np.array([50 * PS])
+    with pytest.raises(ValueError, match="ph180"):
+        line.output_times(outputs, taps, 250 * PS, "test")
+    outputs[2] = np.array([300 * PS + 260 * PS])
+    with pytest.raises(ValueError, match="ph180"):
+        line.output_times(outputs, taps, 250 * PS, "test")
+
+
+def test_worst_handover_in_either_order():
+    assert line.worst_handover([(1 * PS, "a"), (4 * PS, "b"), (2 * PS, "c")]) == (4 * PS, "b")
+    assert line.worst_handover([(4 * PS, "b"), (1 * PS, "a"), (2 * PS, "c")]) == (4 * PS, "b")
+
+
+def test_worst_handover_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        line.worst_handover([])
+    with pytest.raises(ValueError):
+        line.worst_handover([(1 * PS, "a"), (float("nan"), "b")])
+
+
+def test_phase_hit_on_one_output_column():
+    # The bench judges each output on its own column, so a hit on tap4 alone must show
+    rises, taps, last = handover_table([0] * 10)
+    taps[6, 3] += 24.5 * PS
+    assert line.phase_hit(rises, taps[:, [3]], last, 1000 * PS, 0, 3000 * PS) == pytest.approx(24.5 * PS)
+    assert line.phase_hit(rises, taps[:, [0]], last, 1000 * PS, 0, 3000 * PS) == pytest.approx(0, abs=1e-18)
