@@ -212,22 +212,23 @@ def fine_range_steps(fine0, fine_full):
 
 
 def carry_spread(fine0, fine_full):
-    """Worst distance of a carry from the mean coarse step, in mean fine units, and the code the carry leaves.
+    """Worst distance of a carry from the mean coarse step, in fine units, and the code the carry leaves.
 
-    A carry is the fine-0 delay of one coarse code less that of the code below. The mean fine unit divides,
-    not the unit at the carry's code: the controller hands over with one STEP of fine units at every code, and
-    coarse_step_units is taken in the same unit, so a spread of 0 means that every carry is exactly that STEP.
+    A carry is the fine-0 delay of one coarse code less that of the code below. Each carry is divided by the fine
+    unit measured at its lower code, because a handover there takes STEP units of that code's fine bank, and the
+    unit grows by about 5% from code 0 to the middle codes as the edges slow. The mean unit would count that
+    growth as a carry error. The mean coarse step is the mean of the carries in these units.
     """
     fine0, fine_full = np.asarray(fine0, float), np.asarray(fine_full, float)
     if fine0.shape != fine_full.shape or fine0.ndim != 1 or len(fine0) < 2:
         raise ValueError("the carry spread needs equal delay lists of at least two coarse codes")
     if not (np.all(np.isfinite(fine0)) and np.all(np.isfinite(fine_full))):
         raise ValueError("the carry spread needs finite delays")
-    unit = np.mean(fine_full - fine0) / FINE_UNITS
-    if not unit > 0:
-        raise ValueError("the fine range does not lengthen the line")
-    carries = np.diff(fine0)
-    misses = (carries - carries.mean()) / unit
+    units = (fine_full - fine0) / FINE_UNITS
+    if not np.all(units > 0):
+        raise ValueError("the fine range does not lengthen the line at every code")
+    carries = np.diff(fine0) / units[:-1]
+    misses = carries - carries.mean()
     worst = int(np.argmax(np.abs(misses)))
     return float(abs(misses[worst])), worst
 
@@ -760,8 +761,10 @@ def main():
     spread, worst_carry = carry_spread(fine0, fine_full)
     spice.log(f"code 0 under the 4.0 GHz clock {clock['delay_min'] * 1e12:.2f} ps, single pulse {fine0[0] * 1e12:.2f} ps")
     spice.log(f"worst handover hit {hit * 1e12:.2f} ps, {where}")
-    spice.log(f"worst carry {worst_carry} to {worst_carry + 1}: {(fine0[worst_carry + 1] - fine0[worst_carry]) * 1e12:.2f} ps"
-              f" against a mean step of {mean_step * 1e12:.2f} ps, {spread:.2f} units off")
+    units = (fine_full - fine0) / FINE_UNITS
+    spice.log("carries in units of their code: " + " ".join(f"{carry:.2f}" for carry in np.diff(fine0) / units[:-1]))
+    spice.log(f"worst carry {worst_carry} to {worst_carry + 1}, {spread:.2f} units off the mean;"
+              f" in the mean unit the worst is {np.max(np.abs(np.diff(fine0) - mean_step)) / fine_unit:.2f} units")
 
     spice.figure("delay_min_ps", clock["delay_min"] * 1e12)
     spice.figure("delay_max_ps", fine_full[-1] * 1e12)

@@ -445,6 +445,19 @@ def test_carry_spread_divides_by_the_fine_unit():
     assert units == pytest.approx(3.0, abs=1e-6)
 
 
+def test_carry_spread_takes_each_carry_in_its_own_unit():
+    # Every carry is exactly 20 units of its own code, while the unit grows 10% over the codes
+    units = np.linspace(0.45, 0.495, 32) * PS
+    fine0 = 150 * PS + np.concatenate([[0.0], np.cumsum(20 * units[:-1])])
+    spread, _ = line.carry_spread(fine0, fine0 + line.FINE_UNITS * units)
+    assert spread == pytest.approx(0, abs=1e-9)
+    # One carry a unit long at code 20
+    fine0[21:] += units[20]
+    spread, code = line.carry_spread(fine0, fine0 + line.FINE_UNITS * units)
+    assert spread == pytest.approx(1 - 1 / 31, abs=1e-6)
+    assert code == 20
+
+
 def test_carry_spread_picks_the_worst_in_either_order():
     units, code = line.carry_spread(*carry_ladder({7: -3.0, 15: 2.0}))
     assert (units, code) == (pytest.approx(3.0, abs=1e-6), 7)
