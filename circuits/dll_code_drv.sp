@@ -17,18 +17,18 @@ Np_c1a cb1 c1 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-
 Nn_c1a cb1 c1 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)}
 Np_c1b cg1 cb1 vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ 40 switch fins
 Nn_c1b cg1 cb1 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)}
-Np_c2a cb2 c2 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)}
-Nn_c2a cb2 c2 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)}
-Np_c2b cg2 cb2 vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ 40 switch fins
-Nn_c2b cg2 cb2 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)}
-Np_c3a cb3 c3 vdd vdd pmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)}
-Nn_c3a cb3 c3 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)}
-Np_c3b cg3 cb3 vdd vdd pmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(8),1)} $ 80 switch fins
-Nn_c3b cg3 cb3 vss vss nmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(8),1)}
-Np_c4a cb4 c4 vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)}
-Nn_c4a cb4 c4 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)}
-Np_c4b cg4 cb4 vdd vdd pmos_rvt nfin=16 l=20n asej=1.92e-14 adej=1.92e-14 psej=1.41e-06 pdej=1.41e-06 delvtrand={mm_line*agauss(0,0.02/sqrt(16),1)} $ 160 switch fins
-Nn_c4b cg4 cb4 vss vss nmos_rvt nfin=16 l=20n asej=1.92e-14 adej=1.92e-14 psej=1.41e-06 pdej=1.41e-06 delvtrand={mm_line*agauss(0,0.02/sqrt(16),1)}
+Np_c2a cb2 c2 vdd vdd pmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)} $ a quarter of the output stage
+Nn_c2a cb2 c2 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)} $ a quarter of the output stage
+Np_c2b cg2 cb2 vdd vdd pmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ 80 switch fins
+Nn_c2b cg2 cb2 vss vss nmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)}
+Np_c3a cb3 c3 vdd vdd pmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-07 pdej=2.64e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ a quarter of the output stage
+Nn_c3a cb3 c3 vss vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-07 pdej=2.64e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ a quarter of the output stage
+Np_c3b cg3 cb3 vdd vdd pmos_rvt nfin=12 l=20n asej=1.44e-14 adej=1.44e-14 psej=1.06e-06 pdej=1.06e-06 delvtrand={mm_line*agauss(0,0.02/sqrt(8),1)} $ 120 switch fins
+Nn_c3b cg3 cb3 vss vss nmos_rvt nfin=12 l=20n asej=1.44e-14 adej=1.44e-14 psej=1.06e-06 pdej=1.06e-06 delvtrand={mm_line*agauss(0,0.02/sqrt(8),1)}
+Np_c4a cb4 c4 vdd vdd pmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-07 pdej=2.64e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ about a third of the output stage
+Nn_c4a cb4 c4 vss vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-07 pdej=2.64e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ about a third of the output stage
+Np_c4b cg4 cb4 vdd vdd pmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-07 pdej=8.8e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(16),1)} $ 100 switch fins
+Nn_c4b cg4 cb4 vss vss nmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-07 pdej=8.8e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(16),1)}
 
 * Fine units, five 1-fin switches a line
 Np_f0a fb0 f0 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)}

@@ -19,28 +19,28 @@ Nkn_c out_c out_t vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8
 * whole swing. A released plate floats, and it clamps below vss once on its rail's next fall, which slows that edge.
 
 * Coarse bank, true rail
-Cc0_t out_t pc0_t {0.592e-15*cap_scale} $ binary on effective value
+Cc0_t out_t pc0_t {0.592e-15*cap_scale} $ sets the coarse step, about 21 fine units
 Nsc0_t pc0_t c0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)} $ 1 fin, least junction
-Cc1_t out_t pc1_t {1.079e-15*cap_scale} $ binary on effective value
-Nsc1_t pc1_t c1 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ 2 fins, bit 0's time constant
-Cc2_t out_t pc2_t {1.965e-15*cap_scale} $ binary on effective value
-Nsc2_t pc2_t c2 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ 1 fin a fF
-Cc3_t out_t pc3_t {3.809e-15*cap_scale} $ binary on effective value
-Nsc3_t pc3_t c3 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ 1 fin a fF
-Cc4_t out_t pc4_t {7.492e-15*cap_scale} $ binary on effective value
-Nsc4_t pc4_t c4 vss vss nmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(8),1)} $ 1 fin a fF
+Cc1_t out_t pc1_t {1.063e-15*cap_scale} $ 2 x bit 0's step with its own junction and net, trimmed on the carries
+Nsc1_t pc1_t c1 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ 2 fins, bit 0's plate per fin
+Cc2_t out_t pc2_t {2.01e-15*cap_scale} $ 4 x bit 0's step, trimmed on the carries
+Nsc2_t pc2_t c2 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ 4 fins, bit 0's plate per fin
+Cc3_t out_t pc3_t {3.863e-15*cap_scale} $ 8 x bit 0's step, trimmed on the carries
+Nsc3_t pc3_t c3 vss vss nmos_rvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-07 pdej=5.28e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ 6 fins, near bit 0's plate per fin
+Cc4_t out_t pc4_t {7.717e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
+Nsc4_t pc4_t c4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(8),1)} $ 5 fins, limits the bank's junction at code 0
 
 * Coarse bank, complement rail
-Cc0_c out_c pc0_c {0.592e-15*cap_scale} $ binary on effective value
+Cc0_c out_c pc0_c {0.592e-15*cap_scale} $ sets the coarse step, about 21 fine units
 Nsc0_c pc0_c c0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)} $ 1 fin, least junction
-Cc1_c out_c pc1_c {1.079e-15*cap_scale} $ binary on effective value
-Nsc1_c pc1_c c1 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ 2 fins, bit 0's time constant
-Cc2_c out_c pc2_c {1.965e-15*cap_scale} $ binary on effective value
-Nsc2_c pc2_c c2 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ 1 fin a fF
-Cc3_c out_c pc3_c {3.809e-15*cap_scale} $ binary on effective value
-Nsc3_c pc3_c c3 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ 1 fin a fF
-Cc4_c out_c pc4_c {7.492e-15*cap_scale} $ binary on effective value
-Nsc4_c pc4_c c4 vss vss nmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(8),1)} $ 1 fin a fF
+Cc1_c out_c pc1_c {1.063e-15*cap_scale} $ 2 x bit 0's step with its own junction and net, trimmed on the carries
+Nsc1_c pc1_c c1 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ 2 fins, bit 0's plate per fin
+Cc2_c out_c pc2_c {2.01e-15*cap_scale} $ 4 x bit 0's step, trimmed on the carries
+Nsc2_c pc2_c c2 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(2),1)} $ 4 fins, bit 0's plate per fin
+Cc3_c out_c pc3_c {3.863e-15*cap_scale} $ 8 x bit 0's step, trimmed on the carries
+Nsc3_c pc3_c c3 vss vss nmos_rvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-07 pdej=5.28e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(4),1)} $ 6 fins, near bit 0's plate per fin
+Cc4_c out_c pc4_c {7.717e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
+Nsc4_c pc4_c c4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={mm_line*agauss(0,0.02/sqrt(8),1)} $ 5 fins, limits the bank's junction at code 0
 
 * Fine loads, true rail
 Cf0_t out_t pft0 {0.174e-15*cap_scale} $ sets the fine range
