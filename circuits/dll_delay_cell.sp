@@ -18,6 +18,12 @@ Nkn_c out_c out_t vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8
 * Each load hangs on the rail with its switch at the foot, so a load that is in stays linear over the
 * whole swing. A released plate floats, and it clamps below vss once on its rail's next fall, which slows that edge.
 
+* A plate is reached through its switch, so a slow edge sees more of it than a fast one. Bits 0 to 3 hold 0.5 to
+* 0.64 fF of plate a switch fin, so their steps grow alike as the edges slow along the codes and every carry stays
+* on one coarse step. Bit 4 sets the 15 to 16 carry alone and takes 5 fins, because every switch fin adds junction
+* to code 0. Each plate is trimmed on the measured carries, so that its step (in less out, with the switch junction
+* and the 0.15 fF net) is binary at tt, ss and ff.
+
 * Coarse bank, true rail
 Cc0_t out_t pc0_t {0.592e-15*cap_scale} $ sets the coarse step, about 21 fine units
 Nsc0_t pc0_t c0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={mm_line*agauss(0,0.02/sqrt(1),1)} $ 1 fin, least junction

@@ -1,7 +1,7 @@
 Phase hit of a coarse handover
 ==============================
 
-The line bench runs a coarse handover at the 4.0 GHz search code under a running clock. Coarse goes up one while fine drops by the coarse step in units, then back, twice, and each switch lands a quarter period later in the clock than the one before. The steady phase after a switch moves by less than 0.8 ps, but the edges in flight at the switch are hit. The worst move of ph0 to ph270 was 0.86 ps at tt (6/31 to 7/10, which only adds bit 0), 5.68 ps at ss (1/31 to 2/10) and 6.10 ps at ff (15/31 to 16/10, which releases bits 0 to 3 and engages bit 4), against 2.5 ps. That limit is the deterministic-jitter budget's 1.0 ps for code changes on edges in flight plus its 1.5 ps left unallocated.
+The line bench used to run a coarse handover at the 4.0 GHz search code under a running clock. Coarse goes up one while fine drops by the coarse step in units, then back, twice, and each switch lands a quarter period later in the clock than the one before. The steady phase after a switch moves by less than 0.8 ps, but the edges in flight at the switch are hit. The worst move of ph0 to ph270 was 0.86 ps at tt (6/31 to 7/10, which only adds bit 0), 5.68 ps at ss (1/31 to 2/10) and 6.10 ps at ff (15/31 to 16/10, which releases bits 0 to 3 and engages bit 4), against 2.5 ps. That limit is the deterministic-jitter budget's 1.0 ps for code changes on edges in flight plus its 1.5 ps left unallocated.
 
 Cause
 -----
@@ -46,3 +46,28 @@ Each attempt was made in the netlist of the bench's running-clock deck, run with
 Slower gates spread the charge over several edges, but the banks going in and out no longer track during the slow edges, and the line ran up to 14.5 ps long for several edges. Retiming only the coarse gates lets fine move up to half a period before coarse, and the hits grew at both corners. Retiming every gate failed at ss as well. A transmission gate opens on its own rail's fall, so it switches the loads while the next cell is in transition, which is the likely reason, but it was not traced. That version also hangs 26 gate fins on every rail, where code 0 at ss has 24 ps left under its limit, and adds 520 devices to the line. Each retimed gate node also carried a 1 GOhm resistor to its code line, because the ff operating point failed without it. The every-gate run at ff was stopped before it finished and was not repeated.
 
 No attempt was kept, and the line is unchanged. The row stays open. A repair has to keep the loads of a rail from changing while that rail is high, in step for coarse and fine, or take the coarse step in a way that switches no loads, for example by tap selection. Changing fine before coarse in the controller would not help, because the skew is not the cause, and a handover kept out of the lock window still hits the edges when it happens.
+
+Heaviest carries
+----------------
+
+The search code's carry releases little at tt, and tap4, which feeds the detector, was not judged. The line bench now hands over at carries 7 to 8 and 15 to 16, which release bits 0 to 2 and 0 to 3, up and back at four clock phases each, in one running-clock run. Each carry runs at 4.0 GHz, or slower where a half period would be shorter than three cell delays (15 to 16 at tt and ss, 7 to 8 at ss), and ph0 to ph270 and tap4 are judged against the two edges before each switch. The worst hit is on tap4 at 15 to 16 up, with the switch on a source rise, at every corner.
+
+.. list-table:: Worst hit, schematic
+   :header-rows: 1
+
+   * - Line
+     - tt
+     - ss
+     - ff
+   * - Commit 4e9affc, the bench's new running-clock run in a development deck (runs hold_old_tt, hold_old_ss and hold_old_ff)
+     - 52.1 ps
+     - SS_OLD
+     - 23.3 ps
+   * - Coarse bank with bit 4 on 5 fins, line bench (runs bank_after1_tt, bank_after1_ss and bank_after1_ff)
+     - 68.0 ps
+     - 100.3 ps
+     - 28.7 ps
+
+At ss the edge that was crossing segment 3 when bits 0 to 3 and 21 fine units were released and bit 4 engaged reached tap3 36 ps early and tap4 101 ps early. The released loads leave at once, while bit 4 engages only as its gate rises and its plate charges through the switch, so for a while the segment carries neither. Bit 4's plate now sits on 5 fins against 8 (see the failure note on the coarse carries), which slows its engagement and raises the hit by about 30% at tt and 23% at ff. A repair has to engage before it releases, or switch no loads at all, as above.
+
+The handovers take 24 to 42 ns of simulated time at a 1 ps step, so the running-clock run costs 456, 537 and 701 s of ngspice CPU at ff, tt and ss, against 162, 173 and 124 s for the single handover before.
