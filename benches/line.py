@@ -298,7 +298,6 @@ HANDOVER_PHASES = 4
 HANDOVER_CYCLES = 4
 HANDOVER_WARM = 2
 PHASES = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
-JUDGED = PHASES + ["v(tap4_t)"]
 JUDGED_NAMES = ["ph0", "ph90", "ph180", "ph270", "tap4"]
 
 # Released plates reach their running level slowly after the operating point, where every plate of a

@@ -42,4 +42,4 @@ The sign-off run of commit 464237e, which holds every kept change, took 37 minut
 
 What is left is set by simulated time. The loop deck runs 31 to 39 ns, which is the model's settling at that corner, an 8-update window and one update of margin, at 26 to 28 s of CPU a nanosecond under load. The line bench's 64 code points must each cross the whole line alone. A shorter jitter window would make the settled test weaker, and the model's measurements already take the fewest holds that give its figures, so neither was cut.
 
-The line bench's handovers moved from the search code's carry to carries 7 to 8 and 15 to 16, each up and back at four clock phases, so its running-clock run grew from about 10 ns to 24, 30 and 42 ns at ff, tt and ss. The bench took 785, 1005 and 1383 s of ngspice CPU there (runs bank_after1_ff, bank_after1_tt and bank_after1_ss), against 464, 608 and 758 s before (runs bank_before_ff, bank_before_tt and bank_before_ss). The handover run keeps its 1 ps step and four periods between switches, which it needs to judge each switch against two settled edges. A 2 ps step would take about 45% off that run, at about 0.05 ps of error on the hit.
+The line bench's handovers moved from the search code's carry to carries 7 to 8 and 15 to 16, each up and back at four clock phases, so its running-clock run grew from about 10 ns to 24, 30 and 42 ns at ff, tt and ss. The bench took 785, 1005 and 1383 s of ngspice CPU there (runs bank_after1_ff, bank_after1_tt and bank_after1_ss), against 464, 608 and 758 s before (runs bank_before_ff, bank_before_tt and bank_before_ss). The handover run keeps its 1 ps step and four periods between switches, which it needs to judge each switch against two settled edges. A 2 ps step would take about half off that run, but it was not tried on the hit.
