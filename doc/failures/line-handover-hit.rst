@@ -61,13 +61,13 @@ The search code's carry releases little at tt, and tap4, which feeds the detecto
      - ff
    * - Commit 4e9affc, the bench's new running-clock run in a development deck (runs hold_old_tt, hold_old_ss and hold_old_ff)
      - 52.1 ps
-     - SS_OLD
+     - 72.3 ps
      - 23.3 ps
    * - Coarse bank with bit 4 on 5 fins, line bench (runs bank_after1_tt, bank_after1_ss and bank_after1_ff)
      - 68.0 ps
      - 100.3 ps
      - 28.7 ps
 
-At ss the edge that was crossing segment 3 when bits 0 to 3 and 21 fine units were released and bit 4 engaged reached tap3 36 ps early and tap4 101 ps early. The released loads leave at once, while bit 4 engages only as its gate rises and its plate charges through the switch, so for a while the segment carries neither. Bit 4's plate now sits on 5 fins against 8 (see the failure note on the coarse carries), which slows its engagement and raises the hit by about 30% at tt and 23% at ff. A repair has to engage before it releases, or switch no loads at all, as above.
+At ss the edge that was crossing segment 3 when bits 0 to 3 and 21 fine units were released and bit 4 engaged reached tap3 36 ps early and tap4 101 ps early. The released loads leave at once, while bit 4 engages only as its gate rises and its plate charges through the switch, so for a while the segment carries neither. Bit 4's plate now sits on 5 fins against 8 (see the failure note on the coarse carries), which slows its engagement and raises the hit by about 30% at tt, 39% at ss and 23% at ff. A repair has to engage before it releases, or switch no loads at all, as above.
 
 The handovers take 24 to 42 ns of simulated time at a 1 ps step, so the running-clock run costs 456, 537 and 701 s of ngspice CPU at ff, tt and ss, against 162, 173 and 124 s for the single handover before.
