@@ -20,7 +20,7 @@ Nkn_c out_c out_t vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8
 
 * A plate is reached through its switch, so a slow edge sees more of it than a fast one. Bits 0 to 3 hold 0.5 to
 * 0.64 fF of plate a switch fin, so their steps grow alike as the edges slow along the codes and every carry stays
-* on one coarse step. Bit 4 sets the 15 to 16 carry alone and takes 5 fins, because every switch fin adds junction
+* within about 1.5 fine units of the mean step. Bit 4 sets the 15 to 16 carry alone and takes 5 fins, because every fin adds junction
 * to code 0. Each plate is trimmed on the measured carries, so that its step (in less out, with the switch junction
 * and the 0.15 fF net) is binary at tt, ss and ff.
 
