@@ -75,12 +75,12 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - L1
      - The slew step of 4 fine units moves the line 2.0, 3.4 and 5.6 ps at ff, tt and ss, against a detector linear range of about 1.5 ps either side of lock. The registered count adds an update, so every slew overshoots, and tt and ss limit-cycle over 8 units with the lock flag low.
      - high
-     - The first count that is no longer saturated in the slew's direction takes back the step taken blind, and the next count, sampled on the code taken back, is passed over. The slew step is 2 units, 2.8 ps at ss. A slew field of 0 steps one unit.
+     - The first count that is no longer saturated in the slew's direction takes back the step taken blind, and the next count, sampled on the code taken back, is passed over. The slew step was 2 units (2.8 ps at ss), and is now 4 units (5.5 ps at ss), which keeps S x unit under twice the linear range at every corner, as the take-back allows (row M11). A slew field of 0 steps one unit.
      - Controller testbench (slew with take-back, slew past the linear range, slew field 0, and starts 3 and 5 units either side of the period code on each corner's fit). Model bench relock and rate sweep at every corner, and the closed loop on transistors at tt, ss and ff.
    * - L2
      - The bandwidth estimate, gain times update rate over 2 pi, ignored the register's update of delay. The exact closed loop gave about 50, 79 and 20 MHz at tt, ss and ff with shift 4, against 30 MHz.
      - high
-     - The shift is chosen from the exact closed loop L(z) = g z^-2 / (1 - z^-1). GAIN resets to 0x25 (shift 5, slew 2), which with the measured detector and line gives 6 to 11 MHz.
+     - The shift is chosen from the exact closed loop L(z) = g z^-2 / (1 - z^-1). GAIN resets to shift 5 (0x45 since the slew step became 4 units), which with the measured detector and line gives 6 to 11 MHz.
      - Model bench at every corner: loop_bw_mhz from the closed loop with the register's delay, loop_gain and counts_per_unit, and the fault that quadruples the fine load.
    * - L3
      - The lock flag stayed high through a slew limit cycle, because loss of lock needs 8 saturated counts in a row and a cycle gives 3 or 4.

@@ -2,7 +2,7 @@
 
 # Loop gain shift and slew step, the controller's reset values
 GAIN = 5
-SLEW = 2
+SLEW = 4
 
 # Lock window in counts, the reset value, held for the short window of a relock
 LOCK_WINDOW = 6

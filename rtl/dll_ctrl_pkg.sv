@@ -24,7 +24,7 @@ package dll_ctrl_pkg;
   // line's mean coarse step, 20.6 to 21.2 fine units over the corners.
   localparam logic [3:0] CTRL_RESET    = 4'h0;
   localparam logic [7:0] ZERO_RESET    = 8'h80;
-  localparam logic [7:0] GAIN_RESET    = 8'h25;
+  localparam logic [7:0] GAIN_RESET    = 8'h45;
   localparam logic [7:0] LOCKWIN_RESET = 8'h6f;
   localparam logic [5:0] STEP_RESET    = 6'd20;
 

@@ -11,4 +11,4 @@ Not traced. The relock after +18.26 ps starts from the 2.5 GHz lock code near co
 Fix
 ---
 
-None yet. The relock speed-up of the design review (shorter blanking and slews that keep the take-back) and a STEP measured by the controller both bear on it.
+The relock is slew-limited at ff: after the blanking, the controller slews 2 units (1.04 ps) an update across the 18 ps of drift, then takes back one step and settles on its proportional path. The slew step is now 4 units (GAIN reset 0x45), which keeps S x unit under twice the detector's linear range at every corner (3.3, 5.5 and 1.9 ps at tt, ss and ff against 4.6, 10.6 and 3.6 ps). On the same fits the model then relocks in 56.0, 56.0 and 100.8 ns at tt, ss and ff, and every other model row is still met (model figures of the fits of runs bank_after1_model_tt, _ss and _ff, with the GAIN register written to 0x45). The controller testbench passes with it, and its case of a relock after -15 ps of drift, a listed miss at 40 updates, now passes. The shorter blanking and the drift measured at the 2.5 GHz lock code are still open.

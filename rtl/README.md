@@ -29,13 +29,13 @@ Every output comes from a flop with an asynchronous reset, except `locked`, whic
 | 0x2 | COARSE | [4:0] coarse code | 0x00 |
 | 0x3 | FINE | [5:0] fine units, 0 to 32 | 0x00 |
 | 0x4 | ZERO | [7:0] zero point in counts, 4 fractional bits | 0x80 (8.0) |
-| 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x25 (shift 5, slew 2) |
+| 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x45 (shift 5, slew 4) |
 | 0x6 | LOCKWIN | [3:0] updates to hold, less one, [7:4] window in counts | 0x6F (16 updates, 6 counts) |
 | 0x7 | STEP | [5:0] coarse step in fine units | 0x14 (20) |
 
 A write to CTRL with enable set starts the sequence from the beginning, and a write with enable clear stops the loop and gates the line. STATUS is read-only, and any write to it clears the loss-of-lock flag. COARSE and FINE hold the live codes and accept writes only while the controller is idle or in manual mode. A FINE write above 32 is stored as 32. ZERO, GAIN, LOCKWIN and STEP can be written at any time. The state field reads 0 idle, 1 fill, 2 calibrate, 3 search, 4 track, 5 standby, 6 blank and 7 manual.
 
-The GAIN shift of 5 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 2 units keeps one step inside the detector's linear range at every corner (see Detector register). The STEP value of 20 lies just below the mean coarse step that the line bench measured over the coarse range, which is 21.0, 20.6 and 21.2 fine units at tt, ss and ff (development runs of the line bench on the circuits of commit 4ca62ff, schematic).
+The GAIN shift of 5 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 4 units keeps one step under twice the detector's linear range at every corner, which the take-back of the blind step needs (3.3, 5.5 and 1.9 ps at tt, ss and ff against 4.6, 10.6 and 3.6 ps), and it relocks the ff corner after its 40 C drift within the specification's 120 ns. With 2 units the model relocked at ff in 126.4 ns on the fit of the binary coarse bank, against 100.8 ns with 4 (model figures on the line and arbiter fits of that bank's development runs). The STEP value of 20 lies just below the mean coarse step that the line bench measured over the coarse range, which is 21.0, 20.6 and 21.2 fine units at tt, ss and ff (development runs of the line bench on the circuits of commit 4ca62ff, schematic).
 
 ## Operation
 
@@ -266,7 +266,7 @@ The preset file holds one key and value a line, and `#` starts a comment line. E
 coarse 9
 fine 10
 gain 5
-slew 2
+slew 4
 window 6
 hold 4
 step 20
