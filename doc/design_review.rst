@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, and a reading of the first closed loop on transistors added the L rows. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
+The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, a reading of the first closed loop on transistors added the L rows, and a reading of the loop with its fitted model and corners added the M rows. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,63 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - high
      - The mux output stage drives the arbiters with slower edges (4P/8N fins), which spreads the same threshold mismatch over more time. One fine unit now moves the count by 2.1 to 3.6 at every corner.
      - Model bench counts_per_unit at every corner, against a project limit of 5.
+   * - M1
+     - Calibration tied mux B to tap0 through its in1 stage, while tracking took tap4 through its in0 stage. Each stage had its own input inverter and pass gate, so their mismatch went straight into the static error (-1.57, +0.01 and -1.71 ps at tt, ss and ff for the fixed seed). A second calibration state on tap4 only shrinks it by about 1.4.
+     - high
+     - The select sits ahead of one shared input stage in each mux: a matched pair of SLVT pass gates from the two taps into one inverter, which carries the late-fall shaping, then the output driver. The input that is not selected drives a spare copy of the stage, so every tap carries one open pass gate into a stage in both modes. Calibration and tracking then differ only by the pass gate that is open. Mux A has the same structure.
+     - Arbiter bench cal_blind_offset_ps at every corner, over the eight named seeds, against a project limit of 0.5 ps. The closed loop's static error at every corner.
+   * - M2
+     - The calibration count was measured at the 4.0 GHz lock code alone, while calibration runs at each rate's own lock code. At ss it read 12, 13 at the slow-cold crossing, and 15 at coarse 31, so the 2.5 GHz calibration had never run on transistors.
+     - high
+     - The arbiter bench measures the calibration count at the lock codes of 2.5, 3.2 and 4.0 GHz, each at its own period, and prints the count farthest from 8 as zero_count. The model still takes one calibration count for every rate.
+     - Arbiter bench zero_count and each rate's count at every corner and at the crossings. The model's count by rate is open in the pending list (cal_count_by_rate).
+   * - M3
+     - The controller handed over with a constant STEP of 20 units, while the coarse step was 17.0 to 20.2 units over corners and the binary carries differed more (at tt bit 2 was 9% short, so the 3 to 4 carry was 11.4 units). That handover moved the line about 7 ps the wrong way.
+     - high
+     - Coarse bits 0 to 3 carry 0.5 to 0.64 fF of plate a switch fin (fins 1, 2, 4 and 6), so their steps grow alike as the edges slow along the codes, and bit 4 takes 5 fins to hold the junction at code 0. Each plate is trimmed on the measured carries. The slew step of 4 units (row M11) keeps the ff relock inside its limit on this bank.
+     - Line bench carry_spread_units at every corner, against a project limit of 2 units. The controller's measured STEP is open in the pending list (controller_step).
+   * - M4
+     - The handover hit was taken at one light carry a corner (at tt 6 to 7, bit 0 alone), judged on tap0 to tap3, with no phase output saved, while tap4 was hit by 24.5 ps at ff.
+     - high
+     - The line bench takes the carries 7 to 8 and 15 to 16, up and down, at four clock phases in one running-clock transient, and judges ph0 to ph270 and tap4 from saved outputs.
+     - Line bench handover_jump_ps at every corner. The hit itself is still over its project limit and open in the pending list.
+   * - M5
+     - The jitter window held one fine value at tt and ff, and the code moved just after it. The whole DLL sat on an ideal supply, so kick-back through the supply could not appear.
+     - medium
+     - Not built yet. The window is to start after the model says the loop has stopped moving, and the DLL is to sit on a supply network shared by the line, drivers, detector and divider.
+     - Open in the pending list (loop_settling, supply_network).
+   * - M6
+     - Only the detector carried mismatch from a named seed. The line, lead cell, phase buffers, input buffer, code drivers and dummy muxes drew agauss behind a switch that was 0 in every deck, and the divider had no hook.
+     - high
+     - The generator gives every transistor under dll_top a delvtrand from a named seed, with sigma 20 mV over the square root of its fins, read from each cell's netlist. Each leaf cell takes one parameter a transistor, and the levels above pass them down by instance path. agauss is gone. The benches carry the instance anchor (seed 4217), and the arbiter bench's own tap paths take the values of the top-level instances that they stand for.
+     - Short tests of the generator, and the line, arbiter, model and loop benches on the instance anchor at every corner.
+   * - M7
+     - The model's agreement compared areas of a 1 to 3 unit step above each response's final value, so a model with half the loop gain scored 12.5% at ff.
+     - high
+     - Not built yet. The comparison is to use the integrator state over a fixed number of updates from one preset, with a step of about half the detector's linear range.
+     - Open in the pending list (model_agreement, model_comparison).
+   * - M8
+     - The model's range and step checks fired but gated nothing, and the detector model checked nothing.
+     - high
+     - Not built yet. code_errors is to become a row with a maximum of 0, and the detector model is to check its count range and threshold order.
+     - Open in the pending list (model_checks).
+   * - M9
+     - Seven failing controller cases were listed as misses outside the pending list, and delay(0,0) of 250 to 252 ps gave no search failure.
+     - high
+     - Every listed miss now stands in the pending list under its own key. The range failure at coarse 0 and fine 0 is not built yet.
+     - Controller testbench through the logic bench, and the pending list (logic_miss rows, range_failure).
+   * - M10
+     - The sticky loss-of-lock flag was set after a clean lock in 15 of 48 cold starts, because the slews of the search and of wake counted as saturated updates.
+     - medium
+     - Not built yet. Loss of lock is to be armed only after the first lock and cleared when read or on the next lock.
+     - Open in the pending list (loss_of_lock).
+   * - M11
+     - The relock drift was measured once, at the 4.0 GHz lock code in one direction, and scaled to 2.5 GHz. ff relocked in 116.8 ns of 120, and 128 ns at the physical drift.
+     - high
+     - The slew step is 4 units out of reset, which keeps S x unit under twice the detector's linear range at every corner (3.3, 5.5 and 1.9 ps at tt, ss and ff against 4.6, 10.6 and 3.6 ps). The drift measured at the 2.5 GHz lock code 40 C either side, a shorter blanking and 25% margin are not built yet.
+     - Model bench relock_ns at every corner, both signs of the measured drift. The rest is open in the pending list (relock_drift).
+   * - M12
+     - The controller testbench's corner cases ran on fits from a development run.
+     - medium
+     - Not built yet. The fits are to be named as recorded fits of a named sign-off run and regenerated by their generator.
+     - Open in the pending list (recorded_fits).
