@@ -30,8 +30,10 @@ FINE_SPAN = 2
 # saturation
 STEP_COUNTS = 4.0
 
-# Updates after the model's window: one of margin
-SETTLE_MARGIN = 1
+# Updates after the model's window
+# Five, because the transistors took their last fine step up to five updates after the model's settling at tt
+# with mismatch on every transistor, and a window that straddles it is not a settled one.
+SETTLE_MARGIN = 5
 
 # ZERO out of reset, in counts
 RESET_ZERO = 8.0

@@ -5,4 +5,9 @@ With the anchor instance (seed 4217) on every transistor, the loop bench at tt l
 
 Both responses are compared against the mean of their own window, and that mean straddles the step. The model's levels sit 0.3 ps above the transistors' at fine 24 and 0.6 ps above at fine 25. The fit's fine unit is 1.03 ps, taken from two codes around one period, but units 24 and 25 move tap4 by only 0.66 and 0.68 ps in the transistor run. The fine units are unequal by design (see the note Fine steps unequal by rail), and the mismatch on the 1-fin fine switches may add to that, which this run does not separate.
 
-Nothing is changed yet. The run is sized from the model's first settling and not from the integrator's time constant, which is the loop-settling item of the pending list. A fit that measures the unit at the codes the loop crosses, or a run long enough for the window to follow the second step, would close this.
+With the shared-stage detector mux and the binary coarse bank, the loop at tt did not settle within its run (development run build/lead_loop_tt on the circuits of commit 0aea2b4, schematic). The model settled in 4 updates and the run was 13 updates long, but the transistors took a second fine step (12 to 13) at update 9, and the lock flag was low for the first two updates of the window, so no static error or jitter was printed and lock_corners missed. The tap error at the end of the run was -0.13 ps. With the arbiter-bank wire loads doubled the same run locked, with 0.49 ps of static error.
+
+Fix
+---
+
+The run now holds five updates after the model's window instead of one, so that the transistors' last fine step comes before the window. That costs about 4 updates (8 ns, about 210 s of ngspice CPU) a loop run. The run is still sized from the model's first settling and not from the integrator's time constant, which stays open as the loop-settling item of the pending list.
