@@ -38,8 +38,9 @@ CODE_SWITCH = -10e-12
 # Least delay from a source edge to the arbiter inputs, below which a sample is put in the wrong cycle
 MIN_LATENCY = 40e-12
 
-# The divider's first samples come at irregular cycles, so no group is measured before this
-START_CYCLES = 3
+# The divider's first samples come at irregular cycles, so no group is measured before this.
+# At tt they land in cycles 2, 3 and 4 and the regular ones in every eighth cycle from 12.
+START_CYCLES = 5
 
 # Tap4 leads in ps of the threshold sweep, 1 ps apart where the thresholds crowd
 THRESHOLD_LEADS = (-12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 9, 12)
