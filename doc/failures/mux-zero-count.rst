@@ -1,8 +1,18 @@
 Zero count of the fixed seed on the shared-stage mux
 ====================================================
 
-With both detector inputs on tap0, the count depends on the skew between the two muxes and on the arbiters' own offsets. Calibration takes both away, but the count must land within 3 to 13. On the rebuilt mux the fixed seed read 1 at the 4.0 GHz lock code at tt and 2 at ss with a 1-fin SLVT NMOS in the shared stage, and 3, 3 and 2 at the lock codes of 4.0, 3.2 and 2.5 GHz at tt, 3 at every rate at ss and 2 at every rate at ff with 3 fins (arbiter bench runs build/c_arb_tt, build/c_arb_ss and build/c_arb_ff, schematic). The model bench at tt still calibrates on a count of 3 and locks (build/c_model_tt). The count no longer moves with the code at ss, where the old mux read 12 at the 4.0 GHz lock code and 15 at coarse 31.
+With both detector inputs on tap0, the count depends on the skew between the two muxes and on the arbiters' own offsets. Calibration takes both away, but the count must land within 3 to 13. On the rebuilt mux with a 1-fin SLVT NMOS in the shared stage the fixed seed read 1 at the 4.0 GHz lock code at tt and 2 at ss. With 3 fins it read 3, 3 and 2 at the lock codes of 4.0, 3.2 and 2.5 GHz at tt, 3 at every rate at ss and 2 at every rate at ff (arbiter bench runs build/c_arb_tt, build/c_arb_ss and build/c_arb_ff, schematic). With the coarse bank with binary carries it reads 3, 3 and 2 at tt and 2 at every rate at ff (runs build/m1_arb_tt and build/m1_arb_ff). The bench cannot run at ss on that bank (see the failure note on the arbiter bench at ss). The model bench at tt still calibrates on a count of 3 and locks (build/c_model_tt).
 
-In calibration, fan_b rose 0.68 ps after fan_a at tt for the fixed seed. Over the 8 named seeds the skew between the muxes spreads with a sigma of 3.5 ps with the 1-fin NMOS and 2.1 ps with 3 fins (mux-pair deck of those runs at tt, schematic), against 1.0 ps at tt and 2.0 ps at ss for the old mux (development runs of the same deck). With the 1-fin NMOS, zeroing every offset but those of the shared stage kept most of it. The shared stage switches on the tap edge as it arrives through the pass gate, so a threshold offset of its NMOS becomes a delay of about the offset divided by the slope of that edge. The ember seed, whose NMOS draw in mux B is 3.3 sigma, gives -4.3 ps.
+Cause
+-----
 
-This is not fixed. A larger shared stage lowers the spread, but it loads every tap of the line further (see the failure note on the tap load of the shared-stage mux).
+At tt the fixed seed's arbiters have thresholds at a tap4 lead of -1.22 ps (two), -0.22 ps (one), +0.80 ps (six) and +1.80 to +3.80 ps (seven), and calibration sits at +0.29 ps, so three arbiters count. In calibration the seed's mux B output rises 0.90 ps after mux A's at tt and 0.77 ps at ff. Without that skew the six arbiters at +0.80 ps would count as well.
+
+The skew comes from the shared stage. On the mux-pair deck at tt, mismatch on the shared stage alone gave a sigma of 1.79 ps over the 8 named seeds and +0.98 ps for the fixed seed, and mismatch on the pass gates alone gave 0.15 ps. The skew follows the difference of the two stage NMOS offsets at about 65 fs/mV, which is the inverse of the tap edge's slope (14.6 mV/ps from 10 to 60% of the swing at tt). The stage input follows its tap within 1.4 ps, so the pass gate does not slow the edge, and the stage PMOS adds about 7 fs/mV. The edge is nearly linear over that range, so no other switching point of the stage would see a steeper slope.
+
+Over the 8 named seeds the skew has a mean of -0.12 ps and a sigma of 2.07 ps at tt, -0.10 and 1.75 ps at ff, and -0.15 and 2.58 ps at ss at coarse 0, fine 0 (mux-pair decks of build/m1_arb_tt and build/m1_arb_ff, and a development run at ss). The mean shows no structural skew between mux A and mux B. The 8 draws of the NMOS difference spread 26 mV against the 16.3 mV that 3 fins give (the ember seed's mux B draw is 3.3 sigma), so the expected sigma is nearer 1.3 ps at tt and 1.1 ps at ff. With 16 thresholds of the fixed seed's spread (1.38 ps at tt, 0.99 ps at ff) and those skews, a sampled population of 200,000 instances puts 67% at tt and 60% at ff inside 3 to 13, and 55% and 49% inside 4 to 12.
+
+Fix
+---
+
+None kept. A 6-fin stage NMOS (spare stage alike, same draws) brought the sigma at tt to 1.61 ps and the fixed seed to +0.61 ps, not enough to reach the arbiters at +0.80 ps. It kept the offset that calibration cannot see at 0.355 ps but slowed the cell that drives each tap by 0.60 ps at tt (mux-pair deck, development run). About 90% of instances inside 3 to 13 needs a skew sigma near 0.7 ps, or about 10 stage fins, which would add roughly 1.4 ps a tap at tt while the line at ss is already over one period at code 0. A slower output driver widens the window in time but lowers the count per fine unit, which is about 1.5 at ff already (3.0 counts/ps for a 0.5 ps unit).
