@@ -37,4 +37,6 @@ The arbiter bench measures the offset that calibration cannot see on a deck of i
 
 The runs are build/c_arb_tt, build/c_arb_ss and build/c_arb_ff of the arbiter bench on the rebuilt mux. The sampling margin (40.5, 30.5 and 31.0 ps), the smp_en separation (40.8, 60.3 and 27.9 ps) and the sign of the count for 5 ps of tap4 offset stay met, and the detector gain at the zero point is 3.0, 2.5 and 3.0 counts/ps. The calibration count of the fixed seed is not met (see the failure note on the zero count).
 
+On the coarse bank with binary carries the bench reads the same offset at tt and ff (0.335 and 0.229 ps, runs build/m1_arb_tt and build/m1_arb_ff, schematic). The sampling margin is 30.0 and 30.8 ps, the smp_en separation 26.1 and 19.0 ps and the gain 3.5 and 3.0 counts/ps, at lock codes of coarse 4, fine 14 and coarse 12, fine 25 at 4.0 GHz. At ss the bench stops before its decks (see the failure note on the arbiter bench at ss), and the mux-pair deck alone reads 0.434 ps at coarse 0, fine 0.
+
 The bench now costs 10 to 10.5 CPU-minutes a corner, against 4.3 to 5 before. The mux-pair deck takes 126 to 134 s, the calibration at 3.2 and 2.5 GHz lengthens the bench's own deck from about 12.7 to 18.35 ns (379 to 389 s), and the lock codes of three rates take 74 to 96 s.
