@@ -27,6 +27,6 @@ Every tap of the line carries two mux inputs (the detector's on tap0 and tap4, d
 
 Each segment's second cell drives a tap, so the line grows by about four times that figure. The line bench at ss read a delay at the lowest code of 250.13 ps with a 1-fin shared-stage NMOS and 253.33 ps with the 3 fins that the mux keeps (build/c_line_ss), against 226.2 ps in the sign-off run of 464237e and at most 250 ps in the specification. The model bench at ss then stops, because the line at code 0 is longer than one period at 4.0 GHz, and the arbiter bench finds the 4.0 GHz lock code at coarse 0 and fine 0 to 2.
 
-Against the present mux, a 6-fin stage NMOS slowed the cell that drives tap0 by 0.60 ps at tt and 0.69 ps at ss, and 3-fin NMOS pass gates without their PMOS sped it up by 0.52 and 0.79 ps (mux-pair decks at coarse 4, fine 14 at tt and coarse 0, fine 0 at ss, development runs, schematic). Neither is kept (see the failure notes on the zero count and on NMOS pass gates). On the coarse bank with binary carries the arbiter bench's probe reads the line at ss at 256.6 ps at coarse 0, fine 0 (run build/m1_arb_ss).
+Against the present mux, a 6-fin stage NMOS slowed the cell that drives tap0 by 0.60 ps at tt and 0.69 ps at ss, and 3-fin NMOS pass gates without their PMOS sped it up by 0.52 and 0.79 ps (mux-pair decks at coarse 4, fine 14 at tt and coarse 0, fine 0 at ss, development runs, schematic). Neither is kept (see the failure notes on the zero count and on NMOS pass gates). On the coarse bank with binary carries the line bench at ss reads 259.01 ps at coarse 0, fine 0 under the 4.0 GHz clock and 254.26 ps for a single pulse (run build/m1_line_ss, schematic), against at most 250 ps.
 
 Pass gates smaller than 2 SLVT fins miss the offset that calibration cannot see (see the failure note on pass-gate mismatch), and a mux without the spare stage leaves an offset that follows cal (see the failure note on tap loads that change with cal). This is not fixed. The line's shortest delay at ss has to come down by about 25 ps, or the mux load per tap has to fall well below its present value.
