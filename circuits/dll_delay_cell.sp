@@ -7,10 +7,12 @@
 + dv25=0 dv26=0 dv27=0 dv28=0 dv29=0 dv30=0 dv31=0 dv32=0 dv33=0 dv34=0
 
 * Rail inverters
+* The pull-downs are LVT to bring code 0 under one period at ss. Every edge from tap to tap crosses as many
+* pull-downs as pull-ups, so the faster pull-down leaves the duty alone.
 Np_t out_t in_c vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv1} $ 4 fins for spacing mismatch
-Nn_t out_t in_c vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv2} $ 4 fins for spacing mismatch
+Nn_t out_t in_c vss vss nmos_lvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv2} $ 4 fins for spacing mismatch, LVT for code 0 at ss
 Np_c out_c in_t vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv3} $ 4 fins for spacing mismatch
-Nn_c out_c in_t vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv4} $ 4 fins for spacing mismatch
+Nn_c out_c in_t vss vss nmos_lvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv4} $ 4 fins for spacing mismatch, LVT for code 0 at ss
 
 * Keepers
 Nkp_t out_t out_c vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv5} $ 1 fin, a quarter of the rail drive
@@ -25,66 +27,67 @@ Nkn_c out_c out_t vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8
 * 0.64 fF of plate a switch fin, so their steps grow alike as the edges slow along the codes and every carry stays
 * within about 1.5 fine units of the mean step. Bit 4 sets the 15 to 16 carry alone and takes 5 fins, because every fin adds junction
 * to code 0. Each plate is trimmed on the measured carries, so that its step (in less out, with the switch junction
-* and the 0.15 fF net) is binary at tt, ss and ff.
+* and the 0.15 fF net) is binary at tt, ss and ff. Every plate was then raised by 5% with the LVT pull-downs,
+* which keeps the ff maximum above 410 ps.
 
 * Coarse bank, true rail
-Cc0_t out_t pc0_t {0.592e-15*cap_scale} $ sets the coarse step, about 21 fine units
+Cc0_t out_t pc0_t {0.6216e-15*cap_scale} $ sets the coarse step, about 21 fine units
 Nsc0_t pc0_t c0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv9} $ 1 fin, least junction
-Cc1_t out_t pc1_t {1.063e-15*cap_scale} $ 2 x bit 0's step with its own junction and net, trimmed on the carries
+Cc1_t out_t pc1_t {1.116e-15*cap_scale} $ 2 x bit 0's step with its own junction and net, trimmed on the carries
 Nsc1_t pc1_t c1 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dv10} $ 2 fins, bit 0's plate per fin
-Cc2_t out_t pc2_t {2.01e-15*cap_scale} $ 4 x bit 0's step, trimmed on the carries
+Cc2_t out_t pc2_t {2.111e-15*cap_scale} $ 4 x bit 0's step, trimmed on the carries
 Nsc2_t pc2_t c2 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv11} $ 4 fins, bit 0's plate per fin
-Cc3_t out_t pc3_t {3.863e-15*cap_scale} $ 8 x bit 0's step, trimmed on the carries
+Cc3_t out_t pc3_t {4.056e-15*cap_scale} $ 8 x bit 0's step, trimmed on the carries
 Nsc3_t pc3_t c3 vss vss nmos_rvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-07 pdej=5.28e-07 delvtrand={dv12} $ 6 fins, near bit 0's plate per fin
-Cc4_t out_t pc4_t {7.717e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
+Cc4_t out_t pc4_t {8.103e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
 Nsc4_t pc4_t c4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv13} $ 5 fins, limits the bank's junction at code 0
 
 * Coarse bank, complement rail
-Cc0_c out_c pc0_c {0.592e-15*cap_scale} $ sets the coarse step, about 21 fine units
+Cc0_c out_c pc0_c {0.6216e-15*cap_scale} $ sets the coarse step, about 21 fine units
 Nsc0_c pc0_c c0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv14} $ 1 fin, least junction
-Cc1_c out_c pc1_c {1.063e-15*cap_scale} $ 2 x bit 0's step with its own junction and net, trimmed on the carries
+Cc1_c out_c pc1_c {1.116e-15*cap_scale} $ 2 x bit 0's step with its own junction and net, trimmed on the carries
 Nsc1_c pc1_c c1 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dv15} $ 2 fins, bit 0's plate per fin
-Cc2_c out_c pc2_c {2.01e-15*cap_scale} $ 4 x bit 0's step, trimmed on the carries
+Cc2_c out_c pc2_c {2.111e-15*cap_scale} $ 4 x bit 0's step, trimmed on the carries
 Nsc2_c pc2_c c2 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv16} $ 4 fins, bit 0's plate per fin
-Cc3_c out_c pc3_c {3.863e-15*cap_scale} $ 8 x bit 0's step, trimmed on the carries
+Cc3_c out_c pc3_c {4.056e-15*cap_scale} $ 8 x bit 0's step, trimmed on the carries
 Nsc3_c pc3_c c3 vss vss nmos_rvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-07 pdej=5.28e-07 delvtrand={dv17} $ 6 fins, near bit 0's plate per fin
-Cc4_c out_c pc4_c {7.717e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
+Cc4_c out_c pc4_c {8.103e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
 Nsc4_c pc4_c c4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv18} $ 5 fins, limits the bank's junction at code 0
 
 * Fine loads, true rail
-Cf0_t out_t pft0 {0.174e-15*cap_scale} $ sets the fine range
+Cf0_t out_t pft0 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf0_t pft0 ft0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv19} $ 1 fin, least junction
-Cf1_t out_t pft1 {0.174e-15*cap_scale} $ sets the fine range
+Cf1_t out_t pft1 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf1_t pft1 ft1 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv20} $ 1 fin, least junction
-Cf2_t out_t pft2 {0.174e-15*cap_scale} $ sets the fine range
+Cf2_t out_t pft2 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf2_t pft2 ft2 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv21} $ 1 fin, least junction
-Cf3_t out_t pft3 {0.174e-15*cap_scale} $ sets the fine range
+Cf3_t out_t pft3 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf3_t pft3 ft3 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv22} $ 1 fin, least junction
-Cf4_t out_t pft4 {0.174e-15*cap_scale} $ sets the fine range
+Cf4_t out_t pft4 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf4_t pft4 ft4 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv23} $ 1 fin, least junction
-Cf5_t out_t pft5 {0.174e-15*cap_scale} $ sets the fine range
+Cf5_t out_t pft5 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf5_t pft5 ft5 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv24} $ 1 fin, least junction
-Cf6_t out_t pft6 {0.174e-15*cap_scale} $ sets the fine range
+Cf6_t out_t pft6 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf6_t pft6 ft6 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv25} $ 1 fin, least junction
-Cf7_t out_t pft7 {0.174e-15*cap_scale} $ sets the fine range
+Cf7_t out_t pft7 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf7_t pft7 ft7 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv26} $ 1 fin, least junction
 
 * Fine loads, complement rail
-Cf0_c out_c pfc0 {0.174e-15*cap_scale} $ sets the fine range
+Cf0_c out_c pfc0 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf0_c pfc0 fc0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv27} $ 1 fin, least junction
-Cf1_c out_c pfc1 {0.174e-15*cap_scale} $ sets the fine range
+Cf1_c out_c pfc1 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf1_c pfc1 fc1 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv28} $ 1 fin, least junction
-Cf2_c out_c pfc2 {0.174e-15*cap_scale} $ sets the fine range
+Cf2_c out_c pfc2 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf2_c pfc2 fc2 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv29} $ 1 fin, least junction
-Cf3_c out_c pfc3 {0.174e-15*cap_scale} $ sets the fine range
+Cf3_c out_c pfc3 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf3_c pfc3 fc3 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv30} $ 1 fin, least junction
-Cf4_c out_c pfc4 {0.174e-15*cap_scale} $ sets the fine range
+Cf4_c out_c pfc4 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf4_c pfc4 fc4 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv31} $ 1 fin, least junction
-Cf5_c out_c pfc5 {0.174e-15*cap_scale} $ sets the fine range
+Cf5_c out_c pfc5 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf5_c pfc5 fc5 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv32} $ 1 fin, least junction
-Cf6_c out_c pfc6 {0.174e-15*cap_scale} $ sets the fine range
+Cf6_c out_c pfc6 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf6_c pfc6 fc6 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv33} $ 1 fin, least junction
-Cf7_c out_c pfc7 {0.174e-15*cap_scale} $ sets the fine range
+Cf7_c out_c pfc7 {0.1827e-15*cap_scale} $ sets the fine range, 5% up with the coarse plates
 Nsf7_c pfc7 fc7 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv34} $ 1 fin, least junction
 
 * Wire loads
