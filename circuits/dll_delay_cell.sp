@@ -28,7 +28,8 @@ Nkn_c out_c out_t vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8
 * within about 1.5 fine units of the mean step. Bit 4 sets the 15 to 16 carry alone and takes 5 fins, because every fin adds junction
 * to code 0. Each plate is trimmed on the measured carries, so that its step (in less out, with the switch junction
 * and the 0.15 fF net) is binary at tt, ss and ff. Every plate was then raised by 5% with the LVT pull-downs,
-* which keeps the ff maximum above 410 ps.
+* which keeps the ff maximum above 410 ps. The faster falls see less of bit 4's plate through its switch, so
+* bit 4 takes 1.2% more on top to hold the 15 to 16 carry.
 
 * Coarse bank, true rail
 Cc0_t out_t pc0_t {0.6216e-15*cap_scale} $ sets the coarse step, about 21 fine units
@@ -39,7 +40,7 @@ Cc2_t out_t pc2_t {2.111e-15*cap_scale} $ 4 x bit 0's step, trimmed on the carri
 Nsc2_t pc2_t c2 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv11} $ 4 fins, bit 0's plate per fin
 Cc3_t out_t pc3_t {4.056e-15*cap_scale} $ 8 x bit 0's step, trimmed on the carries
 Nsc3_t pc3_t c3 vss vss nmos_rvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-07 pdej=5.28e-07 delvtrand={dv12} $ 6 fins, near bit 0's plate per fin
-Cc4_t out_t pc4_t {8.103e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
+Cc4_t out_t pc4_t {8.2e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
 Nsc4_t pc4_t c4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv13} $ 5 fins, limits the bank's junction at code 0
 
 * Coarse bank, complement rail
@@ -51,7 +52,7 @@ Cc2_c out_c pc2_c {2.111e-15*cap_scale} $ 4 x bit 0's step, trimmed on the carri
 Nsc2_c pc2_c c2 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv16} $ 4 fins, bit 0's plate per fin
 Cc3_c out_c pc3_c {4.056e-15*cap_scale} $ 8 x bit 0's step, trimmed on the carries
 Nsc3_c pc3_c c3 vss vss nmos_rvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-07 pdej=5.28e-07 delvtrand={dv17} $ 6 fins, near bit 0's plate per fin
-Cc4_c out_c pc4_c {8.103e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
+Cc4_c out_c pc4_c {8.2e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 to 16 carry
 Nsc4_c pc4_c c4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv18} $ 5 fins, limits the bank's junction at code 0
 
 * Fine loads, true rail
