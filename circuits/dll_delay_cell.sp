@@ -7,8 +7,7 @@
 + dv25=0 dv26=0 dv27=0 dv28=0 dv29=0 dv30=0 dv31=0 dv32=0 dv33=0 dv34=0
 
 * Rail inverters
-* The pull-downs are LVT to bring code 0 under one period at ss. Every edge from tap to tap crosses as many
-* pull-downs as pull-ups, so the faster pull-down leaves the duty alone.
+* The pull-downs are LVT to bring code 0 under one period at ss.
 Np_t out_t in_c vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv1} $ 4 fins for spacing mismatch
 Nn_t out_t in_c vss vss nmos_lvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv2} $ 4 fins for spacing mismatch, LVT for code 0 at ss
 Np_c out_c in_t vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv3} $ 4 fins for spacing mismatch
