@@ -67,31 +67,31 @@ The line bench on the schematic netlists now reads as follows (runs f_line_tt, f
      - ff
    * - Code 0, running clock (ps)
      - 151.7
-     - SS_MIN
+     - 225.1
      - 102.8
    * - Coarse 31, full fine (ps)
      - 682.0
-     - SS_MAX
+     - 1080.0
      - 425.0
    * - Coarse overlap (steps)
      - 0.47
-     - SS_OVL
+     - 0.47
      - 0.42
    * - Fine unit (ps)
      - 0.785
-     - SS_UNIT
+     - 1.289
      - 0.468
    * - Fine range (coarse steps)
      - 1.39
-     - SS_FR
+     - 1.32
      - 1.37
    * - Coarse step (fine units)
      - 20.9
-     - SS_STEP
+     - 20.5
      - 21.2
    * - Carry spread (units)
      - 1.40
-     - SS_SPREAD
+     - 1.84
      - 1.31
    * - Line power (mW)
      - 0.749
@@ -101,3 +101,5 @@ The line bench on the schematic netlists now reads as follows (runs f_line_tt, f
 The line is monotonic at every corner. At tt the line takes 0.749 mW against 0.721 mW with the old mux and RVT pull-downs (run bank_after1_tt).
 
 Under the running clock at tt the high time of tap_t falls by about 3.5 ps from tap0 to tap4 (waves of run f_line_tt), where it rose by about 3.3 ps with the old mux and RVT pull-downs (run bank_after1_tt). The LVT pull-downs leave a rise and a fall through one cell unequal, and the mux loads tap_t alone. The phase spacing bench will show whether this matters.
+
+At the slow-cold crossing (ss at -40 C) the sweep of run f_line_ss_cold reads 196.2 ps at code 0, about 4 ps below the running-clock figure at ss, so code 0 stays well under 250 ps. The same sweep puts the 15 to 16 carry 2.9 units above the mean step, against 1.0 unit short without the extra bit-4 plate, so the bit-4 trim that suits tt, ss and ff overshoots there. This is not fixed.
