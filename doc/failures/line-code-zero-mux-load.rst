@@ -11,7 +11,7 @@ The mux adds a fixed load to every tap, and a fixed load moves code 0 more than 
 Attempts
 --------
 
-Each attempt ran the line alone on the bench's single-pulse schedule at the corner's models, with the shared-stage mux and the code drivers in place, and read tap0 to tap4 at code 0 and at coarse 31 with full fine (development runs base, sram, lvt, pl and nl, schematic). Code 0 on single pulses reads about 2 ps below the running-clock figure at ss.
+Each attempt ran the line alone on the bench's single-pulse schedule at the corner's models, with the shared-stage mux and the code drivers in place, and read tap0 to tap4 at code 0 and at coarse 31 with full fine (development runs base, sram, lvt, pl and nl, schematic). Before the change, code 0 on single pulses read within about 2 ps of the running-clock figure at ss.
 
 .. list-table:: Development deck, schematic
    :header-rows: 1
@@ -102,4 +102,4 @@ The line is monotonic at every corner. At tt the line takes 0.749 mW against 0.7
 
 Under the running clock at tt the high time of tap_t falls by about 3.5 ps from tap0 to tap4 (waves of run f_line_tt), where it rose by about 3.3 ps with the old mux and RVT pull-downs (run bank_after1_tt). The LVT pull-downs leave a rise and a fall through one cell unequal, and the mux loads tap_t alone. The phase spacing bench will show whether this matters.
 
-At the slow-cold crossing (ss at -40 C) the sweep of run f_line_ss_cold reads 196.2 ps at code 0, about 4 ps below the running-clock figure at ss, so code 0 stays well under 250 ps. The same sweep puts the 15 to 16 carry 2.9 units above the mean step, against 1.0 unit short without the extra bit-4 plate, so the bit-4 trim that suits tt, ss and ff overshoots there. This is not fixed.
+At the slow-cold crossing (ss at -40 C) the sweep of run f_line_ss_cold reads 196.2 ps at code 0. The sweep at ss reads 7.8 ps below the running clock (217.3 against 225.1 ps in run f_line_ss), so code 0 at the crossing stays well under 250 ps. The same sweep puts the 15 to 16 carry 2.9 units above the mean step, against 1.0 unit short without the extra bit-4 plate, so the bit-4 trim that suits tt, ss and ff overshoots there. This is not fixed.
