@@ -102,4 +102,4 @@ The line is monotonic at every corner. At tt the line takes 0.749 mW against 0.7
 
 Under the running clock at tt the high time of tap_t falls by about 3.5 ps from tap0 to tap4 (waves of run f_line_tt), where it rose by about 3.3 ps with the old mux and RVT pull-downs (run bank_after1_tt). The LVT pull-downs leave a rise and a fall through one cell unequal, and the mux loads tap_t alone. The phase spacing bench will show whether this matters.
 
-At the slow-cold crossing (ss at -40 C) the sweep of run f_line_ss_cold reads 196.2 ps at code 0. The sweep at ss reads 7.8 ps below the running clock (217.3 against 225.1 ps in run f_line_ss), so code 0 at the crossing stays well under 250 ps. The same sweep puts the 15 to 16 carry 2.9 units above the mean step, against 1.0 unit short without the extra bit-4 plate, so the bit-4 trim that suits tt, ss and ff overshoots there. This is not fixed.
+At the slow-cold crossing (ss at -40 C) the sweep of run f_line_ss_cold reads 199.1 ps at code 0 under the running clock (run f_line_ss_cold), well under 250 ps. The bench puts the 15 to 16 carry 2.90 units above the mean step (carry spread 2.90 units against the project's 2), against 1.0 unit short without the extra bit-4 plate, so the bit-4 trim that suits tt, ss and ff overshoots there. This is not fixed.
