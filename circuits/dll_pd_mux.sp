@@ -30,7 +30,7 @@ Np_spare1 in1 sel_t spare vdd pmos_slvt nfin=2 l=20n asej=1.2e-15 adej=1.2e-15 p
 * Shared input stage
 * The weak PMOS delays the output's fall, which keeps the arbiter inputs high past the sampling edge.
 Np_in mid_b mid vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 delvtrand={dv13} $ 1 fin, late fall
-Nn_in mid_b mid vss vss nmos_slvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv14} $ 3 fins, sets the skew between muxes
+Nn_in mid_b mid vss vss nmos_slvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 delvtrand={dv14} $ 6 fins, its offset over the tap slope sets the skew between muxes
 
 * Output driver
 * The slow rise turns the arbiters' threshold mismatch into a wider spread in time, which keeps one
@@ -41,7 +41,7 @@ Nn_out out mid_b vss vss nmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.
 * Spare stage
 * The shared stage again, with the output driver's gates as its load
 Np_spare_in spare_b spare vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 delvtrand={dv17} $ as the shared stage
-Nn_spare_in spare_b spare vss vss nmos_slvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv18}
+Nn_spare_in spare_b spare vss vss nmos_slvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 delvtrand={dv18} $ as the shared stage
 Np_spare_load vdd spare_b vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7 delvtrand={dv19} $ gate load of the output driver
 Nn_spare_load vss spare_b vss vss nmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-7 pdej=7.04e-7 delvtrand={dv20}
 
