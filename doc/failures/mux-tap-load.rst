@@ -29,4 +29,4 @@ Each segment's second cell drives a tap, so the line grows by about four times t
 
 Against the present mux, a 6-fin stage NMOS slowed the cell that drives tap0 by 0.60 ps at tt and 0.69 ps at ss, and 3-fin NMOS pass gates without their PMOS sped it up by 0.52 and 0.79 ps (mux-pair decks at coarse 4, fine 14 at tt and coarse 0, fine 0 at ss, development runs, schematic). Neither is kept (see the failure notes on the zero count and on NMOS pass gates). On the coarse bank with binary carries the line bench at ss reads 259.01 ps at coarse 0, fine 0 under the 4.0 GHz clock and 254.26 ps for a single pulse (run build/m1_line_ss, schematic), against at most 250 ps.
 
-Pass gates smaller than 2 SLVT fins miss the offset that calibration cannot see (see the failure note on pass-gate mismatch), and a mux without the spare stage leaves an offset that follows cal (see the failure note on tap loads that change with cal). The line's shortest delay at ss was brought down instead, by LVT rail pull-downs with every plate 5% larger, to 225.1 ps with the 3-fin stage NMOS (line bench run f_line_ss, schematic). The 6-fin stage NMOS that the mux then kept adds about 0.7 ps a tap at ss (see the failure note on code 0 with the shared-stage mux.
+Pass gates smaller than 2 SLVT fins miss the offset that calibration cannot see (see the failure note on pass-gate mismatch), and a mux without the spare stage leaves an offset that follows cal (see the failure note on tap loads that change with cal). The line's shortest delay at ss was brought down instead, by LVT rail pull-downs with every plate 5% larger, to 225.1 ps with the 3-fin stage NMOS (line bench run f_line_ss, schematic). The 6-fin stage NMOS that the mux then kept adds about 0.7 ps a tap at ss (see the failure note on code 0 with the shared-stage mux).
