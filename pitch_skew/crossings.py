@@ -6,11 +6,14 @@ import sys
 from pathlib import Path
 
 # Name, corner, settings and description of every crossing
+# The arbiter bank's wire loads stay nominal, because a corner given on the command line also takes the
+# doubled-load rows and would run the line twice.
+NOMINAL_WIRES = {"arb_wire_scale": "1"}
 POINTS = [
-    ("ss_cold", "ss", {"temp": "-40"}, "ss at -40 C and 0.665 V"),
-    ("ff_hot_low", "ff", {"temp": "125", "vdd": "0.665"}, "ff at 125 C and 0.665 V"),
-    ("ss_low_passives", "ss", {"cap_scale": "0.9", "res_scale": "0.9"}, "ss with passives 10% low"),
-    ("ff_high_passives", "ff", {"cap_scale": "1.1", "res_scale": "1.1"}, "ff with passives 10% high"),
+    ("ss_cold", "ss", {"temp": "-40", **NOMINAL_WIRES}, "ss at -40 C and 0.665 V"),
+    ("ff_hot_low", "ff", {"temp": "125", "vdd": "0.665", **NOMINAL_WIRES}, "ff at 125 C and 0.665 V"),
+    ("ss_low_passives", "ss", {"cap_scale": "0.9", "res_scale": "0.9", **NOMINAL_WIRES}, "ss with passives 10% low"),
+    ("ff_high_passives", "ff", {"cap_scale": "1.1", "res_scale": "1.1", **NOMINAL_WIRES}, "ff with passives 10% high"),
 ]
 
 # The shortest bench of each analog block: the line bench holds the input buffer, cells, phase

@@ -63,6 +63,8 @@ def test_a_garbled_run_table_fails(tmp_path):
 
 def test_every_point_has_its_settings():
     commands = {point[0]: crossings.command(point, "out") for point in crossings.POINTS}
-    assert commands["ss_cold"][-6:] == ["--corner", "ss", "--at", "temp=-40", "--out", "out/ss_cold"]
+    assert commands["ss_cold"][-8:] == ["--corner", "ss", "--at", "temp=-40", "--at", "arb_wire_scale=1", "--out",
+                                        "out/ss_cold"]
+    assert all("arb_wire_scale=1" in command for command in commands.values())
     assert "vdd=0.665" in commands["ff_hot_low"] and "temp=125" in commands["ff_hot_low"]
     assert "cap_scale=0.9" in commands["ss_low_passives"] and "res_scale=1.1" in commands["ff_high_passives"]
