@@ -43,7 +43,7 @@ Blocks
 
 The line holds a lead cell, eight cells in four segments and a dummy cell on tap4 (420 devices with its phase buffers and dummy muxes). The detector holds 428 devices, and the closed loop 1102 with the code drivers.
 
-Every one of the 1072 transistors carries a threshold offset (delvtrand), Gaussian with a sigma of 20 mV / sqrt(nfin). The benches carry the instance of the named seed anchor (4217), which ``python3 -m pitch_skew.mismatch anchor --out FILE`` writes as one parameter a device, named after the instance path (for example line_seg2_b_dv7). The other named seeds are birch, cobalt, dune, ember, flint, garnet and harbor. In the sign-off run of commit 464237e only the detector's 416 devices carried mismatch.
+Every one of the 1102 transistors carries a threshold offset (delvtrand), Gaussian with a sigma of 20 mV / sqrt(nfin). The benches carry the instance of the named seed anchor (4217), which ``python3 -m pitch_skew.mismatch anchor --out FILE`` writes as one parameter a device, named after the instance path (for example line_seg2_b_dv7). The other named seeds are birch, cobalt, dune, ember, flint, garnet and harbor. In the sign-off run of commit 464237e only the detector's 416 devices carried mismatch.
 
 Ports
 -----
