@@ -16,3 +16,5 @@ Fix
 ---
 
 A 6-fin stage NMOS is now kept, on the line whose rail pull-downs were made faster to hold code 0 at ss under the period (see the failure note on code 0 with the shared-stage mux). On the earlier line a 6-fin stage NMOS (spare stage alike, same draws) brought the sigma at tt to 1.61 ps and the fixed seed to +0.61 ps, not enough to reach the arbiters at +0.80 ps. It kept the offset that calibration cannot see at 0.355 ps but slowed the cell that drives each tap by 0.60 ps at tt. At ss, coarse 0, fine 0 it gave 2.04 ps, +0.62 ps for the fixed seed, 0.444 ps of offset and 0.69 ps a tap (mux-pair decks, development runs). In the arbiter bench that mux reads 3 at every rate at tt and at ff, inside 3 to 13 but not 4 to 12, with an offset of 0.357 and 0.253 ps, a gain of 3.0 and 3.25 counts/ps, a sampling margin of 40.6 and 24.9 ps and an smp_en separation of 23.6 and 17.3 ps (development runs v8_arb_tt and v8_arb_ff, schematic). It was first left out, because its load moves the shortest line at ss by about 2.8 ps more, and that line was already over one period. The fixed seed then sits on the lower bound of 3 to 13, and about a third of instances would miss it, so the zero count's spread stays open in the pending list (zero_count_spread). About 90% of instances inside 3 to 13 needs a skew sigma near 0.7 ps, or about 10 stage fins, which would add roughly 1.4 ps a tap at tt while the line at ss is already over one period at code 0. A slower output driver widens the window in time but lowers the count per fine unit, which is about 1.5 at ff already (3.0 counts/ps for a 0.5 ps unit).
+
+In the sign-off run of commit acbcdb9, with the 6-fin stage NMOS on the line whose rail pull-downs are LVT, the fixed seed read 3, 3 and 3 at 4.0, 3.2 and 2.5 GHz at tt, 6, 4 and 3 at ss and 3, 3 and 2 at ff (arbiter bench, schematic), so the zero_point row misses at ff by one count. That is the third recorded attempt, and the row stays in the pending list with these figures.
