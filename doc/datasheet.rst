@@ -10,6 +10,7 @@ Blocks
 
 .. list-table::
    :header-rows: 1
+
    * - Block
      - Devices
      - Function
@@ -50,6 +51,7 @@ Ports
 
 .. list-table::
    :header-rows: 1
+
    * - Port
      - Direction
      - Description
@@ -88,7 +90,7 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit 464237e: the line, arbiter, model and loop benches at tt, ss and ff on the schematic netlists, and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
+Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
 
 .. list-table::
    :header-rows: 1
@@ -102,135 +104,147 @@ Every figure comes from the sign-off run of commit 464237e: the line, arbiter, m
    * - Line delay at coarse 0, fine 0, running 4.0 GHz clock
      - schematic
      - at most 250 ps
-     - 150.2 ps
-     - 226.2 ps
-     - 100.5 ps
+     - 154.3 ps
+     - 228.7 ps
+     - 104.7 ps
    * - Line delay at coarse 31, fine 32
      - schematic
      - at least 400 ps
-     - 707.7 ps
-     - 1140.3 ps
-     - 433.7 ps
+     - 686.1 ps
+     - 1085.0 ps
+     - 427.8 ps
    * - Least overlap of adjacent coarse codes
      - schematic
      - at least 0.25 step
-     - 0.46
-     - 0.49
-     - 0.42
+     - 0.48
+     - 0.48
+     - 0.41
    * - Every coarse and fine step lengthens the line
      - schematic
      - 1
      - 1
      - 1
      - 1
+   * - Worst carry against the mean coarse step, in each code's fine unit
+     - schematic
+     - at most 2 units (project)
+     - 1.22
+     - 1.71
+     - 1.37
    * - Fine unit, mean over the range
      - schematic
      -
-     - 0.82 ps
-     - 1.37 ps
-     - 0.48 ps
+     - 0.79 ps
+     - 1.29 ps
+     - 0.47 ps
    * - Fine unit at the lock code
      - schematic
      -
-     - 1.03 ps
+     - 0.90 ps
      - 1.44 ps
-     - 0.52 ps
+     - 0.51 ps
    * - Coarse step in mean fine units
      - schematic
      -
-     - 21.0
+     - 20.9
      - 20.6
-     - 21.2
+     - 21.3
    * - Segment spacing drift over four fine codes
      - schematic
      -
-     - 0.09 ps
-     - 0.14 ps
+     - 0.07 ps
+     - 0.12 ps
      - 0.05 ps
-   * - Phase hit of a coarse handover, running clock
+   * - Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, on ph0 to ph270 and tap4
      - schematic
      - at most 2.5 ps (project)
-     - 0.86 ps
-     - 5.68 ps
-     - 6.10 ps
+     - 61.4 ps
+     - 87.6 ps
+     - 28.4 ps
    * - Sampling margin, 2.5 and 4.0 GHz
      - schematic
      - at least 10 ps
-     - 39.9 ps
-     - 25.1 ps
-     - 31.3 ps
+     - 39.4 ps
+     - 45.9 ps
+     - 11.3 ps
    * - smp_en separation from the gate latch clock
      - schematic
      - at least 10 ps (project)
-     - 62.9 ps
-     - 89.7 ps
-     - 43.1 ps
-   * - Zero-point count, fixed-seed instance (seed anchor, 4217)
+     - 23.4 ps
+     - 34.9 ps
+     - 17.2 ps
+   * - Zero-point count of the fixed seed (anchor, 4217) at 4.0, 3.2 and 2.5 GHz
      - schematic
      - 3 to 13
-     - 10
-     - 12
-     - 9
+     - 3, 3, 3
+     - 6, 4, 3
+     - 3, 3, 2
    * - Detector gain at the zero point
      - schematic
      -
      - 3.5 counts/ps
-     - 1.5 counts/ps
-     - 4.5 counts/ps
+     - 2.75 counts/ps
+     - 3.25 counts/ps
    * - Threshold spread, one sigma
      - schematic
      -
-     - 1.57 ps
-     - 2.66 ps
-     - 1.09 ps
-   * - Detector-B mux path offset
+     - 1.48 ps
+     - 2.31 ps
+     - 0.98 ps
+   * - Detector path offset of the fixed seed
      - schematic
      -
-     - -1.57 ps
-     - +0.01 ps
-     - -1.71 ps
+     - +0.06 ps
+     - +0.09 ps
+     - +0.08 ps
+   * - Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds
+     - schematic
+     - at most 0.5 ps (project)
+     - 0.36 ps
+     - 0.45 ps
+     - 0.25 ps
    * - Count change of one fine unit at the lock code
      - model fit
      - at most 5 (project)
-     - 3.59
-     - 2.15
-     - 2.34
+     - 3.14
+     - 3.95
+     - 1.65
    * - Loop gain per update (shift 5)
      - model fit
      -
-     - 0.112
-     - 0.067
-     - 0.073
+     - 0.098
+     - 0.123
+     - 0.052
    * - Loop bandwidth, 500 MHz updates
      - model
      - at most 30 MHz
-     - 11.0 MHz
-     - 6.0 MHz
-     - 6.6 MHz
+     - 9.3 MHz
+     - 12.4 MHz
+     - 4.5 MHz
    * - Cold lock with calibration, 2.5 GHz
      - model
      - at most 1000 ns
-     - 420.8 ns
+     - 440.0 ns
      - 305.6 ns
-     - 609.6 ns
+     - 644.8 ns
    * - Cold lock with calibration, 4.0 GHz
      - model
      - at most 1000 ns
-     - 195 ns
+     - 197 ns
      - 143 ns
-     - 255 ns
+     - 263 ns
    * - Drift at the lock code 40 C away, at 2.5 GHz
      - schematic
      -
-     - +11.9 ps
-     - -5.3 ps
-     - +18.1 ps
+     - +11.4 ps
+     - -5.6 ps
+     - +17.8 ps
    * - Relock from standby after that drift, either sign, 2.5 GHz
      - model
      - at most 120 ns
-     - 84.8 ns
-     - 59.2 ns
-     - 116.8 ns
+     - 100.8 ns
+     - 52.8 ns
+     - 110.4 ns
    * - Cold starts failing at one period, 2.5 to 4.0 GHz by 0.1 GHz
      - model
      - 0 (project)
@@ -246,50 +260,50 @@ Every figure comes from the sign-off run of commit 464237e: the line, arbiter, m
    * - Static phase error of tap4 after calibration
      - schematic
      - at most 3 ps
-     - 2.12 ps
-     - 1.40 ps
-     - 1.89 ps
+     - 0.14 ps
+     - 0.02 ps
+     - 0.16 ps
    * - Deterministic jitter, worst phase
      - schematic
      - at most 5 ps
-     - 0.002 ps
-     - 0.87 ps
+     - 0.001 ps
+     - 1.06 ps
      - 0.001 ps
    * - Analog power, controller excluded
      - schematic
      - at most 3 mW at tt
-     - 0.82 mW
-     - 0.68 mW
-     - 1.02 mW
+     - 0.85 mW
+     - 0.70 mW
+     - 1.07 mW
    * - Model against transistors on the phase step
      - model and schematic
      - at most 20%
-     - 9.5%
-     - 16.4%
-     - 121.0%
+     - 8.8%
+     - 57.9%
+     - 71.2%
    * - Static phase error, arbiter-bank wire loads doubled
      - schematic
      - reported
-     - 2.22 ps
+     - 0.18 ps
      -
      -
    * - Least coarse overlap, arbiter-bank wire loads doubled
      - schematic
      - reported
-     - 0.46
+     - 0.48
      -
      -
 
-The transistor loop starts one phase step from the code where the count meets the calibrated ZERO, at the nearest code whose count in the model lies at least 4 counts from ZERO (2, 3 and 2 fine units at tt, ss and ff), and runs for the model's settling at that corner plus an 8-update window. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. At ss fine alternates between 20 and 21, which sets the 0.87 ps of jitter there. At tt and ff fine held one value through the window and moved one unit at the run's last update, so the loop was still integrating a residual error of about one count when the run ended. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback in all but the length of the transistor run (13 to 17 updates, for the jitter window).
+The transistor loop starts one phase step from the code where the count meets the calibrated ZERO, at the nearest code whose count in the model lies at least 4 counts from ZERO, and runs for the model's settling at that corner, five updates of margin and an 8-update window. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. In this run fine held one value through the window at tt and ff, and alternated between 17 and 18 at ss, which sets the 1.06 ps of jitter there. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback in all but the length of the transistor run (17 to 21 updates).
 
-In that run the static error was mostly the offset between the two input stages of the detector-B mux, which calibration did not see, because it tied both detector inputs to tap0 through the stage that tracking does not use. The mux now puts its select ahead of one shared input stage, and the arbiter bench prints the offset that calibration cannot see as |mean| plus 3 sigma over the 8 named seeds (at most 0.5 ps as a project row). The rebuilt mux loads every tap of the line more, which is open (see the failure notes on the shared stage, its tap load and its zero count). The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
+The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.25 to 0.45 ps at mean plus 3 sigma over the 8 named seeds, and the static error is 0.02 to 0.16 ps. In the sign-off run of commit 464237e, with separate input stages for the two mux inputs, the static error was 1.40 to 2.12 ps, most of it that offset. The fixed seed's calibration count sits on the lower bound of 3 to 13 and reads 2 at ff and 2.5 GHz, because the skew between the two muxes follows the threshold offset of the shared stage's NMOS over the slope of the tap edge (see the failure note on the zero count of the shared-stage mux). The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
 
-The model's response to the phase step is compared with the transistors' through the area of each response above its own final value, which a factor of 2 in loop gain moves by 50 to 100%. At ff the model's zero point lies half a fine unit from the transistors', because the thresholds are measured on a 1 ps grid, and the model takes one more step late in the run.
+The model's response to the phase step is compared with the transistors' through the area of each response above its own final value. At tt the two agree within 8.8%. At ss and ff they do not, and the comparison that follows the integrator state, as the design review's row M7 asks, is not built yet.
 
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 464237e, on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit acbcdb9, on the schematic netlists.
 
 .. image:: tuning_curves.png
 
@@ -297,18 +311,18 @@ The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse code
 
 .. image:: lock_transient_tt.png
 
-The closed loop at tt (loop bench), started two fine units long of the code where the count meets the calibrated ZERO (fine 8 against 6). Fine steps from 8 to 7 in the fourth tracking update and holds there through the 8-update window. At the last update of the run the accumulator, which integrates a residual count error of about one count, takes fine to 6, which moves tap4 by a further 0.95 ps. The static error is the mean over the window, as the loop bench defines it.
+The closed loop at tt (loop bench), started two fine units short of the code where the count meets the calibrated ZERO (fine 1 against 3). Fine steps to 2 in the fourth tracking update and to 3 in the tenth, and holds there through the 8-update window, where tap4 lies 0.14 ps late. The model takes its second step one update later and then dithers between fine 2 and 3.
 
 .. image:: step_response_ss.png
 
-The phase-step response at ss, three fine units long: the tap4 error of the transistor loop in each update against the model's, from the same preset and the fit measured in the same run. The model steps one update early and two updates late, and the areas above the final values differ by 16%.
+The phase-step response at ss, one fine unit long: the tap4 error of the transistor loop in each update against the model's, from the same preset and the fit measured in the same run. Both step in the fifth update, but from starts 0.8 ps apart, and the model steps back in update 14, so the areas above the final values differ by 58%.
 
 Simulation cost
 ---------------
 
-The closed loop holds 1072 devices and runs 31 to 39 ns at ss, tt and ff. In the sign-off run of commit 464237e the loop bench took 18.5 to 25.3 minutes of ngspice CPU a corner (one thread): 5 to 7 minutes for the line and arbiter measurements of the model, then 13 to 18 minutes for the deck at 26 to 28 s a simulated nanosecond under load. The whole run took 37 minutes on 8 cores and 199 CPU-minutes, over the 30 minutes and 150 CPU-minutes that CI aims at, and at three of the four loop points over the 20 CPU-minutes a corner given to the loop. This is listed in the pending file. The specification's two-run fallback is used in form, with the settling from a large phase error on the model, but the transistor run is longer than ten cycles because it holds the 8-update jitter window.
+The closed loop holds 1102 devices and runs 39 to 47 ns at ss, tt and ff. In the sign-off run of commit acbcdb9 the loop bench took 22.5 to 29.1 minutes of ngspice CPU a corner (one thread): 4.5 to 5.8 minutes for the line and arbiter measurements of the model, then 18.0 to 23.3 minutes for the deck at 28 to 30 s a simulated nanosecond under load. The whole run took 42 minutes on 8 cores and 241 CPU-minutes, over the 30 minutes and 150 CPU-minutes that CI aims at, and every loop point but the doubled wire loads took more than the 20 CPU-minutes a corner given to the loop. This is listed in the pending file. The specification's two-run fallback is used in form, with the settling from a large phase error on the model, but the transistor run is longer than ten cycles because it holds the 8-update jitter window and five updates of margin.
 
-The table gives the ngspice CPU of every run of each bench, in the run of commit 464237e and, in parentheses, of commit 4ca62ff. The line bench's decks are the same in both runs, and its 22% more CPU in the later run shows how much slower the machine ran.
+The table gives the ngspice CPU of every run of each bench in the run of commit acbcdb9.
 
 .. list-table::
    :header-rows: 1
@@ -318,30 +332,26 @@ The table gives the ngspice CPU of every run of each bench, in the run of commit
      - ss
      - ff
    * - line
-     - 10.6 min (8.5)
-     - 14.0 min (10.8)
-     - 8.4 min (6.7)
+     - 16.8 min
+     - 22.3 min
+     - 13.4 min
    * - line, arbiter-bank wire loads doubled
-     - 10.4 min (9.7)
+     - 15.6 min
      -
      -
-   * - arbiter
-     - 5.8 min (6.3)
-     - 6.1 min (6.5)
-     - 6.0 min (5.6)
+   * - arbiter (lock codes, mux-pair deck, main deck)
+     - 10.8 min
+     - 10.5 min
+     - 12.0 min
    * - model, measurements
-     - 5.4 min (6.1)
-     - 5.2 min (6.2)
-     - 6.6 min (8.5)
-   * - loop, measurements and transistor deck
-     - 22.8 min (25.3)
-     - 21.7 min (23.9)
-     - 25.3 min (28.5)
-   * - loop, arbiter-bank wire loads doubled
-     - 18.5 min (23.2)
-     -
-     -
-   * - planted fault in the detector mux, model bench
-     - 5.0 min
-     - 4.7 min
      - 6.1 min
+     - 4.9 min
+     - 6.8 min
+   * - loop, measurements and transistor deck
+     - 26.3 min
+     - 22.5 min
+     - 29.1 min
+   * - loop, arbiter-bank wire loads doubled
+     - 19.7 min
+     -
+     -
