@@ -46,7 +46,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - At the lowest gain a 2 ps start error enters the lock window only after about 27 updates, so a 30-update transistor run ends unlocked. 170 ns of 800 devices costs about 50 minutes a corner.
      - high
      - The gain is held between 0.1 and 0.35 at every corner, the run length follows the expected settling, the bench writes a 4-update lock window, and flops are at most 12 devices. A short loop is timed at every corner before the run length is fixed.
-     - The loop bench prints its ngspice CPU time (loop_cpu_s) and sizes its run from the fitted model's settling at each corner. In the sign-off run of commit 464237e the loop bench took 18.5 to 25.3 CPU-minutes a corner against 20, and the whole run 37 minutes and 199 CPU-minutes against 30 and 150 (45 and 220 for commit 4ca62ff), which stays open in the pending list. At shift 5 the gain per update is 0.112, 0.067 and 0.073 at tt, ss and ff, below the 0.1 to 0.35 of this row at ss and ff, which the model bench's cold lock and relock figures cover.
+     - The loop bench prints its ngspice CPU time (loop_cpu_s) and sizes its run from the fitted model's settling at each corner. In the sign-off run of commit acbcdb9 the loop bench took 22.5 to 29.1 CPU-minutes a corner against 20, and the whole run 42 minutes and 241 CPU-minutes against 30 and 150 (37 and 199 for commit 464237e), which stays open in the pending list. At shift 5 the gain per update is 0.112, 0.067 and 0.073 at tt, ss and ff, below the 0.1 to 0.35 of this row at ss and ff, which the model bench's cold lock and relock figures cover.
    * - R8
      - At 2.5 GHz the forwarded clock can stop 4 ns after sleep rises, before the synchroniser sees sleep, so standby is never entered and locked stays high.
      - high
@@ -100,8 +100,8 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - L6
      - No mux device carried mismatch, and calibration cannot see the difference between the two paths of the detector-B mux.
      - high
-     - Every device of the detector (arbiters, muxes, flops and sampling clock) now carries delvtrand from the named seed 4217. The two mux paths then differ by 1.6 to 1.7 ps at tt and ff, which calibration does not see and which shows in the static error. The line, phase buffers and input buffer still carry no mismatch, and the mux is not yet made so that calibration sees the tracking path.
-     - Arbiter bench path_offset_ps at every corner, and the closed-loop static error. Open in the pending list.
+     - Every device of the detector (arbiters, muxes, flops and sampling clock) now carries delvtrand from the named seed 4217. The two mux paths then differ by 1.6 to 1.7 ps at tt and ff, which calibration does not see and which shows in the static error. Since then every transistor carries mismatch from a named seed (row M6), and the mux runs calibration and tracking through one shared stage (row M1).
+     - Arbiter bench path_offset_ps and cal_blind_offset_ps at every corner, and the closed-loop static error.
    * - L7
      - The code lines came from ideal sources straight onto the switch gates.
      - high
@@ -110,7 +110,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - L8
      - A released bank plate floats and clamps below ground on its rail's next fall, so a coarse handover hits the edges in flight.
      - high
-     - The line bench measures the hit, handover_jump_ps, under a running clock at every corner, against a project limit of 2.5 ps (the deterministic-jitter budget's 1.0 ps for code changes on edges in flight and its unallocated 1.5 ps). It is 0.9 ps at tt, 5.7 ps at ss and 6.1 ps at ff. The hit comes from loads engaged or released while their own rail is high, which kicks the rail or leaves a plate to clamp on the next fall. Aligned code lines, slower switch gates and switch gates retimed to their own rail were tried, and none lowered the hit (see the failure note on the handover hit).
+     - The line bench measures the hit, handover_jump_ps, under a running clock at every corner, against a project limit of 2.5 ps (the deterministic-jitter budget's 1.0 ps for code changes on edges in flight and its unallocated 1.5 ps). It was 0.9 ps at tt, 5.7 ps at ss and 6.1 ps at ff at the carry of the search code, and at the heaviest carries (row M4) it is 61.4, 87.6 and 28.4 ps in the sign-off run of commit acbcdb9. The hit comes from loads engaged or released while their own rail is high, which kicks the rail or leaves a plate to clamp on the next fall. Aligned code lines, slower switch gates and switch gates retimed to their own rail were tried, and none lowered the hit (see the failure note on the handover hit).
      - Line bench at every corner. Open in the pending list.
    * - L9
      - The controller's testbench model used a hand-set line, reset its error count between runs of one case, and asserted nothing on code range or steps.
