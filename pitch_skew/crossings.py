@@ -1,6 +1,7 @@
 """Crossing runs written up as a table"""
 
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -30,7 +31,7 @@ def read_table(path):
         raise ValueError(f"{path} is not a signoff table")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != 8:
             raise ValueError(f"{path}: cannot read the row '{line}'")
         rows.append((cells[0], cells[1], cells[2], cells[3], cells[7]))
@@ -66,7 +67,9 @@ def write_rst(folder, run):
         if not table.is_file():
             text += ["Not run.", ""]
             continue
-        rows = measured(read_table(table))
+        every = read_table(table)
+        rows = measured(every)
+        missing = [row[0] for row in every if row not in rows]
         if not rows:
             text += ["No row was measured, because every bench at this point stopped before its figures. The "
                      "reason is in each bench's log of the run.", ""]
@@ -76,6 +79,9 @@ def write_rst(folder, run):
         for row, limit, worst, unit, status in rows:
             text += [f"   * - {row}", f"     - {limit}", f"     - {worst} {unit}".rstrip(), f"     - {status}"]
         text.append("")
+        if missing:
+            text += ["Not measured at this point, because the bench that prints them stopped (its log in the run "
+                     "gives the reason): " + "; ".join(missing) + ".", ""]
     return "\n".join(text)
 
 

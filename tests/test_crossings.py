@@ -20,6 +20,13 @@ def test_rows_are_read_with_their_status(tmp_path):
     assert rows[1][4] == "missed on the schematic"
 
 
+def test_an_escaped_bar_stays_in_its_cell(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + "| Offset, \\|mean\\| plus 3 sigma | at most 0.5 | 0.45 | ps | ss | 0.25 | 0.45 | met on the schematic |\n")
+    rows = crossings.read_table(path)
+    assert rows[-1] == ("Offset, |mean| plus 3 sigma", "at most 0.5", "0.45", "ps", "met on the schematic")
+
+
 def test_rows_not_measured_are_left_out(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE)
@@ -51,6 +58,14 @@ def test_a_point_without_figures_is_written_down(tmp_path):
                                               "|  | step |  |  |  | not measured |"))
     text = crossings.write_rst(tmp_path, "the runs of a test")
     assert "No row was measured" in text and text.count("Not run.") == len(crossings.POINTS) - 1
+
+
+def test_rows_not_measured_are_named(tmp_path):
+    folder = tmp_path / "ss_cold" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text(TABLE)
+    text = crossings.write_rst(tmp_path, "the runs of a test")
+    assert "Not measured at this point" in text and "Cold lock with calibration at 2.5 GHz (model)." in text
 
 
 def test_a_garbled_run_table_fails(tmp_path):
