@@ -92,3 +92,5 @@ The carry spread divides each carry by the fine unit measured at its own code, b
      - 1.38 steps
 
 The figures in the mean unit are worse than the development deck's because the bench's sweep measures each code at fine 0 just after the code below at full fine, so every fine-0 edge follows a release of 32 fine units, and the codes after a carry follow a coarse release as well. At ss the unit reads 1.23 ps at code 16 and 1.45 ps at code 17 against 1.37 ps around them. The carries of the development deck, which releases only at the carries, do not show that step. A sweep that settles the plates after each release would remove it, at about half again the sweep's CPU.
+
+At the crossings the carries move away from the step again (make crossings on the circuits of commit acbcdb9, line bench, schematic): 3.10 units at ss and -40 C, 2.37 units at ss with passives 10% low and 4.47 units at ff with passives 10% high. The plates follow the passives' spread and the switch junctions follow the process, so the share of each plate that a slow edge sees through its switch moves with their ratio, and the trim that holds at the three sign-off corners does not hold there. The bank needs a trim against those crossings too, and they stay in the pending list.
