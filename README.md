@@ -17,7 +17,7 @@ The circuits are hand-written SPICE on the ASAP7 predictive models at 0.7 V, sim
 
 ## Results
 
-Every figure below comes from the sign-off run of commit acbcdb9 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. The run ended SIGNOFF FAIL only because the zero point at ff read 2 against 3 to 13, which now stands in `signoff/pending`, so the same run on the present tree ends SIGNOFF OPEN.
+Every figure below comes from the sign-off run of commit acbcdb9 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF FAIL only because the zero point at ff read 2 against 3 to 13, which then went into `signoff/pending`. The clean-clone run of commit 264969c gave the same figures and ended SIGNOFF OPEN, in 40.5 minutes and 220 CPU-minutes.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
