@@ -155,26 +155,32 @@ def read_cells(folder=None):
 
 # Instances under the top
 
-def leaves(cells, top=TOP, prefix=""):
-    """Path and cell of every transistor-carrying leaf under top, in netlist order.
+def walk(cells, top=TOP, prefix="", chain=None):
+    """Path, cell and instance chain of every transistor-carrying leaf under top, in netlist order.
 
     A path is the instance names without their leading x, joined by underscores, except that the detector's
-    instances take no prefix of their own.
+    instances take no prefix of their own. The chain holds each level's cell and the parameters that its
+    instance line passed, from the top down.
     """
     if top not in cells:
         raise NetlistError(f"{top} is not defined in the circuits")
-    found = []
-    for instance, child, _ in cells[top].instances:
+    chain = [(cells[top], {})] if chain is None else chain
+    for instance, child, passed in cells[top].instances:
         if child not in cells:
             raise NetlistError(f"{top}: instance {instance} of undefined {child}")
         name = instance[1:]
+        below = chain + [(cells[child], passed)]
         if cells[child].instances:
             if cells[child].fins:
                 raise NetlistError(f"{child} holds both transistors and instances")
-            found += leaves(cells, child, prefix if child == DETECTOR else f"{prefix}{name}_")
+            yield from walk(cells, child, prefix if child == DETECTOR else f"{prefix}{name}_", below)
         elif cells[child].fins:
-            found.append((f"{prefix}{name}", child))
-    return found
+            yield f"{prefix}{name}", child, below
+
+
+def leaves(cells, top=TOP):
+    """Path and cell of every transistor-carrying leaf under top, in netlist order."""
+    return [(path, child) for path, child, _ in walk(cells, top)]
 
 
 def global_names(cells=None):
@@ -183,20 +189,9 @@ def global_names(cells=None):
     A device whose value stops at a default somewhere on the way maps to None.
     """
     cells = read_cells() if cells is None else cells
-    found = {}
-
-    def walk(top, prefix, chain):
-        for instance, child, passed in cells[top].instances:
-            name = instance[1:]
-            below = chain + [(cells[child], passed)]
-            if cells[child].instances:
-                walk(child, prefix if child == DETECTOR else f"{prefix}{name}_", below)
-                continue
-            for device in range(1, len(cells[child].fins) + 1):
-                found[f"{prefix}{name}", device] = resolve(f"dv{device}", below)
-
-    walk(TOP, "", [(cells[TOP], {})])
-    return found
+    return {(path, device): resolve(f"dv{device}", chain)
+            for path, child, chain in walk(cells)
+            for device in range(1, len(cells[child].fins) + 1)}
 
 
 def resolve(name, chain):
