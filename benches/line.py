@@ -211,13 +211,13 @@ def fine_range_steps(fine0, fine_full):
     return float(np.min(fine_full - fine0) / mean_step)
 
 
-def carry_spread(fine0, fine_full):
-    """Worst distance of a carry from the mean coarse step, in fine units, and the code the carry leaves.
+def carries_in_units(fine0, fine_full):
+    """Every carry in fine units of the code it leaves.
 
     A carry is the fine-0 delay of one coarse code less that of the code below. Each carry is divided by the fine
     unit measured at its lower code, because a handover there takes STEP units of that code's fine bank, and the
     unit grows by about 5% from code 0 to the middle codes as the edges slow. The mean unit would count that
-    growth as a carry error. The mean coarse step is the mean of the carries in these units.
+    growth as a carry error.
     """
     fine0, fine_full = np.asarray(fine0, float), np.asarray(fine_full, float)
     if fine0.shape != fine_full.shape or fine0.ndim != 1 or len(fine0) < 2:
@@ -227,7 +227,15 @@ def carry_spread(fine0, fine_full):
     units = (fine_full - fine0) / FINE_UNITS
     if not np.all(units > 0):
         raise ValueError("the fine range does not lengthen the line at every code")
-    carries = np.diff(fine0) / units[:-1]
+    return np.diff(fine0) / units[:-1]
+
+
+def carry_spread(fine0, fine_full):
+    """Worst distance of a carry from the mean coarse step, in fine units, and the code the carry leaves.
+
+    The mean coarse step is the mean of the carries in units of their own codes (see carries_in_units).
+    """
+    carries = carries_in_units(fine0, fine_full)
     misses = carries - carries.mean()
     worst = int(np.argmax(np.abs(misses)))
     return float(abs(misses[worst])), worst
@@ -748,9 +756,10 @@ def main():
     except ValueError as error:
         spice.log(f"{error}: the power is taken at code 0")
         lock = 0
+    in_units = carries_in_units(fine0, fine_full)
     carries = []
     for coarse in HANDOVER_CARRIES:
-        step = round((fine0[coarse + 1] - fine0[coarse]) / ((fine_full[coarse] - fine0[coarse]) / FINE_UNITS))
+        step = round(in_units[coarse])
         first, second = handover_codes(coarse, step)
         spice.log(f"handover {first[0]}/{first[1]} to {second[0]}/{second[1]} and back")
         carries.append((coarse, step))
@@ -761,8 +770,7 @@ def main():
     spread, worst_carry = carry_spread(fine0, fine_full)
     spice.log(f"code 0 under the 4.0 GHz clock {clock['delay_min'] * 1e12:.2f} ps, single pulse {fine0[0] * 1e12:.2f} ps")
     spice.log(f"worst handover hit {hit * 1e12:.2f} ps, {where}")
-    units = (fine_full - fine0) / FINE_UNITS
-    spice.log("carries in units of their code: " + " ".join(f"{carry:.2f}" for carry in np.diff(fine0) / units[:-1]))
+    spice.log("carries in units of their code: " + " ".join(f"{carry:.2f}" for carry in in_units))
     spice.log(f"worst carry {worst_carry} to {worst_carry + 1}, {spread:.2f} units off the mean;"
               f" in the mean unit the worst is {np.max(np.abs(np.diff(fine0) - mean_step)) / fine_unit:.2f} units")
 
