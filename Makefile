@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/dll.toml
 CORNER ?= tt
 
-.PHONY: all loop build test check signoff plots clean
+.PHONY: all loop build deps test check signoff plots clean
 
 all: loop
 
@@ -13,15 +13,34 @@ all: loop
 -include mk/crossings.mk
 -include mk/model.mk
 
-# Closed loop at one corner
+# Python packages that the project imports, installed once
+DEPS_STAMP := build/.requirements
+
+deps: $(DEPS_STAMP)
+
+$(DEPS_STAMP): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+# Closed loop at one corner, with the bench's log shown as it runs
+# The wire loads stay at their drawn value, because the doubled-load point is a sign-off study.
+LOOP_OUT := build/signoff_loop_$(CORNER)
+
 loop: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/signoff_loop_$(CORNER)
+	@rm -rf $(LOOP_OUT)
+	@$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at arb_wire_scale=1 --out $(LOOP_OUT) -j 1 & \
+	  sim=$$!; \
+	  while kill -0 $$sim 2>/dev/null && [ -z "$$(find $(LOOP_OUT) -name command.log 2>/dev/null)" ]; do sleep 2; done; \
+	  log=$$(find $(LOOP_OUT) -name command.log 2>/dev/null | head -n 1); \
+	  if [ -n "$$log" ]; then tail -n +1 -f --pid=$$sim "$$log"; fi; \
+	  wait $$sim
 
 # Everything the benches need
-build: $(CTRL_BUILD)
+build: deps $(CTRL_BUILD)
 
 # Short tests
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Short tests, then the whole sign-off
@@ -30,8 +49,8 @@ check: build test $(CTRL_TESTS) signoff
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# Datasheet plots from the last whole sign-off run (needs matplotlib)
-plots:
+# Datasheet plots from the last whole sign-off run
+plots: deps
 	$(PYTHON) -m pitch_skew.plots build/signoff/dll --out doc
 
 clean:

@@ -72,17 +72,17 @@ The sign-off run of commit acbcdb9 took 42 minutes on 8 cores and 241 CPU-minute
 
 ## Using it
 
-You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Icarus Verilog, Yosys with `read_slang`, and Python 3 with NumPy and pytest. signoff is the project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Icarus Verilog, Yosys with `read_slang`, and Python 3 with pip. `make` installs NumPy, pytest and matplotlib from requirements.txt on first use. signoff is the project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the closed loop at the typical corner and prints its figures |
+| `make` | installs the Python packages of requirements.txt on first use, builds the controller's co-simulation and runs the closed loop once at the typical corner, showing the bench's log as it runs |
 | `make check` | builds the controller's co-simulation, runs the short tests, then `signoff run signoff/dll.toml` whole |
 | `make test` | runs the short tests of the measurement code |
 | `make logic-tb` | runs the controller's self-checking testbench in Icarus through its bench, naming every failed case |
 | `make model-figures CORNER=tt` | runs the real-number model with the RTL on one corner's fit in tests/cases/ and prints its figures |
 | `make crossings` | runs the line and arbiter benches at the four crossings outside CI and writes the crossings document (`make -j2 crossings` runs two at once) |
-| `make plots` | draws the datasheet plots from the last whole sign-off run (needs matplotlib) |
+| `make plots` | draws the datasheet plots from the last whole sign-off run |
 
 A whole sign-off run takes about 42 minutes on 8 cores, because the closed loop on transistors sets the critical path.
 
