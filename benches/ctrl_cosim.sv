@@ -50,6 +50,7 @@ module ctrl_cosim (
     .reg_addr  (reg_addr),
     .reg_wdata (reg_wdata),
     .reg_we    (reg_we),
+    .reg_re    (1'b0),
     .reg_rdata (reg_rdata)
   );
 

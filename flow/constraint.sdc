@@ -17,7 +17,7 @@ set_timing_derate -late -net_delay 1.05
 # Port groups
 set async_ports    [get_ports {rst_n sleep}]
 set detector_ports [get_ports {pd[*]}]
-set register_ports [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
+set register_ports [get_ports {reg_addr[*] reg_wdata[*] reg_we reg_re}]
 set code_ports     [get_ports {coarse[*] fine[*] line_en cal}]
 set status_ports   [get_ports {locked reg_rdata[*]}]
 

@@ -17,6 +17,7 @@ module dll_model_tb;
   logic [3:0]  reg_addr = 4'h0;
   logic [7:0]  reg_wdata = 8'h00;
   logic        reg_we = 1'b0;
+  logic        reg_re = 1'b0;
   logic [7:0]  reg_rdata;
 
   real  period_ps = 250.0;

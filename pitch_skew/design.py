@@ -9,4 +9,4 @@ LOCK_WINDOW = 6
 LOCK_HOLD = 4
 
 # Coarse step in fine units, the controller's reset value. The loop bench writes its own measurement.
-STEP = 20
+STEP = 21

@@ -433,11 +433,15 @@ def figures(fit, build_dir=BUILD, gain=None):
     relocks = [relock(fit, sign * fraction, testbench, gain) for sign in (1, -1)]
 
     # Read the controller settings in force
+    # The search measures STEP where the lock lies in two codes, so it differs from run to run.
     every = list(runs.values()) + relocks
-    registers = {(run["gain_register"], run["step_register"]) for run in every}
-    if len(registers) != 1:
-        raise ModelError(f"the runs read different GAIN and STEP registers: {sorted(registers)}")
-    gain_register, step_register = registers.pop()
+    gains = {run["gain_register"] for run in every}
+    if len(gains) != 1:
+        raise ModelError(f"the runs read different GAIN registers: {sorted(gains)}")
+    gain_register = gains.pop()
+    step_register = runs[RELOCK_RATE_GHZ]["step_register"]
+    log(f"{fit.corner}: STEP after the cold starts from 2.5 to 4.0 GHz: "
+        f"{' '.join(str(runs[rate]['step_register']) for rate in RATES_GHZ)}")
     shift = gain_register & 7
 
     # Take the small-signal loop at the worst rate

@@ -15,6 +15,7 @@ module dll_ctrl
   input  logic [3:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   input  logic        reg_we,
+  input  logic        reg_re,
   output logic [7:0]  reg_rdata
 );
 
@@ -65,18 +66,27 @@ module dll_ctrl
   logic [OUTSIDE_SPAN-1:0] outside_q, outside_d, outside_next;
   sign_t       sign_q, sign_d;
   logic        seen_tap_q, seen_tap_d;
-  logic        probe_q, probe_d;
+  phase_t      phase_q, phase_d;
   logic [4:0]  first_sample_q, first_sample_d;
   logic [5:0]  probe_sum_q, probe_sum_d;
-  logic        full_test_q, full_test_d;
+  logic [4:0]  found_q, found_d;
+  logic [5:0]  low_q, low_d;
+  logic [5:0]  high_q, high_d;
+  logic [5:0]  upper_q, upper_d;
+  logic        relay_q, relay_d;
+  logic [5:0]  relay_fine_q, relay_fine_d;
   logic        short_window_q, short_window_d;
   logic        lock_seen_q, lock_seen_d;
+  logic        armed_q, armed_d;
+  logic        gear_q, gear_d;
+  logic        bottom_q;
+  logic [1:0]  range_run_q, range_run_d;
   logic        discard_q, discard_d;
   logic        locked_q, locked_d;
   logic        loss_q, loss_d;
   logic        cal_done_q, cal_done_d;
   logic        cal_fail_q, cal_fail_d;
-  logic        search_fail_q, search_fail_d;
+  logic        range_fail_q, range_fail_d;
   logic        line_en_q, cal_q;
   logic [7:0]  rdata_q, rdata_d;
 
@@ -102,11 +112,15 @@ module dll_ctrl
   logic [4:0]        track_coarse;
   logic [5:0]        track_fine;
   logic [4:0]        track_acc;
+  logic [2:0]        shift;
+
+  // Run in the faster gear after a wake until the first lock
+  assign shift = !gear_q ? gain_q[2:0] : gain_q[2:0] > WAKE_GEAR ? gain_q[2:0] - WAKE_GEAR : 3'd0;
 
   dll_ctrl_track track (
     .count          (count),
     .zero           (zero_q),
-    .shift          (gain_q[2:0]),
+    .shift          (shift),
     .slew           (gain_q[7:4]),
     .coarse_step    (step_q),
     .coarse         (coarse_q),
@@ -143,6 +157,12 @@ module dll_ctrl
   logic [4:0]        hold;
   sign_t             sample_sign;
   logic              search_done;
+  logic              found;
+  logic [4:0]        found_code;
+  logic              input_side;
+  logic [5:0]        low_next, high_next;
+  logic [5:0]        step_found;
+  logic              read_status;
   logic [5:0]        sample_sum;
   logic              at_edge;
   logic [9:0]        cal_total;
@@ -175,6 +195,14 @@ module dll_ctrl
 
   assign cal_total   = cal_sum_q + {5'b0, count};
 
+  // A measuring test reads input leading only when both samples agree on it
+  assign input_side = sign_q == SIGN_INPUT && sample_sign == SIGN_INPUT;
+  assign low_next   = input_side ? low_q : fine_q;
+  assign high_next  = input_side ? fine_q : high_q;
+  assign step_found = upper_q - high_next;
+
+  assign read_status = reg_re && reg_addr == ADDR_STATUS;
+
   // Sequencer
   always_comb begin
     state_d        = state_q;
@@ -195,20 +223,30 @@ module dll_ctrl
     outside_d      = outside_q;
     sign_d         = sign_q;
     seen_tap_d     = seen_tap_q;
-    probe_d        = probe_q;
+    phase_d        = phase_q;
     first_sample_d = first_sample_q;
     probe_sum_d    = probe_sum_q;
-    full_test_d    = full_test_q;
+    found_d        = found_q;
+    low_d          = low_q;
+    high_d         = high_q;
+    upper_d        = upper_q;
+    relay_d        = 1'b0;
+    relay_fine_d   = relay_fine_q;
     short_window_d = short_window_q;
     lock_seen_d    = lock_seen_q;
+    armed_d        = armed_q;
+    gear_d         = gear_q;
+    range_run_d    = 2'd0;
     discard_d      = 1'b0;
     locked_d       = locked_q;
     loss_d         = loss_q;
     cal_done_d     = cal_done_q;
     cal_fail_d     = cal_fail_q;
-    search_fail_d  = search_fail_q;
+    range_fail_d   = range_fail_q;
     restart        = 1'b0;
     search_done    = 1'b0;
+    found          = 1'b0;
+    found_code     = coarse_q;
 
     case (state_q)
       ST_IDLE, ST_MANUAL: ;
@@ -222,10 +260,9 @@ module dll_ctrl
             acc_d      = ACC_START;
             lock_run_d = 5'd0;
           end else begin
-            state_d     = ST_SEARCH;
-            seen_tap_d  = 1'b0;
-            probe_d     = 1'b0;
-            full_test_d = 1'b0;
+            state_d    = ST_SEARCH;
+            seen_tap_d = 1'b0;
+            phase_d    = PHASE_SCAN;
           end
         end
       end
@@ -251,7 +288,12 @@ module dll_ctrl
       end
 
       // Two settling updates and two samples at every code
-      ST_SEARCH: begin
+      // A move to another coarse code keeps fine for one update and sets it in
+      // the next, so that no search step looks like a handover.
+      ST_SEARCH: if (relay_q) begin
+        fine_d  = relay_fine_q;
+        timer_d = 6'd0;
+      end else begin
         timer_d = timer_q + 6'd1;
         if (timer_q == 6'd2) begin
           sign_d         = sample_sign;
@@ -259,43 +301,118 @@ module dll_ctrl
         end
         if (timer_q == 6'd3) begin
           timer_d = 6'd0;
+          case (phase_q)
 
-          // Judge the probe at coarse 0
-          // A count that rose with the probe's delay lies at the start of the
-          // tap-leading band, and one that did not lies just past one period.
-          if (probe_q) begin
-            probe_d = 1'b0;
-            fine_d  = 6'd0;
-            if (sample_sum > probe_sum_q) coarse_d = coarse_q + 5'd1;
-            else begin
-              search_fail_d = 1'b1;
-              state_d       = ST_IDLE;
+            // Judge the probe at coarse 0
+            // A count that rose with the probe's delay lies at the start of the
+            // tap-leading band, and one that did not lies just past one period.
+            PHASE_PROBE: begin
+              phase_d = PHASE_SCAN;
+              if (sample_sum > probe_sum_q) begin
+                coarse_d     = coarse_q + 5'd1;
+                relay_d      = 1'b1;
+                relay_fine_d = 6'd0;
+              end else begin
+                fine_d       = 6'd0;
+                range_fail_d = 1'b1;
+                state_d      = ST_IDLE;
+              end
             end
-          end else if (full_test_q) begin
-            if (sign_q == SIGN_INPUT && sample_sign == SIGN_INPUT) begin
-              search_done = 1'b1;
-            end else begin
-              search_fail_d = 1'b1;
-              state_d       = ST_IDLE;
+
+            // Judge full fine at coarse 31
+            PHASE_FULL: begin
+              if (input_side) found = 1'b1;
+              else begin
+                range_fail_d = 1'b1;
+                state_d      = ST_IDLE;
+              end
             end
-          end else if (sign_q == SIGN_INPUT && sample_sign == SIGN_INPUT && seen_tap_q) begin
+
+            // Step through the coarse codes
+            PHASE_SCAN: begin
+              if (input_side && seen_tap_q) begin
+                found      = 1'b1;
+                found_code = coarse_q - 5'd1;
+              end else if (coarse_q == 5'd0 && at_edge) begin
+                // Probe the direction of a count that is neither tap leading nor 0
+                phase_d     = PHASE_PROBE;
+                probe_sum_d = sample_sum;
+                fine_d      = PROBE_FINE;
+              end else begin
+                if (sign_q == sample_sign && sample_sign != SIGN_NONE)
+                  seen_tap_d = sample_sign == SIGN_TAP;
+                if (coarse_q != 5'd31) coarse_d = coarse_q + 5'd1;
+                else if (seen_tap_d) begin
+                  phase_d = PHASE_FULL;
+                  fine_d  = 6'(FINE_FULL);
+                end else begin
+                  range_fail_d = 1'b1;
+                  state_d      = ST_IDLE;
+                end
+              end
+            end
+
+            // Full fine one code below reads input leading when the lock lies in both codes
+            // Otherwise the lock lies in the upper part of the code found, so tracking
+            // starts there at full fine.
+            PHASE_PAIR: begin
+              if (input_side) begin
+                phase_d = PHASE_BELOW;
+                low_d   = 6'd0;
+                high_d  = 6'(FINE_FULL);
+                fine_d  = 6'(FINE_FULL / 2);
+              end else begin
+                coarse_d    = found_q;
+                search_done = 1'b1;
+              end
+            end
+
+            // Bisect fine for the first input-leading code below the code found
+            PHASE_BELOW: begin
+              low_d  = low_next;
+              high_d = high_next;
+              fine_d = (low_next + high_next) >> 1;
+              if (high_next - low_next <= 6'd1) begin
+                upper_d      = high_next;
+                phase_d      = PHASE_ABOVE;
+                low_d        = 6'd0;
+                high_d       = 6'(FINE_FULL);
+                coarse_d     = found_q;
+                fine_d       = fine_q;
+                relay_d      = 1'b1;
+                relay_fine_d = 6'(FINE_FULL / 2);
+              end
+            end
+
+            // Bisect fine at the code found, and take the coarse step as the difference
+            PHASE_ABOVE: begin
+              low_d  = low_next;
+              high_d = high_next;
+              fine_d = (low_next + high_next) >> 1;
+              if (high_next - low_next <= 6'd1) begin
+                fine_d      = high_next;
+                search_done = 1'b1;
+                if (high_next < upper_q && step_found >= STEP_MIN && step_found <= STEP_MAX)
+                  step_d = step_found;
+              end
+            end
+
+            default: phase_d = PHASE_SCAN;
+          endcase
+        end
+
+        // Measure the coarse step one code below the code found, if there is one
+        if (found) begin
+          found_d = found_code;
+          if (found_code == 5'd0) begin
+            coarse_d    = found_code;
             search_done = 1'b1;
-            coarse_d    = coarse_q - 5'd1;
-          end else if (coarse_q == 5'd0 && at_edge) begin
-            // Probe the direction of a count that is neither tap leading nor 0
-            probe_d     = 1'b1;
-            probe_sum_d = sample_sum;
-            fine_d      = PROBE_FINE;
           end else begin
-            if (sign_q == sample_sign && sample_sign != SIGN_NONE)
-              seen_tap_d = sample_sign == SIGN_TAP;
-            if (coarse_q != 5'd31) coarse_d = coarse_q + 5'd1;
-            else if (seen_tap_d) begin
-              full_test_d = 1'b1;
-              fine_d      = 6'(FINE_FULL);
-            end else begin
-              search_fail_d = 1'b1;
-              state_d       = ST_IDLE;
+            phase_d  = PHASE_PAIR;
+            coarse_d = found_code - 5'd1;
+            if (fine_q != 6'(FINE_FULL)) begin
+              relay_d      = 1'b1;
+              relay_fine_d = 6'(FINE_FULL);
             end
           end
         end
@@ -343,6 +460,7 @@ module dll_ctrl
         if (locked_q && $countones(outside_d) >= OUTSIDE_LIMIT) begin
           locked_d   = 1'b0;
           lock_run_d = 5'd0;
+          if (armed_q) loss_d = 1'b1;
         end
 
         // Drop lock on any slew
@@ -351,12 +469,25 @@ module dll_ctrl
           lock_run_d = 5'd0;
         end
 
-        // Detect loss of lock
+        // Detect loss of lock once the first lock has been seen
         if (|saturated) sat_run_d = (sat_run_q == 4'(LOSS_RUN)) ? sat_run_q : sat_run_q + 4'd1;
         if (range_end || (|saturated && sat_run_q >= 4'(LOSS_RUN - 1))) begin
           locked_d   = 1'b0;
-          loss_d     = 1'b1;
           lock_run_d = 5'd0;
+          if (armed_q) loss_d = 1'b1;
+        end
+
+        // Fail the range on counts at coarse 0 and fine 0 that ask for a shorter line
+        // Past one period the line cannot be shortened, and locking one period
+        // further on would put it at two periods.
+        if (bottom_q && error <= -10'sd16) begin
+          range_run_d = range_run_q + 2'd1;
+          if (range_run_q + 2'd1 >= 2'(RANGE_RUN)) begin
+            range_fail_d = 1'b1;
+            state_d      = ST_IDLE;
+            locked_d     = 1'b0;
+            lock_run_d   = 5'd0;
+          end
         end
 
         // Requalify lock on a new zero point
@@ -387,6 +518,7 @@ module dll_ctrl
           acc_d          = ACC_START;
           lock_run_d     = 5'd0;
           short_window_d = 1'b1;
+          gear_d         = 1'b1;
         end
       end
 
@@ -403,6 +535,16 @@ module dll_ctrl
       locked_d   = 1'b0;
       lock_run_d = 5'd0;
       timer_d    = 6'd0;
+      armed_d    = 1'b0;
+      gear_d     = 1'b0;
+      relay_d    = 1'b0;
+    end
+
+    // Arm loss of lock at the first lock, which also clears its flag and ends the wake gear
+    if (locked_d && !locked_q) begin
+      armed_d = 1'b1;
+      gear_d  = 1'b0;
+      loss_d  = 1'b0;
     end
 
     // Apply register writes
@@ -414,7 +556,7 @@ module dll_ctrl
         locked_d = 1'b0;
       end
     end
-    if (write_status) loss_d = 1'b0;
+    if (write_status || read_status) loss_d = 1'b0;
     if ((write_coarse || write_fine) && (state_q == ST_IDLE || state_q == ST_MANUAL)) begin
       if (write_coarse) coarse_d = 5'(reg_wdata);
       if (write_fine)   fine_d = (reg_wdata > 8'(FINE_FULL)) ? 6'(FINE_FULL) : 6'(reg_wdata);
@@ -430,11 +572,14 @@ module dll_ctrl
       locked_d       = 1'b0;
       lock_run_d     = 5'd0;
       short_window_d = 1'b0;
+      armed_d        = 1'b0;
+      gear_d         = 1'b0;
+      relay_d        = 1'b0;
       if (write_ctrl) begin
-        loss_d        = 1'b0;
-        cal_done_d    = 1'b0;
-        cal_fail_d    = 1'b0;
-        search_fail_d = 1'b0;
+        loss_d       = 1'b0;
+        cal_done_d   = 1'b0;
+        cal_fail_d   = 1'b0;
+        range_fail_d = 1'b0;
       end
       if (start_manual) begin
         state_d = ST_MANUAL;
@@ -459,7 +604,7 @@ module dll_ctrl
     // Read back
     case (reg_addr)
       ADDR_CTRL:    rdata_d = {4'b0, ctrl_q};
-      ADDR_STATUS:  rdata_d = {state_q, search_fail_q, cal_fail_q, cal_done_q, loss_q, locked};
+      ADDR_STATUS:  rdata_d = {state_q, range_fail_q, cal_fail_q, cal_done_q, loss_q, locked};
       ADDR_COARSE:  rdata_d = {3'b0, coarse_q};
       ADDR_FINE:    rdata_d = {2'b0, fine_q};
       ADDR_ZERO:    rdata_d = zero_q;
@@ -491,18 +636,27 @@ module dll_ctrl
       outside_q      <= '0;
       sign_q         <= SIGN_NONE;
       seen_tap_q     <= 1'b0;
-      probe_q        <= 1'b0;
+      phase_q        <= PHASE_SCAN;
       first_sample_q <= 5'd0;
       probe_sum_q    <= 6'd0;
-      full_test_q    <= 1'b0;
+      found_q        <= 5'd0;
+      low_q          <= 6'd0;
+      high_q         <= 6'd0;
+      upper_q        <= 6'd0;
+      relay_q        <= 1'b0;
+      relay_fine_q   <= 6'd0;
       short_window_q <= 1'b0;
       lock_seen_q    <= 1'b0;
+      armed_q        <= 1'b0;
+      gear_q         <= 1'b0;
+      bottom_q       <= 1'b0;
+      range_run_q    <= 2'd0;
       discard_q      <= 1'b0;
       locked_q       <= 1'b0;
       loss_q         <= 1'b0;
       cal_done_q     <= 1'b0;
       cal_fail_q     <= 1'b0;
-      search_fail_q  <= 1'b0;
+      range_fail_q   <= 1'b0;
       line_en_q      <= 1'b0;
       cal_q          <= 1'b0;
       rdata_q        <= 8'h00;
@@ -526,18 +680,27 @@ module dll_ctrl
       outside_q      <= locked_d && state_d == ST_TRACK ? outside_d : '0;
       sign_q         <= sign_d;
       seen_tap_q     <= seen_tap_d;
-      probe_q        <= probe_d;
+      phase_q        <= phase_d;
       first_sample_q <= first_sample_d;
       probe_sum_q    <= probe_sum_d;
-      full_test_q    <= full_test_d;
+      found_q        <= found_d;
+      low_q          <= low_d;
+      high_q         <= high_d;
+      upper_q        <= upper_d;
+      relay_q        <= relay_d;
+      relay_fine_q   <= relay_fine_d;
       short_window_q <= short_window_d;
       lock_seen_q    <= lock_seen_d;
+      armed_q        <= armed_d;
+      gear_q         <= gear_d;
+      bottom_q       <= coarse_q == 5'd0 && fine_q == 6'd0;
+      range_run_q    <= state_d == ST_TRACK ? range_run_d : 2'd0;
       discard_q      <= discard_d;
       locked_q       <= locked_d;
       loss_q         <= loss_d;
       cal_done_q     <= cal_done_d;
       cal_fail_q     <= cal_fail_d;
-      search_fail_q  <= search_fail_d;
+      range_fail_q   <= range_fail_d;
       line_en_q      <= state_d != ST_IDLE && state_d != ST_STANDBY;
       cal_q          <= state_d == ST_CAL;
       rdata_q        <= rdata_d;

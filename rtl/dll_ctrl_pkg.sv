@@ -21,21 +21,27 @@ package dll_ctrl_pkg;
   // Reset values
   // GAIN holds shift 5, which keeps the closed-loop bandwidth well under 30 MHz
   // at every corner with one fine unit moving the count by up to 5. STEP is the
-  // line's mean coarse step, 20.6 to 21.2 fine units over the corners.
+  // line's mean carry, 20.5 to 21.3 fine units over the corners.
   localparam logic [3:0] CTRL_RESET    = 4'h0;
   localparam logic [7:0] ZERO_RESET    = 8'h80;
   localparam logic [7:0] GAIN_RESET    = 8'h45;
   localparam logic [7:0] LOCKWIN_RESET = 8'h6f;
-  localparam logic [5:0] STEP_RESET    = 6'd20;
+  localparam logic [5:0] STEP_RESET    = 6'd21;
 
   // Sequencer timing in updates
   localparam int FINE_FULL     = 32;
   localparam int FILL_UPDATES  = 4;
   localparam int CAL_SETTLE    = 4;
   localparam int CAL_SAMPLES   = 32;
-  localparam int BLANK_UPDATES = 4;
+  localparam int BLANK_UPDATES = 2;
   localparam int RELOCK_HOLD   = 4;
   localparam int LOSS_RUN      = 8;
+
+  // Tracking after a wake runs this much faster than GAIN until it locks
+  localparam logic [2:0] WAKE_GEAR = 3'd2;
+
+  // Counts in a row, sampled at coarse 0 and fine 0, that ask for a shorter line before the range fails
+  localparam int RANGE_RUN     = 2;
 
   // Drop lock on this many counts outside the window in the last OUTSIDE_SPAN updates
   localparam int OUTSIDE_SPAN  = 8;
@@ -43,6 +49,12 @@ package dll_ctrl_pkg;
 
   // Coarse search sign threshold
   localparam logic [4:0] SEARCH_MID = 5'd8;
+
+  // Accepted coarse step measurement in fine units
+  // The fine range covers at least 1.25 coarse steps, so a real carry is at most
+  // 25 units, and a result under half of that comes from a misread sample.
+  localparam logic [5:0] STEP_MIN = 6'd12;
+  localparam logic [5:0] STEP_MAX = 6'd25;
 
   // Fine code of the search's direction probe at coarse 0
   // Half of full fine (8 to 23 ps over the corners) stays inside the
@@ -67,6 +79,15 @@ package dll_ctrl_pkg;
     ST_BLANK   = 3'd6,
     ST_MANUAL  = 3'd7
   } state_t;
+
+  typedef enum logic [2:0] {
+    PHASE_SCAN  = 3'd0,
+    PHASE_PROBE = 3'd1,
+    PHASE_FULL  = 3'd2,
+    PHASE_PAIR  = 3'd3,
+    PHASE_BELOW = 3'd4,
+    PHASE_ABOVE = 3'd5
+  } phase_t;
 
   typedef enum logic [1:0] {
     SIGN_NONE  = 2'd0,
