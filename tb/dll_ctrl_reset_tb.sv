@@ -12,6 +12,7 @@ module dll_ctrl_reset_tb;
   logic [3:0]  reg_addr;
   logic [7:0]  reg_wdata;
   logic        reg_we;
+  logic        reg_re;
   logic [4:0]  coarse;
   logic [31:0] fine;
   logic        line_en;
@@ -48,6 +49,7 @@ module dll_ctrl_reset_tb;
     reg_addr  = 'x;
     reg_wdata = 'x;
     reg_we    = 1'bx;
+    reg_re    = 1'bx;
   endtask
 
   task automatic inputs_idle();
@@ -56,6 +58,7 @@ module dll_ctrl_reset_tb;
     reg_addr  = ADDR_STATUS;
     reg_wdata = 8'h00;
     reg_we    = 1'b0;
+    reg_re    = 1'b0;
   endtask
 
   // One ck_div cycle of 2 ns, rising edge first

@@ -17,6 +17,7 @@ module dll_ctrl_tb;
   logic [3:0]  reg_addr = 4'h0;
   logic [7:0]  reg_wdata = 8'h00;
   logic        reg_we = 1'b0;
+  logic        reg_re = 1'b0;
   logic [7:0]  reg_rdata;
 
   dll_ctrl dut (.*);
@@ -25,12 +26,13 @@ module dll_ctrl_tb;
   logic [15:0] hand_pd;
 
   dll_loop_model model (
-    .ck_div  (ck_div),
-    .coarse  (coarse),
-    .fine    (fine),
-    .line_en (line_en),
-    .cal     (cal),
-    .pd      (hand_pd)
+    .ck_div     (ck_div),
+    .coarse     (coarse),
+    .fine       (fine),
+    .line_en    (line_en),
+    .cal        (cal),
+    .step_units (dut.step_q),
+    .pd         (hand_pd)
   );
 
   // Line and detector fitted to one corner
@@ -124,8 +126,10 @@ module dll_ctrl_tb;
   task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
     @(negedge ck_div);
     reg_addr = addr;
+    reg_re   = 1'b1;
     @(negedge ck_div);
-    data = reg_rdata;
+    reg_re = 1'b0;
+    data   = reg_rdata;
   endtask
 
   function automatic int units();
@@ -143,6 +147,22 @@ module dll_ctrl_tb;
 
   function automatic real fine_unit_ps();
     return use_fit ? line.fine_unit_ps : model.fine_unit_ps;
+  endfunction
+
+  // Delay of any code, and the mean fine unit of one coarse code
+  function automatic real delay_at(input int coarse_code, input int units);
+    if (use_fit) return line.code_delay(5'(coarse_code), units);
+    return model.delay0_ps + coarse_code * model.coarse_step_ps + units * model.fine_unit_ps;
+  endfunction
+
+  function automatic real unit_at(input int coarse_code);
+    return (delay_at(coarse_code, 32) - delay_at(coarse_code, 0)) / 32.0;
+  endfunction
+
+  // Carry from one coarse code down to the next in units of the lower code, rounded
+  function automatic int carry_units(input int coarse_code);
+    if (coarse_code < 1) coarse_code = 1;
+    return $rtoi((delay_at(coarse_code, 0) - delay_at(coarse_code - 1, 0)) / unit_at(coarse_code - 1) + 0.5);
   endfunction
 
   function automatic int sampled_count();
@@ -206,6 +226,7 @@ module dll_ctrl_tb;
     int  code_change;
     int  bound;
     real delay_now_ps;
+    real miss;
     if ((^{coarse, fine}) === 1'bx || (^dut.fine_q) === 1'bx) begin
       have_last = 1'b0;
     end else begin
@@ -228,18 +249,29 @@ module dll_ctrl_tb;
         if (code_change > bound || code_change < -bound)
           code_error($sformatf("step of %0d units from coarse %0d fine %0d, at most %0d allowed",
                                code_change, last_coarse, last_units, bound));
-        if (coarse_change != 0 && (code_change == 0 || (code_change > 0) != (coarse_change > 0)))
-          code_error($sformatf("handover from coarse %0d fine %0d against the step", last_coarse, last_units));
         if ((code_change > 0 && delay_now_ps <= last_delay_ps) ||
             (code_change < 0 && delay_now_ps >= last_delay_ps))
           code_error($sformatf("step of %0d units from coarse %0d fine %0d moved the delay by %.2f ps",
                                code_change, last_coarse, last_units, delay_now_ps - last_delay_ps));
+
+        // A handover must move the line the commanded way, within 2 units of the lower code
+        if (coarse_change != 0) begin
+          miss = (delay_now_ps - last_delay_ps) / unit_at(coarse_change > 0 ? last_coarse : int'(coarse))
+                 - code_change;
+          if (code_change == 0 || miss > 2.0 || miss < -2.0)
+            code_error($sformatf("handover of %0d units from coarse %0d fine %0d to coarse %0d fine %0d with STEP %0d moved the line %.2f units off",
+                                 code_change, last_coarse, last_units, coarse, units_now, last_step, miss));
+        end
       end
 
       // Search steps
+      // The search moves coarse by at most two codes, and never coarse and fine in opposite directions.
       if (have_last && last_state == ST_SEARCH && dut.state_q == ST_SEARCH) begin
-        if (int'(coarse) < last_coarse || int'(coarse) > last_coarse + 1 ||
-            (int'(coarse) == last_coarse && delay_now_ps < last_delay_ps))
+        coarse_change = int'(coarse) - last_coarse;
+        fine_change   = units_now - last_units;
+        if (coarse_change < -2 || coarse_change > 2 || coarse_change * fine_change < 0 ||
+            (coarse_change != 0 && (coarse_change > 0) != (delay_now_ps > last_delay_ps)) ||
+            (coarse_change == 0 && fine_change != 0 && (fine_change > 0) != (delay_now_ps > last_delay_ps)))
           code_error($sformatf("search stepped from coarse %0d fine %0d to coarse %0d fine %0d",
                                last_coarse, last_units, coarse, units_now));
       end
@@ -247,7 +279,7 @@ module dll_ctrl_tb;
       have_last     = 1'b1;
       last_coarse   = int'(coarse);
       last_units    = units_now;
-      last_shift    = int'(dut.gain_q[2:0]);
+      last_shift    = int'(dut.shift);
       last_slew     = dut.gain_q[7:4] == 4'd0 ? 1 : int'(dut.gain_q[7:4]);
       last_step     = int'(dut.step_q);
       last_delay_ps = delay_now_ps;
@@ -273,6 +305,8 @@ module dll_ctrl_tb;
     model.drift_ps       = 0.0;
     model.path_skew_ps   = 0.0;
     model.forced_count   = -1;
+    model.have_last      = 1'b0;
+    model.in_use         = 1'b1;
     model.draw(seed);
     use_fit              = 1'b0;
     fit_period_ps        = period_ps;
@@ -283,6 +317,8 @@ module dll_ctrl_tb;
     updates(3);
   endtask
 
+  // Track-only start from written codes
+  // As the loop bench does, STEP is written with the line's carry into the start code.
   task automatic track_from(input int coarse_code, input int fine_code,
                             input logic [7:0] zero = 8'h80, input logic [7:0] gain = GAIN_RESET,
                             input logic [7:0] lockwin = 8'h6f);
@@ -291,6 +327,7 @@ module dll_ctrl_tb;
     write_reg(ADDR_ZERO, zero);
     write_reg(ADDR_GAIN, gain);
     write_reg(ADDR_LOCKWIN, lockwin);
+    write_reg(ADDR_STEP, 8'(carry_units(coarse_code)));
     write_reg(ADDR_CTRL, 8'h05);
   endtask
 
@@ -462,7 +499,8 @@ module dll_ctrl_tb;
   // Drive pd from one corner's fitted line and detector
   task automatic use_corner(input string corner, output bit ok);
     load_fit(corner, ok);
-    use_fit = ok;
+    use_fit      = ok;
+    model.in_use = !ok;
   endtask
 
   // Cases
@@ -487,7 +525,7 @@ module dll_ctrl_tb;
 
   task automatic case_registers();
     logic [7:0] data;
-    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h45, 8'h6f, 8'h14};
+    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h45, 8'h6f, 8'h15};
     begin_case("register reset values and writes");
     restart(250.0);
     for (int addr = 0; addr < 8; addr++) begin
@@ -615,36 +653,61 @@ module dll_ctrl_tb;
 
   task automatic case_handover();
     logic [7:0] data;
+    int waited;
     begin_case("coarse handover at both ends of fine");
     restart(250.0);
     forced_track(10, 30, 9, 8'h40);
     updates(2);
     expect_codes(10, 32, "rising to full fine");
     updates(1);
-    expect_codes(11, 13, "handover up");
+    expect_codes(11, 33 - int'(dut.step_q), "handover up");
     restart(250.0);
     forced_track(10, 2, 7, 8'h40);
     updates(2);
     expect_codes(10, 0, "falling to fine 0");
     updates(1);
-    expect_codes(9, 19, "handover down");
+    expect_codes(9, int'(dut.step_q) - 1, "handover down");
+
+    // Saturate at coarse 31 before and after the first lock
     restart(250.0);
     forced_track(31, 31, 9, 8'h40);
     updates(3);
     expect_codes(31, 32, "rising at coarse 31");
+    updates(20);
     read_reg(ADDR_STATUS, data);
-    check(data[1], "no loss of lock at the top of the range");
+    check(!data[1] && !data[0], "loss of lock or lock at the top of the range before the first lock");
+    restart(250.0);
+    forced_track(31, 28, 8, 8'h40);
+    wait_lock(20, waited);
+    check(locked, "no lock at coarse 31 fine 28");
+    model.forced_count = 9;
+    updates(8);
+    expect_codes(31, 32, "rising at coarse 31 after the lock");
+    read_reg(ADDR_STATUS, data);
+    check(data[1] && !data[0], "no loss of lock at the top of the range after the lock");
     end_case();
   endtask
 
   task automatic case_loss();
     int waited;
     logic [7:0] data;
-    begin_case("lock falls on a slew, loss of lock on 8 saturated counts");
+    begin_case("loss of lock armed at the first lock, set by 8 saturated counts, cleared by a read, a write or a lock");
     restart(250.0);
+
+    // Saturate before the first lock
+    model.forced_count = 0;
     track_from(9, 10);
+    updates(16);
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "loss of lock set before the first lock");
+    model.forced_count = -1;
     wait_lock(100, waited);
     check(locked, "no lock before the test");
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "loss of lock set by the slews before the first lock");
+
+    // Saturate after it, forcing just after an edge
+    updates(1);
     model.forced_count = 0;
     updates(2);
     check(locked, "lock lost before the first slew");
@@ -654,14 +717,22 @@ module dll_ctrl_tb;
     updates(5);
     check(!dut.loss_q, "loss of lock flagged before 8 saturated counts");
     updates(1);
+    check(dut.loss_q, "no loss of lock after 8 saturated counts");
     read_reg(ADDR_STATUS, data);
     check(data[1] && !data[0], "STATUS does not show loss of lock after 8 saturated counts");
+    check(!dut.loss_q, "reading STATUS did not clear loss of lock");
+
+    // Set it again, then clear by a write and by the next lock
+    updates(8);
+    check(dut.loss_q, "no loss of lock after 8 more saturated counts");
+    write_reg(ADDR_STATUS, 8'h00);
+    check(!dut.loss_q, "STATUS write did not clear loss of lock");
+    updates(8);
+    check(dut.loss_q, "no loss of lock after 8 more saturated counts");
     model.forced_count = -1;
     wait_lock(100, waited);
     check(locked, "no relock after the saturated counts");
-    write_reg(ADDR_STATUS, 8'h00);
-    read_reg(ADDR_STATUS, data);
-    check(!data[1], "STATUS write did not clear loss of lock");
+    check(!dut.loss_q, "the next lock did not clear loss of lock");
     end_case();
   endtask
 
@@ -676,7 +747,7 @@ module dll_ctrl_tb;
   task automatic case_window_outliers();
     int waited;
     logic [7:0] data;
-    begin_case("counts outside the window, 2 in 8 updates keep lock, 3 drop it");
+    begin_case("counts outside the window, 2 in 8 updates keep lock, 3 drop it and set loss of lock");
     restart(250.0);
     track_from(9, 10);
     wait_lock(100, waited);
@@ -693,7 +764,7 @@ module dll_ctrl_tb;
     outlier(1);
     check(!locked, "lock kept on 3 outliers in the last 8 updates");
     read_reg(ADDR_STATUS, data);
-    check(!data[1], "outliers set the loss-of-lock flag");
+    check(data[1], "3 outliers in the last 8 updates did not set loss of lock");
     wait_lock(40, waited);
     $display("  lock qualified again %0d updates later", waited);
     check(locked, "no lock after the outliers");
@@ -777,8 +848,9 @@ module dll_ctrl_tb;
 
   // Cold start from the search through calibration to lock
   task automatic case_cold(input string name, input real period_ps, input real delay0_ps,
-                           input int stop_code, input real offset_ps = 0.0,
-                           input real spread_ps = 1.0, input real path_skew_ps = 0.0);
+                           input int stop_code, input int step_units = int'(STEP_RESET),
+                           input real offset_ps = 0.0, input real spread_ps = 1.0,
+                           input real path_skew_ps = 0.0);
     int waited;
     int search_updates;
     int total;
@@ -792,8 +864,10 @@ module dll_ctrl_tb;
 
     // Search
     wait_state(ST_CAL, 300, search_updates);
-    $display("  search stopped at coarse %0d fine %0d after %0d updates", coarse, units(), search_updates);
+    $display("  search stopped at coarse %0d fine %0d after %0d updates, STEP %0d", coarse, units(),
+             search_updates, dut.step_q);
     check(coarse == 5'(stop_code), $sformatf("search stopped at coarse %0d, expected %0d", coarse, stop_code));
+    check(dut.step_q == 6'(step_units), $sformatf("STEP %0d, expected %0d", dut.step_q, step_units));
 
     // Calibration at the code found
     zero_found = model.count_of(1'b1);
@@ -809,10 +883,11 @@ module dll_ctrl_tb;
     total += waited;
     $display("  cold lock after %0d updates (%.0f ns) at coarse %0d fine %0d",
              total, total * 8.0 * period_ps / 1000.0, coarse, units());
-    read_reg(ADDR_STATUS, data);
     check(locked, "no cold lock within 312 updates");
-    check(data[2], "calibration done not flagged");
     hold_lock(32, 0.0, 0.5);
+    read_reg(ADDR_STATUS, data);
+    check(data[2], "calibration done not flagged");
+    check(!data[1], "loss of lock set by a clean cold start");
     end_case();
   endtask
 
@@ -957,8 +1032,8 @@ module dll_ctrl_tb;
     end
     write_reg(ADDR_CTRL, 8'h03);
     wait_state(ST_CAL, 300, search_updates);
-    $display("  search stopped at coarse %0d fine %0d after %0d updates, delay(0,0) %.1f ps",
-             coarse, units(), search_updates, line.code_delay(5'd0, 0));
+    $display("  search stopped at coarse %0d fine %0d after %0d updates, delay(0,0) %.1f ps, STEP %0d against a carry of %0d",
+             coarse, units(), search_updates, line.code_delay(5'd0, 0), dut.step_q, carry_units(coarse));
     wait_lock(312 - search_updates, waited);
     waited += search_updates;
     read_reg(ADDR_STATUS, data);
@@ -966,8 +1041,11 @@ module dll_ctrl_tb;
              waited, waited * 8.0 * period_ps / 1000.0, coarse, units(), phase_error_ps());
     check(locked, "no cold lock within 312 updates");
     check(data[2], "calibration done not flagged");
+    check(!data[1], "loss of lock set before the first lock");
     check(distance_ps(target_ps()) < 2.0, $sformatf("locked %.2f ps from one period", phase_error_ps()));
     hold_lock(32, target_ps(), fine_unit_ps());
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "loss of lock set by a clean cold start");
     end_case();
   endtask
 
@@ -1014,20 +1092,23 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
-  // Start a line just past one period, which reads as a line under half a period
-  // A fitted line is moved by its drift, so that delay(0,0) takes the value asked for.
-  task automatic case_two_periods(input string corner, input real delay0_ps);
+  // Start a line at or just past one period at 4 GHz
+  // A fitted line is moved by its drift, so that delay(0,0) takes the value asked for. The case passes on
+  // a range failure with the line gated and no lock, or on a steady lock within one fine unit of the target.
+  task automatic case_two_periods(input string corner, input real delay0_ps, input int seed = 1);
     int ever_locked = 0;
     int tracked = 0;
     int waited = 0;
     int first_count = -1;
     int probe_count = -1;
-    string label = "hand-set line";
+    string label;
     bit fitted;
     logic [7:0] data;
     if (corner != "") label = {corner, " fit"};
-    begin_case($sformatf("%s, cold start at 4.0 GHz, delay(0,0) %.1f ps past one period", label, delay0_ps));
-    restart(250.0, delay0_ps);
+    else if (seed == 1) label = "hand-set line";
+    else label = $sformatf("hand-set line, seed %0d", seed);
+    begin_case($sformatf("%s, cold start at 4.0 GHz, delay(0,0) %.1f ps", label, delay0_ps));
+    restart(250.0, delay0_ps, 0.0, seed);
     if (corner != "") begin
       use_corner(corner, fitted);
       if (!fitted) begin
@@ -1042,8 +1123,8 @@ module dll_ctrl_tb;
       updates(1);
       waited++;
       if (dut.state_q == ST_SEARCH && dut.timer_q == 6'd3 && coarse == 5'd0) begin
-        if (dut.probe_q) probe_count = dut.count;
-        else first_count = dut.count;
+        if (dut.phase_q == PHASE_PROBE) probe_count = dut.count;
+        else if (dut.phase_q == PHASE_SCAN) first_count = dut.count;
       end
       ever_locked += locked;
       tracked     += dut.state_q == ST_TRACK;
@@ -1052,11 +1133,66 @@ module dll_ctrl_tb;
     read_reg(ADDR_STATUS, data);
     if (probe_count < 0) $display("  coarse 0 counts %0d, no probe", first_count);
     else $display("  coarse 0 counts %0d at fine 0 and %0d at fine %0d", first_count, probe_count, PROBE_FINE);
-    $display("  after %0d updates: state %0d, coarse %0d fine %0d, locked in %0d updates",
-             waited, dut.state_q, coarse, units(), ever_locked);
-    check(data[4], "search failure not flagged");
-    check(ever_locked == 0 && tracked == 0, $sformatf("tracked %0d and locked %0d updates", tracked, ever_locked));
-    check(!line_en, "line left enabled after the search failure");
+    $display("  after %0d updates: state %0d, coarse %0d fine %0d, tracked %0d and locked in %0d updates, range failed %b",
+             waited, dut.state_q, coarse, units(), tracked, ever_locked, data[4]);
+    if (dut.state_q == ST_IDLE) begin
+      check(data[4], "stopped without a range failure");
+      check(ever_locked == 0, $sformatf("locked in %0d updates before the range failure", ever_locked));
+      check(!line_en, "line left enabled after the range failure");
+    end else begin
+      // The calibrated target of the hand-set line lies at one period
+      check(locked && !data[4], "neither a range failure nor a lock");
+      hold_lock(32, use_fit ? target_ps() : 0.0, fine_unit_ps());
+    end
+    end_case();
+  endtask
+
+  // Track at coarse 0 and fine 0 on a count that asks for a shorter line
+  task automatic case_range_track(input int forced, input bit fails);
+    int waited = 0;
+    logic [7:0] data;
+    begin_case($sformatf("track-only start at coarse 0 fine 0 with a count of %0d against ZERO 8.0", forced));
+    restart(250.0);
+    model.forced_count = forced;
+    track_from(0, 0);
+    while (waited < 40 && !(waited > 4 && dut.state_q == ST_IDLE)) begin
+      updates(1);
+      waited++;
+    end
+    read_reg(ADDR_STATUS, data);
+    $display("  after %0d updates: state %0d, coarse %0d fine %0d, range failed %b, locked %b",
+             waited, dut.state_q, coarse, units(), data[4], locked);
+    if (fails) begin
+      check(dut.state_q == ST_IDLE && data[4] && !line_en, "no range failure with the line gated");
+      check(waited <= 8, $sformatf("range failure after %0d updates", waited));
+    end else begin
+      check(dut.state_q == ST_TRACK && !data[4] && locked, "no steady lock at coarse 0 fine 0");
+    end
+    end_case();
+  endtask
+
+  // Lock at coarse 0, then drift past the bottom of the range
+  task automatic case_range_drift();
+    int waited = 0;
+    logic [7:0] data;
+    begin_case("lock at coarse 0, then 5 ps of drift past the bottom of the range");
+    restart(250.0, 248.2);
+    write_reg(ADDR_CTRL, 8'h03);
+    wait_state(ST_TRACK, 300, waited);
+    wait_lock(200, waited);
+    check(locked && coarse == 5'd0, $sformatf("no lock at coarse 0, coarse %0d", coarse));
+    $display("  locked at coarse %0d fine %0d", coarse, units());
+    model.drift_ps = 5.0;
+    waited = 0;
+    while (waited < 60 && dut.state_q != ST_IDLE) begin
+      updates(1);
+      waited++;
+    end
+    updates(1);
+    read_reg(ADDR_STATUS, data);
+    $display("  %0d updates after the drift: state %0d, coarse %0d fine %0d, STATUS %h", waited, dut.state_q,
+             coarse, units(), data);
+    check(dut.state_q == ST_IDLE && data[4] && !line_en, "no range failure with the line gated");
     end_case();
   endtask
 
@@ -1088,18 +1224,22 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
-  // Standby with drift, with the clock stopped part of the time
+  // Cold start, then standby with drift and the clock stopped part of the time
+  // The line starts so that the lock lies in two codes, and the search measures its carry of 24 units.
   task automatic case_standby(input real drift_ps);
     int waited;
     int total;
     int blanked = 0;
     logic [4:0] held_coarse;
     logic [31:0] held_fine;
+    logic [7:0] data;
     begin_case($sformatf("standby and relock after %.0f ps of drift", drift_ps));
-    restart(400.0, 140.2);
-    track_from(21, 8);
-    wait_lock(100, waited);
-    check(locked, "no lock before standby");
+    restart(400.0, 146.2);
+    write_reg(ADDR_CTRL, 8'h03);
+    wait_lock(312, waited);
+    check(locked, "no cold lock before standby");
+    check(dut.step_q == 6'd24, $sformatf("STEP %0d against the line's 24 units", dut.step_q));
+    updates(8);
     @(negedge ck_div) sleep = 1'b1;
     #1 check(!locked, "locked did not fall with sleep");
     for (int i = 0; i < 3 && line_en; i++) begin
@@ -1124,15 +1264,17 @@ module dll_ctrl_tb;
       updates(1);
       blanked++;
     end
-    check(blanked == 4, $sformatf("blanked %0d updates", blanked));
+    check(blanked == BLANK_UPDATES, $sformatf("blanked %0d updates", blanked));
     total += blanked;
     wait_lock(100 - total, waited);
     total += waited;
-    $display("  relocked %0d updates after release, coarse %0d -> %0d, fine %0d -> %0d",
-             total, held_coarse, coarse, $countones(held_fine), units());
+    $display("  relocked %0d updates (%.1f ns) after release, coarse %0d -> %0d, fine %0d -> %0d",
+             total, total * 3.2, held_coarse, coarse, $countones(held_fine), units());
     check(locked, "no relock within 100 updates");
-    check(total <= 37, $sformatf("relock took %0d updates, against 37", total));
-    hold_lock(16, model.median_threshold(), 0.5);
+    check(total <= 28, $sformatf("relock took %0d updates, against 28 (90 ns)", total));
+    hold_lock(16, 0.0, 0.5);
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "loss of lock set by a clean relock");
     end_case();
   endtask
 
@@ -1259,17 +1401,25 @@ module dll_ctrl_tb;
     case_gain_cycle("tt", 8'h22);
     case_cal_fail(10.0);
     case_cal_fail(-10.0);
-    case_cold("cold start at 4.0 GHz", 250.0, 140.2, 9);
-    case_cold("cold start at 2.5 GHz", 400.0, 140.2, 21);
+    case_cold("cold start at 4.0 GHz, lock in two codes, STEP measured", 250.0, 140.2, 9, 24);
+    case_cold("cold start at 2.5 GHz, lock in one code, STEP kept", 400.0, 140.2, 21);
     case_cold("cold start at 4.0 GHz, tap leading at code 0", 250.0, 240.2, 0);
-    case_cold("cold start at 4.0 GHz, detector path skew 1.6 ps at coarse 0", 250.0, 140.2, 9, 2.2, 2.0, 1.6);
+    case_cold("cold start at 4.0 GHz, detector path skew 1.6 ps at coarse 0", 250.0, 140.2, 9, 24, 2.2, 2.0, 1.6);
     foreach (corner_names[c]) begin
       case_cold_fit(corner_names[c], 250.0);
       case_cold_fit(corner_names[c], 400.0);
     end
     case_sweep_short();
-    for (int delay = 250; delay <= 252; delay++) case_two_periods("", real'(delay) + 0.2);
-    for (int delay = 250; delay <= 252; delay++) case_two_periods("ss", real'(delay) + 0.2);
+    foreach (corner_names[c])
+      for (int delay = 250; delay <= 252; delay++) case_two_periods(corner_names[c], real'(delay));
+    for (int delay = 250; delay <= 252; delay++) begin
+      case_two_periods("", real'(delay), 1);
+      case_two_periods("", real'(delay), 1103);
+    end
+    case_range_track(7, 1'b1);
+    case_range_track(0, 1'b1);
+    case_range_track(8, 1'b0);
+    case_range_drift();
     case_cold("cold start at 4.0 GHz, delay(0,0) 124.2 ps, input leading but unsaturated at code 0",
               250.0, 124.2, 10);
     case_sweep_long();

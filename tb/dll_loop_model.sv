@@ -8,6 +8,7 @@ module dll_loop_model (
   input  logic [31:0] fine,
   input  logic        line_en,
   input  logic        cal,
+  input  logic [5:0]  step_units,
   output logic [15:0] pd
 );
 
@@ -22,6 +23,9 @@ module dll_loop_model (
   real drift_ps       = 0.0;
   real path_skew_ps   = 0.0;
   int  forced_count   = -1;
+
+  // Check handovers against this line only while it drives pd
+  bit  in_use = 1'b1;
 
   real threshold_ps [16];
   real code_delay_ps;
@@ -87,14 +91,47 @@ module dll_loop_model (
   endfunction
 
   // Check the codes on every controller edge
+  // A handover moves coarse by one code and fine the other way. It must move the
+  // delay the way that the code moves, counting coarse as step_units, within 2 units.
+  // The edge reads the codes and STEP of the update before, as the controller does.
+  bit         have_last = 1'b0;
+  logic [4:0] last_coarse;
+  int         last_units;
+  int         last_step;
+  real        last_delay_ps;
+
   always @(posedge ck_div) begin
+    int  units;
+    int  coarse_move;
+    int  commanded;
+    real miss;
+
     // Reduce with XOR because $isunknown misreads concatenations over 32 bits in Icarus 13
-    if ((^{coarse, fine, line_en, cal}) === 1'bx) begin
+    if ((^{coarse, fine, line_en, cal, step_units}) === 1'bx) begin
       errors++;
+      have_last = 1'b0;
       $display("  model: unknown code at %0t ps", $time);
     end else if ((fine & (fine + 32'd1)) != 32'd0) begin
       errors++;
+      have_last = 1'b0;
       $display("  model: fine code %h is not a thermometer code", fine);
+    end else begin
+      units       = fine_units(fine);
+      coarse_move = int'(coarse) - int'(last_coarse);
+      if (in_use && have_last && (coarse_move == 1 || coarse_move == -1) && coarse_move * (units - last_units) < 0) begin
+        commanded = coarse_move * last_step + units - last_units;
+        miss      = (code_delay_ps - last_delay_ps) / fine_unit_ps - commanded;
+        if (commanded == 0 || miss > 2.0 || miss < -2.0) begin
+          errors++;
+          $display("  model: handover of %0d units from coarse %0d fine %0d to coarse %0d fine %0d moved the line %.2f units off",
+                   commanded, last_coarse, last_units, coarse, units, miss);
+        end
+      end
+      have_last     = 1'b1;
+      last_coarse   = coarse;
+      last_units    = units;
+      last_step     = int'(step_units);
+      last_delay_ps = code_delay_ps;
     end
   end
 
