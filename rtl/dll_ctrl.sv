@@ -61,6 +61,8 @@ module dll_ctrl
   logic [9:0]  cal_sum_q, cal_sum_d;
   logic [1:0]  sat_last_q, sat_last_d;
   logic [1:0]  slew_last_q, slew_last_d;
+  logic [2:0]  slew_run_q, slew_run_d;
+  logic        long_q, long_d;
   logic [3:0]  sat_run_q, sat_run_d;
   logic [4:0]  lock_run_q, lock_run_d;
   logic [OUTSIDE_SPAN-1:0] outside_q, outside_d, outside_next;
@@ -128,6 +130,8 @@ module dll_ctrl
     .acc            (acc_q),
     .saturated_last (sat_last_q),
     .slewed_last    (slew_last_q),
+    .long_slew      (slew_run_q >= 3'(SLEW_GROW)),
+    .long_last      (long_q),
     .error          (error),
     .saturated      (saturated),
     .slewed         (slewed),
@@ -218,6 +222,8 @@ module dll_ctrl
     cal_sum_d      = cal_sum_q;
     sat_last_d     = 2'b00;
     slew_last_d    = 2'b00;
+    slew_run_d     = 3'd0;
+    long_d         = 1'b0;
     sat_run_d      = 4'd0;
     lock_run_d     = lock_run_q;
     outside_d      = outside_q;
@@ -442,6 +448,10 @@ module dll_ctrl
         sat_last_d  = take_back ? 2'b00 : saturated;
         slew_last_d = slewed;
         discard_d   = take_back;
+        if (|slewed) begin
+          slew_run_d = (slew_run_q == 3'd7) ? slew_run_q : slew_run_q + 3'd1;
+          long_d     = slew_run_q >= 3'(SLEW_GROW);
+        end
 
         // Qualify lock
         if (in_window) begin
@@ -631,6 +641,8 @@ module dll_ctrl
       cal_sum_q      <= 10'd0;
       sat_last_q     <= 2'b00;
       slew_last_q    <= 2'b00;
+      slew_run_q     <= 3'd0;
+      long_q         <= 1'b0;
       sat_run_q      <= 4'd0;
       lock_run_q     <= 5'd0;
       outside_q      <= '0;
@@ -675,6 +687,8 @@ module dll_ctrl
       cal_sum_q      <= cal_sum_d;
       sat_last_q     <= state_d == ST_TRACK ? sat_last_d : 2'b00;
       slew_last_q    <= state_d == ST_TRACK ? slew_last_d : 2'b00;
+      slew_run_q     <= state_d == ST_TRACK ? slew_run_d : 3'd0;
+      long_q         <= state_d == ST_TRACK ? long_d : 1'b0;
       sat_run_q      <= state_d == ST_TRACK ? sat_run_d : 4'd0;
       lock_run_q     <= lock_run_d;
       outside_q      <= locked_d && state_d == ST_TRACK ? outside_d : '0;

@@ -37,6 +37,11 @@ package dll_ctrl_pkg;
   localparam int RELOCK_HOLD   = 4;
   localparam int LOSS_RUN      = 8;
 
+  // The slew step doubles after this many slews in a row
+  // Twice the reset step is 7.2, 11.5 and 4.1 ps at tt, ss and ff, under twice
+  // the detector's linear range, so the take-back still lands next to it.
+  localparam int SLEW_GROW = 4;
+
   // Tracking after a wake runs this much faster than GAIN until it locks
   localparam logic [2:0] WAKE_GEAR = 3'd2;
 

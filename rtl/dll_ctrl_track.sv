@@ -13,6 +13,8 @@ module dll_ctrl_track
   input  logic [4:0]        acc,
   input  logic [1:0]        saturated_last,
   input  logic [1:0]        slewed_last,
+  input  logic              long_slew,
+  input  logic              long_last,
   output logic signed [9:0] error,
   output logic [1:0]        saturated,
   output logic [1:0]        slewed,
@@ -59,9 +61,11 @@ module dll_ctrl_track
     take_back = |slewed_last && !(|(saturated & slewed_last));
     if (|slewed) begin
       delta    = (count == 5'd16) ? step : -step;
+      if (long_slew) delta = delta <<< 1;
       acc_next = acc;
     end else if (take_back) begin
       delta    = (slewed_last == 2'b10) ? -step : step;
+      if (long_last) delta = delta <<< 1;
       acc_next = ACC_START;
     end else begin
       delta = carry;

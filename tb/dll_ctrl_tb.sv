@@ -243,7 +243,7 @@ module dll_ctrl_tb;
         fine_change   = units_now - last_units;
         code_change   = coarse_change * last_step + fine_change;
         bound         = (16 >> last_shift) + 1;
-        if (last_slew > bound) bound = last_slew;
+        if (2 * last_slew > bound) bound = 2 * last_slew;
         if (coarse_change < -1 || coarse_change > 1)
           code_error($sformatf("coarse moved from %0d to %0d in one update", last_coarse, coarse));
         if (code_change > bound || code_change < -bound)
@@ -640,6 +640,26 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
+  task automatic case_slew_grow();
+    begin_case("slew doubles after 4 slews in a row and takes back the doubled step");
+    restart(250.0);
+    forced_track(10, 0, 16);
+    updates(1);
+    expect_codes(10, 1, "first saturated update");
+    for (int i = 1; i <= 4; i++) begin
+      updates(1);
+      expect_codes(10, 1 + 4 * i, $sformatf("slew %0d", i));
+    end
+    model.forced_count = 15;
+    updates(1);
+    expect_codes(10, 25, "fifth slew of 8 units, taken blind");
+    updates(1);
+    expect_codes(10, 17, "take-back of 8 units on the first count 15");
+    updates(1);
+    expect_codes(10, 17, "count of the taken-back code passed over");
+    end_case();
+  endtask
+
   task automatic case_slew_zero();
     begin_case("slew field 0 steps one unit");
     restart(250.0);
@@ -975,6 +995,9 @@ module dll_ctrl_tb;
     int dropped = 0;
     int moved = 0;
     int near = 0;
+    int start_coarse;
+    int start_fine;
+    int held_coarse;
     real sum_ps = 0.0;
     real mean_ps;
     bit fitted;
@@ -988,7 +1011,18 @@ module dll_ctrl_tb;
     for (int i = 0; i < 16; i++) near += detector.threshold_ps[i] > -1.0 && detector.threshold_ps[i] < 1.0;
     $display("  unit %.3f ps, %.1f counts/ps within 1 ps, lock code coarse %0d fine %0d",
              fine_unit_ps(), near / 2.0, fit_lock_coarse, fit_lock_fine);
-    track_from(fit_lock_coarse, fit_lock_fine + offset, 8'h80, GAIN_RESET, 8'h63);
+
+    // Start from the same delay one code over where the offset leaves the fine range
+    start_coarse = fit_lock_coarse;
+    start_fine   = fit_lock_fine + offset;
+    if (start_fine < 0 && start_coarse > 0) begin
+      start_fine += carry_units(start_coarse);
+      start_coarse--;
+    end else if (start_fine > 32 && start_coarse < 31) begin
+      start_fine -= carry_units(start_coarse + 1);
+      start_coarse++;
+    end
+    track_from(start_coarse, start_fine, 8'h80, GAIN_RESET, 8'h63);
     wait_state(ST_TRACK, 10, waited);
     $display("  start phase error %.2f ps", phase_error_ps());
     wait_lock(60, waited);
@@ -996,13 +1030,14 @@ module dll_ctrl_tb;
     check(locked, "no lock within 60 updates");
 
     // Hold lock with the code still
-    low  = units();
-    high = units();
+    low         = units();
+    high        = units();
+    held_coarse = coarse;
     for (int i = 0; i < 32; i++) begin
       updates(1);
       sum_ps += phase_error_ps();
       dropped += !locked;
-      moved += coarse != 5'(fit_lock_coarse);
+      moved += coarse != 5'(held_coarse);
       if (units() < low) low = units();
       if (units() > high) high = units();
     end
@@ -1389,6 +1424,7 @@ module dll_ctrl_tb;
     case_constant(-3);
     case_slew();
     case_slew_overshoot();
+    case_slew_grow();
     case_slew_zero();
     foreach (corner_names[c])
       foreach (start_offsets[o]) case_corner_start(corner_names[c], start_offsets[o]);
