@@ -16,26 +16,27 @@ The controller `dll_ctrl` closes the delay loop in logic. It runs on ck_div, one
 | cal | out | 1 ties both detector inputs to tap0 |
 | locked | out | lock flag, cleared at once by sleep |
 | reg_addr[3:0], reg_wdata[7:0], reg_we | in | register port, sampled on the rising edge of ck_div |
+| reg_re | in | read strobe, sampled with reg_addr on the rising edge of ck_div |
 | reg_rdata[7:0] | out | read data, valid one ck_div cycle after reg_addr |
 
-Every output comes from a flop with an asynchronous reset, except `locked`, which is also gated by the sleep catch flop. All outputs are known as soon as reset is asserted.
+Every output comes from a flop with an asynchronous reset, except `locked`, which is also gated by the sleep catch flop. All outputs are known as soon as reset is asserted. The read data follows reg_addr whether or not reg_re is high. The strobe only marks a read that has side effects, which at present is a read of STATUS. Tie reg_re low if the register master never clears flags by reading.
 
 ## Registers
 
 | Address | Register | Fields | Reset |
 |---|---|---|---|
 | 0x0 | CTRL | [0] enable, [1] calibrate, [2] track only, [3] manual | 0x00 |
-| 0x1 | STATUS | [0] locked, [1] loss of lock, [2] calibration done, [3] calibration failed, [4] search failed, [7:5] state | 0x00 |
+| 0x1 | STATUS | [0] locked, [1] loss of lock, [2] calibration done, [3] calibration failed, [4] range failed, [7:5] state | 0x00 |
 | 0x2 | COARSE | [4:0] coarse code | 0x00 |
 | 0x3 | FINE | [5:0] fine units, 0 to 32 | 0x00 |
 | 0x4 | ZERO | [7:0] zero point in counts, 4 fractional bits | 0x80 (8.0) |
 | 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x45 (shift 5, slew 4) |
 | 0x6 | LOCKWIN | [3:0] updates to hold, less one, [7:4] window in counts | 0x6F (16 updates, 6 counts) |
-| 0x7 | STEP | [5:0] coarse step in fine units | 0x14 (20) |
+| 0x7 | STEP | [5:0] coarse step in fine units, measured by the search | 0x15 (21) |
 
-A write to CTRL with enable set starts the sequence from the beginning, and a write with enable clear stops the loop and gates the line. STATUS is read-only, and any write to it clears the loss-of-lock flag. COARSE and FINE hold the live codes and accept writes only while the controller is idle or in manual mode. A FINE write above 32 is stored as 32. ZERO, GAIN, LOCKWIN and STEP can be written at any time. The state field reads 0 idle, 1 fill, 2 calibrate, 3 search, 4 track, 5 standby, 6 blank and 7 manual.
+A write to CTRL with enable set starts the sequence from the beginning, and a write with enable clear stops the loop and gates the line. STATUS is read-only. A write to it, a read of it with reg_re high, and the next lock each clear the loss-of-lock flag. Range failed is set when the search finds no code that holds one period, and when tracking at coarse 0 and fine 0 asks for a shorter line (see Range failure). COARSE and FINE hold the live codes and accept writes only while the controller is idle or in manual mode. A FINE write above 32 is stored as 32. ZERO, GAIN, LOCKWIN and STEP can be written at any time, and the search overwrites STEP when it measures the coarse step. The state field reads 0 idle, 1 fill, 2 calibrate, 3 search (the step measurement included), 4 track, 5 standby, 6 blank and 7 manual.
 
-The GAIN shift of 5 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 4 units keeps one step under twice the detector's linear range at every corner, which the take-back of the blind step needs (3.3, 5.5 and 1.9 ps at tt, ss and ff against 4.6, 10.6 and 3.6 ps), and it relocks the ff corner after its 40 C drift within the specification's 120 ns. With 2 units the model relocked at ff in 126.4 ns on the fit of the binary coarse bank, against 100.8 ns with 4 (model figures on the line and arbiter fits of that bank's development runs). The STEP value of 20 lies just below the mean coarse step that the line bench measured over the coarse range, which is 21.0, 20.6 and 21.2 fine units at tt, ss and ff (development runs of the line bench on the circuits of commit 4ca62ff, schematic).
+The GAIN shift of 5 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 4 units keeps one step under twice the detector's linear range at every corner, which the take-back of the blind step needs (3.6, 5.7 and 2.0 ps at tt, ss and ff against 5.0, 9.0 and 4.0 ps on the recorded fits of the clean-clone sign-off run of commit 264969c). After four slews in a row the step doubles, and 8 units (7.2, 11.5 and 4.1 ps) still lies under twice the linear range. The STEP reset value of 21 is the mean carry that the line bench of that run measured, 20.9, 20.6 and 21.3 fine units at tt, ss and ff, each carry in the fine unit of its own code. Every carry of that run lies within 18.8 to 22.7 units.
 
 ## Operation
 
@@ -52,15 +53,23 @@ The fill enables the line and waits 4 updates. A cold start or search start firs
 
 ### Coarse search
 
-The coarse search spends 4 updates at every code, two to settle and two samples. ZERO is not known yet, so a sample is tap leading when the count exceeds the mid count (8.0) and input leading when it is below. A code gives a sign only when both samples agree. The search passes over input-leading to tap-leading changes and stops at the first tap-leading to input-leading change, where it keeps the code below with fine 0. If the last sign at code 31 is tap leading, fine is set to 32 for one more test, and the search ends there when that test is input leading. Anything else sets search failed and returns to idle.
+The coarse search spends 4 updates at every code, two to settle and two samples. ZERO is not known yet, so a sample is tap leading when the count exceeds the mid count (8.0) and input leading when it is below. A code gives a sign only when both samples agree. The search passes over input-leading to tap-leading changes and stops at the first tap-leading to input-leading change, where it keeps the code below. If the last sign at code 31 is tap leading, fine is set to 32 for one more test, and the search ends at code 31 when that test is input leading. Anything else sets range failed and returns to idle.
 
 Because the count comes from the detector register, the two samples at a code are read in its third and fourth updates but were taken in its second and third. The line has settled by then, so the search needs no extra update.
 
-Signs alone cannot tell a line whose delay at coarse 0 lies just past one period from a line whose delay there lies below the tap-leading band. Both read input leading at coarse 0 and change sign twice on the way up, and the first would lock at two periods. The tap-leading band runs from half a period plus the sampling delay up to one period, so its width is the arbiter bench's margin from the sampling edge to the input fall (margin_fall_ps), and where its edges fall in codes says little about the period. The direction of the count tells the two lines apart while the count is not saturated. Just past one period the count falls as the delay grows, while at the lower edge of the band it rises. When the two samples at coarse 0 are not both tap leading and their sum is not 0, the search therefore probes. It sets fine to 16, waits 2 updates, takes two more samples and compares their sum with the sum at fine 0. A larger sum means that the line starts at the lower edge of the band, and the search goes on at coarse 1 with fine 0. Any other result sets search failed, which also refuses a line that sits exactly at one period at coarse 0 with no fine range below it. The probe adds 4 updates to such a search.
+Signs alone cannot tell a line whose delay at coarse 0 lies just past one period from a line whose delay there lies below the tap-leading band. Both read input leading at coarse 0 and change sign twice on the way up, and the first would lock at two periods. The direction of the count tells the two lines apart while the count is not saturated. Just past one period the count falls as the delay grows, while at the lower edge of the band it rises. When the two samples at coarse 0 are not both tap leading and their sum is not 0, the search therefore probes. It sets fine to 16, waits 2 updates, takes two more samples and compares their sum with the sum at fine 0. A larger sum means that the line starts at the lower edge of the band, and the search goes on at coarse 1 with fine 0. Any other result sets range failed, which also refuses a line that sits exactly at one period at coarse 0 with no fine range below it. The probe adds 4 updates to such a search. The probe of 16 units (8 to 23 ps from ff to ss) must stay inside the tap-leading band, so margin_fall_ps must exceed it at every corner and rate.
 
-The probe of 16 units is 8 to 23 ps from ff to ss, and it must stay inside the tap-leading band, so margin_fall_ps must exceed it at every corner and rate. A line that starts past one period by more than the detector's threshold range reads a saturated count of 0 at coarse 0, exactly as a line far below the band does, and the search then locks at two periods. The line itself must prevent that case, because its delay at coarse 0 must stay below one period less the detector's range and the drift at every corner (design review, row L5).
+A line that starts past one period by more than the detector's highest threshold reads a count of 0 at coarse 0, exactly as a line below the band does. No controller that reads only the count can refuse it, because its counts at every code are those of the same line one period shorter, and that line is valid as far as the count can tell. The search then locks at two periods. The line itself must prevent that case, because its delay at coarse 0 must stay below one period less the detector's range and the drift at every corner (design review, row L5).
 
-The mid count of 8 need not lie at one period. When the detector puts it past one period, a line that starts past one period by less than that distance reads tap leading at coarse 0, and no probe runs. The search then keeps coarse 0, and the loop tracks at fine 0 with no fine range below it, so it cannot shorten the line and no search failure is reported. The ss fit puts its mid count past one period (see the targets under Models), and its cases between 250.2 and 252.2 ps are listed misses (see Results).
+The mid count of 8 need not lie at one period. When the detector puts it past one period, a line that starts past one period by less than that distance reads tap leading at coarse 0, no probe runs, and the search keeps coarse 0. Tracking then judges the line at coarse 0 and fine 0 (see Range failure).
+
+### Coarse step
+
+The search then measures the coarse step below the code c that it found, when c is at least 1. It tests coarse c - 1 at fine 32 in the same way as a search code. If that test reads input leading, the lock lies in the fine range of both codes. The search bisects fine at c - 1 for the first input-leading code f1, then at c for f0, each in 5 tests of 4 updates, and writes f1 - f0 to STEP. Both crossings sit at the same count, so the detector's offset cancels in the difference. A result outside 12 to 25 units is taken as a misread sample and STEP keeps its value, because the fine range covers at least 1.25 coarse steps and a real carry is at most 25 units. The search ends at coarse c and fine f0, next to the lock.
+
+If coarse c - 1 at fine 32 reads tap leading, no code pair holds the period, STEP keeps its value, and the search ends at coarse c and fine 32. The lock then lies in the upper part of code c, at least 32 units less one carry from fine 0. Because the fine range is only about 1.5 coarse steps, this happens for about half of the lock points. A search at coarse 0 measures nothing.
+
+Every move to another coarse code keeps fine for one update and sets the new fine code in the next, so that coarse and fine never move in opposite directions outside tracking and no search step looks like a handover. The test then counts its 4 updates from the fine step. The measurement takes 46 updates when it runs and 5 when the pair test reads tap leading.
 
 ### Calibration
 
@@ -68,15 +77,27 @@ Calibration then runs at the code that the search found. It raises `cal`, waits 
 
 ### Tracking
 
-Tracking takes the error e = 16 count - ZERO in sixteenths of a count. The increment round(2e / 2^shift), in 1/32 of a fine unit, is added to an accumulator with 5 fractional bits, and the carry steps the fine code. The accumulator starts at one half on every entry to tracking. When the count is 16 (or 0) for a second update in a row, fine steps up (or down) by the slew step instead and the accumulator holds. A slew field of 0 steps one unit. Past fine 32 the coarse code rises by one and fine falls by STEP, and below fine 0 the reverse applies. At coarse 31 or coarse 0 the fine code saturates instead.
+Tracking takes the error e = 16 count - ZERO in sixteenths of a count. The increment round(2e / 2^shift), in 1/32 of a fine unit, is added to an accumulator with 5 fractional bits, and the carry steps the fine code. The accumulator starts at one half on every entry to tracking. When the count is 16 (or 0) for a second update in a row, fine steps up (or down) by the slew step instead and the accumulator holds. After four slews in a row the step doubles until the count leaves saturation. A slew field of 0 steps one unit. Past fine 32 the coarse code rises by one and fine falls by STEP, and below fine 0 the reverse applies. At coarse 31 or coarse 0 the fine code saturates instead.
 
-STEP is one number for every code. The search does not measure it, because it sees only the sign of the count at fine 0 of each code and never a delay. A STEP that differs from the line's coarse step leaves a phase jump at every handover, which tracking then removes. With STEP at 20, a handover of one unit still moves the line's delay in the direction of the step as long as the line's coarse step at that code is more than 19 units. The coarse step differs from code to code. The binary weights of the fits put it at 17.3 units on the tt fit and 18.4 units on the ss fit between coarse 6 and 7, so a handover between those codes moves the delay against the step. Of the testbench cases, only the cold start on the ss fit at 2.5 GHz takes such a handover (see Results).
+A handover moves the line by the commanded units plus the difference between the line's carry and STEP at that code. The line bench holds every carry within 2 units of the mean coarse step, and the testbenches count a handover that moves the line the wrong way or more than 2 units off as an error. A track-only start needs STEP written with the carry at the start code, as the loop bench does with its own measurement.
+
+### Range failure
+
+A count that asks for a shorter line at coarse 0 and fine 0 cannot be served, and the next sign change lies one period further on. When two counts in a row that were sampled at coarse 0 and fine 0 lie at least one count below ZERO, the controller sets range failed, clears `locked`, gates the line and returns to idle. This holds in every tracking update, after the search and after a long drift alike. A line whose zero point lies within one count past fine 0 still locks there.
 
 ### Lock and loss of lock
 
-Lock is declared when the count stays within the window of ZERO for the hold number of updates in a row. While the controller is locked it keeps a record of the last 8 tracking updates, and `locked` falls when the count lay outside the window in 3 of them. `locked` also falls at once on any slew, on loss of lock, on sleep, on a ZERO write and on a new start. A ZERO write during tracking clears `locked` so that lock is qualified again on the new target. Loss of lock is 8 saturated counts in a row, or a fine code that saturates at either end of the coarse range. It clears `locked` and sets the sticky STATUS flag, and tracking continues. The window rule and the slew rule clear `locked` without setting that flag.
+Lock is declared when the count stays within the window of ZERO for the hold number of updates in a row. While the controller is locked it keeps a record of the last 8 tracking updates, and `locked` falls when the count lay outside the window in 3 of them. `locked` also falls at once on any slew, on sleep, on a ZERO write and on a new start. A ZERO write during tracking clears `locked` so that lock is qualified again on the new target.
 
-The rule of 3 in 8 comes from two figures. The slew limit cycle of the first transistor loop (sign-off run of commit 1cc29e9, schematic) had a period of 8 updates with 3 or 4 saturated counts in each, so 3 of 8 drops the flag on such a cycle even without the slew rule. One fine unit may move the count by up to 5 counts, the project's limit on counts per unit, which is close to the width of the default window. The dither of the last unit and a coarse handover can then each put a single count outside the window, and two such counts in 8 updates keep the flag. The present circuits stay under that limit (see Loop gain).
+Loss of lock is armed at the first lock of a start or a wake, so the slews of the search, of fine acquisition and of a relock never set it. Once armed, any of these sets the sticky STATUS flag and clears `locked`:
+
+- 8 saturated counts in a row
+- a count outside the window in 3 of the last 8 updates
+- a fine code that saturates at either end of the coarse range
+
+Tracking continues after a loss. The flag is cleared by a STATUS write, by a STATUS read with reg_re high, by the next lock and by a start.
+
+The rule of 3 in 8 comes from two figures. The slew limit cycle of the first transistor loop (sign-off run of commit 1cc29e9, schematic) had a period of 8 updates with 3 or 4 saturated counts in each, so 3 of 8 drops the flag on such a cycle even without the slew rule. One fine unit may move the count by up to 5 counts, the project's limit on counts per unit, which is close to the width of the default window. The dither of the last unit and a coarse handover can then each put a single count outside the window, and two such counts in 8 updates keep the flag.
 
 Note that the window rule sees only the count. A dither or cycle whose counts stay inside the window keeps the flag high. On the tt fit at shift 2, after a 2 ps phase step, fine dithers over 4 to 6 units (phase error 1.02 to 3.05 ps) with counts of 3 to 12, which never leave the 6-count window around a ZERO of 8.0, and `locked` stays high. The testbench case expects a cycle and a falling flag there, so it is a listed miss.
 
@@ -92,7 +113,7 @@ With the register's update of delay, the small-signal loop is fine[k] = fine[k-1
 
 The reset value of shift 5 was chosen when the sign-off run of commit c2e7f2e (schematic) put shift 4 at 50 and 79 MHz at tt and ss. On the present figures shift 4 gives 29.4 MHz at tt, just under the specification's 30 MHz, and shift 5 keeps every corner under 11 MHz. At ss and ff the gain per update at shift 5 lies below the range of 0.1 to 0.35 that the design review sets for it (row R7), so that range is not met there.
 
-A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill takes 4, the search 4 a code (at most 128, plus 4 for the probe and 4 for the full-fine test), calibration 36, the discarded count 1 and the lock window 16, so fine acquisition has at least 119 updates left.
+A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill takes 4, the search 4 a code (at most 128, plus 4 for the probe and 4 for the full-fine test), the step measurement at most 46, calibration 36, the discarded count 1 and the lock window 16, so fine acquisition has at least 73 updates left. After a measurement it starts within a unit or two of the lock code.
 
 ## Detector register
 
@@ -106,7 +127,11 @@ When tracking starts after the search or after calibration, the registered count
 
 Sleep sets a catch flop asynchronously and `locked` falls at once. The catch flop passes through a two-flop synchroniser, and the update that sees it gates the line and holds every code. Every register keeps its value in standby, so a short first ck_div cycle after the clock restarts changes nothing. After sleep falls, the catch flop clears in the next update and the synchroniser releases two updates later.
 
-What follows the release depends on a flag that is set at the first lock and cleared by reset and by every CTRL write. With the flag set, the controller enables the line, blanks 4 updates with the codes held, and tracks with a 4-update lock window. With the flag clear, the held codes and ZERO may come from a search or calibration that was cut short, so the controller starts again as its CTRL asks, from the fill and the search. A start written to CTRL while sleep is asserted waits in standby with the line gated and begins after the release.
+What follows the release depends on a flag that is set at the first lock and cleared by reset and by every CTRL write. With the flag set, the controller enables the line, blanks 2 updates with the codes held, and tracks with a 4-update lock window. With the flag clear, the held codes and ZERO may come from a search or calibration that was cut short, so the controller starts again as its CTRL asks, from the fill and the search. A start written to CTRL while sleep is asserted waits in standby with the line gated and begins after the release.
+
+The first tracking update after the blanking uses a sample taken 1.5 updates after the line was enabled (4.8 ns at 2.5 GHz), several line delays. Until the first lock after a wake, tracking runs at the GAIN shift less 2, four times the steady gain, so that the fine code covers the last units of drift in a few updates. The gain per update is then 0.39, 0.49 and 0.21 at tt, ss and ff, still well damped with the detector register's extra update, and the steady shift returns at the lock.
+
+Relock must fit 90 ns at 2.5 GHz, the specification's 120 ns with 25% margin, which is 28 updates. The release takes up to 4 updates to reach the sequencer, the blanking 2 and the lock window 4, which leaves 18 for the drift.
 
 ck_div must run for 4 cycles after sleep rises. Because the catch flop keeps a sleep pulse while the clock is stopped, standby is still taken, late, when the clock restarts after a shorter gap.
 
@@ -139,88 +164,88 @@ The target of a case is the phase error (line delay less one period) at which th
 
 At tt and ff the calibrated target lies about 1.5 ps past one period, close to the 1.6 to 1.7 ps by which the detector's two mux paths differ there. Calibration does not see that difference (design review, row L6).
 
-The other cases need a line set by hand and use tb/dll_loop_model.sv: delay from coarse and fine code, 16 Gaussian thresholds from a fixed seed, and a level-sensitive count that wraps at one and at half a period. It uses a 12 ps coarse step (24 units, against a STEP of 20), a 0.5 ps fine unit and a 1 ps threshold sigma unless a case sets others. It can force a count, and it can add a skew between the detector paths that scales with the line delay at the current code, as the edge time does. Both models drive pd half an update after each edge, so a code change or a forced count reaches the controller's count two updates later, as on the chip.
+The other cases need a line set by hand and use tb/dll_loop_model.sv: delay from coarse and fine code, 16 Gaussian thresholds from a fixed seed, and a level-sensitive count that wraps at one and at half a period. It uses a 12 ps coarse step (24 units, against the STEP reset value of 21), a 0.5 ps fine unit, a 1 ps threshold sigma and the threshold instance of seed 1 unless a case sets others. It can force a count, and it can add a skew between the detector paths that scales with the line delay at the current code, as the edge time does. Both models drive pd half an update after each edge, so a code change or a forced count reaches the controller's count two updates later, as on the chip.
 
-Every update is checked, whichever model runs. The fine register must lie within 0 to 32 and match the thermometer code. In tracking, coarse moves by at most one code, the code moves by at most one slew step or one carry (counting a coarse step as STEP units), a handover goes in the direction of the step, and the line's delay moves the way the code does. In the search, coarse rises by at most one code, and at a fixed coarse code the delay never falls. The hand-set model also flags any unknown or non-thermometer code, and the line model flags steps against its own delay. All these errors are counted over a whole case, across every restart in it, and any one fails the case.
+Every update is checked, whichever model runs. The fine register must lie within 0 to 32 and match the thermometer code. In tracking, coarse moves by at most one code, the code moves by at most a doubled slew step or one carry (counting a coarse step as STEP units), and the line's delay moves the way the code does. A handover must move the line the commanded way, within 2 fine units of the lower code, counting coarse as the STEP in force. In the search, coarse moves by at most two codes, never in the opposite direction to fine, and the delay moves the way the code does. The hand-set model checks its own handovers in the same way against the STEP register, and flags any unknown or non-thermometer code. The line model flags steps against its own delay. All these errors are counted over a whole case, across every restart in it, and any one fails the case.
 
 ### Results
 
 The testbench prints each case and ends with `N passed, N failed`. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep. A case that fails stays in the testbench, and its `FAIL` lines and its `N checks failed` line show in the log. It is a listed miss when tests/cases/logic_misses.txt holds its name, a tab and the reason on one line (`#` starts a comment line). benches/logic.py names a listed miss on stderr as `logic: miss: NAME (listed: REASON)` and counts it in `listed_misses`, not in `failures`. A failed case that is not listed is shown as `logic: miss: NAME (not listed)` and counts in `failures`. A listed case that passes or no longer exists is named in a line that asks for it to be taken off the list. A list line without a tab or a reason, or a name listed twice, stops the bench with an error.
 
-The results below come from `make logic-tb` at commit 4ca62ff, with the reset values above and the measured fits. The testbench ran 63 cases, and 56 passed. The 7 that failed are all listed misses, so the bench printed `failures = 0`, `listed_misses = 7` and `cases = 63`.
+The results below come from the controller testbench (`python3 benches/logic.py`) on the fits in tests/cases, which hold the circuits of commit 4ca62ff (see Models), with the reset values above. The testbench ran 77 cases, and 75 passed. The 2 that failed are listed misses, so the bench printed `failures = 0`, `listed_misses = 2` and `cases = 77`.
 
 | Case | Result |
 |---|---|
 | reset in tracking clears codes and flags at once | pass |
 | register reset values and writes | pass |
-| track-only start 3 ps off, locks and holds 64 updates in the window | locked after 25 updates |
+| track-only start 3 ps off, locks and holds 64 updates in the window | locked after 24 updates |
 | constant error of +3 and -3 counts at shift 4 | fine moves by +3 and -3 units in 16 updates, lock after exactly 16 |
 | saturated count slews, takes back its blind step, passes over the next count and integrates | pass |
 | slew that lands past the linear range takes back its blind step | pass |
+| slew doubles after 4 slews in a row and takes back the doubled step | pass |
 | slew field 0 steps one unit | pass |
-| tt, ss and ff fits, track-only starts 3 and 5 units either side of the lock code, ZERO 8.0 and a 4-update hold | all 12 lock within 4 to 15 updates, then hold with fine within 2 units and the mean phase error within one unit of the target |
-| phase step of +5 and -5 ps in lock | back within 0.5 ps after 5 and 20 updates |
-| coarse handover at both ends of fine, saturation at coarse 31 | pass |
-| lock falls on the first slew, loss of lock after 8 saturated counts, cleared by a STATUS write | pass |
-| unsaturated counts outside the window, 2 in 8 updates, then 3 | lock kept, then dropped without the loss-of-lock flag, and qualified again 15 updates later |
-| tt, ss and ff fits, lock, then GAIN 0x21 and a 2 ps phase step | the loop cycles over fine 0 to 10, 15 to 24 and 16 to 23, and `locked` falls 7, 7 and 13 updates after the write (tt and ss after one slew, ff on the window rule alone), then stays low for 32 updates |
+| tt, ss and ff fits, track-only starts 3 and 5 units either side of the lock code, ZERO 8.0 and a 4-update hold | all 12 lock within 4 to 13 updates, then hold with fine within 2 units and the mean phase error within one unit of the target |
+| phase step of +5 and -5 ps in lock | back within 0.5 ps after 12 and 10 updates |
+| coarse handover at both ends of fine, saturation at coarse 31 before and after the first lock | pass, loss of lock only after the lock |
+| loss of lock armed at the first lock, set by 8 saturated counts, cleared by a STATUS read, a STATUS write and the next lock | pass |
+| unsaturated counts outside the window, 2 in 8 updates, then 3 | lock kept, then dropped with loss of lock, and qualified again 15 updates later |
+| tt, ss and ff fits, lock, then GAIN 0x21 and a 2 ps phase step | the loop cycles over fine 0 to 10, 15 to 24 and 16 to 23, and `locked` falls 7, 7 and 13 updates after the write, then stays low for 32 updates |
 | tt fit, lock, then GAIN 0x22 and a 2 ps phase step | miss: fine only dithers over 4 to 6 units with counts of 3 to 12, inside the window, so the loop does not cycle and `locked` stays high |
 | calibration cannot succeed (arbiter offset of +10 and -10 ps, counts 16 and 0) | calibration failed, line gated |
-| cold start at 4.0 GHz | search 48, calibration 36, locked after 101 updates (202 ns) |
-| cold start at 2.5 GHz | search 96, calibration 36, locked after 158 updates (506 ns) |
-| cold start at 4.0 GHz with the tap leading at code 0 | search keeps code 0, locked after 76 updates |
-| cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 | ZERO 7.0 at the lock code against 10 at coarse 0, mean error -0.38 ps |
-| tt, ss and ff fits, cold start at 4.0 GHz | locked after 95, 69 and 125 updates (190, 138 and 250 ns) |
-| tt and ff fits, cold start at 2.5 GHz | locked after 129 and 188 updates (413 and 602 ns) |
-| ss fit, cold start at 2.5 GHz | miss: locked after 93 updates (298 ns), but the handover down from coarse 7 lengthened the line by 0.90 ps, because the fit's coarse step there is shorter than 19 units (see Tracking) |
+| cold start at 4.0 GHz, lock in codes 8 and 9 | STEP measured as 24 (the line's carry), search and measurement 94 updates, locked after 147 updates (294 ns) |
+| cold start at 2.5 GHz, lock in code 21 only | STEP kept at 21, search ends at fine 32, locked after 161 updates (515 ns) |
+| cold start at 4.0 GHz with the tap leading at code 0 | search keeps code 0, locked after 72 updates |
+| cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 | ZERO 7.0 at the lock code against 10 at coarse 0, mean error -0.30 ps |
+| tt, ss and ff fits, cold start at 4.0 GHz | STEP 17, 19 and 20 against carries of 17, 18 and 21, locked after 139, 115 and 171 updates (278, 230 and 342 ns) |
+| tt, ss and ff fits, cold start at 2.5 GHz | STEP 17, 18 and 21 against carries of 17, 18 and 21, locked after 175, 139 and 227 updates (560, 445 and 726 ns) |
 | cold start at 4.0 GHz, delay(0,0) from 230.2 to 249.2 ps in 1 ps steps | all 20 lock at one period |
-| hand-set line, cold start at 4.0 GHz, delay(0,0) 250.2 and 251.2 ps | both probe, see the count fall (7 to 0 and 2 to 0) and report search failed |
-| hand-set line, cold start at 4.0 GHz, delay(0,0) 252.2 ps | miss: the count at coarse 0 is saturated, so no probe runs, and the loop locks at two periods (coarse 20) |
-| ss fit, cold start at 4.0 GHz, delay(0,0) 250.2, 251.2 and 252.2 ps | miss: coarse 0 reads 12, 10 and 9 counts, above the mid count, so no probe runs and the loop tracks at coarse 0, fine 0 without a search failure (locked at 250.2 ps only) |
-| cold start at 4.0 GHz, delay(0,0) 124.2 ps (input leading but unsaturated at code 0) | the probe sees the count rise, the search stops at code 10, locked at one period after 116 updates |
+| tt, ss and ff fits, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | ss 251.0 and 252.0, tt 252.0 and ff 252.0 report range failed, ss 250.0 and tt and ff 250.0 and 251.0 lock at one period, where these fits put their calibrated target |
+| hand-set line, seeds 1 and 1103, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | 250.0 locks at one period on both, 251.0 reports range failed on both (the probe sees the count fall), 252.0 reports range failed with seed 1103 |
+| hand-set line, seed 1, cold start at 4.0 GHz, delay(0,0) 252.0 ps | miss: coarse 0 reads 0, so the search locks at two periods (coarse 20), which no controller can tell from a valid line (see Coarse search) |
+| track-only start at coarse 0, fine 0 with a count of 7, 0 and 8 against ZERO 8.0 | 7 and 0 report range failed after 6 updates with the line gated, 8 locks there |
+| lock at coarse 0, then 5 ps of drift past the bottom of the range | range failed 6 updates after the drift, line gated |
+| cold start at 4.0 GHz, delay(0,0) 124.2 ps (input leading but unsaturated at code 0) | the probe sees the count rise, the search stops at code 10, locked at one period after 123 updates |
 | cold start at 2.5 GHz, delay(31,32) from 401 to 431 ps in 3 ps steps | all 11 lock |
 | search ending in the fine range of code 31 | locked at coarse 31 |
-| search beyond the line range | search failed |
-| standby with +15 ps of drift, clock stopped in standby | relocked 27 updates after release |
-| standby with -15 ps of drift, clock stopped in standby | miss: relocked 40 updates after release, against 37, because the hand-set line's coarse step of 24 units against a STEP of 20 adds a 2 ps jump at the handover on the way |
+| search beyond the line range | range failed |
+| cold start at 2.5 GHz with STEP measured as 24, standby with +15 and -15 ps of drift, clock stopped in standby | relocked 19 and 22 updates after release (60.8 and 70.4 ns), loss of lock 0 |
 | clock stopped one cycle after sleep, sleep pulse while stopped | codes kept, locked low, standby taken on restart |
 | ZERO write during tracking | lock qualified again 16 updates after the write, mean error 0.01 ps |
 | manual codes | pass |
-| first tracking update after the search (count 0) or calibration (count 10) | codes, accumulator and lock count held |
-| sleep asserted through reset release, start written while asleep | line gated until release, locked 105 updates after it |
-| sleep during the search, calibration or tracking before the first lock | new search and calibration, locked 105 updates after release |
+| first tracking update after the search (count 10) or calibration (count 10) | codes, accumulator and lock count held |
+| sleep asserted through reset release, start written while asleep | line gated until release, locked 151 updates after it |
+| sleep during the search, calibration or tracking before the first lock | new search and calibration, locked 151 updates after release |
 
-The seven misses have three causes. The case at shift 2 on the tt fit is described under Lock and loss of lock. The loop there is stable and dithers within the window, which the case does not expect.
+The case at shift 2 on the tt fit is described under Lock and loss of lock. The loop there is stable and dithers within the window, which the case does not expect. The hand-set line with seed 1 at 252.0 ps has no threshold more than 2 ps past one period, so its count at coarse 0 is 0, and the case cannot be decided from the count (see Coarse search).
 
-Two misses come from a STEP that differs from the line's coarse step at the code of a handover. On the ss fit the search stops at coarse 7 at 2.5 GHz, and the first handover down, from coarse 7 fine 0 to coarse 6 fine 19, lengthens the line by 0.90 ps. The step check fails the case, although the loop then locks and holds. The relock after -15 ps runs on the hand-set line, and the jump at its handover makes it 3 updates longer than the 37 that 120 ns allows at 2.5 GHz. The relock after the measured drift on the fitted models is within 120 ns at every corner (see Model bench).
+The same testbench on the recorded fits of the clean-clone sign-off run of commit 264969c (copied over tests/cases in a scratch tree, not committed) also passes every case on those fits except the two above and the tt and ff fits at 252.0 ps, which fail for the same reason as seed 1. On those fits no arbiter turns at a line more than 1.04 ps (tt) or 1.18 ps (ff) past one period, so coarse 0 reads 0 at 252.0 ps.
 
-Four misses are lines that start just past one period, where the search does not report a failure. The hand-set line that starts 2.2 ps past one period reads a saturated count at coarse 0 and locks at two periods, as described under Coarse search. The highest threshold of the hand-set line lies 1.6 ps past one period, so at 2.2 ps every arbiter reads input leading. Because the ss fit puts its mid count past one period, its lines at 250.2 to 252.2 ps read tap leading at coarse 0 and track at coarse 0, fine 0, as described under Coarse search. At 250.2 ps that loop locks at one period with no fine range below it, and at 251.2 and 252.2 ps it never locks. The ss line model itself starts at 222.5 ps at coarse 0, so these cases move it by 28 to 30 ps.
-
-The delays of the cases past one period carry 0.2 ps, as in the sweep below one period, so that no threshold sits exactly on an edge. At exactly 250.0 ps more than half of the hand-set line's 16 thresholds read tap leading at coarse 0, because its detector's median lies 0.14 ps past one period. The search then keeps coarse 0 and locks at one period there.
-
-The fault tests/faults/logic_take_back_sign.patch turns the take-back after a slew into a second blind step. With the fault applied to a copy of this tree, benches/logic.py printed `failures = 8` and `listed_misses = 6`. Eight cases outside the list fail with it, and one of the listed misses passes.
+The fault tests/faults/logic_take_back_sign.patch turns the take-back after a slew into a second blind step. With the fault applied to a copy of this tree, benches/logic.py printed `failures = 24` and `listed_misses = 2`.
 
 ### Model bench
 
-The model bench (`python3 benches/loop.py model`) closes the loop around the controller's RTL and the fitted models of the line and detector. Its development runs on the circuits of commit 4ca62ff (schematic) gave these figures.
+The model bench (`python3 benches/loop.py model`) closes the loop around the controller's RTL and the fitted models of the line and detector. `python3 -m pitch_skew.model figures` on the recorded fits of the clean-clone sign-off run of commit 264969c (schematic) gave these figures with the controller of this tree. The relock drift is that run's drift at the 4.0 GHz lock code, scaled to the line delay at the 2.5 GHz lock code, because no drift has yet been measured at 2.5 GHz. The corner's temperature allows both signs at tt, cooling (a negative drift) at ss and warming (a positive drift) at ff. The runs in the other sign are listed as well.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| cold lock at 2.5 GHz, calibration included | 420.8 ns | 305.6 ns | 609.6 ns | 1 us |
-| cold lock at 4.0 GHz, calibration included | 195 ns | 143 ns | 255 ns | |
-| drift at 2.5 GHz over 40 C from the corner's temperature | 11.9 ps | 5.3 ps | 18.1 ps | |
-| relock from standby after that drift, worse of the two directions | 84.8 ns | 59.2 ns | 116.8 ns | 120 ns |
-| cold starts from 2.5 to 4.0 GHz in 0.1 GHz steps that fail to lock at one period within 1 us | 0 | 0 | 0 | 0 |
+| cold lock at 2.5 GHz, calibration included | 555.2 ns | 452.8 ns | 625.6 ns | 1 us |
+| cold lock at 4.0 GHz, calibration included | 275 ns | 235 ns | 347 ns | |
+| longest cold lock from 2.5 to 4.0 GHz in 0.1 GHz steps | 555.2 ns | 452.8 ns | 693.6 ns | 1 us |
+| cold starts that fail to lock at one period within 1 us | 0 | 0 | 0 | 0 |
+| relock drift at 2.5 GHz | +11.38 and -11.38 ps | -5.62 ps | +17.78 ps | |
+| relock from standby after that drift | 49.6 and 59.2 ns | 49.6 ns | 62.4 ns | 90 ns |
+| relock in the sign that the temperature does not allow | | 43.2 ns (+5.62 ps) | 72.0 ns (-17.78 ps) | |
+| loop bandwidth at shift 5, 4.0 GHz | 9.29 MHz | 12.36 MHz | 4.48 MHz | 30 MHz |
 
-The relock at ff leaves 3.2 ns of margin.
+The 90 ns is the specification's 120 ns with the 25% margin of the architecture's relock budget. The additive coarse weights of these fits put the 27 to 28 carry at ff at 18.6 units, where the line bench of the same run measured 20.2, so the ff relock after +17.78 ps takes one handover 2.35 units off the reset STEP of 21. A monitor that checks handovers in the same way as the testbench saw no other handover over 2 units in any of these runs.
 
 ### Synthesis and flow
 
-`make logic-lint` reads rtl/ with read_slang in Yosys and synthesises `dll_ctrl`. The generic netlist has 1497 cells. The `sleep` input drives the asynchronous set of the catch flop and must be constrained as an asynchronous input.
+`make logic-lint` reads rtl/ with read_slang in Yosys and synthesises `dll_ctrl`. The `sleep` input drives the asynchronous set of the catch flop and must be constrained as an asynchronous input.
 
 The kit's OpenROAD flow (`bash flow/run.sh`, read by `python3 benches/flow.py`) maps the controller on LVT cells, because on RVT cells the tracking step does not fit the 2 ns update at the slow corner. It is timed at the slow and fast corners with a 5% derate.
 
-The figures below are from the flow bench of the sign-off run of commit c2e7f2e. That controller had neither the window rule nor the search's probe, and the flow has not been run on the present one.
+The figures below are from the flow bench of the sign-off run of commit c2e7f2e. That controller had neither the window rule nor the search's probe, nor the step measurement, the range failure or the slew growth, and the flow has not been run on the present one. `make logic-lint` synthesises it to 2014 generic cells, against 1497 before these additions.
 
 | Flow result | Value |
 |---|---|
