@@ -490,7 +490,7 @@ module dll_ctrl
         // Fail the range on counts at coarse 0 and fine 0 that ask for a shorter line
         // Past one period the line cannot be shortened, and locking one period
         // further on would put it at two periods.
-        if (bottom_q && error <= -10'sd16) begin
+        if (bottom_q && error < 10'sd0) begin
           range_run_d = range_run_q + 2'd1;
           if (range_run_q + 2'd1 >= 2'(RANGE_RUN)) begin
             range_fail_d = 1'b1;

@@ -45,7 +45,7 @@ package dll_ctrl_pkg;
   // Tracking after a wake runs this much faster than GAIN until it locks
   localparam logic [2:0] WAKE_GEAR = 3'd2;
 
-  // Counts in a row, sampled at coarse 0 and fine 0, that ask for a shorter line before the range fails
+  // Counts in a row, sampled at coarse 0 and fine 0 and below ZERO, before the range fails
   localparam int RANGE_RUN     = 2;
 
   // Drop lock on this many counts outside the window in the last OUTSIDE_SPAN updates

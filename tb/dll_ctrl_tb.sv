@@ -1183,13 +1183,14 @@ module dll_ctrl_tb;
   endtask
 
   // Track at coarse 0 and fine 0 on a count that asks for a shorter line
-  task automatic case_range_track(input int forced, input bit fails);
+  task automatic case_range_track(input int forced, input bit fails, input logic [7:0] zero = 8'h80);
     int waited = 0;
     logic [7:0] data;
-    begin_case($sformatf("track-only start at coarse 0 fine 0 with a count of %0d against ZERO 8.0", forced));
+    begin_case($sformatf("track-only start at coarse 0 fine 0 with a count of %0d against ZERO %.4f", forced,
+                         zero / 16.0));
     restart(250.0);
     model.forced_count = forced;
-    track_from(0, 0);
+    track_from(0, 0, zero);
     while (waited < 40 && !(waited > 4 && dut.state_q == ST_IDLE)) begin
       updates(1);
       waited++;
@@ -1455,6 +1456,7 @@ module dll_ctrl_tb;
     case_range_track(7, 1'b1);
     case_range_track(0, 1'b1);
     case_range_track(8, 1'b0);
+    case_range_track(8, 1'b1, 8'h88);
     case_range_drift();
     case_cold("cold start at 4.0 GHz, delay(0,0) 124.2 ps, input leading but unsaturated at code 0",
               250.0, 124.2, 10);

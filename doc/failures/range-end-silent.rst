@@ -11,6 +11,6 @@ The ss detector puts its zero point past one period, so the mid count of 8 that 
 Fix
 ---
 
-Two counts in a row that were sampled at coarse 0 and fine 0 and lie at least one count below ZERO now set range failed (STATUS[4], which also reports a failed search), clear `locked`, gate the line and stop the controller. On the tt, ss and ff fits and on two hand-set threshold instances (seeds 1 and 1103), every cold start at 251.0 and 252.0 ps reports range failed or locks at one period where the fit puts its calibrated target, except the hand-set seed 1 at 252.0 ps.
+Two counts in a row that were sampled at coarse 0 and fine 0 and lie below ZERO now set range failed (STATUS[4], which also reports a failed search), clear `locked`, gate the line and stop the controller. On the tt, ss and ff fits and on two hand-set threshold instances (seeds 1 and 1103), every cold start at 251.0 and 252.0 ps reports range failed or locks at one period where the fit puts its calibrated target, except the hand-set seed 1 at 252.0 ps.
 
 That case cannot be decided. Every threshold of seed 1 lies less than 2 ps past one period, so coarse 0 reads 0, as a line below the tap-leading band does, and the counts at every code are those of the same line one period shorter. It stays in the controller testbench as a listed miss. The tt and ff fits of the sign-off run of commit 264969c behave the same at 252.0 ps. Only the line's margin at coarse 0 prevents it.

@@ -83,7 +83,7 @@ A handover moves the line by the commanded units plus the difference between the
 
 ### Range failure
 
-A count that asks for a shorter line at coarse 0 and fine 0 cannot be served, and the next sign change lies one period further on. When two counts in a row that were sampled at coarse 0 and fine 0 lie at least one count below ZERO, the controller sets range failed, clears `locked`, gates the line and returns to idle. This holds in every tracking update, after the search and after a long drift alike. A line whose zero point lies within one count past fine 0 still locks there.
+A count that asks for a shorter line at coarse 0 and fine 0 cannot be served, and the next sign change lies one period further on. When two counts in a row that were sampled at coarse 0 and fine 0 lie below ZERO, the controller sets range failed, clears `locked`, gates the line and returns to idle. This holds in every tracking update, after the search and after a long drift alike. A line whose count at coarse 0 and fine 0 equals ZERO or lies above it still locks there. A smaller shortfall would otherwise leave the loop tracking at coarse 0 without a lock, because every carry below fine 0 there drops the lock count.
 
 ### Lock and loss of lock
 
@@ -172,7 +172,7 @@ Every update is checked, whichever model runs. The fine register must lie within
 
 The testbench prints each case and ends with `N passed, N failed`. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep. A case that fails stays in the testbench, and its `FAIL` lines and its `N checks failed` line show in the log. It is a listed miss when tests/cases/logic_misses.txt holds its name, a tab and the reason on one line (`#` starts a comment line). benches/logic.py names a listed miss on stderr as `logic: miss: NAME (listed: REASON)` and counts it in `listed_misses`, not in `failures`. A failed case that is not listed is shown as `logic: miss: NAME (not listed)` and counts in `failures`. A listed case that passes or no longer exists is named in a line that asks for it to be taken off the list. A list line without a tab or a reason, or a name listed twice, stops the bench with an error.
 
-The results below come from the controller testbench (`python3 benches/logic.py`) on the fits in tests/cases, which hold the circuits of commit 4ca62ff (see Models), with the reset values above. The testbench ran 77 cases, and 75 passed. The 2 that failed are listed misses, so the bench printed `failures = 0`, `listed_misses = 2` and `cases = 77`.
+The results below come from the controller testbench (`python3 benches/logic.py`) on the fits in tests/cases, which hold the circuits of commit 4ca62ff (see Models), with the reset values above. The testbench ran 78 cases, and 76 passed. The 2 that failed are listed misses, so the bench printed `failures = 0`, `listed_misses = 2` and `cases = 78`.
 
 | Case | Result |
 |---|---|
@@ -202,7 +202,7 @@ The results below come from the controller testbench (`python3 benches/logic.py`
 | tt, ss and ff fits, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | ss 251.0 and 252.0, tt 252.0 and ff 252.0 report range failed, ss 250.0 and tt and ff 250.0 and 251.0 lock at one period, where these fits put their calibrated target |
 | hand-set line, seeds 1 and 1103, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | 250.0 locks at one period on both, 251.0 reports range failed on both (the probe sees the count fall), 252.0 reports range failed with seed 1103 |
 | hand-set line, seed 1, cold start at 4.0 GHz, delay(0,0) 252.0 ps | miss: coarse 0 reads 0, so the search locks at two periods (coarse 20), which no controller can tell from a valid line (see Coarse search) |
-| track-only start at coarse 0, fine 0 with a count of 7, 0 and 8 against ZERO 8.0 | 7 and 0 report range failed after 6 updates with the line gated, 8 locks there |
+| track-only start at coarse 0, fine 0 with a count of 7, 0 and 8 against ZERO 8.0, and 8 against ZERO 8.5 | 7, 0 and 8 against 8.5 report range failed after 6 updates with the line gated, 8 against 8.0 locks there |
 | lock at coarse 0, then 5 ps of drift past the bottom of the range | range failed 6 updates after the drift, line gated |
 | cold start at 4.0 GHz, delay(0,0) 124.2 ps (input leading but unsaturated at code 0) | the probe sees the count rise, the search stops at code 10, locked at one period after 123 updates |
 | cold start at 2.5 GHz, delay(31,32) from 401 to 431 ps in 3 ps steps | all 11 lock |
