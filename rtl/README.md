@@ -57,7 +57,7 @@ The coarse search spends 4 updates at every code, two to settle and two samples.
 
 Because the count comes from the detector register, the two samples at a code are read in its third and fourth updates but were taken in its second and third. The line has settled by then, so the search needs no extra update.
 
-Signs alone cannot tell a line whose delay at coarse 0 lies just past one period from a line whose delay there lies below the tap-leading band. Both read input leading at coarse 0 and change sign twice on the way up, and the first would lock at two periods. The direction of the count tells the two lines apart while the count is not saturated. Just past one period the count falls as the delay grows, while at the lower edge of the band it rises. When the two samples at coarse 0 are not both tap leading and their sum is not 0, the search therefore probes. It sets fine to 16, waits 2 updates, takes two more samples and compares their sum with the sum at fine 0. A larger sum means that the line starts at the lower edge of the band, and the search goes on at coarse 1 with fine 0. Any other result sets range failed, which also refuses a line that sits exactly at one period at coarse 0 with no fine range below it. The probe adds 4 updates to such a search. The probe of 16 units (8 to 23 ps from ff to ss) must stay inside the tap-leading band, so margin_fall_ps must exceed it at every corner and rate.
+Signs alone cannot tell a line whose delay at coarse 0 lies just past one period from a line whose delay there lies below the tap-leading band. Both read input leading at coarse 0 and change sign twice on the way up, and the first would lock at two periods. The direction of the count tells the two lines apart while the count is not saturated. Just past one period the count falls as the delay grows, while at the lower edge of the band it rises. When the two samples at coarse 0 are not both tap leading and their sum is not 0, the search therefore probes. It sets fine to 16, waits 2 updates, takes two more samples and compares their sum with the sum at fine 0. A larger sum means that the line starts at the lower edge of the band, and the search goes on at coarse 1 with fine 0. Any other result sets range failed, which also refuses a line that sits exactly at one period at coarse 0 with no fine range below it. The probe adds 5 updates to such a search. The probe of 16 units (8 to 23 ps from ff to ss) must stay inside the tap-leading band, so margin_fall_ps must exceed it at every corner and rate.
 
 A line that starts past one period by more than the detector's highest threshold reads a count of 0 at coarse 0, exactly as a line below the band does. No controller that reads only the count can refuse it, because its counts at every code are those of the same line one period shorter, and that line is valid as far as the count can tell. The search then locks at two periods. The line itself must prevent that case, because its delay at coarse 0 must stay below one period less the detector's range and the drift at every corner (design review, row L5).
 
@@ -119,7 +119,7 @@ A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill ta
 
 The transistor flops launch pd about 1000 ps (four input cycles at 4 GHz) before the ck_div edge that reads it, and the flow takes 1250 ps of the 2000 ps update as pd's input delay. That leaves about 700 ps, while the count, the tracking step and the coarse handover take about 1.7 ns on LVT cells at the slow corner. The 16 pd bits are therefore registered on ck_div, and every use of the count runs from the registered value: tracking, slew detection, calibration averaging, search signs, lock and loss of lock. The bits are registered rather than the 5-bit count so that the input path holds no logic and keeps its margin if the detector's launch time moves.
 
-The register adds one update of latency to the loop. A code change reaches the count two updates later, so the slew continues for one update after the phase has entered the detector's linear range, and that last step is taken blind. The first count that is no longer saturated in the slew's direction therefore takes the last slew step back, and the accumulator restarts at one half. The count of the next update was sampled on the code that was taken back, so that update holds the codes and the accumulator, as after the search. The loop thus lands on the first code whose count was seen unsaturated. This needs one slew step to stay shorter than the linear range, or a step could carry the phase across it. On the measured fits the step of 2 units is at most 2.9 ps (ss), and nowhere more than about 40% of the linear range (tt, see Models). The integrator loop at a gain of 0.35 or less stays well damped with the extra update.
+The register adds one update of latency to the loop. A code change reaches the count two updates later, so the slew continues for one update after the phase has entered the detector's linear range, and that last step is taken blind. The first count that is no longer saturated in the slew's direction therefore takes the last slew step back, and the accumulator restarts at one half. The count of the next update was sampled on the code that was taken back, so that update holds the codes and the accumulator, as after the search. The loop thus lands on the first code whose count was seen unsaturated. This needs one slew step to stay shorter than the linear range, or a step could carry the phase across it. The step of 4 units is at most 5.7 ps (ss) and under the linear range at every corner on the recorded fits. The doubled step can cross the range, but it is under twice the range, so its take-back lands within one range past the far edge, and the next slew of 4 units comes back into it. The integrator loop at a gain of 0.5 or less, which covers the faster gear after a wake, stays damped with the extra update.
 
 When tracking starts after the search or after calibration, the registered count was sampled before the last code step or while `cal` was still high. The first tracking update therefore only refills the register and holds the codes, the accumulator and the lock count. A track-only start and the wake from standby need no such update, because the codes and `cal` are unchanged through the fill and the blanking.
 
