@@ -114,15 +114,16 @@ module dll_ctrl
   logic [4:0]        track_coarse;
   logic [5:0]        track_fine;
   logic [4:0]        track_acc;
-  logic [2:0]        shift;
+  logic [2:0]        shift_q, shift_d;
 
   // Run in the faster gear after a wake until the first lock
-  assign shift = !gear_q ? gain_q[2:0] : gain_q[2:0] > WAKE_GEAR ? gain_q[2:0] - WAKE_GEAR : 3'd0;
+  // The shift in force is registered, so that the shifter's select comes straight from a flop.
+  assign shift_d = !gear_d ? gain_d[2:0] : gain_d[2:0] > WAKE_GEAR ? gain_d[2:0] - WAKE_GEAR : 3'd0;
 
   dll_ctrl_track track (
     .count          (count),
     .zero           (zero_q),
-    .shift          (shift),
+    .shift          (shift_q),
     .slew           (gain_q[7:4]),
     .coarse_step    (step_q),
     .coarse         (coarse_q),
@@ -633,6 +634,7 @@ module dll_ctrl
       gain_q         <= GAIN_RESET;
       lockwin_q      <= LOCKWIN_RESET;
       step_q         <= STEP_RESET;
+      shift_q        <= GAIN_RESET[2:0];
       coarse_q       <= 5'd0;
       fine_q         <= 6'd0;
       therm_q        <= 32'd0;
@@ -679,6 +681,7 @@ module dll_ctrl
       gain_q         <= gain_d;
       lockwin_q      <= lockwin_d;
       step_q         <= step_d;
+      shift_q        <= shift_d;
       coarse_q       <= coarse_d;
       fine_q         <= fine_d;
       therm_q        <= therm_d;

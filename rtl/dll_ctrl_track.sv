@@ -31,6 +31,8 @@ module dll_ctrl_track
   logic signed [12:0] sum;
   logic signed [7:0]  carry;
   logic signed [7:0]  step;
+  logic signed [7:0]  slew_step;
+  logic signed [7:0]  back_step;
   logic signed [7:0]  delta;
   logic signed [7:0]  target;
   logic signed [7:0]  landed;
@@ -50,7 +52,10 @@ module dll_ctrl_track
     acc_next = 5'(sum);
 
     // A slew field of 0 would stall the slew, so it counts as 1
-    step = (slew == 4'd0) ? 8'sd1 : $signed({4'b0, slew});
+    // Both step sizes depend on registers alone, so the count's path gains no logic.
+    step      = (slew == 4'd0) ? 8'sd1 : $signed({4'b0, slew});
+    slew_step = long_slew ? step <<< 1 : step;
+    back_step = long_last ? step <<< 1 : step;
 
     // Slew on a second saturated count in the same direction
     // The count lags the code by two updates, so the slew that follows the one
@@ -60,12 +65,10 @@ module dll_ctrl_track
     slewed    = saturated & saturated_last;
     take_back = |slewed_last && !(|(saturated & slewed_last));
     if (|slewed) begin
-      delta    = (count == 5'd16) ? step : -step;
-      if (long_slew) delta = delta <<< 1;
+      delta    = (count == 5'd16) ? slew_step : -slew_step;
       acc_next = acc;
     end else if (take_back) begin
-      delta    = (slewed_last == 2'b10) ? -step : step;
-      if (long_last) delta = delta <<< 1;
+      delta    = (slewed_last == 2'b10) ? -back_step : back_step;
       acc_next = ACC_START;
     end else begin
       delta = carry;

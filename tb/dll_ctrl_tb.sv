@@ -279,7 +279,7 @@ module dll_ctrl_tb;
       have_last     = 1'b1;
       last_coarse   = int'(coarse);
       last_units    = units_now;
-      last_shift    = int'(dut.shift);
+      last_shift    = int'(dut.shift_q);
       last_slew     = dut.gain_q[7:4] == 4'd0 ? 1 : int'(dut.gain_q[7:4]);
       last_step     = int'(dut.step_q);
       last_delay_ps = delay_now_ps;

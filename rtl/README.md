@@ -245,7 +245,7 @@ The 90 ns is the specification's 120 ns with the 25% margin of the architecture'
 
 The kit's OpenROAD flow (`bash flow/run.sh`, read by `python3 benches/flow.py`) maps the controller on LVT cells, because on RVT cells the tracking step does not fit the 2 ns update at the slow corner. It is timed at the slow and fast corners with a 5% derate.
 
-The figures below are from the flow bench of the sign-off run of commit c2e7f2e. That controller had neither the window rule nor the search's probe, nor the step measurement, the range failure or the slew growth, and the flow has not been run on the present one. `make logic-lint` synthesises it to 2014 generic cells, against 1497 before these additions.
+The figures below are from the flow bench of the sign-off run of commit c2e7f2e. That controller had neither the window rule nor the search's probe, nor the step measurement, the range failure or the slew growth, and the flow has not been run on the present one. `make logic-lint` synthesises it to 2006 generic cells, against 1497 before these additions.
 
 | Flow result | Value |
 |---|---|
