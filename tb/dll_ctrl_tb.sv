@@ -933,6 +933,26 @@ module dll_ctrl_tb;
     hold_lock(32, 0.0, 0.5);
   endtask
 
+  task automatic case_sleep_in_measurement();
+    int waited = 0;
+    begin_case("sleep during the step measurement before the first lock");
+    restart(250.0, 140.2);
+    write_reg(ADDR_CTRL, 8'h03);
+    while (!(dut.state_q == ST_SEARCH && dut.phase_q == PHASE_BELOW) && waited < 300) begin
+      updates(1);
+      waited++;
+    end
+    updates(6);
+    $display("  asleep at coarse %0d fine %0d, state %0d", coarse, units(), dut.state_q);
+    check(dut.state_q == ST_SEARCH && dut.phase_q == PHASE_BELOW, "not in the measurement before sleep");
+    @(negedge ck_div) sleep = 1'b1;
+    updates(10);
+    check(dut.state_q == ST_STANDBY && !line_en, "standby not entered with the line gated");
+    wake_to_lock(9);
+    check(dut.step_q == 6'd24, $sformatf("STEP %0d after the wake, expected 24", dut.step_q));
+    end_case();
+  endtask
+
   task automatic case_sleep_through_reset();
     int enabled = 0;
     begin_case("sleep high through reset release");
@@ -1081,6 +1101,63 @@ module dll_ctrl_tb;
     hold_lock(32, target_ps(), fine_unit_ps());
     read_reg(ADDR_STATUS, data);
     check(!data[1], "loss of lock set by a clean cold start");
+    end_case();
+  endtask
+
+  // Sweep the line's carry and start delay at 4 GHz
+  // Where the lock lies in two codes, the measured STEP must lie within one unit of the carry.
+  task automatic case_step_sweep();
+    int waited;
+    int measured = 0;
+    int wrong = 0;
+    int starts = 0;
+    int carry;
+    begin_case("cold start at 4.0 GHz, carries of 18 to 24 units, STEP within one unit of the carry where measured");
+    for (int units = 18; units <= 24; units += 2)
+      for (int offset = 0; offset < 4; offset++) begin
+        restart(250.0, 130.2 + 2.3 * offset);
+        model.coarse_step_ps = 0.5 * units;
+        write_reg(ADDR_CTRL, 8'h03);
+        wait_state(ST_CAL, 300, waited);
+        carry = carry_units(coarse);
+        starts++;
+        if (dut.step_q != STEP_RESET) measured++;
+        if (dut.step_q != STEP_RESET && (int'(dut.step_q) > carry + 1 || int'(dut.step_q) < carry - 1)) begin
+          wrong++;
+          $display("  carry %0d, delay(0,0) %.1f ps: STEP %0d", carry, model.delay0_ps, dut.step_q);
+        end
+        wait_lock(200, waited);
+        if (!locked) begin
+          wrong++;
+          $display("  carry %0d, delay(0,0) %.1f ps: no lock", carry, model.delay0_ps);
+        end
+      end
+    $display("  %0d of %0d starts measured STEP, %0d wrong or unlocked", measured, starts, wrong);
+    check(wrong == 0, "STEP measured more than one unit off the carry, or no lock");
+    check(measured >= starts / 4, "too few starts measured STEP");
+    end_case();
+  endtask
+
+  // A carry of 28 units lies outside what the fine range can cover, so STEP keeps its value
+  task automatic case_step_refused();
+    int waited;
+    int tested = 0;
+    begin_case("cold start at 4.0 GHz, carry of 28 units, STEP refused");
+    restart(250.0, 150.2);
+    model.coarse_step_ps = 14.0;
+    write_reg(ADDR_CTRL, 8'h03);
+    while (dut.state_q != ST_CAL && waited < 300) begin
+      updates(1);
+      waited++;
+      tested += dut.state_q == ST_SEARCH && dut.phase_q == PHASE_ABOVE;
+    end
+    $display("  search stopped at coarse %0d fine %0d, STEP %0d, %0d updates at the code found", coarse, units(),
+             dut.step_q, tested);
+    check(tested > 0, "no bisection ran");
+    check(dut.step_q == STEP_RESET, $sformatf("STEP %0d, expected the reset value", dut.step_q));
+
+    // Stop before tracking, which would hand over with a STEP 7 units off the carry
+    write_reg(ADDR_CTRL, 8'h00);
     end_case();
   endtask
 
@@ -1446,6 +1523,8 @@ module dll_ctrl_tb;
       case_cold_fit(corner_names[c], 250.0);
       case_cold_fit(corner_names[c], 400.0);
     end
+    case_step_sweep();
+    case_step_refused();
     case_sweep_short();
     foreach (corner_names[c])
       for (int delay = 250; delay <= 252; delay++) case_two_periods(corner_names[c], real'(delay));
@@ -1473,6 +1552,7 @@ module dll_ctrl_tb;
     case_sleep_through_reset();
     case_sleep_before_lock("the search", ST_SEARCH, 20);
     case_sleep_before_lock("calibration", ST_CAL, 10);
+    case_sleep_in_measurement();
     case_sleep_before_lock("tracking", ST_TRACK, 2);
     $display("%0d passed, %0d failed", cases_passed, cases_failed);
     $finish(0);

@@ -172,7 +172,7 @@ Every update is checked, whichever model runs. The fine register must lie within
 
 The testbench prints each case and ends with `N passed, N failed`. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep. A case that fails stays in the testbench, and its `FAIL` lines and its `N checks failed` line show in the log. It is a listed miss when tests/cases/logic_misses.txt holds its name, a tab and the reason on one line (`#` starts a comment line). benches/logic.py names a listed miss on stderr as `logic: miss: NAME (listed: REASON)` and counts it in `listed_misses`, not in `failures`. A failed case that is not listed is shown as `logic: miss: NAME (not listed)` and counts in `failures`. A listed case that passes or no longer exists is named in a line that asks for it to be taken off the list. A list line without a tab or a reason, or a name listed twice, stops the bench with an error.
 
-The results below come from the controller testbench (`python3 benches/logic.py`) on the fits in tests/cases, which hold the circuits of commit 4ca62ff (see Models), with the reset values above. The testbench ran 78 cases, and 76 passed. The 2 that failed are listed misses, so the bench printed `failures = 0`, `listed_misses = 2` and `cases = 78`.
+The results below come from the controller testbench (`python3 benches/logic.py`) on the fits in tests/cases, which hold the circuits of commit 4ca62ff (see Models), with the reset values above. The testbench ran 81 cases, and 79 passed. The 2 that failed are listed misses, so the bench printed `failures = 0`, `listed_misses = 2` and `cases = 81`.
 
 | Case | Result |
 |---|---|
@@ -198,6 +198,8 @@ The results below come from the controller testbench (`python3 benches/logic.py`
 | cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 | ZERO 7.0 at the lock code against 10 at coarse 0, mean error -0.30 ps |
 | tt, ss and ff fits, cold start at 4.0 GHz | STEP 17, 19 and 20 against carries of 17, 18 and 21, locked after 139, 115 and 171 updates (278, 230 and 342 ns) |
 | tt, ss and ff fits, cold start at 2.5 GHz | STEP 17, 18 and 21 against carries of 17, 18 and 21, locked after 175, 139 and 227 updates (560, 445 and 726 ns) |
+| hand-set lines with carries of 18, 20, 22 and 24 units and 4 start delays each, cold start at 4.0 GHz | 6 of the 16 lock points lie in two codes, and each measured STEP is within one unit of the carry, all 16 lock |
+| hand-set line with a carry of 28 units, lock in two codes | the measurement is refused and STEP keeps 21 |
 | cold start at 4.0 GHz, delay(0,0) from 230.2 to 249.2 ps in 1 ps steps | all 20 lock at one period |
 | tt, ss and ff fits, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | ss 251.0 and 252.0, tt 252.0 and ff 252.0 report range failed, ss 250.0 and tt and ff 250.0 and 251.0 lock at one period, where these fits put their calibrated target |
 | hand-set line, seeds 1 and 1103, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | 250.0 locks at one period on both, 251.0 reports range failed on both (the probe sees the count fall), 252.0 reports range failed with seed 1103 |
@@ -214,7 +216,7 @@ The results below come from the controller testbench (`python3 benches/logic.py`
 | manual codes | pass |
 | first tracking update after the search (count 10) or calibration (count 10) | codes, accumulator and lock count held |
 | sleep asserted through reset release, start written while asleep | line gated until release, locked 151 updates after it |
-| sleep during the search, calibration or tracking before the first lock | new search and calibration, locked 151 updates after release |
+| sleep during the search, the step measurement, calibration or tracking before the first lock | new search, measurement and calibration, locked 151 updates after release |
 
 The case at shift 2 on the tt fit is described under Lock and loss of lock. The loop there is stable and dithers within the window, which the case does not expect. The hand-set line with seed 1 at 252.0 ps has no threshold more than 2 ps past one period, so its count at coarse 0 is 0, and the case cannot be decided from the count (see Coarse search).
 
