@@ -239,7 +239,7 @@ The model bench (`python3 benches/loop.py model`) closes the loop around the con
 | relock in the sign that the temperature does not allow | | 43.2 ns (+5.62 ps) | 72.0 ns (-17.78 ps) | |
 | loop bandwidth at shift 5, 4.0 GHz | 9.29 MHz | 12.36 MHz | 4.48 MHz | 30 MHz |
 
-The 90 ns is the specification's 120 ns with the 25% margin of the architecture's relock budget. The additive coarse weights of these fits put the 27 to 28 carry at ff at 18.6 units, where the line bench of the same run measured 20.2, so the ff relock after +17.78 ps takes one handover 2.35 units off the reset STEP of 21. A monitor that checks handovers in the same way as the testbench saw no other handover over 2 units in any of these runs.
+The 90 ns is the specification's 120 ns with the 25% margin of the architecture's relock budget. The additive coarse weights of these fits put the 27 to 28 carry at ff at 18.6 units, where the line bench of the same run measured 20.2, so the ff relock after +17.78 ps takes one handover 2.35 units off the reset STEP of 21. A monitor that checks handovers in the same way as the testbench saw no other handover over 2 units in any of these runs, and none of the 48 cold starts and 6 relocks set loss of lock or range failed.
 
 ### Synthesis and flow
 
