@@ -567,7 +567,8 @@ module dll_ctrl
         locked_d = 1'b0;
       end
     end
-    if (write_status || read_status) loss_d = 1'b0;
+    // Clear only the flag that was read, so that a loss set in the same update survives
+    if (write_status || read_status) loss_d = loss_d && !loss_q;
     if ((write_coarse || write_fine) && (state_q == ST_IDLE || state_q == ST_MANUAL)) begin
       if (write_coarse) coarse_d = 5'(reg_wdata);
       if (write_fine)   fine_d = (reg_wdata > 8'(FINE_FULL)) ? 6'(FINE_FULL) : 6'(reg_wdata);

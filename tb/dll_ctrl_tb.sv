@@ -742,6 +742,24 @@ module dll_ctrl_tb;
     check(data[1] && !data[0], "STATUS does not show loss of lock after 8 saturated counts");
     check(!dut.loss_q, "reading STATUS did not clear loss of lock");
 
+    // Read STATUS in the update that sets loss of lock, which must not clear it
+    model.forced_count = -1;
+    wait_lock(100, waited);
+    check(locked, "no relock before the read race");
+    model.forced_count = 0;
+    waited = 0;
+    while (dut.sat_run_q != 4'(LOSS_RUN - 1) && waited < 20) begin
+      updates(1);
+      waited++;
+    end
+    check(!dut.loss_q, "loss of lock set before the read race");
+    @(negedge ck_div);
+    reg_addr = ADDR_STATUS;
+    reg_re   = 1'b1;
+    @(negedge ck_div);
+    reg_re = 1'b0;
+    check(!reg_rdata[1] && dut.loss_q, $sformatf("read in the setting update: STATUS %h, flag %b", reg_rdata, dut.loss_q));
+
     // Set it again, then clear by a write and by the next lock
     updates(8);
     check(dut.loss_q, "no loss of lock after 8 more saturated counts");

@@ -95,7 +95,7 @@ Loss of lock is armed at the first lock of a start or a wake, so the slews of th
 - a count outside the window in 3 of the last 8 updates
 - a fine code that saturates at either end of the coarse range
 
-Tracking continues after a loss. The flag is cleared by a STATUS write, by a STATUS read with reg_re high, by the next lock and by a start.
+Tracking continues after a loss. The flag is cleared by a STATUS write, by a STATUS read with reg_re high, by the next lock and by a start. A read or write clears only the flag value that it saw, so a loss set in the same update stays set.
 
 The rule of 3 in 8 comes from two figures. The slew limit cycle of the first transistor loop (sign-off run of commit 1cc29e9, schematic) had a period of 8 updates with 3 or 4 saturated counts in each, so 3 of 8 drops the flag on such a cycle even without the slew rule. One fine unit may move the count by up to 5 counts, the project's limit on counts per unit, which is close to the width of the default window. The dither of the last unit and a coarse handover can then each put a single count outside the window, and two such counts in 8 updates keep the flag.
 
@@ -187,7 +187,7 @@ The results below come from the controller testbench (`python3 benches/logic.py`
 | tt, ss and ff fits, track-only starts 3 and 5 units either side of the lock code, ZERO 8.0 and a 4-update hold | all 12 lock within 4 to 13 updates, then hold with fine within 2 units and the mean phase error within one unit of the target |
 | phase step of +5 and -5 ps in lock | back within 0.5 ps after 12 and 10 updates |
 | coarse handover at both ends of fine, saturation at coarse 31 before and after the first lock | pass, loss of lock only after the lock |
-| loss of lock armed at the first lock, set by 8 saturated counts, cleared by a STATUS read, a STATUS write and the next lock | pass |
+| loss of lock armed at the first lock, set by 8 saturated counts, cleared by a STATUS read, a STATUS write and the next lock, kept by a read in the update that sets it | pass |
 | unsaturated counts outside the window, 2 in 8 updates, then 3 | lock kept, then dropped with loss of lock, and qualified again 15 updates later |
 | tt, ss and ff fits, lock, then GAIN 0x21 and a 2 ps phase step | the loop cycles over fine 0 to 10, 15 to 24 and 16 to 23, and `locked` falls 7, 7 and 13 updates after the write, then stays low for 32 updates |
 | tt fit, lock, then GAIN 0x22 and a 2 ps phase step | miss: fine only dithers over 4 to 6 units with counts of 3 to 12, inside the window, so the loop does not cycle and `locked` stays high |
@@ -247,7 +247,7 @@ The 90 ns is the specification's 120 ns with the 25% margin of the architecture'
 
 The kit's OpenROAD flow (`bash flow/run.sh`, read by `python3 benches/flow.py`) maps the controller on LVT cells, because on RVT cells the tracking step does not fit the 2 ns update at the slow corner. It is timed at the slow and fast corners with a 5% derate.
 
-The figures below are from the flow bench of the sign-off run of commit c2e7f2e. That controller had neither the window rule nor the search's probe, nor the step measurement, the range failure or the slew growth, and the flow has not been run on the present one. `make logic-lint` synthesises it to 2006 generic cells, against 1497 before these additions.
+The figures below are from the flow bench of the sign-off run of commit c2e7f2e. That controller had neither the window rule nor the search's probe, nor the step measurement, the range failure or the slew growth, and the flow has not been run on the present one. `make logic-lint` synthesises it to 2014 generic cells, against 1497 before these additions.
 
 | Flow result | Value |
 |---|---|
