@@ -17,6 +17,7 @@ module dll_ctrl_tb;
   logic [3:0]  reg_addr = 4'h0;
   logic [7:0]  reg_wdata = 8'h00;
   logic        reg_we = 1'b0;
+  logic        reg_re = 1'b0;
   logic [7:0]  reg_rdata;
 
   dll_ctrl dut (.*);
@@ -25,12 +26,13 @@ module dll_ctrl_tb;
   logic [15:0] hand_pd;
 
   dll_loop_model model (
-    .ck_div  (ck_div),
-    .coarse  (coarse),
-    .fine    (fine),
-    .line_en (line_en),
-    .cal     (cal),
-    .pd      (hand_pd)
+    .ck_div     (ck_div),
+    .coarse     (coarse),
+    .fine       (fine),
+    .line_en    (line_en),
+    .cal        (cal),
+    .step_units (dut.step_q),
+    .pd         (hand_pd)
   );
 
   // Line and detector fitted to one corner
@@ -124,8 +126,10 @@ module dll_ctrl_tb;
   task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
     @(negedge ck_div);
     reg_addr = addr;
+    reg_re   = 1'b1;
     @(negedge ck_div);
-    data = reg_rdata;
+    reg_re = 1'b0;
+    data   = reg_rdata;
   endtask
 
   function automatic int units();
@@ -143,6 +147,22 @@ module dll_ctrl_tb;
 
   function automatic real fine_unit_ps();
     return use_fit ? line.fine_unit_ps : model.fine_unit_ps;
+  endfunction
+
+  // Delay of any code, and the mean fine unit of one coarse code
+  function automatic real delay_at(input int coarse_code, input int units);
+    if (use_fit) return line.code_delay(5'(coarse_code), units);
+    return model.delay0_ps + coarse_code * model.coarse_step_ps + units * model.fine_unit_ps;
+  endfunction
+
+  function automatic real unit_at(input int coarse_code);
+    return (delay_at(coarse_code, 32) - delay_at(coarse_code, 0)) / 32.0;
+  endfunction
+
+  // Carry from one coarse code down to the next in units of the lower code, rounded
+  function automatic int carry_units(input int coarse_code);
+    if (coarse_code < 1) coarse_code = 1;
+    return $rtoi((delay_at(coarse_code, 0) - delay_at(coarse_code - 1, 0)) / unit_at(coarse_code - 1) + 0.5);
   endfunction
 
   function automatic int sampled_count();
@@ -206,6 +226,7 @@ module dll_ctrl_tb;
     int  code_change;
     int  bound;
     real delay_now_ps;
+    real miss;
     if ((^{coarse, fine}) === 1'bx || (^dut.fine_q) === 1'bx) begin
       have_last = 1'b0;
     end else begin
@@ -222,24 +243,35 @@ module dll_ctrl_tb;
         fine_change   = units_now - last_units;
         code_change   = coarse_change * last_step + fine_change;
         bound         = (16 >> last_shift) + 1;
-        if (last_slew > bound) bound = last_slew;
+        if (2 * last_slew > bound) bound = 2 * last_slew;
         if (coarse_change < -1 || coarse_change > 1)
           code_error($sformatf("coarse moved from %0d to %0d in one update", last_coarse, coarse));
         if (code_change > bound || code_change < -bound)
           code_error($sformatf("step of %0d units from coarse %0d fine %0d, at most %0d allowed",
                                code_change, last_coarse, last_units, bound));
-        if (coarse_change != 0 && (code_change == 0 || (code_change > 0) != (coarse_change > 0)))
-          code_error($sformatf("handover from coarse %0d fine %0d against the step", last_coarse, last_units));
         if ((code_change > 0 && delay_now_ps <= last_delay_ps) ||
             (code_change < 0 && delay_now_ps >= last_delay_ps))
           code_error($sformatf("step of %0d units from coarse %0d fine %0d moved the delay by %.2f ps",
                                code_change, last_coarse, last_units, delay_now_ps - last_delay_ps));
+
+        // A handover must move the line the commanded way, within 2 units of the lower code
+        if (coarse_change != 0) begin
+          miss = (delay_now_ps - last_delay_ps) / unit_at(coarse_change > 0 ? last_coarse : int'(coarse))
+                 - code_change;
+          if (code_change == 0 || miss > 2.0 || miss < -2.0)
+            code_error($sformatf("handover of %0d units from coarse %0d fine %0d to coarse %0d fine %0d with STEP %0d moved the line %.2f units off",
+                                 code_change, last_coarse, last_units, coarse, units_now, last_step, miss));
+        end
       end
 
       // Search steps
+      // The search moves coarse by at most two codes, and never coarse and fine in opposite directions.
       if (have_last && last_state == ST_SEARCH && dut.state_q == ST_SEARCH) begin
-        if (int'(coarse) < last_coarse || int'(coarse) > last_coarse + 1 ||
-            (int'(coarse) == last_coarse && delay_now_ps < last_delay_ps))
+        coarse_change = int'(coarse) - last_coarse;
+        fine_change   = units_now - last_units;
+        if (coarse_change < -2 || coarse_change > 2 || coarse_change * fine_change < 0 ||
+            (coarse_change != 0 && (coarse_change > 0) != (delay_now_ps > last_delay_ps)) ||
+            (coarse_change == 0 && fine_change != 0 && (fine_change > 0) != (delay_now_ps > last_delay_ps)))
           code_error($sformatf("search stepped from coarse %0d fine %0d to coarse %0d fine %0d",
                                last_coarse, last_units, coarse, units_now));
       end
@@ -247,7 +279,7 @@ module dll_ctrl_tb;
       have_last     = 1'b1;
       last_coarse   = int'(coarse);
       last_units    = units_now;
-      last_shift    = int'(dut.gain_q[2:0]);
+      last_shift    = int'(dut.shift_q);
       last_slew     = dut.gain_q[7:4] == 4'd0 ? 1 : int'(dut.gain_q[7:4]);
       last_step     = int'(dut.step_q);
       last_delay_ps = delay_now_ps;
@@ -273,6 +305,8 @@ module dll_ctrl_tb;
     model.drift_ps       = 0.0;
     model.path_skew_ps   = 0.0;
     model.forced_count   = -1;
+    model.have_last      = 1'b0;
+    model.in_use         = 1'b1;
     model.draw(seed);
     use_fit              = 1'b0;
     fit_period_ps        = period_ps;
@@ -283,6 +317,8 @@ module dll_ctrl_tb;
     updates(3);
   endtask
 
+  // Track-only start from written codes
+  // As the loop bench does, STEP is written with the line's carry into the start code.
   task automatic track_from(input int coarse_code, input int fine_code,
                             input logic [7:0] zero = 8'h80, input logic [7:0] gain = GAIN_RESET,
                             input logic [7:0] lockwin = 8'h6f);
@@ -291,6 +327,7 @@ module dll_ctrl_tb;
     write_reg(ADDR_ZERO, zero);
     write_reg(ADDR_GAIN, gain);
     write_reg(ADDR_LOCKWIN, lockwin);
+    write_reg(ADDR_STEP, 8'(carry_units(coarse_code)));
     write_reg(ADDR_CTRL, 8'h05);
   endtask
 
@@ -462,7 +499,8 @@ module dll_ctrl_tb;
   // Drive pd from one corner's fitted line and detector
   task automatic use_corner(input string corner, output bit ok);
     load_fit(corner, ok);
-    use_fit = ok;
+    use_fit      = ok;
+    model.in_use = !ok;
   endtask
 
   // Cases
@@ -487,7 +525,7 @@ module dll_ctrl_tb;
 
   task automatic case_registers();
     logic [7:0] data;
-    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h45, 8'h6f, 8'h14};
+    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h45, 8'h6f, 8'h15};
     begin_case("register reset values and writes");
     restart(250.0);
     for (int addr = 0; addr < 8; addr++) begin
@@ -602,6 +640,26 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
+  task automatic case_slew_grow();
+    begin_case("slew doubles after 4 slews in a row and takes back the doubled step");
+    restart(250.0);
+    forced_track(10, 0, 16);
+    updates(1);
+    expect_codes(10, 1, "first saturated update");
+    for (int i = 1; i <= 4; i++) begin
+      updates(1);
+      expect_codes(10, 1 + 4 * i, $sformatf("slew %0d", i));
+    end
+    model.forced_count = 15;
+    updates(1);
+    expect_codes(10, 25, "fifth slew of 8 units, taken blind");
+    updates(1);
+    expect_codes(10, 17, "take-back of 8 units on the first count 15");
+    updates(1);
+    expect_codes(10, 17, "count of the taken-back code passed over");
+    end_case();
+  endtask
+
   task automatic case_slew_zero();
     begin_case("slew field 0 steps one unit");
     restart(250.0);
@@ -615,36 +673,61 @@ module dll_ctrl_tb;
 
   task automatic case_handover();
     logic [7:0] data;
+    int waited;
     begin_case("coarse handover at both ends of fine");
     restart(250.0);
     forced_track(10, 30, 9, 8'h40);
     updates(2);
     expect_codes(10, 32, "rising to full fine");
     updates(1);
-    expect_codes(11, 13, "handover up");
+    expect_codes(11, 33 - int'(dut.step_q), "handover up");
     restart(250.0);
     forced_track(10, 2, 7, 8'h40);
     updates(2);
     expect_codes(10, 0, "falling to fine 0");
     updates(1);
-    expect_codes(9, 19, "handover down");
+    expect_codes(9, int'(dut.step_q) - 1, "handover down");
+
+    // Saturate at coarse 31 before and after the first lock
     restart(250.0);
     forced_track(31, 31, 9, 8'h40);
     updates(3);
     expect_codes(31, 32, "rising at coarse 31");
+    updates(20);
     read_reg(ADDR_STATUS, data);
-    check(data[1], "no loss of lock at the top of the range");
+    check(!data[1] && !data[0], "loss of lock or lock at the top of the range before the first lock");
+    restart(250.0);
+    forced_track(31, 28, 8, 8'h40);
+    wait_lock(20, waited);
+    check(locked, "no lock at coarse 31 fine 28");
+    model.forced_count = 9;
+    updates(8);
+    expect_codes(31, 32, "rising at coarse 31 after the lock");
+    read_reg(ADDR_STATUS, data);
+    check(data[1] && !data[0], "no loss of lock at the top of the range after the lock");
     end_case();
   endtask
 
   task automatic case_loss();
     int waited;
     logic [7:0] data;
-    begin_case("lock falls on a slew, loss of lock on 8 saturated counts");
+    begin_case("loss of lock armed at the first lock, set by 8 saturated counts, cleared by a read, a write or a lock");
     restart(250.0);
+
+    // Saturate before the first lock
+    model.forced_count = 0;
     track_from(9, 10);
+    updates(16);
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "loss of lock set before the first lock");
+    model.forced_count = -1;
     wait_lock(100, waited);
     check(locked, "no lock before the test");
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "loss of lock set by the slews before the first lock");
+
+    // Saturate after it, forcing just after an edge
+    updates(1);
     model.forced_count = 0;
     updates(2);
     check(locked, "lock lost before the first slew");
@@ -654,14 +737,40 @@ module dll_ctrl_tb;
     updates(5);
     check(!dut.loss_q, "loss of lock flagged before 8 saturated counts");
     updates(1);
+    check(dut.loss_q, "no loss of lock after 8 saturated counts");
     read_reg(ADDR_STATUS, data);
     check(data[1] && !data[0], "STATUS does not show loss of lock after 8 saturated counts");
+    check(!dut.loss_q, "reading STATUS did not clear loss of lock");
+
+    // Read STATUS in the update that sets loss of lock, which must not clear it
+    model.forced_count = -1;
+    wait_lock(100, waited);
+    check(locked, "no relock before the read race");
+    model.forced_count = 0;
+    waited = 0;
+    while (dut.sat_run_q != 4'(LOSS_RUN - 1) && waited < 20) begin
+      updates(1);
+      waited++;
+    end
+    check(!dut.loss_q, "loss of lock set before the read race");
+    @(negedge ck_div);
+    reg_addr = ADDR_STATUS;
+    reg_re   = 1'b1;
+    @(negedge ck_div);
+    reg_re = 1'b0;
+    check(!reg_rdata[1] && dut.loss_q, $sformatf("read in the setting update: STATUS %h, flag %b", reg_rdata, dut.loss_q));
+
+    // Set it again, then clear by a write and by the next lock
+    updates(8);
+    check(dut.loss_q, "no loss of lock after 8 more saturated counts");
+    write_reg(ADDR_STATUS, 8'h00);
+    check(!dut.loss_q, "STATUS write did not clear loss of lock");
+    updates(8);
+    check(dut.loss_q, "no loss of lock after 8 more saturated counts");
     model.forced_count = -1;
     wait_lock(100, waited);
     check(locked, "no relock after the saturated counts");
-    write_reg(ADDR_STATUS, 8'h00);
-    read_reg(ADDR_STATUS, data);
-    check(!data[1], "STATUS write did not clear loss of lock");
+    check(!dut.loss_q, "the next lock did not clear loss of lock");
     end_case();
   endtask
 
@@ -676,7 +785,7 @@ module dll_ctrl_tb;
   task automatic case_window_outliers();
     int waited;
     logic [7:0] data;
-    begin_case("counts outside the window, 2 in 8 updates keep lock, 3 drop it");
+    begin_case("counts outside the window, 2 in 8 updates keep lock, 3 drop it and set loss of lock");
     restart(250.0);
     track_from(9, 10);
     wait_lock(100, waited);
@@ -693,7 +802,7 @@ module dll_ctrl_tb;
     outlier(1);
     check(!locked, "lock kept on 3 outliers in the last 8 updates");
     read_reg(ADDR_STATUS, data);
-    check(!data[1], "outliers set the loss-of-lock flag");
+    check(data[1], "3 outliers in the last 8 updates did not set loss of lock");
     wait_lock(40, waited);
     $display("  lock qualified again %0d updates later", waited);
     check(locked, "no lock after the outliers");
@@ -777,8 +886,9 @@ module dll_ctrl_tb;
 
   // Cold start from the search through calibration to lock
   task automatic case_cold(input string name, input real period_ps, input real delay0_ps,
-                           input int stop_code, input real offset_ps = 0.0,
-                           input real spread_ps = 1.0, input real path_skew_ps = 0.0);
+                           input int stop_code, input int step_units = int'(STEP_RESET),
+                           input real offset_ps = 0.0, input real spread_ps = 1.0,
+                           input real path_skew_ps = 0.0);
     int waited;
     int search_updates;
     int total;
@@ -792,8 +902,10 @@ module dll_ctrl_tb;
 
     // Search
     wait_state(ST_CAL, 300, search_updates);
-    $display("  search stopped at coarse %0d fine %0d after %0d updates", coarse, units(), search_updates);
+    $display("  search stopped at coarse %0d fine %0d after %0d updates, STEP %0d", coarse, units(),
+             search_updates, dut.step_q);
     check(coarse == 5'(stop_code), $sformatf("search stopped at coarse %0d, expected %0d", coarse, stop_code));
+    check(dut.step_q == 6'(step_units), $sformatf("STEP %0d, expected %0d", dut.step_q, step_units));
 
     // Calibration at the code found
     zero_found = model.count_of(1'b1);
@@ -809,10 +921,11 @@ module dll_ctrl_tb;
     total += waited;
     $display("  cold lock after %0d updates (%.0f ns) at coarse %0d fine %0d",
              total, total * 8.0 * period_ps / 1000.0, coarse, units());
-    read_reg(ADDR_STATUS, data);
     check(locked, "no cold lock within 312 updates");
-    check(data[2], "calibration done not flagged");
     hold_lock(32, 0.0, 0.5);
+    read_reg(ADDR_STATUS, data);
+    check(data[2], "calibration done not flagged");
+    check(!data[1], "loss of lock set by a clean cold start");
     end_case();
   endtask
 
@@ -836,6 +949,26 @@ module dll_ctrl_tb;
     read_reg(ADDR_STATUS, data);
     check(data[2], "calibration done not flagged");
     hold_lock(32, 0.0, 0.5);
+  endtask
+
+  task automatic case_sleep_in_measurement();
+    int waited = 0;
+    begin_case("sleep during the step measurement before the first lock");
+    restart(250.0, 140.2);
+    write_reg(ADDR_CTRL, 8'h03);
+    while (!(dut.state_q == ST_SEARCH && dut.phase_q == PHASE_BELOW) && waited < 300) begin
+      updates(1);
+      waited++;
+    end
+    updates(6);
+    $display("  asleep at coarse %0d fine %0d, state %0d", coarse, units(), dut.state_q);
+    check(dut.state_q == ST_SEARCH && dut.phase_q == PHASE_BELOW, "not in the measurement before sleep");
+    @(negedge ck_div) sleep = 1'b1;
+    updates(10);
+    check(dut.state_q == ST_STANDBY && !line_en, "standby not entered with the line gated");
+    wake_to_lock(9);
+    check(dut.step_q == 6'd24, $sformatf("STEP %0d after the wake, expected 24", dut.step_q));
+    end_case();
   endtask
 
   task automatic case_sleep_through_reset();
@@ -900,6 +1033,9 @@ module dll_ctrl_tb;
     int dropped = 0;
     int moved = 0;
     int near = 0;
+    int start_coarse;
+    int start_fine;
+    int held_coarse;
     real sum_ps = 0.0;
     real mean_ps;
     bit fitted;
@@ -913,7 +1049,18 @@ module dll_ctrl_tb;
     for (int i = 0; i < 16; i++) near += detector.threshold_ps[i] > -1.0 && detector.threshold_ps[i] < 1.0;
     $display("  unit %.3f ps, %.1f counts/ps within 1 ps, lock code coarse %0d fine %0d",
              fine_unit_ps(), near / 2.0, fit_lock_coarse, fit_lock_fine);
-    track_from(fit_lock_coarse, fit_lock_fine + offset, 8'h80, GAIN_RESET, 8'h63);
+
+    // Start from the same delay one code over where the offset leaves the fine range
+    start_coarse = fit_lock_coarse;
+    start_fine   = fit_lock_fine + offset;
+    if (start_fine < 0 && start_coarse > 0) begin
+      start_fine += carry_units(start_coarse);
+      start_coarse--;
+    end else if (start_fine > 32 && start_coarse < 31) begin
+      start_fine -= carry_units(start_coarse + 1);
+      start_coarse++;
+    end
+    track_from(start_coarse, start_fine, 8'h80, GAIN_RESET, 8'h63);
     wait_state(ST_TRACK, 10, waited);
     $display("  start phase error %.2f ps", phase_error_ps());
     wait_lock(60, waited);
@@ -921,13 +1068,14 @@ module dll_ctrl_tb;
     check(locked, "no lock within 60 updates");
 
     // Hold lock with the code still
-    low  = units();
-    high = units();
+    low         = units();
+    high        = units();
+    held_coarse = coarse;
     for (int i = 0; i < 32; i++) begin
       updates(1);
       sum_ps += phase_error_ps();
       dropped += !locked;
-      moved += coarse != 5'(fit_lock_coarse);
+      moved += coarse != 5'(held_coarse);
       if (units() < low) low = units();
       if (units() > high) high = units();
     end
@@ -957,8 +1105,8 @@ module dll_ctrl_tb;
     end
     write_reg(ADDR_CTRL, 8'h03);
     wait_state(ST_CAL, 300, search_updates);
-    $display("  search stopped at coarse %0d fine %0d after %0d updates, delay(0,0) %.1f ps",
-             coarse, units(), search_updates, line.code_delay(5'd0, 0));
+    $display("  search stopped at coarse %0d fine %0d after %0d updates, delay(0,0) %.1f ps, STEP %0d against a carry of %0d",
+             coarse, units(), search_updates, line.code_delay(5'd0, 0), dut.step_q, carry_units(coarse));
     wait_lock(312 - search_updates, waited);
     waited += search_updates;
     read_reg(ADDR_STATUS, data);
@@ -966,8 +1114,68 @@ module dll_ctrl_tb;
              waited, waited * 8.0 * period_ps / 1000.0, coarse, units(), phase_error_ps());
     check(locked, "no cold lock within 312 updates");
     check(data[2], "calibration done not flagged");
+    check(!data[1], "loss of lock set before the first lock");
     check(distance_ps(target_ps()) < 2.0, $sformatf("locked %.2f ps from one period", phase_error_ps()));
     hold_lock(32, target_ps(), fine_unit_ps());
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "loss of lock set by a clean cold start");
+    end_case();
+  endtask
+
+  // Sweep the line's carry and start delay at 4 GHz
+  // Where the lock lies in two codes, the measured STEP must lie within one unit of the carry.
+  task automatic case_step_sweep();
+    int waited;
+    int measured = 0;
+    int wrong = 0;
+    int starts = 0;
+    int carry;
+    begin_case("cold start at 4.0 GHz, carries of 18 to 24 units, STEP within one unit of the carry where measured");
+    for (int units = 18; units <= 24; units += 2)
+      for (int offset = 0; offset < 4; offset++) begin
+        restart(250.0, 130.2 + 2.3 * offset);
+        model.coarse_step_ps = 0.5 * units;
+        write_reg(ADDR_CTRL, 8'h03);
+        wait_state(ST_CAL, 300, waited);
+        carry = carry_units(coarse);
+        starts++;
+        if (dut.step_q != STEP_RESET) measured++;
+        if (dut.step_q != STEP_RESET && (int'(dut.step_q) > carry + 1 || int'(dut.step_q) < carry - 1)) begin
+          wrong++;
+          $display("  carry %0d, delay(0,0) %.1f ps: STEP %0d", carry, model.delay0_ps, dut.step_q);
+        end
+        wait_lock(200, waited);
+        if (!locked) begin
+          wrong++;
+          $display("  carry %0d, delay(0,0) %.1f ps: no lock", carry, model.delay0_ps);
+        end
+      end
+    $display("  %0d of %0d starts measured STEP, %0d wrong or unlocked", measured, starts, wrong);
+    check(wrong == 0, "STEP measured more than one unit off the carry, or no lock");
+    check(measured >= starts / 4, "too few starts measured STEP");
+    end_case();
+  endtask
+
+  // A carry of 28 units lies outside what the fine range can cover, so STEP keeps its value
+  task automatic case_step_refused();
+    int waited;
+    int tested = 0;
+    begin_case("cold start at 4.0 GHz, carry of 28 units, STEP refused");
+    restart(250.0, 150.2);
+    model.coarse_step_ps = 14.0;
+    write_reg(ADDR_CTRL, 8'h03);
+    while (dut.state_q != ST_CAL && waited < 300) begin
+      updates(1);
+      waited++;
+      tested += dut.state_q == ST_SEARCH && dut.phase_q == PHASE_ABOVE;
+    end
+    $display("  search stopped at coarse %0d fine %0d, STEP %0d, %0d updates at the code found", coarse, units(),
+             dut.step_q, tested);
+    check(tested > 0, "no bisection ran");
+    check(dut.step_q == STEP_RESET, $sformatf("STEP %0d, expected the reset value", dut.step_q));
+
+    // Stop before tracking, which would hand over with a STEP 7 units off the carry
+    write_reg(ADDR_CTRL, 8'h00);
     end_case();
   endtask
 
@@ -1014,20 +1222,23 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
-  // Start a line just past one period, which reads as a line under half a period
-  // A fitted line is moved by its drift, so that delay(0,0) takes the value asked for.
-  task automatic case_two_periods(input string corner, input real delay0_ps);
+  // Start a line at or just past one period at 4 GHz
+  // A fitted line is moved by its drift, so that delay(0,0) takes the value asked for. The case passes on
+  // a range failure with the line gated and no lock, or on a steady lock within one fine unit of the target.
+  task automatic case_two_periods(input string corner, input real delay0_ps, input int seed = 1);
     int ever_locked = 0;
     int tracked = 0;
     int waited = 0;
     int first_count = -1;
     int probe_count = -1;
-    string label = "hand-set line";
+    string label;
     bit fitted;
     logic [7:0] data;
     if (corner != "") label = {corner, " fit"};
-    begin_case($sformatf("%s, cold start at 4.0 GHz, delay(0,0) %.1f ps past one period", label, delay0_ps));
-    restart(250.0, delay0_ps);
+    else if (seed == 1) label = "hand-set line";
+    else label = $sformatf("hand-set line, seed %0d", seed);
+    begin_case($sformatf("%s, cold start at 4.0 GHz, delay(0,0) %.1f ps", label, delay0_ps));
+    restart(250.0, delay0_ps, 0.0, seed);
     if (corner != "") begin
       use_corner(corner, fitted);
       if (!fitted) begin
@@ -1042,8 +1253,8 @@ module dll_ctrl_tb;
       updates(1);
       waited++;
       if (dut.state_q == ST_SEARCH && dut.timer_q == 6'd3 && coarse == 5'd0) begin
-        if (dut.probe_q) probe_count = dut.count;
-        else first_count = dut.count;
+        if (dut.phase_q == PHASE_PROBE) probe_count = dut.count;
+        else if (dut.phase_q == PHASE_SCAN) first_count = dut.count;
       end
       ever_locked += locked;
       tracked     += dut.state_q == ST_TRACK;
@@ -1052,11 +1263,67 @@ module dll_ctrl_tb;
     read_reg(ADDR_STATUS, data);
     if (probe_count < 0) $display("  coarse 0 counts %0d, no probe", first_count);
     else $display("  coarse 0 counts %0d at fine 0 and %0d at fine %0d", first_count, probe_count, PROBE_FINE);
-    $display("  after %0d updates: state %0d, coarse %0d fine %0d, locked in %0d updates",
-             waited, dut.state_q, coarse, units(), ever_locked);
-    check(data[4], "search failure not flagged");
-    check(ever_locked == 0 && tracked == 0, $sformatf("tracked %0d and locked %0d updates", tracked, ever_locked));
-    check(!line_en, "line left enabled after the search failure");
+    $display("  after %0d updates: state %0d, coarse %0d fine %0d, tracked %0d and locked in %0d updates, range failed %b",
+             waited, dut.state_q, coarse, units(), tracked, ever_locked, data[4]);
+    if (dut.state_q == ST_IDLE) begin
+      check(data[4], "stopped without a range failure");
+      check(ever_locked == 0, $sformatf("locked in %0d updates before the range failure", ever_locked));
+      check(!line_en, "line left enabled after the range failure");
+    end else begin
+      // The calibrated target of the hand-set line lies at one period
+      check(locked && !data[4], "neither a range failure nor a lock");
+      hold_lock(32, use_fit ? target_ps() : 0.0, fine_unit_ps());
+    end
+    end_case();
+  endtask
+
+  // Track at coarse 0 and fine 0 on a count that asks for a shorter line
+  task automatic case_range_track(input int forced, input bit fails, input logic [7:0] zero = 8'h80);
+    int waited = 0;
+    logic [7:0] data;
+    begin_case($sformatf("track-only start at coarse 0 fine 0 with a count of %0d against ZERO %.4f", forced,
+                         zero / 16.0));
+    restart(250.0);
+    model.forced_count = forced;
+    track_from(0, 0, zero);
+    while (waited < 40 && !(waited > 4 && dut.state_q == ST_IDLE)) begin
+      updates(1);
+      waited++;
+    end
+    read_reg(ADDR_STATUS, data);
+    $display("  after %0d updates: state %0d, coarse %0d fine %0d, range failed %b, locked %b",
+             waited, dut.state_q, coarse, units(), data[4], locked);
+    if (fails) begin
+      check(dut.state_q == ST_IDLE && data[4] && !line_en, "no range failure with the line gated");
+      check(waited <= 8, $sformatf("range failure after %0d updates", waited));
+    end else begin
+      check(dut.state_q == ST_TRACK && !data[4] && locked, "no steady lock at coarse 0 fine 0");
+    end
+    end_case();
+  endtask
+
+  // Lock at coarse 0, then drift past the bottom of the range
+  task automatic case_range_drift();
+    int waited = 0;
+    logic [7:0] data;
+    begin_case("lock at coarse 0, then 5 ps of drift past the bottom of the range");
+    restart(250.0, 248.2);
+    write_reg(ADDR_CTRL, 8'h03);
+    wait_state(ST_TRACK, 300, waited);
+    wait_lock(200, waited);
+    check(locked && coarse == 5'd0, $sformatf("no lock at coarse 0, coarse %0d", coarse));
+    $display("  locked at coarse %0d fine %0d", coarse, units());
+    model.drift_ps = 5.0;
+    waited = 0;
+    while (waited < 60 && dut.state_q != ST_IDLE) begin
+      updates(1);
+      waited++;
+    end
+    updates(1);
+    read_reg(ADDR_STATUS, data);
+    $display("  %0d updates after the drift: state %0d, coarse %0d fine %0d, STATUS %h", waited, dut.state_q,
+             coarse, units(), data);
+    check(dut.state_q == ST_IDLE && data[4] && !line_en, "no range failure with the line gated");
     end_case();
   endtask
 
@@ -1088,18 +1355,22 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
-  // Standby with drift, with the clock stopped part of the time
+  // Cold start, then standby with drift and the clock stopped part of the time
+  // The line starts so that the lock lies in two codes, and the search measures its carry of 24 units.
   task automatic case_standby(input real drift_ps);
     int waited;
     int total;
     int blanked = 0;
     logic [4:0] held_coarse;
     logic [31:0] held_fine;
+    logic [7:0] data;
     begin_case($sformatf("standby and relock after %.0f ps of drift", drift_ps));
-    restart(400.0, 140.2);
-    track_from(21, 8);
-    wait_lock(100, waited);
-    check(locked, "no lock before standby");
+    restart(400.0, 146.2);
+    write_reg(ADDR_CTRL, 8'h03);
+    wait_lock(312, waited);
+    check(locked, "no cold lock before standby");
+    check(dut.step_q == 6'd24, $sformatf("STEP %0d against the line's 24 units", dut.step_q));
+    updates(8);
     @(negedge ck_div) sleep = 1'b1;
     #1 check(!locked, "locked did not fall with sleep");
     for (int i = 0; i < 3 && line_en; i++) begin
@@ -1124,15 +1395,17 @@ module dll_ctrl_tb;
       updates(1);
       blanked++;
     end
-    check(blanked == 4, $sformatf("blanked %0d updates", blanked));
+    check(blanked == BLANK_UPDATES, $sformatf("blanked %0d updates", blanked));
     total += blanked;
     wait_lock(100 - total, waited);
     total += waited;
-    $display("  relocked %0d updates after release, coarse %0d -> %0d, fine %0d -> %0d",
-             total, held_coarse, coarse, $countones(held_fine), units());
+    $display("  relocked %0d updates (%.1f ns) after release, coarse %0d -> %0d, fine %0d -> %0d",
+             total, total * 3.2, held_coarse, coarse, $countones(held_fine), units());
     check(locked, "no relock within 100 updates");
-    check(total <= 37, $sformatf("relock took %0d updates, against 37", total));
-    hold_lock(16, model.median_threshold(), 0.5);
+    check(total <= 28, $sformatf("relock took %0d updates, against 28 (90 ns)", total));
+    hold_lock(16, 0.0, 0.5);
+    read_reg(ADDR_STATUS, data);
+    check(!data[1], "loss of lock set by a clean relock");
     end_case();
   endtask
 
@@ -1247,6 +1520,7 @@ module dll_ctrl_tb;
     case_constant(-3);
     case_slew();
     case_slew_overshoot();
+    case_slew_grow();
     case_slew_zero();
     foreach (corner_names[c])
       foreach (start_offsets[o]) case_corner_start(corner_names[c], start_offsets[o]);
@@ -1259,17 +1533,28 @@ module dll_ctrl_tb;
     case_gain_cycle("tt", 8'h22);
     case_cal_fail(10.0);
     case_cal_fail(-10.0);
-    case_cold("cold start at 4.0 GHz", 250.0, 140.2, 9);
-    case_cold("cold start at 2.5 GHz", 400.0, 140.2, 21);
+    case_cold("cold start at 4.0 GHz, lock in two codes, STEP measured", 250.0, 140.2, 9, 24);
+    case_cold("cold start at 2.5 GHz, lock in one code, STEP kept", 400.0, 140.2, 21);
     case_cold("cold start at 4.0 GHz, tap leading at code 0", 250.0, 240.2, 0);
-    case_cold("cold start at 4.0 GHz, detector path skew 1.6 ps at coarse 0", 250.0, 140.2, 9, 2.2, 2.0, 1.6);
+    case_cold("cold start at 4.0 GHz, detector path skew 1.6 ps at coarse 0", 250.0, 140.2, 9, 24, 2.2, 2.0, 1.6);
     foreach (corner_names[c]) begin
       case_cold_fit(corner_names[c], 250.0);
       case_cold_fit(corner_names[c], 400.0);
     end
+    case_step_sweep();
+    case_step_refused();
     case_sweep_short();
-    for (int delay = 250; delay <= 252; delay++) case_two_periods("", real'(delay) + 0.2);
-    for (int delay = 250; delay <= 252; delay++) case_two_periods("ss", real'(delay) + 0.2);
+    foreach (corner_names[c])
+      for (int delay = 250; delay <= 252; delay++) case_two_periods(corner_names[c], real'(delay));
+    for (int delay = 250; delay <= 252; delay++) begin
+      case_two_periods("", real'(delay), 1);
+      case_two_periods("", real'(delay), 1103);
+    end
+    case_range_track(7, 1'b1);
+    case_range_track(0, 1'b1);
+    case_range_track(8, 1'b0);
+    case_range_track(8, 1'b1, 8'h88);
+    case_range_drift();
     case_cold("cold start at 4.0 GHz, delay(0,0) 124.2 ps, input leading but unsaturated at code 0",
               250.0, 124.2, 10);
     case_sweep_long();
@@ -1285,6 +1570,7 @@ module dll_ctrl_tb;
     case_sleep_through_reset();
     case_sleep_before_lock("the search", ST_SEARCH, 20);
     case_sleep_before_lock("calibration", ST_CAL, 10);
+    case_sleep_in_measurement();
     case_sleep_before_lock("tracking", ST_TRACK, 2);
     $display("%0d passed, %0d failed", cases_passed, cases_failed);
     $finish(0);
