@@ -7,7 +7,7 @@ CTRL_YOSYS    ?= yosys
 
 # The package must be read first by Icarus
 CTRL_RTL      := rtl/dll_ctrl_pkg.sv rtl/dll_ctrl_track.sv rtl/dll_ctrl.sv
-CTRL_TB       := model/dll_line_model.sv model/dll_detector_model.sv tb/dll_loop_model.sv tb/dll_ctrl_tb.sv
+CTRL_TB       := model/dll_fit_pkg.sv model/dll_line_model.sv model/dll_detector_model.sv tb/dll_loop_model.sv tb/dll_ctrl_tb.sv
 CTRL_COSIM    := $(CTRL_DIR)/ctrl_cosim.vvp
 CTRL_TB_VVP   := $(CTRL_DIR)/dll_ctrl_tb.vvp
 CTRL_RESET_VVP := $(CTRL_DIR)/dll_ctrl_reset_tb.vvp

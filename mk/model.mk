@@ -4,8 +4,8 @@ MODEL_DIR      ?= build/model
 MODEL_IVERILOG ?= iverilog -g2012
 MODEL_FIT      ?= tests/cases/fit_$(CORNER).txt
 
-# The package must be read first by Icarus
-MODEL_SOURCES := rtl/dll_ctrl_pkg.sv rtl/dll_ctrl_track.sv rtl/dll_ctrl.sv \
+# The packages must be read first by Icarus
+MODEL_SOURCES := rtl/dll_ctrl_pkg.sv rtl/dll_ctrl_track.sv rtl/dll_ctrl.sv model/dll_fit_pkg.sv \
                  model/dll_line_model.sv model/dll_detector_model.sv model/dll_model_tb.sv
 MODEL_VVP     := $(MODEL_DIR)/dll_model_tb.vvp
 

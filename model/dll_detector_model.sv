@@ -11,13 +11,37 @@ module dll_detector_model (
   output logic [15:0] pd
 );
 
-  // Fit at the lock code of 4.0 GHz
+  // Fit at the lock code of 4.0 GHz, with the zero-point count of this period
   real threshold_ps [16];
   real cal_count = 8.0;
 
   real lead_ps;
   int  count;
   real cal_residue = 0.0;
+
+  int errors = 0;
+
+  task automatic flag(input string what);
+    errors++;
+    $display("  detector model: error: %s", what);
+  endtask
+
+  // Take a new fit or period
+  task automatic refresh();
+    foreach (threshold_ps[i]) begin
+      threshold_ps[i] = dll_fit_pkg::thresholds_ps[i];
+      if (!(threshold_ps[i] == threshold_ps[i]) || threshold_ps[i] < -dll_fit_pkg::LEAD_RANGE_PS
+          || threshold_ps[i] > dll_fit_pkg::LEAD_RANGE_PS)
+        flag($sformatf("threshold %0d of %.3f ps lies outside the lead range", i, threshold_ps[i]));
+    end
+    take_cal_count();
+  endtask
+
+  task automatic take_cal_count();
+    cal_count = dll_fit_pkg::cal_count_at(period_ps);
+    if (!(cal_count >= 0.0 && cal_count <= 16.0))
+      flag($sformatf("calibration count %.3f at %.3f ps is not a count of 0 to 16", cal_count, period_ps));
+  endtask
 
   // Arbiter i decides for tap4 when the lead, wrapped to one period, lies above its threshold
   // by less than half a period. The wrap makes the count change sign at T/2 as well as at T.
@@ -55,10 +79,16 @@ module dll_detector_model (
 
     // Lead of tap4 over the input edge one period later
     lead_ps = period_ps - delay_ps;
-    if (!running)  pd = 16'h0000;
-    else if (cal)  pd = calibrate();
-    else           pd = decide(lead_ps);
+    if (!running) begin
+      pd = 16'h0000;
+    end else if (cal) begin
+      take_cal_count();
+      pd = calibrate();
+    end else begin
+      pd = decide(lead_ps);
+    end
     count = $countones(pd);
+    if (count < 0 || count > 16) flag($sformatf("count %0d is not 0 to 16", count));
   end
 
   initial begin

@@ -6,31 +6,26 @@ module dll_line_model (
   input  logic [4:0]  coarse,
   input  logic [31:0] fine,
   input  logic        line_en,
+  input  logic [5:0]  step_units,
+  input  logic        check,
   output real         delay_ps,
   output logic        running
 );
 
-  // Fit at the lock code of 4.0 GHz
-  int  lock_coarse   = 0;
-  real delay_lock_ps = 250.0;
-  real bit_ps [5]    = '{1.0, 2.0, 4.0, 8.0, 16.0};
-  real fine_unit_ps  = 1.0;
-  real drift_ps      = 0.0;
+  real drift_ps     = 0.0;
+  real fine_unit_ps = 1.0;
 
   int errors = 0;
 
-  // delay = delay_lock + sum over b of (coarse[b] - lock_coarse[b]) bit_b + fine unit
   function automatic real code_delay(input logic [4:0] coarse_code, input int units);
-    real total;
-    total = delay_lock_ps + units * fine_unit_ps;
-    for (int b = 0; b < 5; b++)
-      total += (real'(coarse_code[b]) - real'(lock_coarse[b])) * bit_ps[b];
-    return total;
+    return dll_fit_pkg::code_delay(int'(coarse_code), units);
   endfunction
 
-  // Recompute after a change of fit or drift
+  // Take a new fit or drift
   task automatic refresh();
-    delay_ps = code_delay(coarse, $countones(fine)) + drift_ps;
+    fine_unit_ps = dll_fit_pkg::unit_ps();
+    if ((^coarse) !== 1'bx && (^fine) !== 1'bx)
+      delay_ps = code_delay(coarse, $countones(fine)) + drift_ps;
   endtask
 
   always @(coarse, fine) refresh();
@@ -43,40 +38,66 @@ module dll_line_model (
   logic [4:0] last_coarse;
   int         last_units = -1;
 
-  function automatic int sign(input int value);
-    return value > 0 ? 1 : value < 0 ? -1 : 0;
+  function automatic int sign(input real value);
+    return value > 0.0 ? 1 : value < 0.0 ? -1 : 0;
   endfunction
 
+  task automatic flag(input string what);
+    errors++;
+    $display("  line model: error: %s", what);
+  endtask
+
+  // Check nothing until a fit has loaded, nor while check is low
   task automatic check_code();
     int  units;
     int  coarse_move;
     int  fine_move;
+    int  commanded;
     real step_ps;
+    real unit_ps;
+    if (!dll_fit_pkg::loaded || check !== 1'b1) begin
+      last_units = -1;
+      return;
+    end
 
     // Check the range
     if ((^coarse) === 1'bx) begin
-      errors++;
-      $display("  line model: error: coarse %b is not a code from 0 to 31", coarse);
+      flag($sformatf("coarse %b is not a code from 0 to 31", coarse));
       return;
     end
     if ((^fine) === 1'bx || (fine & (fine + 32'd1)) != 32'd0) begin
-      errors++;
-      $display("  line model: error: fine %h is not a thermometer code of 0 to 32 ones", fine);
+      flag($sformatf("fine %h is not a thermometer code of 0 to 32 ones", fine));
+      return;
+    end
+    if (!dll_fit_pkg::holds_coarse(coarse)) begin
+      flag($sformatf("coarse %0d lies outside the local fit at coarse %0d", coarse, dll_fit_pkg::lock_coarse));
       return;
     end
     units = $countones(fine);
 
-    // Check the direction of the step
-    // A handover moves coarse and fine in opposite directions and has no direction of its own, so
-    // only its range is checked.
     if (last_units >= 0 && (coarse != last_coarse || units != last_units)) begin
-      coarse_move = sign(int'(coarse) - int'(last_coarse));
-      fine_move   = sign(units - last_units);
+      coarse_move = int'(coarse) - int'(last_coarse);
+      fine_move   = units - last_units;
       step_ps     = code_delay(coarse, units) - code_delay(last_coarse, last_units);
-      if (coarse_move * fine_move >= 0 && sign(coarse_move + fine_move) * step_ps <= 0.0) begin
-        errors++;
-        $display("  line model: error: step from coarse %0d fine %0d to coarse %0d fine %0d moves the delay by %.3f ps",
-                 last_coarse, last_units, coarse, units, step_ps);
+
+      // Check a handover against the move it stands for, fine plus STEP units a coarse code, within 2 units
+      // of the code landed on
+      if (coarse_move * fine_move < 0) begin
+        unit_ps   = dll_fit_pkg::mean_unit_ps(coarse);
+        commanded = fine_move + coarse_move * int'(step_units);
+        if ((^step_units) === 1'bx)
+          flag($sformatf("handover from coarse %0d fine %0d to coarse %0d fine %0d with STEP unknown",
+                         last_coarse, last_units, coarse, units));
+        else if ((commanded != 0 && sign(step_ps) != sign(commanded))
+                 || step_ps - commanded * unit_ps > 2.0 * unit_ps || commanded * unit_ps - step_ps > 2.0 * unit_ps)
+          flag($sformatf({"handover from coarse %0d fine %0d to coarse %0d fine %0d moves the delay by %.3f ps,",
+                          " against %0d units of %.3f ps commanded"},
+                         last_coarse, last_units, coarse, units, step_ps, commanded, unit_ps));
+
+      // Check the direction of any other step
+      end else if (sign(real'(coarse_move + fine_move)) * step_ps <= 0.0) begin
+        flag($sformatf("step from coarse %0d fine %0d to coarse %0d fine %0d moves the delay by %.3f ps",
+                       last_coarse, last_units, coarse, units, step_ps));
       end
     end
     last_coarse = coarse;

@@ -26,11 +26,13 @@ module dll_model_tb;
   dll_ctrl dut (.*);
 
   dll_line_model line (
-    .coarse   (coarse),
-    .fine     (fine),
-    .line_en  (line_en),
-    .delay_ps (delay_ps),
-    .running  (running)
+    .coarse     (coarse),
+    .fine       (fine),
+    .line_en    (line_en),
+    .step_units (dut.step_q),
+    .check      (1'b1),
+    .delay_ps   (delay_ps),
+    .running    (running)
   );
 
   dll_detector_model detector (
@@ -74,15 +76,23 @@ module dll_model_tb;
 
   // Load the fit into the models
   task automatic configure();
-    period_ps               = real_arg("period_ps");
-    line.lock_coarse        = int_arg("lock_coarse");
-    line.delay_lock_ps      = real_arg("delay_lock_ps");
-    line.fine_unit_ps       = real_arg("fine_unit_ps");
-    line.drift_ps           = 0.0;
-    for (int b = 0; b < 5; b++) line.bit_ps[b] = real_arg($sformatf("bit%0d_ps", b));
-    for (int i = 0; i < 16; i++) detector.threshold_ps[i] = real_arg($sformatf("threshold%0d_ps", i));
-    detector.cal_count = real_arg("cal_count");
+    string path;
+    period_ps = real_arg("period_ps");
+    if (!$value$plusargs("fit=%s", path)) begin
+      $display("dll_model_tb: error: +fit= is missing");
+      arg_errors++;
+      return;
+    end
+    if (dll_fit_pkg::load(path, "") != 0) begin
+      $display("dll_model_tb: error: %s holds %0d faults", path, dll_fit_pkg::faults);
+      arg_errors++;
+      return;
+    end
+    if (dll_fit_pkg::full) $display("dll_model_tb: full fit of %s", path);
+    else                   $display("dll_model_tb: local fit of %s", path);
+    line.drift_ps = 0.0;
     line.refresh();
+    detector.refresh();
   endtask
 
   // Register port
@@ -147,14 +157,27 @@ module dll_model_tb;
     wait_lock(release_time, limit_ns, seen, moment);
   endtask
 
+  // The range failure is read from STATUS
+  localparam int STATUS_RANGE_FAIL = 4;
+
   task automatic run_cold();
-    bit      seen;
-    realtime moment;
-    real     limit_ns;
+    bit         seen;
+    realtime    moment;
+    real        limit_ns;
+    real        delay_zero;
+    logic [7:0] status;
     limit_ns = real_arg("limit_ns");
     if (arg_errors != 0) return;
+
+    // Move the line by a drift where a delay(0,0) is asked for
+    if ($value$plusargs("delay_zero_ps=%f", delay_zero)) begin
+      line.drift_ps = delay_zero - line.code_delay(5'd0, 0);
+      line.refresh();
+      $display("dll_model_tb: line moved by %.3f ps to a delay(0,0) of %.3f ps", line.drift_ps, delay_zero);
+    end
     $display("dll_model_tb: cold start at a period of %.3f ps", period_ps);
     cold_start(limit_ns, seen, moment);
+    read_reg(ADDR_STATUS, status);
     if (seen) $display("  locked %.3f ns after the reset release", (moment - release_time) / 1000.0);
     else      $display("  no lock within %.3f ns of the reset release", (moment - release_time) / 1000.0);
     $display("locked = %0d", seen);
@@ -164,6 +187,8 @@ module dll_model_tb;
     $display("fine = %0d", $countones(fine));
     $display("zero = %.4f", dut.zero_q / 16.0);
     $display("cal_done = %0d", dut.cal_done_q);
+    $display("range_failure = %0d", status[STATUS_RANGE_FAIL]);
+    $display("delay_zero_ps = %.4f", line.code_delay(5'd0, 0) + line.drift_ps);
   endtask
 
   // Lock, sleep through a drift, and relock
@@ -174,15 +199,14 @@ module dll_model_tb;
     realtime    wake;
     real        limit_ns;
     real        relock_limit_ns;
-    real        fraction;
     real        drift;
     logic [4:0] held_coarse;
     int         held_units;
     limit_ns        = real_arg("limit_ns");
     relock_limit_ns = real_arg("relock_limit_ns");
-    fraction        = real_arg("drift_fraction");
+    drift           = real_arg("drift_ps");
     if (arg_errors != 0) return;
-    $display("dll_model_tb: relock at a period of %.3f ps, drift of %.5f of the line delay", period_ps, fraction);
+    $display("dll_model_tb: relock at a period of %.3f ps after a drift of %.3f ps", period_ps, drift);
     cold_start(limit_ns, seen, moment);
     $display("cold_locked = %0d", seen);
     repeat (8) @(posedge ck_div);
@@ -193,7 +217,6 @@ module dll_model_tb;
     #1;
     held_coarse = coarse;
     held_units  = $countones(fine);
-    drift       = fraction * delay_ps;
     $display("  asleep at coarse %0d fine %0d, state %0d, line_en %b, locked %b",
              held_coarse, held_units, dut.state_q, line_en, locked);
 
@@ -278,8 +301,8 @@ module dll_model_tb;
         #1;
         reg_we = 1'b0;
       end
-      $display("update %0d coarse %0d fine %0d count %0d locked %0d phase_error_ps %.4f", k, coarse,
-               $countones(fine), dut.count, locked, delay_ps - period_ps);
+      $display("update %0d coarse %0d fine %0d acc %0d count %0d locked %0d phase_error_ps %.4f", k, coarse,
+               $countones(fine), dut.acc_q, dut.count, locked, delay_ps - period_ps);
     end
     $display("updates = %0d", updates);
   endtask
@@ -314,9 +337,7 @@ module dll_model_tb;
     read_reg(ADDR_STEP, step);
     $display("gain_register = %0d", gain);
     $display("step_register = %0d", step);
-    $display("model_delay_min_ps = %.4f", line.code_delay(5'd0, 0));
-    $display("model_delay_max_ps = %.4f", line.code_delay(5'd31, FINE_FULL));
-    $display("code_errors = %0d", line.errors);
+    $display("code_errors = %0d", line.errors + detector.errors);
     $finish(0);
   end
 

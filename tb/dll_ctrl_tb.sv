@@ -41,11 +41,13 @@ module dll_ctrl_tb;
   bit          use_fit = 1'b0;
 
   dll_line_model line (
-    .coarse   (coarse),
-    .fine     (fine),
-    .line_en  (line_en),
-    .delay_ps (line_delay_ps),
-    .running  (line_running)
+    .coarse     (coarse),
+    .fine       (fine),
+    .line_en    (line_en),
+    .step_units (dut.step_q),
+    .check      (use_fit),
+    .delay_ps   (line_delay_ps),
+    .running    (line_running)
   );
 
   dll_detector_model detector (
@@ -352,111 +354,22 @@ module dll_ctrl_tb;
   endtask
 
   // Read one corner's fit into the line and detector models
-  // Every key must be present once with its number of values, so that a
-  // garbled file fails the case instead of running on defaults.
-  string fit_words [$];
-  int    fit_lock_coarse;
-  int    fit_lock_fine;
-
-  // Split a line into words, and give none for a comment line
-  // Tab, line feed and carriage return are compared by code, because Icarus
-  // reads the escape \r in a string literal as the letter r.
-  function automatic int split_words(input string text);
-    int  start = -1;
-    byte letter;
-    fit_words.delete();
-    for (int i = 0; i <= text.len(); i++) begin
-      letter = i < text.len() ? text[i] : " ";
-      if (letter == "#" && fit_words.size() == 0 && start < 0) return 0;
-      if (letter == " " || letter == 8'd9 || letter == 8'd10 || letter == 8'd13) begin
-        if (start >= 0) fit_words.push_back(text.substr(start, i - 1));
-        start = -1;
-      end else if (start < 0) begin
-        start = i;
-      end
-    end
-    return fit_words.size();
-  endfunction
-
-  task automatic word_value(input string word, output real value, output bit ok);
-    string rest;
-    ok = $sscanf(word, "%f%s", value, rest) == 1;
-  endtask
+  // The fit package refuses a missing, doubled, misplaced, unknown, wrongly
+  // sized or garbled key, so that a bad file fails the case instead of
+  // running on defaults.
+  int fit_lock_coarse;
+  int fit_lock_fine;
 
   task automatic load_fit(input string corner, output bit ok);
     string path;
-    string text;
-    string key;
-    string keys [12] = '{"corner", "lock_coarse", "lock_fine", "delay_lock_ps", "bit_ps", "fine_unit_ps",
-                         "delay_min_ps", "delay_max_ps", "drift_ps", "drift_temp_c", "thresholds_ps",
-                         "cal_count"};
-    int    sizes [12] = '{1, 1, 1, 1, 5, 1, 1, 1, 1, 1, 16, 1};
-    int    found [12] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
-    real   values [16];
-    int    fd;
-    int    number = 0;
-    int    which;
-    int    faults = 0;
-    string word;
-    real   value;
-    bit    number_ok;
     path = {"tests/cases/fit_", corner, ".txt"};
-    fd   = $fopen(path, "r");
-    if (fd == 0) begin
-      check(1'b0, $sformatf("%s cannot be read", path));
-      ok = 1'b0;
-      return;
-    end
-    while ($fgets(text, fd) != 0) begin
-      number++;
-      if (split_words(text) == 0) continue;
-      key   = fit_words[0];
-      which = -1;
-      foreach (keys[k]) if (keys[k] == key) which = k;
-      if (which < 0 || found[which] != 0 || fit_words.size() != sizes[which] + 1) begin
-        faults++;
-        $display("  %s line %0d: unknown, repeated or wrongly sized key %s", path, number, key);
-        continue;
-      end
-      found[which]++;
-
-      // Check the corner name, and every other value as a number
-      if (key == "corner") begin
-        if (fit_words[1] != corner) begin
-          faults++;
-          $display("  %s line %0d: corner %s", path, number, fit_words[1]);
-        end
-        continue;
-      end
-      for (int i = 0; i < sizes[which]; i++) begin
-        word = fit_words[i + 1];
-        word_value(word, value, number_ok);
-        values[i] = value;
-        if (!number_ok) begin
-          faults++;
-          $display("  %s line %0d: %s is not a number", path, number, word);
-        end
-      end
-
-      // Load the models
-      if (key == "lock_coarse") fit_lock_coarse = $rtoi(values[0]);
-      else if (key == "lock_fine") fit_lock_fine = $rtoi(values[0]);
-      else if (key == "delay_lock_ps") line.delay_lock_ps = values[0];
-      else if (key == "bit_ps") for (int b = 0; b < 5; b++) line.bit_ps[b] = values[b];
-      else if (key == "fine_unit_ps") line.fine_unit_ps = values[0];
-      else if (key == "thresholds_ps") for (int i = 0; i < 16; i++) detector.threshold_ps[i] = values[i];
-      else if (key == "cal_count") detector.cal_count = values[0];
-    end
-    $fclose(fd);
-    foreach (found[k])
-      if (found[k] == 0) begin
-        faults++;
-        $display("  %s lacks %s", path, keys[k]);
-      end
-    line.lock_coarse = fit_lock_coarse;
+    ok   = dll_fit_pkg::load(path, corner) == 0;
+    check(ok, $sformatf("%s holds %0d faults", path, dll_fit_pkg::faults));
+    if (!ok) return;
+    fit_lock_coarse = dll_fit_pkg::lock_coarse;
+    fit_lock_fine   = dll_fit_pkg::lock_fine;
     line.refresh();
-    ok = faults == 0;
-    check(ok, $sformatf("%s holds %0d faults", path, faults));
+    detector.refresh();
   endtask
 
   // Drive pd from one corner's fitted line and detector
