@@ -1,6 +1,7 @@
 """Real-number loop model"""
 
 import argparse
+import hashlib
 import math
 import re
 import subprocess
@@ -32,6 +33,9 @@ RATES_GHZ = tuple(round(2.5 + 0.1 * step, 1) for step in range(16))
 RELOCK_RATE_GHZ = 2.5
 STEP_RATE_GHZ = 4.0
 
+# delay(0,0) of the cold starts past one period at 4.0 GHz, which must end with a range failure
+RANGE_FAILURE_DELAYS_PS = (251.0, 252.0)
+
 # The worst rate for bandwidth is 4.0 GHz, whose controller updates at 500 MHz
 WORST_UPDATE_HZ = 4.0e9 / 8
 
@@ -52,27 +56,66 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
+# Temperatures of the drift holds, 40 C either side of the corner's own where that stays within -40 to 125 C
+CORNER_TEMP_C = {"tt": 25.0, "ss": 125.0, "ff": -40.0}
+DRIFT_STEP_C = 40.0
+TEMP_RANGE_C = (-40.0, 125.0)
+CAL_RATES_GHZ = (2.5, 3.2, 4.0)
+
+# Thresholds lie within a quarter period at 4.0 GHz, beyond which the level-sensitive detector decides on the
+# other edge
+LEAD_RANGE_PS = 62.5
+
+# A coarse code and the first point of the fine curve are one reading, written twice
+SAME_READING_PS = 0.01
+
+
+def drift_temperatures(corner):
+    temperature = CORNER_TEMP_C[corner]
+    low, high = TEMP_RANGE_C
+    return tuple(temperature + sign * DRIFT_STEP_C for sign in (-1, 1)
+                 if low <= temperature + sign * DRIFT_STEP_C <= high)
+
+
 @dataclass(frozen=True)
 class Fit:
     corner: str
+    kind: str
     lock_coarse: int
     lock_fine: int
-    delay_lock_ps: float
-    bit_ps: tuple
-    fine_unit_ps: float
-    delay_min_ps: float
-    delay_max_ps: float
-    drift_ps: float
-    drift_temp_c: float
+    fine_codes: tuple
+    fine_ps: tuple
     thresholds_ps: tuple
     cal_count: float
+    coarse_ps: tuple = None
+    fine_range_ps: tuple = None
+    cal_rates_ghz: tuple = None
+    cal_counts: tuple = None
+    relock_coarse: int = None
+    relock_fine: int = None
+    drift_temps_c: tuple = None
+    drift_ps: tuple = None
+
+    @property
+    def fine_unit_ps(self):
+        return fine_unit_ps(self)
 
 
-# Key, number of values and type of every line of a fit file
-FIT_KEYS = (("corner", 1, str), ("lock_coarse", 1, int), ("lock_fine", 1, int), ("delay_lock_ps", 1, float),
-            ("bit_ps", COARSE_BITS, float), ("fine_unit_ps", 1, float), ("delay_min_ps", 1, float),
-            ("delay_max_ps", 1, float), ("drift_ps", 1, float), ("drift_temp_c", 1, float),
-            ("thresholds_ps", ARBITERS, float), ("cal_count", 1, float))
+# Key, number of values (a pair for a range) and type of every line of a fit file, in file order, and whether a
+# local fit holds it
+FIT_KEYS = (("corner", 1, str, True), ("kind", 1, str, True), ("lock_coarse", 1, int, True),
+            ("lock_fine", 1, int, True), ("fine_codes", (3, 12), int, True), ("fine_ps", "fine_codes", float, True),
+            ("coarse_ps", COARSE_TOP + 1, float, False), ("fine_range_ps", COARSE_TOP + 1, float, False),
+            ("thresholds_ps", ARBITERS, float, True), ("cal_rates_ghz", 3, float, False),
+            ("cal_counts", 3, float, False), ("cal_count", 1, float, True), ("relock_coarse", 1, int, False),
+            ("relock_fine", 1, int, False), ("drift_temps_c", (1, 2), float, False),
+            ("drift_ps", "drift_temps_c", float, False))
+KINDS = ("full", "local")
+SCALAR_KEYS = {key for key, count, _, _ in FIT_KEYS if count == 1}
+
+
+def fit_keys(kind):
+    return [key for key, _, _, local in FIT_KEYS if kind == "full" or local]
 
 
 def _number(kind, text, where):
@@ -86,8 +129,12 @@ def _number(kind, text, where):
 
 
 def parse_fit(text, name="fit"):
-    """A fit from the text of a fit file. A missing, doubled, unknown or garbled key is an error."""
-    shapes = {key: (count, kind) for key, count, kind in FIT_KEYS}
+    """A fit from the text of a fit file.
+
+    A missing, doubled, unknown, misplaced, wrongly sized or garbled key is an error, and so is a value the model
+    cannot run on.
+    """
+    shapes = {key: (count, kind) for key, count, kind, _ in FIT_KEYS}
     values = {}
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -100,24 +147,89 @@ def parse_fit(text, name="fit"):
         if key in values:
             raise ValueError(f"{where}: {key} given twice")
         count, kind = shapes[key]
-        if len(items) != count:
-            raise ValueError(f"{where}: {key} needs {count} values, not {len(items)}")
+        if isinstance(count, str):
+            if count not in values:
+                raise ValueError(f"{where}: {key} comes before {count}")
+            low = high = len(values[count])
+        elif isinstance(count, tuple):
+            low, high = count
+        else:
+            low = high = count
+        if not low <= len(items) <= high:
+            wanted = f"{low}" if low == high else f"{low} to {high}"
+            raise ValueError(f"{where}: {key} needs {wanted} values, not {len(items)}")
         parsed = [item if kind is str else _number(kind, item, where) for item in items]
-        values[key] = tuple(parsed) if count > 1 else parsed[0]
-    missing = [key for key, _, _ in FIT_KEYS if key not in values]
+        values[key] = parsed[0] if key in SCALAR_KEYS else tuple(parsed)
+
+    # Check the set and order of keys against the kind
+    kind = values.get("kind")
+    if kind not in KINDS:
+        raise ValueError(f"{name}: kind {kind} is not one of {', '.join(KINDS)}")
+    wanted = fit_keys(kind)
+    missing = [key for key in wanted if key not in values]
     if missing:
         raise ValueError(f"{name} lacks {', '.join(missing)}")
-    fit = Fit(**values)
+    extra = [key for key in values if key not in wanted]
+    if extra:
+        raise ValueError(f"{name}: a {kind} fit holds no {', '.join(extra)}")
+    if list(values) != wanted:
+        raise ValueError(f"{name}: keys are out of order, {' '.join(values)}")
+    return check_fit(Fit(**values), name)
 
-    # Refuse values the model cannot run on
+
+def check_fit(fit, name="fit"):
+    """The fit itself, or an error where it holds a value the model cannot run on."""
+    def fail(message):
+        raise ValueError(f"{name}: {message}")
+
     if fit.corner not in CORNERS:
-        raise ValueError(f"{name}: corner {fit.corner} is not one of {', '.join(CORNERS)}")
+        fail(f"corner {fit.corner} is not one of {', '.join(CORNERS)}")
+    if fit.kind not in KINDS:
+        fail(f"kind {fit.kind} is not one of {', '.join(KINDS)}")
     if not 0 <= fit.lock_coarse <= COARSE_TOP or not 0 <= fit.lock_fine <= FINE_UNITS:
-        raise ValueError(f"{name}: lock code ({fit.lock_coarse}, {fit.lock_fine}) is out of range")
-    if min(fit.delay_lock_ps, fit.fine_unit_ps, fit.delay_min_ps, fit.delay_max_ps) <= 0:
-        raise ValueError(f"{name}: a line delay or the fine unit is not positive")
+        fail(f"lock code ({fit.lock_coarse}, {fit.lock_fine}) is out of range")
+
+    # Fine curve at the lock code
+    codes = list(fit.fine_codes)
+    if not 3 <= len(codes) <= 12 or len(fit.fine_ps) != len(codes):
+        fail(f"{len(codes)} fine codes and {len(fit.fine_ps)} delays, not 3 to 12 of each")
+    if codes[0] != 0 or codes[-1] != FINE_UNITS or any(b <= a for a, b in zip(codes, codes[1:])):
+        fail(f"fine codes {codes} do not rise from 0 to {FINE_UNITS}")
+    if fit.lock_fine not in codes or not {fit.lock_fine - 1, fit.lock_fine + 1} & set(codes):
+        fail(f"fine codes {codes} lack lock_fine {fit.lock_fine} and a code next to it")
+    if any(b <= a for a, b in zip(fit.fine_ps, fit.fine_ps[1:])) or not fit.fine_ps[0] > 0:
+        fail(f"fine delays {fit.fine_ps} do not rise with the code")
+
+    # Detector
+    if len(fit.thresholds_ps) != ARBITERS or not all(abs(value) <= LEAD_RANGE_PS for value in fit.thresholds_ps):
+        fail(f"a threshold lies outside +-{LEAD_RANGE_PS} ps")
     if not 0 <= fit.cal_count <= ARBITERS:
-        raise ValueError(f"{name}: cal_count {fit.cal_count} is not a count of 0 to {ARBITERS}")
+        fail(f"cal_count {fit.cal_count} is not a count of 0 to {ARBITERS}")
+    if fit.kind == "local":
+        return fit
+
+    # Table of every coarse code
+    if len(fit.coarse_ps) != COARSE_TOP + 1 or len(fit.fine_range_ps) != COARSE_TOP + 1:
+        fail("the table needs a delay and a fine range for each of the 32 coarse codes")
+    if min(fit.coarse_ps) <= 0 or min(fit.fine_range_ps) <= 0:
+        fail("a coarse delay or fine range is not positive")
+    if abs(fit.coarse_ps[fit.lock_coarse] - fit.fine_ps[0]) > SAME_READING_PS:
+        fail(f"coarse_ps at the lock code ({fit.coarse_ps[fit.lock_coarse]}) differs from fine_ps at fine 0"
+             f" ({fit.fine_ps[0]})")
+
+    # Calibration counts by rate
+    if tuple(fit.cal_rates_ghz) != CAL_RATES_GHZ:
+        fail(f"cal_rates_ghz {fit.cal_rates_ghz} are not {CAL_RATES_GHZ}")
+    if len(fit.cal_counts) != len(CAL_RATES_GHZ) or not all(0 <= count <= ARBITERS for count in fit.cal_counts):
+        fail(f"cal_counts {fit.cal_counts} are not three counts of 0 to {ARBITERS}")
+
+    # Relock code and drift
+    if not 0 <= fit.relock_coarse <= COARSE_TOP or not 0 <= fit.relock_fine <= FINE_UNITS:
+        fail(f"relock code ({fit.relock_coarse}, {fit.relock_fine}) is out of range")
+    if tuple(fit.drift_temps_c) != drift_temperatures(fit.corner):
+        fail(f"drift temperatures {fit.drift_temps_c} are not {drift_temperatures(fit.corner)} at {fit.corner}")
+    if len(fit.drift_ps) != len(fit.drift_temps_c) or any(value == 0 for value in fit.drift_ps):
+        fail(f"drift_ps {fit.drift_ps} is not one drift other than 0 for each temperature")
     return fit
 
 
@@ -128,16 +240,23 @@ def read_fit(path):
     return parse_fit(path.read_text(), str(path))
 
 
+def _format(value, kind):
+    return str(value) if kind is not float else f"{value:.6g}"
+
+
 def fit_text(fit, header):
     """The text of a fit file, led by its header as comment lines."""
     lines = header.splitlines() if isinstance(header, str) else list(header)
     if not lines:
         raise ValueError("a fit file needs a header that says where it comes from")
     text = [line if line.startswith("#") else f"# {line}".rstrip() for line in lines]
-    for key, count, kind in FIT_KEYS:
+    kinds = {key: kind for key, _, kind, _ in FIT_KEYS}
+    for key in fit_keys(fit.kind):
         value = getattr(fit, key)
-        items = value if count > 1 else (value,)
-        text.append(" ".join([key] + [str(item) if kind is not float else f"{item:.6g}" for item in items]))
+        if value is None:
+            raise ValueError(f"a {fit.kind} fit needs {key}")
+        items = (value,) if key in SCALAR_KEYS else value
+        text.append(" ".join([key] + [_format(item, kinds[key]) for item in items]))
     return "\n".join(text) + "\n"
 
 
@@ -150,15 +269,60 @@ def write_fit(fit, path, header):
 
 # Line
 
+def fine_curve(fit, fine):
+    """Delay of the lock code's coarse code at a fine code, on the measured fine curve."""
+    if not 0 <= fine <= FINE_UNITS:
+        raise ValueError(f"fine {fine} is out of range")
+    return float(np.interp(fine, fit.fine_codes, fit.fine_ps))
+
+
 def line_delay(fit, coarse, fine, drift_ps=0.0):
-    """Line delay in ps at a code, by the line model's own equation."""
-    bits = sum(((coarse >> bit & 1) - (fit.lock_coarse >> bit & 1)) * weight for bit, weight in enumerate(fit.bit_ps))
-    return fit.delay_lock_ps + bits + fine * fit.fine_unit_ps + drift_ps
+    """Line delay in ps at a code.
+
+    Other coarse codes than the lock code take the fine curve's shape, scaled to their own fine range.
+    """
+    if not 0 <= coarse <= COARSE_TOP:
+        raise ValueError(f"coarse {coarse} is out of range")
+    if coarse == fit.lock_coarse:
+        return fine_curve(fit, fine) + drift_ps
+    if fit.kind != "full":
+        raise ValueError(f"a {fit.kind} fit holds no delay at coarse {coarse}")
+    bend = fine_curve(fit, fine) - fine_curve(fit, 0)
+    span = fine_curve(fit, FINE_UNITS) - fine_curve(fit, 0)
+    return fit.coarse_ps[coarse] + bend * fit.fine_range_ps[coarse] / span + drift_ps
 
 
 def lock_delay(fit):
     """Line delay at the lock code of 4.0 GHz."""
     return line_delay(fit, fit.lock_coarse, fit.lock_fine)
+
+
+def fine_unit_ps(fit):
+    """Slope of the fine curve's one-unit segment at lock_fine, upward where it was measured."""
+    codes = list(fit.fine_codes)
+    if fit.lock_fine + 1 in codes and fit.lock_fine in codes:
+        low = fit.lock_fine
+    elif fit.lock_fine - 1 in codes and fit.lock_fine in codes:
+        low = fit.lock_fine - 1
+    else:
+        raise ValueError(f"fine codes {codes} hold no unit segment at lock_fine {fit.lock_fine}")
+    return fit.fine_ps[codes.index(low + 1)] - fit.fine_ps[codes.index(low)]
+
+
+def mean_unit_ps(fit, coarse):
+    """Mean fine unit of a coarse code, which a handover's step is judged in."""
+    if coarse == fit.lock_coarse:
+        return (fine_curve(fit, FINE_UNITS) - fine_curve(fit, 0)) / FINE_UNITS
+    return fit.fine_range_ps[coarse] / FINE_UNITS
+
+
+def cal_count_at(fit, rate_ghz):
+    """Zero-point count at a rate, linear in period between the measured rates and held past them."""
+    if fit.kind != "full":
+        return fit.cal_count
+    periods = [1000.0 / rate for rate in fit.cal_rates_ghz]
+    order = np.argsort(periods)
+    return float(np.interp(1000.0 / rate_ghz, np.array(periods)[order], np.array(fit.cal_counts)[order]))
 
 
 # Detector
@@ -262,12 +426,14 @@ def loop_bandwidth(g, f_update):
 # Testbench output
 
 RESULT = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?)$")
-RECORD = re.compile(r"^update (\d+) coarse (\d+) fine (\d+) count (\d+) locked ([01]) phase_error_ps (-?\d+\.\d+)$")
+RECORD = re.compile(r"^update (\d+) coarse (\d+) fine (\d+) acc (\d+) count (\d+) locked ([01])"
+                    r" phase_error_ps (-?\d+\.\d+)$")
+RECORD_FIELDS = ("update", "coarse", "fine", "acc", "count", "locked")
 PROGRESS = re.compile(r"^(dll_model_tb: |  )\S")
 
-COMMON_KEYS = ("gain_register", "step_register", "model_delay_min_ps", "model_delay_max_ps", "code_errors")
+COMMON_KEYS = ("gain_register", "step_register", "code_errors")
 RUN_KEYS = {
-    "cold": ("locked", "lock_ns", "lead_ps", "coarse", "fine", "zero", "cal_done"),
+    "cold": ("locked", "lock_ns", "lead_ps", "coarse", "fine", "zero", "cal_done", "range_failure", "delay_zero_ps"),
     "relock": ("cold_locked", "drift_ps", "standby_held", "relocked", "relock_ns", "lead_ps", "coarse", "fine"),
     "step": ("updates",),
 }
@@ -290,9 +456,12 @@ def parse_output(text, run):
                 raise ValueError(f"line {number}: {key} given twice")
             results[key] = float(value) if "." in value else int(value)
         elif found := RECORD.match(line):
-            update, coarse, fine, count, locked, error = found.groups()
-            records.append({"update": int(update), "coarse": int(coarse), "fine": int(fine), "count": int(count),
-                            "locked": int(locked), "phase_error_ps": float(error)})
+            *fields, error = found.groups()
+            record = {name: int(value) for name, value in zip(RECORD_FIELDS, fields)}
+            if record["acc"] > 31:
+                raise ValueError(f"line {number}: accumulator {record['acc']} is not 0 to 31")
+            record["phase_error_ps"] = float(error)
+            records.append(record)
         elif not PROGRESS.match(line):
             raise ValueError(f"line {number} cannot be parsed: {line!r}")
     missing = sorted(expected - results.keys())
@@ -319,12 +488,13 @@ def build(build_dir=BUILD):
     return build_dir / TESTBENCH
 
 
-def fit_args(fit, period_ps):
-    args = [f"+period_ps={period_ps:.6f}", f"+lock_coarse={fit.lock_coarse}", f"+delay_lock_ps={fit.delay_lock_ps:.6f}",
-            f"+fine_unit_ps={fit.fine_unit_ps:.6f}", f"+cal_count={fit.cal_count:.6f}"]
-    args += [f"+bit{bit}_ps={weight:.6f}" for bit, weight in enumerate(fit.bit_ps)]
-    args += [f"+threshold{index}_ps={value:.6f}" for index, value in enumerate(fit.thresholds_ps)]
-    return args
+def fit_args(fit, period_ps, folder):
+    """Plusargs of a run: the period and the fit, written to a file of its own in folder for the testbench."""
+    text = fit_text(fit, ["Written by the loop model for its testbench runs"])
+    path = Path(folder) / f"fit_{fit.corner}_{hashlib.sha1(text.encode()).hexdigest()[:12]}.txt"
+    if not path.is_file():
+        write_fit(fit, path, ["Written by the loop model for its testbench runs"])
+    return [f"+period_ps={period_ps:.6f}", f"+fit={path.resolve()}"]
 
 
 def simulate(testbench, run, args, timeout=120):
@@ -354,22 +524,31 @@ def _gain_args(gain):
     return [f"+gain={gain}"]
 
 
-def cold_start(fit, rate_ghz, testbench, gain=None):
-    """Cold start from reset with calibration at one rate."""
-    results, _ = simulate(testbench, "cold", fit_args(fit, 1000.0 / rate_ghz) + _gain_args(gain)
-                          + [f"+limit_ns={COLD_RUN_NS}"])
+def _need_full(fit, what):
+    if fit.kind != "full":
+        raise ValueError(f"{what} needs a full fit, and the {fit.corner} fit is {fit.kind}")
+
+
+def cold_start(fit, rate_ghz, testbench, gain=None, delay_zero_ps=None):
+    """Cold start from reset with calibration at one rate, with delay(0,0) moved by a drift where asked."""
+    _need_full(fit, "a cold start")
+    args = fit_args(fit, 1000.0 / rate_ghz, Path(testbench).parent) + _gain_args(gain) + [f"+limit_ns={COLD_RUN_NS}"]
+    if delay_zero_ps is not None:
+        args.append(f"+delay_zero_ps={delay_zero_ps:.6f}")
+    results, _ = simulate(testbench, "cold", args)
     results["one_period"] = int(bool(results["locked"]) and at_one_period(fit, results["lead_ps"]))
     log(f"{fit.corner} {rate_ghz:.1f} GHz: locked {results['locked']} after {results['lock_ns']:.1f} ns at coarse "
         f"{results['coarse']} fine {results['fine']}, lead {results['lead_ps']:.2f} ps, one period "
-        f"{results['one_period']}, ZERO {results['zero']:.4f}")
+        f"{results['one_period']}, ZERO {results['zero']:.4f}, range failure {results['range_failure']}")
     return results
 
 
-def relock(fit, drift_fraction, testbench, gain=None):
-    """Lock at 2.5 GHz, sleep through a drift of drift_fraction of the line delay, and relock."""
-    results, _ = simulate(testbench, "relock", fit_args(fit, 1000.0 / RELOCK_RATE_GHZ) + _gain_args(gain)
-                          + [f"+limit_ns={COLD_RUN_NS}", f"+relock_limit_ns={RELOCK_RUN_NS}",
-                             f"+drift_fraction={drift_fraction:.8f}"])
+def relock(fit, drift_ps, testbench, gain=None):
+    """Lock at 2.5 GHz, sleep through a drift of the whole line in ps, and relock."""
+    _need_full(fit, "a relock")
+    results, _ = simulate(testbench, "relock", fit_args(fit, 1000.0 / RELOCK_RATE_GHZ, Path(testbench).parent)
+                          + _gain_args(gain) + [f"+limit_ns={COLD_RUN_NS}", f"+relock_limit_ns={RELOCK_RUN_NS}",
+                                                f"+drift_ps={drift_ps:.6f}"])
     results["one_period"] = int(bool(results["relocked"]) and at_one_period(fit, results["lead_ps"]))
     log(f"{fit.corner} relock after {results['drift_ps']:+.2f} ps: relocked {results['relocked']} after "
         f"{results['relock_ns']:.1f} ns at coarse {results['coarse']} fine {results['fine']}, lead "
@@ -419,21 +598,46 @@ def relock_time(runs, fit):
     return max(times)
 
 
+def range_failures_reported(runs):
+    """Starts past one period that end with the range failure in STATUS and no lock."""
+    reported = 0
+    for delay, run in runs.items():
+        ended = "reported the range failure" if run["range_failure"] else "reported no range failure"
+        log(f"delay(0,0) {delay:.1f} ps: {ended}, locked {run['locked']} at coarse {run['coarse']} fine "
+            f"{run['fine']}")
+        reported += int(bool(run["range_failure"]) and not run["locked"])
+    return reported
+
+
+def relock_drifts(fit):
+    """The signed drifts to relock from, each an error where missing or zero."""
+    _need_full(fit, "the relock")
+    drifts = fit.drift_ps or ()
+    if not drifts or any(not value or not math.isfinite(value) for value in drifts):
+        raise ModelError(f"the {fit.corner} fit holds no usable drift: {drifts}")
+    return drifts
+
+
 def figures(fit, build_dir=BUILD, gain=None):
-    """Closed-loop figures of one fit: cold lock, relock, rate sweep and bandwidth."""
+    """Closed-loop figures of one fit: cold lock, relock, rate sweep, bandwidth and code checks."""
+    check_fit(fit, f"{fit.corner} fit")
+    drifts = relock_drifts(fit)
     testbench = build(build_dir)
 
     # Start cold at every rate
     runs = {rate: cold_start(fit, rate, testbench, gain) for rate in RATES_GHZ}
 
-    # Relock after the drift in both directions, scaled from the 4.0 GHz lock code to the line delay at 2.5 GHz
-    fraction = abs(fit.drift_ps) / lock_delay(fit)
-    if fit.drift_ps == 0:
-        log(f"{fit.corner}: the fit holds no drift, so the relock runs wake with the codes still right")
-    relocks = [relock(fit, sign * fraction, testbench, gain) for sign in (1, -1)]
+    # Relock from every measured drift, each with its own sign
+    relocks = [relock(fit, drift, testbench, gain) for drift in drifts]
+    cold = runs[RELOCK_RATE_GHZ]
+    log(f"{fit.corner}: the model locks at 2.5 GHz on coarse {cold['coarse']} fine {cold['fine']}, the drift was"
+        f" held at coarse {fit.relock_coarse} fine {fit.relock_fine}")
+
+    # Start at 4.0 GHz with the line a little past one period
+    past = {delay: cold_start(fit, STEP_RATE_GHZ, testbench, gain, delay) for delay in RANGE_FAILURE_DELAYS_PS}
 
     # Read the controller settings in force
-    every = list(runs.values()) + relocks
+    every = list(runs.values()) + relocks + list(past.values())
     registers = {(run["gain_register"], run["step_register"]) for run in every}
     if len(registers) != 1:
         raise ModelError(f"the runs read different GAIN and STEP registers: {sorted(registers)}")
@@ -445,12 +649,11 @@ def figures(fit, build_dir=BUILD, gain=None):
     g = per_unit * 2.0 ** -shift
     bandwidth = loop_bandwidth(g, WORST_UPDATE_HZ)
 
-    # Compare the model's own range with the measured one
-    first = runs[RATES_GHZ[0]]
-    for name, code in (("min", "(0, 0)"), ("max", "(31, 32)")):
-        predicted, measured = first[f"model_delay_{name}_ps"], getattr(fit, f"delay_{name}_ps")
-        log(f"{fit.corner}: model delay at {code} {predicted:.1f} ps against {measured:.1f} ps measured "
-            f"({100 * (predicted / measured - 1):+.1f}%)")
+    # Count bad codes of the runs that should lock, and of the starts past one period apart
+    errors = sum(run["code_errors"] for run in list(runs.values()) + relocks)
+    past_errors = sum(run["code_errors"] for run in past.values())
+    if past_errors:
+        log(f"{fit.corner}: the starts past one period saw {past_errors} bad codes")
 
     return {
         "cold_lock_ns": lock_time(runs[2.5], fit, "2.5 GHz"),
@@ -464,11 +667,8 @@ def figures(fit, build_dir=BUILD, gain=None):
         "relock_drift_ps": max(abs(run["drift_ps"]) for run in relocks),
         "gain_register": gain_register,
         "step_register": step_register,
-        "code_errors": sum(run["code_errors"] for run in every),
-        "model_delay_min_ps": first["model_delay_min_ps"],
-        "delay_min_ps": fit.delay_min_ps,
-        "model_delay_max_ps": first["model_delay_max_ps"],
-        "delay_max_ps": fit.delay_max_ps,
+        "code_errors": errors,
+        "range_failures_reported": range_failures_reported(past),
     }
 
 
@@ -519,7 +719,7 @@ def step_response(fit, preset, updates, build_dir=BUILD, rate_ghz=STEP_RATE_GHZ)
     if updates < 1:
         raise ValueError("the step response needs at least one update")
     testbench = build(build_dir)
-    args = fit_args(fit, 1000.0 / rate_ghz) + [f"+coarse={preset['coarse']}", f"+fine={preset['fine']}",
+    args = fit_args(fit, 1000.0 / rate_ghz, testbench.parent) + [f"+coarse={preset['coarse']}", f"+fine={preset['fine']}",
                                                f"+shift={preset['gain']}", f"+slew={preset['slew']}",
                                                f"+window={preset['window']}", f"+hold={preset['hold']}",
                                                f"+step={preset['step']}", f"+zero={preset['zero']:.4f}",
@@ -532,21 +732,25 @@ def step_response(fit, preset, updates, build_dir=BUILD, rate_ghz=STEP_RATE_GHZ)
 
 # Fit files
 
-def copy_cases(run_folders, folder=CASES, run=None):
+def copy_cases(run_folders, run, folder=CASES):
     """Copy the fit.txt of each run folder into fit_<corner>.txt, with a generated-file header naming the run."""
+    if not run or not run.strip():
+        raise ValueError("name the run that measured the fits")
     folder = Path(folder)
     found = {}
     for run_folder in run_folders:
         source = Path(run_folder) / "fit.txt"
         fit = read_fit(source)
+        if fit.kind != "full":
+            raise ValueError(f"{source} is a {fit.kind} fit, and the test cases need full ones")
         if fit.corner in found:
             raise ValueError(f"{source} and {found[fit.corner][0]} are both at {fit.corner}")
         comments = [line for line in source.read_text().splitlines() if line.startswith("#")]
         found[fit.corner] = (source, fit, comments)
     folder.mkdir(parents=True, exist_ok=True)
     for corner, (source, fit, comments) in found.items():
-        origin = f"the fit.txt of {run}, {fit.corner}" if run else str(source)
-        header = [f"Generated by python3 -m pitch_skew.model cases from {origin}. Do not edit."] + comments
+        header = [f"Generated by python3 -m pitch_skew.model cases from the fit.txt of {run.strip()}, {corner}."
+                  " Do not edit."] + comments
         write_fit(fit, folder / f"fit_{corner}.txt", header)
         log(f"wrote {folder / f'fit_{corner}.txt'} from {source}")
 
@@ -558,7 +762,7 @@ def main(argv=None):
     cases = commands.add_parser("cases", help="copy the fit.txt of measuring runs into the test cases")
     cases.add_argument("runs", nargs="+")
     cases.add_argument("--out", default=str(CASES))
-    cases.add_argument("--run", help="name of the run that measured the fits, for the header")
+    cases.add_argument("--run", required=True, help="the run that measured the fits, as the header names it")
     run = commands.add_parser("figures", help="print the closed-loop figures of one fit")
     run.add_argument("fit")
     run.add_argument("--gain", type=lambda text: int(text, 0), help="GAIN register written before each start")
@@ -572,7 +776,7 @@ def main(argv=None):
 
     try:
         if options.command == "cases":
-            copy_cases(options.runs, options.out, options.run)
+            copy_cases(options.runs, options.run, options.out)
         elif options.command == "figures":
             fit = read_fit(options.fit)
             for name, value in figures(fit, options.build, options.gain).items():
