@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Model bench and closed loop on transistors"""
 
+import inspect
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -41,32 +43,89 @@ RESET_ZERO = 8.0
 # Longest model response that the run is sized from
 MODEL_UPDATES = 40
 
-def measure(folder, vdd, wire_scale):
-    """Line and detector figures at this corner, written as the model's fit file."""
-    line = line_bench.line_fit(folder, vdd / 2, vdd)
-    spice.log(f"lock code coarse {line['lock_coarse']} fine {line['lock_fine']},"
-              f" {line['delay_lock_ps']:.2f} ps at fine 0, unit {line['fine_unit_ps']:.3f} ps,"
-              f" drift {line['drift_ps']:+.2f} ps at {line['drift_temp_c']:g} C")
-    thresholds, zero = arbiter_bench.thresholds_at(folder, vdd, wire_scale, line["lock_coarse"], line["lock_fine"])
-    spice.log(f"thresholds {' '.join(f'{value:.2f}' for value in sorted(thresholds))} ps, zero count {zero:.3f}")
+def measure(folder, vdd, wire_scale, full):
+    """Line and detector at this corner, written as the model's fit file.
+
+    The model bench writes a full fit. The loop bench writes a local one, the lock code's fine curve and detector
+    alone, because its model runs only the step response.
+    """
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    path = folder / "fit.txt"
-    lines = [f"# Line and detector at {corner}, measured on transistors by benches/loop.py in {folder.name}",
-             "# delay_lock_ps is the fine-0 intercept of the line through the fine codes around one period",
-             f"corner {corner}",
-             f"lock_coarse {line['lock_coarse']}",
-             f"lock_fine {line['lock_fine']}",
-             f"delay_lock_ps {line['delay_lock_ps']:.4f}",
-             "bit_ps " + " ".join(f"{value:.4f}" for value in line["bit_ps"]),
-             f"fine_unit_ps {line['fine_unit_ps']:.5f}",
-             f"delay_min_ps {line['delay_min_ps']:.4f}",
-             f"delay_max_ps {line['delay_max_ps']:.4f}",
-             f"drift_ps {line['drift_ps']:.4f}",
-             f"drift_temp_c {line['drift_temp_c']:g}",
-             "thresholds_ps " + " ".join(f"{value:.4f}" for value in thresholds),
-             f"cal_count {zero:.4f}"]
-    path.write_text("\n".join(lines) + "\n")
-    return model.read_fit(path), line, zero
+    line = line_figures(folder, vdd, full)
+    coarse, fine = line["lock_coarse"], line["lock_fine"]
+    unit = model.segment_unit_ps(line["fine_codes"], line["fine_ps"], fine)
+    spice.log(f"lock code coarse {coarse} fine {fine}, {line['fine_ps'][0]:.2f} ps at fine 0, local unit"
+              f" {unit:.3f} ps")
+
+    # Thresholds and zero point at the 4.0 GHz lock code
+    thresholds, zero = detector_figures(folder, vdd, wire_scale, coarse, fine, unit)
+    spice.log(f"thresholds {' '.join(f'{value:.2f}' for value in sorted(thresholds))} ps, zero count {zero:.3f}")
+    fit = model.Fit(corner=corner, kind="full" if full else "local", lock_coarse=coarse, lock_fine=fine,
+                    fine_codes=tuple(line["fine_codes"]), fine_ps=tuple(round(value, 4) for value in line["fine_ps"]),
+                    thresholds_ps=tuple(round(value, 4) for value in thresholds), cal_count=round(zero, 4))
+
+    # Table, calibration counts by rate and drift
+    if full:
+        fit = replace(fit, coarse_ps=tuple(round(value, 4) for value in line["coarse_ps"]),
+                      fine_range_ps=tuple(round(value, 4) for value in line["fine_range_ps"]),
+                      relock_coarse=line["relock_coarse"], relock_fine=line["relock_fine"],
+                      drift_temps_c=tuple(line["drift_temps_c"]),
+                      drift_ps=tuple(round(value, 4) for value in line["drift_ps"]))
+        codes = {2.5: (fit.relock_coarse, fit.relock_fine), 3.2: model.period_code(fit, 1000.0 / 3.2),
+                 4.0: (coarse, fine)}
+        counts = calibration_counts(folder, vdd, wire_scale, codes, zero)
+        fit = replace(fit, cal_rates_ghz=model.CAL_RATES_GHZ, cal_counts=tuple(round(counts[rate], 4)
+                                                                              for rate in model.CAL_RATES_GHZ))
+        spice.log(f"zero counts {' '.join(f'{counts[rate]:.2f}' for rate in model.CAL_RATES_GHZ)} at"
+                  f" {', '.join(f'{rate} GHz on {codes[rate]}' for rate in model.CAL_RATES_GHZ)}; drift"
+                  f" {' '.join(f'{value:+.2f}' for value in fit.drift_ps)} ps at"
+                  f" {' '.join(f'{value:g}' for value in fit.drift_temps_c)} C")
+    header = [f"Line and detector at {corner}, measured on transistors by benches/loop.py in {folder.name}"]
+    model.write_fit(fit, folder / "fit.txt", header)
+    return model.read_fit(folder / "fit.txt"), line, zero
+
+
+def line_figures(folder, vdd, full):
+    """The line bench's figures for the fit, in ps."""
+    if "full" in inspect.signature(line_bench.line_fit).parameters:
+        return line_bench.line_fit(folder, vdd / 2, vdd, full=full)
+
+    # Rebuild the table from the bit weights of a line bench that measures the lock code alone
+    line = line_bench.line_fit(folder, vdd / 2, vdd)
+    coarse, fine, unit = line["lock_coarse"], line["lock_fine"], line["fine_unit_ps"]
+    codes = sorted({0, fine, fine + 1 if fine < lock_code.FINE_UNITS else fine - 1, lock_code.FINE_UNITS})
+    line["fine_codes"] = codes
+    line["fine_ps"] = [line["delay_lock_ps"] + code * unit for code in codes]
+    line["coarse_ps"] = [line["delay_lock_ps"] + sum(((code >> bit & 1) - (coarse >> bit & 1)) * weight
+                                                     for bit, weight in enumerate(line["bit_ps"]))
+                         for code in range(model.COARSE_TOP + 1)]
+    line["fine_range_ps"] = [unit * lock_code.FINE_UNITS] * (model.COARSE_TOP + 1)
+    spice.log("the line bench measures no table: coarse codes from the bit weights, and the drift at 4.0 GHz"
+              " scaled to 400 ps, mirrored where the other temperature was not held")
+    table = model.Fit(corner="tt", kind="full", lock_coarse=coarse, lock_fine=fine, fine_codes=tuple(codes),
+                      fine_ps=tuple(line["fine_ps"]), thresholds_ps=(0.0,) * model.ARBITERS, cal_count=8.0,
+                      coarse_ps=tuple(line["coarse_ps"]), fine_range_ps=tuple(line["fine_range_ps"]))
+    line["relock_coarse"], line["relock_fine"] = model.period_code(table, 1000.0 / model.RELOCK_RATE_GHZ)
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    drift = line["drift_ps"] * 1000.0 / model.RELOCK_RATE_GHZ / model.line_delay(table, coarse, fine)
+    line["drift_temps_c"] = [value for value in (temperature - 40.0, temperature + 40.0) if -40.0 <= value <= 125.0]
+    line["drift_ps"] = [drift if (value - temperature) * (line["drift_temp_c"] - temperature) > 0 else -drift
+                        for value in line["drift_temps_c"]]
+    return line
+
+
+def detector_figures(folder, vdd, wire_scale, coarse, fine, unit):
+    """Thresholds and zero count at the lock code, on a grid set by the local unit where the bench takes one."""
+    if "unit_ps" in inspect.signature(arbiter_bench.thresholds_at).parameters:
+        return arbiter_bench.thresholds_at(folder, vdd, wire_scale, coarse, fine, unit_ps=unit)
+    return arbiter_bench.thresholds_at(folder, vdd, wire_scale, coarse, fine)
+
+
+def calibration_counts(folder, vdd, wire_scale, codes, zero):
+    """Zero-point counts at each rate's code of one period."""
+    if hasattr(arbiter_bench, "cal_counts_at"):
+        return arbiter_bench.cal_counts_at(folder, vdd, wire_scale, codes)
+    spice.log("the arbiter bench measures no count by rate: the 4.0 GHz count serves every rate")
+    return {rate: zero for rate in codes}
 
 
 def model_figures(fit, folder):
@@ -76,10 +135,10 @@ def model_figures(fit, folder):
     spice.log(f"model: {os.times().children_user - started:.0f} s of Icarus CPU")
     for name in ("cold_lock_ns", "cold_lock_4g_ns", "relock_ns", "loop_bw_mhz", "rate_sweep_failures",
                  "counts_per_unit", "loop_gain", "kpd_counts_per_ps", "relock_drift_ps", "code_errors",
-                 "model_delay_min_ps", "model_delay_max_ps"):
+                 "range_failures_reported"):
         spice.figure(name, figures[name])
     if figures["code_errors"]:
-        spice.log(f"the line model saw {figures['code_errors']} bad codes")
+        spice.log(f"the line and detector models saw {figures['code_errors']} bad codes")
     return figures
 
 
@@ -220,19 +279,23 @@ def main():
 
     # Measure the blocks and run the model
     started = os.times().children_user
-    fit, line, zero = measure(folder, vdd, wire_scale)
+    fit, line, zero = measure(folder, vdd, wire_scale, full=mode == "model")
     spice.log(f"measurements: {os.times().children_user - started:.0f} s of ngspice CPU")
-    figures = model_figures(fit, folder)
     spice.figure("zero_count", zero)
-    spice.figure("lock_coarse", line["lock_coarse"])
-    spice.figure("lock_fine", line["lock_fine"])
-    spice.figure("fine_unit_ps", line["fine_unit_ps"])
-    spice.figure("drift_ps", line["drift_ps"])
+    spice.figure("lock_coarse", fit.lock_coarse)
+    spice.figure("lock_fine", fit.lock_fine)
+    spice.figure("fine_unit_ps", fit.fine_unit_ps)
     if mode == "model":
+        model_figures(fit, folder)
+        for rate, count in zip(fit.cal_rates_ghz, fit.cal_counts):
+            spice.figure(f"zero_count_{str(rate).replace('.', 'g')}", count)
+        spice.figure("drift_ps", max(fit.drift_ps, key=abs))
         return
+    counts_per_unit = model.counts_per_unit(fit)
+    spice.figure("counts_per_unit", counts_per_unit)
 
     # Close the loop on transistors
-    transistor_loop(folder, fit, line, zero, vdd, wire_scale, figures["counts_per_unit"])
+    transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit)
 
 
 if __name__ == "__main__":

@@ -297,16 +297,37 @@ def lock_delay(fit):
     return line_delay(fit, fit.lock_coarse, fit.lock_fine)
 
 
-def fine_unit_ps(fit):
+def segment_unit_ps(fine_codes, fine_ps, lock_fine):
     """Slope of the fine curve's one-unit segment at lock_fine, upward where it was measured."""
-    codes = list(fit.fine_codes)
-    if fit.lock_fine + 1 in codes and fit.lock_fine in codes:
-        low = fit.lock_fine
-    elif fit.lock_fine - 1 in codes and fit.lock_fine in codes:
-        low = fit.lock_fine - 1
+    codes = list(fine_codes)
+    if lock_fine + 1 in codes and lock_fine in codes:
+        low = lock_fine
+    elif lock_fine - 1 in codes and lock_fine in codes:
+        low = lock_fine - 1
     else:
-        raise ValueError(f"fine codes {codes} hold no unit segment at lock_fine {fit.lock_fine}")
-    return fit.fine_ps[codes.index(low + 1)] - fit.fine_ps[codes.index(low)]
+        raise ValueError(f"fine codes {codes} hold no unit segment at lock_fine {lock_fine}")
+    return fine_ps[codes.index(low + 1)] - fine_ps[codes.index(low)]
+
+
+def fine_unit_ps(fit):
+    """Local fine unit at the lock code."""
+    return segment_unit_ps(fit.fine_codes, fit.fine_ps, fit.lock_fine)
+
+
+def period_code(fit, period_ps):
+    """Code of one period, of the coarse codes whose fine range holds it the one with fine nearest mid-range."""
+    found = []
+    for coarse in range(COARSE_TOP + 1):
+        if fit.kind != "full" and coarse != fit.lock_coarse:
+            continue
+        delays = [line_delay(fit, coarse, fine) for fine in range(FINE_UNITS + 1)]
+        if delays[0] <= period_ps <= delays[-1]:
+            fine = min(range(FINE_UNITS + 1), key=lambda code: abs(delays[code] - period_ps))
+            found.append((abs(fine - FINE_UNITS // 2), coarse, fine))
+    if not found:
+        raise ValueError(f"no code of the {fit.corner} fit reaches {period_ps} ps")
+    _, coarse, fine = min(found)
+    return coarse, fine
 
 
 def mean_unit_ps(fit, coarse):

@@ -214,6 +214,15 @@ def test_local_fine_unit_is_the_segment_at_lock_fine():
     assert model.fine_unit_ps(below) == pytest.approx(0.5)
 
 
+def test_code_of_one_period_keeps_fine_near_mid_range():
+    # 400 ps is coarse 20 fine 12.5 and coarse 19 fine 25, and 250 ps coarse 5 fine 12.5 or coarse 4 fine 25
+    assert model.period_code(simple_fit(), 400.0) in ((20, 12), (20, 13))
+    assert model.period_code(simple_fit(), 250.0) in ((5, 12), (5, 13))
+    assert model.period_code(local_fit(), 250.0) in ((5, 12), (5, 13))
+    with pytest.raises(ValueError):
+        model.period_code(simple_fit(), 600.0)
+
+
 def test_mean_unit_of_a_code():
     fit = simple_fit(fine_range_ps=tuple(32.0 if code == 7 else 25.6 for code in range(32)))
     assert model.mean_unit_ps(fit, 7) == pytest.approx(1.0)

@@ -56,20 +56,6 @@ def read_figure(text, name):
     return float(found.group(1))
 
 
-def relock_code(fit):
-    """Code of one period at 2.5 GHz, whose fine code lies nearest mid-range, as for the 4.0 GHz lock code."""
-    found = []
-    for coarse in range(model.COARSE_TOP + 1):
-        delays = [model.line_delay(fit, coarse, fine) for fine in range(model.FINE_UNITS + 1)]
-        if delays[0] <= RELOCK_PERIOD_PS <= delays[-1]:
-            fine = min(range(model.FINE_UNITS + 1), key=lambda code: abs(delays[code] - RELOCK_PERIOD_PS))
-            found.append((abs(fine - model.FINE_UNITS // 2), coarse, fine))
-    if not found:
-        raise ValueError(f"no code of the {fit.corner} table reaches {RELOCK_PERIOD_PS} ps")
-    _, coarse, fine = min(found)
-    return coarse, fine
-
-
 def interim_fit(spec, corner):
     """A full fit of one corner from the bench folders of a sign-off run."""
     rows, clocked_zero, pulse_zero = read_table((spec / "line" / corner / "command.log").read_text())
@@ -117,7 +103,7 @@ def interim_fit(spec, corner):
                     cal_rates_ghz=model.CAL_RATES_GHZ,
                     cal_counts=tuple(read_figure(arbiter, f"zero_count_{name}") for name in ("2g5", "3g2", "4g0")),
                     relock_coarse=0, relock_fine=0, drift_temps_c=temps, drift_ps=drifts)
-    coarse, fine = relock_code(fit)
+    coarse, fine = model.period_code(fit, RELOCK_PERIOD_PS)
     return model.check_fit(replace(fit, relock_coarse=coarse, relock_fine=fine), corner)
 
 
