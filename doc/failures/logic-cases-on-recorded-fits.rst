@@ -11,7 +11,7 @@ When the controller testbench's fits were replaced by fits built from the sign-o
    * - tt fit, track-only start 5, -5 and 3 units off
      - The tt lock code is coarse 6 fine 3, three units above a handover, so the dither after lock hands coarse over and the case's check that coarse holds while locked fails.
    * - ss fit, lock, then GAIN 21 and a 2 ps step make the loop cycle
-     - The ss detector's thresholds lie on a 1 ps grid with a count change of 3.95 a unit, and a shift of 1 no longer cycles the loop.
+     - The ss thresholds lie on a 1 ps grid with four of them at one lead, so after the step the loop settles into a one-unit dither (fine 15 to 16) whose counts of 7 to 9 stay inside the lock window.
    * - ff fit, cold start at 2.5 GHz
      - The zero-point count at 2.5 GHz is 2, so calibration fails (see the note on calibration at ff below 3.2 GHz).
 
