@@ -170,8 +170,8 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - M8
      - The model's range and step checks fired but gated nothing, and the detector model checked nothing.
      - high
-     - Not built yet. code_errors is to become a row with a maximum of 0, and the detector model is to check its count range and threshold order.
-     - Open in the pending list (model_checks).
+     - code_errors is a project row with a maximum of 0. The line model takes the controller's STEP and counts a handover that moves the line against the commanded move, or more than 2 fine units of the code landed on away from it, and the detector model counts a count outside 0 to 16, a threshold outside a quarter period at 4.0 GHz and a calibration count outside 0 to 16. A deliberate fit whose coarse 15 to 16 step shortens the line by 52 ps gives code_errors of 3.
+     - Model bench code_errors at every corner, and the short test on the deliberate bad fit.
    * - M9
      - Seven failing controller cases were listed as misses outside the pending list, and delay(0,0) of 250 to 252 ps gave no search failure.
      - high
