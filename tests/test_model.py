@@ -490,6 +490,10 @@ def test_calibration_takes_the_count_of_its_rate(testbench):
     fit = simple_fit(cal_counts=(6.5, 9.0, 10.0))
     assert model.cold_start(fit, 2.5, testbench)["zero"] == 6.5
     assert model.cold_start(fit, 3.2, testbench)["zero"] == 9.0
+    # Between the rates, linear in period: 9.556 at 3.6 GHz, which ZERO holds as 9.5625, where linear in rate
+    # would give 9.5
+    assert model.cal_count_at(fit, 3.6) == pytest.approx(9.5556, abs=1e-3)
+    assert model.cold_start(fit, 3.6, testbench)["zero"] == 9.5625
 
 
 def test_line_model_flags_a_step_that_shortens_the_line(testbench):
