@@ -17,7 +17,6 @@ TESTBENCH = "dll_model_tb.vvp"
 CASES = ROOT / "tests" / "cases"
 
 CORNERS = ("tt", "ss", "ff")
-COARSE_BITS = 5
 COARSE_TOP = 31
 FINE_UNITS = 32
 ARBITERS = 16
@@ -207,6 +206,9 @@ def check_fit(fit, name="fit"):
         fail(f"cal_count {fit.cal_count} is not a count of 0 to {ARBITERS}")
     if fit.kind == "local":
         return fit
+    missing = [key for key in fit_keys("full") if getattr(fit, key) is None]
+    if missing:
+        fail(f"a full fit needs {', '.join(missing)}")
 
     # Table of every coarse code
     if len(fit.coarse_ps) != COARSE_TOP + 1 or len(fit.fine_range_ps) != COARSE_TOP + 1:

@@ -158,6 +158,11 @@ def test_garbled_fit_fails(name):
         model.parse_fit("\n".join(broken_fits()[name]))
 
 
+def test_full_fit_without_its_table_fails():
+    with pytest.raises(ValueError):
+        model.check_fit(replace(simple_fit(), coarse_ps=None))
+
+
 def test_missing_fit_file_fails(tmp_path):
     with pytest.raises(ValueError):
         model.read_fit(tmp_path / "fit.txt")
