@@ -157,7 +157,7 @@ module dll_model_tb;
     wait_lock(release_time, limit_ns, seen, moment);
   endtask
 
-  // The range failure is read from STATUS
+  // STATUS bit of a search or range failure
   localparam int STATUS_RANGE_FAIL = 4;
 
   task automatic run_cold();

@@ -563,6 +563,11 @@ def test_testbench_line_matches_the_python_line(testbench):
     for delay in (200.0, 230.0):
         run = model.cold_start(fit, 4.0, testbench, delay_zero_ps=delay)
         assert run["delay_zero_ps"] == pytest.approx(delay, abs=1e-3)
+    # Another code's own range over the lock code's bend: 190 + 20 x 60 / 30 ps
+    preset = model.parse_preset(PRESET.replace("coarse 5", "coarse 0").replace("fine 17", "fine 12"))
+    records = model.step_response(fit, preset, 1, testbench.parent)
+    assert records[0]["phase_error_ps"] == pytest.approx(model.line_delay(fit, 0, 12) - 250.0, abs=1e-3)
+    assert model.line_delay(fit, 0, 12) == pytest.approx(230.0)
     # The lock code's own curve, at its bend
     records = model.step_response(local_fit(fine_ps=(240.0, 260.0, 261.0, 270.0)),
                                   model.parse_preset(PRESET.replace("fine 17", "fine 12")), 1, testbench.parent)
