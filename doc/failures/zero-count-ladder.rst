@@ -82,4 +82,6 @@ Spread over instances
 
 ``pitch_skew.zero_point`` samples 200,000 instances with the draw seeded at 4217. Each draws a skew between the muxes with the sigma above and one random threshold an arbiter with the fixed seed's spread, puts the ladder on top, and counts the arbiters below the skew. With the ladder, 97.3%, 98.4% and 94.7% of instances read 3 to 13 at tt, ss and ff. With the calibration point half a step off the ladder's centre, ff falls to 94.4% and tt to 97.0%. The ember seed, whose skew lies near 3 sigma, would still read about 13 to 15 on an average set of arbiters, and the dune seed about 13 at ff.
 
-A ladder of 0.04 fF a step would lift ff to about 96.5%, but the arbiter bench sweeps the tap4 lead over plus and minus 9 ps, and with that ladder two of the fixed seed's thresholds at ss lie between 9 and 11 ps (development run det_dev/anchor040_ss). The step is therefore kept at 0.035 fF, and ff stays just under 95%.
+The span is set by the arbiter bench's sweep, whose highest tap4 lead is 9.6 ps at ss. On this ladder two of the fixed seed's thresholds at ss lie between 8.6 and 9.6 ps (development run det_dev/anchor_ss). A ladder of 0.04 fF a step would lift ff to about 96.5%, but it moves one of them to between 9.6 and 10.6 ps, outside the sweep (det_dev/anchor040_ss). The step is therefore kept at 0.035 fF, and ff stays just under 95%.
+
+With the bank's wire loads doubled, the fixed seed reads 6, 5 and 5 at tt and its thresholds span -6.5 to +6.5 ps (det_dev/anchor_tt_wire2).
