@@ -1,7 +1,7 @@
 """Register values that the benches write"""
 
 # Loop gain shift and slew step, the controller's reset values
-GAIN = 5
+GAIN = 4
 SLEW = 4
 
 # Lock window in counts, the reset value, held for the short window of a relock

@@ -19,12 +19,13 @@ package dll_ctrl_pkg;
   localparam int CTRL_MANUAL    = 3;
 
   // Reset values
-  // GAIN holds shift 5, which keeps the closed-loop bandwidth well under 30 MHz
-  // at every corner with one fine unit moving the count by up to 5. STEP is the
-  // line's mean carry, 20.5 to 21.3 fine units over the corners.
+  // GAIN holds shift 4. The arbiters' offset ladder moves the count by only 1 to 2
+  // a fine unit, which puts the closed-loop bandwidth near 10 MHz at shift 4 and
+  // leaves shift 3 at the specification's 30 MHz. STEP is the line's mean carry,
+  // 20.5 to 21.3 fine units over the corners.
   localparam logic [3:0] CTRL_RESET    = 4'h0;
   localparam logic [7:0] ZERO_RESET    = 8'h80;
-  localparam logic [7:0] GAIN_RESET    = 8'h45;
+  localparam logic [7:0] GAIN_RESET    = 8'h44;
   localparam logic [7:0] LOCKWIN_RESET = 8'h6f;
   localparam logic [5:0] STEP_RESET    = 6'd21;
 

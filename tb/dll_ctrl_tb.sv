@@ -438,7 +438,7 @@ module dll_ctrl_tb;
 
   task automatic case_registers();
     logic [7:0] data;
-    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h45, 8'h6f, 8'h15};
+    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h44, 8'h6f, 8'h15};
     begin_case("register reset values and writes");
     restart(250.0);
     for (int addr = 0; addr < 8; addr++) begin

@@ -30,7 +30,7 @@ Every output comes from a flop with an asynchronous reset, except `locked`, whic
 | 0x2 | COARSE | [4:0] coarse code | 0x00 |
 | 0x3 | FINE | [5:0] fine units, 0 to 32 | 0x00 |
 | 0x4 | ZERO | [7:0] zero point in counts, 4 fractional bits | 0x80 (8.0) |
-| 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x45 (shift 5, slew 4) |
+| 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x44 (shift 4, slew 4) |
 | 0x6 | LOCKWIN | [3:0] updates to hold, less one, [7:4] window in counts | 0x6F (16 updates, 6 counts) |
 | 0x7 | STEP | [5:0] coarse step in fine units, measured by the search | 0x15 (21) |
 
