@@ -278,8 +278,8 @@ module dll_model_tb;
         #1;
         reg_we = 1'b0;
       end
-      $display("update %0d coarse %0d fine %0d count %0d locked %0d phase_error_ps %.4f", k, coarse,
-               $countones(fine), dut.count, locked, delay_ps - period_ps);
+      $display("update %0d coarse %0d fine %0d acc %0d count %0d locked %0d phase_error_ps %.4f", k, coarse,
+               $countones(fine), dut.acc_q, dut.count, locked, delay_ps - period_ps);
     end
     $display("updates = %0d", updates);
   endtask

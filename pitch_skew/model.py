@@ -262,7 +262,7 @@ def loop_bandwidth(g, f_update):
 # Testbench output
 
 RESULT = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?)$")
-RECORD = re.compile(r"^update (\d+) coarse (\d+) fine (\d+) count (\d+) locked ([01]) phase_error_ps (-?\d+\.\d+)$")
+RECORD = re.compile(r"^update (\d+) coarse (\d+) fine (\d+) acc (\d+) count (\d+) locked ([01]) phase_error_ps (-?\d+\.\d+)$")
 PROGRESS = re.compile(r"^(dll_model_tb: |  )\S")
 
 COMMON_KEYS = ("gain_register", "step_register", "model_delay_min_ps", "model_delay_max_ps", "code_errors")
@@ -290,9 +290,9 @@ def parse_output(text, run):
                 raise ValueError(f"line {number}: {key} given twice")
             results[key] = float(value) if "." in value else int(value)
         elif found := RECORD.match(line):
-            update, coarse, fine, count, locked, error = found.groups()
-            records.append({"update": int(update), "coarse": int(coarse), "fine": int(fine), "count": int(count),
-                            "locked": int(locked), "phase_error_ps": float(error)})
+            update, coarse, fine, acc, count, locked, error = found.groups()
+            records.append({"update": int(update), "coarse": int(coarse), "fine": int(fine), "acc": int(acc),
+                            "count": int(count), "locked": int(locked), "phase_error_ps": float(error)})
         elif not PROGRESS.match(line):
             raise ValueError(f"line {number} cannot be parsed: {line!r}")
     missing = sorted(expected - results.keys())

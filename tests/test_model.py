@@ -254,7 +254,7 @@ def test_testbench_error_fails():
 
 def test_step_records_must_be_whole():
     common = "\n".join(COLD_TEXT.splitlines()[-5:])
-    record = "update {} coarse 5 fine 17 count 0 locked 0 phase_error_ps 3.6000"
+    record = "update {} coarse 5 fine 17 acc 16 count 0 locked 0 phase_error_ps 3.6000"
     text = "\n".join(record.format(k) for k in (0, 1, 2)) + "\nupdates = 2\n" + common
     _, records = model.parse_output(text, "step")
     assert [entry["update"] for entry in records] == [0, 1, 2] and records[0]["phase_error_ps"] == 3.6
