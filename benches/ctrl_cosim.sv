@@ -205,6 +205,24 @@ module ctrl_cosim (
     end
   endtask
 
+  // Log every tracking update for the bench
+  // Update 0 is the state as tracking begins and update k follows the k-th
+  // tracking edge, as in the model's step run. A new start begins again at 0.
+  int      tracked = -1;
+  realtime edge_time;
+
+  always @(posedge dut_clock) begin
+    edge_time = $realtime;
+    #1;
+    if (dut_rst_n !== 1'b1 || (tracked < 0 && dut.state_q != ST_TRACK)) begin
+      tracked = -1;
+    end else begin
+      tracked++;
+      $display("ctrl_cosim: update %0d at %0d ps coarse %0d fine %0d acc %0d count %0d locked %0d", tracked,
+               $rtoi(edge_time), coarse, $countones(fine), dut.acc_q, dut.count, locked);
+    end
+  end
+
   // Reset the controller at once, then start it whenever rst_n is high
   initial begin
     repeat (2) tick();
