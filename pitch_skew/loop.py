@@ -1,8 +1,10 @@
 """Closed-loop measurements"""
 
+import re
+
 import numpy as np
 
-from pitch_skew import waves
+from pitch_skew import model, waves
 
 
 def tap_errors(tap0_edges, tap4_edges):
@@ -84,25 +86,35 @@ def lock_decision(is_settled, static_error, saturated, limit=3e-12):
     return bool(is_settled and abs(static_error) <= limit and not saturated)
 
 
-def step_start(counts, zero, settle, least=4.0, largest=8, top=32):
-    """Start fine code of a phase step, from the count at each fine code of the lock coarse code.
+# Accumulator fractional bits of the controller
+ACC_STEPS = 32
 
-    The nearest code past `settle` whose count lies at least `least` from the zero point and is not saturated
-    is taken, on the side where the line is too long (higher fine, lower count) first.
+# Tracking updates compared with the model after the phase step
+COMPARE_UPDATES = 8
+
+# One line a tracking update from the co-simulation wrapper
+COSIM_UPDATE = re.compile(r"^ctrl_cosim: update (\d+) at (\d+) ps coarse (\d+) fine (\d+) acc (\d+) count (\d+)"
+                          r" locked ([01])$")
+
+
+def step_starts(leads, counts, zero_lead, linear_range, least=0.35, most=0.65):
+    """Fine codes for a phase step of about half the detector's linear range, nearest to half first.
+
+    `leads` and `counts` give the tap4 lead in ps and the count at each fine code. A code counts when its lead
+    lies `least` to `most` of the linear range from the zero point and its count is not saturated.
     """
-    if not 0 <= settle <= top:
-        raise ValueError(f"fine {settle} is outside 0 to {top}")
-    for side in (1, -1):
-        for offset in range(1, largest + 1):
-            fine = settle + side * offset
-            if not 0 <= fine <= top or fine not in counts:
-                break
-            error = side * (zero - counts[fine])
-            if 0 < counts[fine] < 16 and error >= least:
-                return fine
-            if counts[fine] in (0, 16):
-                break
-    raise ValueError(f"no fine code within {largest} units of {settle} holds a count {least:g} from the zero point")
+    if not linear_range > 0 or not np.isfinite(zero_lead):
+        raise ValueError("the linear range must be positive and the zero point finite")
+    if set(leads) != set(counts) or not leads:
+        raise ValueError("the leads and counts must cover the same fine codes")
+    found = []
+    for fine, lead in leads.items():
+        share = abs(lead - zero_lead) / linear_range
+        if least <= share <= most and 0 < counts[fine] < 16:
+            found.append((abs(share - 0.5), fine))
+    if not found:
+        raise ValueError(f"no fine code lies {least:g} to {most:g} of the linear range from the zero point")
+    return [fine for _, fine in sorted(found)]
 
 
 def update_means(updates, times, values):
@@ -113,31 +125,98 @@ def update_means(updates, times, values):
     return np.array([mean_in_window(times, values, start, stop) for start, stop in zip(updates[:-1], updates[1:])])
 
 
-def response_area(errors, final):
-    """Area between a step response and its final value, in error units times updates."""
-    errors = np.asarray(errors, float)
-    if len(errors) == 0 or not np.all(np.isfinite(errors)) or not np.isfinite(final):
-        raise ValueError("a response needs finite errors")
-    return float(np.sum(errors - final))
+def phase_step_fine(fit, coarse, zero, period_ps, top=32):
+    """Start code of the phase step at a coarse code, by the model's line and detector, and its lead and count."""
+    leads = {fine: period_ps - model.line_delay(fit, coarse, fine) for fine in range(top + 1)}
+    counts = {fine: model.count_at(fit.thresholds_ps, lead) for fine, lead in leads.items()}
+    low, high = model.linear_range(fit)
+    fine = step_starts(leads, counts, model.zero_lead(fit.thresholds_ps, zero), high - low)[0]
+    return fine, leads[fine], counts[fine]
 
 
-def model_error_pct(model_area, transistor_area):
-    """Model against transistors on the area of the phase-step response, in percent of the transistors'."""
-    if not (np.isfinite(model_area) and np.isfinite(transistor_area)) or transistor_area == 0:
-        raise ValueError("the transistor response has no area to compare against")
-    return float(abs(model_area - transistor_area) / abs(transistor_area) * 100)
+def integrator_states(records, step):
+    """Fine code plus the accumulator's fraction at every record, a coarse code counting `step` units."""
+    if not records:
+        raise ValueError("no records")
+    if not step > 0:
+        raise ValueError("the coarse step must be positive")
+    states = []
+    for record in records:
+        coarse, fine, acc = record["coarse"], record["fine"], record["acc"]
+        if not (0 <= coarse <= 31 and 0 <= fine <= 32 and 0 <= acc < ACC_STEPS):
+            raise ValueError(f"record {record} holds a code out of range")
+        states.append((coarse - records[0]["coarse"]) * step + fine + acc / ACC_STEPS)
+    return np.array(states)
 
 
-def settle_update(flags, fines, span=2):
-    """First update from which the lock flag stays high and fine stays within `span` units to the end."""
-    flags, fines = np.asarray(flags, bool), np.asarray(fines, float)
-    if len(flags) != len(fines) or len(flags) == 0:
-        raise ValueError("settling needs the flag and the fine code at every update")
-    for first in range(len(flags)):
-        if np.all(flags[first:]) and np.ptp(fines[first:]) <= span:
-            return first
-    raise ValueError("the response never settles")
+def state_error_pct(model_states, transistor_states):
+    """Summed difference of two integrator-state sequences from one preset, in percent of the shorter travel.
 
+    The travel of a sequence is its summed distance from the common start. Taking the shorter of the two
+    makes a loop gain twice or half the model's read alike.
+    """
+    model_states, transistor_states = (np.asarray(states, float) for states in (model_states, transistor_states))
+    if len(model_states) != len(transistor_states) or len(model_states) < 2:
+        raise ValueError("the sequences need the same length of at least two updates")
+    if not (np.all(np.isfinite(model_states)) and np.all(np.isfinite(transistor_states))):
+        raise ValueError("a state is not finite")
+    if model_states[0] != transistor_states[0]:
+        raise ValueError(f"the sequences start at {model_states[0]:g} and {transistor_states[0]:g}, not one preset")
+    travel = min(np.sum(np.abs(states - states[0])) for states in (model_states, transistor_states))
+    if travel == 0:
+        raise ValueError("a sequence never leaves the preset")
+    return float(np.sum(np.abs(model_states - transistor_states)) / travel * 100)
+
+
+def steady_state(records, longest=32, least=12):
+    """First record of the loop's steady dither and the dither's period.
+
+    The loop is steady from the first record after which coarse, fine, accumulator, count and lock flag repeat
+    with one period to the end; the repeat must fill at least three periods and `least` records.
+    """
+    states = [(record["coarse"], record["fine"], record["acc"], record["count"], record["locked"])
+              for record in records]
+    for period in range(1, longest + 1):
+        span = max(3 * period, least)
+        if len(states) < span + period:
+            break
+        if any(states[index] != states[index + period] for index in range(len(states) - span, len(states) - period)):
+            continue
+        first = len(states) - span
+        while first > 0 and states[first - 1] == states[first - 1 + period]:
+            first -= 1
+        return first, period
+    raise ValueError(f"the loop does not repeat itself within the last {len(states)} records")
+
+
+def dither_window(period, least=6):
+    """Updates in a window of whole dither periods, at least `least` long."""
+    if period < 1 or least < 1:
+        raise ValueError("the period and the least window must be positive")
+    return period * -(-least // period)
+
+
+def read_cosim_updates(text):
+    """Tracking updates printed by the co-simulation wrapper, in order from update 0; anything garbled fails."""
+    records = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("ctrl_cosim: update"):
+            continue
+        found = COSIM_UPDATE.match(line.rstrip())
+        if not found:
+            raise ValueError(f"line {number} cannot be parsed: {line!r}")
+        update, time, coarse, fine, acc, count, locked = (int(value) for value in found.groups())
+        if update != len(records):
+            raise ValueError(f"line {number}: update {update} follows {len(records) - 1}")
+        if records and time <= records[-1]["time_ps"]:
+            raise ValueError(f"line {number}: update {update} is not later than the one before")
+        if not (0 <= coarse <= 31 and 0 <= fine <= 32 and 0 <= acc < ACC_STEPS and 0 <= count <= 16):
+            raise ValueError(f"line {number}: a code is out of range")
+        records.append({"update": update, "time_ps": time, "coarse": coarse, "fine": fine, "acc": acc,
+                        "count": count, "locked": locked})
+    if not records:
+        raise ValueError("the co-simulation printed no tracking update")
+    return records
 
 def coarse_step_units(coarse, bit_ps, fine_unit_ps):
     """Coarse step from a code to the next one up (down from 31) in fine units, from the bits' delays."""

@@ -1,9 +1,14 @@
 """Closed-loop measurement tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from pitch_skew import loop
+from pitch_skew import loop, model
+from pitch_skew.design import GAIN, LOCK_HOLD, LOCK_WINDOW, SLEW
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 PERIOD = 250e-12
 
@@ -144,32 +149,6 @@ def test_lock_decision():
         loop.lock_decision(True, float("nan"), False)
 
 
-# Phase step
-
-def test_step_start_takes_the_nearest_code_far_enough_from_zero():
-    counts = {5: 14, 6: 12, 7: 9, 8: 3, 9: 2, 10: 0}
-    assert loop.step_start(counts, 10.0, 6) == 8
-    assert loop.step_start(counts, 10.0, 7) == 8
-    assert loop.step_start(counts, 10.0, 6, least=1.0) == 7
-
-
-def test_step_start_turns_where_the_count_saturates():
-    counts = {4: 16, 5: 15, 6: 13, 7: 9, 8: 0}
-    assert loop.step_start(counts, 10.0, 7) == 5
-
-
-def test_step_start_turns_at_the_top_of_fine():
-    counts = {28: 15, 29: 14, 30: 12, 31: 10, 32: 9}
-    assert loop.step_start(counts, 10.0, 31, top=32) == 29
-
-
-def test_step_start_needs_a_usable_code():
-    with pytest.raises(ValueError):
-        loop.step_start({5: 16, 6: 11, 7: 10, 8: 0}, 10.0, 7)
-    with pytest.raises(ValueError):
-        loop.step_start({6: 10}, 10.0, 40)
-
-
 def test_update_means_of_a_ramp():
     updates = np.array([0.0, 2.0, 4.0, 6.0])
     times = np.arange(0.0, 6.0, 0.5)
@@ -184,56 +163,160 @@ def test_update_means_needs_samples_in_every_interval():
         loop.update_means([2.0, 0.0], [0.5, 1.0], [1.0, 1.0])
 
 
-def test_response_area_of_a_decay():
-    errors = [3.0, 3.0, 1.0, 0.0, 0.0]
-    assert loop.response_area(errors, 0.0) == pytest.approx(7.0)
-    assert loop.response_area(np.array(errors) + 0.5, 0.5) == pytest.approx(7.0)
+# Phase step
+
+def test_step_starts_take_the_code_nearest_half_the_range_first():
+    # Zero point at 0 ps, linear range 10 ps: codes 4 ps to 6 ps away qualify, 5 ps first
+    leads = {fine: 1.0 - fine for fine in range(12)}
+    counts = {fine: 8 for fine in leads}
+    assert loop.step_starts(leads, counts, 0.0, 10.0) == [6, 5, 7]
 
 
-def test_response_area_keeps_the_sign():
-    assert loop.response_area([-2.0, -1.0, 0.0], 0.0) == pytest.approx(-3.0)
-
-
-def test_response_area_rejects_a_garbled_response():
+def test_step_starts_look_both_ways_and_pass_over_saturation():
+    leads = {fine: 3.0 - fine for fine in range(10)}
+    counts = {fine: 8 for fine in leads}
+    assert sorted(loop.step_starts(leads, counts, 0.0, 6.0)) == [0, 6]
+    counts[0] = 16
+    assert loop.step_starts(leads, counts, 0.0, 6.0) == [6]
+    counts[6] = 0
     with pytest.raises(ValueError):
-        loop.response_area([], 0.0)
+        loop.step_starts(leads, counts, 0.0, 6.0)
+
+
+def test_step_starts_need_a_usable_code():
+    leads = {0: 0.1, 1: -0.1}
     with pytest.raises(ValueError):
-        loop.response_area([1.0, float("nan")], 0.0)
-
-
-def test_model_error_of_a_doubled_gain():
-    # A loop gain twice as high halves the area of a first-order response
-    assert loop.model_error_pct(3.5, 7.0) == pytest.approx(50.0)
-    assert loop.model_error_pct(14.0, 7.0) == pytest.approx(100.0)
-
-
-def test_model_error_is_symmetric_in_sign():
-    assert loop.model_error_pct(-6.0, -5.0) == pytest.approx(20.0)
-
-
-def test_model_error_needs_a_transistor_area():
+        loop.step_starts(leads, {0: 8, 1: 8}, 0.0, 10.0)
     with pytest.raises(ValueError):
-        loop.model_error_pct(1.0, 0.0)
-
-
-def test_settle_update_of_a_late_lock():
-    flags = [0, 0, 1, 0, 1, 1, 1, 1]
-    fines = [20, 19, 18, 17, 17, 16, 17, 17]
-    assert loop.settle_update(flags, fines) == 4
-
-
-def test_settle_update_waits_for_the_code():
-    flags = [1, 1, 1, 1, 1, 1]
-    fines = [22, 20, 18, 17, 17, 17]
-    assert loop.settle_update(flags, fines) == 2
-    assert loop.settle_update(flags, fines, span=0) == 3
-
-
-def test_settle_update_fails_without_lock():
+        loop.step_starts(leads, {0: 8}, 0.0, 10.0)
     with pytest.raises(ValueError):
-        loop.settle_update([0, 0, 1, 0], [3, 3, 3, 3])
+        loop.step_starts(leads, {0: 8, 1: 8}, 0.0, 0.0)
+
+
+# Integrator state
+
+def record(fine, acc, coarse=6, count=8, locked=1):
+    return {"coarse": coarse, "fine": fine, "acc": acc, "count": count, "locked": locked}
+
+
+def test_integrator_state_adds_the_accumulator_fraction():
+    states = loop.integrator_states([record(10, 16), record(11, 8), record(2, 0, coarse=7)], 18)
+    assert np.allclose(states, [10.5, 11.25, 20.0])
+
+
+def test_integrator_state_counts_a_coarse_step_down():
+    assert np.allclose(loop.integrator_states([record(1, 0), record(19, 0, coarse=5)], 20), [1.0, -1.0])
+
+
+def test_integrator_state_rejects_bad_records():
     with pytest.raises(ValueError):
-        loop.settle_update([1, 1], [3])
+        loop.integrator_states([record(10, 32)], 18)
+    with pytest.raises(ValueError):
+        loop.integrator_states([record(33, 0)], 18)
+    with pytest.raises(ValueError):
+        loop.integrator_states([], 18)
+    with pytest.raises(KeyError):
+        loop.integrator_states([{"coarse": 6, "fine": 3}], 18)
+
+
+def test_state_error_of_equal_responses_is_zero():
+    states = [10.5, 10.5, 11.0, 11.5, 11.75]
+    assert loop.state_error_pct(states, states) == 0.0
+
+
+def test_state_error_of_a_doubled_gain_in_either_order():
+    # The slower sequence travels 1 + 2 + 3 = 6 and the two differ by 1 + 2 + 3 = 6
+    slow = [0.0, 1.0, 2.0, 3.0]
+    fast = [0.0, 2.0, 4.0, 6.0]
+    assert loop.state_error_pct(slow, fast) == pytest.approx(100.0)
+    assert loop.state_error_pct(fast, slow) == pytest.approx(100.0)
+
+
+def test_state_error_of_a_small_offset():
+    model_states = [5.0, 6.0, 7.0, 8.0, 9.0]
+    assert loop.state_error_pct(model_states, [5.0, 6.2, 7.2, 8.2, 9.2]) == pytest.approx(8.0)
+
+
+def test_state_error_sees_a_wrong_direction():
+    assert loop.state_error_pct([5.0, 6.0, 7.0], [5.0, 4.0, 3.0]) == pytest.approx(200.0)
+
+
+def test_state_error_needs_one_preset_and_a_travel():
+    with pytest.raises(ValueError):
+        loop.state_error_pct([5.0, 6.0], [5.5, 6.0])
+    with pytest.raises(ValueError):
+        loop.state_error_pct([5.0, 5.0], [5.0, 6.0])
+    with pytest.raises(ValueError):
+        loop.state_error_pct([5.0, 6.0, 7.0], [5.0, 6.0])
+    with pytest.raises(ValueError):
+        loop.state_error_pct([5.0, float("nan")], [5.0, 6.0])
+
+
+# Steady dither
+
+def test_steady_state_after_a_transient():
+    cycle = [record(21, 30), record(21, 31), record(22, 2), record(22, 0)]
+    records = [record(18, 16), record(19, 4), record(20, 20), record(21, 20)] + cycle * 5
+    assert loop.steady_state(records) == (4, 4)
+
+
+def test_steady_state_of_a_still_loop():
+    records = [record(18, 16), record(19, 4)] + [record(19, 9)] * 14
+    assert loop.steady_state(records) == (2, 1)
+
+
+def test_steady_state_counts_the_lock_flag():
+    cycle = [record(21, 30), record(22, 2)]
+    records = [record(21, 30, locked=0), record(22, 2, locked=0)] * 3 + cycle * 8
+    assert loop.steady_state(records) == (6, 2)
+
+
+def test_a_creeping_accumulator_is_not_steady():
+    records = [record(20, acc) for acc in range(30)]
+    with pytest.raises(ValueError):
+        loop.steady_state(records)
+
+
+def test_a_short_repeat_is_not_steady():
+    records = [record(20, acc) for acc in range(20)] + [record(21, 3)] * 5
+    with pytest.raises(ValueError):
+        loop.steady_state(records)
+
+
+def test_dither_window_holds_whole_periods():
+    assert [loop.dither_window(period) for period in (1, 3, 4, 6, 8, 10)] == [6, 6, 8, 6, 8, 10]
+    with pytest.raises(ValueError):
+        loop.dither_window(0)
+
+
+# Co-simulation log
+
+COSIM_LOG = """ctrl_cosim: preset from ctrl_preset.txt: coarse 6 fine 1 gain 5
+ctrl_cosim: track-only start at 4000 ps, ZERO 30, calibrated ZERO 30
+ctrl_cosim: update 0 at 5000 ps coarse 6 fine 1 acc 16 count 12 locked 0
+Note: a simulator line in between
+ctrl_cosim: update 1 at 7000 ps coarse 6 fine 1 acc 25 count 12 locked 0
+ctrl_cosim: update 2 at 9000 ps coarse 6 fine 2 acc 2 count 11 locked 1
+"""
+
+
+def test_cosim_updates_are_read_in_order():
+    records = loop.read_cosim_updates(COSIM_LOG)
+    assert [entry["update"] for entry in records] == [0, 1, 2]
+    assert records[2] == {"update": 2, "time_ps": 9000, "coarse": 6, "fine": 2, "acc": 2, "count": 11, "locked": 1}
+
+
+def test_cosim_update_garbled_or_missing_fails():
+    with pytest.raises(ValueError):
+        loop.read_cosim_updates(COSIM_LOG.replace("acc 25", "acc x25"))
+    with pytest.raises(ValueError):
+        loop.read_cosim_updates(COSIM_LOG.replace("update 1 at", "update 3 at"))
+    with pytest.raises(ValueError):
+        loop.read_cosim_updates(COSIM_LOG.replace("at 9000 ps", "at 6000 ps"))
+    with pytest.raises(ValueError):
+        loop.read_cosim_updates(COSIM_LOG.replace("acc 2 count", "acc 40 count"))
+    with pytest.raises(ValueError):
+        loop.read_cosim_updates("ctrl_cosim: track-only start at 4000 ps\n")
 
 
 # Coarse step from bit delays
@@ -258,3 +341,32 @@ def test_coarse_step_rejects_bad_figures():
         loop.coarse_step_units(3, [10.0, -20.0, 40.0, 80.0, 160.0], 1.0)
     with pytest.raises(ValueError):
         loop.coarse_step_units(32, [10.0, 20.0, 40.0, 80.0, 160.0], 1.0)
+
+
+# Loop gain against the comparison, on each corner's fit in Icarus
+
+@pytest.fixture(scope="module")
+def model_build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    model.build(folder)
+    return folder
+
+
+def step_states(fit, shift, build):
+    zero = round(fit.cal_count * 16) / 16
+    fine, _, _ = loop.phase_step_fine(fit, fit.lock_coarse, zero, 250.0)
+    preset = {"coarse": fit.lock_coarse, "fine": fine, "gain": shift, "slew": SLEW, "window": LOCK_WINDOW,
+              "hold": LOCK_HOLD, "step": 18, "zero": zero, "zero_update": 0}
+    records = model.step_response(fit, preset, loop.COMPARE_UPDATES, build)
+    return loop.integrator_states(records, 18)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_a_factor_of_two_in_loop_gain_fails_the_comparison(corner, model_build):
+    fit = model.read_fit(CASES / f"fit_{corner}.txt")
+    reference = step_states(fit, GAIN, model_build)
+    assert loop.state_error_pct(reference, step_states(fit, GAIN, model_build)) == 0.0
+    for shift in (GAIN - 1, GAIN + 1):
+        figure = loop.state_error_pct(reference, step_states(fit, shift, model_build))
+        print(f"{corner}: shift {shift} against {GAIN} gives {figure:.1f}%")
+        assert figure > 40.0
