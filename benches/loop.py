@@ -21,25 +21,18 @@ PERIOD = 250e-12
 UPDATE = 8 * PERIOD
 CLOCK_START = 200e-12
 
-# The fill runs on the controller's preset clock, and the first tracking update is the first ck_div edge after this
+# The first tracking update comes about this long after the start. Runs are sized from it, and their records
+# are placed by the co-simulation's own log.
 TRACK_START = 4.06e-9
-WINDOW = 8
 FINE_SPAN = 2
 
-# The phase step starts at least this many counts from the zero point, by the model's own count, and short of
-# saturation
-STEP_COUNTS = 4.0
-
-# Updates after the model's window
-# Five, because the transistors took their last fine step up to five updates after the model's settling at tt
-# with mismatch on every transistor, and a window that straddles it is not a settled one.
-SETTLE_MARGIN = 5
+# Least jitter window, in updates, and the model response searched for the steady dither
+LEAST_WINDOW = 6
+MODEL_UPDATES = 160
 
 # ZERO out of reset, in counts
 RESET_ZERO = 8.0
 
-# Longest model response that the run is sized from
-MODEL_UPDATES = 40
 
 def measure(folder, vdd, wire_scale):
     """Line and detector figures at this corner, written as the model's fit file."""
@@ -88,92 +81,155 @@ def write_preset(folder, preset):
     (folder / "ctrl_preset.txt").write_text(text)
 
 
-def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
-    coarse, fine = line["lock_coarse"], line["lock_fine"]
-    step = round(loop.coarse_step_units(coarse, line["bit_ps"], line["fine_unit_ps"]))
-
-    # Start one phase step off the code where the count meets the calibrated ZERO, line too long where fine has room
-    # The detector's path offset puts that code a few units from the code of one period. The thresholds bunch on
-    # the fit's 1 ps grid, so the model's count moves unevenly from code to code and picks the start.
-    zero_code = int(zero * 16 + 0.5)
-    lead = model.zero_lead(fit.thresholds_ps, zero_code / 16)
-    settle_fine = int(np.clip(fine + round(-lead / fit.fine_unit_ps), 0, lock_code.FINE_UNITS))
-    counts = {code: model.count_at(fit.thresholds_ps, PERIOD * 1e12 - model.line_delay(fit, coarse, code))
-              for code in range(lock_code.FINE_UNITS + 1)}
-    start_fine = loop.step_start(counts, zero_code / 16, settle_fine, STEP_COUNTS, top=lock_code.FINE_UNITS)
-    spice.log(f"the calibrated ZERO of {zero_code / 16:.4f} is met {-lead:+.2f} ps from one period, near fine"
-              f" {settle_fine}; phase step of {start_fine - settle_fine:+d} fine units to a count of"
-              f" {counts[start_fine]} ({counts_per_unit:.2f} counts a unit on average)")
-    preset = {"coarse": coarse, "fine": start_fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
-              "hold": LOCK_HOLD, "step": step, "zero": zero_code / 16, "zero_update": 0}
-    write_preset(folder, preset)
-
-    # Size the run from the model's settling
+def steady_model(fit, preset, folder):
+    """The model's response from a preset, the first update of its steady dither and the dither's period."""
     response = model.step_response(fit, preset, MODEL_UPDATES, folder / "model")
-    settle = loop.settle_update([record["locked"] for record in response], [record["fine"] for record in response],
-                                FINE_SPAN)
-    total = settle + WINDOW + SETTLE_MARGIN
-    spice.log(f"model settles in {settle} updates; run of {total} tracking updates")
+    settle, period = loop.steady_state(response)
+    if not all(record["locked"] for record in response[settle:]):
+        raise spice.SimulationError(f"the model's steady dither from fine {preset['fine']} does not hold lock")
+    return response, settle, period
 
-    # Run the whole transistor deck
+
+def lock_preset(fit, step_preset, cycle, folder):
+    """Preset in the model's steady dither whose model response holds lock soonest, with its settling and window."""
+    fines = sorted({record["fine"] for record in cycle})
+    best = None
+    for fine in range(max(fines[0] - 1, 0), min(fines[-1] + 1, lock_code.FINE_UNITS) + 1):
+        preset = dict(step_preset, coarse=cycle[0]["coarse"], fine=fine)
+        try:
+            _, settle, period = steady_model(fit, preset, folder)
+        except (ValueError, spice.SimulationError) as error:
+            spice.log(f"lock preset fine {fine}: {error}")
+            continue
+        window = loop.dither_window(period, LEAST_WINDOW)
+        spice.log(f"lock preset fine {fine}: model steady from update {settle}, dither of {period} updates")
+        if best is None or settle + window < best[1] + best[2]:
+            best = (preset, settle, window, period)
+    if best is None:
+        raise spice.SimulationError("no fine code of the model's steady dither gives a steady start")
+    return best
+
+
+def run_deck(folder, name, updates, vdd, wire_scale, preset):
+    """Run the whole transistor deck from a preset for a number of tracking updates, and return its log."""
+    write_preset(folder, preset)
+    stop = TRACK_START + (updates + 0.5) * UPDATE
+    deck = spice.place_deck("loop.sp", folder, {"@ARB_WIRE_SCALE@": wire_scale, "@PERIOD@": PERIOD,
+                                                "@CLOCK_START@": CLOCK_START, "@VDD@": vdd,
+                                                "@STOP@": f"{stop:.4e}", "@WAVES@": f"{name}_waves.txt"})
+    if name != "loop":
+        deck = deck.rename(folder / f"{name}.sp")
+    started = os.times().children_user
+    text = spice.run(deck, minutes=60)
+    cpu = os.times().children_user - started
+    spice.log(f"{name}: {cpu:.0f} s of ngspice CPU for {stop * 1e9:.1f} ns")
+    if "ctrl_cosim: error" in text:
+        raise spice.SimulationError(f"the controller refused its preset; see {name}.log")
+    records = loop.read_cosim_updates(text)
+    if len(records) <= updates:
+        raise spice.SimulationError(f"{name} logged {len(records) - 1} tracking updates, not {updates}")
+    return text, records[:updates + 1], cpu, stop
+
+
+def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
+    coarse = line["lock_coarse"]
+    step = round(loop.coarse_step_units(coarse, line["bit_ps"], line["fine_unit_ps"]))
+    zero_code = int(zero * 16 + 0.5)
+
+    # Take the phase step from the model's detector: about half the linear range from the calibrated ZERO,
+    # on a side where the count stays off saturation
+    low, high = model.linear_range(fit)
+    zero_lead = model.zero_lead(fit.thresholds_ps, zero_code / 16)
+    start_fine, lead, count = loop.phase_step_fine(fit, coarse, zero_code / 16, PERIOD * 1e12, lock_code.FINE_UNITS)
+    spice.log(f"linear range {low:+.2f} to {high:+.2f} ps, calibrated ZERO of {zero_code / 16:.4f} met at"
+              f" {zero_lead:+.2f} ps; phase step from fine {start_fine}, {lead - zero_lead:+.2f} ps from it at a"
+              f" count of {count} ({counts_per_unit:.2f} counts a unit on average)")
+    step_preset = {"coarse": coarse, "fine": start_fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
+                   "hold": LOCK_HOLD, "step": step, "zero": zero_code / 16, "zero_update": 0}
+
+    # Find where the model stops moving after the step, and a start inside that dither
+    response, settle, period = steady_model(fit, step_preset, folder)
+    cycle = response[settle:settle + period]
+    spice.log(f"model after the step: steady from update {settle}, dither of {period} updates over fine"
+              f" {min(r['fine'] for r in cycle)} to {max(r['fine'] for r in cycle)}")
+    preset, lock_settle, window, lock_period = lock_preset(fit, step_preset, cycle, folder)
+    spice.log(f"lock run from fine {preset['fine']}: window of {window} updates from update {lock_settle}")
+    spice.figure("model_settle_updates", settle)
+    spice.figure("dither_period_updates", lock_period)
+
+    # Run the phase step on transistors
     cosim = folder / "ctrl_cosim.vvp"
     cosim.unlink(missing_ok=True)
     cosim.symlink_to(ROOT / "build/ctrl/ctrl_cosim.vvp")
-    stop = TRACK_START + (total + 0.5) * UPDATE
-    deck = spice.place_deck("loop.sp", folder, {"@ARB_WIRE_SCALE@": wire_scale, "@PERIOD@": PERIOD,
-                                                "@CLOCK_START@": CLOCK_START, "@VDD@": vdd, "@STOP@": f"{stop:.4e}"})
-    started = os.times().children_user
-    text = spice.run(deck, minutes=60)
-    loop_cpu = os.times().children_user - started
-    spice.log(f"loop: {loop_cpu:.0f} s of ngspice CPU for {stop * 1e9:.1f} ns")
-    if "ctrl_cosim: error" in text:
-        raise spice.SimulationError("the controller refused its preset; see loop.log")
-    read_run(folder, vdd, response, total, zero_code == round(RESET_ZERO * 16), loop_cpu, stop)
+    _, step_records, step_cpu, step_stop = run_deck(folder, "loop", loop.COMPARE_UPDATES, vdd, wire_scale, step_preset)
+    compare_step(folder, vdd, response, step_records, step)
+
+    # Run the transistors from the model's steady dither, through its settling and the window
+    lock_response = model.step_response(fit, preset, lock_settle + window, folder / "model")
+    _, lock_records, lock_cpu, lock_stop = run_deck(folder, "loop_lock", lock_settle + window, vdd, wire_scale,
+                                                   preset)
+    read_run(folder, vdd, lock_records, lock_response, lock_settle, window, zero_code == round(RESET_ZERO * 16))
+    spice.figure("loop_cpu_s", step_cpu + lock_cpu)
+    spice.figure("loop_cpu_per_ns_s", (step_cpu + lock_cpu) / ((step_stop + lock_stop) * 1e9))
 
 
-def read_run(folder, vdd, response, total, reset_zero, loop_cpu, stop):
+def compare_step(folder, vdd, response, records, step):
+    """model_error_pct from the integrator states of the phase step, update by update."""
+    if len(response) < len(records):
+        raise spice.SimulationError(f"the model gave {len(response)} records, not {len(records)}")
+    transistors = loop.integrator_states(records, step)
+    predicted = loop.integrator_states(response[:len(records)], step)
+
+    # Phase error of the line in each update interval, for the datasheet's plot
     run = waves.read_wrdata(folder / "loop_waves.txt")
     time = run["time"]
-    updates = waves.crossings(time, run["v(ck_div)"], vdd / 2)
+    tap0 = waves.crossings(time, run["v(xdll.tap0_t)"], vdd / 2)
+    tap4 = waves.crossings(time, run["v(xdll.tap4_t)"], vdd / 2)
+    edges = np.array([record["time_ps"] for record in records]) * 1e-12
+    measured = loop.update_means(edges, tap4, loop.tap_errors(tap0, tap4)) * 1e12
+
+    spice.log("update  transistors  model  (phase error in ps, model fine code)")
+    for index in range(len(records) - 1):
+        spice.log(f"{index:6d}  {measured[index]:+11.3f}  {response[index]['phase_error_ps']:+6.3f}"
+                  f"  {response[index]['fine']:3d}")
+    spice.log("update  state  fine  acc  count  |  model state  fine  acc  count")
+    for index, (record, expected) in enumerate(zip(records, response)):
+        spice.log(f"{index:6d}  {transistors[index]:6.3f}  {record['fine']:3d}  {record['acc']:3d}  {record['count']:3d}"
+                  f"  |  {predicted[index]:6.3f}  {expected['fine']:3d}  {expected['acc']:3d}  {expected['count']:3d}")
+    spice.figure("model_error_pct", loop.state_error_pct(predicted, transistors))
+
+
+def read_run(folder, vdd, records, response, settle, window, reset_zero):
+    """Lock, static error, jitter and power in the window after the model's settling."""
+    run = waves.read_wrdata(folder / "loop_lock_waves.txt")
+    time = run["time"]
     if len(waves.crossings(time, run["v(zcal)"], vdd / 2)):
         raise spice.SimulationError("the controller wrote a second ZERO during the run")
+    if len(records) != settle + window + 1:
+        raise spice.SimulationError(f"{len(records)} records for a window of {window} from update {settle}")
 
-    # Record 0 of the model is the preset before the first tracking update, which is the first ck_div edge
-    # after TRACK_START, so the interval before that edge is the transistors' record 0
-    first = int(np.searchsorted(updates, TRACK_START)) - 1
-    start, end = loop.update_window(updates, WINDOW)
-
-    # Lock flag and codes at every update of the window
-    instants = loop.midpoints(updates, start, end)
-    flags = [loop.level_at(time, run["v(locked)"], instant) > vdd / 2 for instant in instants]
-    fines = [round(loop.level_at(time, run["fine"], instant)) for instant in instants]
-    coarses = [round(loop.level_at(time, run["coarse"], instant)) for instant in instants]
-    spice.log(f"updates from {start * 1e9:.1f} ns: lock flag {''.join(str(int(flag)) for flag in flags)},"
-              f" coarse {min(coarses)} to {max(coarses)}, fine {min(fines)} to {max(fines)}")
+    # Lock flag and codes at every update of the window, from the co-simulation's log
+    inside = records[settle:settle + window]
+    start, end = records[settle]["time_ps"] * 1e-12, records[settle + window]["time_ps"] * 1e-12
+    flags = [record["locked"] for record in inside]
+    fines = [record["fine"] for record in inside]
+    coarses = [record["coarse"] for record in inside]
+    spice.log(f"window from {start * 1e9:.1f} ns: lock flag {''.join(str(flag) for flag in flags)},"
+              f" coarse {min(coarses)} to {max(coarses)}, fine {' '.join(str(fine) for fine in fines)}"
+              f" (model {' '.join(str(record['fine']) for record in response[settle:settle + window])})")
     settled = loop.settled(flags, fines, coarses, FINE_SPAN)
 
     # Tap error
     tap0 = waves.crossings(time, run["v(xdll.tap0_t)"], vdd / 2)
     tap4 = waves.crossings(time, run["v(xdll.tap4_t)"], vdd / 2)
-    tap4 = tap4[tap4 > TRACK_START - UPDATE]
     errors = loop.tap_errors(tap0, tap4)
     static = loop.mean_in_window(tap4, errors, start, end)
     spread = waves.peak_to_peak(loop.values_in_window(tap4, errors, start, end))
 
-    # Phase-step response against the model's
-    count = min(total, len(response), len(updates) - 1 - first)
-    measured = loop.update_means(updates[first:first + count + 1], tap4, errors) * 1e12
-    predicted = np.array([record["phase_error_ps"] for record in response[:count]])
-    area_transistors = loop.response_area(measured, measured[-WINDOW:].mean())
-    area_model = loop.response_area(predicted, predicted[-WINDOW:].mean())
-    spice.log("update  transistors  model  (phase error in ps, model fine code)")
-    for index in range(count):
-        spice.log(f"{index:6d}  {measured[index]:+11.3f}  {predicted[index]:+6.3f}  {response[index]['fine']:3d}")
-    spice.log(f"response area: transistors {area_transistors:.2f}, model {area_model:.2f} ps x updates")
-
-    # Jitter of every phase
+    # Jitter of every phase, and the supply at the block
     jitter = {name: loop.jitter_pp(waves.crossings(time, run[f"v({name})"], vdd / 2), PERIOD, start, end)
               for name in ("ph0", "ph90", "ph180", "ph270")}
+    rail = loop.values_in_window(time, run["v(vdd_dll)"] - run["v(vss_dll)"], start, end)
 
     # Lock decision
     saturated = (coarses[-1] == 0 and min(fines) == 0) or (coarses[-1] == 31 and max(fines) == lock_code.FINE_UNITS)
@@ -183,11 +239,11 @@ def read_run(folder, vdd, response, total, reset_zero, loop_cpu, stop):
     # A static error or a jitter counts only from a window that held lock with the code still
     spice.figure("locked", int(locked))
     spice.figure("settled", int(settled))
-    spice.figure("model_error_pct", loop.model_error_pct(area_model, area_transistors))
-    spice.figure("response_area_ps_updates", area_transistors)
-    spice.figure("model_response_area_ps_updates", area_model)
+    spice.figure("window_updates", window)
     spice.figure("tap_error_pp_ps", spread * 1e12)
     spice.figure("tap_error_mean_ps", static * 1e12)
+    spice.figure("supply_droop_mv", (vdd - rail.min()) * 1e3)
+    spice.figure("supply_pp_mv", waves.peak_to_peak(rail) * 1e3)
     if settled:
         spice.figure("static_error_ps", abs(static) * 1e12)
         spice.figure("dj_pp_ps", max(jitter.values()) * 1e12)
@@ -202,8 +258,6 @@ def read_run(folder, vdd, response, total, reset_zero, loop_cpu, stop):
     else:
         spice.log("the window did not hold lock with the code still: no static error or jitter")
     spice.figure("analog_power_mw", power * 1e3)
-    spice.figure("loop_cpu_s", loop_cpu)
-    spice.figure("loop_cpu_per_ns_s", loop_cpu / (stop * 1e9))
 
 
 def main():

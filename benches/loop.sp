@@ -8,11 +8,13 @@
 .include circuits/dll_line.sp
 .include circuits/dll_detector.sp
 .include circuits/dll_top.sp
+.include circuits/dll_supply.sp
 .include benches/ctrl_cosim.inc
 
-* Supply
+* Supply behind the package
 * Ramp it from zero, because the operating point of the dynamic flop nodes does not converge.
 vdd vdd 0 pwl(0 0 100p {vdd})
+xsupply vdd 0 vdd_dll vss_dll dll_supply
 
 * Forwarded clock, 20 ps edges through 100 ohm
 vck ck_src 0 pulse(0 {vdd} @CLOCK_START@ 20p 20p {period/2-20p} {period})
@@ -23,7 +25,7 @@ xdll ck_in ph0 ph90 ph180 ph270 c0 c1 c2 c3 c4
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + line_en cal
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ ck_div vdd 0 dll_top
++ ck_div vdd_dll vss_dll dll_top
 
 * Phase routes and lane loads
 cph0 ph0 0 {36e-15*cap_scale}
@@ -46,7 +48,7 @@ xctrl ck_div rst_n
 .save v(xdll.tap0_t) v(xdll.tap4_t) v(ph0) v(ph90) v(ph180) v(ph270) v(ck_div) v(locked) v(zcal) v(line_en)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11)
 + v(f12) v(f13) v(f14) v(f15) v(f16) v(f17) v(f18) v(f19) v(f20) v(f21) v(f22) v(f23) v(f24) v(f25) v(f26)
-+ v(f27) v(f28) v(f29) v(f30) v(f31) i(vdd)
++ v(f27) v(f28) v(f29) v(f30) v(f31) i(vdd) v(vdd_dll) v(vss_dll)
 * A largest step of 1.25 ps keeps 200 steps a 4.0 GHz cycle in the jitter window, and against 1 ps it moved
 * the tap edges by 0.01 ps over a 14 ns run at tt
 .tran 1.25p @STOP@ 0 1.25p
@@ -57,6 +59,6 @@ let coarse = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4)) / @VDD@
 let fine = (v(f0) + v(f1) + v(f2) + v(f3) + v(f4) + v(f5) + v(f6) + v(f7) + v(f8) + v(f9) + v(f10) + v(f11) + v(f12) + v(f13) + v(f14) + v(f15) + v(f16) + v(f17) + v(f18) + v(f19) + v(f20) + v(f21) + v(f22) + v(f23) + v(f24) + v(f25) + v(f26) + v(f27) + v(f28) + v(f29) + v(f30) + v(f31)) / @VDD@
 set wr_singlescale
 set wr_vecnames
-wrdata loop_waves.txt v(xdll.tap0_t) v(xdll.tap4_t) v(ph0) v(ph90) v(ph180) v(ph270) v(ck_div) v(locked) v(zcal) v(line_en) coarse fine i(vdd)
+wrdata @WAVES@ v(xdll.tap0_t) v(xdll.tap4_t) v(ph0) v(ph90) v(ph180) v(ph270) v(ck_div) v(locked) v(zcal) v(line_en) coarse fine i(vdd) v(vdd_dll) v(vss_dll)
 .endc
 .end
