@@ -173,12 +173,12 @@ module ctrl_cosim (
     preset_write(ADDR_CTRL, 8'h05);
 
     // Run the line fill on the private clock as well, all but its last update
-    // The line holds no edge before the forwarded clock starts, so the fill has nothing to wait for,
-    // and the divider's first two edges come before any sample has been taken. The third edge runs
-    // the last fill update and registers the first real sample for the first tracking update.
+    // The bench releases rst_n once the supply has settled, with the clock and divider running, and
+    // the line fills within a period of the preset. The divider edge after the next one runs the last
+    // fill update and registers the first sample taken on the preset codes.
     for (int fill = 0; fill < 2 * FILL_UPDATES &&
          !(dut.state_q == ST_FILL && dut.timer_q == 6'(FILL_UPDATES - 1)); fill++) tick();
-    repeat (2) @(posedge ck_div);
+    @(posedge ck_div);
     wait (!ck_div);
     preset_done = 1'b1;
     $display("ctrl_cosim: track-only start at %0t ps, ZERO %h, calibrated ZERO %h", $time,

@@ -21,9 +21,10 @@ PERIOD = 250e-12
 UPDATE = 8 * PERIOD
 CLOCK_START = 200e-12
 
-# The first tracking update comes about this long after the start. Runs are sized from it, and their records
-# are placed by the co-simulation's own log.
-TRACK_START = 4.06e-9
+# The deck releases the controller at 1 ns, and the first tracking update follows the next divider edge by two
+# updates, so it comes at most this late. The phase-step run is sized from it, and the run from the steady dither
+# from the first update of the phase-step run, because both start alike.
+LATEST_FIRST_UPDATE = 7.1e-9
 FINE_SPAN = 2
 
 # Least jitter window, in updates, and the model response searched for the steady dither
@@ -110,10 +111,10 @@ def lock_preset(fit, step_preset, cycle, folder):
     return best
 
 
-def run_deck(folder, name, updates, vdd, wire_scale, preset):
+def run_deck(folder, name, updates, vdd, wire_scale, preset, first_update):
     """Run the whole transistor deck from a preset for a number of tracking updates, and return its log."""
     write_preset(folder, preset)
-    stop = TRACK_START + (updates + 0.5) * UPDATE
+    stop = first_update + (updates - 0.5) * UPDATE
     deck = spice.place_deck("loop.sp", folder, {"@ARB_WIRE_SCALE@": wire_scale, "@PERIOD@": PERIOD,
                                                 "@CLOCK_START@": CLOCK_START, "@VDD@": vdd,
                                                 "@STOP@": f"{stop:.4e}", "@WAVES@": f"{name}_waves.txt"})
@@ -161,13 +162,15 @@ def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
     cosim = folder / "ctrl_cosim.vvp"
     cosim.unlink(missing_ok=True)
     cosim.symlink_to(ROOT / "build/ctrl/ctrl_cosim.vvp")
-    _, step_records, step_cpu, step_stop = run_deck(folder, "loop", loop.COMPARE_UPDATES, vdd, wire_scale, step_preset)
+    _, step_records, step_cpu, step_stop = run_deck(folder, "loop", loop.COMPARE_UPDATES, vdd, wire_scale, step_preset,
+                                                    LATEST_FIRST_UPDATE)
     compare_step(folder, vdd, response, step_records, step)
 
     # Run the transistors from the model's steady dither, through its settling and the window
     lock_response = model.step_response(fit, preset, lock_settle + window, folder / "model")
+    first = step_records[1]["time_ps"] * 1e-12 + 0.2e-9
     _, lock_records, lock_cpu, lock_stop = run_deck(folder, "loop_lock", lock_settle + window, vdd, wire_scale,
-                                                   preset)
+                                                   preset, first)
     read_run(folder, vdd, lock_records, lock_response, lock_settle, window, zero_code == round(RESET_ZERO * 16))
     spice.figure("loop_cpu_s", step_cpu + lock_cpu)
     spice.figure("loop_cpu_per_ns_s", (step_cpu + lock_cpu) / ((step_stop + lock_stop) * 1e9))

@@ -34,7 +34,9 @@ cph180 ph180 0 {36e-15*cap_scale}
 cph270 ph270 0 {36e-15*cap_scale}
 
 * Controller, track-only start from ctrl_preset.txt
-vrst rst_n 0 pwl(0 0 50p 0 60p {vdd})
+* Release it after the supply network has rung out from the ramp, so that no divider edge of the ramp
+* reaches the controller.
+vrst rst_n 0 pwl(0 0 1n 0 1.01n {vdd})
 xctrl ck_div rst_n
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + c0 c1 c2 c3 c4

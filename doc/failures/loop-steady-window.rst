@@ -1,0 +1,11 @@
+Jitter window before the steady dither
+======================================
+
+The loop bench sized its run from the model's first settling, an 8-update window and five updates of margin. In the sign-off run of commit acbcdb9 fine held one value through the window at tt and ff (0.001 and 0.002 ps of jitter) and moved one unit just after it, so the window never held the accumulator's steady dither and the detector and divider could not kick the loop through the supply, which was ideal.
+
+The steady dither was then taken from the model: the first update after which coarse, fine, accumulator, count and lock flag repeat with one period to the end of a 160-update response. From a phase step of half the detector's linear range on the fits of that run, the model reaches it after 18, 38 and 61 updates at tt, ss and ff, with dithers of 8, 10 and 6 updates. Near lock the count differs from ZERO by one or two counts, so at shift 5 the accumulator creeps by 1/32 to 2/32 of a unit an update, and at ff two fine codes share a count of 4 against a ZERO of 3. A run that long, plus a whole dither, costs 26 to 67 updates, or 55 to 140 ns of the loop deck, against about 40 ns in the 20 CPU-minutes given to the loop.
+
+Fix
+---
+
+The bench now runs the transistor deck twice. The first run takes the phase step for the comparison with the model (8 updates). The second starts at the fine code of the model's steady dither from which the model's own response turns steady soonest, and its window of whole dither periods (at least 6 updates) starts at the update where the model says that response has stopped moving. Both runs put the DLL on the supply network of the circuits, and the second gives the lock flag, static error, jitter and power. This is the specification's two-run fallback with the phase step kept on transistors, and each figure is named by its run in the bench log.
