@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench and closed loop on transistors"""
 
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -148,15 +149,16 @@ def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
     step_preset = {"coarse": coarse, "fine": start_fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
                    "hold": LOCK_HOLD, "step": step, "zero": zero_code / 16, "zero_update": 0}
 
-    # Find where the model stops moving after the step, and a start inside that dither
-    response, settle, period = steady_model(fit, step_preset, folder)
-    cycle = response[settle:settle + period]
-    spice.log(f"model after the step: steady from update {settle}, dither of {period} updates over fine"
-              f" {min(r['fine'] for r in cycle)} to {max(r['fine'] for r in cycle)}")
-    preset, lock_settle, window, lock_period = lock_preset(fit, step_preset, cycle, folder)
-    spice.log(f"lock run from fine {preset['fine']}: window of {window} updates from update {lock_settle}")
-    spice.figure("model_settle_updates", settle)
-    spice.figure("dither_period_updates", lock_period)
+    # Find where the model stops moving after the step
+    response = model.step_response(fit, step_preset, MODEL_UPDATES, folder / "model")
+    try:
+        settle, period = loop.steady_state(response)
+        cycle = response[settle:settle + period]
+        spice.log(f"model after the step: steady from update {settle}, dither of {period} updates over fine"
+                  f" {min(r['fine'] for r in cycle)} to {max(r['fine'] for r in cycle)}")
+        spice.figure("model_settle_updates", settle)
+    except ValueError as error:
+        spice.log(f"model after the step: {error}")
 
     # Run the phase step on transistors
     cosim = folder / "ctrl_cosim.vvp"
@@ -164,10 +166,29 @@ def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
     cosim.symlink_to(ROOT / "build/ctrl/ctrl_cosim.vvp")
     _, step_records, step_cpu, step_stop = run_deck(folder, "loop", loop.COMPARE_UPDATES, vdd, wire_scale, step_preset,
                                                     LATEST_FIRST_UPDATE)
-    compare_step(folder, vdd, response, step_records, step)
+    measured = compare_step(folder, vdd, response, step_records, step)
 
-    # Run the transistors from the model's steady dither, through its settling and the window
-    lock_response = model.step_response(fit, preset, lock_settle + window, folder / "model")
+    # Move the model's detector by the line offset that the step run shows, so that the model places the steady
+    # dither where the transistors hold it. The fit's line is measured on an ideal supply and straight through
+    # the codes around one period, and the loop's own line sits a fraction of a picosecond to a few away.
+    codes = [(record["coarse"], record["fine"]) for record in step_records[:-1]]
+    predicted = [model.line_delay(fit, *code) - PERIOD * 1e12 for code in codes]
+    offset = loop.line_offset(codes, measured, predicted)
+    local = dataclasses.replace(fit, thresholds_ps=tuple(value + offset for value in fit.thresholds_ps))
+    spice.log(f"the transistors' line is {offset:+.2f} ps longer than the model's at the step's codes")
+    spice.figure("line_offset_ps", offset)
+
+    # Start the second run inside the steady dither of the moved model
+    moved, moved_settle, moved_period = steady_model(local, step_preset, folder)
+    cycle = moved[moved_settle:moved_settle + moved_period]
+    spice.log(f"moved model after the step: steady from update {moved_settle}, dither of {moved_period} updates"
+              f" over fine {min(r['fine'] for r in cycle)} to {max(r['fine'] for r in cycle)}")
+    preset, lock_settle, window, lock_period = lock_preset(local, step_preset, cycle, folder)
+    spice.log(f"lock run from fine {preset['fine']}: window of {window} updates from update {lock_settle}")
+    spice.figure("dither_period_updates", lock_period)
+
+    # Run the transistors from that dither, through the moved model's settling and the window
+    lock_response = model.step_response(local, preset, lock_settle + window, folder / "model")
     first = step_records[1]["time_ps"] * 1e-12 + 0.2e-9
     _, lock_records, lock_cpu, lock_stop = run_deck(folder, "loop_lock", lock_settle + window, vdd, wire_scale,
                                                    preset, first)
@@ -200,6 +221,7 @@ def compare_step(folder, vdd, response, records, step):
         spice.log(f"{index:6d}  {transistors[index]:6.3f}  {record['fine']:3d}  {record['acc']:3d}  {record['count']:3d}"
                   f"  |  {predicted[index]:6.3f}  {expected['fine']:3d}  {expected['acc']:3d}  {expected['count']:3d}")
     spice.figure("model_error_pct", loop.state_error_pct(predicted, transistors))
+    return measured
 
 
 def read_run(folder, vdd, records, response, settle, window, reset_zero):

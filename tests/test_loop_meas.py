@@ -252,6 +252,35 @@ def test_state_error_needs_one_preset_and_a_travel():
         loop.state_error_pct([5.0, float("nan")], [5.0, 6.0])
 
 
+# Line offset
+
+def test_line_offset_of_a_longer_line():
+    codes = [(6, 0), (6, 0), (6, 0), (6, 1), (6, 1)]
+    measured = [-1.6, -1.6, -1.6, -0.9, -0.9]
+    predicted = [-2.5, -2.5, -2.5, -1.6, -1.6]
+    assert loop.line_offset(codes, measured, predicted) == pytest.approx(0.9)
+
+
+def test_line_offset_passes_over_an_interval_with_a_code_change():
+    codes = [(6, 0), (6, 0), (6, 1), (6, 1), (6, 1)]
+    measured = [-1.0, -1.0, 5.0, -0.5, -0.5]
+    predicted = [-2.0, -2.0, -1.5, -1.5, -1.5]
+    assert loop.line_offset(codes, measured, predicted) == pytest.approx(1.0)
+
+
+def test_line_offset_of_a_shorter_line_keeps_its_sign():
+    assert loop.line_offset([3, 3, 3], [-2.0, -2.0, -2.0], [-1.5, -1.5, -1.5]) == pytest.approx(-0.5)
+
+
+def test_line_offset_needs_whole_inputs():
+    with pytest.raises(ValueError):
+        loop.line_offset([3, 3], [1.0], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        loop.line_offset([], [], [])
+    with pytest.raises(ValueError):
+        loop.line_offset([3, 3], [1.0, float("nan")], [1.0, 1.0])
+
+
 # Steady dither
 
 def test_steady_state_after_a_transient():
