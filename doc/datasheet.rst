@@ -294,11 +294,35 @@ Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, m
      -
      -
 
-The transistor loop starts one phase step from the code where the count meets the calibrated ZERO, at the nearest code whose count in the model lies at least 4 counts from ZERO, and runs for the model's settling at that corner, five updates of margin and an 8-update window. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. In this run fine held one value through the window at tt and ff, and alternated between 17 and 18 at ss, which sets the 1.06 ps of jitter there. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback in all but the length of the transistor run (17 to 21 updates).
+The transistor loop runs twice at each corner, both times with the DLL on its supply network. The first run starts one phase step from lock and lasts 8 tracking updates, for the comparison with the model. The step is the fine code whose lead lies nearest half the detector's linear range from the calibrated ZERO, by the model's line and detector, on a side where the model's count stays off saturation. The first run also gives the line offset, the median difference between the transistors' tap4 error and the model's at the codes it holds, and the model's detector is moved by that offset to place the second run. The second run starts at a fine code of the moved model's steady dither, chosen so that the moved model's own response from it turns steady soonest. The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period, and the window starts there and holds whole dither periods, at least 6 updates. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+
+The supply network sits between the ideal source and the block's one supply pin, so the line, code drivers, detector and divider share it. Analog power is taken from the ideal source's current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Reason
+   * - Package inductance, each rail
+     - 0.2 nH
+     - one flip-chip bump, plane and ball of a dedicated analog supply pin
+   * - Package resistance, each rail
+     - 50 mohm
+     - the same path
+   * - Grid resistance, each rail
+     - 0.5 ohm, times res_scale
+     - under 1 mV of IR drop at the DLL's mean current
+   * - On-die decoupling
+     - 20 pF, times cap_scale
+     - about 40 times the charge that the DLL switches in a 4.0 GHz cycle
+   * - Decoupling series resistance
+     - 1 ohm, times res_scale
+     - the channel of the decap fingers, which damps the package resonance
 
 The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.25 to 0.45 ps at mean plus 3 sigma over the 8 named seeds, and the static error is 0.02 to 0.16 ps. In the sign-off run of commit 464237e, with separate input stages for the two mux inputs, the static error was 1.40 to 2.12 ps, most of it that offset. The fixed seed's calibration count sits on the lower bound of 3 to 13 and reads 2 at ff and 2.5 GHz, because the skew between the two muxes follows the threshold offset of the shared stage's NMOS over the slope of the tap edge (see the failure note on the zero count of the shared-stage mux). The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
 
-The model's response to the phase step is compared with the transistors' through the area of each response above its own final value. At tt the two agree within 8.8%. At ss and ff they do not, and the comparison that follows the integrator state, as the design review's row M7 asks, is not built yet.
+The model's response to the phase step is compared with the transistors' through the integrator state, fine plus the accumulator's fraction, at each of the first 8 updates from the common preset, which the co-simulation logs. The figure is the summed difference of the two state sequences in percent of the shorter of their travels from the preset, so a loop gain twice or half the model's moves it by more than 40%.
 
 Plots
 -----

@@ -155,8 +155,8 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - M5
      - The jitter window held one fine value at tt and ff, and the code moved just after it. The whole DLL sat on an ideal supply, so kick-back through the supply could not appear.
      - medium
-     - Not built yet. The window is to start after the model says the loop has stopped moving, and the DLL is to sit on a supply network shared by the line, drivers, detector and divider.
-     - Open in the pending list (loop_settling, supply_network).
+     - The loop bench runs the transistors twice. The second run starts in the steady dither of the model, moved by the line offset that the phase-step run measures, and its window of whole dither periods starts where that model stops moving. The DLL sits on a supply network (package inductance, grid resistance, on-die decoupling with its series resistance) shared by the line, code drivers, detector and divider.
+     - Loop bench at every corner (dj_pp_ps, settled, window_updates, supply_pp_mv), and the short tests of the steady dither and the window.
    * - M6
      - Only the detector carried mismatch from a named seed. The line, lead cell, phase buffers, input buffer, code drivers and dummy muxes drew agauss behind a switch that was 0 in every deck, and the divider had no hook.
      - high
@@ -165,8 +165,8 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - M7
      - The model's agreement compared areas of a 1 to 3 unit step above each response's final value, so a model with half the loop gain scored 12.5% at ff.
      - high
-     - Not built yet. The comparison is to use the integrator state over a fixed number of updates from one preset, with a step of about half the detector's linear range.
-     - Open in the pending list (model_agreement, model_comparison).
+     - model_error_pct compares the integrator state, fine plus the accumulator's fraction, over the first 8 updates after a phase step of about half the detector's linear range, with the transistors' states read from the co-simulation's own log. The figure is the summed difference in percent of the shorter of the two travels from the preset.
+     - A short test in Icarus scores the model at shift 4 and 6 against shift 5 on every corner's recorded fit (63 to 133%, against more than 40%); model_agreement at every corner, still open in the pending list.
    * - M8
      - The model's range and step checks fired but gated nothing, and the detector model checked nothing.
      - high

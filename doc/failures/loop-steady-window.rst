@@ -8,4 +8,8 @@ The steady dither was then taken from the model: the first update after which co
 Fix
 ---
 
-The bench now runs the transistor deck twice. The first run takes the phase step for the comparison with the model (8 updates). The second starts at the fine code of the model's steady dither from which the model's own response turns steady soonest, and its window of whole dither periods (at least 6 updates) starts at the update where the model says that response has stopped moving. Both runs put the DLL on the supply network of the circuits, and the second gives the lock flag, static error, jitter and power. This is the specification's two-run fallback with the phase step kept on transistors, and each figure is named by its run in the bench log.
+The bench now runs the transistor deck twice. The first run takes the phase step for the comparison with the model (8 updates). The second starts at a fine code of the model's steady dither, chosen so that the model's own response from it turns steady soonest, and its window of whole dither periods (at least 6 updates) starts at the update where the model says that response has stopped moving. Both runs put the DLL on the supply network of the circuits, and the second gives the lock flag, static error, jitter and power. This is the specification's two-run fallback with the phase step kept on transistors.
+
+Placing the second run by the fitted model alone failed at ff (development run r2_ff, schematic). The transistors' line was 0.85 ps longer than the model's at the step's codes (see the note on model agreement), so at the model's steady code (fine 22) the count read 0, the controller slewed, and the loop came back to fine 19 only in update 9. In the window fine held 19 while the accumulator crept by 2/32 a unit an update, which is the fault this note began with. At ss the model's code (19) was one unit long, and fine stepped from 18 to 17 inside the window.
+
+The offset is now measured in the first run: the median, over the update intervals that hold one code throughout, of the transistors' tap4 error less the model's at the same code. The model's detector thresholds are moved by that offset, which is the same as lengthening its line, and the moved model chooses the second run's start, its settling and its window. On the logs of the r2 runs the offset is 0.66, 2.26 and 0.84 ps at tt, ss and ff, and the moved model puts the steady dither at fine 2 to 3, 16 to 17 and 19 to 20, where the transistors held or crept toward. The figure of model agreement still comes from the fit as measured.
