@@ -54,7 +54,7 @@ Every figure below comes from the sign-off run of commit acbcdb9 (`.ci/run`, whi
 
 The detector's mux now puts its select ahead of one shared input stage, so calibration and tracking run through the same stage and differ only by a matched pass gate. The offset that calibration cannot see fell from about 1.6 ps for the fixed seed to 0.06 to 0.09 ps, and the static error from 2.12, 1.40 and 1.89 ps (sign-off run of 464237e) to 0.14, 0.02 and 0.16 ps. The coarse bank's bits 0 to 3 carry the same plate a switch fin, so every carry lies within 2 fine units of the mean coarse step at every corner, where the 3 to 4 carry was about 6 units short before. The mux loads every tap more than the old one, so the rail pull-downs of the delay cell are LVT and every plate is 5% larger, which holds code 0 at ss at 228.7 ps.
 
-Still open, and listed in `signoff/pending`: the zero point at ff (2 at 2.5 GHz against 3 to 13), whose cause is the spread of the skew between the two muxes against the arbiters' spread, the model's agreement at ss and ff, the handover hit, now measured at the heaviest carries, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, two of the four planted faults, the controller and model repairs of the design review's M rows, and the run cost below. The loop bench holds five updates more than the model's settling, because at tt the transistors took their last fine step later than the model. Outside CI, `make crossings` on the same circuits found the divider stalling at 4.0 GHz at ss and -40 C, 0.71 ps of offset that calibration cannot see there, and the carry spread over its 2 units at three of the four crossings (see the crossings document), which are listed too.
+Still open, and listed in `signoff/pending`: the zero point at ff (2 at 2.5 GHz against 3 to 13), whose cause is the spread of the skew between the two muxes against the arbiters' spread, the model's agreement at every corner, the handover hit, now measured at the heaviest carries, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, two of the four planted faults, the controller and model repairs of the design review's M rows, and the run cost below. The loop bench runs the transistors twice, a phase step for the comparison with the model and a run from the steady dither for the jitter window, which costs about a quarter more CPU than the single run before it. Outside CI, `make crossings` on the same circuits found the divider stalling at 4.0 GHz at ss and -40 C, 0.71 ps of offset that calibration cannot see there, and the carry spread over its 2 units at three of the four crossings (see the crossings document), which are listed too.
 
 The sign-off run of commit acbcdb9 took 42 minutes on 8 cores and 241 CPU-minutes (14,374 s user, 83 s system), over the 30 minutes and 150 CPU-minutes that CI aims at. The line bench's handovers at the heaviest carries, the arbiter bench's mux-pair deck and its two more rates, and the loop's longer run added to it. On a 2-core machine the run would need about 125 minutes, more than CI's 120.
 
