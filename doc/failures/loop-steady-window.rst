@@ -13,3 +13,5 @@ The bench now runs the transistor deck twice. The first run takes the phase step
 Placing the second run by the fitted model alone failed at ff (development run r2_ff, schematic). The transistors' line was 0.85 ps longer than the model's at the step's codes (see the note on model agreement), so at the model's steady code (fine 22) the count read 0, the controller slewed, and the loop came back to fine 19 only in update 9. In the window fine held 19 while the accumulator crept by 2/32 a unit an update, which is the fault this note began with. At ss the model's code (19) was one unit long, and fine stepped from 18 to 17 inside the window.
 
 The offset is now measured in the first run: the median, over the update intervals that hold one code throughout, of the transistors' tap4 error less the model's at the same code. The model's detector thresholds are moved by that offset, which is the same as lengthening its line, and the moved model chooses the second run's start, its settling and its window. On the logs of the r2 runs the offset is 0.66, 2.26 and 0.84 ps at tt, ss and ff, and the moved model puts the steady dither at fine 2 to 3, 16 to 17 and 19 to 20, where the transistors held or crept toward. The figure of model agreement still comes from the fit as measured.
+
+With this placement (development runs r3_tt, r3_ss and r3_ff, schematic), the second run started at fine 2, 17 and 20, and at every corner the transistors' count met ZERO from the first update on, so fine and the accumulator held still through the window. The jitter in the window, 0.11 to 0.14 ps on the worst phase, is the kick-back of the detector, divider and drivers through the supply network (about 0.001 ps on the ideal supply before), and the rail across the block moved by 1.7 to 3.8 mV peak to peak.
