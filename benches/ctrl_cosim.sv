@@ -174,12 +174,12 @@ module ctrl_cosim (
     preset_write(ADDR_CTRL, 8'h05);
 
     // Run the line fill on the private clock as well, all but its last update
-    // The line holds no edge before the forwarded clock starts, so the fill has nothing to wait for,
-    // and the divider's first two edges come before any sample has been taken. The third edge runs
-    // the last fill update and registers the first real sample for the first tracking update.
+    // The bench releases rst_n once the supply has settled, with the clock and divider running, and
+    // the line fills within a period of the preset. The divider edge after the next one runs the last
+    // fill update and registers the first sample taken on the preset codes.
     for (int fill = 0; fill < 2 * FILL_UPDATES &&
          !(dut.state_q == ST_FILL && dut.timer_q == 6'(FILL_UPDATES - 1)); fill++) tick();
-    repeat (2) @(posedge ck_div);
+    @(posedge ck_div);
     wait (!ck_div);
     preset_done = 1'b1;
     $display("ctrl_cosim: track-only start at %0t ps, ZERO %h, calibrated ZERO %h", $time,
@@ -205,6 +205,24 @@ module ctrl_cosim (
       reg_we = 1'b0;
     end
   endtask
+
+  // Log every tracking update for the bench
+  // Update 0 is the state as tracking begins and update k follows the k-th
+  // tracking edge, as in the model's step run. A new start begins again at 0.
+  int      tracked = -1;
+  realtime edge_time;
+
+  always @(posedge dut_clock) begin
+    edge_time = $realtime;
+    #1;
+    if (dut_rst_n !== 1'b1 || (tracked < 0 && dut.state_q != ST_TRACK)) begin
+      tracked = -1;
+    end else begin
+      tracked++;
+      $display("ctrl_cosim: update %0d at %0d ps coarse %0d fine %0d acc %0d count %0d locked %0d", tracked,
+               $rtoi(edge_time), coarse, $countones(fine), dut.acc_q, dut.count, locked);
+    end
+  end
 
   // Reset the controller at once, then start it whenever rst_n is high
   initial begin
