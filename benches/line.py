@@ -299,6 +299,7 @@ def warm_up(coarse, fine):
 
 # Running clock
 CLOCK_PERIOD = 250e-12
+PERIOD_2G5 = 400e-12
 CLOCK_START = 100e-12
 
 # Handovers at the heaviest carries that drift can bring, each direction at four clock phases
@@ -624,90 +625,152 @@ def bit_estimate(zero, bits, unit):
     return estimate
 
 
-def line_fit(folder, level, vdd):
-    """Line figures for the loop model at this corner, measured under a running clock.
+def table_estimate(fine0, fine_full):
+    """Line delay guess from the sweep's delays at fine 0 and full fine, with a margin for the running clock."""
+    def estimate(coarse, fine):
+        delay = fine0[coarse] + (fine_full[coarse] - fine0[coarse]) * fine / FINE_UNITS
+        return delay * (1 + 3 * MARGIN) + 2 * MARGIN_TIME
+    return estimate
 
-    Delays are taken at 4.0 GHz, except where a half period would be shorter than three cell delays (long
-    codes at ss), which run slower (see hold_period). A first run measures code 0, full fine at code 0
-    and each bit alone. The search code comes from those bits, and a second run measures the bits at that code,
-    two fine codes around one period and the longest code. A third run holds the lock code 40 C away.
-    Each run starts with SETTLE_CYCLES, which leaves code 0 up to about 1 ps short of its settled delay.
+
+def fine_guess(delay_zero, unit, period):
+    """Fine code of one period on a straight fine range from a code's fine-0 delay and fine unit."""
+    if not unit > 0:
+        raise ValueError("the fine unit must be positive")
+    return int(np.clip(round((period - delay_zero) / unit), 0, FINE_UNITS))
+
+
+def probe_bits(folder, level, corner):
+    """Code 0, full fine at code 0 and each bit alone under a running clock, with a clamp cycle after every release.
+
+    Returns the delay at code 0, the five bit weights, the fine unit at code 0, the input delay and the lead
+    cell share.
     """
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    other = lock_code.drift_temperature(temperature)
-    period = CLOCK_PERIOD
     low, high, input_delay = PROBE_GUESS.get(corner, PROBE_UNKNOWN)
-    longest = (COARSE_CODES - 1, FINE_UNITS)
-
-    # Measure code 0, full fine at code 0 and each bit alone, with a clamp cycle after every release
     codes = [(0, 0), (0, FINE_UNITS)] + [(1 << bit, 0) for bit in range(5)]
     holds = [Hold(0, 0, warm=SETTLE_CYCLES)]
     for previous, code in zip(codes, codes[1:]):
         holds.append(Hold(*code, warm=int(releases(previous, code))))
     delays, input_delay, lead_share = run_holds(folder, "fit_probe", holds, linear_estimate(low, high), input_delay,
                                                 FIT_LEAD, level)
-    lead_share *= 1 + 5 * MARGIN
     zero = delays[0, 0]
     bits = [delays[1 << bit, 0] - zero for bit in range(5)]
     unit = (delays[0, FINE_UNITS] - zero) / FINE_UNITS
-    estimate = bit_estimate(zero, bits, unit)
     spice.log(f"fit probe: code 0 {zero * 1e12:.2f} ps, unit {unit * 1e12:.3f} ps,"
               f" bits {' '.join(f'{b * 1e12:.2f}' for b in bits)} ps")
+    return zero, bits, unit, input_delay, lead_share * (1 + 5 * MARGIN)
 
-    # Measure the bits and the fine codes around one period at the search code, then the longest code
-    coarse = lock_code.search_coarse(zero, bits, period)
-    for attempt in range(2):
-        guess = int(np.clip(round((period - lock_code.bit_code_delay(zero, bits, coarse)) / unit), 2, FINE_UNITS - 2))
-        wanted = [(coarse, 0)] + [(coarse ^ 1 << bit, 0) for bit in range(5)]
+
+def lock_curve(folder, level, coarse, guess, estimate, input_delay, lead_share, period=CLOCK_PERIOD, attempts=3):
+    """Code of one period at 4.0 GHz and the fine curve of its coarse code, under a running clock.
+
+    Each attempt holds the coarse code at rising fine codes (see lock_code.curve_codes), then the next coarse
+    code at fine 0, in one deck. guess(coarse) gives the first fine guess at a coarse code. An attempt moves the
+    coarse code where the search would not keep it, and moves the fine codes where the period falls outside
+    consecutive measured ones. Returns the coarse and fine code, the curve by fine code and the next code's
+    fine-0 delay (None at coarse 31).
+    """
+    fine = guess(coarse)
+    for attempt in range(attempts):
+        codes = lock_code.curve_codes(fine)
+        holds = [Hold(coarse, codes[0], warm=SETTLE_CYCLES)] + [Hold(coarse, code) for code in codes[1:]]
         if coarse < COARSE_CODES - 1:
-            wanted.append((coarse + 1, 0))
-        wanted += [(coarse, guess - 2), (coarse, guess + 2)]
-        if longest not in delays:
-            wanted.append(longest)
-        missing = [code for code in dict.fromkeys(wanted) if code not in delays]
-        holds = [Hold(*missing[0], warm=SETTLE_CYCLES)]
-        for previous, code in zip(missing, missing[1:]):
-            holds.append(Hold(*code, warm=int(releases(previous, code))))
-        found, _, _ = run_holds(folder, f"fit_code{attempt}", holds, estimate, input_delay, lead_share, level)
-        delays.update(found)
-        if delays[coarse, 0] > period:
+            holds.append(Hold(coarse + 1, 0, warm=1))
+        found, _, _ = run_holds(folder, f"fit_lock{attempt}", holds, estimate, input_delay, lead_share, level)
+        curve = {code: found[coarse, code] for code in codes}
+        above = found.get((coarse + 1, 0))
+        if curve[0] > period:
+            if coarse == 0:
+                raise ValueError(f"the line at code 0 ({curve[0] * 1e12:.1f} ps) is longer than the period")
             coarse -= 1
-        elif coarse < COARSE_CODES - 1 and delays[coarse + 1, 0] <= period:
+            fine = guess(coarse)
+        elif above is not None and above <= period:
             coarse += 1
+            fine = guess(coarse)
+        elif lock_code.bracket(curve, period) is None:
+            fine = int(np.clip(lock_code.fine_for_period(curve, period), 0, FINE_UNITS))
         else:
-            break
+            return coarse, lock_code.fine_for_period(curve, period), curve, above
+        spice.log(f"attempt {attempt}: one period lies outside the measured codes, next at {coarse}/{fine}")
+    raise ValueError(f"the lock code did not settle within {attempts} attempts")
+
+
+def line_fit(folder, level, vdd, full=True):
+    """Line figures for the loop model at this corner, in picoseconds, under a running clock.
+
+    The lock code of 4.0 GHz and its fine curve come from one deck at 4.0 GHz. With full, the sweep of the
+    line bench gives every coarse code at fine 0 and full fine, moved by one offset onto the lock code's
+    running-clock reading, and the code of 2.5 GHz on that table is held at 2.5 GHz at the corner's temperature
+    and 40 C either side of it where that stays in range. Without full, a probe of code 0 and the single bits
+    finds the search code, and only the lock code and its curve are returned.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    period = CLOCK_PERIOD
+
+    # Find the search code and a fine guess
+    if full:
+        sweep_run = measure_sweep(folder, level, corner)
+        fine0, fine_full = table_of(sweep_run["delays"])
+        input_delay, lead_share = sweep_run["input_delay"], sweep_run["lead_share"]
+        estimate = table_estimate(fine0, fine_full)
+        coarse = lock_code.search_code(fine0, period)
+
+        def guess(code):
+            return fine_guess(fine0[code], (fine_full[code] - fine0[code]) / FINE_UNITS, period)
     else:
-        raise ValueError(f"the search code did not settle near coarse {coarse}")
-    fine_delays = {fine: delay for (code, fine), delay in delays.items() if code == coarse}
-    fine = lock_code.fine_for_period(fine_delays, period)
-    unit = lock_code.fine_unit(fine_delays, guess - 2, guess + 2)
+        zero, bits, unit, input_delay, lead_share = probe_bits(folder, level, corner)
+        estimate = bit_estimate(zero, bits, unit)
+        coarse = lock_code.search_coarse(zero, bits, period)
 
-    # Hold the lock code at the other temperature
-    drift_hold = [Hold(coarse, fine, warm=SETTLE_CYCLES)]
-    found, _, _ = run_holds(folder, "fit_drift", drift_hold, estimate, input_delay, 2 * lead_share, level,
-                            temperature=other)
-    other_delay = found[coarse, fine]
-    drift = lock_code.temperature_drift(fine_delays, fine, other_delay)
-    # Give the model the fine-0 intercept of the straight line through the codes around one period, so that it is
-    # exact where the loop runs. The delay of the first fine units bends away from that line.
-    intercept = fine_delays[guess - 2] - (guess - 2) * unit
-    spice.log(f"lock coarse {coarse}: {delays[coarse, 0] * 1e12:.2f} ps at fine 0, intercept of the lock-code"
-              f" line {intercept * 1e12:.2f} ps")
-    return {"lock_coarse": coarse, "lock_fine": fine, "delay_lock_ps": intercept * 1e12,
-            "bit_ps": [value * 1e12 for value in lock_code.bit_weights(delays, coarse)],
-            "fine_unit_ps": unit * 1e12, "delay_min_ps": zero * 1e12, "delay_max_ps": delays[longest] * 1e12,
-            "drift_ps": drift * 1e12, "drift_temp_c": other}
+        def guess(code):
+            return fine_guess(lock_code.bit_code_delay(zero, bits, code), unit, period)
+
+    # Measure the lock code's fine curve
+    coarse, fine, curve, above = lock_curve(folder, level, coarse, guess, estimate, input_delay, lead_share)
+    codes = sorted(curve)
+    pair = lock_code.bracket(curve, period)
+    spice.log(f"lock code {coarse}/{fine}: fine curve " + " ".join(f"{code}:{curve[code] * 1e12:.2f}" for code in codes)
+              + f" ps, unit {(curve[pair[1]] - curve[pair[0]]) * 1e12:.3f} ps from fine {pair[0]} to {pair[1]}")
+    result = {"lock_coarse": coarse, "lock_fine": fine, "fine_codes": codes,
+              "fine_ps": [curve[code] * 1e12 for code in codes]}
+    if not full:
+        return result
+
+    # Move the sweep onto the lock code's reading under the clock
+    coarse_s, ranges = lock_code.shifted_table(fine0, fine_full, coarse, curve[0])
+    spice.log(f"sweep moved by {(curve[0] - fine0[coarse]) * 1e12:+.2f} ps onto the running clock at coarse {coarse}")
+    if above is not None:
+        spice.log(f"coarse {coarse + 1} at fine 0 under the clock {above * 1e12:.2f} ps, on the moved table"
+                  f" {coarse_s[coarse + 1] * 1e12:.2f} ps")
+    result.update({"coarse_ps": [value * 1e12 for value in coarse_s],
+                   "fine_range_ps": [value * 1e12 for value in ranges]})
+    relock = lock_code.table_code(result, PERIOD_2G5)
+
+    # Hold the 2.5 GHz code at each temperature in decks alike but for the temperature
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    others = lock_code.drift_temperatures(temperature)
+    readings = []
+    for other in [None] + others:
+        name = "fit_drift" if other is None else f"fit_drift_{other:+.0f}c".replace("+", "p").replace("-", "m")
+        hold = Hold(*relock, period=PERIOD_2G5, warm=SETTLE_CYCLES, edges=2)
+        found, _, _ = run_holds(folder, name, [hold], estimate, input_delay, 2 * lead_share, level,
+                                temperature=other)
+        readings.append(found[relock])
+    drift = lock_code.drifts(readings[0], readings[1:])
+    spice.log(f"2.5 GHz code {relock[0]}/{relock[1]}: {readings[0] * 1e12:.2f} ps under the clock at"
+              f" {temperature:g} C, {lock_code.table_delay(result, *relock):.2f} ps on the table; drift "
+              + ", ".join(f"{value * 1e12:+.2f} ps at {other:g} C" for value, other in zip(drift, others)))
+    result.update({"relock_coarse": relock[0], "relock_fine": relock[1],
+                   "drift_temps_c": others, "drift_ps": [value * 1e12 for value in drift]})
+    return result
 
 
-def main():
-    folder = spice.run_folder()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    level = vdd / 2
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    spice.log(f"line bench at {corner}, vdd {vdd} V, mismatch seed {mismatch.label()}")
+def measure_sweep(folder, level, corner):
+    """Every coarse code at fine 0 and at full fine, with the fine sweep inside its coarse code, in one transient.
 
-    # Probe the shortest and longest codes to size the main run
+    A probe of the shortest and longest codes sizes the run first. Returns the delays and segment delays by
+    code, and the probe's line delays, input delay and lead cell share.
+    """
     low, high, input_delay = PROBE_GUESS.get(corner, PROBE_UNKNOWN)
     probe = [Point(0, 0), Point(COARSE_CODES - 1, FINE_UNITS)]
     build_schedule(probe, linear_estimate(low, high), input_delay, PROBE_LEAD, PROBE_SPREAD, grid=PULSE_STEP)
@@ -718,9 +781,8 @@ def main():
     lead_share = max((times[1] - times[0]) / (times[-1] - times[1]) for times in edges) * 1.1
     spice.log(f"probe: line {low * 1e12:.1f} to {high * 1e12:.1f} ps, input {input_delay * 1e12:.0f} ps, lead cell {lead_share:.3f} of the line")
 
-    # Sweep every coarse code at fine 0 and at full fine, with the fine sweep inside its coarse code
-    # Each point gets its own low pulse rather than a 4 GHz clock, because at ss the longest codes hold
-    # 1.2 ns of line and a 125 ps half period would not survive their cells.
+    # Give each point its own low pulse rather than a 4 GHz clock, because at ss the longest codes hold
+    # 1.2 ns of line and a 125 ps half period would not survive their cells
     points = warm_up(0, 0)
     for coarse in range(COARSE_CODES):
         points.append(Point(coarse, 0))
@@ -737,8 +799,31 @@ def main():
             times = edge_times(vectors, point, level)
             delays[point.coarse, point.fine] = times[-1] - times[1]
             segments[point.coarse, point.fine] = np.diff(times[1:])
-    fine0 = np.array([delays[c, 0] for c in range(COARSE_CODES)])
-    fine_full = np.array([delays[c, FINE_UNITS] for c in range(COARSE_CODES)])
+    return {"delays": delays, "segments": segments, "low": low, "high": high, "input_delay": input_delay,
+            "lead_share": lead_share}
+
+
+def table_of(delays):
+    """Delays at fine 0 and at full fine of every coarse code, in coarse order."""
+    fine0 = np.array([delays[coarse, 0] for coarse in range(COARSE_CODES)])
+    fine_full = np.array([delays[coarse, FINE_UNITS] for coarse in range(COARSE_CODES)])
+    return fine0, fine_full
+
+
+def main():
+    folder = spice.run_folder()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = vdd / 2
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    wire_scale = float(os.environ.get("SIGNOFF_ARB_WIRE_SCALE", "1"))
+    spice.log(f"line bench at {corner}, vdd {vdd} V, arbiter wire scale {wire_scale:g}, mismatch seed {mismatch.label()}")
+
+    # Sweep every code
+    sweep_run = measure_sweep(folder, level, corner)
+    delays, segments = sweep_run["delays"], sweep_run["segments"]
+    low, high = sweep_run["low"], sweep_run["high"]
+    input_delay, lead_share = sweep_run["input_delay"], sweep_run["lead_share"]
+    fine0, fine_full = table_of(delays)
     sweep = np.array([delays[SWEEP_COARSE, f] for f in SWEEP_FINE])
     spacing = np.array([segments[SWEEP_COARSE, f] for f in SPACING_FINE])
 
@@ -750,31 +835,12 @@ def main():
         spice.log(f"  {coarse:2d} {fine0[coarse] * 1e12:8.2f} {fine_full[coarse] * 1e12:8.2f}")
     spice.log("fine sweep at coarse %d: %s ps" % (SWEEP_COARSE, " ".join(f"{d * 1e12:.2f}" for d in sweep)))
 
-    # Run code 0 and the handovers at the heaviest carries under a running clock
-    try:
-        lock = min(lock_code.search_code(fine0, CLOCK_PERIOD), COARSE_CODES - 2)
-    except ValueError as error:
-        spice.log(f"{error}: the power is taken at code 0")
-        lock = 0
     in_units = carries_in_units(fine0, fine_full)
-    carries = []
-    for coarse in HANDOVER_CARRIES:
-        step = round(in_units[coarse])
-        first, second = handover_codes(coarse, step)
-        spice.log(f"handover {first[0]}/{first[1]} to {second[0]}/{second[1]} and back")
-        carries.append((coarse, step))
-    with_power = corner == "tt"
-    clock = clock_run(folder, level, vdd, carries, lock, linear_estimate(low, high), input_delay, lead_share,
-                      with_power)
-    hit, where = worst_handover(clock["handover"])
     spread, worst_carry = carry_spread(fine0, fine_full)
-    spice.log(f"code 0 under the 4.0 GHz clock {clock['delay_min'] * 1e12:.2f} ps, single pulse {fine0[0] * 1e12:.2f} ps")
-    spice.log(f"worst handover hit {hit * 1e12:.2f} ps, {where}")
     spice.log("carries in units of their code: " + " ".join(f"{carry:.2f}" for carry in in_units))
     spice.log(f"worst carry {worst_carry} to {worst_carry + 1}, {spread:.2f} units off the mean;"
               f" in the mean unit the worst is {np.max(np.abs(np.diff(fine0) - mean_step)) / fine_unit:.2f} units")
 
-    spice.figure("delay_min_ps", clock["delay_min"] * 1e12)
     spice.figure("delay_max_ps", fine_full[-1] * 1e12)
     spice.figure("overlap_min_steps", float(np.min(overlap_steps(fine0, fine_full))))
     spice.figure("monotonic", is_monotonic(fine0, fine_full, sweep, *zip(fine0, fine_full)))
@@ -785,6 +851,35 @@ def main():
     spice.figure("coarse_step_units", mean_step / fine_unit)
     spice.figure("seg_spacing_drift_ps", spacing_drift(spacing) * 1e12)
     spice.figure("carry_spread_units", spread)
+
+    # Skip the running-clock run where the arbiter wire loads are scaled, because only the coarse overlap is
+    # judged there and the handover deck is the bench's longest
+    if wire_scale != 1:
+        spice.log(f"running-clock deck skipped at an arbiter wire scale of {wire_scale:g}: only the coarse overlap"
+                  " is judged here, so code 0 under the clock, the handovers and the power are not measured")
+        spice.figure("line_cpu_s", sum(CPU_SECONDS.values()))
+        return
+
+    # Run code 0 and the handovers at the heaviest carries under a running clock
+    try:
+        lock = min(lock_code.search_code(fine0, CLOCK_PERIOD), COARSE_CODES - 2)
+    except ValueError as error:
+        spice.log(f"{error}: the power is taken at code 0")
+        lock = 0
+    carries = []
+    for coarse in HANDOVER_CARRIES:
+        step = round(in_units[coarse])
+        first, second = handover_codes(coarse, step)
+        spice.log(f"handover {first[0]}/{first[1]} to {second[0]}/{second[1]} and back")
+        carries.append((coarse, step))
+    with_power = corner == "tt"
+    clock = clock_run(folder, level, vdd, carries, lock, linear_estimate(low, high), input_delay, lead_share,
+                      with_power)
+    hit, where = worst_handover(clock["handover"])
+    spice.log(f"code 0 under the 4.0 GHz clock {clock['delay_min'] * 1e12:.2f} ps, single pulse {fine0[0] * 1e12:.2f} ps")
+    spice.log(f"worst handover hit {hit * 1e12:.2f} ps, {where}")
+
+    spice.figure("delay_min_ps", clock["delay_min"] * 1e12)
     spice.figure("handover_jump_ps", hit * 1e12)
     if with_power:
         spice.figure("power_mw", clock["power"] * 1e3)

@@ -87,20 +87,6 @@ def search_code(fine0, period):
     return code
 
 
-def bit_weights(delays, coarse):
-    """Delay added by each coarse bit at one code, each taken as the code with the bit set less the code without.
-
-    delays maps (coarse, fine) to seconds and must hold fine 0 of the code and of its five one-bit neighbours.
-    """
-    weights = []
-    for bit in range(5):
-        high, low = coarse | 1 << bit, coarse & ~(1 << bit)
-        if (high, 0) not in delays or (low, 0) not in delays:
-            raise ValueError(f"bit {bit} at coarse {coarse} lacks a delay at code {high} or {low}")
-        weights.append(delays[high, 0] - delays[low, 0])
-    return weights
-
-
 def fine_for_period(fine_delays, period):
     """Fine code nearest one period, interpolated between measured fine codes of one coarse code.
 
@@ -124,39 +110,107 @@ def fine_for_period(fine_delays, period):
     return int(round(fine))
 
 
-def delay_at(fine_delays, fine):
-    """Delay at one fine code, interpolated between measured fine codes of one coarse code.
-
-    Outside the measured codes the slope of the nearest two is carried on, within 0 to full scale.
-    """
-    codes = sorted(fine_delays)
-    if len(codes) < 2 or not 0 <= fine <= FINE_UNITS:
-        raise ValueError(f"no delay at fine {fine} from measured codes {codes}")
-    delays = [fine_delays[code] for code in codes]
-    if fine < codes[0]:
-        return float(delays[0] - (codes[0] - fine) * (delays[1] - delays[0]) / (codes[1] - codes[0]))
-    if fine > codes[-1]:
-        return float(delays[-1] + (fine - codes[-1]) * (delays[-1] - delays[-2]) / (codes[-1] - codes[-2]))
-    return float(np.interp(fine, codes, delays))
-
-
-def fine_unit(fine_delays, low, high):
-    """Mean delay a fine unit between two measured fine codes of one coarse code."""
-    if not high > low or low not in fine_delays or high not in fine_delays:
-        raise ValueError(f"fine codes {low} and {high} are not a measured rising pair")
-    unit = (fine_delays[high] - fine_delays[low]) / (high - low)
-    if not unit > 0:
-        raise ValueError(f"the line does not grow from fine {low} to {high}")
-    return unit
-
-
-def temperature_drift(fine_delays, fine, other_delay):
-    """Delay at one fine code at the other temperature less the same code's delay at the corner's."""
-    return other_delay - delay_at(fine_delays, fine)
-
-
-def drift_temperature(temperature, step=40.0, low=-40.0, high=125.0):
-    """The temperature `step` away from a corner's, on whichever side stays within the range."""
+def drift_temperatures(temperature, step=40.0, low=-40.0, high=125.0):
+    """The temperatures `step` below and above a corner's that stay within the range, lower first."""
     if not low <= temperature <= high:
         raise ValueError(f"{temperature} C lies outside {low:g} to {high:g} C")
-    return temperature + step if temperature + step <= high else temperature - step
+    found = [value for value in (temperature - step, temperature + step) if low <= value <= high]
+    if not found:
+        raise ValueError(f"no temperature {step:g} C from {temperature:g} C lies within {low:g} to {high:g} C")
+    return found
+
+
+def drifts(reference, others):
+    """Delay at each other temperature less the reference delay, in the order given.
+
+    A missing, non-finite or zero difference is an error, because a drift that reads as nothing would let the
+    relock pass without moving.
+    """
+    if reference is None or not np.isfinite(reference):
+        raise ValueError("no delay at the corner's temperature")
+    if len(others) == 0:
+        raise ValueError("no delay at another temperature")
+    found = []
+    for other in others:
+        if other is None or not np.isfinite(other):
+            raise ValueError("a drift delay is missing")
+        drift = float(other - reference)
+        if abs(drift) < 1e-15:
+            raise ValueError("a drift of 0 ps was measured")
+        found.append(drift)
+    return found
+
+
+def curve_codes(guess, spread=3, between=(8, 16, 24), top=FINE_UNITS):
+    """Fine codes of the lock code's curve: both ends, every code within `spread` of the guess and a few between.
+
+    Codes of `between` closer than `spread` to a measured code near the guess are left out, since the near
+    codes already hold the curve there.
+    """
+    if not 0 <= guess <= top:
+        raise ValueError(f"fine guess {guess} lies outside 0 to {top}")
+    near = {code for code in range(guess - spread, guess + spread + 1) if 0 <= code <= top}
+    extra = {code for code in between if min(abs(code - other) for other in near) >= spread}
+    return sorted(near | extra | {0, top})
+
+
+def bracket(fine_delays, period):
+    """The two consecutive measured fine codes whose delays hold the period, or None.
+
+    fine_delays maps fine codes to seconds and must grow with the code.
+    """
+    codes = sorted(fine_delays)
+    delays = np.array([fine_delays[code] for code in codes], float)
+    if len(codes) < 2 or not np.all(np.isfinite(delays)):
+        raise ValueError("a fine curve needs finite delays at two or more codes")
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("the fine delays do not grow with the code")
+    for low, high, first, second in zip(codes, codes[1:], delays, delays[1:]):
+        if first <= period <= second:
+            return (low, high) if high == low + 1 else None
+    return None
+
+
+def shifted_table(fine0, fine_full, coarse, delay):
+    """Fine-0 delays and fine ranges of every coarse code, moved by one offset so that `coarse` reads `delay`.
+
+    The offset keeps every carry of the measured table, and puts the lock code's fine-0 delay on the reading
+    that the fine curve starts from.
+    """
+    fine0, fine_full = np.asarray(fine0, float), np.asarray(fine_full, float)
+    if fine0.shape != fine_full.shape or fine0.ndim != 1 or not 0 <= coarse < len(fine0):
+        raise ValueError("the table needs equal delay lists that hold the lock code")
+    if not (np.all(np.isfinite(fine0)) and np.all(np.isfinite(fine_full)) and np.isfinite(delay)):
+        raise ValueError("the table needs finite delays")
+    ranges = fine_full - fine0
+    if not np.all(ranges > 0):
+        raise ValueError("the fine range does not lengthen the line at every code")
+    return fine0 + (delay - fine0[coarse]), ranges
+
+
+def table_delay(fit, coarse, fine):
+    """Line delay in ps of a code in the model's terms, from a fit's line keys in ps.
+
+    At lock_coarse it is the piecewise-linear curve through fine_codes and fine_ps. Elsewhere the curve's shape
+    is scaled to the code's own fine range and added to the code's fine-0 delay.
+    """
+    codes, curve = list(fit["fine_codes"]), np.asarray(fit["fine_ps"], float)
+    if len(codes) < 2 or codes[0] != 0 or codes[-1] != FINE_UNITS or len(codes) != len(curve):
+        raise ValueError("the fine curve must run from fine 0 to full fine")
+    if not curve[-1] > curve[0]:
+        raise ValueError("the fine curve does not grow")
+    if not 0 <= fine <= FINE_UNITS:
+        raise ValueError(f"fine {fine} lies outside 0 to {FINE_UNITS}")
+    shape = float(np.interp(fine, codes, curve)) - curve[0]
+    if coarse == fit["lock_coarse"]:
+        return float(curve[0] + shape)
+    return float(fit["coarse_ps"][coarse] + shape * fit["fine_range_ps"][coarse] / (curve[-1] - curve[0]))
+
+
+def table_code(fit, period):
+    """Code of a period in seconds on a fit's line keys: the coarse search's code, then the nearest fine code."""
+    coarse = search_code(np.asarray(fit["coarse_ps"], float) * 1e-12, period)
+    delays = {fine: table_delay(fit, coarse, fine) * 1e-12 for fine in range(FINE_UNITS + 1)}
+    if period > delays[FINE_UNITS]:
+        raise ValueError(f"coarse {coarse} at full fine stays short of {period * 1e12:.1f} ps")
+    return coarse, fine_for_period(delays, period)

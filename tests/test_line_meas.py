@@ -1,6 +1,7 @@
 """Line bench measurements"""
 
 import importlib.util
+import os
 from pathlib import Path
 
 import numpy as np
@@ -557,3 +558,168 @@ def test_phase_hit_on_one_output_column():
     taps[6, 3] += 24.5 * PS
     assert line.phase_hit(rises, taps[:, [3]], last, 1000 * PS, 0, 3000 * PS) == pytest.approx(24.5 * PS)
     assert line.phase_hit(rises, taps[:, [0]], last, 1000 * PS, 0, 3000 * PS) == pytest.approx(0, abs=1e-18)
+
+
+# Model figures on a line of known delays
+
+def fake_delay(coarse, fine, temperature=25.0):
+    """150 ps at code 0, 16 ps a coarse code, a fine unit of 0.8 ps growing 1% a coarse code, 0.05% a degree."""
+    delay = 150 * PS + 16 * PS * coarse + 0.8 * PS * (1 + 0.01 * coarse) * fine
+    return delay * (1 + 0.0005 * (temperature - 25.0))
+
+
+class FakeLine:
+    """Stands in for the running-clock and sweep decks, recording each deck's codes and temperature."""
+
+    def __init__(self, delay=fake_delay, single_pulse_offset=-1.5 * PS):
+        self.delay, self.offset, self.decks = delay, single_pulse_offset, []
+
+    def run_holds(self, folder, name, holds, estimate, input_delay, lead_share, level, temperature=None):
+        self.decks.append((name, [(hold.coarse, hold.fine) for hold in holds], temperature, holds))
+        celsius = float(os.environ["SIGNOFF_TEMP"]) if temperature is None else temperature
+        return {(hold.coarse, hold.fine): self.delay(hold.coarse, hold.fine, celsius) for hold in holds}, 60 * PS, 0.15
+
+    def measure_sweep(self, folder, level, corner):
+        delays = {(coarse, fine): self.delay(coarse, fine, float(os.environ["SIGNOFF_TEMP"])) + self.offset
+                  for coarse in range(32) for fine in (0, 32)}
+        return {"delays": delays, "segments": {}, "low": delays[0, 0], "high": delays[31, 32],
+                "input_delay": 60 * PS, "lead_share": 0.15}
+
+
+@pytest.fixture
+def fake_line(monkeypatch):
+    fake = FakeLine()
+    monkeypatch.setattr(line, "run_holds", fake.run_holds)
+    monkeypatch.setattr(line, "measure_sweep", fake.measure_sweep)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    return fake
+
+
+def test_line_fit_full_known_line(fake_line, tmp_path):
+    fit = line.line_fit(tmp_path, 0.35, 0.7)
+
+    # 250 ps is coarse 6 (246 ps) and fine 4.7 in units of 0.848 ps
+    assert (fit["lock_coarse"], fit["lock_fine"]) == (6, 5)
+    assert fit["fine_codes"][0] == 0 and fit["fine_codes"][-1] == 32 and {4, 5} <= set(fit["fine_codes"])
+    assert fit["fine_ps"] == pytest.approx([fake_delay(6, code) / PS for code in fit["fine_codes"]])
+
+    # The sweep reads 1.5 ps short, and is moved onto the lock code's reading with every carry kept
+    assert fit["coarse_ps"][6] == fit["fine_ps"][0]
+    assert fit["coarse_ps"] == pytest.approx([fake_delay(code, 0) / PS for code in range(32)])
+    assert fit["fine_range_ps"] == pytest.approx([25.6 * (1 + 0.01 * code) for code in range(32)])
+
+    # 400 ps on the table is coarse 15 (390 ps) and fine 10.9 in units of 0.92 ps
+    assert (fit["relock_coarse"], fit["relock_fine"]) == (15, 11)
+    reference = fake_delay(15, 11)
+    assert fit["drift_temps_c"] == [-15, 65]
+    assert fit["drift_ps"] == pytest.approx([-0.02 * reference / PS, 0.02 * reference / PS])
+
+    # Each temperature is held in a deck of its own, alike but for the temperature
+    drift_decks = [deck for deck in fake_line.decks if deck[0].startswith("fit_drift")]
+    assert [deck[2] for deck in drift_decks] == [None, -15, 65]
+    assert all(deck[1] == [(15, 11)] and deck[3][0].period == pytest.approx(400 * PS) for deck in drift_decks)
+
+
+def test_line_fit_hot_corner_drifts_one_way(fake_line, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    fit = line.line_fit(tmp_path, 0.35, 0.7)
+    assert fit["drift_temps_c"] == [85]
+    assert fit["drift_ps"][0] < 0
+
+
+def test_line_fit_local_returns_the_lock_code_alone(fake_line, tmp_path):
+    fit = line.line_fit(tmp_path, 0.35, 0.7, full=False)
+    assert set(fit) == {"lock_coarse", "lock_fine", "fine_codes", "fine_ps"}
+    assert (fit["lock_coarse"], fit["lock_fine"]) == (6, 5)
+    assert [deck[0] for deck in fake_line.decks] == ["fit_probe", "fit_lock0"]
+
+
+def test_line_fit_without_drift_fails(tmp_path, monkeypatch):
+    fake = FakeLine(delay=lambda coarse, fine, temperature=25.0: fake_delay(coarse, fine))
+    monkeypatch.setattr(line, "run_holds", fake.run_holds)
+    monkeypatch.setattr(line, "measure_sweep", fake.measure_sweep)
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    with pytest.raises(ValueError):
+        line.line_fit(tmp_path, 0.35, 0.7)
+
+
+def test_lock_curve_moves_a_wrong_coarse_code(fake_line, tmp_path):
+    estimate = line.linear_estimate(150 * PS, 700 * PS)
+    coarse, fine, curve, above = line.lock_curve(tmp_path, 0.35, 7, lambda code: 5, estimate, 60 * PS, 0.15)
+    assert (coarse, fine) == (6, 5)
+    assert above == pytest.approx(fake_delay(7, 0))
+    assert len(fake_line.decks) == 2
+
+
+def test_lock_curve_moves_a_wrong_fine_guess(fake_line, tmp_path):
+    estimate = line.linear_estimate(150 * PS, 700 * PS)
+    coarse, fine, curve, _ = line.lock_curve(tmp_path, 0.35, 6, lambda code: 20, estimate, 60 * PS, 0.15)
+    assert (coarse, fine) == (6, 5)
+    assert [deck[1][:3] for deck in fake_line.decks] == [[(6, 0), (6, 8), (6, 17)], [(6, 0), (6, 2), (6, 3)]]
+
+
+def test_lock_curve_holds_rising_fine_codes_then_the_next_coarse_code(fake_line, tmp_path):
+    estimate = line.linear_estimate(150 * PS, 700 * PS)
+    line.lock_curve(tmp_path, 0.35, 6, lambda code: 5, estimate, 60 * PS, 0.15)
+    _, codes, _, holds = fake_line.decks[0]
+    assert codes == [(6, 0), (6, 2), (6, 3), (6, 4), (6, 5), (6, 6), (6, 7), (6, 8), (6, 16), (6, 24), (6, 32), (7, 0)]
+    assert holds[0].warm == line.SETTLE_CYCLES and holds[-1].warm == 1
+    assert all(hold.warm == 0 for hold in holds[1:-1])
+
+
+def test_lock_curve_line_too_long_at_code_0_fails(tmp_path, monkeypatch):
+    fake = FakeLine(delay=lambda coarse, fine, temperature: 260 * PS + 16 * PS * coarse + 0.8 * PS * fine)
+    monkeypatch.setattr(line, "run_holds", fake.run_holds)
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    estimate = line.linear_estimate(260 * PS, 800 * PS)
+    with pytest.raises(ValueError):
+        line.lock_curve(tmp_path, 0.35, 0, lambda code: 0, estimate, 60 * PS, 0.15)
+
+
+def test_fine_guess_on_a_straight_range():
+    assert line.fine_guess(241 * PS, 0.8 * PS, 250 * PS) == 11
+    assert line.fine_guess(260 * PS, 0.8 * PS, 250 * PS) == 0
+    assert line.fine_guess(200 * PS, 0.8 * PS, 250 * PS) == 32
+    with pytest.raises(ValueError):
+        line.fine_guess(240 * PS, 0.0, 250 * PS)
+
+
+# Doubled arbiter wire loads
+
+def run_main(monkeypatch, tmp_path, capsys, scale):
+    fake = FakeLine()
+    calls = []
+    monkeypatch.setattr(line.spice, "run_folder", lambda: tmp_path)
+    monkeypatch.setattr(line, "measure_sweep", lambda folder, level, corner: dict(
+        fake.measure_sweep(folder, level, corner), segments={(4, f): np.full(4, 60 * PS) for f in line.SWEEP_FINE},
+        delays={**fake.measure_sweep(folder, level, corner)["delays"],
+                **{(4, f): fake_delay(4, f) for f in line.SWEEP_FINE}}))
+    monkeypatch.setattr(line, "clock_run", lambda *args: calls.append(args) or {
+        "delay_min": 151 * PS, "handover": [(1 * PS, "somewhere")], "power": 0.7e-3})
+    monkeypatch.setattr(line.mismatch, "label", lambda: "anchor (4217)")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    if scale is None:
+        monkeypatch.delenv("SIGNOFF_ARB_WIRE_SCALE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_ARB_WIRE_SCALE", scale)
+    line.main()
+    captured = capsys.readouterr()
+    return calls, {row.split(" = ")[0] for row in captured.out.splitlines()}, captured.err
+
+
+def test_doubled_wire_loads_skip_the_running_clock_deck(monkeypatch, tmp_path, capsys):
+    calls, figures, log = run_main(monkeypatch, tmp_path, capsys, "2.0")
+    assert not calls
+    assert "overlap_min_steps" in figures
+    assert not {"handover_jump_ps", "delay_min_ps", "power_mw"} & figures
+    assert "skipped" in log and "handover hit" not in log
+
+
+@pytest.mark.parametrize("scale", [None, "1.0"])
+def test_unit_wire_loads_run_the_running_clock_deck(monkeypatch, tmp_path, capsys, scale):
+    calls, figures, _ = run_main(monkeypatch, tmp_path, capsys, scale)
+    assert len(calls) == 1
+    assert {"overlap_min_steps", "handover_jump_ps", "delay_min_ps", "power_mw"} <= figures

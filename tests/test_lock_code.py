@@ -1,5 +1,6 @@
 """Lock code tests"""
 
+import numpy as np
 import pytest
 
 from pitch_skew import lock_code
@@ -116,19 +117,6 @@ def test_search_code_fails_on_a_long_line_or_garbled_input():
         lock_code.search_code([230e-12, float("nan")], PERIOD)
 
 
-def test_bit_weights_take_set_less_clear_at_the_code():
-    # Code 5 has bits 0 and 2 set, so those weights come from codes 4 and 1
-    delays = {(code, 0): lock_code.bit_code_delay(200e-12, BITS, code) for code in (5, 4, 7, 1, 13, 21)}
-    delays[4, 0] -= 1e-12
-    assert lock_code.bit_weights(delays, 5) == pytest.approx([11e-12, 21e-12, 40e-12, 82e-12, 160e-12])
-
-
-def test_bit_weights_need_every_neighbour():
-    delays = {(code, 0): 0.0 for code in (5, 4, 7, 1, 13)}
-    with pytest.raises(ValueError):
-        lock_code.bit_weights(delays, 5)
-
-
 def test_fine_for_period_interpolates():
     fine_delays = {0: 230e-12, 10: 240e-12, 12: 243e-12, 14: 246e-12}
     assert lock_code.fine_for_period(fine_delays, 241.4e-12) == 11
@@ -151,49 +139,112 @@ def test_fine_for_period_fails_out_of_range_or_flat():
         lock_code.fine_for_period({0: 230e-12}, 230e-12)
 
 
-def test_delay_at_interpolates_and_carries_the_end_slopes():
-    fine_delays = {4: 234e-12, 10: 240e-12, 14: 248e-12}
-    assert lock_code.delay_at(fine_delays, 12) == pytest.approx(244e-12)
-    assert lock_code.delay_at(fine_delays, 15) == pytest.approx(250e-12)
-    assert lock_code.delay_at(fine_delays, 2) == pytest.approx(232e-12)
+def test_drift_temperatures_either_side_where_in_range():
+    assert lock_code.drift_temperatures(25) == [-15, 65]
+    assert lock_code.drift_temperatures(125) == [85]
+    assert lock_code.drift_temperatures(-40) == [0]
 
 
-def test_delay_at_refuses_codes_beyond_full_scale_or_a_lone_code():
+def test_drift_temperatures_outside_the_range_fail():
     with pytest.raises(ValueError):
-        lock_code.delay_at({4: 234e-12, 10: 240e-12}, 33)
+        lock_code.drift_temperatures(130)
     with pytest.raises(ValueError):
-        lock_code.delay_at({4: 234e-12}, 4)
+        lock_code.drift_temperatures(40, step=90)
 
 
-def test_drift_temperature_stays_in_range():
-    assert lock_code.drift_temperature(25) == 65
-    assert lock_code.drift_temperature(125) == 85
-    assert lock_code.drift_temperature(-40) == 0
-    assert lock_code.drift_temperature(90) == 50
+def test_drifts_are_other_less_reference_in_order():
+    assert lock_code.drifts(400e-12, [393e-12, 411e-12]) == pytest.approx([-7e-12, 11e-12])
+    assert lock_code.drifts(400e-12, [411e-12, 393e-12]) == pytest.approx([11e-12, -7e-12])
 
 
-def test_drift_temperature_outside_the_range_fails():
+@pytest.mark.parametrize("reference, others", [(400e-12, [400e-12]), (None, [401e-12]), (400e-12, []),
+                                               (400e-12, [float("nan")]), (400e-12, [None])])
+def test_drifts_missing_or_zero_fail(reference, others):
     with pytest.raises(ValueError):
-        lock_code.drift_temperature(130)
+        lock_code.drifts(reference, others)
 
 
-def test_temperature_drift_is_other_less_corner():
-    fine_delays = {0: 230e-12, 10: 240e-12, 14: 248e-12}
-    assert lock_code.temperature_drift(fine_delays, 12, 239e-12) == pytest.approx(-5e-12)
-    assert lock_code.temperature_drift(fine_delays, 10, 252e-12) == pytest.approx(12e-12)
+def test_curve_codes_hold_the_ends_the_guess_and_far_midpoints():
+    assert lock_code.curve_codes(20) == [0, 8, 17, 18, 19, 20, 21, 22, 23, 32]
+    assert lock_code.curve_codes(1) == [0, 1, 2, 3, 4, 8, 16, 24, 32]
+    assert lock_code.curve_codes(32) == [0, 8, 16, 24, 29, 30, 31, 32]
+
+
+def test_curve_codes_refuse_a_guess_beyond_full_scale():
     with pytest.raises(ValueError):
-        lock_code.temperature_drift(fine_delays, 40, 250e-12)
+        lock_code.curve_codes(33)
 
 
-def test_fine_unit_between_two_codes():
-    fine_delays = {0: 230e-12, 17: 250e-12, 21: 256e-12}
-    assert lock_code.fine_unit(fine_delays, 17, 21) == pytest.approx(1.5e-12)
+def test_bracket_finds_consecutive_codes_around_the_period():
+    curve = {0: 230e-12, 8: 238e-12, 17: 247e-12, 18: 248.2e-12, 19: 249.1e-12, 20: 250.5e-12, 32: 262e-12}
+    assert lock_code.bracket(curve, 250e-12) == (19, 20)
+    assert lock_code.bracket(curve, 248.5e-12) == (18, 19)
 
 
-def test_fine_unit_fails_on_a_shrinking_line_or_a_missing_code():
+def test_bracket_between_distant_codes_or_outside_is_none():
+    curve = {0: 230e-12, 8: 238e-12, 17: 247e-12, 18: 248e-12, 32: 262e-12}
+    assert lock_code.bracket(curve, 240e-12) is None
+    assert lock_code.bracket(curve, 263e-12) is None
+
+
+def test_bracket_refuses_a_curve_that_does_not_grow():
     with pytest.raises(ValueError):
-        lock_code.fine_unit({17: 256e-12, 21: 250e-12}, 17, 21)
+        lock_code.bracket({0: 230e-12, 1: 229e-12, 32: 262e-12}, 240e-12)
     with pytest.raises(ValueError):
-        lock_code.fine_unit({17: 250e-12, 21: 256e-12}, 21, 17)
+        lock_code.bracket({0: 230e-12}, 240e-12)
+
+
+def test_shifted_table_keeps_every_carry_and_lands_on_the_reading():
+    fine0 = 150e-12 + 16e-12 * np.arange(32) + np.tile([0.0, 0.5e-12], 16)
+    fine_full = fine0 + 25e-12
+    moved, ranges = lock_code.shifted_table(fine0, fine_full, 6, 252e-12)
+    assert moved[6] == pytest.approx(252e-12)
+    assert np.diff(moved) == pytest.approx(np.diff(fine0))
+    assert ranges == pytest.approx(np.full(32, 25e-12))
+
+
+def test_shifted_table_refuses_garbled_input():
+    fine0 = np.linspace(150e-12, 650e-12, 32)
     with pytest.raises(ValueError):
-        lock_code.fine_unit({17: 250e-12}, 17, 21)
+        lock_code.shifted_table(fine0, fine0 - 1e-12, 6, 250e-12)
+    with pytest.raises(ValueError):
+        lock_code.shifted_table(fine0, fine0[:-1] + 25e-12, 6, 250e-12)
+    with pytest.raises(ValueError):
+        lock_code.shifted_table(fine0, fine0 + 25e-12, 32, 250e-12)
+
+
+def fit_table():
+    """A fit in ps whose lock code 6 bends: 1 ps a unit up to fine 16, 0.5 ps above."""
+    coarse = [150.0 + 16.0 * code for code in range(32)]
+    return {"lock_coarse": 6, "fine_codes": [0, 16, 32], "fine_ps": [coarse[6], coarse[6] + 16.0, coarse[6] + 24.0],
+            "coarse_ps": coarse, "fine_range_ps": [48.0] * 32}
+
+
+def test_table_delay_follows_the_curve_at_the_lock_code_and_scales_it_elsewhere():
+    fit = fit_table()
+    assert lock_code.table_delay(fit, 6, 8) == pytest.approx(254.0)
+    assert lock_code.table_delay(fit, 6, 24) == pytest.approx(266.0)
+    # Coarse 7 has twice the lock code's range, so every step of the shape counts double
+    assert lock_code.table_delay(fit, 7, 8) == pytest.approx(262.0 + 16.0)
+    assert lock_code.table_delay(fit, 7, 32) == pytest.approx(262.0 + 48.0)
+
+
+def test_table_delay_refuses_a_curve_without_both_ends():
+    fit = fit_table()
+    fit["fine_codes"], fit["fine_ps"] = [0, 16], [246.0, 262.0]
+    with pytest.raises(ValueError):
+        lock_code.table_delay(fit, 6, 8)
+    with pytest.raises(ValueError):
+        lock_code.table_delay(fit_table(), 6, 33)
+
+
+def test_table_code_searches_the_coarse_table_then_the_fine_curve():
+    fit = fit_table()
+    # 400 ps: coarse 15 starts at 390 ps, and its shape is scaled by 2, so 10 ps is fine 5
+    assert lock_code.table_code(fit, 400e-12) == (15, 5)
+    assert lock_code.table_code(fit, 250e-12) == (6, 4)
+
+
+def test_table_code_past_the_longest_code_fails():
+    with pytest.raises(ValueError):
+        lock_code.table_code(fit_table(), 700e-12)
