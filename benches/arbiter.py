@@ -45,6 +45,11 @@ START_CYCLES = 5
 # Tap4 leads in ps of the threshold sweep, 1 ps apart where the thresholds crowd
 THRESHOLD_LEADS = (-12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 9, 12)
 
+# Threshold leads within this many fine units of the zero point lie a quarter unit apart or closer, on a grid
+# rounded down to GRID_ROUNDING
+FINE_SPAN_UNITS = 2.0
+GRID_ROUNDING = 0.025
+
 # Tap4 leads in ps of the bench's own sweep, which with its settling cycles spans two samples
 SWEEP_LEADS = (-9, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 9)
 SWEEP_SETTLE = 3
@@ -133,8 +138,8 @@ def cycle_table(groups, fine=FINE_UNITS):
         for shift in shifts:
             if abs(shift) >= group.period / 4:
                 raise ValueError(f"group {group.name} moves tap4 by a quarter period or more")
-            if abs(shift * 1e12 - round(shift * 1e12)) > 1e-6:
-                raise ValueError(f"group {group.name} moves tap4 off a whole picosecond")
+            if abs(shift * 1e15 - round(shift * 1e15)) > 1e-6:
+                raise ValueError(f"group {group.name} moves tap4 off a whole femtosecond")
             for key, value in (("starts", time), ("periods", group.period), ("owners", index),
                                ("shifts", shift), ("cal", group.cal), ("coarse", group.coarse), ("fine", code)):
                 table[key].append(value)
@@ -150,6 +155,30 @@ def picoseconds(moment):
     return f"{whole}p"
 
 
+def edge_points(moment, rising):
+    """PWL points of one EDGE ramp whose mid-point lies at moment + EDGE / 2, every breakpoint on a whole picosecond.
+
+    A moment between picoseconds starts the ramp at the picosecond before it and sets the levels of two inner
+    breakpoints, one picosecond after the start and one before the end, on the ramp moved by the fraction. The
+    slope between them is the ramp's own, so the mid-point moves by the fraction alone.
+    """
+    whole = float(np.floor(round(moment * 1e12, 6)))
+    fraction = round(moment * 1e12 - whole, 6)
+    span = round(EDGE * 1e12)
+    start = whole * 1e-12
+    if fraction == 0:
+        shares = [(start, 0.0), (start + EDGE, 1.0)]
+    else:
+        shares = [(start, 0.0), (start + 1e-12, (1 - fraction) / span),
+                  (start + EDGE, (span - fraction) / span), (start + EDGE + 1e-12, 1.0)]
+    points = []
+    for time, share in shares:
+        level = share if rising else 1 - share
+        word = "0" if level == 0 else "{vdd}" if level == 1 else f"{{{level:.6f}*vdd}}"
+        points.append(f"{picoseconds(time)} {word}")
+    return points
+
+
 def clock_pwl(starts, periods, shifts):
     """A clock whose rises move by shifts, each fall moving with the next rise.
 
@@ -159,10 +188,7 @@ def clock_pwl(starts, periods, shifts):
     points = ["0 0"]
     following = np.append(shifts[1:], shifts[-1:])
     for start, period, shift, next_shift in zip(starts, periods, shifts, following):
-        rise = start + shift
-        fall = start + period / 2 + next_shift
-        points += [f"{picoseconds(rise)} 0", f"{picoseconds(rise + EDGE)} {{vdd}}", f"{picoseconds(fall)} {{vdd}}",
-                   f"{picoseconds(fall + EDGE)} 0"]
+        points += edge_points(start + shift, True) + edge_points(start + period / 2 + next_shift, False)
     return " ".join(points)
 
 
@@ -587,27 +613,147 @@ def cycle_reads(vectors, groups, starts, owners, vdd):
     return {cycle: found[cycle] for cycle in wanted}
 
 
-def thresholds_at(folder, vdd, wire_scale, coarse, fine):
+def threshold_leads(unit_ps, center=0.0, coarse=THRESHOLD_LEADS, span_units=FINE_SPAN_UNITS):
+    """Tap4 leads in ps of a threshold sweep: a grid of at most a quarter unit within span_units of center,
+    and the coarse leads outside it.
+
+    The fine step is a quarter unit rounded down to GRID_ROUNDING, and every lead is rounded to a
+    femtosecond.
+    """
+    if not unit_ps > 0 or not np.isfinite(center):
+        raise ValueError("a threshold grid needs a positive fine unit and a finite centre")
+    step = np.floor(unit_ps / 4 / GRID_ROUNDING + 1e-9) * GRID_ROUNDING
+    if not step > 0:
+        raise ValueError(f"a fine unit of {unit_ps:g} ps is below the finest grid")
+    count = int(np.ceil(span_units * unit_ps / step - 1e-9))
+    fine = {round(float(center + number * step), 3) for number in range(-count, count + 1)}
+    outside = {float(lead) for lead in coarse if abs(lead - center) > count * step + step / 2}
+    return tuple(sorted(fine | outside)), float(step), (float(center - count * step), float(center + count * step))
+
+
+def thresholds_at(folder, vdd, wire_scale, coarse, fine, unit_ps):
     """Thresholds of the fixed-seed instance in tracking at one line code at 4.0 GHz, and its zero-point count.
 
     Each threshold is the tap4 lead in ps, positive for a tap4 edge earlier than the input edge one period
     later, at which that arbiter turns from 0 to 1. The latches are read on every cycle while the lead steps
-    once a cycle, and the zero point is the mean count of the cal cycles.
+    once a cycle, and the zero point is the mean count of the cal cycles. Leads within FINE_SPAN_UNITS of
+    lead 0 lie at most a quarter of unit_ps apart. Where the zero point falls within a unit of that region's
+    edge, a second deck repeats the sweep centred on it.
     """
     folder = Path(folder)
-    groups = [Group("start", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=2),
-              Group("cal", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=2, read=True)]
-    groups += sweep_groups(coarse, fine, leads=THRESHOLD_LEADS, settle=1, measured=False)
-    vectors, starts, owners, used = run_deck(folder, groups, fine, wire_scale)
-    reads = cycle_reads(vectors, groups, starts, owners, vdd)
+    center = 0.0
+    for attempt in range(2):
+        leads, step, (low, high) = threshold_leads(unit_ps, center)
+        groups = [Group("start", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=2),
+                  Group("cal", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=2, read=True)]
+        groups += sweep_groups(coarse, fine, leads=leads, settle=1, measured=False)
+        vectors, starts, owners, used = run_deck(folder, groups, fine, wire_scale)
+        reads = cycle_reads(vectors, groups, starts, owners, vdd)
 
-    # Split the cal cycles from the sweep
-    cal = [read for cycle, read in reads.items() if groups[owners[cycle]].cal]
-    sweep = [read for cycle, read in reads.items() if not groups[owners[cycle]].cal]
-    zero = float(np.mean([np.sum(read.bits) for read in cal]))
-    found = thresholds([read.lead * 1e12 for read in sweep], [read.bits for read in sweep])
-    spice.log(f"thresholds at coarse {coarse} fine {fine}: {used:.0f} s of ngspice CPU, zero count {zero:.2f}")
-    return found, zero
+        # Split the cal cycles from the sweep
+        cal = [read for cycle, read in reads.items() if groups[owners[cycle]].cal]
+        sweep = [read for cycle, read in reads.items() if not groups[owners[cycle]].cal]
+        zero = float(np.mean([np.sum(read.bits) for read in cal]))
+        found = thresholds([read.lead * 1e12 for read in sweep], [read.bits for read in sweep])
+        lead = zero_lead(found, zero)
+        spice.log(f"thresholds at coarse {coarse} fine {fine}: {used:.0f} s of ngspice CPU for {len(leads)} leads,"
+                  f" {step:.3f} ps apart from {low:+.3f} to {high:+.3f} ps; zero count {zero:.2f} at"
+                  f" {lead:+.3f} ps")
+        if low + unit_ps <= lead <= high - unit_ps:
+            return found, zero
+        center = round(lead / step) * step
+        spice.log(f"the zero point lies within a unit of the fine grid's edge: sweep again around {center:+.3f} ps")
+    raise ValueError(f"the zero point at {lead:+.3f} ps stays near the edge of the fine grid")
+
+
+def cal_counts_at(folder, vdd, wire_scale, codes):
+    """Zero-point count of each rate at its own lock code and period, from the flops as the arbiter bench reads it.
+
+    codes maps 2.5, 3.2 and 4.0 (GHz) to a (coarse, fine) code. Returns the count by the same keys.
+    """
+    rates = {2.5: "2g5", 3.2: "3g2", 4.0: "4g0"}
+    if sorted(codes) != sorted(rates):
+        raise ValueError(f"calibration counts need codes at {', '.join(f'{rate:g}' for rate in rates)} GHz")
+    periods = dict(RATES)
+    coarse, fine = codes[4.0]
+    groups = [Group("start", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=START_CYCLES)]
+    for rate in (4.0, 3.2, 2.5):
+        coarse, fine = codes[rate]
+        groups.append(Group(f"cal_{rates[rate]}", periods[rates[rate]], 1, 0.0, coarse, fine=fine))
+    vectors, starts, owners, used = run_deck(Path(folder), groups, codes[4.0][1], wire_scale)
+    samples = flop_samples(vectors, groups, starts, owners, {}, vdd)
+    found = zero_counts(samples, rates.values())
+    spice.log(f"calibration counts: {used:.0f} s of ngspice CPU, "
+              + ", ".join(f"{found[rates[rate]]:g} at {rate:g} GHz on {codes[rate][0]}/{codes[rate][1]}"
+                          for rate in (2.5, 3.2, 4.0)))
+    return {rate: found[suffix] for rate, suffix in rates.items()}
+
+
+def flop_samples(vectors, groups, starts, owners, reads, vdd):
+    """(group, count, margin to decision, margin to fall) of every flop sample that falls in a measured group.
+
+    Each sample is placed in the cycle of the last rise of input a before it, must fall after its group's first
+    cycle, hold its bits until just before the next sample, and agree with the latches where they were read.
+    Every measured group must hold a sample, and a group that is not read must hold exactly one.
+    """
+    time = vectors["time"]
+    fan_a, fan_b = vectors["v(xdet.fan_a)"], vectors["v(xdet.fan_b)"]
+    arbiters = [(vectors[f"v(xdet.arb_q{index})"], vectors[f"v(xdet.arb_qb{index})"]) for index in range(ARBITERS)]
+    bits = [vectors[f"v(pd{index})"] for index in range(ARBITERS)]
+    level = vdd / 2
+    edges_a = waves.crossings(time, fan_a, level)
+    taps = [waves.crossings(time, vectors[name], level) for name in ("v(tap0_t)", "v(tap4_t)")]
+    samples = []
+    for instant in sample_instants(time, vectors["v(xdet.ck_smp)"], vdd, after=starts[0]):
+        before = edges_a[edges_a < instant]
+        if len(before) == 0:
+            raise spice.SimulationError(f"no rise of input a before the sample at {instant:g}")
+        cycle = cycle_of(before[-1], starts)
+        group = groups[owners[cycle]]
+        if not group.measured:
+            continue
+        latency = before[-1] - starts[cycle]
+        if not MIN_LATENCY < latency < group.period:
+            raise spice.SimulationError(f"input a rises {latency * 1e12:.0f} ps after its source edge")
+        if cycle == 0 or owners[cycle - 1] != owners[cycle]:
+            raise spice.SimulationError(f"the sample of {group.name} falls in its first cycle")
+        read = instant + group.period
+        if read > time[-1]:
+            raise spice.SimulationError(f"the sample of {group.name} comes too late in the run")
+        decision, fall, _ = margins(time, fan_a, fan_b, arbiters, instant, group.period, vdd)
+        count = count_at(time, bits, read, vdd)
+
+        # Check that the bits hold until just before the next sample
+        last_read = instant + (CYCLES_PER_SAMPLE - 1) * group.period
+        if last_read < time[-1] and count_at(time, bits, last_read, vdd) != count:
+            raise spice.SimulationError(f"the pd bits of {group.name} change between samples")
+
+        # Check the flops against the latches they sampled
+        if cycle in reads and int(np.sum(reads[cycle].bits)) != count:
+            raise spice.SimulationError(f"the flops of {group.name} read {count}, the latches"
+                                        f" {int(np.sum(reads[cycle].bits))}")
+        skew = skew_before(*taps, instant, PERIOD_4G0 / 4)
+        samples.append((group, count, decision, fall))
+        spice.log(f"{group.name:12s} tap4 skew {skew * 1e12:+6.2f} ps  count {count:2d}"
+                  f"  margin to decision {decision * 1e12:6.1f} ps  to fall {fall * 1e12:6.1f} ps")
+    absent = [group.name for group in groups if group.measured and group.name not in {s[0].name for s in samples}]
+    if absent:
+        raise spice.SimulationError(f"no sample in {', '.join(absent)}")
+    twice = [group.name for group in groups if not group.read and sum(s[0] is group for s in samples) > 1]
+    if twice:
+        raise spice.SimulationError(f"{', '.join(twice)} hold two samples")
+    return samples
+
+
+def zero_counts(samples, suffixes):
+    """Mean flop count of each rate's calibration group cal_<suffix>; a rate without a sample is an error."""
+    found = {}
+    for suffix in suffixes:
+        counts = [count for group, count, _, _ in samples if group.name == f"cal_{suffix}"]
+        if not counts:
+            raise ValueError(f"no calibration sample at {suffix}")
+        found[suffix] = float(np.mean(counts))
+    return found
 
 
 def find_lock_code(folder, level, periods=(PERIOD_4G0,)):
@@ -669,54 +815,11 @@ def main():
     spice.log(f"mismatch seed {mismatch.label()}, {len(groups)} groups: {', '.join(group.name for group in groups)}")
     vectors, starts, owners, used = run_deck(folder, groups, fine, wire_scale)
     time = vectors["time"]
-    fan_a, fan_b = vectors["v(xdet.fan_a)"], vectors["v(xdet.fan_b)"]
-    arbiters = [(vectors[f"v(xdet.arb_q{index})"], vectors[f"v(xdet.arb_qb{index})"]) for index in range(ARBITERS)]
-    bits = [vectors[f"v(pd{index})"] for index in range(ARBITERS)]
+    level = vdd / 2
     reads = cycle_reads(vectors, groups, starts, owners, vdd)
 
     # Place each sample in its cycle
-    level = vdd / 2
-    edges_a = waves.crossings(time, fan_a, level)
-    taps = [waves.crossings(time, vectors[name], level) for name in ("v(tap0_t)", "v(tap4_t)")]
-    samples = []
-    for instant in sample_instants(time, vectors["v(xdet.ck_smp)"], vdd, after=starts[0]):
-        before = edges_a[edges_a < instant]
-        if len(before) == 0:
-            raise spice.SimulationError(f"no rise of input a before the sample at {instant:g}")
-        cycle = cycle_of(before[-1], starts)
-        group = groups[owners[cycle]]
-        if not group.measured:
-            continue
-        latency = before[-1] - starts[cycle]
-        if not MIN_LATENCY < latency < group.period:
-            raise spice.SimulationError(f"input a rises {latency * 1e12:.0f} ps after its source edge")
-        if cycle == 0 or owners[cycle - 1] != owners[cycle]:
-            raise spice.SimulationError(f"the sample of {group.name} falls in its first cycle")
-        read = instant + group.period
-        if read > time[-1]:
-            raise spice.SimulationError(f"the sample of {group.name} comes too late in the run")
-        decision, fall, _ = margins(time, fan_a, fan_b, arbiters, instant, group.period, vdd)
-        count = count_at(time, bits, read, vdd)
-
-        # Check that the bits hold until just before the next sample
-        last_read = instant + (CYCLES_PER_SAMPLE - 1) * group.period
-        if last_read < time[-1] and count_at(time, bits, last_read, vdd) != count:
-            raise spice.SimulationError(f"the pd bits of {group.name} change between samples")
-
-        # Check the flops against the latches they sampled
-        if cycle in reads and int(np.sum(reads[cycle].bits)) != count:
-            raise spice.SimulationError(f"the flops of {group.name} read {count}, the latches"
-                                        f" {int(np.sum(reads[cycle].bits))}")
-        skew = skew_before(*taps, instant, PERIOD_4G0 / 4)
-        samples.append((group, count, decision, fall))
-        spice.log(f"{group.name:12s} tap4 skew {skew * 1e12:+6.2f} ps  count {count:2d}"
-                  f"  margin to decision {decision * 1e12:6.1f} ps  to fall {fall * 1e12:6.1f} ps")
-    absent = [group.name for group in groups if group.measured and group.name not in {s[0].name for s in samples}]
-    if absent:
-        raise spice.SimulationError(f"no sample in {', '.join(absent)}")
-    twice = [group.name for group in groups if not group.read and sum(s[0] is group for s in samples) > 1]
-    if twice:
-        raise spice.SimulationError(f"{', '.join(twice)} hold two samples")
+    samples = flop_samples(vectors, groups, starts, owners, reads, vdd)
 
     # Check that smp_en stays clear of the gate latch closing
     closing = waves.crossings(time, vectors["v(xdet.xsmp.ck_d)"], level)
@@ -733,9 +836,7 @@ def main():
         spice.log(f"tap4 lead {read.lead * 1e12:+6.2f} ps  count {int(np.sum(read.bits)):2d}")
 
     # Zero count of every rate, and the gain where the loop holds the 4.0 GHz one
-    zeros = {}
-    for suffix, _ in RATES:
-        zeros[suffix] = float(np.mean([count for group, count, _, _ in samples if group.name == f"cal_{suffix}"]))
+    zeros = zero_counts(samples, [suffix for suffix, _ in RATES])
     zero = zeros["4g0"]
     early, late = counts_from(found, [SIGN_LEAD, -SIGN_LEAD])
     kpd = gain_at(found, zero)

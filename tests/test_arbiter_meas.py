@@ -222,7 +222,7 @@ def test_fine_lines_follow_each_group():
                                    arbiter.Group("a", 250e-12, 0, 0.0, 4, fine=33),
                                    arbiter.Group("a", 250e-12, 0, -70.0, 4),
                                    arbiter.Group("a", 250e-12, 0, 0.0, 4, cycles=0),
-                                   arbiter.Group("a", 250e-12, 0, -2.5, 4)])
+                                   arbiter.Group("a", 250e-12, 0, -2.0004, 4)])
 def test_bad_group_is_refused(group):
     with pytest.raises(ValueError):
         arbiter.cycle_table([group])
@@ -635,3 +635,169 @@ def test_shortfall_needs_two_rises_and_a_waveform_between():
         arbiter.settle_shortfall(time, np.zeros(time.shape), [100e-12, 100.1e-12], VDD)
     with pytest.raises(ValueError):
         arbiter.settle_shortfall(time, np.zeros(len(time) - 1), [100e-12, 500e-12], VDD)
+
+
+# Sub-picosecond leads
+
+def pwl_pairs(text):
+    words = text.split()
+    return [(seconds(time), value) for time, value in zip(words[::2], words[1::2])]
+
+
+def level_of(value):
+    if value == "0":
+        return 0.0
+    if value == "{vdd}":
+        return VDD
+    return float(value.strip("{}").split("*")[0]) * VDD
+
+
+def mid_crossing(points):
+    times = np.array([time for time, _ in points])
+    levels = np.array([level_of(value) for _, value in points])
+    rising = levels[-1] > levels[0]
+    return float(np.interp(VDD / 2, levels if rising else levels[::-1], times if rising else times[::-1]))
+
+
+@pytest.mark.parametrize("fraction", [0.125, 0.2, 0.35, 0.875])
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_mid_point_moves_by_the_fraction(fraction, rising):
+    points = pwl_pairs(" ".join(arbiter.edge_points(1000e-12 + fraction * 1e-12, rising)))
+    assert mid_crossing(points) == pytest.approx(1010e-12 + fraction * 1e-12, abs=1e-16)
+    assert all(abs(time * 1e12 - round(time * 1e12)) < 1e-9 for time, _ in points)
+
+    # The inner segment keeps the ramp's own slope
+    (first, low), (second, high) = points[1], points[2]
+    slope = (level_of(high) - level_of(low)) / (second - first)
+    assert abs(slope) == pytest.approx(VDD / arbiter.EDGE, rel=1e-5)
+
+
+def test_edge_on_a_whole_picosecond_keeps_two_breakpoints():
+    assert arbiter.edge_points(1000e-12, True) == ["1000p 0", "1020p {vdd}"]
+    assert arbiter.edge_points(1000e-12, False) == ["1000p {vdd}", "1020p 0"]
+
+
+def test_tap4_source_moves_by_a_fraction_of_a_picosecond():
+    groups = [arbiter.Group("a", 250e-12, 0, 0.0, 4, cycles=2), arbiter.Group("b", 250e-12, 0, -0.375, 4, cycles=2)]
+    text, starts, _ = arbiter.stimulus(groups)
+    line = next(line for line in text.splitlines() if line.startswith("Vsrc_tap4"))
+    points = pwl_pairs(line.split("(")[1].rstrip(")"))
+    rising = [index for index, (_, value) in enumerate(points) if value == "0" and index + 1 < len(points)
+              and level_of(points[index + 1][1]) > 0]
+    crossings = [mid_crossing(points[index:index + 4 if level_of(points[index + 1][1]) < VDD else index + 2])
+                 for index in rising]
+    assert np.array(crossings) - starts - 10e-12 == pytest.approx([0, 0, -0.375e-12, -0.375e-12], abs=1e-16)
+
+
+def test_threshold_leads_are_a_quarter_unit_apart_near_zero():
+    leads, step, (low, high) = arbiter.threshold_leads(0.88)
+    assert step == pytest.approx(0.2)
+    inside = [lead for lead in leads if low <= lead <= high]
+    assert np.diff(inside) == pytest.approx([0.2] * (len(inside) - 1))
+    assert low <= -1.8 and high >= 1.8
+    assert {-12.0, -3.0, 3.0, 12.0} <= set(leads) and 1.5 not in leads
+
+
+@pytest.mark.parametrize("unit, step", [(1.436, 0.35), (0.509, 0.125), (0.52, 0.125)])
+def test_threshold_grid_is_never_coarser_than_a_quarter_unit(unit, step):
+    leads, found, (low, high) = arbiter.threshold_leads(unit, center=0.3)
+    assert found == pytest.approx(step) and found <= unit / 4
+    assert low <= 0.3 - 2 * unit + 1e-9 and high >= 0.3 + 2 * unit - 1e-9
+    assert np.all(np.diff(leads) > 0)
+
+
+def test_threshold_leads_refuse_a_garbled_unit():
+    for unit in (0.0, -1.0, 0.05, float("nan")):
+        with pytest.raises(ValueError):
+            arbiter.threshold_leads(unit)
+
+
+def reads_from(thresholds_ps, leads, zero):
+    """Latch reads of a bank with known thresholds: two cal cycles at the zero count, then one cycle a lead."""
+    cal = [arbiter.CycleRead(np.arange(16) < zero, 0.0, 60e-12, 60e-12, 0.0) for _ in range(2)]
+    sweep = [arbiter.CycleRead(np.asarray(thresholds_ps) < lead, lead * 1e-12, 60e-12, 60e-12, 0.0)
+             for lead in leads]
+    return cal, sweep
+
+
+def fake_threshold_decks(monkeypatch, thresholds_ps, zero):
+    decks = []
+
+    def run_deck(folder, groups, fine, wire_scale, tail=2):
+        decks.append(groups)
+        table = arbiter.cycle_table(groups, fine)
+        return {}, table["starts"], table["owners"], 10.0
+
+    def cycle_reads(vectors, groups, starts, owners, vdd):
+        leads = [-offset for offset in groups[-1].offsets_ps]
+        cal, sweep = reads_from(thresholds_ps, leads, zero)
+        cycles = [cycle for cycle, owner in enumerate(owners) if groups[owner].read]
+        return dict(zip(cycles, cal + sweep))
+
+    monkeypatch.setattr(arbiter, "run_deck", run_deck)
+    monkeypatch.setattr(arbiter, "cycle_reads", cycle_reads)
+    return decks
+
+
+def test_thresholds_at_resolve_a_quarter_unit(monkeypatch, tmp_path):
+    # Six thresholds within 0.8 ps, which a 1 ps grid would put on two values
+    known = np.array([-2.5, -1.5, -0.75, -0.55, -0.35, 0.05, 0.3, 0.45, 0.9, 1.3, 2.5, 3.5, 4.5, 5.5, 6.5, 8.5])
+    decks = fake_threshold_decks(monkeypatch, known, 6)
+    found, zero = arbiter.thresholds_at(tmp_path, VDD, 1, 6, 3, 0.9)
+    assert zero == 6
+    assert len(decks) == 1
+    near = np.abs(known) < 1.7
+    assert np.abs(found - known)[near].max() <= 0.225 / 2 + 1e-9
+    assert len(set(np.round(found[near], 6))) == near.sum()
+
+
+def test_thresholds_at_sweep_again_around_a_zero_point_near_the_edge(monkeypatch, tmp_path):
+    known = np.array([-4.0, -3.0, -2.0, -1.0, 1.0, 1.3, 1.5, 1.7, 1.9, 2.1, 2.3, 3.0, 4.0, 5.0, 6.0, 8.0])
+    decks = fake_threshold_decks(monkeypatch, known, 6)
+    found, zero = arbiter.thresholds_at(tmp_path, VDD, 1, 6, 3, 0.9)
+    assert len(decks) == 2
+    # The zero point lies midway between 1.3 and 1.5 ps, so the second grid is centred on 1.35 ps
+    second = np.array([-offset for offset in decks[1][-1].offsets_ps])
+    assert np.any(np.abs(second - 1.35) < 1e-9) and np.any(np.abs(second - 3.15) < 1e-9)
+    assert found[7] == pytest.approx(1.7, abs=0.225 / 2)
+
+
+# Calibration counts of every rate
+
+def test_zero_counts_take_each_rate_group_mean():
+    groups = {name: arbiter.Group(name, 250e-12, 1, 0.0, 4) for name in ("cal_4g0", "cal_2g5", "sweep")}
+    samples = [(groups["cal_4g0"], 3, 0, 0), (groups["cal_4g0"], 4, 0, 0), (groups["cal_2g5"], 6, 0, 0),
+               (groups["sweep"], 12, 0, 0)]
+    assert arbiter.zero_counts(samples, ["4g0", "2g5"]) == {"4g0": 3.5, "2g5": 6.0}
+    assert arbiter.zero_counts(samples, ["2g5", "4g0"]) == {"2g5": 6.0, "4g0": 3.5}
+
+
+def test_zero_counts_without_a_sample_fail():
+    samples = [(arbiter.Group("cal_4g0", 250e-12, 1, 0.0, 4), 3, 0, 0)]
+    with pytest.raises(ValueError):
+        arbiter.zero_counts(samples, ["4g0", "3g2"])
+
+
+def test_cal_counts_run_each_rate_at_its_own_code_and_period(monkeypatch, tmp_path):
+    seen = []
+
+    def run_deck(folder, groups, fine, wire_scale, tail=2):
+        seen.extend(groups)
+        return {}, None, None, 10.0
+
+    counts = {"cal_4g0": 3, "cal_3g2": 4, "cal_2g5": 6}
+    monkeypatch.setattr(arbiter, "run_deck", run_deck)
+    monkeypatch.setattr(arbiter, "flop_samples", lambda vectors, groups, starts, owners, reads, vdd: [
+        (group, counts[group.name], 0, 0) for group in groups if group.measured])
+    found = arbiter.cal_counts_at(tmp_path, VDD, 1, {4.0: (6, 3), 3.2: (10, 12), 2.5: (15, 11)})
+    assert found == {2.5: 6.0, 3.2: 4.0, 4.0: 3.0}
+    measured = {group.name: group for group in seen if group.measured}
+    assert (measured["cal_2g5"].coarse, measured["cal_2g5"].fine) == (15, 11)
+    assert measured["cal_2g5"].period == pytest.approx(400e-12)
+    assert measured["cal_3g2"].period == pytest.approx(312e-12) and measured["cal_3g2"].coarse == 10
+    assert all(group.cal == 1 for group in seen)
+
+
+def test_cal_counts_need_all_three_rates(tmp_path):
+    with pytest.raises(ValueError):
+        arbiter.cal_counts_at(tmp_path, VDD, 1, {4.0: (6, 3), 2.5: (15, 11)})
