@@ -752,7 +752,7 @@ def line_fit(folder, level, vdd, full=True):
     readings = []
     for other in [None] + others:
         name = "fit_drift" if other is None else f"fit_drift_{other:+.0f}c".replace("+", "p").replace("-", "m")
-        hold = Hold(*relock, period=PERIOD_2G5, warm=SETTLE_CYCLES, edges=2)
+        hold = Hold(*relock, period=PERIOD_2G5, warm=SETTLE_CYCLES)
         found, _, _ = run_holds(folder, name, [hold], estimate, input_delay, 2 * lead_share, level,
                                 temperature=other)
         readings.append(found[relock])

@@ -141,17 +141,12 @@ def drifts(reference, others):
     return found
 
 
-def curve_codes(guess, spread=3, between=(8, 16, 24), top=FINE_UNITS):
-    """Fine codes of the lock code's curve: both ends, every code within `spread` of the guess and a few between.
-
-    Codes of `between` closer than `spread` to a measured code near the guess are left out, since the near
-    codes already hold the curve there.
-    """
+def curve_codes(guess, spread=3, top=FINE_UNITS):
+    """Fine codes of the lock code's curve: both ends and every code within `spread` of the guess."""
     if not 0 <= guess <= top:
         raise ValueError(f"fine guess {guess} lies outside 0 to {top}")
     near = {code for code in range(guess - spread, guess + spread + 1) if 0 <= code <= top}
-    extra = {code for code in between if min(abs(code - other) for other in near) >= spread}
-    return sorted(near | extra | {0, top})
+    return sorted(near | {0, top})
 
 
 def bracket(fine_delays, period):

@@ -656,14 +656,14 @@ def test_lock_curve_moves_a_wrong_fine_guess(fake_line, tmp_path):
     estimate = line.linear_estimate(150 * PS, 700 * PS)
     coarse, fine, curve, _ = line.lock_curve(tmp_path, 0.35, 6, lambda code: 20, estimate, 60 * PS, 0.15)
     assert (coarse, fine) == (6, 5)
-    assert [deck[1][:3] for deck in fake_line.decks] == [[(6, 0), (6, 8), (6, 17)], [(6, 0), (6, 2), (6, 3)]]
+    assert [deck[1][:3] for deck in fake_line.decks] == [[(6, 0), (6, 17), (6, 18)], [(6, 0), (6, 2), (6, 3)]]
 
 
 def test_lock_curve_holds_rising_fine_codes_then_the_next_coarse_code(fake_line, tmp_path):
     estimate = line.linear_estimate(150 * PS, 700 * PS)
     line.lock_curve(tmp_path, 0.35, 6, lambda code: 5, estimate, 60 * PS, 0.15)
     _, codes, _, holds = fake_line.decks[0]
-    assert codes == [(6, 0), (6, 2), (6, 3), (6, 4), (6, 5), (6, 6), (6, 7), (6, 8), (6, 16), (6, 24), (6, 32), (7, 0)]
+    assert codes == [(6, 0), (6, 2), (6, 3), (6, 4), (6, 5), (6, 6), (6, 7), (6, 8), (6, 32), (7, 0)]
     assert holds[0].warm == line.SETTLE_CYCLES and holds[-1].warm == 1
     assert all(hold.warm == 0 for hold in holds[1:-1])
 

@@ -164,10 +164,10 @@ def test_drifts_missing_or_zero_fail(reference, others):
         lock_code.drifts(reference, others)
 
 
-def test_curve_codes_hold_the_ends_the_guess_and_far_midpoints():
-    assert lock_code.curve_codes(20) == [0, 8, 17, 18, 19, 20, 21, 22, 23, 32]
-    assert lock_code.curve_codes(1) == [0, 1, 2, 3, 4, 8, 16, 24, 32]
-    assert lock_code.curve_codes(32) == [0, 8, 16, 24, 29, 30, 31, 32]
+def test_curve_codes_hold_the_ends_and_the_codes_near_the_guess():
+    assert lock_code.curve_codes(20) == [0, 17, 18, 19, 20, 21, 22, 23, 32]
+    assert lock_code.curve_codes(1) == [0, 1, 2, 3, 4, 32]
+    assert lock_code.curve_codes(32) == [0, 29, 30, 31, 32]
 
 
 def test_curve_codes_refuse_a_guess_beyond_full_scale():
