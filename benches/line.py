@@ -661,16 +661,20 @@ def probe_bits(folder, level, corner):
     return zero, bits, unit, input_delay, lead_share * (1 + 5 * MARGIN)
 
 
-def lock_curve(folder, level, coarse, guess, estimate, input_delay, lead_share, period=CLOCK_PERIOD, attempts=3):
+def lock_curve(folder, level, coarse, base, unit, estimate, input_delay, lead_share, period=CLOCK_PERIOD,
+               attempts=3):
     """Code of one period at 4.0 GHz and the fine curve of its coarse code, under a running clock.
 
     Each attempt holds the coarse code at rising fine codes (see lock_code.curve_codes), then the next coarse
-    code at fine 0, in one deck. guess(coarse) gives the first fine guess at a coarse code. An attempt moves the
-    coarse code where the search would not keep it, and moves the fine codes where the period falls outside
-    consecutive measured ones. Returns the coarse and fine code, the curve by fine code and the next code's
-    fine-0 delay (None at coarse 31).
+    code at fine 0, in one deck. base(coarse) and unit(coarse) give the guesses of a code's fine-0 delay and
+    fine unit that the first fine guess comes from. An attempt moves the coarse code where the search would not
+    keep it, and moves the fine codes where the period falls outside consecutive measured ones. A move of the
+    coarse code carries the difference between the guess and the reading nearest the new code into its fine
+    guess. Returns the coarse and fine code, the curve by fine code and the next code's fine-0 delay (None at
+    coarse 31).
     """
-    fine = guess(coarse)
+    offset = 0.0
+    fine = fine_guess(base(coarse), unit(coarse), period)
     for attempt in range(attempts):
         codes = lock_code.curve_codes(fine)
         holds = [Hold(coarse, codes[0], warm=SETTLE_CYCLES)] + [Hold(coarse, code) for code in codes[1:]]
@@ -682,11 +686,13 @@ def lock_curve(folder, level, coarse, guess, estimate, input_delay, lead_share, 
         if curve[0] > period:
             if coarse == 0:
                 raise ValueError(f"the line at code 0 ({curve[0] * 1e12:.1f} ps) is longer than the period")
+            offset = curve[0] - base(coarse)
             coarse -= 1
-            fine = guess(coarse)
+            fine = fine_guess(base(coarse) + offset, unit(coarse), period)
         elif above is not None and above <= period:
+            offset = above - base(coarse + 1)
             coarse += 1
-            fine = guess(coarse)
+            fine = fine_guess(base(coarse) + offset, unit(coarse), period)
         elif lock_code.bracket(curve, period) is None:
             fine = int(np.clip(lock_code.fine_for_period(curve, period), 0, FINE_UNITS))
         else:
@@ -715,18 +721,24 @@ def line_fit(folder, level, vdd, full=True):
         estimate = table_estimate(fine0, fine_full)
         coarse = lock_code.search_code(fine0, period)
 
-        def guess(code):
-            return fine_guess(fine0[code], (fine_full[code] - fine0[code]) / FINE_UNITS, period)
+        def base(code):
+            return fine0[code]
+
+        def unit(code):
+            return (fine_full[code] - fine0[code]) / FINE_UNITS
     else:
-        zero, bits, unit, input_delay, lead_share = probe_bits(folder, level, corner)
-        estimate = bit_estimate(zero, bits, unit)
+        zero, bits, unit_zero, input_delay, lead_share = probe_bits(folder, level, corner)
+        estimate = bit_estimate(zero, bits, unit_zero)
         coarse = lock_code.search_coarse(zero, bits, period)
 
-        def guess(code):
-            return fine_guess(lock_code.bit_code_delay(zero, bits, code), unit, period)
+        def base(code):
+            return lock_code.bit_code_delay(zero, bits, code)
+
+        def unit(code):
+            return unit_zero
 
     # Measure the lock code's fine curve
-    coarse, fine, curve, above = lock_curve(folder, level, coarse, guess, estimate, input_delay, lead_share)
+    coarse, fine, curve, above = lock_curve(folder, level, coarse, base, unit, estimate, input_delay, lead_share)
     codes = sorted(curve)
     pair = lock_code.bracket(curve, period)
     spice.log(f"lock code {coarse}/{fine}: fine curve " + " ".join(f"{code}:{curve[code] * 1e12:.2f}" for code in codes)

@@ -644,24 +644,39 @@ def test_line_fit_without_drift_fails(tmp_path, monkeypatch):
         line.line_fit(tmp_path, 0.35, 0.7)
 
 
+def fake_unit(code):
+    return 0.8 * PS * (1 + 0.01 * code)
+
+
 def test_lock_curve_moves_a_wrong_coarse_code(fake_line, tmp_path):
     estimate = line.linear_estimate(150 * PS, 700 * PS)
-    coarse, fine, curve, above = line.lock_curve(tmp_path, 0.35, 7, lambda code: 5, estimate, 60 * PS, 0.15)
+    coarse, fine, curve, above = line.lock_curve(tmp_path, 0.35, 7, lambda code: fake_delay(code, 0), fake_unit,
+                                                 estimate, 60 * PS, 0.15)
     assert (coarse, fine) == (6, 5)
     assert above == pytest.approx(fake_delay(7, 0))
+    assert curve[5] == pytest.approx(fake_delay(6, 5))
     assert len(fake_line.decks) == 2
+
+
+def test_lock_curve_carries_the_reading_into_the_next_guess(fake_line, tmp_path):
+    # The guesses read 4 ps short, which alone would put coarse 6's first fine guess at 9
+    estimate = line.linear_estimate(150 * PS, 700 * PS)
+    line.lock_curve(tmp_path, 0.35, 7, lambda code: fake_delay(code, 0) - 4 * PS, fake_unit, estimate, 60 * PS, 0.15)
+    assert [deck[1][0] for deck in fake_line.decks] == [(7, 0), (6, 0)]
+    assert (6, 5) in fake_line.decks[1][1] and (6, 9) not in fake_line.decks[1][1]
 
 
 def test_lock_curve_moves_a_wrong_fine_guess(fake_line, tmp_path):
     estimate = line.linear_estimate(150 * PS, 700 * PS)
-    coarse, fine, curve, _ = line.lock_curve(tmp_path, 0.35, 6, lambda code: 20, estimate, 60 * PS, 0.15)
+    coarse, fine, curve, _ = line.lock_curve(tmp_path, 0.35, 6, lambda code: fake_delay(code, 0) - 12.7 * PS,
+                                             fake_unit, estimate, 60 * PS, 0.15)
     assert (coarse, fine) == (6, 5)
     assert [deck[1][:3] for deck in fake_line.decks] == [[(6, 0), (6, 17), (6, 18)], [(6, 0), (6, 2), (6, 3)]]
 
 
 def test_lock_curve_holds_rising_fine_codes_then_the_next_coarse_code(fake_line, tmp_path):
     estimate = line.linear_estimate(150 * PS, 700 * PS)
-    line.lock_curve(tmp_path, 0.35, 6, lambda code: 5, estimate, 60 * PS, 0.15)
+    line.lock_curve(tmp_path, 0.35, 6, lambda code: fake_delay(code, 0), fake_unit, estimate, 60 * PS, 0.15)
     _, codes, _, holds = fake_line.decks[0]
     assert codes == [(6, 0), (6, 2), (6, 3), (6, 4), (6, 5), (6, 6), (6, 7), (6, 8), (6, 32), (7, 0)]
     assert holds[0].warm == line.SETTLE_CYCLES and holds[-1].warm == 1
@@ -674,7 +689,7 @@ def test_lock_curve_line_too_long_at_code_0_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     estimate = line.linear_estimate(260 * PS, 800 * PS)
     with pytest.raises(ValueError):
-        line.lock_curve(tmp_path, 0.35, 0, lambda code: 0, estimate, 60 * PS, 0.15)
+        line.lock_curve(tmp_path, 0.35, 0, lambda code: 250 * PS, fake_unit, estimate, 60 * PS, 0.15)
 
 
 def test_fine_guess_on_a_straight_range():
