@@ -50,6 +50,11 @@ THRESHOLD_LEADS = (-12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 
 FINE_SPAN_UNITS = 2.0
 GRID_ROUNDING = 0.025
 
+# Beyond them and up to MIDDLE_SPAN_PS from the zero point, where the count nears saturation, leads lie
+# MIDDLE_STEP_PS apart
+MIDDLE_SPAN_PS = 3.0
+MIDDLE_STEP_PS = 0.5
+
 # Tap4 leads in ps of the bench's own sweep, which with its settling cycles spans two samples
 SWEEP_LEADS = (-9, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 9)
 SWEEP_SETTLE = 3
@@ -614,11 +619,11 @@ def cycle_reads(vectors, groups, starts, owners, vdd):
 
 
 def threshold_leads(unit_ps, center=0.0, coarse=THRESHOLD_LEADS, span_units=FINE_SPAN_UNITS):
-    """Tap4 leads in ps of a threshold sweep: a grid of at most a quarter unit within span_units of center,
-    and the coarse leads outside it.
+    """Tap4 leads in ps of a threshold sweep, and the fine step and fine region.
 
-    The fine step is a quarter unit rounded down to GRID_ROUNDING, and every lead is rounded to a
-    femtosecond.
+    Leads within span_units of center lie at most a quarter unit apart, on a step rounded down to
+    GRID_ROUNDING. Beyond them the leads lie MIDDLE_STEP_PS apart up to MIDDLE_SPAN_PS from center, then
+    on the coarse leads. Every lead is rounded to a femtosecond.
     """
     if not unit_ps > 0 or not np.isfinite(center):
         raise ValueError("a threshold grid needs a positive fine unit and a finite centre")
@@ -626,9 +631,14 @@ def threshold_leads(unit_ps, center=0.0, coarse=THRESHOLD_LEADS, span_units=FINE
     if not step > 0:
         raise ValueError(f"a fine unit of {unit_ps:g} ps is below the finest grid")
     count = int(np.ceil(span_units * unit_ps / step - 1e-9))
+    edge = count * step
     fine = {round(float(center + number * step), 3) for number in range(-count, count + 1)}
-    outside = {float(lead) for lead in coarse if abs(lead - center) > count * step + step / 2}
-    return tuple(sorted(fine | outside)), float(step), (float(center - count * step), float(center + count * step))
+    middle = {round(float(center + number * MIDDLE_STEP_PS), 3)
+              for number in range(-int(MIDDLE_SPAN_PS / MIDDLE_STEP_PS), int(MIDDLE_SPAN_PS / MIDDLE_STEP_PS) + 1)}
+    middle = {lead for lead in middle if abs(lead - center) > edge + step / 2}
+    reach = max(edge, MIDDLE_SPAN_PS)
+    outside = {float(lead) for lead in coarse if abs(lead - center) > reach + MIDDLE_STEP_PS / 2}
+    return tuple(sorted(fine | middle | outside)), float(step), (float(center - edge), float(center + edge))
 
 
 def thresholds_at(folder, vdd, wire_scale, coarse, fine, unit_ps):

@@ -706,6 +706,14 @@ def test_threshold_grid_is_never_coarser_than_a_quarter_unit(unit, step):
     assert np.all(np.diff(leads) > 0)
 
 
+def test_threshold_leads_half_a_picosecond_apart_up_to_3_ps():
+    leads, _, (low, high) = arbiter.threshold_leads(0.4, center=0.2)
+    middle = [lead for lead in leads if high < lead <= 3.2 + 1e-9]
+    assert middle == pytest.approx([1.2, 1.7, 2.2, 2.7, 3.2])
+    assert [lead for lead in leads if lead > 3.2 + 1e-9] == [4.0, 5.0, 6.0, 7.0, 9.0, 12.0]
+    assert [lead for lead in leads if -2.8 - 1e-9 <= lead < low] == pytest.approx([-2.8, -2.3, -1.8, -1.3, -0.8])
+
+
 def test_threshold_leads_refuse_a_garbled_unit():
     for unit in (0.0, -1.0, 0.05, float("nan")):
         with pytest.raises(ValueError):
