@@ -662,21 +662,22 @@ def probe_bits(folder, level, corner):
 
 
 def lock_curve(folder, level, coarse, base, unit, estimate, input_delay, lead_share, period=CLOCK_PERIOD,
-               attempts=3):
+               attempts=3, spread=3):
     """Code of one period at 4.0 GHz and the fine curve of its coarse code, under a running clock.
 
-    Each attempt holds the coarse code at rising fine codes (see lock_code.curve_codes), then the next coarse
-    code at fine 0, in one deck. base(coarse) and unit(coarse) give the guesses of a code's fine-0 delay and
-    fine unit that the first fine guess comes from. An attempt moves the coarse code where the search would not
-    keep it, and moves the fine codes where the period falls outside consecutive measured ones. A move of the
-    coarse code carries the difference between the guess and the reading nearest the new code into its fine
-    guess. Returns the coarse and fine code, the curve by fine code and the next code's fine-0 delay (None at
-    coarse 31).
+    Each attempt holds the coarse code at fine 0, every code within `spread` of the fine guess and full fine,
+    then the next coarse code at fine 0, in one deck. base(coarse) and unit(coarse) give the guesses of a code's
+    fine-0 delay and fine unit that the first fine guess comes from. An attempt moves the coarse code where the
+    search would not keep it, and moves the fine codes where the period falls outside consecutive measured ones,
+    then to within 2 codes of the measured curve's guess. A move of the coarse code carries the difference
+    between the guess and the reading nearest the new code into its fine guess. Returns the coarse and fine
+    code, the curve by fine code and the next code's fine-0 delay (None at coarse 31).
     """
     offset = 0.0
     fine = fine_guess(base(coarse), unit(coarse), period)
+    near = spread
     for attempt in range(attempts):
-        codes = lock_code.curve_codes(fine)
+        codes = lock_code.curve_codes(fine, near)
         holds = [Hold(coarse, codes[0], warm=SETTLE_CYCLES)] + [Hold(coarse, code) for code in codes[1:]]
         if coarse < COARSE_CODES - 1:
             holds.append(Hold(coarse + 1, 0, warm=1))
@@ -688,13 +689,14 @@ def lock_curve(folder, level, coarse, base, unit, estimate, input_delay, lead_sh
                 raise ValueError(f"the line at code 0 ({curve[0] * 1e12:.1f} ps) is longer than the period")
             offset = curve[0] - base(coarse)
             coarse -= 1
-            fine = fine_guess(base(coarse) + offset, unit(coarse), period)
+            fine, near = fine_guess(base(coarse) + offset, unit(coarse), period), spread
         elif above is not None and above <= period:
             offset = above - base(coarse + 1)
             coarse += 1
-            fine = fine_guess(base(coarse) + offset, unit(coarse), period)
+            fine, near = fine_guess(base(coarse) + offset, unit(coarse), period), spread
         elif lock_code.bracket(curve, period) is None:
             fine = int(np.clip(lock_code.fine_for_period(curve, period), 0, FINE_UNITS))
+            near = min(spread, 2)
         else:
             return coarse, lock_code.fine_for_period(curve, period), curve, above
         spice.log(f"attempt {attempt}: one period lies outside the measured codes, next at {coarse}/{fine}")
@@ -738,7 +740,8 @@ def line_fit(folder, level, vdd, full=True):
             return unit_zero
 
     # Measure the lock code's fine curve
-    coarse, fine, curve, above = lock_curve(folder, level, coarse, base, unit, estimate, input_delay, lead_share)
+    coarse, fine, curve, above = lock_curve(folder, level, coarse, base, unit, estimate, input_delay, lead_share,
+                                            spread=3 if full else 2)
     codes = sorted(curve)
     pair = lock_code.bracket(curve, period)
     spice.log(f"lock code {coarse}/{fine}: fine curve " + " ".join(f"{code}:{curve[code] * 1e12:.2f}" for code in codes)

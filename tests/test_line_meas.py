@@ -633,6 +633,7 @@ def test_line_fit_local_returns_the_lock_code_alone(fake_line, tmp_path):
     assert set(fit) == {"lock_coarse", "lock_fine", "fine_codes", "fine_ps"}
     assert (fit["lock_coarse"], fit["lock_fine"]) == (6, 5)
     assert [deck[0] for deck in fake_line.decks] == ["fit_probe", "fit_lock0"]
+    assert fit["fine_codes"] == [0, 3, 4, 5, 6, 7, 32]
 
 
 def test_line_fit_without_drift_fails(tmp_path, monkeypatch):
@@ -671,7 +672,7 @@ def test_lock_curve_moves_a_wrong_fine_guess(fake_line, tmp_path):
     coarse, fine, curve, _ = line.lock_curve(tmp_path, 0.35, 6, lambda code: fake_delay(code, 0) - 12.7 * PS,
                                              fake_unit, estimate, 60 * PS, 0.15)
     assert (coarse, fine) == (6, 5)
-    assert [deck[1][:3] for deck in fake_line.decks] == [[(6, 0), (6, 17), (6, 18)], [(6, 0), (6, 2), (6, 3)]]
+    assert [deck[1][:3] for deck in fake_line.decks] == [[(6, 0), (6, 17), (6, 18)], [(6, 0), (6, 3), (6, 4)]]
 
 
 def test_lock_curve_holds_rising_fine_codes_then_the_next_coarse_code(fake_line, tmp_path):
