@@ -316,6 +316,9 @@ JUDGED_NAMES = ["ph0", "ph90", "ph180", "ph270", "tap4"]
 SETTLE_CYCLES = 6
 MIN_CYCLES = 12
 
+# Largest fine step of the lock code's curve that needs no settling cycles
+JUMP_UNITS = 2
+
 
 class Hold:
     """A code held under a running clock, with `warm` unmeasured cycles before `edges` measured ones.
@@ -678,7 +681,12 @@ def lock_curve(folder, level, coarse, base, unit, estimate, input_delay, lead_sh
     near = spread
     for attempt in range(attempts):
         codes = lock_code.curve_codes(fine, near)
-        holds = [Hold(coarse, codes[0], warm=SETTLE_CYCLES)] + [Hold(coarse, code) for code in codes[1:]]
+
+        # Give the jump from fine 0 to the codes near one period settling cycles, because the first reading after
+        # it read 0.6 ps short at ss and the next ones recovered over about 12 cycles
+        holds = [Hold(coarse, codes[0], warm=SETTLE_CYCLES)]
+        holds += [Hold(coarse, code, warm=SETTLE_CYCLES if previous == 0 and code > JUMP_UNITS else 0)
+                  for previous, code in zip(codes, codes[1:])]
         if coarse < COARSE_CODES - 1:
             holds.append(Hold(coarse + 1, 0, warm=1))
         found, _, _ = run_holds(folder, f"fit_lock{attempt}", holds, estimate, input_delay, lead_share, level)

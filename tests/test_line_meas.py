@@ -684,6 +684,16 @@ def test_lock_curve_holds_rising_fine_codes_then_the_next_coarse_code(fake_line,
     assert all(hold.warm == 0 for hold in holds[1:-1])
 
 
+def test_lock_curve_settles_after_the_jump_from_fine_0(fake_line, tmp_path):
+    estimate = line.linear_estimate(150 * PS, 700 * PS)
+    line.lock_curve(tmp_path, 0.35, 6, lambda code: fake_delay(code, 0) - 12.7 * PS, fake_unit, estimate, 60 * PS,
+                    0.15)
+    _, codes, _, holds = fake_line.decks[0]
+    assert codes[:3] == [(6, 0), (6, 17), (6, 18)]
+    assert [hold.warm for hold in holds[:3]] == [line.SETTLE_CYCLES, line.SETTLE_CYCLES, 0]
+    assert all(hold.warm == 0 for hold in holds[2:-1])
+
+
 def test_lock_curve_line_too_long_at_code_0_fails(tmp_path, monkeypatch):
     fake = FakeLine(delay=lambda coarse, fine, temperature: 260 * PS + 16 * PS * coarse + 0.8 * PS * fine)
     monkeypatch.setattr(line, "run_holds", fake.run_holds)
