@@ -59,4 +59,30 @@ Within two fine units of the zero point the leads lie a quarter of the lock code
      - 5 at +1.78 ps (1 ps grid), 1 within the fine region
      - 286 s, against 132 s
 
-The five ff thresholds near +1.78 ps lie where the count nears saturation, outside two units of the zero point, so the 0.5 ps band up to 3 ps was added after these runs. The deck costs about 100 to 150 s more CPU at every corner, because it runs one 4.0 GHz cycle a lead.
+The five ff thresholds near +1.78 ps lie where the count nears saturation, outside two units of the zero point, so the 0.5 ps band up to 3 ps was added after these runs.
+
+.. list-table:: With the 0.5 ps band, development runs meas_fit_tt_full, meas_fit_ss_full and meas_fit_ff_full on commit 76a287e (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Leads
+     - Largest group on one value
+     - ngspice CPU
+   * - tt
+     - 0.225 ps
+     - 35
+     - 2
+     - 239 s
+   * - ss
+     - 0.425 ps (fine unit 1.79 ps)
+     - 29
+     - 2
+     - 174 s
+   * - ff
+     - 0.1 ps
+     - 41
+     - 3 at +2.03 ps (0.5 ps band)
+     - 255 s
+
+The deck runs one 4.0 GHz cycle a lead, so it costs about 20 to 120 s more CPU than the 1 ps grid, depending on the corner's unit and the machine's load.
