@@ -66,11 +66,11 @@ The sweep is the bench's longest deck, so a fit with the table costs several tim
      - 14.7 ns, 181 s
    * - ss
      - 16.5 ns, 142 s
-     - 98.1 ns, 841 s
+     - 97.9 ns, 841 s
      - 18.4 ns, 202 s
    * - ff
      - 23.7 ns, 261 s
-     - 57.5 ns, 590 s
+     - 57.8 ns, 590 s
      - 24.6 ns, 271 s
 
-At ss and ff the lock code alone still takes 4.1 and 3.1 ns more than the decks it replaces. At ff the probe's bit weights put the first fine guess 5 units high, so a second lock deck runs, as the old code decks did.
+The settling cycles after the jump from fine 0 came after the runs with the table, and add 1.5 ns to each lock deck whose codes near one period start above fine 2. At ss and ff the lock code alone still takes 4.1 and 3.1 ns more than the decks it replaces. At ff the probe's bit weights put the first fine guess 5 units high, so a second lock deck runs, as the old code decks did.
