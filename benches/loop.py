@@ -2,7 +2,6 @@
 """Model bench and closed loop on transistors"""
 
 import dataclasses
-import inspect
 import os
 import sys
 from dataclasses import replace
@@ -81,46 +80,17 @@ def measure(folder, vdd, wire_scale, full):
 
 def line_figures(folder, vdd, full):
     """The line bench's figures for the fit, in ps."""
-    if "full" in inspect.signature(line_bench.line_fit).parameters:
-        return line_bench.line_fit(folder, vdd / 2, vdd, full=full)
-
-    # Rebuild the table from the bit weights of a line bench that measures the lock code alone
-    line = line_bench.line_fit(folder, vdd / 2, vdd)
-    coarse, fine, unit = line["lock_coarse"], line["lock_fine"], line["fine_unit_ps"]
-    codes = sorted({0, fine, fine + 1 if fine < lock_code.FINE_UNITS else fine - 1, lock_code.FINE_UNITS})
-    line["fine_codes"] = codes
-    line["fine_ps"] = [line["delay_lock_ps"] + code * unit for code in codes]
-    line["coarse_ps"] = [line["delay_lock_ps"] + sum(((code >> bit & 1) - (coarse >> bit & 1)) * weight
-                                                     for bit, weight in enumerate(line["bit_ps"]))
-                         for code in range(model.COARSE_TOP + 1)]
-    line["fine_range_ps"] = [unit * lock_code.FINE_UNITS] * (model.COARSE_TOP + 1)
-    spice.log("the line bench measures no table: coarse codes from the bit weights, and the drift at 4.0 GHz"
-              " scaled to 400 ps, mirrored where the other temperature was not held")
-    table = model.Fit(corner="tt", kind="full", lock_coarse=coarse, lock_fine=fine, fine_codes=tuple(codes),
-                      fine_ps=tuple(line["fine_ps"]), thresholds_ps=(0.0,) * model.ARBITERS, cal_count=8.0,
-                      coarse_ps=tuple(line["coarse_ps"]), fine_range_ps=tuple(line["fine_range_ps"]))
-    line["relock_coarse"], line["relock_fine"] = model.period_code(table, 1000.0 / model.RELOCK_RATE_GHZ)
-    temperature = float(os.environ["SIGNOFF_TEMP"])
-    drift = line["drift_ps"] * 1000.0 / model.RELOCK_RATE_GHZ / model.line_delay(table, coarse, fine)
-    line["drift_temps_c"] = [value for value in (temperature - 40.0, temperature + 40.0) if -40.0 <= value <= 125.0]
-    line["drift_ps"] = [drift if (value - temperature) * (line["drift_temp_c"] - temperature) > 0 else -drift
-                        for value in line["drift_temps_c"]]
-    return line
+    return line_bench.line_fit(folder, vdd / 2, vdd, full=full)
 
 
 def detector_figures(folder, vdd, wire_scale, coarse, fine, unit):
-    """Thresholds and zero count at the lock code, on a grid set by the local unit where the bench takes one."""
-    if "unit_ps" in inspect.signature(arbiter_bench.thresholds_at).parameters:
-        return arbiter_bench.thresholds_at(folder, vdd, wire_scale, coarse, fine, unit_ps=unit)
-    return arbiter_bench.thresholds_at(folder, vdd, wire_scale, coarse, fine)
+    """Thresholds and zero count at the lock code, on a grid set by the local unit."""
+    return arbiter_bench.thresholds_at(folder, vdd, wire_scale, coarse, fine, unit_ps=unit)
 
 
 def calibration_counts(folder, vdd, wire_scale, codes, zero):
     """Zero-point counts at each rate's code of one period."""
-    if hasattr(arbiter_bench, "cal_counts_at"):
-        return arbiter_bench.cal_counts_at(folder, vdd, wire_scale, codes)
-    spice.log("the arbiter bench measures no count by rate: the 4.0 GHz count serves every rate")
-    return {rate: zero for rate in codes}
+    return arbiter_bench.cal_counts_at(folder, vdd, wire_scale, codes)
 
 
 def model_figures(fit, folder):

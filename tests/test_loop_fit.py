@@ -103,20 +103,3 @@ def test_a_zero_drift_fails(benches, monkeypatch, tmp_path):
     monkeypatch.setattr(loop_bench.line_bench, "line_fit", flat)
     with pytest.raises(ValueError):
         loop_bench.measure(tmp_path, 0.7, "1", full=True)
-
-
-def test_a_line_bench_without_a_table_gives_one_from_its_bits(benches, monkeypatch, tmp_path):
-    def bits(folder, level, vdd):
-        return {"lock_coarse": 5, "lock_fine": 12, "delay_lock_ps": 240.0, "bit_ps": [10.0, 20.0, 40.0, 80.0, 160.0],
-                "fine_unit_ps": 0.8, "delay_min_ps": 190.0, "delay_max_ps": 525.6, "drift_ps": 5.0,
-                "drift_temp_c": 65.0}
-
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    monkeypatch.setattr(loop_bench.line_bench, "line_fit", bits)
-    fit, _, _ = loop_bench.measure(tmp_path, 0.7, "1", full=True)
-    assert model.line_delay(fit, 0, 0) == pytest.approx(190.0)
-    assert model.line_delay(fit, 31, 32) == pytest.approx(525.6)
-    assert (fit.relock_coarse, fit.relock_fine) in ((20, 12), (20, 13))
-    # 5 ps at 249.6 ps scaled to 400 ps, warming as measured and cooling mirrored
-    assert fit.drift_temps_c == (-15.0, 65.0)
-    assert fit.drift_ps == pytest.approx((-8.0128, 8.0128), abs=1e-3)
