@@ -140,13 +140,13 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - M2
      - The calibration count was measured at the 4.0 GHz lock code alone, while calibration runs at each rate's own lock code. At ss it read 12, 13 at the slow-cold crossing, and 15 at coarse 31, so the 2.5 GHz calibration had never run on transistors.
      - high
-     - The arbiter bench measures the calibration count at the lock codes of 2.5, 3.2 and 4.0 GHz, each at its own period, and prints the count farthest from 8 as zero_count. The model still takes one calibration count for every rate.
-     - Arbiter bench zero_count and each rate's count at every corner and at the crossings. The model's count by rate is open in the pending list (cal_count_by_rate).
+     - The arbiter bench measures the calibration count at the lock codes of 2.5, 3.2 and 4.0 GHz, each at its own period, and prints the count farthest from 8 as zero_count. The model bench measures the same three counts and the detector model takes its count from the rate, interpolated in period. Because the count then showed the fixed seed failing its calibration at ff and 2.5 GHz (2 against 3 to 13), each arbiter now carries a designed offset from a load on one latch output, stepped as a ladder of 16 around zero, so that the count covers the skew between the two muxes (see the failure note on the zero-count ladder).
+     - Arbiter bench zero_count and each rate's count at every corner, the model bench's cold starts at every rate on its own counts, and the planted fault on the ladder's unit.
    * - M3
      - The controller handed over with a constant STEP of 20 units, while the coarse step was 17.0 to 20.2 units over corners and the binary carries differed more (at tt bit 2 was 9% short, so the 3 to 4 carry was 11.4 units). That handover moved the line about 7 ps the wrong way.
      - high
      - Coarse bits 0 to 3 carry 0.5 to 0.64 fF of plate a switch fin (fins 1, 2, 4 and 6), so their steps grow alike as the edges slow along the codes, and bit 4 takes 5 fins to hold the junction at code 0. Each plate is trimmed on the measured carries. The slew step of 4 units (row M11) keeps the ff relock inside its limit on this bank.
-     - Line bench carry_spread_units at every corner, against a project limit of 2 units. The controller's measured STEP is open in the pending list (controller_step).
+     - Line bench carry_spread_units at every corner, against a project limit of 2 units. The controller measures STEP after the search where the lock lies in two codes, and keeps its reset value of 21 units otherwise. The controller testbench's step-measurement cases, and the handover check of the line models in the logic and model benches (model.code_errors, a row with a maximum of 0).
    * - M4
      - The handover hit was taken at one light carry a corner (at tt 6 to 7, bit 0 alone), judged on tap0 to tap3, with no phase output saved, while tap4 was hit by 24.5 ps at ff.
      - high
@@ -175,20 +175,20 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - M9
      - Seven failing controller cases were listed as misses outside the pending list, and delay(0,0) of 250 to 252 ps gave no search failure.
      - high
-     - Every listed miss now stands in the pending list under its own key. The range failure at coarse 0 and fine 0 is not built yet.
-     - Controller testbench through the logic bench, and the pending list (logic_miss rows, range_failure).
+     - Every listed miss stands in the pending list under its own key. Two counts in a row below ZERO at coarse 0 and fine 0 end the search or tracking with a range failure in STATUS[4], with the line gated. A line past one period by more than the highest threshold reads 0 at coarse 0, as a line below the tap-leading band does, and no controller that reads only the count can refuse it, so that case is a listed miss.
+     - Controller testbench cases at 250.0, 251.0 and 252.0 ps on every corner's recorded fit and on a second threshold instance, and the model bench's range_failures_reported at every corner.
    * - M10
      - The sticky loss-of-lock flag was set after a clean lock in 15 of 48 cold starts, because the slews of the search and of wake counted as saturated updates.
      - medium
-     - Not built yet. Loss of lock is to be armed only after the first lock and cleared when read or on the next lock.
-     - Open in the pending list (loss_of_lock).
+     - Loss of lock is armed at the first lock of a start or a wake, and cleared by a STATUS read (the new read strobe reg_re), a STATUS write, the next lock or a new start. The window rule sets it too.
+     - Controller testbench loss-of-lock cases, and the clean cold-start and relock checks of every case.
    * - M11
      - The relock drift was measured once, at the 4.0 GHz lock code in one direction, and scaled to 2.5 GHz. ff relocked in 116.8 ns of 120, and 128 ns at the physical drift.
      - high
-     - The slew step is 4 units out of reset, which keeps S x unit under twice the detector's linear range at every corner (3.3, 5.5 and 1.9 ps at tt, ss and ff against 4.6, 10.6 and 3.6 ps). The drift measured at the 2.5 GHz lock code 40 C either side, a shorter blanking and 25% margin are not built yet.
-     - Model bench relock_ns at every corner, both signs of the measured drift. The rest is open in the pending list (relock_drift).
+     - The model bench holds the 2.5 GHz lock code under the 2.5 GHz clock at 40 C either side of the corner where that stays in range, and relocks from each signed drift (tt both ways, ss cooling, ff warming). The blanking after a wake is 2 updates, tracking runs at four times the gain until the first lock after a wake, and the slew step of 4 units doubles after four slews in a row, with the take-back undoing the step actually taken.
+     - Model bench relock_ns at every corner against the specification's 120 ns and the project row relock_margin at 90 ns, and the controller testbench's standby cases.
    * - M12
      - The controller testbench's corner cases ran on fits from a development run.
      - medium
-     - Not built yet. The fits are to be named as recorded fits of a named sign-off run and regenerated by their generator.
-     - Open in the pending list (recorded_fits).
+     - tests/cases/fit_*.txt are the recorded fits of a named sign-off run, written by `python3 -m pitch_skew.model cases` with the run in their header. The model bench runs the range-failure and relock cases on its own fit at every corner.
+     - The controller testbench on the recorded fits, and the model bench at every corner.

@@ -97,23 +97,26 @@ COSIM_UPDATE = re.compile(r"^ctrl_cosim: update (\d+) at (\d+) ps coarse (\d+) f
                           r" locked ([01])$")
 
 
-def step_starts(leads, counts, zero_lead, linear_range, least=0.35, most=0.65):
-    """Fine codes for a phase step of about half the detector's linear range, nearest to half first.
+def step_starts(leads, counts, zero_lead, low, high, least=0.35, most=0.65):
+    """Fine codes for a phase step of about half the detector's linear range on its side, nearest to half first.
 
-    `leads` and `counts` give the tap4 lead in ps and the count at each fine code. A code counts when its lead
-    lies `least` to `most` of the linear range from the zero point and its count is not saturated.
+    `leads` and `counts` give the tap4 lead in ps and the count at each fine code, and `low` and `high` the leads
+    at which the count leaves 0 and reaches 16. A code counts when its lead lies `least` to `most` of the way from
+    the zero point to the end of the linear range on its own side and its count is not saturated. The detector's
+    offset ladder centres the zero point, so half of the whole range from it would land on saturation.
     """
-    if not linear_range > 0 or not np.isfinite(zero_lead):
-        raise ValueError("the linear range must be positive and the zero point finite")
+    if not low < zero_lead < high or not np.isfinite(zero_lead):
+        raise ValueError(f"the zero point {zero_lead:g} ps must lie inside the linear range {low:g} to {high:g} ps")
     if set(leads) != set(counts) or not leads:
         raise ValueError("the leads and counts must cover the same fine codes")
     found = []
     for fine, lead in leads.items():
-        share = abs(lead - zero_lead) / linear_range
+        span = high - zero_lead if lead >= zero_lead else zero_lead - low
+        share = abs(lead - zero_lead) / span
         if least <= share <= most and 0 < counts[fine] < 16:
             found.append((abs(share - 0.5), fine))
     if not found:
-        raise ValueError(f"no fine code lies {least:g} to {most:g} of the linear range from the zero point")
+        raise ValueError(f"no fine code lies {least:g} to {most:g} of the way from the zero point to saturation")
     return [fine for _, fine in sorted(found)]
 
 
@@ -130,7 +133,7 @@ def phase_step_fine(fit, coarse, zero, period_ps, top=32):
     leads = {fine: period_ps - model.line_delay(fit, coarse, fine) for fine in range(top + 1)}
     counts = {fine: model.count_at(fit.thresholds_ps, lead) for fine, lead in leads.items()}
     low, high = model.linear_range(fit)
-    fine = step_starts(leads, counts, model.zero_lead(fit.thresholds_ps, zero), high - low)[0]
+    fine = step_starts(leads, counts, model.zero_lead(fit.thresholds_ps, zero), low, high)[0]
     return fine, leads[fine], counts[fine]
 
 

@@ -166,31 +166,39 @@ def test_update_means_needs_samples_in_every_interval():
 # Phase step
 
 def test_step_starts_take_the_code_nearest_half_the_range_first():
-    # Zero point at 0 ps, linear range 10 ps: codes 4 ps to 6 ps away qualify, 5 ps first
+    # Zero point at 0 ps, 10 ps to saturation either side: codes 4 ps to 6 ps away qualify, 5 ps first
     leads = {fine: 1.0 - fine for fine in range(12)}
     counts = {fine: 8 for fine in leads}
-    assert loop.step_starts(leads, counts, 0.0, 10.0) == [6, 5, 7]
+    assert loop.step_starts(leads, counts, 0.0, -10.0, 10.0) == [6, 5, 7]
+
+
+def test_step_starts_measure_each_side_from_the_zero_point():
+    # 2 ps to saturation below the zero point and 8 ps above it: -1 ps and +4 ps are both half way
+    leads = {fine: 5.0 - fine for fine in range(8)}
+    counts = {fine: 8 for fine in leads}
+    assert loop.step_starts(leads, counts, 0.0, -2.0, 8.0) == [1, 6, 0, 2]
+    assert loop.step_starts(leads, counts, 0.0, -8.0, 2.0) == [4]
 
 
 def test_step_starts_look_both_ways_and_pass_over_saturation():
     leads = {fine: 3.0 - fine for fine in range(10)}
     counts = {fine: 8 for fine in leads}
-    assert sorted(loop.step_starts(leads, counts, 0.0, 6.0)) == [0, 6]
+    assert sorted(loop.step_starts(leads, counts, 0.0, -6.0, 6.0)) == [0, 6]
     counts[0] = 16
-    assert loop.step_starts(leads, counts, 0.0, 6.0) == [6]
+    assert loop.step_starts(leads, counts, 0.0, -6.0, 6.0) == [6]
     counts[6] = 0
     with pytest.raises(ValueError):
-        loop.step_starts(leads, counts, 0.0, 6.0)
+        loop.step_starts(leads, counts, 0.0, -6.0, 6.0)
 
 
 def test_step_starts_need_a_usable_code():
     leads = {0: 0.1, 1: -0.1}
     with pytest.raises(ValueError):
-        loop.step_starts(leads, {0: 8, 1: 8}, 0.0, 10.0)
+        loop.step_starts(leads, {0: 8, 1: 8}, 0.0, -10.0, 10.0)
     with pytest.raises(ValueError):
-        loop.step_starts(leads, {0: 8}, 0.0, 10.0)
+        loop.step_starts(leads, {0: 8}, 0.0, -10.0, 10.0)
     with pytest.raises(ValueError):
-        loop.step_starts(leads, {0: 8, 1: 8}, 0.0, 0.0)
+        loop.step_starts(leads, {0: 8, 1: 8}, 0.0, 1.0, 10.0)
 
 
 # Integrator state
