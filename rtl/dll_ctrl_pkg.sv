@@ -26,7 +26,7 @@ package dll_ctrl_pkg;
   localparam logic [3:0] CTRL_RESET    = 4'h0;
   localparam logic [7:0] ZERO_RESET    = 8'h80;
   localparam logic [7:0] GAIN_RESET    = 8'h44;
-  localparam logic [7:0] LOCKWIN_RESET = 8'h6f;
+  localparam logic [7:0] LOCKWIN_RESET = 8'h3f;
   localparam logic [5:0] STEP_RESET    = 6'd21;
 
   // Sequencer timing in updates

@@ -311,6 +311,7 @@ module dll_ctrl_tb;
     model.in_use         = 1'b1;
     model.draw(seed);
     use_fit              = 1'b0;
+    have_last            = 1'b0;
     fit_period_ps        = period_ps;
     line.drift_ps        = 0.0;
     line.refresh();
@@ -323,7 +324,7 @@ module dll_ctrl_tb;
   // As the loop bench does, STEP is written with the line's carry into the start code.
   task automatic track_from(input int coarse_code, input int fine_code,
                             input logic [7:0] zero = 8'h80, input logic [7:0] gain = GAIN_RESET,
-                            input logic [7:0] lockwin = 8'h6f);
+                            input logic [7:0] lockwin = LOCKWIN_RESET);
     write_reg(ADDR_COARSE, 8'(coarse_code));
     write_reg(ADDR_FINE, 8'(fine_code));
     write_reg(ADDR_ZERO, zero);
@@ -413,6 +414,7 @@ module dll_ctrl_tb;
   task automatic use_corner(input string corner, output bit ok);
     load_fit(corner, ok);
     use_fit      = ok;
+    have_last    = 1'b0;
     model.in_use = !ok;
   endtask
 
@@ -438,7 +440,7 @@ module dll_ctrl_tb;
 
   task automatic case_registers();
     logic [7:0] data;
-    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h44, 8'h6f, 8'h15};
+    logic [7:0] expected [8] = '{8'h00, 8'h00, 8'h00, 8'h00, 8'h80, 8'h44, 8'h3f, 8'h15};
     begin_case("register reset values and writes");
     restart(250.0);
     for (int addr = 0; addr < 8; addr++) begin
@@ -973,7 +975,7 @@ module dll_ctrl_tb;
       start_fine -= carry_units(start_coarse + 1);
       start_coarse++;
     end
-    track_from(start_coarse, start_fine, 8'h80, GAIN_RESET, 8'h63);
+    track_from(start_coarse, start_fine, 8'h80, GAIN_RESET, {LOCKWIN_RESET[7:4], 4'h3});
     wait_state(ST_TRACK, 10, waited);
     $display("  start phase error %.2f ps", phase_error_ps());
     wait_lock(60, waited);
@@ -1443,6 +1445,7 @@ module dll_ctrl_tb;
     case_loss();
     case_window_outliers();
     foreach (corner_names[c]) case_gain_cycle(corner_names[c], 8'h21);
+    foreach (corner_names[c]) case_gain_cycle(corner_names[c], 8'h20);
     case_gain_cycle("tt", 8'h22);
     case_cal_fail(10.0);
     case_cal_fail(-10.0);

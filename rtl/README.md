@@ -31,7 +31,7 @@ Every output comes from a flop with an asynchronous reset, except `locked`, whic
 | 0x3 | FINE | [5:0] fine units, 0 to 32 | 0x00 |
 | 0x4 | ZERO | [7:0] zero point in counts, 4 fractional bits | 0x80 (8.0) |
 | 0x5 | GAIN | [2:0] shift, [7:4] slew step in fine units (0 counts as 1) | 0x44 (shift 4, slew 4) |
-| 0x6 | LOCKWIN | [3:0] updates to hold, less one, [7:4] window in counts | 0x6F (16 updates, 6 counts) |
+| 0x6 | LOCKWIN | [3:0] updates to hold, less one, [7:4] window in counts | 0x3F (16 updates, 3 counts) |
 | 0x7 | STEP | [5:0] coarse step in fine units, measured by the search | 0x15 (21) |
 
 A write to CTRL with enable set starts the sequence from the beginning, and a write with enable clear stops the loop and gates the line. STATUS is read-only. A write to it, a read of it with reg_re high, and the next lock each clear the loss-of-lock flag. Range failed is set when the search finds no code that holds one period, and when tracking at coarse 0 and fine 0 asks for a shorter line (see Range failure). COARSE and FINE hold the live codes and accept writes only while the controller is idle or in manual mode. A FINE write above 32 is stored as 32. ZERO, GAIN, LOCKWIN and STEP can be written at any time, and the search overwrites STEP when it measures the coarse step. The state field reads 0 idle, 1 fill, 2 calibrate, 3 search (the step measurement included), 4 track, 5 standby, 6 blank and 7 manual.
@@ -103,15 +103,15 @@ Note that the window rule sees only the count. A dither or cycle whose counts st
 
 ### Loop gain
 
-With the register's update of delay, the small-signal loop is fine[k] = fine[k-1] - g err[k-2], so L(z) = g z^-2 / (1 - z^-1). The gain per update is g = Kpd x Kfine x 2^-shift, where Kpd is the detector gain at the zero point in counts per ps and Kfine the fine unit in ps. The table gives the -3 dB bandwidth of L/(1+L) at 500 MHz updates (4.0 GHz input). Kpd, Kfine, the counts per unit, g and the bandwidth at shift 5 come from the development runs of the model bench on the circuits of commit 4ca62ff (schematic), and `pitch_skew.model` gives the same figures from the fits in tests/cases. The bandwidth at shift 4 is the same closed loop at twice the gain, computed with `pitch_skew.model.loop_bandwidth`, and no bench prints it.
+With the register's update of delay, the small-signal loop is fine[k] = fine[k-1] - g err[k-2], so L(z) = g z^-2 / (1 - z^-1). The gain per update is g = Kpd x Kfine x 2^-shift, where Kpd is the detector gain at the zero point in counts per ps and Kfine the fine unit in ps. The table gives the -3 dB bandwidth of L/(1+L) at 500 MHz updates (4.0 GHz input). `pitch_skew.model` gives the same figures from the fits in tests/cases.
 
-| Corner | Kpd | Kfine | Counts per unit | g at shift 5 | Bandwidth at shift 5 | Bandwidth at shift 4 |
-|---|---|---|---|---|---|---|
-| tt | 3.5 counts/ps | 1.01 ps | 3.55 | 0.111 | 10.8 MHz | 29.4 MHz |
-| ss | 1.5 counts/ps | 1.43 ps | 2.14 | 0.067 | 6.0 MHz | 13.8 MHz |
-| ff | 4.5 counts/ps | 0.52 ps | 2.32 | 0.073 | 6.5 MHz | 15.3 MHz |
+| Corner | Kpd | Kfine | Counts per unit | g at shift 4 | Bandwidth at shift 4 |
+|---|---|---|---|---|---|
+| tt | 1.75 counts/ps | 0.92 ps | 1.61 | 0.101 | 9.58 MHz |
+| ss | 1.0 counts/ps | 1.48 ps | 1.48 | 0.093 | 8.66 MHz |
+| ff | 2.5 counts/ps | 0.573 ps | 1.43 | 0.090 | 8.33 MHz |
 
-The reset value of shift 5 was chosen when the sign-off run of commit c2e7f2e (schematic) put shift 4 at 50 and 79 MHz at tt and ss. On the present figures shift 4 gives 29.4 MHz at tt, just under the specification's 30 MHz, and shift 5 keeps every corner under 11 MHz. At ss and ff the gain per update at shift 5 lies below the range of 0.1 to 0.35 that the design review sets for it (row R7), so that range is not met there.
+The figures come from the model bench of commit 6d9f35c, run through `signoff sim` at each corner on the schematic, whose fits are the corners in tests/cases. The detector's offset ladder spreads the sixteen thresholds over about 8 to 15 ps, so one fine unit moves the count by only 1.4 to 1.6, and GAIN resets to shift 4. Shift 3 would put the bandwidth near the specification's 30 MHz, and shift 5 halves the gain to about 0.05 a update, which slows the cold lock at ff towards its 1 us limit. The lock window of 3 counts is about 2 fine units at every corner. With the 6 counts used before the ladder, lock was declared up to 4 units from the settled code.
 
 A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill takes 4, the search 4 a code (at most 128, plus 4 for the probe and 4 for the full-fine test), the step measurement at most 46, calibration 36, the discarded count 1 and the lock window 16, so fine acquisition has at least 73 updates left. After a measurement it starts within a unit or two of the lock code.
 
