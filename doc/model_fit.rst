@@ -129,4 +129,4 @@ The model bench runs, on the fit that it has just measured:
 Test fits
 ---------
 
-``tests/cases/fit_tt.txt``, ``fit_ss.txt`` and ``fit_ff.txt`` are the controller testbench's corners. ``python3 -m pitch_skew.model cases RUN_FOLDERS --run "the sign-off run of commit X"`` copies the fits of a run's model bench into them, with a header that names the run. The fits in place now are interim ones, written by ``tests/cases/interim_fits.py`` from the line, arbiter and model benches of the sign-off run of commit 264969c, whose header says how each key was built. ``tests/cases/fit_bad_carry.txt`` is a deliberate bad fit whose coarse 15 to 16 step shortens the line by 52 ps, on which the model bench must fail.
+``tests/cases/fit_tt.txt``, ``fit_ss.txt`` and ``fit_ff.txt`` are the controller testbench's corners. ``python3 -m pitch_skew.model cases RUN_FOLDERS --run "the sign-off run of commit X"`` copies the fits of a run's model bench into them, with a header that names the run. The fits in place now come from the model bench of commit 6d9f35c, run through ``signoff sim`` at each corner, and their header names that run. ``tests/cases/interim_fits.py`` wrote the fits used before the model bench measured its own table, from the line, arbiter and model benches of the sign-off run of commit 264969c, and it still writes the deliberate bad fit from the tt fit of that run. ``tests/cases/fit_bad_carry.txt`` is a deliberate bad fit whose coarse 15 to 16 step shortens the line by 52 ps, on which the model bench must fail.
