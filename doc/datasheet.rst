@@ -90,7 +90,7 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
+Every figure comes from the sign-off run of commit c3a7c19: the line, arbiter, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
 
 .. list-table::
    :header-rows: 1
@@ -101,13 +101,13 @@ Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, m
      - tt
      - ss
      - ff
-   * - Line delay at coarse 0, fine 0, running 4.0 GHz clock
+   * - Line delay at coarse 0, fine 0, running 4.0 GHz clock (range_low)
      - schematic
      - at most 250 ps
      - 154.3 ps
      - 228.7 ps
      - 104.7 ps
-   * - Line delay at coarse 31, fine 32
+   * - Line delay at coarse 31, fine 32 (range_high)
      - schematic
      - at least 400 ps
      - 686.1 ps
@@ -125,7 +125,7 @@ Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, m
      - 1
      - 1
      - 1
-   * - Worst carry against the mean coarse step, in each code's fine unit
+   * - Worst carry against the mean coarse step (carry_spread)
      - schematic
      - at most 2 units (project)
      - 1.22
@@ -133,29 +133,17 @@ Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, m
      - 1.37
    * - Fine unit, mean over the range
      - schematic
-     -
+     - at most 1 ps (plan)
      - 0.79 ps
      - 1.29 ps
      - 0.47 ps
-   * - Fine unit at the lock code
-     - schematic
-     -
-     - 0.90 ps
-     - 1.44 ps
-     - 0.51 ps
    * - Coarse step in mean fine units
      - schematic
      -
      - 20.9
      - 20.6
      - 21.3
-   * - Segment spacing drift over four fine codes
-     - schematic
-     -
-     - 0.07 ps
-     - 0.12 ps
-     - 0.05 ps
-   * - Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, on ph0 to ph270 and tap4
+   * - Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, ph0 to ph270 and tap4
      - schematic
      - at most 2.5 ps (project)
      - 61.4 ps
@@ -164,94 +152,88 @@ Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, m
    * - Sampling margin, 2.5 and 4.0 GHz
      - schematic
      - at least 10 ps
-     - 39.4 ps
-     - 45.9 ps
-     - 11.3 ps
+     - 37.6 ps
+     - 46.0 ps
+     - 26.0 ps
    * - smp_en separation from the gate latch clock
      - schematic
      - at least 10 ps (project)
-     - 23.4 ps
-     - 34.9 ps
+     - 23.3 ps
+     - 34.8 ps
      - 17.2 ps
-   * - Zero-point count of the fixed seed (anchor, 4217) at 4.0, 3.2 and 2.5 GHz
+   * - Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz
      - schematic
      - 3 to 13
-     - 3, 3, 3
-     - 6, 4, 3
-     - 3, 3, 2
-   * - Detector gain at the zero point
-     - schematic
-     -
-     - 3.5 counts/ps
-     - 2.75 counts/ps
-     - 3.25 counts/ps
-   * - Threshold spread, one sigma
-     - schematic
-     -
-     - 1.48 ps
-     - 2.31 ps
-     - 0.98 ps
-   * - Detector path offset of the fixed seed
-     - schematic
-     -
-     - +0.06 ps
-     - +0.09 ps
-     - +0.08 ps
-   * - Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds
+     - 6, 6, 6
+     - 6, 6, 6
+     - 6, 6, 6
+   * - Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset)
      - schematic
      - at most 0.5 ps (project)
      - 0.36 ps
      - 0.45 ps
      - 0.25 ps
+   * - Detector gain at the zero point
+     - schematic
+     -
+     - 1.75 counts/ps
+     - 0.75 counts/ps
+     - 2.5 counts/ps
    * - Count change of one fine unit at the lock code
      - model fit
      - at most 5 (project)
-     - 3.14
-     - 3.95
-     - 1.65
-   * - Loop gain per update (shift 5)
-     - model fit
-     -
-     - 0.098
-     - 0.123
-     - 0.052
-   * - Loop bandwidth, 500 MHz updates
-     - model
-     - at most 30 MHz
-     - 9.3 MHz
-     - 12.4 MHz
-     - 4.5 MHz
+     - 1.61
+     - 1.48
+     - 1.43
    * - Cold lock with calibration, 2.5 GHz
      - model
      - at most 1000 ns
+     - 555.2 ns
      - 440.0 ns
-     - 305.6 ns
-     - 644.8 ns
+     - 667.2 ns
    * - Cold lock with calibration, 4.0 GHz
      - model
      - at most 1000 ns
-     - 197 ns
-     - 143 ns
-     - 263 ns
-   * - Drift at the lock code 40 C away, at 2.5 GHz
+     - 275 ns
+     - 161 ns
+     - 277 ns
+   * - Relock from standby after the 40 C drift measured at the 2.5 GHz lock code, each allowed sign
+     - model
+     - at most 120 ns, 90 ns (project)
+     - 62.4 ns
+     - 40.0 ns
+     - 72.0 ns
+   * - Drift of the 2.5 GHz lock code 40 C away (tt both ways, ss cooling, ff warming)
      - schematic
      -
-     - +11.4 ps
-     - -5.6 ps
-     - +17.8 ps
-   * - Relock from standby after that drift, either sign, 2.5 GHz
+     - -14.8 and +11.4 ps
+     - -5.2 ps
+     - +17.7 ps
+   * - Loop bandwidth at shift 4, 500 MHz updates
      - model
-     - at most 120 ns
-     - 100.8 ns
-     - 52.8 ns
-     - 110.4 ns
-   * - Cold starts failing at one period, 2.5 to 4.0 GHz by 0.1 GHz
+     - at most 30 MHz
+     - 9.6 MHz
+     - 8.7 MHz
+     - 8.3 MHz
+   * - Cold starts failing to lock at one period, 2.5 to 4.0 GHz in 0.1 GHz steps
      - model
      - 0 (project)
      - 0
      - 0
      - 0
-   * - Closed loop locked at 4.0 GHz
+   * - Bad codes and handovers more than 2 units off in the model's runs (code_errors)
+     - model
+     - 0 (project)
+     - 0
+     - 0
+     - 0
+   * - Starts with delay(0,0) at 251 and 252 ps that report a range failure
+     - model
+     - reported
+     - 2 of 2
+     - 2 of 2
+     - 2 of 2
+   * - Closed loop locked at 4.0 GHz, DLL on its supply network
      - schematic
      - 1
      - 1
@@ -260,31 +242,31 @@ Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, m
    * - Static phase error of tap4 after calibration
      - schematic
      - at most 3 ps
-     - 0.14 ps
-     - 0.02 ps
-     - 0.16 ps
+     - 0.01 ps
+     - 0.21 ps
+     - 0.01 ps
    * - Deterministic jitter, worst phase
      - schematic
      - at most 5 ps
-     - 0.001 ps
-     - 1.06 ps
-     - 0.001 ps
-   * - Analog power, controller excluded
+     - 0.10 ps
+     - 0.12 ps
+     - 0.47 ps
+   * - Analog power, 4.0 GHz, controller excluded
      - schematic
-     - at most 3 mW at tt
+     - at most 3 mW (tt)
      - 0.85 mW
      - 0.70 mW
-     - 1.07 mW
-   * - Model against transistors on the phase step
+     - 1.06 mW
+   * - Model against transistors, integrator state over 8 updates after a phase step
      - model and schematic
      - at most 20%
-     - 8.8%
-     - 57.9%
-     - 71.2%
+     - 0.0%
+     - 16.3%
+     - 7.5%
    * - Static phase error, arbiter-bank wire loads doubled
      - schematic
      - reported
-     - 0.18 ps
+     - 0.90 ps
      -
      -
    * - Least coarse overlap, arbiter-bank wire loads doubled
@@ -293,8 +275,26 @@ Every figure comes from the sign-off run of commit acbcdb9: the line, arbiter, m
      - 0.48
      -
      -
+   * - Controller testbench: failures / listed misses / cases
+     - model
+     - 0 / - / at least 6
+     - 0 / 11 / 84
+     -
+     -
+   * - Controller outputs unknown after reset
+     - logic
+     - 0
+     - 0
+     -
+     -
+   * - Routed controller: setup / hold slack, violations
+     - flow
+     - at least 0 / 0, 0
+     - 9.7 ps / 16.9 ps, 0
+     -
+     -
 
-The transistor loop runs twice at each corner, both times with the DLL on its supply network. The first run starts one phase step from lock and lasts 8 tracking updates, for the comparison with the model. The step is the fine code whose lead lies nearest half the detector's linear range from the calibrated ZERO, by the model's line and detector, on a side where the model's count stays off saturation. The first run also gives the line offset, the median difference between the transistors' tap4 error and the model's at the codes it holds, and the model's detector is moved by that offset to place the second run. The second run starts at a fine code of the moved model's steady dither, chosen so that the moved model's own response from it turns steady soonest. The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period, and the window starts there and holds whole dither periods, at least 6 updates. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The transistor loop runs twice at each corner, both times with the DLL on its supply network. The first run starts one phase step from lock and lasts 8 tracking updates, for the comparison with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The first run also gives the line offset, the median difference between the transistors' tap4 error and the model's at the codes it holds, and the model's detector is moved by that offset to place the second run. The second run starts at a fine code of the moved model's steady dither, chosen so that the moved model's own response from it turns steady soonest. The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period, and the window starts there and holds whole dither periods, at least 6 updates. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
 The supply network sits between the ideal source and the block's one supply pin, so the line, code drivers, detector and divider share it. Analog power is taken from the ideal source's current.
 
@@ -320,14 +320,14 @@ The supply network sits between the ideal source and the block's one supply pin,
      - 1 ohm, times res_scale
      - the channel of the decap fingers, which damps the package resonance
 
-The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.25 to 0.45 ps at mean plus 3 sigma over the 8 named seeds, and the static error is 0.02 to 0.16 ps. In the sign-off run of commit 464237e, with separate input stages for the two mux inputs, the static error was 1.40 to 2.12 ps, most of it that offset. The fixed seed's calibration count sits on the lower bound of 3 to 13 and reads 2 at ff and 2.5 GHz, because the skew between the two muxes follows the threshold offset of the shared stage's NMOS over the slope of the tap edge (see the failure note on the zero count of the shared-stage mux). The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
+The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.25 to 0.45 ps at mean plus 3 sigma over the 8 named seeds, and the static error is 0.01 to 0.21 ps. In the sign-off run of commit 464237e, with separate input stages for the two mux inputs, the static error was 1.40 to 2.12 ps, most of it that offset. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The fixed seed's calibration count is 6 at every rate and corner (see the failure note on the zero-count ladder). The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
 
 The model's response to the phase step is compared with the transistors' through the integrator state, fine plus the accumulator's fraction, at each of the first 8 updates from the common preset, which the co-simulation logs. The figure is the summed difference of the two state sequences in percent of the shorter of their travels from the preset, so a loop gain twice or half the model's moves it by more than 40%.
 
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit acbcdb9, on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit c3a7c19, on the schematic netlists.
 
 .. image:: tuning_curves.png
 
@@ -335,18 +335,18 @@ The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse code
 
 .. image:: lock_transient_tt.png
 
-The closed loop at tt (loop bench), started two fine units short of the code where the count meets the calibrated ZERO (fine 1 against 3). Fine steps to 2 in the fourth tracking update and to 3 in the tenth, and holds there through the 8-update window, where tap4 lies 0.14 ps late. The model takes its second step one update later and then dithers between fine 2 and 3.
+The phase-step run of the closed loop at tt (loop bench): tap4's error and the fine code over 8 tracking updates from a preset four fine units longer than the lock code (fine 6 against 2). Fine steps down to 5 and 4 as the accumulator empties, and the model's integrator state from the same preset equals the transistors' at every update, so the comparison reads 0%.
 
 .. image:: step_response_ss.png
 
-The phase-step response at ss, one fine unit long: the tap4 error of the transistor loop in each update against the model's, from the same preset and the fit measured in the same run. Both step in the fifth update, but from starts 0.8 ps apart, and the model steps back in update 14, so the areas above the final values differ by 58%.
+The same phase-step run at ss, where the step is four fine units short of lock (fine 14 against 17). The transistors' first counts read 10 where the model reads 11, so their integrator climbs a little more slowly, and the comparison reads 16.3% against the limit of 20%.
 
 Simulation cost
 ---------------
 
-The closed loop holds 1102 devices and runs 39 to 47 ns at ss, tt and ff. In the sign-off run of commit acbcdb9 the loop bench took 22.5 to 29.1 minutes of ngspice CPU a corner (one thread): 4.5 to 5.8 minutes for the line and arbiter measurements of the model, then 18.0 to 23.3 minutes for the deck at 28 to 30 s a simulated nanosecond under load. The whole run took 42 minutes on 8 cores and 241 CPU-minutes, over the 30 minutes and 150 CPU-minutes that CI aims at, and every loop point but the doubled wire loads took more than the 20 CPU-minutes a corner given to the loop. This is listed in the pending file. The specification's two-run fallback is used in form, with the settling from a large phase error on the model, but the transistor run is longer than ten cycles because it holds the 8-update jitter window and five updates of margin.
+The closed loop holds 1102 devices. At each corner the loop bench runs a phase-step deck of 8 tracking updates and a deck from the model's steady dither, 45 to 50 ns together. In the sign-off run of commit c3a7c19 the loop bench took 26.1 to 33.4 minutes of ngspice CPU a corner (one thread), of which 3.7 to 9.4 minutes measure the local fit, and the model bench 17.4 to 21.5 minutes, for the line's whole table, the lock code, the drifts, the thresholds and the calibration counts of three rates. The whole run took 94.9 minutes on 8 cores and 401 CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
-The table gives the ngspice CPU of every run of each bench in the run of commit acbcdb9.
+The table gives the ngspice CPU of every run of each bench in the run of commit c3a7c19.
 
 .. list-table::
    :header-rows: 1
@@ -356,26 +356,26 @@ The table gives the ngspice CPU of every run of each bench in the run of commit 
      - ss
      - ff
    * - line
-     - 16.8 min
-     - 22.3 min
+     - 17.0 min
+     - 20.9 min
      - 13.4 min
-   * - line, arbiter-bank wire loads doubled
-     - 15.6 min
+   * - line, arbiter-bank wire loads doubled, no handover deck
+     - 9.2 min
      -
      -
    * - arbiter (lock codes, mux-pair deck, main deck)
-     - 10.8 min
-     - 10.5 min
-     - 12.0 min
+     - 11.2 min
+     - 11.2 min
+     - 9.8 min
    * - model, measurements
-     - 6.1 min
-     - 4.9 min
-     - 6.8 min
-   * - loop, measurements and transistor deck
-     - 26.3 min
-     - 22.5 min
-     - 29.1 min
+     - 17.6 min
+     - 21.5 min
+     - 17.4 min
+   * - loop, local fit and both transistor decks
+     - 27.6 min
+     - 26.1 min
+     - 33.4 min
    * - loop, arbiter-bank wire loads doubled
-     - 19.7 min
+     - 29.4 min
      -
      -

@@ -43,3 +43,8 @@ The sign-off run of commit 464237e, which holds every kept change, took 37 minut
 What is left is set by simulated time. The loop deck runs 31 to 39 ns, which is the model's settling at that corner, an 8-update window and one update of margin, at 26 to 28 s of CPU a nanosecond under load. The line bench's 64 code points must each cross the whole line alone. A shorter jitter window would make the settled test weaker, and the model's measurements already take the fewest holds that give its figures, so neither was cut.
 
 The line bench's handovers moved from the search code's carry to carries 7 to 8 and 15 to 16, each up and back at four clock phases, so its running-clock run grew from about 10 ns to 24, 30 and 42 ns at ff, tt and ss. The bench took 785, 1005 and 1383 s of ngspice CPU there (runs bank_after1_ff, bank_after1_tt and bank_after1_ss), against 464, 608 and 758 s before (runs bank_before_ff, bank_before_tt and bank_before_ss). The handover run keeps its 1 ps step and four periods between switches, which it needs to judge each switch against two settled edges. A 2 ps step would take about half off that run, but it was not tried on the hit.
+
+Second attempt: the model's repairs
+-----------------------------------
+
+The sign-off run of commit c3a7c19 took 94.9 minutes on 8 cores and 401 CPU-minutes. Only the doubled-wire-load line run got cheaper (9.2 CPU-minutes, without its handover deck, against 15.6). The model bench now measures the line's whole table, the lock code's fine curve, the drifts at the 2.5 GHz lock code, the thresholds on a quarter-unit grid and the calibration counts of three rates, which takes 17.4 to 21.5 CPU-minutes a corner against 4.9 to 6.8. It runs nine times, because both planted circuit faults are aimed at the cold lock, which only the model bench prints. The loop bench runs a phase-step deck and a deck from the model's steady dither, 26.1 to 33.4 CPU-minutes a corner. The faults alone took 38 minutes of the run's wall time. Aiming the circuit faults at a shorter bench, one deck for the thresholds and the calibration counts, and a table taken from fewer codes are the levers left.

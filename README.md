@@ -17,7 +17,7 @@ The circuits are hand-written SPICE on the ASAP7 predictive models at 0.7 V, sim
 
 ## Results
 
-Every figure below comes from the sign-off run of commit acbcdb9 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF FAIL only because the zero point at ff read 2 against 3 to 13, which then went into `signoff/pending`. The clean-clone run of commit 264969c gave the same figures and ended SIGNOFF OPEN, in 40.5 minutes and 220 CPU-minutes.
+Every figure below comes from the sign-off run of commit c3a7c19 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that is no longer caught, stand in `signoff/pending`.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -29,46 +29,48 @@ Every figure below comes from the sign-off run of commit acbcdb9 (`.ci/run`, whi
 | Fine unit, mean over the range | schematic | at most 1 ps (plan) | 0.79 ps | 1.29 ps | 0.47 ps |
 | Coarse step in mean fine units | schematic | | 20.9 | 20.6 | 21.3 |
 | Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, ph0 to ph270 and tap4 | schematic | at most 2.5 ps (project) | 61.4 ps | 87.6 ps | 28.4 ps |
-| Sampling margin, 2.5 and 4.0 GHz | schematic | at least 10 ps | 39.4 ps | 45.9 ps | 11.3 ps |
-| smp_en separation from the gate latch clock | schematic | at least 10 ps (project) | 23.4 ps | 34.9 ps | 17.2 ps |
-| Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz | schematic | 3 to 13 | 3, 3, 3 | 6, 4, 3 | 3, 3, 2 |
+| Sampling margin, 2.5 and 4.0 GHz | schematic | at least 10 ps | 37.6 ps | 46.0 ps | 26.0 ps |
+| smp_en separation from the gate latch clock | schematic | at least 10 ps (project) | 23.3 ps | 34.8 ps | 17.2 ps |
+| Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz | schematic | 3 to 13 | 6, 6, 6 | 6, 6, 6 | 6, 6, 6 |
 | Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset) | schematic | at most 0.5 ps (project) | 0.36 ps | 0.45 ps | 0.25 ps |
-| Detector gain at the zero point | schematic | | 3.5 counts/ps | 2.75 counts/ps | 3.25 counts/ps |
-| Count change of one fine unit at the lock code | model fit | at most 5 (project) | 3.14 | 3.95 | 1.65 |
-| Cold lock with calibration, 2.5 GHz | model | at most 1000 ns | 440.0 ns | 305.6 ns | 644.8 ns |
-| Cold lock with calibration, 4.0 GHz | model | at most 1000 ns | 197 ns | 143 ns | 263 ns |
-| Relock from standby after the measured 40 C drift, 2.5 GHz | model | at most 120 ns | 100.8 ns | 52.8 ns | 110.4 ns |
-| Drift at the lock code, 40 C away, scaled to 2.5 GHz | schematic | | 11.4 ps | 5.6 ps | 17.8 ps |
-| Loop bandwidth, 500 MHz updates | model | at most 30 MHz | 9.3 MHz | 12.4 MHz | 4.5 MHz |
+| Detector gain at the zero point | schematic | | 1.75 counts/ps | 0.75 counts/ps | 2.5 counts/ps |
+| Count change of one fine unit at the lock code | model fit | at most 5 (project) | 1.61 | 1.48 | 1.43 |
+| Cold lock with calibration, 2.5 GHz | model | at most 1000 ns | 555.2 ns | 440.0 ns | 667.2 ns |
+| Cold lock with calibration, 4.0 GHz | model | at most 1000 ns | 275 ns | 161 ns | 277 ns |
+| Relock from standby after the 40 C drift measured at the 2.5 GHz lock code, each allowed sign | model | at most 120 ns, 90 ns (project) | 62.4 ns | 40.0 ns | 72.0 ns |
+| Drift of the 2.5 GHz lock code 40 C away (tt both ways, ss cooling, ff warming) | schematic | | -14.8 and +11.4 ps | -5.2 ps | +17.7 ps |
+| Loop bandwidth at shift 4, 500 MHz updates | model | at most 30 MHz | 9.6 MHz | 8.7 MHz | 8.3 MHz |
 | Cold starts failing to lock at one period, 2.5 to 4.0 GHz in 0.1 GHz steps | model | 0 (project) | 0 | 0 | 0 |
-| Closed loop locked at 4.0 GHz | schematic | 1 | 1 | 1 | 1 |
-| Static phase error of tap4 after calibration | schematic | at most 3 ps | 0.14 ps | 0.02 ps | 0.16 ps |
-| Deterministic jitter, worst phase | schematic | at most 5 ps | 0.001 ps | 1.06 ps | 0.001 ps |
-| Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 0.85 mW | 0.70 mW | 1.07 mW |
-| Model against transistors on the phase step | model and schematic | at most 20% | 8.8% | 57.9% | 71.2% |
-| Static phase error, arbiter-bank wire loads doubled | schematic | reported | 0.18 ps | | |
+| Bad codes and handovers more than 2 units off in the model's runs (code_errors) | model | 0 (project) | 0 | 0 | 0 |
+| Starts with delay(0,0) at 251 and 252 ps that report a range failure | model | reported | 2 of 2 | 2 of 2 | 2 of 2 |
+| Closed loop locked at 4.0 GHz, DLL on its supply network | schematic | 1 | 1 | 1 | 1 |
+| Static phase error of tap4 after calibration | schematic | at most 3 ps | 0.01 ps | 0.21 ps | 0.01 ps |
+| Deterministic jitter, worst phase | schematic | at most 5 ps | 0.10 ps | 0.12 ps | 0.47 ps |
+| Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 0.85 mW | 0.70 mW | 1.06 mW |
+| Model against transistors, integrator state over 8 updates after a phase step | model and schematic | at most 20% | 0.0% | 16.3% | 7.5% |
+| Static phase error, arbiter-bank wire loads doubled | schematic | reported | 0.90 ps | | |
 | Least coarse overlap, arbiter-bank wire loads doubled | schematic | reported | 0.48 | | |
-| Controller testbench: failures / listed misses / cases | model | 0 / - / at least 6 | 0 / 6 / 63 | | |
+| Controller testbench: failures / listed misses / cases | model | 0 / - / at least 6 | 0 / 11 / 84 | | |
 | Controller outputs unknown after reset | logic | 0 | 0 | | |
-| Routed controller: setup / hold slack, violations | flow | at least 0 / 0, 0 | 96.4 ps / 17.4 ps, 0 | | |
+| Routed controller: setup / hold slack, violations | flow | at least 0 / 0, 0 | 9.7 ps / 16.9 ps, 0 | | |
 
-The detector's mux now puts its select ahead of one shared input stage, so calibration and tracking run through the same stage and differ only by a matched pass gate. The offset that calibration cannot see fell from about 1.6 ps for the fixed seed to 0.06 to 0.09 ps, and the static error from 2.12, 1.40 and 1.89 ps (sign-off run of 464237e) to 0.14, 0.02 and 0.16 ps. The coarse bank's bits 0 to 3 carry the same plate a switch fin, so every carry lies within 2 fine units of the mean coarse step at every corner, where the 3 to 4 carry was about 6 units short before. The mux loads every tap more than the old one, so the rail pull-downs of the delay cell are LVT and every plate is 5% larger, which holds code 0 at ss at 228.7 ps.
+The arbiters now carry a designed offset each, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two detector muxes. The fixed seed reads 6 at every rate and corner, where it read 2 at ff and 2.5 GHz before, and a sampled population of 200,000 instances puts 97%, 98% and 95% of them inside 3 to 13 at tt, ss and ff (see the failure note on the zero-count ladder). The wider spread lowers the detector gain, so GAIN resets to shift 4 and the lock window to 3 counts. The controller measures its coarse step after the search where the lock lies in two codes, ends with a range failure when a count asks for a shorter line at coarse 0 and fine 0, arms loss of lock at the first lock, and relocks faster after a wake. The model's line is the measured table of every coarse code, its detector takes the calibration count of each rate, and its checks gate the row code_errors. The loop bench puts the DLL on a supply network and compares the model on the integrator state.
 
-Still open, and listed in `signoff/pending`: the zero point at ff (2 at 2.5 GHz against 3 to 13), whose cause is the spread of the skew between the two muxes against the arbiters' spread, the model's agreement at every corner, the handover hit, now measured at the heaviest carries, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, two of the four planted faults, the controller and model repairs of the design review's M rows, and the run cost below. The loop bench runs the transistors twice, a phase step for the comparison with the model and a run from the steady dither for the jitter window, which costs about a quarter more CPU than the single run before it. Outside CI, `make crossings` on the same circuits found the divider stalling at 4.0 GHz at ss and -40 C, 0.71 ps of offset that calibration cannot see there, and the carry spread over its 2 units at three of the four crossings (see the crossings document), which are listed too.
+Still open, and listed in `signoff/pending`: the handover hit, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, the planted mux fault that the ladder no longer lets any row catch, the layout fault, eleven listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` was last run on the circuits of commit acbcdb9 (see the crossings document).
 
-The sign-off run of commit acbcdb9 took 42 minutes on 8 cores and 241 CPU-minutes (14,374 s user, 83 s system), over the 30 minutes and 150 CPU-minutes that CI aims at. The line bench's handovers at the heaviest carries, the arbiter bench's mux-pair deck and its two more rates, and the loop's longer run added to it. On a 2-core machine the run would need about 125 minutes, more than CI's 120.
+The sign-off run of commit c3a7c19 took 94.9 minutes on 8 cores and 401 CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. The model bench now measures the line's whole table, the thresholds on a quarter-unit grid and the calibration counts of three rates, about 17 to 22 CPU-minutes a corner against 5 to 7 before, and the planted mux and ladder faults rerun it at every corner. The loop bench runs two transistor decks, the phase step and the run from the model's steady dither. The routed controller's setup slack fell from 96.4 to 9.7 ps with the step measurement and the wake gear.
 
 | Bench (ngspice CPU, one thread) | tt | ss | ff |
 |---|---|---|---|
-| line | 16.8 min | 22.3 min | 13.4 min |
-| line, arbiter-bank wire loads doubled | 15.6 min | | |
-| arbiter (lock codes, mux-pair deck, main deck) | 10.8 min | 10.5 min | 12.0 min |
-| model (line and detector measurements, then seconds of Icarus) | 6.1 min | 4.9 min | 6.8 min |
-| loop (measurements + transistor deck) | 4.6 + 21.8 min | 4.5 + 18.0 min | 5.8 + 23.3 min |
-| loop, arbiter-bank wire loads doubled | 5.4 + 14.3 min | | |
+| line (sweep, running-clock handovers) | 17.0 min | 20.9 min | 13.4 min |
+| line, arbiter-bank wire loads doubled (no handover deck) | 9.2 min | | |
+| arbiter (lock codes, mux-pair deck, main deck) | 11.2 min | 11.2 min | 9.8 min |
+| model (table, lock code, drifts, thresholds, counts by rate, then Icarus) | 17.6 min | 21.5 min | 17.4 min |
+| loop (local fit, phase-step deck, steady-dither deck) | 27.6 min | 26.1 min | 33.4 min |
+| loop, arbiter-bank wire loads doubled | 29.4 min | | |
+| faults (logic bench once, model bench at every corner for each of the two circuit faults) | 38 min of wall time | | |
 | logic, reset | under 1 min | | |
-| flow | 9.3 min of wall time, up to 4 threads | | |
-| faults (logic bench once, model bench at every corner) | 4.5 min of wall time | | |
+| flow | 14 min of wall time, up to 4 threads | | |
 
 ## Using it
 
@@ -84,7 +86,7 @@ You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under 
 | `make crossings` | runs the line and arbiter benches at the four crossings outside CI and writes the crossings document (`make -j2 crossings` runs two at once) |
 | `make plots` | draws the datasheet plots from the last whole sign-off run |
 
-A whole sign-off run takes about 42 minutes on 8 cores, because the closed loop on transistors sets the critical path.
+A whole sign-off run takes about 95 minutes on 8 cores, because the planted circuit faults rerun the model bench at every corner after the loop benches.
 
 ## Layout
 
