@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model bench and closed loop on transistors"""
 
-import dataclasses
 import os
 import sys
 from dataclasses import replace
@@ -169,8 +168,8 @@ def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
     step = STEP
     zero_code = int(zero * 16 + 0.5)
 
-    # Take the phase step from the model's detector: about half the linear range from the calibrated ZERO,
-    # on a side where the count stays off saturation
+    # Take the phase step from the model's detector: about half way from the calibrated ZERO to saturation,
+    # where the count stays off saturation
     low, high = model.linear_range(fit)
     zero_lead = model.zero_lead(fit.thresholds_ps, zero_code / 16)
     start_fine, lead, count = loop.phase_step_fine(fit, coarse, zero_code / 16, PERIOD * 1e12, lock_code.FINE_UNITS)
@@ -205,7 +204,7 @@ def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
     codes = [(record["coarse"], record["fine"]) for record in step_records[:-1]]
     predicted = [model.line_delay(fit, *code) - PERIOD * 1e12 for code in codes]
     offset = loop.line_offset(codes, measured, predicted)
-    local = dataclasses.replace(fit, thresholds_ps=tuple(value + offset for value in fit.thresholds_ps))
+    local = replace(fit, thresholds_ps=tuple(value + offset for value in fit.thresholds_ps))
     spice.log(f"the transistors' line is {offset:+.2f} ps longer than the model's at the step's codes")
     spice.figure("line_offset_ps", offset)
 

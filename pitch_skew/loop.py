@@ -20,15 +20,6 @@ def tap_errors(tap0_edges, tap4_edges):
     return tap4_edges - nearest
 
 
-def update_window(updates, count, end=None):
-    """Start and end time of the last `count` update intervals before update index `end`."""
-    updates = np.asarray(updates, float)
-    end = len(updates) - 1 if end is None else end
-    if count < 1 or end - count < 0 or end >= len(updates):
-        raise ValueError(f"no window of {count} updates ending at update {end} in {len(updates)} updates")
-    return updates[end - count], updates[end]
-
-
 def values_in_window(times, values, start, stop):
     """The values whose times lie in [start, stop); an empty window is an error."""
     times, values = np.asarray(times, float), np.asarray(values, float)
@@ -60,15 +51,6 @@ def level_at(time, values, instant):
     if not time[0] <= instant <= time[-1]:
         raise ValueError(f"{instant:g} lies outside the run")
     return float(np.interp(instant, time, values))
-
-
-def midpoints(updates, start, stop):
-    """The middle of every update interval that lies in [start, stop]."""
-    updates = np.asarray(updates, float)
-    inside = updates[(updates >= start) & (updates <= stop)]
-    if len(inside) < 2:
-        raise ValueError(f"no whole update between {start:g} and {stop:g}")
-    return (inside[:-1] + inside[1:]) / 2
 
 
 def settled(flags, fines, coarses, span=2):

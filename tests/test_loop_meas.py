@@ -48,21 +48,6 @@ def test_tap_error_needs_edges():
 
 # Windows
 
-def test_window_of_the_last_updates():
-    updates = 2e-9 * np.arange(30)
-    assert loop.update_window(updates, 8) == (2e-9 * 21, 2e-9 * 29)
-
-
-def test_window_ending_early():
-    updates = 2e-9 * np.arange(30)
-    assert loop.update_window(updates, 8, end=12) == (2e-9 * 4, 2e-9 * 12)
-
-
-def test_window_longer_than_the_run_fails():
-    with pytest.raises(ValueError):
-        loop.update_window(2e-9 * np.arange(5), 8)
-
-
 def test_mean_in_window_uses_only_the_window():
     times = np.arange(10.0)
     values = np.where(times < 5, 100.0, 1.0)
@@ -103,13 +88,6 @@ def test_level_outside_the_run_fails():
 
 
 # Settling and lock
-
-def test_midpoints_of_the_updates_in_a_window():
-    updates = 2e-9 * np.arange(10)
-    assert np.allclose(loop.midpoints(updates, 4e-9, 10e-9), [5e-9, 7e-9, 9e-9])
-    with pytest.raises(ValueError):
-        loop.midpoints(updates, 30e-9, 40e-9)
-
 
 def test_settled_window():
     assert loop.settled([1] * 8, [12, 13, 14, 13, 12, 13, 14, 13], [5] * 8)
