@@ -438,6 +438,7 @@ def pair_netlist(seeds):
                       f"Cph{side}_{name} ph{side}_{name} vss {{36e-15*cap_scale}}"]
             for node in (f"ckref{side}_{name}", f"{lin}_t", f"{lin}_c", tap, f"{tap}_c", f"{nxt}_t", f"{nxt}_c"):
                 lines.append(f"Cw_{node} {node} vss {{0.15e-15*cap_scale}}")
+            lines.append(f"Cw_in_{tap} {tap} vss {{0.5e-15*cap_scale*arb_wire_scale}}")
 
         # Connect the muxes as the detector does
         lines += [f"Xmux_a_{name} tap0_{name} tap4_{name} vss fan_a_{name} vdd_det vss dll_pd_mux "

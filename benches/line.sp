@@ -148,6 +148,10 @@ xmux_b tap4_t tap0_t 0 fan_b vdd 0 dll_pd_mux
 + dv1={mux_b_dv1} dv2={mux_b_dv2} dv3={mux_b_dv3} dv4={mux_b_dv4} dv5={mux_b_dv5} dv6={mux_b_dv6} dv7={mux_b_dv7} dv8={mux_b_dv8}
 + dv9={mux_b_dv9} dv10={mux_b_dv10} dv11={mux_b_dv11} dv12={mux_b_dv12} dv13={mux_b_dv13} dv14={mux_b_dv14} dv15={mux_b_dv15} dv16={mux_b_dv16} dv17={mux_b_dv17} dv18={mux_b_dv18} dv19={mux_b_dv19} dv20={mux_b_dv20}
 
+* Detector input routes, as in the detector
+Cw_in0 tap0_t 0 {0.5e-15*cap_scale*arb_wire_scale}
+Cw_in4 tap4_t 0 {0.5e-15*cap_scale*arb_wire_scale}
+
 * Fan-out stand-in, the detector's 2.5 fF bank route and 17 arbiter inputs of about 0.14 fF
 Cfan_a fan_a 0 {(2.5e-15*arb_wire_scale+2.4e-15)*cap_scale}
 Cfan_b fan_b 0 {(2.5e-15*arb_wire_scale+2.4e-15)*cap_scale}

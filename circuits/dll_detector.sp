@@ -114,6 +114,11 @@ Xarb_dummy vss fan_b dummy_q dummy_qb vdd vss dll_arbiter
 + dv1={arb_dummy_dv1} dv2={arb_dummy_dv2} dv3={arb_dummy_dv3} dv4={arb_dummy_dv4} dv5={arb_dummy_dv5} dv6={arb_dummy_dv6} dv7={arb_dummy_dv7} dv8={arb_dummy_dv8} dv9={arb_dummy_dv9} dv10={arb_dummy_dv10}
 
 * Bank routes
+* The line is folded so that tap0 and tap4 end beside the muxes, 2.5 um of route each at 0.2 fF/um.
+* The line carries an equal stub on taps 1 to 3.
+Cw_in0 tap0_t vss {0.5e-15*cap_scale*arb_wire_scale}
+Cw_in4 tap4_t vss {0.5e-15*cap_scale*arb_wire_scale}
+
 * Estimate for each long net: 16 rows of 0.27 um plus a 0.5 um stub a row, 12.5 um at 0.2 fF/um.
 Cw_fan_a fan_a vss {2.5e-15*cap_scale*arb_wire_scale}
 Cw_fan_b fan_b vss {2.5e-15*cap_scale*arb_wire_scale}

@@ -162,6 +162,10 @@ xmux3 tap3_t tap3_t vss mux3 vdd vss dll_pd_mux
 + dv8={mux3_dv8} dv9={mux3_dv9} dv10={mux3_dv10} dv11={mux3_dv11} dv12={mux3_dv12} dv13={mux3_dv13} dv14={mux3_dv14} dv15={mux3_dv15} dv16={mux3_dv16} dv17={mux3_dv17} dv18={mux3_dv18} dv19={mux3_dv19} dv20={mux3_dv20}
 
 * Wire loads
+* Taps 1 to 3 carry a stub equal to the detector's input route on tap0 and tap4, so the segments stay balanced.
+Cw_stub1 tap1_t vss {0.5e-15*cap_scale}
+Cw_stub2 tap2_t vss {0.5e-15*cap_scale}
+Cw_stub3 tap3_t vss {0.5e-15*cap_scale}
 Cw_mux1 mux1 vss {0.15e-15*cap_scale}
 Cw_mux2 mux2 vss {0.15e-15*cap_scale}
 Cw_mux3 mux3 vss {0.15e-15*cap_scale}
