@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/dll.toml
 CORNER ?= tt
 
-.PHONY: all loop build deps test check signoff plots clean
+.PHONY: all loop build deps test check signoff plots spacing-plot clean
 
 all: loop
 
@@ -52,6 +52,12 @@ signoff:
 # Datasheet plots from the last whole sign-off run
 plots: deps
 	$(PYTHON) -m pitch_skew.plots build/signoff/dll --out doc
+
+# Spacing plot from one spacing bench run at tt
+SPACING_RUN ?= build/s15_spacing_tt/spec/spacing/tt_arb_wire_scale_1.0
+
+spacing-plot: deps
+	$(PYTHON) -m pitch_skew.plots $(SPACING_RUN) --spacing --out doc
 
 clean:
 	rm -rf build

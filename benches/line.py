@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pitch_skew import lock_code, mismatch, spice, waves  # noqa: E402
+from pitch_skew.spacing import spacing_drift  # noqa: E402
 
 COARSE_CODES = 32
 FINE_UNITS = 32
@@ -239,19 +240,6 @@ def carry_spread(fine0, fine_full):
     misses = carries - carries.mean()
     worst = int(np.argmax(np.abs(misses)))
     return float(abs(misses[worst])), worst
-
-
-def spacing_drift(segments):
-    """Largest move of one segment against the mean segment over consecutive fine codes.
-
-    segments holds one row a fine code and one column a segment. R5 asks that adding fine units moves
-    every segment alike, so each segment's offset from the mean segment should not change with the code.
-    """
-    segments = np.asarray(segments, float)
-    if segments.ndim != 2 or segments.shape[0] < 2 or segments.shape[1] < 2 or not np.all(np.isfinite(segments)):
-        raise ValueError("spacing drift needs a finite table of two or more codes by two or more segments")
-    offsets = segments - segments.mean(axis=1, keepdims=True)
-    return float(np.max(offsets.max(axis=0) - offsets.min(axis=0)))
 
 
 def write_deck(folder, name, points, stop, tail_clock=(), tail_codes=(), temperature=None, step=RUNNING_STEP):

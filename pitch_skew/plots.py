@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pitch_skew import loop, waves
+from pitch_skew import loop, spacing, waves
 
 ROW = re.compile(r"^\s+(\d+)\s+([-0-9.]+)\s+([-0-9.]+)\s*$")
 RESPONSE = re.compile(r"^\s*(\d+)\s+([-+0-9.]+)\s+([-+0-9.]+)\s+(\d+)\s*$")
@@ -113,12 +113,42 @@ def lock_transient(folder, vdd, out, period=250e-12):
     figure.savefig(out)
 
 
+def spacing_spread(folder, corner, out):
+    """Spacing errors of every seed in a spacing bench run folder, one column of points a pair."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names, table = spacing.read_table(Path(folder) / "spacing_seeds.txt")
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    for pair in range(4):
+        column = table[:, pair]
+        offsets = np.linspace(-0.15, 0.15, len(column))
+        axes.plot(pair + offsets, column, ".", markersize=4, color="tab:blue")
+        mean, sigma = column.mean(), column.std(ddof=1)
+        axes.errorbar(pair + 0.3, mean, yerr=3 * sigma, fmt="s", color="tab:red", markersize=4, capsize=3)
+    for limit in (-5, 5):
+        axes.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xticks(range(4), [name.replace(" to ", "\nto ") for name in spacing.PAIRS], fontsize=8)
+    axes.set_ylabel("error from T/4 (ps)")
+    axes.set_title(f"Phase spacing at 4.0 GHz, {corner}, {len(names)} seeds (schematic, spacing bench)", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pitch_skew.plots",
                                      description="Draw the datasheet plots from a sign-off run folder.")
     parser.add_argument("run", help="the sign-off output folder, such as build/signoff/dll")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
+    parser.add_argument("--spacing", action="store_true",
+                        help="draw only the spacing plot, from a spacing bench folder given as the run")
     options = parser.parse_args(argv)
+    if options.spacing:
+        print("plots: spacing spread", file=sys.stderr)
+        spacing_spread(options.run, "tt", Path(options.out) / "spacing_tt.png")
+        return 0
     spec = Path(options.run) / "spec"
     out = Path(options.out)
     logs = {corner: spec / "line" / corner / "command.log" for corner in ("ss", "tt", "ff")}
@@ -128,6 +158,8 @@ def main(argv=None):
     lock_transient(spec / "loop" / "tt", 0.7, out / "lock_transient_tt.png")
     print("plots: phase-step response", file=sys.stderr)
     step_response(spec / "loop" / "ss" / "command.log", "ss", out / "step_response_ss.png")
+    print("plots: spacing spread", file=sys.stderr)
+    spacing_spread(spec / "spacing" / "tt", "tt", out / "spacing_tt.png")
     return 0
 
 

@@ -348,3 +348,23 @@ def test_worst_seed_is_the_farthest_from_zero_in_either_order(values):
 def test_garbled_spread_input_is_refused(values):
     with pytest.raises(ValueError):
         mismatch.seed_spread(values)
+
+
+def test_seed_lines_of_a_named_seed_match_its_param_lines():
+    assert mismatch.seed_lines(4217, "seed anchor (4217)") == mismatch.param_lines("anchor")
+
+
+def test_seed_lines_of_other_seeds_differ_and_repeat():
+    first = values("\n".join(mismatch.seed_lines(1201, "seed 1201")))
+    again = values("\n".join(mismatch.seed_lines(1201, "seed 1201")))
+    other = values("\n".join(mismatch.seed_lines(1409, "seed 1409")))
+    assert first == again
+    assert first.keys() == other.keys()
+    assert first != other
+
+
+def test_zero_lines_name_every_device_at_zero():
+    zero = values("\n".join(mismatch.zero_lines()))
+    drawn = values("\n".join(mismatch.param_lines("anchor")))
+    assert zero.keys() == drawn.keys()
+    assert set(zero.values()) == {0.0}

@@ -56,3 +56,17 @@ def test_response_table_out_of_order_fails(tmp_path):
     log.write_text(RESPONSE_LOG.replace("     2       +2.800", "     5       +2.800"))
     with pytest.raises(ValueError):
         plots.response_table(log)
+
+
+def test_spacing_spread_draws_from_a_table(tmp_path):
+    from pitch_skew import spacing
+    rows = [(seed, str(seed), [0.1 * k, -0.1 * k, 0.2, -0.2]) for k, seed in enumerate((11, 12, 13))]
+    spacing.write_table(tmp_path / "spacing_seeds.txt", rows)
+    out = tmp_path / "spacing.png"
+    plots.spacing_spread(tmp_path, "tt", out)
+    assert out.stat().st_size > 1000
+
+
+def test_spacing_spread_without_a_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        plots.spacing_spread(tmp_path, "tt", tmp_path / "spacing.png")
