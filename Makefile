@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/dll.toml
 CORNER ?= tt
 
-.PHONY: all loop build deps test check signoff plots spacing-plot clean
+.PHONY: all loop build deps test check signoff plots spacing-plot spacing-blocks clean
 
 all: loop
 
@@ -58,6 +58,19 @@ SPACING_RUN ?= build/s15_spacing_tt/spec/spacing/tt_arb_wire_scale_1.0
 
 spacing-plot: deps
 	$(PYTHON) -m pitch_skew.plots $(SPACING_RUN) --spacing --out doc
+
+# Spread with mismatch on one block group at a time, on the named seeds at tt, outside sign-off
+# It reuses the header, cells and ngspice start-up file of the spacing run above, at the lock code LOCK that it printed.
+LOCK ?= 6 1
+BLOCKS_OUT := build/spacing_blocks_tt
+
+spacing-blocks: deps
+	@rm -rf $(BLOCKS_OUT) && mkdir -p $(BLOCKS_OUT)
+	cp $(SPACING_RUN)/header.spice $(SPACING_RUN)/cells.spice $(BLOCKS_OUT)/
+	cd $(CURDIR) && SIGNOFF_DIR=$(CURDIR)/$(BLOCKS_OUT) SIGNOFF_HEADER=$(CURDIR)/$(BLOCKS_OUT)/header.spice \
+	  SIGNOFF_NETLIST=$(CURDIR)/$(BLOCKS_OUT)/cells.spice SIGNOFF_VDD=0.7 SIGNOFF_CORNER=tt \
+	  SPICE_USERINIT_DIR=$(CURDIR)/$(SPACING_RUN)/../../../spice \
+	  $(PYTHON) benches/spacing.py blocks $(LOCK)
 
 clean:
 	rm -rf build
