@@ -85,6 +85,8 @@ You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under 
 | `make model-figures CORNER=tt` | runs the real-number model with the RTL on one corner's fit in tests/cases/ and prints its figures |
 | `make crossings` | runs the line and arbiter benches at the four crossings outside CI and writes the crossings document (`make -j2 crossings` runs two at once) |
 | `make plots` | draws the datasheet plots from the last whole sign-off run |
+| `make spacing-plot` | draws doc/spacing_tt.png from a spacing bench run at tt (`SPACING_RUN` names its folder) |
+| `make spacing-blocks LOCK="6 1"` | runs the named seeds at tt with mismatch on one block group at a time, at the lock code that the spacing run printed, outside sign-off |
 
 A whole sign-off run takes about 95 minutes on 8 cores, because the planted circuit faults rerun the model bench at every corner after the loop benches.
 
