@@ -1,0 +1,41 @@
+Phase spacing under mismatch
+============================
+
+The specification allows each adjacent phase spacing 5 ps from a quarter period at 4.0 GHz, as |mean| plus 3 sigma of a fixed-seed mismatch run. Over the spacing bench's 30 seeds the worst pair reads 8.21 ps at tt, 10.29 ps at ss and 6.87 ps at ff (runs s15_spacing_tt, s15_spacing_ss and s15_spacing_ff). The worst pair is ph180 to ph270 at every corner, with a mean of -0.84, -1.02 and -0.74 ps and a sigma of 2.46, 3.09 and 2.04 ps. The plan gave the random part 3.5 ps at 3 sigma, a sigma of about 1.2 ps, and the systematic part 1.0 ps.
+
+The systematic part is within its budget. Without mismatch ph0 to ph90 is 0.70 ps long at tt and 1.06 ps at ss, and the other spacings are short by up to 0.70 ps. The random part is about twice its budget, and it comes from the line's delay cells and the phase buffers in similar shares. With mismatch on one block group at a time over the eight named seeds at tt (``make spacing-blocks LOCK="6 1"``, folder build/spacing_blocks_tt), the sigmas of the four pairs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - ph0 to ph90
+     - ph90 to ph180
+     - ph180 to ph270
+     - ph270 to ph0
+   * - delay cells (lead, segments, dummy)
+     - 1.06 ps
+     - 1.12 ps
+     - 1.13 ps
+     - 0.99 ps
+   * - phase buffers
+     - 1.25 ps
+     - 1.93 ps
+     - 1.52 ps
+     - 0.99 ps
+   * - input buffer, code drivers and muxes
+     - 0.13 ps
+     - 0.06 ps
+     - 0.04 ps
+     - 0.09 ps
+   * - every block (the same eight seeds in s15_spacing_tt)
+     - 1.83 ps
+     - 2.20 ps
+     - 2.37 ps
+     - 1.64 ps
+
+The three groups added in quadrature give 1.64, 2.23, 1.89 and 1.40 ps, up to 0.48 ps under the run with every block, so eight seeds give each share only roughly. The study took 742 s of ngspice CPU.
+
+The phase buffer's input stage has 4 fins a device, so its threshold sigma is 10 mV, and it drives the 44 fins of the output stage, which makes its delay sensitive to that offset. Every spacing takes the difference of two buffers, so their share is about 1.4 times one buffer's sigma. The delay cell's main devices have 4 fins, its keepers and bank switches 1 to 6, and each spacing holds two cells.
+
+No circuit was changed. Halving the random part needs about four times the fins in the phase buffer's input stage and in the delay cell's rail inverters and keepers. The wider buffer input loads every tap more, and the wider cells change the line's range, whose code-0 delay at ss is 228.7 ps against the specification's 250 ps and whose longest delay at ff is 427.8 ps against 400 ps. Scaling each cell's devices and bank plates together would keep its delays at about four times the line's power, so the sizes must be chosen against range_low, range_high and analog_power together.

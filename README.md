@@ -56,7 +56,7 @@ Every figure below comes from the sign-off run of commit c3a7c19 (`.ci/run`, whi
 
 The arbiters now carry a designed offset each, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two detector muxes. The fixed seed reads 6 at every rate and corner, where it read 2 at ff and 2.5 GHz before, and a sampled population of 200,000 instances puts 97%, 98% and 95% of them inside 3 to 13 at tt, ss and ff (see the failure note on the zero-count ladder). The wider spread lowers the detector gain, so GAIN resets to shift 4 and the lock window to 3 counts. The controller measures its coarse step after the search where the lock lies in two codes, ends with a range failure when a count asks for a shorter line at coarse 0 and fine 0, arms loss of lock at the first lock, and relocks faster after a wake. The model's line is the measured table of every coarse code, its detector takes the calibration count of each rate, and its checks gate the row code_errors. The loop bench puts the DLL on a supply network and compares the model on the integrator state.
 
-Still open, and listed in `signoff/pending`: the handover hit, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch, the planted mux fault that the ladder no longer lets any row catch, the layout fault, eleven listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` was last run on the circuits of commit acbcdb9 (see the crossings document).
+Still open, and listed in `signoff/pending`: the handover hit, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch (8.2, 10.3 and 6.9 ps against 5 ps at tt, ss and ff, from the spacing bench's own runs in the datasheet's phase spacing section), the phase spacing's move with the fine code at ss (0.142 ps against the project's 0.1 ps), the planted mux fault that the ladder no longer lets any row catch, the layout fault, eleven listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` was last run on the circuits of commit acbcdb9 (see the crossings document).
 
 The sign-off run of commit c3a7c19 took 94.9 minutes on 8 cores and 401 CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. The model bench now measures the line's whole table, the thresholds on a quarter-unit grid and the calibration counts of three rates, about 17 to 22 CPU-minutes a corner against 5 to 7 before, and the planted mux and ladder faults rerun it at every corner. The loop bench runs two transistor decks, the phase step and the run from the model's steady dither. The routed controller's setup slack fell from 96.4 to 9.7 ps with the step measurement and the wake gear.
 
