@@ -324,6 +324,69 @@ The detector's mux puts its select ahead of one shared input stage, so calibrati
 
 The model's response to the phase step is compared with the transistors' through the integrator state, fine plus the accumulator's fraction, at each of the first 8 updates from the common preset, which the co-simulation logs. The figure is the summed difference of the two state sequences in percent of the shorter of their travels from the preset, so a loop gain twice or half the model's moves it by more than 40%.
 
+Phase spacing
+-------------
+
+The four phases come from the taps of four equal segments, so their spacing error is set by the line's and the phase buffers' mismatch. The spacing bench (benches/spacing.py) simulates the input buffer, the code drivers, the line with its five phase buffers and three dummy muxes, both detector muxes with their input routes and fan-out loads, a 100 ohm source and 36 fF on every phase. It runs at 4.0 GHz at the corner's lock code, which it finds on the line without mismatch: the coarse code is the one that the search keeps, and the fine code is the one nearest one period under the running clock.
+
+Every seed then runs at that code, untrimmed. Each device carries a threshold offset drawn by pitch_skew.mismatch from the seed, Gaussian with a sigma of 20 mV / sqrt(nfin). The seeds are the eight named seeds followed by 22 fixed integers, all listed in the bench. The loop would hold each seed's tap4 one period after tap0, and every fine unit is split equally over the four segments, so the bench refers each seed to lock. The line's excess e = (tap4 - tap0) - T comes off each of the first three spacings (ph0 to ph90, ph90 to ph180, ph180 to ph270) in quarters, and the fourth (ph270 to ph0 of the next cycle) is T less their sum. Spacings are read on mid-rail rising crossings after the seed has settled, which the bench checks. The figure is the worst pair's |mean| plus 3 sigma of its error against T/4 over the 30 seeds.
+
+Without mismatch the bench also reads the spacings at four consecutive fine codes around the lock code. The largest move of one spacing against the mean spacing is the project's row spacing_fine_move, at most 0.1 ps (design review R5).
+
+The table gives the figures of four spacing bench runs on the schematic netlists, made with ``signoff sim signoff/dll.toml spacing`` at each corner with the bench of commit 4fb4f4a (out folders build/s15_spacing_tt, build/s15_spacing_ss, build/s15_spacing_ff and, with ``--at arb_wire_scale=2``, build/s15_spacing_tt_w2). Pairs are numbered 0 to 3 from ph0 to ph90.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - tt, wire loads doubled
+   * - Lock code at 4.0 GHz without mismatch (coarse/fine)
+     -
+     - 6/1
+     - 0/14
+     - 15/1
+     - 5/19
+   * - Largest spacing move over four fine codes, no mismatch (spacing_fine_move)
+     - at most 0.1 ps (project)
+     - 0.066 ps
+     - 0.142 ps
+     - 0.040 ps
+     - 0.077 ps
+   * - Worst spacing error at the lock code without mismatch, and its pair
+     -
+     - +0.70 ps, 0
+     - +1.06 ps, 0
+     - +0.61 ps, 0
+     - +1.18 ps, 3
+   * - Worst pair, |mean| plus 3 sigma over 30 seeds (phase_spacing)
+     - at most 5 ps
+     - 8.21 ps
+     - 10.29 ps
+     - 6.87 ps
+     - 8.59 ps
+   * - Worst pair, its mean error and sigma
+     -
+     - 2, -0.84 ps, 2.46 ps
+     - 2, -1.02 ps, 3.09 ps
+     - 2, -0.74 ps, 2.04 ps
+     - 2, -1.22 ps, 2.46 ps
+   * - ngspice CPU of the run
+     -
+     - 18.1 min
+     - 21.7 min
+     - 21.7 min
+     - 15.8 min
+
+With the arbiter bank's wire loads doubled, the heavier detector routes on tap0 and tap4 move the lock code to 5/19 and shift the systematic error from ph0 to ph90 onto ph270 to ph0, while the random part stays as it is. The phase spacing row misses at every corner, and spacing_fine_move misses at ss. Both stand in the failure notes on the spacing mismatch and on the fine move at ss. The CPU figures are from a machine shared with other runs, and every seed's run starts from the operating point, so more than half of its simulated time goes to settling (see the failure note on seed settling).
+
+.. image:: spacing_tt.png
+
+The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the run build/s15_spacing_tt on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
+
 Plots
 -----
 
