@@ -651,53 +651,98 @@ def thresholds_at(folder, vdd, wire_scale, coarse, fine, unit_ps):
     lead 0 lie at most a quarter of unit_ps apart. Where the zero point falls within a unit of that region's
     edge, a second deck repeats the sweep centred on it.
     """
+    found, zero, _ = detector_sweep(folder, vdd, wire_scale, coarse, fine, unit_ps)
+    return found, zero
+
+
+def detector_fit_at(folder, vdd, wire_scale, codes, unit_ps):
+    """Thresholds at the 4.0 GHz lock code and the zero-point count of every rate, from one deck.
+
+    codes maps 2.5, 3.2 and 4.0 (GHz) to a (coarse, fine) code. The thresholds and the 4.0 GHz count come
+    from the same cycles as in thresholds_at, and the deck then calibrates at 3.2 and 2.5 GHz, each at its own
+    code and period (see rate_groups). Returns the thresholds, the 4.0 GHz count and the counts by rate.
+    """
+    rates = {2.5: "2g5", 3.2: "3g2", 4.0: "4g0"}
+    if sorted(codes) != sorted(rates):
+        raise ValueError(f"calibration counts need codes at {', '.join(f'{rate:g}' for rate in rates)} GHz")
+    coarse, fine = codes[4.0]
+    slower = {rates[rate]: codes[rate] for rate in (3.2, 2.5)}
+    found, zero, counts = detector_sweep(folder, vdd, wire_scale, coarse, fine, unit_ps, slower)
+    counts["4g0"] = zero
+    spice.log("calibration counts " + ", ".join(f"{counts[rates[rate]]:g} at {rate:g} GHz on {codes[rate][0]}/"
+                                                f"{codes[rate][1]}" for rate in (2.5, 3.2, 4.0)))
+    return found, zero, {rate: counts[suffix] for rate, suffix in rates.items()}
+
+
+# Calibration of each slower rate after the sweep, settling cycles then reads
+# The first cycle at a new rate or cal level reads apart from the rest, because the muxes remember the low time
+# before an edge. In the calibration decks of the sign-off run of commit c3a7c19 the input skew held within
+# 0.001 ps from the second cycle on, and every cycle read the count that the flops took at the eighth, so
+# 3.2 GHz, which also leaves tracking, settles for two cycles.
+RATE_SETTLE = {"3g2": 2, "2g5": 1}
+RATE_READS = 2
+
+
+def rate_groups(slower):
+    """Settling and read groups of each slower rate, in the order given, from a suffix to (coarse, fine) map."""
+    periods = dict(RATES)
+    groups = []
+    for suffix, (coarse, fine) in slower.items():
+        if suffix not in RATE_SETTLE:
+            raise ValueError(f"no calibration cycles are set for the rate {suffix}")
+        groups += [Group(f"settle_{suffix}", periods[suffix], 1, 0.0, coarse, measured=False, fine=fine,
+                         cycles=RATE_SETTLE[suffix]),
+                   Group(f"cal_{suffix}", periods[suffix], 1, 0.0, coarse, measured=False, fine=fine,
+                         cycles=RATE_READS, read=True)]
+    return groups
+
+
+def group_counts(reads, groups, owners, names):
+    """Mean latch count of the read cycles of each named group; a group without a read is an error."""
+    found = {}
+    for name in names:
+        counts = [int(np.sum(read.bits)) for cycle, read in reads.items() if groups[owners[cycle]].name == name]
+        if not counts:
+            raise ValueError(f"no latch read in group {name}")
+        found[name] = float(np.mean(counts))
+    return found
+
+
+def detector_sweep(folder, vdd, wire_scale, coarse, fine, unit_ps, slower=None):
+    """Thresholds and zero count at one code (see thresholds_at), and the counts of any slower rates by suffix.
+
+    slower maps a rate suffix to its (coarse, fine) code. Its calibration cycles follow the sweep of the first
+    deck alone, so a second, re-centred sweep does not repeat them.
+    """
     folder = Path(folder)
-    center = 0.0
+    slower = dict(slower or {})
+    center, counts = 0.0, {}
     for attempt in range(2):
         leads, step, (low, high) = threshold_leads(unit_ps, center)
         groups = [Group("start", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=2),
                   Group("cal", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=2, read=True)]
         groups += sweep_groups(coarse, fine, leads=leads, settle=1, measured=False)
+        if attempt == 0:
+            groups += rate_groups(slower)
         vectors, starts, owners, used = run_deck(folder, groups, fine, wire_scale)
         reads = cycle_reads(vectors, groups, starts, owners, vdd)
 
         # Split the cal cycles from the sweep
-        cal = [read for cycle, read in reads.items() if groups[owners[cycle]].cal]
-        sweep = [read for cycle, read in reads.items() if not groups[owners[cycle]].cal]
-        zero = float(np.mean([np.sum(read.bits) for read in cal]))
+        zero = group_counts(reads, groups, owners, ["cal"])["cal"]
+        sweep = [read for cycle, read in reads.items() if groups[owners[cycle]].name == "sweep"]
         found = thresholds([read.lead * 1e12 for read in sweep], [read.bits for read in sweep])
+        if attempt == 0:
+            named = group_counts(reads, groups, owners, [f"cal_{suffix}" for suffix in slower])
+            counts = {suffix: named[f"cal_{suffix}"] for suffix in slower}
         lead = zero_lead(found, zero)
         spice.log(f"thresholds at coarse {coarse} fine {fine}: {used:.0f} s of ngspice CPU for {len(leads)} leads,"
                   f" {step:.3f} ps apart from {low:+.3f} to {high:+.3f} ps; zero count {zero:.2f} at"
                   f" {lead:+.3f} ps")
         if low + unit_ps <= lead <= high - unit_ps:
-            return found, zero
+            return found, zero, counts
         center = round(lead / step) * step
         spice.log(f"the zero point lies within a unit of the fine grid's edge: sweep again around {center:+.3f} ps")
     raise ValueError(f"the zero point at {lead:+.3f} ps stays near the edge of the fine grid")
-
-
-def cal_counts_at(folder, vdd, wire_scale, codes):
-    """Zero-point count of each rate at its own lock code and period, from the flops as the arbiter bench reads it.
-
-    codes maps 2.5, 3.2 and 4.0 (GHz) to a (coarse, fine) code. Returns the count by the same keys.
-    """
-    rates = {2.5: "2g5", 3.2: "3g2", 4.0: "4g0"}
-    if sorted(codes) != sorted(rates):
-        raise ValueError(f"calibration counts need codes at {', '.join(f'{rate:g}' for rate in rates)} GHz")
-    periods = dict(RATES)
-    coarse, fine = codes[4.0]
-    groups = [Group("start", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=START_CYCLES)]
-    for rate in (4.0, 3.2, 2.5):
-        coarse, fine = codes[rate]
-        groups.append(Group(f"cal_{rates[rate]}", periods[rates[rate]], 1, 0.0, coarse, fine=fine))
-    vectors, starts, owners, used = run_deck(Path(folder), groups, codes[4.0][1], wire_scale)
-    samples = flop_samples(vectors, groups, starts, owners, {}, vdd)
-    found = zero_counts(samples, rates.values())
-    spice.log(f"calibration counts: {used:.0f} s of ngspice CPU, "
-              + ", ".join(f"{found[rates[rate]]:g} at {rate:g} GHz on {codes[rate][0]}/{codes[rate][1]}"
-                          for rate in (2.5, 3.2, 4.0)))
-    return {rate: found[suffix] for rate, suffix in rates.items()}
 
 
 def flop_samples(vectors, groups, starts, owners, reads, vdd):

@@ -49,25 +49,32 @@ def measure(folder, vdd, wire_scale, full):
     spice.log(f"lock code coarse {coarse} fine {fine}, {line['fine_ps'][0]:.2f} ps at fine 0, local unit"
               f" {unit:.3f} ps")
 
-    # Thresholds and zero point at the 4.0 GHz lock code
-    thresholds, zero = detector_figures(folder, vdd, wire_scale, coarse, fine, unit)
-    spice.log(f"thresholds {' '.join(f'{value:.2f}' for value in sorted(thresholds))} ps, zero count {zero:.3f}")
+    # Line keys first, because the 3.2 GHz code comes from the table
     fit = model.Fit(corner=corner, kind="full" if full else "local", lock_coarse=coarse, lock_fine=fine,
                     fine_codes=tuple(line["fine_codes"]), fine_ps=tuple(round(value, 4) for value in line["fine_ps"]),
-                    thresholds_ps=tuple(round(value, 4) for value in thresholds), cal_count=round(zero, 4))
-
-    # Table, calibration counts by rate and drift
+                    thresholds_ps=None, cal_count=None)
     if full:
         fit = replace(fit, coarse_ps=tuple(round(value, 4) for value in line["coarse_ps"]),
                       fine_range_ps=tuple(round(value, 4) for value in line["fine_range_ps"]),
                       relock_coarse=line["relock_coarse"], relock_fine=line["relock_fine"],
                       drift_temps_c=tuple(line["drift_temps_c"]),
                       drift_ps=tuple(round(value, 4) for value in line["drift_ps"]))
+
+    # Thresholds and zero point at the 4.0 GHz lock code
+    if not full:
+        thresholds, zero = detector_figures(folder, vdd, wire_scale, coarse, fine, unit)
+        log_detector(thresholds, zero)
+        fit = replace(fit, thresholds_ps=tuple(round(value, 4) for value in thresholds), cal_count=round(zero, 4))
+
+    # The same deck with the calibration counts by rate
+    if full:
         codes = {2.5: (fit.relock_coarse, fit.relock_fine), 3.2: model.period_code(fit, 1000.0 / 3.2),
                  4.0: (coarse, fine)}
-        counts = calibration_counts(folder, vdd, wire_scale, codes, zero)
-        fit = replace(fit, cal_rates_ghz=model.CAL_RATES_GHZ, cal_counts=tuple(round(counts[rate], 4)
-                                                                              for rate in model.CAL_RATES_GHZ))
+        thresholds, zero, counts = detector_fit(folder, vdd, wire_scale, codes, unit)
+        log_detector(thresholds, zero)
+        fit = replace(fit, thresholds_ps=tuple(round(value, 4) for value in thresholds), cal_count=round(zero, 4),
+                      cal_rates_ghz=model.CAL_RATES_GHZ,
+                      cal_counts=tuple(round(counts[rate], 4) for rate in model.CAL_RATES_GHZ))
         spice.log(f"zero counts {' '.join(f'{counts[rate]:.2f}' for rate in model.CAL_RATES_GHZ)} at"
                   f" {', '.join(f'{rate} GHz on {codes[rate]}' for rate in model.CAL_RATES_GHZ)}; drift"
                   f" {' '.join(f'{value:+.2f}' for value in fit.drift_ps)} ps at"
@@ -87,9 +94,13 @@ def detector_figures(folder, vdd, wire_scale, coarse, fine, unit):
     return arbiter_bench.thresholds_at(folder, vdd, wire_scale, coarse, fine, unit_ps=unit)
 
 
-def calibration_counts(folder, vdd, wire_scale, codes, zero):
-    """Zero-point counts at each rate's code of one period."""
-    return arbiter_bench.cal_counts_at(folder, vdd, wire_scale, codes)
+def detector_fit(folder, vdd, wire_scale, codes, unit):
+    """Thresholds and zero count at the 4.0 GHz lock code, and the zero-point count at each rate's code."""
+    return arbiter_bench.detector_fit_at(folder, vdd, wire_scale, codes, unit_ps=unit)
+
+
+def log_detector(thresholds, zero):
+    spice.log(f"thresholds {' '.join(f'{value:.2f}' for value in sorted(thresholds))} ps, zero count {zero:.3f}")
 
 
 def model_figures(fit, folder):

@@ -786,26 +786,105 @@ def test_zero_counts_without_a_sample_fail():
         arbiter.zero_counts(samples, ["4g0", "3g2"])
 
 
-def test_cal_counts_run_each_rate_at_its_own_code_and_period(monkeypatch, tmp_path):
-    seen = []
+def fake_detector_deck(monkeypatch, thresholds_ps, counts):
+    """Decks whose latches read the known thresholds in the sweep and a known count in each cal group.
+
+    counts maps a cal group's name to its count, or to one count a cycle.
+    """
+    decks = []
 
     def run_deck(folder, groups, fine, wire_scale, tail=2):
-        seen.extend(groups)
-        return {}, None, None, 10.0
+        decks.append(groups)
+        table = arbiter.cycle_table(groups, fine)
+        return {}, table["starts"], table["owners"], 10.0
 
-    counts = {"cal_4g0": 3, "cal_3g2": 4, "cal_2g5": 6}
+    def cycle_reads(vectors, groups, starts, owners, vdd):
+        reads, seen = {}, {}
+        for cycle, owner in enumerate(owners):
+            group = groups[owner]
+            if not group.read:
+                continue
+            lead = -group.shifts()[seen.get(group.name, 0)] * 1e12
+            if group.name == "sweep":
+                bits = np.asarray(thresholds_ps) < lead
+            else:
+                count = counts[group.name]
+                count = count[seen.get(group.name, 0)] if np.ndim(count) else count
+                bits = np.arange(16) < count
+            seen[group.name] = seen.get(group.name, 0) + 1
+            reads[cycle] = arbiter.CycleRead(bits, lead * 1e-12, 60e-12, 60e-12, 0.0)
+        return reads
+
     monkeypatch.setattr(arbiter, "run_deck", run_deck)
-    monkeypatch.setattr(arbiter, "flop_samples", lambda vectors, groups, starts, owners, reads, vdd: [
-        (group, counts[group.name], 0, 0) for group in groups if group.measured])
-    found = arbiter.cal_counts_at(tmp_path, VDD, 1, {4.0: (6, 3), 3.2: (10, 12), 2.5: (15, 11)})
-    assert found == {2.5: 6.0, 3.2: 4.0, 4.0: 3.0}
-    measured = {group.name: group for group in seen if group.measured}
-    assert (measured["cal_2g5"].coarse, measured["cal_2g5"].fine) == (15, 11)
-    assert measured["cal_2g5"].period == pytest.approx(400e-12)
-    assert measured["cal_3g2"].period == pytest.approx(312e-12) and measured["cal_3g2"].coarse == 10
-    assert all(group.cal == 1 for group in seen)
+    monkeypatch.setattr(arbiter, "cycle_reads", cycle_reads)
+    return decks
 
 
-def test_cal_counts_need_all_three_rates(tmp_path):
+SPREAD_THRESHOLDS = np.array([-2.5, -1.5, -0.75, -0.55, -0.35, 0.05, 0.3, 0.45, 0.9, 1.3, 2.5, 3.5, 4.5, 5.5, 6.5,
+                              8.5])
+RATE_CODES = {4.0: (6, 3), 3.2: (10, 12), 2.5: (15, 11)}
+
+
+def test_detector_fit_reads_thresholds_and_every_rate_in_one_deck(monkeypatch, tmp_path):
+    decks = fake_detector_deck(monkeypatch, SPREAD_THRESHOLDS, {"cal": 6, "cal_3g2": 5, "cal_2g5": 7})
+    found, zero, counts = arbiter.detector_fit_at(tmp_path, VDD, 1, RATE_CODES, 0.9)
+    assert len(decks) == 1
+    assert zero == 6 and counts == {2.5: 7.0, 3.2: 5.0, 4.0: 6.0}
+    near = np.abs(SPREAD_THRESHOLDS) < 1.7
+    assert np.abs(found - SPREAD_THRESHOLDS)[near].max() <= 0.225 / 2 + 1e-9
+
+    # The slower rates follow the sweep, each settling at its own period and code before its reads
+    names = [group.name for group in decks[0]]
+    assert names.index("sweep") < names.index("settle_3g2") < names.index("cal_3g2") < names.index("settle_2g5")
+    groups = {group.name: group for group in decks[0]}
+    assert groups["cal_3g2"].period == pytest.approx(312e-12) and groups["settle_3g2"].period == pytest.approx(312e-12)
+    assert (groups["cal_3g2"].coarse, groups["cal_3g2"].fine) == (10, 12)
+    assert groups["cal_2g5"].period == pytest.approx(400e-12)
+    assert (groups["cal_2g5"].coarse, groups["cal_2g5"].fine) == (15, 11)
+    assert groups["cal_2g5"].read and not groups["settle_2g5"].read
+    assert all(groups[name].cal == 1 for name in ("settle_3g2", "cal_3g2", "settle_2g5", "cal_2g5"))
+
+
+def test_detector_fit_keeps_each_count_with_its_rate(monkeypatch, tmp_path):
+    fake_detector_deck(monkeypatch, SPREAD_THRESHOLDS, {"cal": 6, "cal_3g2": 7, "cal_2g5": 5})
+    _, _, counts = arbiter.detector_fit_at(tmp_path, VDD, 1, RATE_CODES, 0.9)
+    assert counts == {2.5: 5.0, 3.2: 7.0, 4.0: 6.0}
+
+
+def test_detector_fit_takes_the_mean_of_a_rate_reads(monkeypatch, tmp_path):
+    fake_detector_deck(monkeypatch, SPREAD_THRESHOLDS, {"cal": 6, "cal_3g2": [4, 5], "cal_2g5": [8, 6]})
+    _, _, counts = arbiter.detector_fit_at(tmp_path, VDD, 1, RATE_CODES, 0.9)
+    assert counts[3.2] == 4.5 and counts[2.5] == 7.0
+
+
+def test_detector_fit_does_not_repeat_the_rates_on_a_second_sweep(monkeypatch, tmp_path):
+    known = np.array([-4.0, -3.0, -2.0, -1.0, 1.0, 1.3, 1.5, 1.7, 1.9, 2.1, 2.3, 3.0, 4.0, 5.0, 6.0, 8.0])
+    decks = fake_detector_deck(monkeypatch, known, {"cal": 6, "cal_3g2": 5, "cal_2g5": 7})
+    _, zero, counts = arbiter.detector_fit_at(tmp_path, VDD, 1, RATE_CODES, 0.9)
+    assert len(decks) == 2
+    assert "cal_3g2" in [group.name for group in decks[0]]
+    assert "cal_3g2" not in [group.name for group in decks[1]]
+    assert zero == 6 and counts == {2.5: 7.0, 3.2: 5.0, 4.0: 6.0}
+
+
+def test_detector_fit_needs_all_three_rates(tmp_path):
     with pytest.raises(ValueError):
-        arbiter.cal_counts_at(tmp_path, VDD, 1, {4.0: (6, 3), 2.5: (15, 11)})
+        arbiter.detector_fit_at(tmp_path, VDD, 1, {4.0: (6, 3), 2.5: (15, 11)}, 0.9)
+
+
+def test_detector_fit_without_a_rate_read_fails(monkeypatch, tmp_path):
+    fake_detector_deck(monkeypatch, SPREAD_THRESHOLDS, {"cal": 6, "cal_3g2": 5, "cal_2g5": 7})
+    reads = arbiter.cycle_reads
+
+    def lose_2g5(vectors, groups, starts, owners, vdd):
+        return {cycle: read for cycle, read in reads(vectors, groups, starts, owners, vdd).items()
+                if groups[owners[cycle]].name != "cal_2g5"}
+
+    monkeypatch.setattr(arbiter, "cycle_reads", lose_2g5)
+    with pytest.raises(ValueError):
+        arbiter.detector_fit_at(tmp_path, VDD, 1, RATE_CODES, 0.9)
+
+
+def test_rate_groups_refuse_an_unknown_rate():
+    with pytest.raises(ValueError):
+        arbiter.rate_groups({"1g0": (3, 4)})

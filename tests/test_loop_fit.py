@@ -38,9 +38,10 @@ class Benches:
         self.calls["thresholds"] = (coarse, fine, unit_ps)
         return THRESHOLDS, 7.25
 
-    def cal_counts_at(self, folder, vdd, wire_scale, codes):
+    def detector_fit_at(self, folder, vdd, wire_scale, codes, unit_ps):
+        self.calls["thresholds"] = (*codes[4.0], unit_ps)
         self.calls["counts"] = dict(codes)
-        return {rate: self.counts[rate] for rate in codes}
+        return THRESHOLDS, 7.25, {rate: self.counts[rate] for rate in codes}
 
 
 @pytest.fixture
@@ -49,7 +50,7 @@ def benches(monkeypatch, tmp_path):
     fake = Benches({2.5: 4.0, 3.2: 6.5, 4.0: 9.0})
     monkeypatch.setattr(loop_bench.line_bench, "line_fit", fake.line_fit)
     monkeypatch.setattr(loop_bench.arbiter_bench, "thresholds_at", fake.thresholds_at)
-    monkeypatch.setattr(loop_bench.arbiter_bench, "cal_counts_at", fake.cal_counts_at, raising=False)
+    monkeypatch.setattr(loop_bench.arbiter_bench, "detector_fit_at", fake.detector_fit_at)
     return fake
 
 
@@ -72,7 +73,7 @@ def test_counts_follow_their_rates_in_either_order(monkeypatch, tmp_path):
     fake = Benches({2.5: 9.0, 3.2: 6.5, 4.0: 4.0})
     monkeypatch.setattr(loop_bench.line_bench, "line_fit", fake.line_fit)
     monkeypatch.setattr(loop_bench.arbiter_bench, "thresholds_at", fake.thresholds_at)
-    monkeypatch.setattr(loop_bench.arbiter_bench, "cal_counts_at", fake.cal_counts_at, raising=False)
+    monkeypatch.setattr(loop_bench.arbiter_bench, "detector_fit_at", fake.detector_fit_at)
     fit, _, _ = loop_bench.measure(tmp_path, 0.7, "1", full=True)
     assert fit.cal_counts == (9.0, 6.5, 4.0)
 
