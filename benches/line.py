@@ -725,7 +725,7 @@ def line_fit(folder, level, vdd, full=True):
 
     # Find the search code and a fine guess
     if full:
-        sweep_run = measure_sweep(folder, level, corner, fine_sweep=False)
+        sweep_run = measure_sweep(folder, level, corner)
         fine0, fine_full = table_of(sweep_run["delays"])
         input_delay, lead_share = sweep_run["input_delay"], sweep_run["lead_share"]
         estimate = table_estimate(fine0, fine_full)
@@ -788,12 +788,11 @@ def line_fit(folder, level, vdd, full=True):
     return result
 
 
-def measure_sweep(folder, level, corner, fine_sweep=True):
+def measure_sweep(folder, level, corner):
     """Every coarse code at fine 0 and at full fine, with the fine sweep inside its coarse code, in one transient.
 
-    A probe of the shortest and longest codes sizes the run first. Without fine_sweep the codes of the fine
-    sweep are left out, because only the line bench reads them. Returns the delays and segment delays by code,
-    and the probe's line delays, input delay and lead cell share.
+    A probe of the shortest and longest codes sizes the run first. Returns the delays and segment delays by
+    code, and the probe's line delays, input delay and lead cell share.
     """
     low, high, input_delay = PROBE_GUESS.get(corner, PROBE_UNKNOWN)
     probe = [Point(0, 0), Point(COARSE_CODES - 1, FINE_UNITS)]
@@ -810,7 +809,7 @@ def measure_sweep(folder, level, corner, fine_sweep=True):
     points = warm_up(0, 0)
     for coarse in range(COARSE_CODES):
         points.append(Point(coarse, 0))
-        if fine_sweep and coarse == SWEEP_COARSE:
+        if coarse == SWEEP_COARSE:
             points += [Point(coarse, fine) for fine in SWEEP_FINE]
         points.append(Point(coarse, FINE_UNITS))
     build_schedule(points, linear_estimate(low, high), input_delay, lead_share, grid=PULSE_STEP)

@@ -579,8 +579,7 @@ class FakeLine:
         celsius = float(os.environ["SIGNOFF_TEMP"]) if temperature is None else temperature
         return {(hold.coarse, hold.fine): self.delay(hold.coarse, hold.fine, celsius) for hold in holds}, 60 * PS, 0.15
 
-    def measure_sweep(self, folder, level, corner, fine_sweep=True):
-        self.fine_sweep = fine_sweep
+    def measure_sweep(self, folder, level, corner):
         delays = {(coarse, fine): self.delay(coarse, fine, float(os.environ["SIGNOFF_TEMP"])) + self.offset
                   for coarse in range(32) for fine in (0, 32)}
         return {"delays": delays, "segments": {}, "low": delays[0, 0], "high": delays[31, 32],
@@ -599,7 +598,6 @@ def fake_line(monkeypatch):
 
 def test_line_fit_full_known_line(fake_line, tmp_path):
     fit = line.line_fit(tmp_path, 0.35, 0.7)
-    assert fake_line.fine_sweep is False
 
     # 250 ps is coarse 6 (246 ps) and fine 4.7 in units of 0.848 ps
     assert (fit["lock_coarse"], fit["lock_fine"]) == (6, 5)
@@ -719,7 +717,7 @@ def run_main(monkeypatch, tmp_path, capsys, scale):
     fake = FakeLine()
     calls = []
     monkeypatch.setattr(line.spice, "run_folder", lambda: tmp_path)
-    monkeypatch.setattr(line, "measure_sweep", lambda folder, level, corner, fine_sweep=True: dict(
+    monkeypatch.setattr(line, "measure_sweep", lambda folder, level, corner: dict(
         fake.measure_sweep(folder, level, corner), segments={(4, f): np.full(4, 60 * PS) for f in line.SWEEP_FINE},
         delays={**fake.measure_sweep(folder, level, corner)["delays"],
                 **{(4, f): fake_delay(4, f) for f in line.SWEEP_FINE}}))
