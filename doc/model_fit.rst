@@ -88,6 +88,8 @@ Calibration by rate
 
 The detector model calibrates on the count of its own rate, interpolated linearly in period between the three measured rates and held at the nearest one outside them. A local fit calibrates on cal_count.
 
+The model bench takes the thresholds and all three counts from one arbiter deck. The 4.0 GHz count is the mean latch count of the two cal cycles ahead of the threshold sweep, so cal_count and the 4.0 GHz value of cal_counts are the same reading. After the sweep the deck calibrates at 3.2 GHz and then at 2.5 GHz, each at its own code and period, and each count is the mean latch count of two cycles after two and one settling cycles. The arbiter bench still reads its counts from the flops, once in eight cycles.
+
 Checks
 ------
 
