@@ -48,3 +48,48 @@ Second attempt: the model's repairs
 -----------------------------------
 
 The sign-off run of commit c3a7c19 took 94.9 minutes on 8 cores and 401 CPU-minutes. Only the doubled-wire-load line run got cheaper (9.2 CPU-minutes, without its handover deck, against 15.6). The model bench now measures the line's whole table, the lock code's fine curve, the drifts at the 2.5 GHz lock code, the thresholds on a quarter-unit grid and the calibration counts of three rates, which takes 17.4 to 21.5 CPU-minutes a corner against 4.9 to 6.8. It runs nine times, because both planted circuit faults are aimed at the cold lock, which only the model bench prints. The loop bench runs a phase-step deck and a deck from the model's steady dither, 26.1 to 33.4 CPU-minutes a corner. The faults alone took 38 minutes of the run's wall time. Aiming the circuit faults at a shorter bench, one deck for the thresholds and the calibration counts, and a table taken from fewer codes are the levers left.
+
+Third attempt: one arbiter deck
+-------------------------------
+
+The model bench measured the detector in two arbiter decks, each with its own start-up. The first swept the tap4 lead for the thresholds after two cal cycles, whose latches gave the 4.0 GHz zero-point count. The second measured that count again, and the counts at 3.2 and 2.5 GHz, from the flops. The flops sample once in eight cycles, so the second deck held eight cycles at each rate after five start cycles.
+
+The thresholds deck now carries on after its sweep with calibration at 3.2 GHz and then at 2.5 GHz, each at its own lock code and period, and reads those counts from the latches, as the thresholds and the 4.0 GHz count were already read. In the calibration decks of the sign-off run of commit c3a7c19 and of the runs s15_base_tt and s15_base_ff, every cycle of each rate read the count that the flops took at its eighth cycle, and the skew between the arbiter inputs held within 0.001 ps from the second cycle at a new rate on. The 3.2 GHz cycles, which also leave tracking, therefore settle for two cycles and the 2.5 GHz cycles for one, and each count is the mean of the two cycles that follow. Nothing ahead of the end of the sweep changed, so the thresholds and the 4.0 GHz count come from the same cycles as before. The arbiter bench keeps its flop counts and the checks of the flop samples.
+
+Each run below was made with ``signoff sim`` at one corner, with the drawn wire loads, on the schematic. The runs before are of commit e2b1d35 and the runs after of commit 15e2e6a. Other benches shared the machine, so decks that did not change took up to 17% longer in one run than in the other, and the simulated time is the steadier measure.
+
+.. list-table:: Model bench, ngspice CPU and simulated time before and after
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Arbiter decks before
+     - Arbiter deck after
+     - Whole bench before
+     - Whole bench after
+   * - tt
+     - s15_base_tt, s15_model_tt
+     - 459 s, 20.70 ns
+     - 279 s, 13.65 ns
+     - 1192 s
+     - 1002 s
+   * - ss
+     - s15_base_ss, s15_model_ss
+     - 543 s, 20.20 ns
+     - 299 s, 13.15 ns
+     - 1646 s
+     - 1390 s
+   * - ff
+     - s15_base_ff, s15_model_ff
+     - 459 s, 21.70 ns
+     - 419 s, 14.65 ns
+     - 1045 s
+     - 1032 s
+
+At every corner the fit file of the run after holds exactly the values of the run before, and each of the bench's 19 figures is the same, cold_lock_ns, relock_ns, loop_bw_mhz and code_errors among them.
+
+The deck saves 7.05 ns of simulated time at every corner, a third of the detector's, and 16% of the bench's CPU at tt and ss. It saves less CPU than simulated time, because the cycles it drops ran at 3.2 and 2.5 GHz, where a nanosecond holds fewer edges than in the 4.0 GHz sweep. At ff the run after met a heavier load (the unchanged lock deck took 135 s against 115 s), and the bench's CPU fell by 1% only. The model bench still takes 16.7 to 23.2 CPU-minutes a corner on this machine, over the 10 CPU-minutes a corner that would bring the run near its aim.
+
+Leaving the line bench's fine sweep (fine 12 to 16 at coarse 4) out of the model's sweep would save 2.0 to 2.9 ns of the sweep. It was not kept, because the sweep's single pulses remember the codes before them. Without the fine sweep, coarse 5 at fine 0 read 0.19 ps shorter at tt, and the moved table changed by up to 0.19 ps at tt and 0.43 ps at ss, and the fine range of coarse 4 by 0.33 and 0.51 ps (runs s15_sweepless_tt and s15_sweepless_ss, against s15_base_tt and s15_base_ss). At tt the lock deck's first fine guess then moved by one code, which moved the fine curve at the lock code by 0.03 ps, the local unit from 0.700 to 0.709 ps and the model's cold lock at 2.5 GHz from 555.2 to 459.2 ns.
+
+What is left is the line's sweep, 33 to 72 ns of single pulses at a 2 ps step, which the model's table must share with the line bench, and the threshold sweep of 35 to 41 cycles at 4.0 GHz. At ss one period lies outside the codes of the first lock deck, because the sweep reads short of the running clock at the lock code, and a second deck of 8.9 ns follows. A short running-clock hold of the search code before the lock deck would place the first deck, but it changes the lock deck's codes, which the model's cold lock follows closely, so it was not tried here. Aiming the planted circuit faults at a shorter bench stays the largest lever, because the model bench runs three times at each corner.
