@@ -60,25 +60,21 @@ def measure(folder, vdd, wire_scale, full):
                       drift_temps_c=tuple(line["drift_temps_c"]),
                       drift_ps=tuple(round(value, 4) for value in line["drift_ps"]))
 
-    # Thresholds and zero point at the 4.0 GHz lock code
-    if not full:
-        thresholds, zero = detector_figures(folder, vdd, wire_scale, coarse, fine, unit)
-        log_detector(thresholds, zero)
-        fit = replace(fit, thresholds_ps=tuple(round(value, 4) for value in thresholds), cal_count=round(zero, 4))
-
-    # The same deck with the calibration counts by rate
+    # Thresholds and zero point at the 4.0 GHz lock code, with the calibration counts by rate in the same deck
     if full:
         codes = {2.5: (fit.relock_coarse, fit.relock_fine), 3.2: model.period_code(fit, 1000.0 / 3.2),
                  4.0: (coarse, fine)}
         thresholds, zero, counts = detector_fit(folder, vdd, wire_scale, codes, unit)
-        log_detector(thresholds, zero)
-        fit = replace(fit, thresholds_ps=tuple(round(value, 4) for value in thresholds), cal_count=round(zero, 4),
-                      cal_rates_ghz=model.CAL_RATES_GHZ,
+        fit = replace(fit, cal_rates_ghz=model.CAL_RATES_GHZ,
                       cal_counts=tuple(round(counts[rate], 4) for rate in model.CAL_RATES_GHZ))
         spice.log(f"zero counts {' '.join(f'{counts[rate]:.2f}' for rate in model.CAL_RATES_GHZ)} at"
                   f" {', '.join(f'{rate} GHz on {codes[rate]}' for rate in model.CAL_RATES_GHZ)}; drift"
                   f" {' '.join(f'{value:+.2f}' for value in fit.drift_ps)} ps at"
                   f" {' '.join(f'{value:g}' for value in fit.drift_temps_c)} C")
+    else:
+        thresholds, zero = detector_figures(folder, vdd, wire_scale, coarse, fine, unit)
+    spice.log(f"thresholds {' '.join(f'{value:.2f}' for value in sorted(thresholds))} ps, zero count {zero:.3f}")
+    fit = replace(fit, thresholds_ps=tuple(round(value, 4) for value in thresholds), cal_count=round(zero, 4))
     header = [f"Line and detector at {corner}, measured on transistors by benches/loop.py in {folder.name}"]
     model.write_fit(fit, folder / "fit.txt", header)
     return model.read_fit(folder / "fit.txt"), line, zero
@@ -97,10 +93,6 @@ def detector_figures(folder, vdd, wire_scale, coarse, fine, unit):
 def detector_fit(folder, vdd, wire_scale, codes, unit):
     """Thresholds and zero count at the 4.0 GHz lock code, and the zero-point count at each rate's code."""
     return arbiter_bench.detector_fit_at(folder, vdd, wire_scale, codes, unit_ps=unit)
-
-
-def log_detector(thresholds, zero):
-    spice.log(f"thresholds {' '.join(f'{value:.2f}' for value in sorted(thresholds))} ps, zero count {zero:.3f}")
 
 
 def model_figures(fit, folder):
