@@ -1,6 +1,7 @@
 """Datasheet plots from sign-off runs"""
 
 import argparse
+import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -12,6 +13,12 @@ from pitch_skew import loop, waves
 ROW = re.compile(r"^\s+(\d+)\s+([-0-9.]+)\s+([-0-9.]+)\s*$")
 RESPONSE = re.compile(r"^\s*(\d+)\s+([-+0-9.]+)\s+([-+0-9.]+)\s+(\d+)\s*$")
 
+# Limit of the specification's coarse_overlap row, in coarse steps
+OVERLAP_LIMIT = 0.25
+
+# Folder of the doubled-load line run at tt in a sign-off run
+DOUBLED_LOADS = "tt_arb_wire_scale_2.0"
+
 
 def line_table(log):
     """Coarse code and delays at fine 0 and full fine, from the line bench's log."""
@@ -20,6 +27,22 @@ def line_table(log):
     if len(table) != 32:
         raise ValueError(f"{log}: {len(table)} coarse codes in the delay table, not 32")
     return table
+
+
+def line_bench():
+    """The line bench as a module, since benches/ is not a package."""
+    path = Path(__file__).resolve().parent.parent / "benches" / "line.py"
+    spec = importlib.util.spec_from_file_location("line_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def overlap_table(log):
+    """Lower coarse code of each adjacent pair and their overlap in coarse steps, as the line bench takes it."""
+    table = line_table(log)
+    overlaps = line_bench().overlap_steps(table[:, 1], table[:, 2])
+    return np.column_stack([table[:-1, 0], overlaps])
 
 
 def response_table(log):
@@ -57,12 +80,16 @@ def step_response(log, corner, out):
     figure.savefig(out)
 
 
-def tuning_curves(logs, out):
+def tuning_curves(logs, out, overlaps=None):
+    """Delay against coarse code at every corner, and beside it the overlap of each log in overlaps."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    if overlaps:
+        figure, (axes, right) = plt.subplots(1, 2, figsize=(9, 4), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
+    else:
+        figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, log in logs.items():
         table = line_table(log)
         axes.plot(table[:, 0], table[:, 1], "o-", markersize=3, label=f"{corner}, fine 0")
@@ -77,6 +104,19 @@ def tuning_curves(logs, out):
     axes.set_title("Line tuning (schematic, line bench)", fontsize=10)
     axes.legend(fontsize=7, ncol=3)
     axes.grid(alpha=0.3)
+
+    # Draw the overlap of adjacent codes at each load
+    if overlaps:
+        for (label, log), marker in zip(overlaps.items(), ("o-", "s--", "^:")):
+            table = overlap_table(log)
+            right.plot(table[:, 0], table[:, 1], marker, markersize=3, label=label)
+        right.axhline(OVERLAP_LIMIT, color="red", linewidth=0.8)
+        right.text(0.5, OVERLAP_LIMIT + 0.01, "specification", color="red", fontsize=8)
+        right.set_xlabel("lower coarse code of the pair")
+        right.set_ylabel("overlap (coarse steps)")
+        right.set_title("Coarse overlap, tt (schematic, line bench)", fontsize=10)
+        right.legend(fontsize=7)
+        right.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -122,8 +162,10 @@ def main(argv=None):
     spec = Path(options.run) / "spec"
     out = Path(options.out)
     logs = {corner: spec / "line" / corner / "command.log" for corner in ("ss", "tt", "ff")}
-    print("plots: tuning curves", file=sys.stderr)
-    tuning_curves(logs, out / "tuning_curves.png")
+    overlaps = {"bank wire loads as estimated": logs["tt"],
+                "bank wire loads doubled": spec / "line" / DOUBLED_LOADS / "command.log"}
+    print("plots: tuning curves and coarse overlap", file=sys.stderr)
+    tuning_curves(logs, out / "tuning_curves.png", overlaps)
     print("plots: lock transient", file=sys.stderr)
     lock_transient(spec / "loop" / "tt", 0.7, out / "lock_transient_tt.png")
     print("plots: phase-step response", file=sys.stderr)

@@ -56,3 +56,45 @@ def test_response_table_out_of_order_fails(tmp_path):
     log.write_text(RESPONSE_LOG.replace("     2       +2.800", "     5       +2.800"))
     with pytest.raises(ValueError):
         plots.response_table(log)
+
+
+def overlap_text(fine0, fine_full):
+    rows = "".join(f"  {code:2d} {low:8.2f} {high:8.2f}\n" for code, (low, high) in enumerate(zip(fine0, fine_full)))
+    return "line bench at tt\ncoarse, delay at fine 0 and at full fine (ps):\n" + rows
+
+
+def test_overlap_table_in_each_pairs_own_step(tmp_path):
+    fine0 = [100 + 16 * code for code in range(32)]
+    fine_full = [low + 20 for low in fine0]
+    fine0[6], fine_full[6] = 198, 214
+    log = tmp_path / "command.log"
+    log.write_text(overlap_text(fine0, fine_full))
+    table = plots.overlap_table(log)
+    assert table.shape == (31, 2)
+    assert table[0].tolist() == [0, 0.25]
+    assert table[5, 1] == pytest.approx((200 - 198) / 18)
+    assert table[6, 1] == pytest.approx((214 - 212) / 14)
+
+
+def test_overlap_table_reads_a_short_overlap_below_the_limit(tmp_path):
+    fine0 = [100 + 16 * code for code in range(32)]
+    fine_full = [low + 20 for low in fine0]
+    fine_full[10] = fine0[11] + 2
+    log = tmp_path / "command.log"
+    log.write_text(overlap_text(fine0, fine_full))
+    overlaps = plots.overlap_table(log)[:, 1]
+    assert overlaps.min() == pytest.approx(2 / 16)
+    assert overlaps.argmin() == 10
+    assert overlaps.min() < plots.OVERLAP_LIMIT
+
+
+def test_overlap_table_of_a_missing_log_fails(tmp_path):
+    with pytest.raises(OSError):
+        plots.overlap_table(tmp_path / "command.log")
+
+
+def test_overlap_table_of_a_garbled_table_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text(table_text(32).replace("  17 ", "  17x"))
+    with pytest.raises(ValueError):
+        plots.overlap_table(log)
