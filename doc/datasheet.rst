@@ -327,11 +327,11 @@ The model's response to the phase step is compared with the transistors' through
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit c3a7c19, on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) on the schematic netlists. The tuning curves come from the line bench runs s15_line_tt, s15_line_ss, s15_line_ff and s15_line_tt_w2 on the circuits of commit e2b1d35, and the other two plots from the sign-off run of commit c3a7c19.
 
 .. image:: tuning_curves.png
 
-The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse codes, at tt, ss and ff (line bench). The grey lines are one period at 4.0 and 2.5 GHz.
+The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse codes, at tt, ss and ff (line bench). The grey lines are one period at 4.0 and 2.5 GHz. The right panel gives the overlap of each pair of adjacent coarse codes at tt, in coarse steps, with the arbiter bank's wire loads as estimated and doubled, against the specification's 0.25 steps. The doubled loads lengthen the line by about 1.2 ps at every code and leave the overlap almost unchanged (see Arbiter bank wire loads).
 
 .. image:: lock_transient_tt.png
 

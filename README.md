@@ -101,4 +101,4 @@ A whole sign-off run takes about 95 minutes on 8 cores, because the planted circ
 | `tests/` | short tests; `tests/cases/` holds the fitted corners and the listed misses of the controller's testbench, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `flow/` | the controller's OpenROAD flow on the kit's standard cells |
-| `doc/` | datasheet, design review and failure notes |
+| `doc/` | datasheet, design review, the arbiter bank's wire loads, and failure notes |
