@@ -1,7 +1,7 @@
 Arbiter bank wire loads
 =======================
 
-The arbiter bank is the part of the detector between the two input muxes and the sample flops. Mux A drives fan_a and mux B drives fan_b, each to the 16 arbiters and to one balance load (the sampling clock's input inverter on fan_a, the dummy arbiter on fan_b). Every arbiter is a pair of cross-coupled NANDs whose outputs q and qb go to its sample flop and its dummy load, and the sampling clock ck_smp reaches the 16 flops along the bank. Each arbiter decides on an input skew of a few picoseconds, so the bank is the block most sensitive to parasitics.
+The arbiter bank is the part of the detector between the two input muxes and the sample flops. Mux A drives fan_a and mux B drives fan_b, each to the 16 arbiters and one more input (the sampling clock's input inverter on fan_a, and on fan_b the dummy arbiter that balances it). Every arbiter is a pair of cross-coupled NANDs whose outputs q and qb go to its sample flop and its dummy load, and the sampling clock ck_smp reaches the 16 flops along the bank. Each arbiter decides on an input skew of a few picoseconds, so the bank is the block most sensitive to parasitics.
 
 Nothing is drawn on ASAP7. The estimated wire loads in the schematics stand in for the bank's layout, and the parameter arb_wire_scale multiplies every one of them and nothing else. At arb_wire_scale = 2 you get the specification's study of doubled wire loads. Every other run keeps it at 1.
 
