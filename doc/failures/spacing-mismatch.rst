@@ -38,4 +38,40 @@ The three groups added in quadrature give 1.64, 2.23, 1.89 and 1.40 ps, up to 0.
 
 The phase buffer's input stage has 4 fins a device, so its threshold sigma is 10 mV, and it drives the 44 fins of the output stage, which makes its delay sensitive to that offset. Every spacing takes the difference of two buffers, so their share is about 1.4 times one buffer's sigma. The delay cell's main devices have 4 fins, its keepers and bank switches 1 to 6, and each spacing holds two cells.
 
-No circuit was changed. Halving the random part needs about four times the fins in the phase buffer's input stage and in the delay cell's rail inverters and keepers. The wider buffer input loads every tap more, and the wider cells change the line's range, whose code-0 delay at ss is 228.7 ps against the specification's 250 ps and whose longest delay at ff is 427.8 ps against 400 ps. Scaling each cell's devices and bank plates together would keep its delays at about four times the line's power, so the sizes must be chosen against range_low, range_high and analog_power together.
+Halving the random part needs about four times the fins in the phase buffer's input stage and in the delay cell's rail inverters and keepers. The wider buffer input loads every tap more, and the wider cells change the line's range, whose code-0 delay at ss is 236.5 ps with the detector input routes (line bench run s15_line_ss) against the specification's 250 ps and whose longest delay at ff is 427.8 ps against 400 ps. Scaling each cell's devices and bank plates together would keep its delays at about four times the line's power, so the sizes must be chosen against range_low, range_high and analog_power together.
+
+Attempts
+--------
+
+Three sizings were run on the spacing bench at tt, each on a clone of commit 4fb4f4a with only the cell files changed (development runs, schematic, the same 30 seeds). None was kept, because each changes the line's range and power and would need every bench at every corner again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Lock code at 4.0 GHz
+     - Worst pair, mean plus 3 sigma
+     - Sigma of the worst pair
+     - Fine move without mismatch
+   * - As built
+     - 6/1
+     - 8.21 ps
+     - 2.46 ps
+     - 0.066 ps
+   * - Phase buffer input stage at 8 fins a device
+     - 5/15
+     - 7.07 ps
+     - 2.07 ps
+     - 0.078 ps
+   * - Delay cell at twice its fins, junctions and plates
+     - 7/1
+     - 6.50 ps
+     - 2.00 ps
+     - 0.076 ps
+   * - Both
+     - 6/18
+     - 5.24 ps
+     - 1.59 ps
+     - 0.078 ps
+
+The worst pair stays ph180 to ph270 in every attempt. Both changes together take the sigma down by about the square root of two that the doubled fins predict, and the figure at tt misses 5 ps by 0.24 ps. The ss figure runs about 1.25 times the tt one on the built line (10.29 against 8.21 ps), so meeting the specification at ss needs a tt figure near 4 ps, a sigma near 1.2 ps. That takes about three to four times the fins of the built cell and buffer input, with the line's power rising in proportion. The range rows and the analog power were not run on any attempt.
