@@ -55,8 +55,10 @@ GRID_ROUNDING = 0.025
 MIDDLE_SPAN_PS = 3.0
 MIDDLE_STEP_PS = 0.5
 
-# Tap4 leads in ps of the bench's own sweep, which with its settling cycles spans two samples
-SWEEP_LEADS = (-9, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 9)
+# Tap4 leads in ps of the bench's own sweep, which with its settling cycles spans three samples
+# The outer leads come after the first thirteen, so the first two samples keep their leads. They read
+# thresholds that the ss corner or a slip in the bank's routes pushes past 9 ps.
+SWEEP_LEADS = (-9, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 9, 12, 16, -12, -16, 7, -7, 5, -5)
 SWEEP_SETTLE = 3
 
 # Leads that set the gain and the sign check

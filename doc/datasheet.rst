@@ -90,7 +90,7 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit c3a7c19: the line, arbiter, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
+Every figure comes from the sign-off run of commit COMMIT: the line, arbiter, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
 
 .. list-table::
    :header-rows: 1
@@ -104,21 +104,21 @@ Every figure comes from the sign-off run of commit c3a7c19: the line, arbiter, m
    * - Line delay at coarse 0, fine 0, running 4.0 GHz clock (range_low)
      - schematic
      - at most 250 ps
-     - 154.3 ps
-     - 228.7 ps
-     - 104.7 ps
+     - 159.0 ps
+     - 236.5 ps
+     - 107.4 ps
    * - Line delay at coarse 31, fine 32 (range_high)
      - schematic
      - at least 400 ps
-     - 686.1 ps
-     - 1085.0 ps
-     - 427.8 ps
+     - 691.6 ps
+     - 1094.5 ps
+     - 431.1 ps
    * - Least overlap of adjacent coarse codes
      - schematic
      - at least 0.25 step
-     - 0.48
-     - 0.48
-     - 0.41
+     - 0.47
+     - 0.49
+     - 0.42
    * - Every coarse and fine step lengthens the line
      - schematic
      - 1
@@ -128,39 +128,39 @@ Every figure comes from the sign-off run of commit c3a7c19: the line, arbiter, m
    * - Worst carry against the mean coarse step (carry_spread)
      - schematic
      - at most 2 units (project)
+     - 1.35
+     - 1.32
      - 1.22
-     - 1.71
-     - 1.37
    * - Fine unit, mean over the range
      - schematic
      - at most 1 ps (plan)
      - 0.79 ps
-     - 1.29 ps
+     - 1.30 ps
      - 0.47 ps
    * - Coarse step in mean fine units
      - schematic
      -
      - 20.9
-     - 20.6
+     - 20.5
      - 21.3
    * - Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, ph0 to ph270 and tap4
      - schematic
      - at most 2.5 ps (project)
-     - 61.4 ps
-     - 87.6 ps
-     - 28.4 ps
+     - 60.2 ps
+     - 86.0 ps
+     - 29.5 ps
    * - Sampling margin, 2.5 and 4.0 GHz
      - schematic
      - at least 10 ps
-     - 37.6 ps
-     - 46.0 ps
-     - 26.0 ps
+     - 34.9 ps
+     - 46.8 ps
+     - 26.8 ps
    * - smp_en separation from the gate latch clock
      - schematic
      - at least 10 ps (project)
-     - 23.3 ps
-     - 34.8 ps
-     - 17.2 ps
+     - 24.6 ps
+     - 36.6 ps
+     - 17.9 ps
    * - Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz
      - schematic
      - 3 to 13
@@ -177,44 +177,56 @@ Every figure comes from the sign-off run of commit c3a7c19: the line, arbiter, m
      - schematic
      -
      - 1.75 counts/ps
-     - 0.75 counts/ps
+     - 1.0 counts/ps
      - 2.5 counts/ps
+   * - Each adjacent phase spacing, worst pair, mean plus 3 sigma over 30 seeds, 4.0 GHz (phase_spacing)
+     - schematic
+     - at most 5 ps
+     - 8.21 ps
+     - 10.29 ps
+     - 6.87 ps
+   * - Move of one phase spacing over four fine codes at the lock code, no mismatch (spacing_fine_move)
+     - schematic
+     - at most 0.1 ps (project)
+     - 0.066 ps
+     - 0.142 ps
+     - 0.040 ps
    * - Count change of one fine unit at the lock code
      - model fit
      - at most 5 (project)
-     - 1.61
-     - 1.48
-     - 1.43
+     - 1.05
+     - 1.07
+     - 1.36
    * - Cold lock with calibration, 2.5 GHz
      - model
      - at most 1000 ns
      - 555.2 ns
      - 440.0 ns
-     - 667.2 ns
+     - 734.4 ns
    * - Cold lock with calibration, 4.0 GHz
      - model
      - at most 1000 ns
-     - 275 ns
-     - 161 ns
-     - 277 ns
+     - 213 ns
+     - 165 ns
+     - 291 ns
    * - Relock from standby after the 40 C drift measured at the 2.5 GHz lock code, each allowed sign
      - model
      - at most 120 ns, 90 ns (project)
      - 62.4 ns
-     - 40.0 ns
-     - 72.0 ns
+     - 36.8 ns
+     - 75.2 ns
    * - Drift of the 2.5 GHz lock code 40 C away (tt both ways, ss cooling, ff warming)
      - schematic
      -
      - -14.8 and +11.4 ps
-     - -5.2 ps
+     - -5.1 ps
      - +17.7 ps
    * - Loop bandwidth at shift 4, 500 MHz updates
      - model
      - at most 30 MHz
-     - 9.6 MHz
-     - 8.7 MHz
-     - 8.3 MHz
+     - 5.8 MHz
+     - 5.9 MHz
+     - 7.9 MHz
    * - Cold starts failing to lock at one period, 2.5 to 4.0 GHz in 0.1 GHz steps
      - model
      - 0 (project)
@@ -242,15 +254,15 @@ Every figure comes from the sign-off run of commit c3a7c19: the line, arbiter, m
    * - Static phase error of tap4 after calibration
      - schematic
      - at most 3 ps
-     - 0.01 ps
-     - 0.21 ps
-     - 0.01 ps
+     - 0.06 ps
+     - 0.62 ps
+     - 0.05 ps
    * - Deterministic jitter, worst phase
      - schematic
      - at most 5 ps
-     - 0.10 ps
-     - 0.12 ps
-     - 0.47 ps
+     - 0.64 ps
+     - 0.13 ps
+     - 0.59 ps
    * - Analog power, 4.0 GHz, controller excluded
      - schematic
      - at most 3 mW (tt)
@@ -260,19 +272,25 @@ Every figure comes from the sign-off run of commit c3a7c19: the line, arbiter, m
    * - Model against transistors, integrator state over 8 updates after a phase step
      - model and schematic
      - at most 20%
-     - 0.0%
-     - 16.3%
-     - 7.5%
+     - 8.1%
+     - 8.1%
+     - 16.4%
    * - Static phase error, arbiter-bank wire loads doubled
      - schematic
      - reported
-     - 0.90 ps
+     - 1.00 ps
+     -
+     -
+   * - Phase spacing, arbiter-bank wire loads doubled
+     - schematic
+     - reported
+     - 8.59 ps
      -
      -
    * - Least coarse overlap, arbiter-bank wire loads doubled
      - schematic
      - reported
-     - 0.48
+     - 0.47
      -
      -
    * - Controller testbench: failures / listed misses / cases
@@ -333,7 +351,7 @@ Every seed then runs at that code, untrimmed. Each device carries a threshold of
 
 Without mismatch the bench also reads the spacings at four consecutive fine codes around the lock code. The largest move of one spacing against the mean spacing is the project's row spacing_fine_move, at most 0.1 ps (design review R5).
 
-The table gives the figures of four spacing bench runs on the schematic netlists, made with ``signoff sim signoff/dll.toml spacing`` at each corner with the bench of commit 4fb4f4a (out folders build/s15_spacing_tt, build/s15_spacing_ss, build/s15_spacing_ff and, with ``--at arb_wire_scale=2``, build/s15_spacing_tt_w2). Pairs are numbered 0 to 3 from ph0 to ph90.
+The table gives the figures of the spacing bench in the sign-off run of commit COMMIT on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs of the bench of commit 4fb4f4a (build/s15_spacing_tt, _ss, _ff and _tt_w2) read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
 
 .. list-table::
    :header-rows: 1
@@ -376,12 +394,12 @@ The table gives the figures of four spacing bench runs on the schematic netlists
      - 2, -1.22 ps, 2.46 ps
    * - ngspice CPU of the run
      -
-     - 18.1 min
-     - 21.7 min
-     - 21.7 min
-     - 15.8 min
+     - 12.4 min
+     - 14.5 min
+     - 14.3 min
+     - 13.0 min
 
-With the arbiter bank's wire loads doubled, the heavier detector routes on tap0 and tap4 move the lock code to 5/19 and shift the systematic error from ph0 to ph90 onto ph270 to ph0, while the random part stays as it is. The phase spacing row misses at every corner, and spacing_fine_move misses at ss. Both stand in the failure notes on the spacing mismatch and on the fine move at ss. The CPU figures are from a machine shared with other runs, and every seed's run starts from the operating point, so more than half of its simulated time goes to settling (see the failure note on seed settling).
+With the arbiter bank's wire loads doubled, the heavier detector routes on tap0 and tap4 move the lock code to 5/19 and shift the systematic error from ph0 to ph90 onto ph270 to ph0, while the random part stays as it is. The phase spacing row misses at every corner, and spacing_fine_move misses at ss. Both stand in the failure notes on the spacing mismatch and on the fine move at ss. Every seed's run starts from the operating point, so more than half of its simulated time goes to settling (see the failure note on seed settling).
 
 .. image:: spacing_tt.png
 
@@ -407,9 +425,9 @@ The same phase-step run at ss, where the step is four fine units short of lock (
 Simulation cost
 ---------------
 
-The closed loop holds 1102 devices. At each corner the loop bench runs a phase-step deck of 8 tracking updates and a deck from the model's steady dither, 45 to 50 ns together. In the sign-off run of commit c3a7c19 the loop bench took 26.1 to 33.4 minutes of ngspice CPU a corner (one thread), of which 3.7 to 9.4 minutes measure the local fit, and the model bench 17.4 to 21.5 minutes, for the line's whole table, the lock code, the drifts, the thresholds and the calibration counts of three rates. The whole run took 94.9 minutes on 8 cores and 401 CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The closed loop holds 1102 devices. At each corner the loop bench runs a phase-step deck of 8 tracking updates and a deck from the model's steady dither, 45 to 50 ns together. In the sign-off run of commit COMMIT the loop bench took 23.2 to 27.5 minutes of ngspice CPU a corner (one thread), of which 6.6 to 8.2 minutes measure the local fit, and the model bench 11.8 to 17.5 minutes, for the line's whole table, the lock code, the drifts, and the thresholds and calibration counts of three rates from one arbiter deck. The spacing bench took 12.4 to 14.5 minutes a run. The whole run took WALL minutes on 8 cores and CPUMIN CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
-The table gives the ngspice CPU of every run of each bench in the run of commit c3a7c19.
+The table gives the ngspice CPU of every run of each bench in the run of commit COMMIT.
 
 .. list-table::
    :header-rows: 1
@@ -419,26 +437,34 @@ The table gives the ngspice CPU of every run of each bench in the run of commit 
      - ss
      - ff
    * - line
-     - 17.0 min
-     - 20.9 min
-     - 13.4 min
+     - 13.6 min
+     - 18.2 min
+     - 11.3 min
    * - line, arbiter-bank wire loads doubled, no handover deck
-     - 9.2 min
+     - 6.1 min
      -
      -
    * - arbiter (lock codes, mux-pair deck, main deck)
-     - 11.2 min
-     - 11.2 min
-     - 9.8 min
+     - ARBTT
+     - ARBSS
+     - ARBFF
+   * - spacing (lock code, fine move, 30 seeds)
+     - 12.4 min
+     - 14.5 min
+     - 14.3 min
+   * - spacing, arbiter-bank wire loads doubled
+     - 13.0 min
+     -
+     -
    * - model, measurements
-     - 17.6 min
-     - 21.5 min
-     - 17.4 min
+     - 13.4 min
+     - 17.5 min
+     - 11.8 min
    * - loop, local fit and both transistor decks
-     - 27.6 min
-     - 26.1 min
-     - 33.4 min
+     - 24.2 min
+     - 23.2 min
+     - 27.5 min
    * - loop, arbiter-bank wire loads doubled
-     - 29.4 min
+     - 23.7 min
      -
      -

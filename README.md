@@ -17,60 +17,65 @@ The circuits are hand-written SPICE on the ASAP7 predictive models at 0.7 V, sim
 
 ## Results
 
-Every figure below comes from the sign-off run of commit c3a7c19 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that is no longer caught, stand in `signoff/pending`.
+Every figure below comes from the sign-off run of commit COMMIT (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that is no longer caught, stand in `signoff/pending`.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Line delay at coarse 0, fine 0, running 4.0 GHz clock (range_low) | schematic | at most 250 ps | 154.3 ps | 228.7 ps | 104.7 ps |
-| Line delay at coarse 31, fine 32 (range_high) | schematic | at least 400 ps | 686.1 ps | 1085.0 ps | 427.8 ps |
-| Least overlap of adjacent coarse codes | schematic | at least 0.25 step | 0.48 | 0.48 | 0.41 |
+| Line delay at coarse 0, fine 0, running 4.0 GHz clock (range_low) | schematic | at most 250 ps | 159.0 ps | 236.5 ps | 107.4 ps |
+| Line delay at coarse 31, fine 32 (range_high) | schematic | at least 400 ps | 691.6 ps | 1094.5 ps | 431.1 ps |
+| Least overlap of adjacent coarse codes | schematic | at least 0.25 step | 0.47 | 0.49 | 0.42 |
 | Every coarse and fine step lengthens the line | schematic | 1 | 1 | 1 | 1 |
-| Worst carry against the mean coarse step (carry_spread) | schematic | at most 2 units (project) | 1.22 | 1.71 | 1.37 |
-| Fine unit, mean over the range | schematic | at most 1 ps (plan) | 0.79 ps | 1.29 ps | 0.47 ps |
-| Coarse step in mean fine units | schematic | | 20.9 | 20.6 | 21.3 |
-| Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, ph0 to ph270 and tap4 | schematic | at most 2.5 ps (project) | 61.4 ps | 87.6 ps | 28.4 ps |
-| Sampling margin, 2.5 and 4.0 GHz | schematic | at least 10 ps | 37.6 ps | 46.0 ps | 26.0 ps |
-| smp_en separation from the gate latch clock | schematic | at least 10 ps (project) | 23.3 ps | 34.8 ps | 17.2 ps |
+| Worst carry against the mean coarse step (carry_spread) | schematic | at most 2 units (project) | 1.35 | 1.32 | 1.22 |
+| Fine unit, mean over the range | schematic | at most 1 ps (plan) | 0.79 ps | 1.30 ps | 0.47 ps |
+| Coarse step in mean fine units | schematic | | 20.9 | 20.5 | 21.3 |
+| Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, ph0 to ph270 and tap4 | schematic | at most 2.5 ps (project) | 60.2 ps | 86.0 ps | 29.5 ps |
+| Sampling margin, 2.5 and 4.0 GHz | schematic | at least 10 ps | 34.9 ps | 46.8 ps | 26.8 ps |
+| smp_en separation from the gate latch clock | schematic | at least 10 ps (project) | 24.6 ps | 36.6 ps | 17.9 ps |
 | Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz | schematic | 3 to 13 | 6, 6, 6 | 6, 6, 6 | 6, 6, 6 |
 | Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset) | schematic | at most 0.5 ps (project) | 0.36 ps | 0.45 ps | 0.25 ps |
-| Detector gain at the zero point | schematic | | 1.75 counts/ps | 0.75 counts/ps | 2.5 counts/ps |
-| Count change of one fine unit at the lock code | model fit | at most 5 (project) | 1.61 | 1.48 | 1.43 |
-| Cold lock with calibration, 2.5 GHz | model | at most 1000 ns | 555.2 ns | 440.0 ns | 667.2 ns |
-| Cold lock with calibration, 4.0 GHz | model | at most 1000 ns | 275 ns | 161 ns | 277 ns |
-| Relock from standby after the 40 C drift measured at the 2.5 GHz lock code, each allowed sign | model | at most 120 ns, 90 ns (project) | 62.4 ns | 40.0 ns | 72.0 ns |
-| Drift of the 2.5 GHz lock code 40 C away (tt both ways, ss cooling, ff warming) | schematic | | -14.8 and +11.4 ps | -5.2 ps | +17.7 ps |
-| Loop bandwidth at shift 4, 500 MHz updates | model | at most 30 MHz | 9.6 MHz | 8.7 MHz | 8.3 MHz |
+| Detector gain at the zero point | schematic | | 1.75 counts/ps | 1.0 counts/ps | 2.5 counts/ps |
+| Each adjacent phase spacing, worst pair, mean plus 3 sigma over 30 seeds, 4.0 GHz (phase_spacing) | schematic | at most 5 ps | 8.21 ps | 10.29 ps | 6.87 ps |
+| Move of one phase spacing over four fine codes at the lock code, no mismatch (spacing_fine_move) | schematic | at most 0.1 ps (project) | 0.066 ps | 0.142 ps | 0.040 ps |
+| Count change of one fine unit at the lock code | model fit | at most 5 (project) | 1.05 | 1.07 | 1.36 |
+| Cold lock with calibration, 2.5 GHz | model | at most 1000 ns | 555.2 ns | 440.0 ns | 734.4 ns |
+| Cold lock with calibration, 4.0 GHz | model | at most 1000 ns | 213 ns | 165 ns | 291 ns |
+| Relock from standby after the 40 C drift measured at the 2.5 GHz lock code, each allowed sign | model | at most 120 ns, 90 ns (project) | 62.4 ns | 36.8 ns | 75.2 ns |
+| Drift of the 2.5 GHz lock code 40 C away (tt both ways, ss cooling, ff warming) | schematic | | -14.8 and +11.4 ps | -5.1 ps | +17.7 ps |
+| Loop bandwidth at shift 4, 500 MHz updates | model | at most 30 MHz | 5.8 MHz | 5.9 MHz | 7.9 MHz |
 | Cold starts failing to lock at one period, 2.5 to 4.0 GHz in 0.1 GHz steps | model | 0 (project) | 0 | 0 | 0 |
 | Bad codes and handovers more than 2 units off in the model's runs (code_errors) | model | 0 (project) | 0 | 0 | 0 |
 | Starts with delay(0,0) at 251 and 252 ps that report a range failure | model | reported | 2 of 2 | 2 of 2 | 2 of 2 |
 | Closed loop locked at 4.0 GHz, DLL on its supply network | schematic | 1 | 1 | 1 | 1 |
-| Static phase error of tap4 after calibration | schematic | at most 3 ps | 0.01 ps | 0.21 ps | 0.01 ps |
-| Deterministic jitter, worst phase | schematic | at most 5 ps | 0.10 ps | 0.12 ps | 0.47 ps |
+| Static phase error of tap4 after calibration | schematic | at most 3 ps | 0.06 ps | 0.62 ps | 0.05 ps |
+| Deterministic jitter, worst phase | schematic | at most 5 ps | 0.64 ps | 0.13 ps | 0.59 ps |
 | Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 0.85 mW | 0.70 mW | 1.06 mW |
-| Model against transistors, integrator state over 8 updates after a phase step | model and schematic | at most 20% | 0.0% | 16.3% | 7.5% |
-| Static phase error, arbiter-bank wire loads doubled | schematic | reported | 0.90 ps | | |
-| Least coarse overlap, arbiter-bank wire loads doubled | schematic | reported | 0.48 | | |
+| Model against transistors, integrator state over 8 updates after a phase step | model and schematic | at most 20% | 8.1% | 8.1% | 16.4% |
+| Static phase error, arbiter-bank wire loads doubled | schematic | reported | 1.00 ps | | |
+| Phase spacing, arbiter-bank wire loads doubled | schematic | reported | 8.59 ps | | |
+| Least coarse overlap, arbiter-bank wire loads doubled | schematic | reported | 0.47 | | |
 | Controller testbench: failures / listed misses / cases | model | 0 / - / at least 6 | 0 / 11 / 84 | | |
 | Controller outputs unknown after reset | logic | 0 | 0 | | |
 | Routed controller: setup / hold slack, violations | flow | at least 0 / 0, 0 | 9.7 ps / 16.9 ps, 0 | | |
 
-The arbiters now carry a designed offset each, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two detector muxes. The fixed seed reads 6 at every rate and corner, where it read 2 at ff and 2.5 GHz before, and a sampled population of 200,000 instances puts 97%, 98% and 95% of them inside 3 to 13 at tt, ss and ff (see the failure note on the zero-count ladder). The wider spread lowers the detector gain, so GAIN resets to shift 4 and the lock window to 3 counts. The controller measures its coarse step after the search where the lock lies in two codes, ends with a range failure when a count asks for a shorter line at coarse 0 and fine 0, arms loss of lock at the first lock, and relocks faster after a wake. The model's line is the measured table of every coarse code, its detector takes the calibration count of each rate, and its checks gate the row code_errors. The loop bench puts the DLL on a supply network and compares the model on the integrator state.
+The detector's two inputs now carry their route from the line, 0.5 fF each on tap0 and tap4, and the line carries equal stubs on taps 1 to 3. The spacing bench runs the line and phase buffers at 4.0 GHz at each corner's lock code, first without mismatch at four consecutive fine codes and then over 30 fixed seeds. The arbiter bank's estimated wire loads, what doubling them does to the static error, phase spacing and overlap, and what a drawn bank must hold are in the document on the arbiter bank's wire loads. A planted slip in the bank's routes (the q route load of every arbiter on its stack node) is caught by the zero point.
 
-Still open, and listed in `signoff/pending`: the handover hit, the random-jitter budget, the supply-induced jitter, the phase spacing under mismatch (8.2, 10.3 and 6.9 ps against 5 ps at tt, ss and ff, from the spacing bench's own runs in the datasheet's phase spacing section), the phase spacing's move with the fine code at ss (0.142 ps against the project's 0.1 ps), the planted mux fault that the ladder no longer lets any row catch, the layout fault, eleven listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` was last run on the circuits of commit acbcdb9 (see the crossings document).
+Still open, and listed in `signoff/pending`: the phase spacing under mismatch, which misses 5 ps at every corner because the phase buffers and the delay cells each spread a spacing by 1 to 2 ps (three sizings tried at tt, the best 5.24 ps, none kept; see the failure note on the phase spacing under mismatch), the spacing's move with the fine code at ss, the handover hit, the random-jitter budget, the supply-induced jitter, the planted mux fault that the ladder no longer lets any row catch, eleven listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` was last run on the circuits of commit acbcdb9 (see the crossings document).
 
-The sign-off run of commit c3a7c19 took 94.9 minutes on 8 cores and 401 CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. The model bench now measures the line's whole table, the thresholds on a quarter-unit grid and the calibration counts of three rates, about 17 to 22 CPU-minutes a corner against 5 to 7 before, and the planted mux and ladder faults rerun it at every corner. The loop bench runs two transistor decks, the phase step and the run from the model's steady dither. The routed controller's setup slack fell from 96.4 to 9.7 ps with the step measurement and the wake gear.
+The sign-off run of commit COMMIT took WALL minutes on 8 cores and CPUMIN CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. The spacing bench adds about 54 CPU-minutes (30 seeds at each corner and at doubled loads), and the layout fault reruns the arbiter bench at every corner. The model bench reads the thresholds and the calibration counts of three rates from one arbiter deck, which took 13 to 17 CPU-minutes a corner against 17 to 22 before.
 
 | Bench (ngspice CPU, one thread) | tt | ss | ff |
 |---|---|---|---|
-| line (sweep, running-clock handovers) | 17.0 min | 20.9 min | 13.4 min |
-| line, arbiter-bank wire loads doubled (no handover deck) | 9.2 min | | |
-| arbiter (lock codes, mux-pair deck, main deck) | 11.2 min | 11.2 min | 9.8 min |
-| model (table, lock code, drifts, thresholds, counts by rate, then Icarus) | 17.6 min | 21.5 min | 17.4 min |
-| loop (local fit, phase-step deck, steady-dither deck) | 27.6 min | 26.1 min | 33.4 min |
-| loop, arbiter-bank wire loads doubled | 29.4 min | | |
-| faults (logic bench once, model bench at every corner for each of the two circuit faults) | 38 min of wall time | | |
+| line (sweep, running-clock handovers) | 13.6 min | 18.2 min | 11.3 min |
+| line, arbiter-bank wire loads doubled (no handover deck) | 6.1 min | | |
+| arbiter (lock codes, mux-pair deck, main deck) | ARBTT | ARBSS | ARBFF |
+| spacing (lock code, fine move, 30 seeds) | 12.4 min | 14.5 min | 14.3 min |
+| spacing, arbiter-bank wire loads doubled | 13.0 min | | |
+| model (table, lock code, drifts, thresholds and counts by rate, then Icarus) | 13.4 min | 17.5 min | 11.8 min |
+| loop (local fit, phase-step deck, steady-dither deck) | 24.2 min | 23.2 min | 27.5 min |
+| loop, arbiter-bank wire loads doubled | 23.7 min | | |
+| faults (logic bench once, model bench at every corner for each of two circuit faults, arbiter bench at every corner for the layout fault) | FAULTWALL min of wall time | | |
 | logic, reset | under 1 min | | |
-| flow | 14 min of wall time, up to 4 threads | | |
+| flow | FLOWWALL min of wall time, up to 4 threads | | |
 
 ## Using it
 
