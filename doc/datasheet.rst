@@ -408,7 +408,7 @@ The spacing error of each of the 30 seeds at tt (blue), with each pair's mean an
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) on the schematic netlists. The tuning curves come from the line bench runs s15_line_tt, s15_line_ss, s15_line_ff and s15_line_tt_w2 on the circuits of commit e2b1d35, and the other two plots from the sign-off run of commit c3a7c19.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit COMMIT on the schematic netlists.
 
 .. image:: tuning_curves.png
 
@@ -416,11 +416,11 @@ The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse code
 
 .. image:: lock_transient_tt.png
 
-The phase-step run of the closed loop at tt (loop bench): tap4's error and the fine code over 8 tracking updates from a preset four fine units longer than the lock code (fine 6 against 2). Fine steps down to 5 and 4 as the accumulator empties, and the model's integrator state from the same preset equals the transistors' at every update, so the comparison reads 0%.
+The phase-step run of the closed loop at tt (loop bench): tap4's error and the fine code over 8 tracking updates from a preset three fine units longer than the lock code (fine 19 against 16). From the fourth update the transistors' counts read 3 where the model reads 4, so their integrator falls a little faster, and the comparison reads 8.1% against the limit of 20%.
 
 .. image:: step_response_ss.png
 
-The same phase-step run at ss, where the step is four fine units short of lock (fine 14 against 17). The transistors' first counts read 10 where the model reads 11, so their integrator climbs a little more slowly, and the comparison reads 16.3% against the limit of 20%.
+The same phase-step run at ss, from fine 14 against the lock code's 11. The counts follow the same pattern as at tt, and the comparison reads 8.1%.
 
 Simulation cost
 ---------------

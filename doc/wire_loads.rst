@@ -57,7 +57,7 @@ These loads near the bank do not scale, because they are not the bank's routes:
 Doubled loads at tt
 -------------------
 
-Each figure comes from the schematic netlists on the circuits of commit e2b1d35, with every transistor on the named seed anchor (4217). The run column names the output folder of ``signoff sim`` at each load. The spacing figures come from the phase spacing bench, which is built on its own branch from the same circuits.
+Each figure comes from the schematic netlists on the circuits of commit e2b1d35, with every transistor on the named seed anchor (4217). The run column names the output folder of ``signoff sim`` at each load. The spacing figures come from the spacing bench of commit 4fb4f4a on the same circuits, and the sign-off run named in the datasheet reads the same.
 
 .. list-table::
    :header-rows: 1
@@ -168,8 +168,8 @@ The planted fault tests/faults/arbiter_q_route.patch stands for a slip in the ba
      - -1.15 and +5.35 ps
      - s15_fault_ff
    * - ss
-     - 3, 3, 3 from the flops, then the bench stops
-     - arbiter 11 does not turn within -8.3 to +9.7 ps
-     - s15_fault_ss
+     - 3, 3, 3
+     - -4.83 and +14.71 ps
+     - fq_ss, commit 19fb9bd
 
-At tt and ff the bench runs through and the zero_point row fails. At ss the slip leaves the count at 3, and the raised thresholds pass the top of the bench's sweep, so the bench stops there and the ss run is no catch. See the failure note on the layout fault on a fan-out route for the range of slips that the arbiter bench can read as a count out of range.
+At tt and ff the zero_point row fails. At ss the slip leaves the count at 3, inside the limits, so the catch rests on tt and ff. The first ss run stopped because the raised thresholds passed the bench's top lead of 9 ps, and a run that gives no figure hides the catch at the other corners, so the bench's sweep now reaches 16 ps either side (run fq_ss on a patched clone of commit 19fb9bd). See the failure note on the layout fault on a fan-out route for the range of slips that the arbiter bench can read as a count out of range.
