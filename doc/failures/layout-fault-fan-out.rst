@@ -12,3 +12,5 @@ Fix
 ---
 
 The planted fault is a smaller slip of the same kind, the q route load of every arbiter connected to its side-a stack node (tests/faults/arbiter_q_route.patch). It moves the thresholds by 2.5 to 3 ps at tt, and the zero-point count reads 2 at tt and at ff (runs s15_fault_tt and s15_fault_ff on a clone of commit e2b1d35 with the patch applied, schematic). At ss the same slip leaves the count at 3 and moves one threshold past the top of the sweep, so the bench stops there (run s15_fault_ss).
+
+The sweep has since been widened to 16 ps either side (see the note on the arbiter sweep under the layout fault at ss). A slip of the fan-out routes moves the thresholds by about 15 ps at tt and more at ss, which the wider sweep still does not cover at every corner, so the q route stays the planted slip.
