@@ -90,7 +90,7 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit COMMIT: the line, arbiter, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
+Every figure comes from the sign-off run of commit 19fb9bd: the line, arbiter, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ Every figure comes from the sign-off run of commit COMMIT: the line, arbiter, sp
      - schematic
      - at least 10 ps
      - 34.9 ps
-     - 46.8 ps
+     - 43.3 ps
      - 26.8 ps
    * - smp_en separation from the gate latch clock
      - schematic
@@ -351,7 +351,7 @@ Every seed then runs at that code, untrimmed. Each device carries a threshold of
 
 Without mismatch the bench also reads the spacings at four consecutive fine codes around the lock code. The largest move of one spacing against the mean spacing is the project's row spacing_fine_move, at most 0.1 ps (design review R5).
 
-The table gives the figures of the spacing bench in the sign-off run of commit COMMIT on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs of the bench of commit 4fb4f4a (build/s15_spacing_tt, _ss, _ff and _tt_w2) read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
+The table gives the figures of the spacing bench in the sign-off run of commit 19fb9bd on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs of the bench of commit 4fb4f4a (build/s15_spacing_tt, _ss, _ff and _tt_w2) read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
 
 .. list-table::
    :header-rows: 1
@@ -394,10 +394,10 @@ The table gives the figures of the spacing bench in the sign-off run of commit C
      - 2, -1.22 ps, 2.46 ps
    * - ngspice CPU of the run
      -
-     - 12.4 min
      - 14.5 min
-     - 14.3 min
-     - 13.0 min
+     - 16.9 min
+     - 17.1 min
+     - 15.3 min
 
 With the arbiter bank's wire loads doubled, the heavier detector routes on tap0 and tap4 move the lock code to 5/19 and shift the systematic error from ph0 to ph90 onto ph270 to ph0, while the random part stays as it is. The phase spacing row misses at every corner, and spacing_fine_move misses at ss. Both stand in the failure notes on the spacing mismatch and on the fine move at ss. Every seed's run starts from the operating point, so more than half of its simulated time goes to settling (see the failure note on seed settling).
 
@@ -408,7 +408,7 @@ The spacing error of each of the 30 seeds at tt (blue), with each pair's mean an
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit COMMIT on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 19fb9bd on the schematic netlists.
 
 .. image:: tuning_curves.png
 
@@ -425,9 +425,9 @@ The same phase-step run at ss, from fine 14 against the lock code's 11. The coun
 Simulation cost
 ---------------
 
-The closed loop holds 1102 devices. At each corner the loop bench runs a phase-step deck of 8 tracking updates and a deck from the model's steady dither, 45 to 50 ns together. In the sign-off run of commit COMMIT the loop bench took 23.2 to 27.5 minutes of ngspice CPU a corner (one thread), of which 6.6 to 8.2 minutes measure the local fit, and the model bench 11.8 to 17.5 minutes, for the line's whole table, the lock code, the drifts, and the thresholds and calibration counts of three rates from one arbiter deck. The spacing bench took 12.4 to 14.5 minutes a run. The whole run took WALL minutes on 8 cores and CPUMIN CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The closed loop holds 1102 devices. At each corner the loop bench runs a phase-step deck of 8 tracking updates and a deck from the model's steady dither, 45 to 50 ns together. In the sign-off run of commit 19fb9bd the loop bench took 24.0 to 28.5 minutes of ngspice CPU a corner (one thread), of which 5.8 to 7.5 minutes measure the local fit, and the model bench 14.2 to 20.2 minutes, for the line's whole table, the lock code, the drifts, and the thresholds and calibration counts of three rates from one arbiter deck. The spacing bench took 14.5 to 17.1 minutes a run. CPU figures move by up to a fifth between runs with the machine's load. The whole run took 83.9 minutes on 8 cores and 439 CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
-The table gives the ngspice CPU of every run of each bench in the run of commit COMMIT.
+The table gives the ngspice CPU of every run of each bench in the run of commit 19fb9bd.
 
 .. list-table::
    :header-rows: 1
@@ -437,34 +437,34 @@ The table gives the ngspice CPU of every run of each bench in the run of commit 
      - ss
      - ff
    * - line
-     - 13.6 min
-     - 18.2 min
-     - 11.3 min
+     - 12.7 min
+     - 18.5 min
+     - 10.0 min
    * - line, arbiter-bank wire loads doubled, no handover deck
-     - 6.1 min
+     - 8.2 min
      -
      -
    * - arbiter (lock codes, mux-pair deck, main deck)
-     - ARBTT
-     - ARBSS
-     - ARBFF
+     - 9.2 min
+     - 9.2 min
+     - 10.5 min
    * - spacing (lock code, fine move, 30 seeds)
-     - 12.4 min
      - 14.5 min
-     - 14.3 min
+     - 16.9 min
+     - 17.1 min
    * - spacing, arbiter-bank wire loads doubled
-     - 13.0 min
+     - 15.3 min
      -
      -
    * - model, measurements
-     - 13.4 min
-     - 17.5 min
-     - 11.8 min
+     - 16.8 min
+     - 20.2 min
+     - 14.2 min
    * - loop, local fit and both transistor decks
-     - 24.2 min
-     - 23.2 min
-     - 27.5 min
+     - 25.6 min
+     - 24.0 min
+     - 28.5 min
    * - loop, arbiter-bank wire loads doubled
-     - 23.7 min
+     - 27.4 min
      -
      -

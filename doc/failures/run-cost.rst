@@ -93,3 +93,5 @@ The deck saves 7.05 ns of simulated time at every corner, a third of the detecto
 Leaving the line bench's fine sweep (fine 12 to 16 at coarse 4) out of the model's sweep would save 2.0 to 2.9 ns of the sweep. It was not kept, because the sweep's single pulses remember the codes before them. Without the fine sweep, coarse 5 at fine 0 read 0.19 ps shorter at tt, and the moved table changed by up to 0.19 ps at tt and 0.43 ps at ss, and the fine range of coarse 4 by 0.33 and 0.51 ps (runs s15_sweepless_tt and s15_sweepless_ss, against s15_base_tt and s15_base_ss). At tt the lock deck's first fine guess then moved by one code, which moved the fine curve at the lock code by 0.03 ps, the local unit from 0.700 to 0.709 ps and the model's cold lock at 2.5 GHz from 555.2 to 459.2 ns.
 
 What is left is the line's sweep, 33 to 72 ns of single pulses at a 2 ps step, which the model's table must share with the line bench, and the threshold sweep of 35 to 41 cycles at 4.0 GHz. At ss one period lies outside the codes of the first lock deck, because the sweep reads short of the running clock at the lock code, and a second deck of 8.9 ns follows. A short running-clock hold of the search code before the lock deck would place the first deck, but it changes the lock deck's codes, which the model's cold lock follows closely, so it was not tried here. Aiming the planted circuit faults at a shorter bench stays the largest lever, because the model bench runs three times at each corner.
+
+The sign-off run of commit 19fb9bd, with this deck, the spacing bench and the layout fault, took 83.9 minutes on 8 cores and 439 CPU-minutes. The model bench took 14.2 to 20.2 CPU-minutes a corner there, the spacing bench 14.5 to 17.1 a run at four points, and the layout fault's three arbiter runs 31.5 CPU-minutes. The run stays far over its aim, and the pending row on the run cost carries its figures. The levers left are a warm start of the spacing seeds' floating plates, which settle from the operating point over five to nine cycles, aiming the planted circuit faults at a shorter bench, and a shorter lock search in the model bench.

@@ -17,7 +17,7 @@ The circuits are hand-written SPICE on the ASAP7 predictive models at 0.7 V, sim
 
 ## Results
 
-Every figure below comes from the sign-off run of commit COMMIT (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that is no longer caught, stand in `signoff/pending`.
+Every figure below comes from the sign-off run of commit 19fb9bd (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that is no longer caught, stand in `signoff/pending`.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below comes from the sign-off run of commit COMMIT (`.ci/run`, whic
 | Fine unit, mean over the range | schematic | at most 1 ps (plan) | 0.79 ps | 1.30 ps | 0.47 ps |
 | Coarse step in mean fine units | schematic | | 20.9 | 20.5 | 21.3 |
 | Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, ph0 to ph270 and tap4 | schematic | at most 2.5 ps (project) | 60.2 ps | 86.0 ps | 29.5 ps |
-| Sampling margin, 2.5 and 4.0 GHz | schematic | at least 10 ps | 34.9 ps | 46.8 ps | 26.8 ps |
+| Sampling margin, 2.5 and 4.0 GHz | schematic | at least 10 ps | 34.9 ps | 43.3 ps | 26.8 ps |
 | smp_en separation from the gate latch clock | schematic | at least 10 ps (project) | 24.6 ps | 36.6 ps | 17.9 ps |
 | Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz | schematic | 3 to 13 | 6, 6, 6 | 6, 6, 6 | 6, 6, 6 |
 | Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset) | schematic | at most 0.5 ps (project) | 0.36 ps | 0.45 ps | 0.25 ps |
@@ -61,21 +61,21 @@ The detector's two inputs now carry their route from the line, 0.5 fF each on ta
 
 Still open, and listed in `signoff/pending`: the phase spacing under mismatch, which misses 5 ps at every corner because the phase buffers and the delay cells each spread a spacing by 1 to 2 ps (three sizings tried at tt, the best 5.24 ps, none kept; see the failure note on the phase spacing under mismatch), the spacing's move with the fine code at ss, the handover hit, the random-jitter budget, the supply-induced jitter, the planted mux fault that the ladder no longer lets any row catch, eleven listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` was last run on the circuits of commit acbcdb9 (see the crossings document).
 
-The sign-off run of commit COMMIT took WALL minutes on 8 cores and CPUMIN CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. The spacing bench adds about 54 CPU-minutes (30 seeds at each corner and at doubled loads), and the layout fault reruns the arbiter bench at every corner. The model bench reads the thresholds and the calibration counts of three rates from one arbiter deck, which took 13 to 17 CPU-minutes a corner against 17 to 22 before.
+The sign-off run of commit 19fb9bd took 83.9 minutes on 8 cores and 439 CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. The spacing bench adds about 64 CPU-minutes (30 seeds at each corner and at doubled loads), and the layout fault reruns the arbiter bench at every corner. The model bench reads the thresholds and the calibration counts of three rates from one arbiter deck, which took 14 to 20 CPU-minutes a corner against 17 to 22 before. CPU figures move by up to a fifth between runs with the machine's load.
 
 | Bench (ngspice CPU, one thread) | tt | ss | ff |
 |---|---|---|---|
-| line (sweep, running-clock handovers) | 13.6 min | 18.2 min | 11.3 min |
-| line, arbiter-bank wire loads doubled (no handover deck) | 6.1 min | | |
-| arbiter (lock codes, mux-pair deck, main deck) | ARBTT | ARBSS | ARBFF |
-| spacing (lock code, fine move, 30 seeds) | 12.4 min | 14.5 min | 14.3 min |
-| spacing, arbiter-bank wire loads doubled | 13.0 min | | |
-| model (table, lock code, drifts, thresholds and counts by rate, then Icarus) | 13.4 min | 17.5 min | 11.8 min |
-| loop (local fit, phase-step deck, steady-dither deck) | 24.2 min | 23.2 min | 27.5 min |
-| loop, arbiter-bank wire loads doubled | 23.7 min | | |
-| faults (logic bench once, model bench at every corner for each of two circuit faults, arbiter bench at every corner for the layout fault) | FAULTWALL min of wall time | | |
+| line (sweep, running-clock handovers) | 12.7 min | 18.5 min | 10.0 min |
+| line, arbiter-bank wire loads doubled (no handover deck) | 8.2 min | | |
+| arbiter (lock codes, mux-pair deck, main deck) | 9.2 min | 9.2 min | 10.5 min |
+| spacing (lock code, fine move, 30 seeds) | 14.5 min | 16.9 min | 17.1 min |
+| spacing, arbiter-bank wire loads doubled | 15.3 min | | |
+| model (table, lock code, drifts, thresholds and counts by rate, then Icarus) | 16.8 min | 20.2 min | 14.2 min |
+| loop (local fit, phase-step deck, steady-dither deck) | 25.6 min | 24.0 min | 28.5 min |
+| loop, arbiter-bank wire loads doubled | 27.4 min | | |
+| faults (logic bench once, model bench at every corner for each of two circuit faults, arbiter bench at every corner for the layout fault) | 29 min of wall time | | |
 | logic, reset | under 1 min | | |
-| flow | FLOWWALL min of wall time, up to 4 threads | | |
+| flow | 14 min of wall time, up to 4 threads | | |
 
 ## Using it
 
