@@ -78,9 +78,15 @@ module dll_ctrl
   logic        relay_q, relay_d;
   logic [5:0]  relay_fine_q, relay_fine_d;
   logic        short_window_q, short_window_d;
-  logic        lock_seen_q, lock_seen_d;
+  logic        keep_codes_q, keep_codes_d;
   logic        armed_q, armed_d;
   logic        gear_q, gear_d;
+  logic        waking_q, waking_d;
+  logic [5:0]  wake_count_q, wake_count_d;
+  logic signed [8:0] travel_q, travel_d;
+  logic signed [7:0] move_q, move_d;
+  logic        top_q, top_d;
+  logic        rescan_q, rescan_d;
   logic        bottom_q;
   logic [1:0]  range_run_q, range_run_d;
   logic        discard_q, discard_d;
@@ -114,11 +120,17 @@ module dll_ctrl
   logic [4:0]        track_coarse;
   logic [5:0]        track_fine;
   logic [4:0]        track_acc;
+  logic signed [7:0] track_delta;
   logic [2:0]        shift_q, shift_d;
 
-  // Run in the faster gear after a wake until the first lock
+  // Run in the faster gear after a wake
   // The shift in force is registered, so that the shifter's select comes straight from a flop.
-  assign shift_d = !gear_d ? gain_d[2:0] : gain_d[2:0] > WAKE_GEAR ? gain_d[2:0] - WAKE_GEAR : 3'd0;
+  // The gear never takes the shift below WAKE_SHIFT_MIN, nor above GAIN's own.
+  logic [2:0] gear_shift;
+
+  assign gear_shift = gain_d[2:0] > WAKE_GEAR + WAKE_SHIFT_MIN ? gain_d[2:0] - WAKE_GEAR
+                    : gain_d[2:0] > WAKE_SHIFT_MIN ? WAKE_SHIFT_MIN : gain_d[2:0];
+  assign shift_d    = gear_d ? gear_shift : gain_d[2:0];
 
   dll_ctrl_track track (
     .count          (count),
@@ -140,7 +152,8 @@ module dll_ctrl
     .range_end      (range_end),
     .coarse_next    (track_coarse),
     .fine_next      (track_fine),
-    .acc_next       (track_acc)
+    .acc_next       (track_acc),
+    .delta          (track_delta)
   );
 
   // Decode register writes
@@ -172,6 +185,8 @@ module dll_ctrl
   logic              at_edge;
   logic [9:0]        cal_total;
   logic              restart;
+  logic              rescan;
+  logic              wake_over;
   logic              track_only, calibrate, write_enable;
   logic              start_manual, start_track;
   logic [3:0]        write_mode;
@@ -208,6 +223,12 @@ module dll_ctrl
 
   assign read_status = reg_re && reg_addr == ADDR_STATUS;
 
+  // End a wake that moved too far, found no lock or ran into the top of the range
+  // Every term comes from a flop, so the decision adds nothing to the count's path.
+  assign wake_over = waking_q && state_q == ST_TRACK &&
+                     (travel_q >= 9'(WAKE_TRAVEL) || travel_q <= -9'(WAKE_TRAVEL) ||
+                      wake_count_q >= 6'(WAKE_UPDATES) || top_q);
+
   // Sequencer
   always_comb begin
     state_d        = state_q;
@@ -240,9 +261,15 @@ module dll_ctrl
     relay_d        = 1'b0;
     relay_fine_d   = relay_fine_q;
     short_window_d = short_window_q;
-    lock_seen_d    = lock_seen_q;
+    keep_codes_d    = keep_codes_q;
     armed_d        = armed_q;
     gear_d         = gear_q;
+    waking_d       = waking_q;
+    wake_count_d   = wake_count_q;
+    travel_d       = travel_q + 9'(move_q);
+    move_d         = 8'sd0;
+    top_d          = 1'b0;
+    rescan_d       = rescan_q;
     range_run_d    = 2'd0;
     discard_d      = 1'b0;
     locked_d       = locked_q;
@@ -251,6 +278,7 @@ module dll_ctrl
     cal_fail_d     = cal_fail_q;
     range_fail_d   = range_fail_q;
     restart        = 1'b0;
+    rescan         = 1'b0;
     search_done    = 1'b0;
     found          = 1'b0;
     found_code     = coarse_q;
@@ -261,11 +289,13 @@ module dll_ctrl
       ST_FILL: begin
         timer_d = timer_q + 6'd1;
         if (timer_q == 6'(FILL_UPDATES - 1)) begin
-          timer_d = 6'd0;
-          if (track_only) begin
-            state_d    = ST_TRACK;
-            acc_d      = ACC_START;
-            lock_run_d = 5'd0;
+          timer_d  = 6'd0;
+          rescan_d = 1'b0;
+          if (track_only && !rescan_q) begin
+            state_d      = ST_TRACK;
+            acc_d        = ACC_START;
+            lock_run_d   = 5'd0;
+            keep_codes_d = 1'b1;
           end else begin
             state_d    = ST_SEARCH;
             seen_tap_d = 1'b0;
@@ -281,8 +311,9 @@ module dll_ctrl
         if (timer_q == 6'(CAL_SETTLE + CAL_SAMPLES - 1)) begin
           timer_d = 6'd0;
           if (cal_total >= 10'(CAL_SUM_MIN) && cal_total <= 10'(CAL_SUM_MAX)) begin
-            zero_d     = 8'((cal_total + 10'd1) >> 1);
-            cal_done_d = 1'b1;
+            zero_d       = 8'((cal_total + 10'd1) >> 1);
+            cal_done_d   = 1'b1;
+            keep_codes_d = 1'b1;
             state_d    = ST_TRACK;
             acc_d      = ACC_START;
             lock_run_d = 5'd0;
@@ -312,13 +343,18 @@ module dll_ctrl
 
             // Judge the probe at coarse 0
             // A count that rose with the probe's delay lies at the start of the
-            // tap-leading band, and one that did not lies just past one period.
+            // tap-leading band. One that fell lies near one period, just under or
+            // just past it, which calibration and the tracking range check decide
+            // from coarse 0 and fine 0.
             PHASE_PROBE: begin
               phase_d = PHASE_SCAN;
               if (sample_sum > probe_sum_q) begin
                 coarse_d     = coarse_q + 5'd1;
                 relay_d      = 1'b1;
                 relay_fine_d = 6'd0;
+              end else if (sample_sum < probe_sum_q) begin
+                fine_d      = 6'd0;
+                search_done = 1'b1;
               end else begin
                 fine_d       = 6'd0;
                 range_fail_d = 1'b1;
@@ -430,10 +466,11 @@ module dll_ctrl
             state_d   = ST_CAL;
             cal_sum_d = 10'd0;
           end else begin
-            state_d    = ST_TRACK;
-            acc_d      = ACC_START;
-            lock_run_d = 5'd0;
-            discard_d  = 1'b1;
+            state_d      = ST_TRACK;
+            acc_d        = ACC_START;
+            lock_run_d   = 5'd0;
+            discard_d    = 1'b1;
+            keep_codes_d = 1'b1;
           end
         end
       end
@@ -459,7 +496,7 @@ module dll_ctrl
           lock_run_d = (lock_run_q == 5'd31) ? lock_run_q : lock_run_q + 5'd1;
           if (lock_run_q + 5'd1 >= hold) begin
             locked_d       = 1'b1;
-            lock_seen_d    = 1'b1;
+            keep_codes_d    = 1'b1;
             short_window_d = 1'b0;
           end
         end else begin
@@ -471,7 +508,6 @@ module dll_ctrl
         if (locked_q && $countones(outside_d) >= OUTSIDE_LIMIT) begin
           locked_d   = 1'b0;
           lock_run_d = 5'd0;
-          if (armed_q) loss_d = 1'b1;
         end
 
         // Drop lock on any slew
@@ -501,6 +537,9 @@ module dll_ctrl
           end
         end
 
+        // Flag every fall of an armed lock
+        if (armed_q && locked_q && !locked_d) loss_d = 1'b1;
+
         // Requalify lock on a new zero point
         if (write_zero) begin
           locked_d   = 1'b0;
@@ -508,10 +547,11 @@ module dll_ctrl
         end
       end
 
-      // Codes from before the first lock are not worth keeping, so wake into a new start
+      // Codes from before calibration, or before the search for a start without it,
+      // are not worth keeping, so wake into a new start
       ST_STANDBY: begin
         if (!sleep_sync) begin
-          if (lock_seen_q) begin
+          if (keep_codes_q) begin
             state_d = ST_BLANK;
             timer_d = 6'd0;
           end else begin
@@ -530,11 +570,31 @@ module dll_ctrl
           lock_run_d     = 5'd0;
           short_window_d = 1'b1;
           gear_d         = 1'b1;
+          waking_d       = 1'b1;
+          wake_count_d   = 6'd0;
+          travel_d       = 9'sd0;
         end
       end
 
       default: state_d = ST_IDLE;
     endcase
+
+    // Follow a wake until its first lock
+    // A rate change between bursts can leave the held line on the wrong side of
+    // the detector's wrap at half a period, where tracking would lock at two
+    // periods, so a wake that runs too far or too long searches again.
+    if (waking_q && state_q == ST_TRACK) begin
+      wake_count_d = (wake_count_q == 6'd63) ? wake_count_q : wake_count_q + 6'd1;
+      if (wake_count_q == 6'(GEAR_UPDATES - 1)) gear_d = 1'b0;
+      if (!discard_q) begin
+        move_d = track_delta;
+        top_d  = range_end && coarse_q == 5'd31;
+      end
+    end
+    if (wake_over) begin
+      restart = 1'b1;
+      rescan  = 1'b1;
+    end
 
     // Enter standby with every code frozen
     if (sleep_sync && state_q != ST_IDLE && state_q != ST_STANDBY) begin
@@ -548,21 +608,24 @@ module dll_ctrl
       timer_d    = 6'd0;
       armed_d    = 1'b0;
       gear_d     = 1'b0;
+      waking_d   = 1'b0;
       relay_d    = 1'b0;
     end
 
-    // Arm loss of lock at the first lock, which also clears its flag and ends the wake gear
+    // Arm loss of lock at the first lock, which also ends the wake
     if (locked_d && !locked_q) begin
-      armed_d = 1'b1;
-      gear_d  = 1'b0;
-      loss_d  = 1'b0;
+      armed_d  = 1'b1;
+      gear_d   = 1'b0;
+      waking_d = 1'b0;
     end
 
     // Apply register writes
     if (write_ctrl) begin
-      ctrl_d = write_mode;
-      if (write_enable) restart = 1'b1;
-      else begin
+      ctrl_d   = write_mode;
+      rescan   = 1'b0;
+      rescan_d = 1'b0;
+      restart  = write_enable;
+      if (!write_enable) begin
         state_d  = ST_IDLE;
         locked_d = 1'b0;
       end
@@ -586,7 +649,13 @@ module dll_ctrl
       short_window_d = 1'b0;
       armed_d        = 1'b0;
       gear_d         = 1'b0;
+      waking_d       = 1'b0;
       relay_d        = 1'b0;
+      if (rescan) begin
+        rescan_d     = 1'b1;
+        keep_codes_d = 1'b0;
+        cal_done_d   = 1'b0;
+      end
       if (write_ctrl) begin
         loss_d       = 1'b0;
         cal_done_d   = 1'b0;
@@ -597,7 +666,7 @@ module dll_ctrl
         state_d = ST_MANUAL;
       end else begin
         state_d = ST_FILL;
-        if (!start_track) begin
+        if (!start_track || rescan) begin
           coarse_d = 5'd0;
           fine_d   = 6'd0;
         end
@@ -607,8 +676,8 @@ module dll_ctrl
       if (sleep_sync) state_d = ST_STANDBY;
     end
 
-    // A new start or a stop must earn its own first lock
-    if (write_ctrl) lock_seen_d = 1'b0;
+    // A new start or a stop keeps no codes for a wake
+    if (write_ctrl) keep_codes_d = 1'b0;
 
     // Decode fine to thermometer
     for (int i = 0; i < 32; i++) therm_d[i] = 6'(i) < fine_d;
@@ -661,9 +730,15 @@ module dll_ctrl
       relay_q        <= 1'b0;
       relay_fine_q   <= 6'd0;
       short_window_q <= 1'b0;
-      lock_seen_q    <= 1'b0;
+      keep_codes_q    <= 1'b0;
       armed_q        <= 1'b0;
       gear_q         <= 1'b0;
+      waking_q       <= 1'b0;
+      wake_count_q   <= 6'd0;
+      travel_q       <= 9'sd0;
+      move_q         <= 8'sd0;
+      top_q          <= 1'b0;
+      rescan_q       <= 1'b0;
       bottom_q       <= 1'b0;
       range_run_q    <= 2'd0;
       discard_q      <= 1'b0;
@@ -708,9 +783,15 @@ module dll_ctrl
       relay_q        <= relay_d;
       relay_fine_q   <= relay_fine_d;
       short_window_q <= short_window_d;
-      lock_seen_q    <= lock_seen_d;
+      keep_codes_q    <= keep_codes_d;
       armed_q        <= armed_d;
       gear_q         <= gear_d;
+      waking_q       <= waking_d;
+      wake_count_q   <= wake_count_d;
+      travel_q       <= travel_d;
+      move_q         <= move_d;
+      top_q          <= top_d;
+      rescan_q       <= rescan_d;
       bottom_q       <= coarse_q == 5'd0 && fine_q == 6'd0;
       range_run_q    <= state_d == ST_TRACK ? range_run_d : 2'd0;
       discard_q      <= discard_d;

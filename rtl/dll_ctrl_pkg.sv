@@ -43,8 +43,21 @@ package dll_ctrl_pkg;
   // the detector's linear range, so the take-back still lands next to it.
   localparam int SLEW_GROW = 4;
 
-  // Tracking after a wake runs this much faster than GAIN until it locks
-  localparam logic [2:0] WAKE_GEAR = 3'd2;
+  // Tracking after a wake runs this much faster than GAIN until it locks or
+  // for GEAR_UPDATES at most, never below WAKE_SHIFT_MIN
+  // A shift under 2 gives a gain per update near or above 1 on every fit, where
+  // the register's extra update makes the loop cycle.
+  localparam logic [2:0] WAKE_GEAR      = 3'd2;
+  localparam logic [2:0] WAKE_SHIFT_MIN = 3'd2;
+  localparam int         GEAR_UPDATES   = 16;
+
+  // A wake that has not locked within WAKE_UPDATES, or that has moved the line
+  // by WAKE_TRAVEL fine units, starts the search again
+  // The largest 40 C drift of the fits is 37.5 units (ff at its 2.5 GHz lock
+  // code), and a rate change that reads the held line on the wrong side of the
+  // detector moves it at least 100 ps, 77 units at ss.
+  localparam int         WAKE_UPDATES   = 48;
+  localparam int         WAKE_TRAVEL    = 64;
 
   // Counts in a row, sampled at coarse 0 and fine 0 and below ZERO, before the range fails
   localparam int RANGE_RUN     = 2;

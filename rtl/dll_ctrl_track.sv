@@ -22,7 +22,8 @@ module dll_ctrl_track
   output logic              range_end,
   output logic [4:0]        coarse_next,
   output logic [5:0]        fine_next,
-  output logic [4:0]        acc_next
+  output logic [4:0]        acc_next,
+  output logic signed [7:0] delta
 );
 
   logic signed [11:0] scaled;
@@ -33,7 +34,6 @@ module dll_ctrl_track
   logic signed [7:0]  step;
   logic signed [7:0]  slew_step;
   logic signed [7:0]  back_step;
-  logic signed [7:0]  delta;
   logic signed [7:0]  target;
   logic signed [7:0]  landed;
 

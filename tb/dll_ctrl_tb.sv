@@ -626,7 +626,7 @@ module dll_ctrl_tb;
   task automatic case_loss();
     int waited;
     logic [7:0] data;
-    begin_case("loss of lock armed at the first lock, set by 8 saturated counts, cleared by a read, a write or a lock");
+    begin_case("loss of lock armed at the first lock, set by every fall of lock, cleared by a read or a write only");
     restart(250.0);
 
     // Saturate before the first lock
@@ -641,33 +641,26 @@ module dll_ctrl_tb;
     read_reg(ADDR_STATUS, data);
     check(!data[1], "loss of lock set by the slews before the first lock");
 
-    // Saturate after it, forcing just after an edge
+    // Saturate after it, forcing just after an edge, so that the first slew drops lock
     updates(1);
     model.forced_count = 0;
     updates(2);
     check(locked, "lock lost before the first slew");
+    check(!dut.loss_q, "loss of lock flagged before lock fell");
     updates(1);
     check(!locked, "lock kept through a slew");
-    check(!dut.loss_q, "loss of lock flagged before 8 saturated counts");
-    updates(5);
-    check(!dut.loss_q, "loss of lock flagged before 8 saturated counts");
-    updates(1);
-    check(dut.loss_q, "no loss of lock after 8 saturated counts");
+    check(dut.loss_q, "no loss of lock when a slew dropped lock");
     read_reg(ADDR_STATUS, data);
-    check(data[1] && !data[0], "STATUS does not show loss of lock after 8 saturated counts");
+    check(data[1] && !data[0], "STATUS does not show loss of lock after the slew");
     check(!dut.loss_q, "reading STATUS did not clear loss of lock");
 
-    // Read STATUS in the update that sets loss of lock, which must not clear it
-    model.forced_count = -1;
-    wait_lock(100, waited);
-    check(locked, "no relock before the read race");
-    model.forced_count = 0;
+    // Read STATUS in the update in which 8 saturated counts set the flag again, which must not clear it
     waited = 0;
     while (dut.sat_run_q != 4'(LOSS_RUN - 1) && waited < 20) begin
       updates(1);
       waited++;
     end
-    check(!dut.loss_q, "loss of lock set before the read race");
+    check(!dut.loss_q, "loss of lock set again before 8 saturated counts");
     @(negedge ck_div);
     reg_addr = ADDR_STATUS;
     reg_re   = 1'b1;
@@ -675,17 +668,21 @@ module dll_ctrl_tb;
     reg_re = 1'b0;
     check(!reg_rdata[1] && dut.loss_q, $sformatf("read in the setting update: STATUS %h, flag %b", reg_rdata, dut.loss_q));
 
-    // Set it again, then clear by a write and by the next lock
-    updates(8);
-    check(dut.loss_q, "no loss of lock after 8 more saturated counts");
+    // Clear by a write, set again by 8 more saturated counts
     write_reg(ADDR_STATUS, 8'h00);
     check(!dut.loss_q, "STATUS write did not clear loss of lock");
     updates(8);
     check(dut.loss_q, "no loss of lock after 8 more saturated counts");
+
+    // The next lock keeps the flag, and only the read that reports it clears it
     model.forced_count = -1;
     wait_lock(100, waited);
     check(locked, "no relock after the saturated counts");
-    check(!dut.loss_q, "the next lock did not clear loss of lock");
+    updates(4);
+    read_reg(ADDR_STATUS, data);
+    check(data[0] && data[1], $sformatf("STATUS %h after the relock, expected locked and loss of lock", data));
+    read_reg(ADDR_STATUS, data);
+    check(data[0] && !data[1], $sformatf("STATUS %h on the second read, expected locked alone", data));
     end_case();
   endtask
 
@@ -901,7 +898,25 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
+  // Release sleep and expect a relock from the codes held in standby
+  task automatic wake_from_codes(input int stop_code);
+    int waited = 0;
+    bit searched = 1'b0;
+    @(negedge ck_div) sleep = 1'b0;
+    while (!locked && waited < 37) begin
+      updates(1);
+      waited++;
+      searched |= dut.state_q == ST_SEARCH || dut.state_q == ST_CAL;
+    end
+    $display("  locked %0d updates after the release at coarse %0d fine %0d", waited, coarse, units());
+    check(!searched, "wake ran the search or calibration again");
+    check(locked, "no lock within 37 updates (120 ns at 2.5 GHz) of the release");
+    check(coarse == 5'(stop_code), $sformatf("locked at coarse %0d, expected %0d", coarse, stop_code));
+    hold_lock(32, 0.0, 0.5);
+  endtask
+
   // Sleep before the first lock, then wake
+  // Codes are kept once calibration is done, so only a sleep in tracking wakes without a new search.
   task automatic case_sleep_before_lock(input string when, input state_t state, input int delay);
     int waited;
     begin_case($sformatf("sleep during %s before the first lock", when));
@@ -915,7 +930,8 @@ module dll_ctrl_tb;
     updates(4);
     check(dut.state_q == ST_STANDBY && !line_en && !cal, "standby not entered with the line gated and cal low");
     updates(6);
-    wake_to_lock(9);
+    if (state == ST_TRACK) wake_from_codes(9);
+    else wake_to_lock(9);
     end_case();
   endtask
 
