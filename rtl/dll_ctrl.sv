@@ -79,6 +79,8 @@ module dll_ctrl
   logic [5:0]  relay_fine_q, relay_fine_d;
   logic        short_window_q, short_window_d;
   logic        keep_codes_q, keep_codes_d;
+  logic        search_kept_q, search_kept_d;
+  logic        cal_resumed_q, cal_resumed_d;
   logic        armed_q, armed_d;
   logic        gear_q, gear_d;
   logic        waking_q, waking_d;
@@ -261,7 +263,9 @@ module dll_ctrl
     relay_d        = 1'b0;
     relay_fine_d   = relay_fine_q;
     short_window_d = short_window_q;
-    keep_codes_d    = keep_codes_q;
+    keep_codes_d   = keep_codes_q;
+    search_kept_d  = search_kept_q;
+    cal_resumed_d  = cal_resumed_q;
     armed_d        = armed_q;
     gear_d         = gear_q;
     waking_d       = waking_q;
@@ -311,16 +315,27 @@ module dll_ctrl
         if (timer_q == 6'(CAL_SETTLE + CAL_SAMPLES - 1)) begin
           timer_d = 6'd0;
           if (cal_total >= 10'(CAL_SUM_MIN) && cal_total <= 10'(CAL_SUM_MAX)) begin
-            zero_d       = 8'((cal_total + 10'd1) >> 1);
-            cal_done_d   = 1'b1;
-            keep_codes_d = 1'b1;
-            state_d    = ST_TRACK;
-            acc_d      = ACC_START;
-            lock_run_d = 5'd0;
-            discard_d  = 1'b1;
+            zero_d        = 8'((cal_total + 10'd1) >> 1);
+            cal_done_d    = 1'b1;
+            keep_codes_d  = 1'b1;
+            search_kept_d = 1'b0;
+            cal_resumed_d = 1'b0;
+            state_d       = ST_TRACK;
+            acc_d         = ACC_START;
+            lock_run_d    = 5'd0;
+            discard_d     = 1'b1;
+
+            // Follow tracking as a wake when the search came from before a sleep
+            if (cal_resumed_q) begin
+              waking_d     = 1'b1;
+              wake_count_d = 6'd0;
+              travel_d     = 9'sd0;
+            end
           end else begin
-            cal_fail_d = 1'b1;
-            state_d    = ST_IDLE;
+            cal_fail_d    = 1'b1;
+            search_kept_d = 1'b0;
+            cal_resumed_d = 1'b0;
+            state_d       = ST_IDLE;
           end
         end
       end
@@ -463,8 +478,9 @@ module dll_ctrl
         // Calibrate at the code found, or track on the stored ZERO
         if (search_done) begin
           if (calibrate) begin
-            state_d   = ST_CAL;
-            cal_sum_d = 10'd0;
+            state_d       = ST_CAL;
+            cal_sum_d     = 10'd0;
+            search_kept_d = 1'b1;
           end else begin
             state_d      = ST_TRACK;
             acc_d        = ACC_START;
@@ -496,7 +512,7 @@ module dll_ctrl
           lock_run_d = (lock_run_q == 5'd31) ? lock_run_q : lock_run_q + 5'd1;
           if (lock_run_q + 5'd1 >= hold) begin
             locked_d       = 1'b1;
-            keep_codes_d    = 1'b1;
+            keep_codes_d   = 1'b1;
             short_window_d = 1'b0;
           end
         end else begin
@@ -547,13 +563,18 @@ module dll_ctrl
         end
       end
 
-      // Codes from before calibration, or before the search for a start without it,
-      // are not worth keeping, so wake into a new start
+      // Relock from calibrated codes, or from the search's codes for a start without
+      // calibration, calibrate again at a finished search, and start anew otherwise
       ST_STANDBY: begin
         if (!sleep_sync) begin
           if (keep_codes_q) begin
             state_d = ST_BLANK;
             timer_d = 6'd0;
+          end else if (search_kept_q) begin
+            state_d       = ST_CAL;
+            timer_d       = 6'd0;
+            cal_sum_d     = 10'd0;
+            cal_resumed_d = 1'b1;
           end else begin
             restart = 1'b1;
           end
@@ -651,6 +672,8 @@ module dll_ctrl
       gear_d         = 1'b0;
       waking_d       = 1'b0;
       relay_d        = 1'b0;
+      search_kept_d  = 1'b0;
+      cal_resumed_d  = 1'b0;
       if (rescan) begin
         rescan_d     = 1'b1;
         keep_codes_d = 1'b0;
@@ -677,7 +700,11 @@ module dll_ctrl
     end
 
     // A new start or a stop keeps no codes for a wake
-    if (write_ctrl) keep_codes_d = 1'b0;
+    if (write_ctrl) begin
+      keep_codes_d  = 1'b0;
+      search_kept_d = 1'b0;
+      cal_resumed_d = 1'b0;
+    end
 
     // Decode fine to thermometer
     for (int i = 0; i < 32; i++) therm_d[i] = 6'(i) < fine_d;
@@ -730,7 +757,9 @@ module dll_ctrl
       relay_q        <= 1'b0;
       relay_fine_q   <= 6'd0;
       short_window_q <= 1'b0;
-      keep_codes_q    <= 1'b0;
+      keep_codes_q   <= 1'b0;
+      search_kept_q  <= 1'b0;
+      cal_resumed_q  <= 1'b0;
       armed_q        <= 1'b0;
       gear_q         <= 1'b0;
       waking_q       <= 1'b0;
@@ -783,7 +812,9 @@ module dll_ctrl
       relay_q        <= relay_d;
       relay_fine_q   <= relay_fine_d;
       short_window_q <= short_window_d;
-      keep_codes_q    <= keep_codes_d;
+      keep_codes_q   <= keep_codes_d;
+      search_kept_q  <= search_kept_d;
+      cal_resumed_q  <= cal_resumed_d;
       armed_q        <= armed_d;
       gear_q         <= gear_d;
       waking_q       <= waking_d;

@@ -841,8 +841,8 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
-  // Release sleep and expect a whole cold start
-  task automatic wake_to_lock(input int stop_code);
+  // Release sleep and expect a whole cold start, or calibration alone after a finished search
+  task automatic wake_to_lock(input int stop_code, input bit search_kept = 1'b0);
     int waited = 0;
     bit searched = 1'b0;
     bit calibrated = 1'b0;
@@ -855,7 +855,8 @@ module dll_ctrl_tb;
       calibrated |= dut.state_q == ST_CAL;
     end
     $display("  locked %0d updates after the release at coarse %0d fine %0d", waited, coarse, units());
-    check(searched && calibrated, "wake did not run the search and calibration again");
+    if (search_kept) check(!searched && calibrated, "wake did not calibrate again at the search result");
+    else check(searched && calibrated, "wake did not run the search and calibration again");
     check(locked, "no lock within 312 updates of the release");
     check(coarse == 5'(stop_code), $sformatf("locked at coarse %0d, expected %0d", coarse, stop_code));
     read_reg(ADDR_STATUS, data);
@@ -916,7 +917,8 @@ module dll_ctrl_tb;
   endtask
 
   // Sleep before the first lock, then wake
-  // Codes are kept once calibration is done, so only a sleep in tracking wakes without a new search.
+  // Codes are kept once calibration is done and the search result once the search is, so a sleep in tracking
+  // wakes into a relock and a sleep in calibration into a new calibration.
   task automatic case_sleep_before_lock(input string when, input state_t state, input int delay);
     int waited;
     begin_case($sformatf("sleep during %s before the first lock", when));
@@ -931,7 +933,7 @@ module dll_ctrl_tb;
     check(dut.state_q == ST_STANDBY && !line_en && !cal, "standby not entered with the line gated and cal low");
     updates(6);
     if (state == ST_TRACK) wake_from_codes(9);
-    else wake_to_lock(9);
+    else wake_to_lock(9, state == ST_CAL);
     end_case();
   endtask
 
@@ -1156,7 +1158,8 @@ module dll_ctrl_tb;
   // Start a line at or just past one period at 4 GHz
   // A fitted line is moved by its drift, so that delay(0,0) takes the value asked for. The case passes on
   // a range failure with the line gated and no lock, or on a steady lock within one fine unit of the target.
-  task automatic case_two_periods(input string corner, input real delay0_ps, input int seed = 1);
+  task automatic case_two_periods(input string corner, input real delay0_ps, input int seed = 1,
+                                  input bit must_lock = 1'b0);
     int ever_locked = 0;
     int tracked = 0;
     int waited = 0;
@@ -1196,6 +1199,7 @@ module dll_ctrl_tb;
     else $display("  coarse 0 counts %0d at fine 0 and %0d at fine %0d", first_count, probe_count, PROBE_FINE);
     $display("  after %0d updates: state %0d, coarse %0d fine %0d, tracked %0d and locked in %0d updates, range failed %b",
              waited, dut.state_q, coarse, units(), tracked, ever_locked, data[4]);
+    if (must_lock) check(dut.state_q != ST_IDLE, "a line under one period stopped");
     if (dut.state_q == ST_IDLE) begin
       check(data[4], "stopped without a range failure");
       check(ever_locked == 0, $sformatf("locked in %0d updates before the range failure", ever_locked));
@@ -1439,8 +1443,206 @@ module dll_ctrl_tb;
     end_case();
   endtask
 
+  // Cold start on one corner's fit at the present rate
+  task automatic fit_cold_lock(input string corner, input real period_ps, input int limit, output bit ok);
+    int waited;
+    restart(period_ps);
+    use_corner(corner, ok);
+    if (!ok) return;
+    write_reg(ADDR_CTRL, 8'h03);
+    wait_lock(limit, waited);
+    $display("  cold lock at %.1f GHz after %0d updates at coarse %0d fine %0d, phase error %.2f ps",
+             1000.0 / period_ps, waited, coarse, units(), phase_error_ps());
+    ok = locked;
+    check(ok, $sformatf("no cold lock within %0d updates", limit));
+  endtask
+
+  // Sleep with 6 running controller cycles, then stop the clock
+  task automatic fall_asleep();
+    @(negedge ck_div) sleep = 1'b1;
+    updates(6);
+    check(dut.state_q == ST_STANDBY && !line_en && !locked, "standby not entered with the line gated");
+    clock_run = 1'b0;
+  endtask
+
+  // Restart the clock at a period, and release sleep 4 updates later
+  task automatic wake_at(input real period_ps);
+    #20000;
+    model.period_ps = period_ps;
+    fit_period_ps   = period_ps;
+    detector.take_cal_count();
+    clock_run = 1'b1;
+    updates(4);
+    @(negedge ck_div) sleep = 1'b0;
+  endtask
+
+  // Lock at one rate, sleep, and wake at another
+  // The case passes on a steady lock at one period or on a reported failure with the line gated, and fails on
+  // any update locked away from one period.
+  task automatic case_rate_change(input string corner, input real from_ghz, input real to_ghz);
+    int  waited = 0;
+    int  wrong = 0;
+    int  searched = 0;
+    int  first_lock = -1;
+    bit  ok;
+    real error_ps;
+    logic [7:0] data;
+    begin_case($sformatf("%s fit, lock at %.1f GHz, sleep, wake at %.1f GHz", corner, from_ghz, to_ghz));
+    fit_cold_lock(corner, 1000.0 / from_ghz, 500, ok);
+    if (!ok) begin
+      end_case();
+      return;
+    end
+    updates(8);
+    fall_asleep();
+    wake_at(1000.0 / to_ghz);
+    while (waited < 600 && !(dut.state_q == ST_IDLE && waited > 8)) begin
+      updates(1);
+      waited++;
+      searched += dut.state_q == ST_SEARCH;
+      error_ps = phase_error_ps();
+      if (locked && first_lock < 0) first_lock = waited;
+      if (locked && (error_ps > fit_period_ps / 4.0 || error_ps < -fit_period_ps / 4.0)) begin
+        if (wrong == 0)
+          $display("  locked at coarse %0d fine %0d, %.1f ps from one period, %0d updates after the release",
+                   coarse, units(), error_ps, waited);
+        wrong++;
+      end
+    end
+    read_reg(ADDR_STATUS, data);
+    $display("  after %0d updates: state %0d, coarse %0d fine %0d, phase error %.2f ps, STATUS %h, first lock %0d, %0d updates in the search",
+             waited, dut.state_q, coarse, units(), phase_error_ps(), data, first_lock, searched);
+    check(wrong == 0, $sformatf("locked away from one period in %0d updates", wrong));
+    if (dut.state_q == ST_IDLE) begin
+      check(data[3] || data[4], "stopped without a reported failure");
+      check(!line_en && !locked, "line enabled or locked after the failure");
+    end else begin
+      check(locked, "neither a lock nor a reported failure");
+      check(distance_ps(target_ps()) < 2.0, $sformatf("locked %.2f ps from one period", phase_error_ps()));
+      hold_lock(32, target_ps(), fine_unit_ps());
+    end
+    end_case();
+  endtask
+
+  // Lock at 3.2 GHz, where every fit has range either side, then step the phase
+  // The flag must show the fall of lock at the first STATUS read after the relock, and only there.
+  task automatic case_loss_step(input string corner, input real step_ps);
+    int  waited = 0;
+    int  fell = -1;
+    int  steady = 0;
+    bit  ok;
+    logic [7:0] data;
+    begin_case($sformatf("%s fit, lock at 3.2 GHz, phase step of %.0f ps, loss of lock read after the relock",
+                         corner, step_ps));
+    fit_cold_lock(corner, 312.5, 500, ok);
+    if (!ok) begin
+      end_case();
+      return;
+    end
+    updates(16);
+    read_reg(ADDR_STATUS, data);
+    check(data[0] && !data[1], $sformatf("STATUS %h before the step, expected locked alone", data));
+    line.drift_ps = step_ps;
+    line.refresh();
+
+    // Wait for the fall and for 32 locked updates after it
+    while (waited < 400 && steady < 32) begin
+      updates(1);
+      waited++;
+      if (!locked && fell < 0) fell = waited;
+      steady = (fell >= 0 && locked) ? steady + 1 : 0;
+    end
+    $display("  lock fell %0d updates after the step, relocked for %0d updates by update %0d at coarse %0d fine %0d",
+             fell, steady, waited, coarse, units());
+    // A step of 3 ps lies within the lock window of 3 counts where the detector gain is 1 count/ps (ss)
+    if (fell < 0) begin
+      check(step_ps < 6.0 && step_ps > -6.0, "lock never fell");
+      read_reg(ADDR_STATUS, data);
+      check(data[0] && !data[1], $sformatf("STATUS %h with lock kept, expected locked alone", data));
+      end_case();
+      return;
+    end
+    check(steady == 32, "no steady relock within 400 updates");
+    read_reg(ADDR_STATUS, data);
+    check(data[0] && data[1], $sformatf("STATUS %h on the first read after the relock, expected locked and loss of lock", data));
+    read_reg(ADDR_STATUS, data);
+    check(data[0] && !data[1], $sformatf("STATUS %h on the second read, expected locked alone", data));
+    end_case();
+  endtask
+
+  // Lock at 2.5 GHz, sleep through the fit's measured drift at a GAIN shift, and relock within 120 ns
+  task automatic case_wake_gain(input string corner, input int drift_index, input int shift);
+    int  waited;
+    bit  ok;
+    real drift;
+    begin_case($sformatf("%s fit, wake at GAIN shift %0d after drift %0d", corner, shift, drift_index));
+    fit_cold_lock(corner, 400.0, 312, ok);
+    if (!ok) begin
+      end_case();
+      return;
+    end
+    write_reg(ADDR_GAIN, {4'h4, 1'b0, 3'(shift)});
+    updates(8);
+    fall_asleep();
+    drift = dll_fit_pkg::drift_ps[drift_index];
+    line.drift_ps = drift;
+    line.refresh();
+    wake_at(400.0);
+    wait_lock(37, waited);
+    $display("  drift %.2f ps, relocked %b %0d updates (%.1f ns) after the release at coarse %0d fine %0d, phase error %.2f ps",
+             drift, locked, waited, waited * 3.2, coarse, units(), phase_error_ps());
+    check(locked, "no relock within 37 updates (120 ns)");
+    check(distance_ps(target_ps()) < 2.0, $sformatf("relocked %.2f ps from one period", phase_error_ps()));
+    end_case();
+  endtask
+
+  // Cold start into bursts of 520 ns with gaps of 100 ns at 2.5 GHz
+  // Sleep comes with 4 running controller cycles, and the clock stops for the rest of the gap.
+  task automatic case_bursts(input string corner);
+    int  locked_in [3];
+    int  away = 0;
+    bit  ok;
+    real error_ps;
+    begin_case($sformatf("%s fit, bursts of 520 ns and gaps of 100 ns at 2.5 GHz", corner));
+    restart(400.0);
+    use_corner(corner, ok);
+    if (!ok) begin
+      end_case();
+      return;
+    end
+    write_reg(ADDR_CTRL, 8'h03);
+    for (int burst = 0; burst < 3; burst++) begin
+      locked_in[burst] = 0;
+      for (int i = 0; i < 162; i++) begin
+        updates(1);
+        locked_in[burst] += locked;
+        error_ps = phase_error_ps();
+        if (locked && (error_ps > 2.0 || error_ps < -2.0) && distance_ps(target_ps()) > 2.0) away++;
+      end
+      $display("  burst %0d: locked in %0d of 162 updates, state %0d, coarse %0d fine %0d", burst + 1,
+               locked_in[burst], dut.state_q, coarse, units());
+      @(negedge ck_div) sleep = 1'b1;
+      updates(4);
+      clock_run = 1'b0;
+      #87200;
+      clock_run = 1'b1;
+      @(negedge ck_div) sleep = 1'b0;
+    end
+    check(locked_in[1] > 0, "no lock in the second burst");
+    check(locked_in[2] > 0, "no lock in the third burst");
+    check(away == 0, $sformatf("locked away from one period in %0d updates", away));
+    end_case();
+  endtask
+
   string corner_names [3] = '{"tt", "ss", "ff"};
   int    start_offsets [4] = '{5, -5, 3, -3};
+  real   rates_ghz [3] = '{3.2, 3.8, 4.0};
+  real   loss_steps_ps [5] = '{3.0, 6.0, 10.0, 20.0, 40.0};
+  real   short_delays_ps [4] = '{248.5, 249.0, 249.5, 249.8};
+
+  function automatic int dll_fit_drifts(input string corner);
+    return dll_fit_pkg::drift_holds(corner);
+  endfunction
 
   initial begin
     $display("DLL controller bench");
@@ -1504,6 +1706,23 @@ module dll_ctrl_tb;
     case_sleep_before_lock("calibration", ST_CAL, 10);
     case_sleep_in_measurement();
     case_sleep_before_lock("tracking", ST_TRACK, 2);
+    foreach (corner_names[c]) begin
+      foreach (rates_ghz[r]) begin
+        case_rate_change(corner_names[c], 2.5, rates_ghz[r]);
+        case_rate_change(corner_names[c], rates_ghz[r], 2.5);
+      end
+    end
+    foreach (corner_names[c])
+      foreach (loss_steps_ps[i]) begin
+        case_loss_step(corner_names[c], loss_steps_ps[i]);
+        case_loss_step(corner_names[c], -loss_steps_ps[i]);
+      end
+    foreach (corner_names[c])
+      for (int drift = 0; drift < dll_fit_drifts(corner_names[c]); drift++)
+        for (int shift = 1; shift <= 4; shift++) case_wake_gain(corner_names[c], drift, shift);
+    foreach (corner_names[c]) case_bursts(corner_names[c]);
+    foreach (corner_names[c])
+      foreach (short_delays_ps[d]) case_two_periods(corner_names[c], short_delays_ps[d], 1, 1'b1);
     $display("%0d passed, %0d failed", cases_passed, cases_failed);
     $finish(0);
   end
