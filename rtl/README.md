@@ -34,9 +34,9 @@ Every output comes from a flop with an asynchronous reset, except `locked`, whic
 | 0x6 | LOCKWIN | [3:0] updates to hold, less one, [7:4] window in counts | 0x3F (16 updates, 3 counts) |
 | 0x7 | STEP | [5:0] coarse step in fine units, measured by the search | 0x15 (21) |
 
-A write to CTRL with enable set starts the sequence from the beginning, and a write with enable clear stops the loop and gates the line. STATUS is read-only. A write to it, a read of it with reg_re high, and the next lock each clear the loss-of-lock flag. Range failed is set when the search finds no code that holds one period, and when tracking at coarse 0 and fine 0 asks for a shorter line (see Range failure). COARSE and FINE hold the live codes and accept writes only while the controller is idle or in manual mode. A FINE write above 32 is stored as 32. ZERO, GAIN, LOCKWIN and STEP can be written at any time, and the search overwrites STEP when it measures the coarse step. The state field reads 0 idle, 1 fill, 2 calibrate, 3 search (the step measurement included), 4 track, 5 standby, 6 blank and 7 manual.
+A write to CTRL with enable set starts the sequence from the beginning, and a write with enable clear stops the loop and gates the line. STATUS is read-only. A write to it and a read of it with reg_re high clear the loss-of-lock flag, and a new lock never does. Range failed is set when the search finds no code that holds one period, and when tracking at coarse 0 and fine 0 asks for a shorter line (see Range failure). COARSE and FINE hold the live codes and accept writes only while the controller is idle or in manual mode. A FINE write above 32 is stored as 32. ZERO, GAIN, LOCKWIN and STEP can be written at any time, and the search overwrites STEP when it measures the coarse step. The state field reads 0 idle, 1 fill, 2 calibrate, 3 search (the step measurement included), 4 track, 5 standby, 6 blank and 7 manual.
 
-The GAIN shift of 5 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 4 units keeps one step under twice the detector's linear range at every corner, which the take-back of the blind step needs (3.6, 5.7 and 2.0 ps at tt, ss and ff against 5.0, 9.0 and 4.0 ps on the recorded fits of the clean-clone sign-off run of commit 264969c). After four slews in a row the step doubles, and 8 units (7.2, 11.5 and 4.1 ps) still lies under twice the linear range. The STEP reset value of 21 is the mean carry that the line bench of that run measured, 20.9, 20.6 and 21.3 fine units at tt, ss and ff, each carry in the fine unit of its own code. Every carry of that run lies within 18.8 to 22.7 units.
+The GAIN shift of 4 keeps the loop bandwidth under the specification's 30 MHz at every corner (see Loop gain below). The slew step of 4 units keeps one step under twice the detector's linear range at every corner, which the take-back of the blind step needs (3.6, 5.7 and 2.0 ps at tt, ss and ff against 5.0, 9.0 and 4.0 ps on the recorded fits of the clean-clone sign-off run of commit 264969c). After four slews in a row the step doubles, and 8 units (7.2, 11.5 and 4.1 ps) still lies under twice the linear range. The STEP reset value of 21 is the mean carry that the line bench of that run measured, 20.9, 20.6 and 21.3 fine units at tt, ss and ff, each carry in the fine unit of its own code. Every carry of that run lies within 18.8 to 22.7 units.
 
 ## Operation
 
@@ -57,7 +57,7 @@ The coarse search spends 4 updates at every code, two to settle and two samples.
 
 Because the count comes from the detector register, the two samples at a code are read in its third and fourth updates but were taken in its second and third. The line has settled by then, so the search needs no extra update.
 
-Signs alone cannot tell a line whose delay at coarse 0 lies just past one period from a line whose delay there lies below the tap-leading band. Both read input leading at coarse 0 and change sign twice on the way up, and the first would lock at two periods. The direction of the count tells the two lines apart while the count is not saturated. Just past one period the count falls as the delay grows, while at the lower edge of the band it rises. When the two samples at coarse 0 are not both tap leading and their sum is not 0, the search therefore probes. It sets fine to 16, waits 2 updates, takes two more samples and compares their sum with the sum at fine 0. A larger sum means that the line starts at the lower edge of the band, and the search goes on at coarse 1 with fine 0. Any other result sets range failed, which also refuses a line that sits exactly at one period at coarse 0 with no fine range below it. The probe adds 5 updates to such a search. The probe of 16 units (8 to 23 ps from ff to ss) must stay inside the tap-leading band, so margin_fall_ps must exceed it at every corner and rate.
+Signs alone cannot tell a line whose delay at coarse 0 lies just past one period from a line whose delay there lies below the tap-leading band. Both read input leading at coarse 0 and change sign twice on the way up, and the first would lock at two periods. The direction of the count tells the two lines apart while the count is not saturated. Just past one period the count falls as the delay grows, while at the lower edge of the band it rises. When the two samples at coarse 0 are not both tap leading and their sum is not 0, the search therefore probes. It sets fine to 16, waits 2 updates, takes two more samples and compares their sum with the sum at fine 0. A larger sum means that the line starts at the lower edge of the band, and the search goes on at coarse 1 with fine 0. A smaller sum means that the line lies near one period at coarse 0, either just under it, with the lock a few fine units up, or just past it. The search cannot tell these two apart, so it ends at coarse 0 and fine 0, and calibration and the tracking range check decide (see Range failure). A line just under one period then locks at one period, and a line past it reports range failed. An equal sum means that the count did not follow the delay, which sets range failed. The probe adds 5 updates to such a search. The probe of 16 units (8 to 23 ps from ff to ss) must stay inside the tap-leading band, so margin_fall_ps must exceed it at every corner and rate.
 
 A line that starts past one period by more than the detector's highest threshold reads a count of 0 at coarse 0, exactly as a line below the band does. No controller that reads only the count can refuse it, because its counts at every code are those of the same line one period shorter, and that line is valid as far as the count can tell. The search then locks at two periods. The line itself must prevent that case, because its delay at coarse 0 must stay below one period less the detector's range and the drift at every corner (design review, row L5).
 
@@ -89,13 +89,15 @@ A count that asks for a shorter line at coarse 0 and fine 0 cannot be served, an
 
 Lock is declared when the count stays within the window of ZERO for the hold number of updates in a row. While the controller is locked it keeps a record of the last 8 tracking updates, and `locked` falls when the count lay outside the window in 3 of them. `locked` also falls at once on any slew, on sleep, on a ZERO write and on a new start. A ZERO write during tracking clears `locked` so that lock is qualified again on the new target.
 
-Loss of lock is armed at the first lock of a start or a wake, so the slews of the search, of fine acquisition and of a relock never set it. Once armed, any of these sets the sticky STATUS flag and clears `locked`:
+Loss of lock is armed at the first lock of a start or a wake, so the slews of the search, of fine acquisition and of a relock never set it. Once armed, every fall of `locked` in tracking sets the sticky STATUS flag, whatever its cause:
 
-- 8 saturated counts in a row
+- a slew
 - a count outside the window in 3 of the last 8 updates
+- 8 saturated counts in a row
 - a fine code that saturates at either end of the coarse range
+- a range failure
 
-Tracking continues after a loss. The flag is cleared by a STATUS write, by a STATUS read with reg_re high, by the next lock and by a start. A read or write clears only the flag value that it saw, so a loss set in the same update stays set.
+While armed, 8 saturated counts in a row or a saturated fine code at either end of the coarse range set the flag again even when `locked` is already low. Sleep, a ZERO write and a CTRL write drop `locked` without setting the flag. Tracking continues after a loss, and the loop usually locks again. The flag stays set through that new lock, so a STATUS read after the relock shows both `locked` and loss of lock. Only a STATUS write, a STATUS read with reg_re high and a start clear the flag. A read or write clears only the flag value that it saw, so a loss set in the same update stays set, and the next read reports it.
 
 The rule of 3 in 8 comes from two figures. The slew limit cycle of the first transistor loop (sign-off run of commit 1cc29e9, schematic) had a period of 8 updates with 3 or 4 saturated counts in each, so 3 of 8 drops the flag on such a cycle even without the slew rule. One fine unit may move the count by up to 5 counts, the project's limit on counts per unit, which is close to the width of the default window. The dither of the last unit and a coarse handover can then each put a single count outside the window, and two such counts in 8 updates keep the flag.
 
@@ -127,13 +129,37 @@ When tracking starts after the search or after calibration, the registered count
 
 Sleep sets a catch flop asynchronously and `locked` falls at once. The catch flop passes through a two-flop synchroniser, and the update that sees it gates the line and holds every code. Every register keeps its value in standby, so a short first ck_div cycle after the clock restarts changes nothing. After sleep falls, the catch flop clears in the next update and the synchroniser releases two updates later.
 
-What follows the release depends on a flag that is set at the first lock and cleared by reset and by every CTRL write. With the flag set, the controller enables the line, blanks 2 updates with the codes held, and tracks with a 4-update lock window. With the flag clear, the held codes and ZERO may come from a search or calibration that was cut short, so the controller starts again as its CTRL asks, from the fill and the search. A start written to CTRL while sleep is asserted waits in standby with the line gated and begins after the release.
+What follows the release depends on how far the start had got when sleep came:
 
-The first tracking update after the blanking uses a sample taken 1.5 updates after the line was enabled (4.8 ns at 2.5 GHz), several line delays. Until the first lock after a wake, tracking runs at the GAIN shift less 2, four times the steady gain, so that the fine code covers the last units of drift in a few updates. The gain per update is then 0.39, 0.49 and 0.21 at tt, ss and ff, still well damped with the detector register's extra update, and the steady shift returns at the lock.
+| Progress at sleep | After the release |
+|---|---|
+| calibration done, or the search done for a start without calibration (0x01), or a track-only start in tracking | blank 2 updates with the codes held, then track as a wake |
+| search done, calibration not done | calibrate again at the held codes, then track as a wake |
+| search not done | start again as CTRL asks, from the fill and the search |
+
+Reset and every CTRL write discard the kept codes. A start written to CTRL while sleep is asserted waits in standby with the line gated and begins after the release. Bursts shorter than a cold start therefore still lock. On the fits in tests/cases, bursts of 520 ns with gaps of 100 ns at 2.5 GHz lock in the second burst at every corner, although a cold start at ff takes about 660 ns.
+
+The first tracking update after the blanking uses a sample taken 1.5 updates after the line was enabled (4.8 ns at 2.5 GHz), several line delays. A wake tracks with a 4-update lock window and in a faster gear, at the GAIN shift less 2, four times the steady gain, so that the fine code covers the drift in a few updates. The gear never takes the shift below 2 and never above the GAIN shift itself, so GAIN shifts of 4, 3, 2 and 1 wake at shifts 2, 2, 2 and 1. At shift 2 the gain per update is about 0.4 at every corner, still well damped with the detector register's extra update, while shift 0 gives about 1.6 and the loop cycles. The gear ends at the first lock, or after 16 updates without one, and the steady shift returns.
 
 Relock must fit 90 ns at 2.5 GHz, the specification's 120 ns with 25% margin, which is 28 updates. The release takes up to 4 updates to reach the sequencer, the blanking 2 and the lock window 4, which leaves 18 for the drift.
 
-ck_div must run for 4 cycles after sleep rises. Because the catch flop keeps a sleep pulse while the clock is stopped, standby is still taken, late, when the clock restarts after a shorter gap.
+### Rate changes
+
+A wake assumes the rate of the last burst. You must write a start to CTRL when the input rate changes, because the detector wraps at half a period. A held line that is more than 1.5 periods of the new rate long reads tap leading and would lengthen to two periods, which happens when the rate rises by more than a factor of 1.5 (2.5 to 3.8 or 4.0 GHz, for example).
+
+The controller guards against a missed start. Until its first lock, a wake adds up the fine units that tracking commands, counting a coarse step as STEP units. The controller starts the search again, with calibration when CTRL asks for it, when any of these happens:
+
+| Condition | Value | Reason |
+|---|---|---|
+| distance moved from the held codes | 64 fine units | the largest 40 C drift of the fits is 37.5 units (ff at its 2.5 GHz lock code), and a wrong relock moves the line at least 100 ps, about 77 units at ss |
+| updates without a lock | 48 | a normal relock takes at most 23 updates on the fits |
+| fine saturated at coarse 31 | | the line ran out of range |
+
+A search that follows a wake clears calibration done, and a track-only CTRL still runs the search. Such a wake then ends as a cold start does, locked at one period or with calibration or range failed, never at two periods, and it takes as long as a cold start. A rate change that the held codes can serve at one period, for example from 2.5 to 3.2 GHz, still moves the line more than 64 units and so also searches again.
+
+### Sleep timing
+
+ck_div must run for 4 cycles after sleep rises, so that the synchronised sleep reaches the sequencer before the clock stops. The datasheet states this as an interface requirement. Because the catch flop keeps a sleep pulse while the clock is stopped, standby is still taken, late, when the clock restarts after a shorter gap, and `locked` stays low in between.
 
 ## Verification
 
@@ -172,55 +198,66 @@ Every update is checked, whichever model runs. The fine register must lie within
 
 The testbench prints each case and ends with `N passed, N failed`. Cold-start update counts run from the CTRL write, and wake counts from the release of sleep. A case that fails stays in the testbench, and its `FAIL` lines and its `N checks failed` line show in the log. It is a listed miss when tests/cases/logic_misses.txt holds its name, a tab and the reason on one line (`#` starts a comment line). benches/logic.py names a listed miss on stderr as `logic: miss: NAME (listed: REASON)` and counts it in `listed_misses`, not in `failures`. A failed case that is not listed is shown as `logic: miss: NAME (not listed)` and counts in `failures`. A listed case that passes or no longer exists is named in a line that asks for it to be taken off the list. A list line without a tab or a reason, or a name listed twice, stops the bench with an error.
 
-The results below come from the controller testbench (`python3 benches/logic.py`) on the fits in tests/cases, which hold the circuits of commit 4ca62ff (see Models), with the reset values above. The testbench ran 81 cases, and 79 passed. The 2 that failed are listed misses, so the bench printed `failures = 0`, `listed_misses = 2` and `cases = 81`.
+The results below come from the controller testbench (`python3 benches/logic.py`, through `make logic-tb`) on the fits in tests/cases, generated from the sign-off run of commit c3a7c19 (see Models), with the reset values above. The testbench ran 163 cases, and 148 passed. The 15 that failed are listed misses, so the bench printed `failures = 0`, `listed_misses = 15` and `cases = 163`.
 
 | Case | Result |
 |---|---|
 | reset in tracking clears codes and flags at once | pass |
 | register reset values and writes | pass |
-| track-only start 3 ps off, locks and holds 64 updates in the window | locked after 24 updates |
+| track-only start 3 ps off, locks and holds 64 updates in the window | locked after 28 updates |
 | constant error of +3 and -3 counts at shift 4 | fine moves by +3 and -3 units in 16 updates, lock after exactly 16 |
 | saturated count slews, takes back its blind step, passes over the next count and integrates | pass |
 | slew that lands past the linear range takes back its blind step | pass |
 | slew doubles after 4 slews in a row and takes back the doubled step | pass |
 | slew field 0 steps one unit | pass |
-| tt, ss and ff fits, track-only starts 3 and 5 units either side of the lock code, ZERO 8.0 and a 4-update hold | all 12 lock within 4 to 13 updates, then hold with fine within 2 units and the mean phase error within one unit of the target |
-| phase step of +5 and -5 ps in lock | back within 0.5 ps after 12 and 10 updates |
+| tt, ss and ff fits, track-only starts 3 and 5 units either side of the lock code, ZERO 8.0 and a 4-update hold | 11 of 12 lock within 11 to 18 updates and hold with fine within 2 units; miss: ff 5 units off, where fine moves over 3 units while locked |
+| phase step of +5 and -5 ps in lock | back within 0.5 ps after 10 and 9 updates |
 | coarse handover at both ends of fine, saturation at coarse 31 before and after the first lock | pass, loss of lock only after the lock |
-| loss of lock armed at the first lock, set by 8 saturated counts, cleared by a STATUS read, a STATUS write and the next lock, kept by a read in the update that sets it | pass |
+| loss of lock armed at the first lock, set by the first slew, set again by 8 saturated counts, cleared by a STATUS read and a STATUS write, kept by a read in the update that sets it and by the next lock | pass |
 | unsaturated counts outside the window, 2 in 8 updates, then 3 | lock kept, then dropped with loss of lock, and qualified again 15 updates later |
-| tt, ss and ff fits, lock, then GAIN 0x21 and a 2 ps phase step | the loop cycles over fine 0 to 10, 15 to 24 and 16 to 23, and `locked` falls 7, 7 and 13 updates after the write, then stays low for 32 updates |
-| tt fit, lock, then GAIN 0x22 and a 2 ps phase step | miss: fine only dithers over 4 to 6 units with counts of 3 to 12, inside the window, so the loop does not cycle and `locked` stays high |
+| tt, ss and ff fits, lock, then GAIN 0x21 and a 2 ps phase step | miss at every corner: the loop settles at fine 19 to 20, 14 to 15 and 14 to 15 with counts of 7 to 9, so it does not cycle and `locked` stays high |
+| tt, ss and ff fits, lock, then GAIN 0x20 and a 2 ps phase step | ss cycles over fine 6 to 22 with `locked` low; miss at tt and ff, whose cycles over fine 17 to 21 and 13 to 16 keep the count inside the window |
+| tt fit, lock, then GAIN 0x22 and a 2 ps phase step | miss: the loop settles at fine 19 to 20 with counts of 7 to 9, and `locked` stays high |
 | calibration cannot succeed (arbiter offset of +10 and -10 ps, counts 16 and 0) | calibration failed, line gated |
 | cold start at 4.0 GHz, lock in codes 8 and 9 | STEP measured as 24 (the line's carry), search and measurement 94 updates, locked after 147 updates (294 ns) |
 | cold start at 2.5 GHz, lock in code 21 only | STEP kept at 21, search ends at fine 32, locked after 161 updates (515 ns) |
-| cold start at 4.0 GHz with the tap leading at code 0 | search keeps code 0, locked after 72 updates |
-| cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 | ZERO 7.0 at the lock code against 10 at coarse 0, mean error -0.30 ps |
-| tt, ss and ff fits, cold start at 4.0 GHz | STEP 17, 19 and 20 against carries of 17, 18 and 21, locked after 139, 115 and 171 updates (278, 230 and 342 ns) |
-| tt, ss and ff fits, cold start at 2.5 GHz | STEP 17, 18 and 21 against carries of 17, 18 and 21, locked after 175, 139 and 227 updates (560, 445 and 726 ns) |
-| hand-set lines with carries of 18, 20, 22 and 24 units and 4 start delays each, cold start at 4.0 GHz | 6 of the 16 lock points lie in two codes, and each measured STEP is within one unit of the carry, all 16 lock |
+| cold start at 4.0 GHz with the tap leading at code 0 | search keeps code 0, locked after 82 updates |
+| cold start at 4.0 GHz, detector path skew of 1.6 ps at coarse 0 | ZERO 7.0 at the lock code against 10 at coarse 0 |
+| tt, ss and ff fits, cold start at 4.0 GHz | STEP 20, 21 and 21 against carries of 21, 22 and 21, locked after 135, 78 and 136 updates (270, 156 and 272 ns) |
+| tt, ss and ff fits, cold start at 2.5 GHz | STEP 22, 20 and 21 against carries of 21, 20 and 22, locked after 171, 135 and 206 updates (547, 432 and 659 ns) |
+| hand-set lines with carries of 18, 20, 22 and 24 units and 4 start delays each, cold start at 4.0 GHz | 6 of the 16 lock points lie in two codes, each measured STEP is within one unit of the carry, and all 16 lock; miss: a handover with the carry of 24 against STEP 21 moves the line 3 units off |
 | hand-set line with a carry of 28 units, lock in two codes | the measurement is refused and STEP keeps 21 |
-| cold start at 4.0 GHz, delay(0,0) from 230.2 to 249.2 ps in 1 ps steps | all 20 lock at one period |
-| tt, ss and ff fits, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | ss 251.0 and 252.0, tt 252.0 and ff 252.0 report range failed, ss 250.0 and tt and ff 250.0 and 251.0 lock at one period, where these fits put their calibrated target |
+| cold start at 4.0 GHz, delay(0,0) from 230.2 to 249.2 ps in 1 ps steps | all 20 lock at one period; miss: the same handover error as above |
+| tt, ss and ff fits, cold start at 4.0 GHz, delay(0,0) 248.5, 249.0, 249.5 and 249.8 ps | all 12 lock at one period, at coarse 0 and fine 0 to 3 |
+| tt, ss and ff fits, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | 250.0 locks at one period at coarse 0, fine 0, and 251.0 and 252.0 report range failed after calibration, at every corner |
 | hand-set line, seeds 1 and 1103, cold start at 4.0 GHz, delay(0,0) 250.0, 251.0 and 252.0 ps | 250.0 locks at one period on both, 251.0 reports range failed on both (the probe sees the count fall), 252.0 reports range failed with seed 1103 |
 | hand-set line, seed 1, cold start at 4.0 GHz, delay(0,0) 252.0 ps | miss: coarse 0 reads 0, so the search locks at two periods (coarse 20), which no controller can tell from a valid line (see Coarse search) |
 | track-only start at coarse 0, fine 0 with a count of 7, 0 and 8 against ZERO 8.0, and 8 against ZERO 8.5 | 7, 0 and 8 against 8.5 report range failed after 6 updates with the line gated, 8 against 8.0 locks there |
 | lock at coarse 0, then 5 ps of drift past the bottom of the range | range failed 6 updates after the drift, line gated |
-| cold start at 4.0 GHz, delay(0,0) 124.2 ps (input leading but unsaturated at code 0) | the probe sees the count rise, the search stops at code 10, locked at one period after 123 updates |
+| cold start at 4.0 GHz, delay(0,0) 124.2 ps (input leading but unsaturated at code 0) | the probe sees the count rise and the loop locks at one period; miss: the same handover error as above |
 | cold start at 2.5 GHz, delay(31,32) from 401 to 431 ps in 3 ps steps | all 11 lock |
 | search ending in the fine range of code 31 | locked at coarse 31 |
 | search beyond the line range | range failed |
-| cold start at 2.5 GHz with STEP measured as 24, standby with +15 and -15 ps of drift, clock stopped in standby | relocked 19 and 22 updates after release (60.8 and 70.4 ns), loss of lock 0 |
+| cold start at 2.5 GHz with STEP measured as 24, standby with +15 and -15 ps of drift, clock stopped in standby | relocked 24 and 23 updates after release (76.8 and 73.6 ns), loss of lock 0 |
 | clock stopped one cycle after sleep, sleep pulse while stopped | codes kept, locked low, standby taken on restart |
-| ZERO write during tracking | lock qualified again 16 updates after the write, mean error 0.01 ps |
+| ZERO write during tracking | lock qualified again 17 updates after the write |
 | manual codes | pass |
 | first tracking update after the search (count 10) or calibration (count 10) | codes, accumulator and lock count held |
 | sleep asserted through reset release, start written while asleep | line gated until release, locked 151 updates after it |
-| sleep during the search, the step measurement, calibration or tracking before the first lock | new search, measurement and calibration, locked 151 updates after release |
+| sleep during the search or the step measurement before the first lock | new search, measurement and calibration, locked 151 updates after release |
+| sleep during calibration before the first lock | calibration again at the held codes without a search, locked 57 updates after release |
+| sleep during tracking before the first lock, after calibration | relock from the held codes, locked 10 updates after release |
+| tt, ss and ff fits, lock at 2.5 GHz, sleep, wake at 3.2, 3.8 and 4.0 GHz | every wake searches again and locks at one period, never at two; miss at tt for 3.8 and 4.0 GHz (a handover error, see below) |
+| tt, ss and ff fits, lock at 3.2, 3.8 and 4.0 GHz, sleep, wake at 2.5 GHz | every wake searches again and locks at one period; miss at ff from 3.8 and 4.0 GHz (a handover error, see below) |
+| tt, ss and ff fits, lock at 3.2 GHz, phase steps of +-3, 6, 10, 20 and 40 ps | lock falls 4 or 5 updates after the step and returns within 68 updates, the first STATUS read after 32 locked updates shows locked and loss of lock, and the second shows locked alone; at ss the steps of +-3 ps stay inside the 3-count window, so lock and a clear flag are kept |
+| tt (both drifts), ss and ff fits, lock at 2.5 GHz, GAIN shift 1, 2, 3 and 4, sleep through the fit's 40 C drift | all 16 relock within 12 to 23 updates (38.4 to 73.6 ns) at one period |
+| tt, ss and ff fits, bursts of 520 ns with gaps of 100 ns at 2.5 GHz | locked in the second and third bursts at every corner, ss already in the first |
 
-The case at shift 2 on the tt fit is described under Lock and loss of lock. The loop there is stable and dithers within the window, which the case does not expect. The hand-set line with seed 1 at 252.0 ps has no threshold more than 2 ps past one period, so its count at coarse 0 is 0, and the case cannot be decided from the count (see Coarse search).
+The tracking cases at shifts 0 to 2 are described under Lock and loss of lock. The loop there is stable or dithers within the window, which the cases do not expect. The hand-set line with seed 1 at 252.0 ps has no threshold more than 2 ps past one period, so its count at coarse 0 is 0, and the case cannot be decided from the count (see Coarse search).
 
-The same testbench on the recorded fits of the clean-clone sign-off run of commit 264969c (copied over tests/cases in a scratch tree, not committed) also passes every case on those fits except the two above and the tt and ff fits at 252.0 ps, which fail for the same reason as seed 1. On those fits no arbiter turns at a line more than 1.04 ps (tt) or 1.18 ps (ff) past one period, so coarse 0 reads 0 at 252.0 ps.
+Four rate-change cases fail only on a handover check. Before the wake's distance of 64 units ends it, the wake slews across a carry of the fit at which the fine range is 10 to 12% short of its neighbours' (22.5 ps at coarse 16 against 25.1 ps at tt, and 13.2 ps at coarse 16 against 15.1 ps at ff). There an 8-unit slew moves the line 2.2 units (tt) and 2.5 to 3.9 units (ff) off the STEP in force, against the testbench's limit of 2. The search that follows locks at one period in all four.
+
+The same cases were run on the controller of commit 5ac691f, before these changes. The wakes from 2.5 to 3.8 and 4.0 GHz locked at two periods at tt and ss (coarse 21 or 22 at tt, coarse 11 at ss) with `locked` high, and ended at coarse 31, fine 32, unlocked and with no flag at ff. The wake from 3.8 to 2.5 GHz at ss failed a handover check at the 5 to 6 carry. Every phase step that dropped lock read loss of lock 0 after the relock. The wakes at GAIN shifts 1 and 2 at tt and ss did not relock within 37 updates. The bursts never locked at tt and ff. The starts at delay(0,0) of 249.0 to 249.8 ps reported range failed, except at ff 249.0 ps, which reads tap leading at coarse 0 and needs no probe. The other new cases passed there too: the rate changes between 2.5 and 3.2 GHz, the wakes to 2.5 GHz at tt and from 4.0 GHz at ss, the steps of 3 ps at ss, the wakes at shifts 3 and 4 and at ff at shifts 1 and 2, the bursts at ss, and the starts at 248.5 ps. The four rate-change misses above failed there as well.
 
 The fault tests/faults/logic_take_back_sign.patch turns the take-back after a slew into a second blind step. With the fault applied to a copy of this tree, benches/logic.py printed `failures = 24` and `listed_misses = 2`.
 
