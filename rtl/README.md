@@ -134,10 +134,10 @@ What follows the release depends on how far the start had got when sleep came:
 | Progress at sleep | After the release |
 |---|---|
 | calibration done, or the search done for a start without calibration (0x01), or a track-only start in tracking | blank 2 updates with the codes held, then track as a wake |
-| search done, calibration not done | calibrate again at the held codes, then track as a wake |
+| search done, calibration not done | calibrate again at the held codes, then track with the wake's checks of Rate changes below |
 | search not done | start again as CTRL asks, from the fill and the search |
 
-Reset and every CTRL write discard the kept codes. A start written to CTRL while sleep is asserted waits in standby with the line gated and begins after the release. Bursts shorter than a cold start therefore still lock. On the fits in tests/cases, bursts of 520 ns with gaps of 100 ns at 2.5 GHz lock in the second burst at every corner, although a cold start at ff takes about 660 ns.
+Because this progress is kept, bursts shorter than a cold start still lock. On the fits in tests/cases, bursts of 520 ns with gaps of 100 ns at 2.5 GHz lock in the second burst at every corner, although a cold start at ff takes about 660 ns. Reset and every CTRL write discard the kept codes. A start written to CTRL while sleep is asserted waits in standby with the line gated and begins after the release.
 
 The first tracking update after the blanking uses a sample taken 1.5 updates after the line was enabled (4.8 ns at 2.5 GHz), several line delays. A wake tracks with a 4-update lock window and in a faster gear, at the GAIN shift less 2, four times the steady gain, so that the fine code covers the drift in a few updates. The gear never takes the shift below 2 and never above the GAIN shift itself, so GAIN shifts of 4, 3, 2 and 1 wake at shifts 2, 2, 2 and 1. At shift 2 the gain per update is about 0.4 at every corner, still well damped with the detector register's extra update, while shift 0 gives about 1.6 and the loop cycles. The gear ends at the first lock, or after 16 updates without one, and the steady shift returns.
 
@@ -287,14 +287,15 @@ The kit's OpenROAD flow (`bash flow/run.sh`, read by `python3 benches/flow.py`) 
 
 `make logic-lint` synthesises the present controller to 2179 generic cells with 246 flops, against 2014 cells and 220 flops before the wake's search, the kept search result and the loss-of-lock rule were added.
 
+The flow bench (`signoff sim signoff/dll.toml flow --out build/ct_flow`) gave these figures for the present controller. The worst hold path ends at a flop of the wake's distance (travel_q), which is loaded from another flop.
+
 | Flow result | Value |
 |---|---|
-| placed cells, without fill and tap cells | 1709 |
-| design area | 199 um2 |
-| worst setup slack (slow corner) | +98.6 ps |
-| worst hold slack (fast corner) | +18.9 ps |
+| placed cells, without fill and tap cells | 2580 |
+| design area | 306 um2 (47% utilisation) |
+| worst setup slack (slow corner) | +80.38 ps, at fine[1] |
+| worst hold slack (fast corner) | +18.83 ps, at travel_q[3] |
 | route violations | 0 |
-
 
 ## Co-simulation in ngspice
 
