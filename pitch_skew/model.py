@@ -42,6 +42,9 @@ WORST_UPDATE_HZ = 4.0e9 / 8
 GAIN_HALF_WIDTH_PS = 1.0
 TIE_PS = 0.1
 
+# Thresholds within this many ps of the zero point bound the dead band
+DEAD_BAND_SPAN_PS = 3.0
+
 PRESET_RANGES = {"coarse": (0, COARSE_TOP), "fine": (0, FINE_UNITS), "gain": (0, 7), "slew": (0, 15),
                  "window": (0, 15), "hold": (1, 16), "step": (0, 63), "zero": (0.0, 15.9375),
                  "zero_update": (0, 100000)}
@@ -386,6 +389,23 @@ def detector_gain(thresholds_ps, cal_count, half_width_ps=GAIN_HALF_WIDTH_PS):
 
     return float(below(zero + half_width_ps) - below(zero - half_width_ps)) / (2 * half_width_ps)
 
+
+def dead_band(thresholds_ps, cal_count, span_ps=DEAD_BAND_SPAN_PS):
+    """Widest gap between adjacent thresholds within span_ps of the zero point, in ps.
+
+    The nearest threshold on each side of the zero point always takes part, so a gap that holds the zero
+    point counts in full even where its ends lie farther out than span_ps.
+    """
+    if not span_ps > 0:
+        raise ValueError("the span must be positive")
+    zero = zero_lead(thresholds_ps, cal_count)
+    ordered = np.sort(np.asarray(thresholds_ps, float))
+    below, above = ordered[ordered <= zero], ordered[ordered > zero]
+    if len(below) == 0 or len(above) == 0:
+        raise ValueError(f"no threshold on one side of the zero point at {zero:+.3f} ps")
+    near = ordered[np.abs(ordered - zero) <= span_ps]
+    chosen = np.unique(np.concatenate([near, [below[-1], above[0]]]))
+    return float(np.max(np.diff(chosen)))
 
 def counts_per_unit(fit):
     """Count change of one fine unit at the zero point.
