@@ -928,6 +928,7 @@ def main():
     spice.figure("count_late5", late)
     spice.figure("sign_ok", 1 if early > zero > late else 0)
     spice.figure("kpd_counts_per_ps", kpd)
+    spice.figure("dead_band_ps", model.dead_band(found, zero))
     spice.figure("threshold_sigma_ps", float(np.std(found)))
     spice.figure("kickback_pp_ps", kickback * 1e12)
     spice.figure("path_offset_ps", offset * 1e12)

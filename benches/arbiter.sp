@@ -120,7 +120,13 @@ Xdiv_tap4 ck_ref4 ck_div4 smp_en4 vdd vss dll_div8
 + dv41={div_dv41} dv42={div_dv42} dv43={div_dv43} dv44={div_dv44} dv45={div_dv45} dv46={div_dv46} dv47={div_dv47} dv48={div_dv48}
 + dv49={div_dv49} dv50={div_dv50} dv51={div_dv51} dv52={div_dv52} dv53={div_dv53} dv54={div_dv54} dv55={div_dv55} dv56={div_dv56}
 + dv57={div_dv57} dv58={div_dv58} dv59={div_dv59} dv60={div_dv60} dv61={div_dv61} dv62={div_dv62} dv63={div_dv63} dv64={div_dv64}
-+ dv65={div_dv65} dv66={div_dv66} dv67={div_dv67} dv68={div_dv68}
++ dv65={div_dv65} dv66={div_dv66} dv67={div_dv67} dv68={div_dv68} dv69={div_dv69} dv70={div_dv70} dv71={div_dv71} dv72={div_dv72}
++ dv73={div_dv73} dv74={div_dv74} dv75={div_dv75} dv76={div_dv76} dv77={div_dv77} dv78={div_dv78} dv79={div_dv79} dv80={div_dv80}
++ dv81={div_dv81} dv82={div_dv82} dv83={div_dv83} dv84={div_dv84} dv85={div_dv85} dv86={div_dv86} dv87={div_dv87} dv88={div_dv88}
++ dv89={div_dv89} dv90={div_dv90} dv91={div_dv91} dv92={div_dv92} dv93={div_dv93} dv94={div_dv94} dv95={div_dv95} dv96={div_dv96}
++ dv97={div_dv97} dv98={div_dv98} dv99={div_dv99} dv100={div_dv100} dv101={div_dv101} dv102={div_dv102} dv103={div_dv103} dv104={div_dv104}
++ dv105={div_dv105} dv106={div_dv106} dv107={div_dv107} dv108={div_dv108} dv109={div_dv109} dv110={div_dv110} dv111={div_dv111} dv112={div_dv112}
++ dv113={div_dv113} dv114={div_dv114}
 Cw_ck_div4 ck_div4 vss {0.15e-15*cap_scale}
 Cw_smp_en4 smp_en4 vss {0.15e-15*cap_scale}
 
@@ -151,7 +157,13 @@ Xdiv ck_ref ck_div smp_en vdd vss dll_div8
 + dv41={div_dv41} dv42={div_dv42} dv43={div_dv43} dv44={div_dv44} dv45={div_dv45} dv46={div_dv46} dv47={div_dv47} dv48={div_dv48}
 + dv49={div_dv49} dv50={div_dv50} dv51={div_dv51} dv52={div_dv52} dv53={div_dv53} dv54={div_dv54} dv55={div_dv55} dv56={div_dv56}
 + dv57={div_dv57} dv58={div_dv58} dv59={div_dv59} dv60={div_dv60} dv61={div_dv61} dv62={div_dv62} dv63={div_dv63} dv64={div_dv64}
-+ dv65={div_dv65} dv66={div_dv66} dv67={div_dv67} dv68={div_dv68}
++ dv65={div_dv65} dv66={div_dv66} dv67={div_dv67} dv68={div_dv68} dv69={div_dv69} dv70={div_dv70} dv71={div_dv71} dv72={div_dv72}
++ dv73={div_dv73} dv74={div_dv74} dv75={div_dv75} dv76={div_dv76} dv77={div_dv77} dv78={div_dv78} dv79={div_dv79} dv80={div_dv80}
++ dv81={div_dv81} dv82={div_dv82} dv83={div_dv83} dv84={div_dv84} dv85={div_dv85} dv86={div_dv86} dv87={div_dv87} dv88={div_dv88}
++ dv89={div_dv89} dv90={div_dv90} dv91={div_dv91} dv92={div_dv92} dv93={div_dv93} dv94={div_dv94} dv95={div_dv95} dv96={div_dv96}
++ dv97={div_dv97} dv98={div_dv98} dv99={div_dv99} dv100={div_dv100} dv101={div_dv101} dv102={div_dv102} dv103={div_dv103} dv104={div_dv104}
++ dv105={div_dv105} dv106={div_dv106} dv107={div_dv107} dv108={div_dv108} dv109={div_dv109} dv110={div_dv110} dv111={div_dv111} dv112={div_dv112}
++ dv113={div_dv113} dv114={div_dv114}
 Cw_ck_div ck_div vss {0.15e-15*cap_scale}
 Cw_smp_en smp_en vss {0.15e-15*cap_scale}
 

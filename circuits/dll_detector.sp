@@ -105,8 +105,9 @@ Xflop15 arb_q15 ck_smp pd15 vdd vss dll_pd_flop
 
 * Sampling clock from the mux A fan-out
 Xsmp fan_a smp_en ck_smp vdd vss dll_smp_clk
-+ dv1={smp_dv1} dv2={smp_dv2} dv3={smp_dv3} dv4={smp_dv4} dv5={smp_dv5} dv6={smp_dv6} dv7={smp_dv7} dv8={smp_dv8} dv9={smp_dv9} dv10={smp_dv10} dv11={smp_dv11} dv12={smp_dv12} dv13={smp_dv13}
-+ dv14={smp_dv14} dv15={smp_dv15} dv16={smp_dv16} dv17={smp_dv17} dv18={smp_dv18} dv19={smp_dv19} dv20={smp_dv20} dv21={smp_dv21} dv22={smp_dv22} dv23={smp_dv23} dv24={smp_dv24} dv25={smp_dv25} dv26={smp_dv26}
++ dv1={smp_dv1} dv2={smp_dv2} dv3={smp_dv3} dv4={smp_dv4} dv5={smp_dv5} dv6={smp_dv6} dv7={smp_dv7} dv8={smp_dv8} dv9={smp_dv9} dv10={smp_dv10} dv11={smp_dv11} dv12={smp_dv12}
++ dv13={smp_dv13} dv14={smp_dv14} dv15={smp_dv15} dv16={smp_dv16} dv17={smp_dv17} dv18={smp_dv18} dv19={smp_dv19} dv20={smp_dv20} dv21={smp_dv21} dv22={smp_dv22} dv23={smp_dv23} dv24={smp_dv24}
++ dv25={smp_dv25} dv26={smp_dv26} dv27={smp_dv27} dv28={smp_dv28} dv29={smp_dv29} dv30={smp_dv30} dv31={smp_dv31} dv32={smp_dv32} dv33={smp_dv33} dv34={smp_dv34}
 
 * Balance for the sampling clock input
 * Its b input loads fan_b as the sampling clock's input inverter loads fan_a.
