@@ -39,7 +39,7 @@ CODE_SWITCH = -10e-12
 MIN_LATENCY = 40e-12
 
 # The divider's first samples come at irregular cycles, so no group is measured before this.
-# At tt they land in cycles 2, 3 and 4 and the regular ones in every eighth cycle from 12.
+# At tt they land in cycles 1 and 3 and the regular ones in every eighth cycle from 11.
 START_CYCLES = 5
 
 # Tap4 leads in ps of the threshold sweep, 1 ps apart where the thresholds crowd
