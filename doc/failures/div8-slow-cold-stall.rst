@@ -13,4 +13,4 @@ Each single-clock (TSPC) flop held its output with a keeper of one fin at l=80n 
 Fix
 ---
 
-dll_div8 is now four static master-slave flops of C2MOS stages. Every clocked stage is a two-fin stack, and every hold stage is clocked, so no device ever fights another. Each flop has its own pair of clock inverters, fed by a two-stage buffer on ck_ref whose largest fan-out is 4. The next-state logic is the one the TSPC counter had, so every unused state enters the count within five clocks. The new divider gives 0 wrong periods at the failing point (run dv_div_ss_cold, schematic, 4.4 CPU-minutes).
+dll_div8 is now four static master-slave flops of C2MOS stages. Every clocked stage is a two-fin stack, and every hold stage is clocked, so no device ever fights another. Each flop has its own pair of clock inverters, fed by a two-stage buffer on ck_ref whose largest fan-out is 4. The next-state logic is the one the TSPC counter had, so every unused state enters the count within five clocks. The new divider gives 0 wrong periods at the failing point (run dv_div_ss_cold, schematic, 4.4 CPU-minutes), and 0 at tt, ss and ff at both -40 and 125 C (runs dv_div_tt_cold, dv_div_tt_hot, dv_div_ss_hot, dv_div_ff_cold and dv_div_ff_hot, schematic, 4.3 to 4.5 CPU-minutes each).
