@@ -39,7 +39,7 @@ CODE_SWITCH = -10e-12
 MIN_LATENCY = 40e-12
 
 # The divider's first samples come at irregular cycles, so no group is measured before this.
-# At tt they land in cycles 2, 3 and 4 and the regular ones in every eighth cycle from 12.
+# At tt they land in cycles 1 and 3 and the regular ones in every eighth cycle from 11.
 START_CYCLES = 5
 
 # Tap4 leads in ps of the threshold sweep, 1 ps apart where the thresholds crowd
@@ -928,6 +928,7 @@ def main():
     spice.figure("count_late5", late)
     spice.figure("sign_ok", 1 if early > zero > late else 0)
     spice.figure("kpd_counts_per_ps", kpd)
+    spice.figure("dead_band_ps", model.dead_band(found, zero))
     spice.figure("threshold_sigma_ps", float(np.std(found)))
     spice.figure("kickback_pp_ps", kickback * 1e12)
     spice.figure("path_offset_ps", offset * 1e12)
