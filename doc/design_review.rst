@@ -166,7 +166,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - The model's agreement compared areas of a 1 to 3 unit step above each response's final value, so a model with half the loop gain scored 12.5% at ff.
      - high
      - model_error_pct compares the integrator state, fine plus the accumulator's fraction, over the first 8 updates after a phase step of about half the detector's linear range, with the transistors' states read from the co-simulation's own log. The figure is the summed difference in percent of the shorter of the two travels from the preset.
-     - A short test in Icarus scores the model at shift 4 and 6 against shift 5 on every corner's recorded fit (63 to 133%, against more than 40%); model_agreement at every corner, still open in the pending list.
+     - A short test in Icarus scores the model at shift 4 and 6 against shift 5 on every corner's recorded fit (63 to 133%, against more than 40%), and model_agreement at every corner, met since the sign-off run of commit c3a7c19.
    * - M8
      - The model's range and step checks fired but gated nothing, and the detector model checked nothing.
      - high
@@ -180,7 +180,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - M10
      - The sticky loss-of-lock flag was set after a clean lock in 15 of 48 cold starts, because the slews of the search and of wake counted as saturated updates.
      - medium
-     - Loss of lock is armed at the first lock of a start or a wake, and cleared by a STATUS read (the new read strobe reg_re), a STATUS write, the next lock or a new start. The window rule sets it too.
+     - Loss of lock is armed at the first lock of a start or a wake. Clearing it at the next lock was wrong, because it hid every loss that the loop recovered from, and row N2 replaces that part: only a STATUS read (the read strobe reg_re), a STATUS write or a new start clears it.
      - Controller testbench loss-of-lock cases, and the clean cold-start and relock checks of every case.
    * - M11
      - The relock drift was measured once, at the 4.0 GHz lock code in one direction, and scaled to 2.5 GHz. ff relocked in 116.8 ns of 120, and 128 ns at the physical drift.
