@@ -23,8 +23,7 @@ UPDATE = 8 * PERIOD
 CLOCK_START = 200e-12
 
 # The deck releases the controller at 1 ns, and the first tracking update follows the next divider edge by two
-# updates, so it comes at most this late. The phase-step run is sized from it, and the run from the steady dither
-# from the first update of the phase-step run, because both start alike.
+# updates, so it comes at most this late. The run is sized from it.
 LATEST_FIRST_UPDATE = 7.1e-9
 FINE_SPAN = 2
 
@@ -114,131 +113,97 @@ def write_preset(folder, preset):
     (folder / "ctrl_preset.txt").write_text(text)
 
 
-def steady_model(fit, preset, folder):
-    """The model's response from a preset, the first update of its steady dither and the dither's period."""
-    response = model.step_response(fit, preset, MODEL_UPDATES, folder / "model")
-    settle, period = loop.steady_state(response)
-    if not all(record["locked"] for record in response[settle:]):
-        raise spice.SimulationError(f"the model's steady dither from fine {preset['fine']} does not hold lock")
-    return response, settle, period
+def step_plan(fit, coarse, zero, folder):
+    """Phase-step preset whose model response reaches its steady dither soonest, with the run it needs.
 
-
-def lock_preset(fit, step_preset, cycle, folder):
-    """Preset in the model's steady dither whose model response holds lock soonest, with its settling and window."""
-    fines = sorted({record["fine"] for record in cycle})
+    Every start code about half way from the zero point to saturation, on either side, is tried on the model.
+    The run holds the compared updates and then a window of whole dither periods, which starts where the model
+    turns steady or after the compared updates, whichever is later. Returns the preset, the model response,
+    the update that opens the window and the window's length.
+    """
+    leads = {fine: PERIOD * 1e12 - model.line_delay(fit, coarse, fine) for fine in range(lock_code.FINE_UNITS + 1)}
+    counts = {fine: model.count_at(fit.thresholds_ps, lead) for fine, lead in leads.items()}
+    low, high = model.linear_range(fit)
+    zero_lead = model.zero_lead(fit.thresholds_ps, zero)
     best = None
-    for fine in range(max(fines[0] - 1, 0), min(fines[-1] + 1, lock_code.FINE_UNITS) + 1):
-        preset = dict(step_preset, coarse=cycle[0]["coarse"], fine=fine)
+    for fine in loop.step_starts(leads, counts, zero_lead, low, high):
+        preset = {"coarse": coarse, "fine": fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
+                  "hold": LOCK_HOLD, "step": STEP, "zero": zero, "zero_update": 0}
+        response = model.step_response(fit, preset, MODEL_UPDATES, folder / "model")
         try:
-            _, settle, period = steady_model(fit, preset, folder)
-        except (ValueError, spice.SimulationError) as error:
-            spice.log(f"lock preset fine {fine}: {error}")
+            settle, period = loop.steady_state(response)
+        except ValueError as error:
+            spice.log(f"step from fine {fine}: {error}")
+            continue
+        if not all(record["locked"] for record in response[settle:]):
+            spice.log(f"step from fine {fine}: the model's steady dither does not hold lock")
             continue
         window = loop.dither_window(period, LEAST_WINDOW)
-        spice.log(f"lock preset fine {fine}: model steady from update {settle}, dither of {period} updates")
-        if best is None or settle + window < best[1] + best[2]:
-            best = (preset, settle, window, period)
+        opens = max(loop.COMPARE_UPDATES, settle)
+        spice.log(f"step from fine {fine}, {leads[fine] - zero_lead:+.2f} ps from the zero point at a count of"
+                  f" {counts[fine]}: model steady from update {settle}, dither of {period} updates")
+        if best is None or opens + window < best[2] + best[3]:
+            best = (preset, response, opens, window, settle, period)
     if best is None:
-        raise spice.SimulationError("no fine code of the model's steady dither gives a steady start")
-    return best
+        raise spice.SimulationError("no phase step gives the model a steady dither that holds lock")
+    preset, response, opens, window, settle, period = best
+    spice.figure("model_settle_updates", settle)
+    spice.figure("dither_period_updates", period)
+    return preset, response, opens, window
 
 
-def run_deck(folder, name, updates, vdd, wire_scale, preset, first_update):
-    """Run the whole transistor deck from a preset for a number of tracking updates, and return its log."""
+def run_deck(folder, updates, vdd, wire_scale, preset):
+    """Run the whole transistor deck from a preset for a number of tracking updates, and return its records."""
     write_preset(folder, preset)
-    stop = first_update + (updates - 0.5) * UPDATE
+    stop = LATEST_FIRST_UPDATE + (updates - 0.5) * UPDATE
     deck = spice.place_deck("loop.sp", folder, {"@ARB_WIRE_SCALE@": wire_scale, "@PERIOD@": PERIOD,
                                                 "@CLOCK_START@": CLOCK_START, "@VDD@": vdd,
-                                                "@STOP@": f"{stop:.4e}", "@WAVES@": f"{name}_waves.txt"})
-    if name != "loop":
-        deck = deck.rename(folder / f"{name}.sp")
+                                                "@STOP@": f"{stop:.4e}", "@WAVES@": "loop_waves.txt"})
     started = os.times().children_user
     text = spice.run(deck, minutes=60)
     cpu = os.times().children_user - started
-    spice.log(f"{name}: {cpu:.0f} s of ngspice CPU for {stop * 1e9:.1f} ns")
+    spice.log(f"loop: {cpu:.0f} s of ngspice CPU for {stop * 1e9:.1f} ns")
     if "ctrl_cosim: error" in text:
-        raise spice.SimulationError(f"the controller refused its preset; see {name}.log")
+        raise spice.SimulationError("the controller refused its preset; see loop.log")
     records = loop.read_cosim_updates(text)
     if len(records) <= updates:
-        raise spice.SimulationError(f"{name} logged {len(records) - 1} tracking updates, not {updates}")
-    return text, records[:updates + 1], cpu, stop
+        raise spice.SimulationError(f"the deck logged {len(records) - 1} tracking updates, not {updates}")
+    spice.figure("loop_cpu_s", cpu)
+    spice.figure("loop_cpu_per_ns_s", cpu / (stop * 1e9))
+    return records[:updates + 1]
 
 
-def transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit):
-    coarse = line["lock_coarse"]
-
-    # The runs start in tracking at the lock code and hand over only on a fault, so STEP keeps its reset value
-    step = STEP
+def transistor_loop(folder, fit, zero, vdd, wire_scale, counts_per_unit):
+    # The run starts in tracking at the lock code and hands over only on a fault, so STEP keeps its reset value
     zero_code = int(zero * 16 + 0.5)
-
-    # Take the phase step from the model's detector: about half way from the calibrated ZERO to saturation,
-    # where the count stays off saturation
     low, high = model.linear_range(fit)
-    zero_lead = model.zero_lead(fit.thresholds_ps, zero_code / 16)
-    start_fine, lead, count = loop.phase_step_fine(fit, coarse, zero_code / 16, PERIOD * 1e12, lock_code.FINE_UNITS)
     spice.log(f"linear range {low:+.2f} to {high:+.2f} ps, calibrated ZERO of {zero_code / 16:.4f} met at"
-              f" {zero_lead:+.2f} ps; phase step from fine {start_fine}, {lead - zero_lead:+.2f} ps from it at a"
-              f" count of {count} ({counts_per_unit:.2f} counts a unit on average)")
-    step_preset = {"coarse": coarse, "fine": start_fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
-                   "hold": LOCK_HOLD, "step": step, "zero": zero_code / 16, "zero_update": 0}
+              f" {model.zero_lead(fit.thresholds_ps, zero_code / 16):+.2f} ps, {counts_per_unit:.2f} counts a unit")
 
-    # Find where the model stops moving after the step
-    response = model.step_response(fit, step_preset, MODEL_UPDATES, folder / "model")
-    try:
-        settle, period = loop.steady_state(response)
-        cycle = response[settle:settle + period]
-        spice.log(f"model after the step: steady from update {settle}, dither of {period} updates over fine"
-                  f" {min(r['fine'] for r in cycle)} to {max(r['fine'] for r in cycle)}")
-        spice.figure("model_settle_updates", settle)
-    except ValueError as error:
-        spice.log(f"model after the step: {error}")
+    # Choose the phase step and size the run on the model
+    preset, response, opens, window = step_plan(fit, fit.lock_coarse, zero_code / 16, folder)
+    updates = opens + window
+    spice.log(f"one run from fine {preset['fine']}: updates 0 to {loop.COMPARE_UPDATES} compared with the model,"
+              f" window of {window} updates from update {opens}")
 
-    # Run the phase step on transistors
+    # Run the transistors once
     cosim = folder / "ctrl_cosim.vvp"
     cosim.unlink(missing_ok=True)
     cosim.symlink_to(ROOT / "build/ctrl/ctrl_cosim.vvp")
-    _, step_records, step_cpu, step_stop = run_deck(folder, "loop", loop.COMPARE_UPDATES, vdd, wire_scale, step_preset,
-                                                    LATEST_FIRST_UPDATE)
-    measured = compare_step(folder, vdd, response, step_records, step)
-
-    # Move the model's detector by the line offset that the step run shows, so that the model places the steady
-    # dither where the transistors hold it. The fit's line is measured on an ideal supply and straight through
-    # the codes around one period, and the loop's own line sits a fraction of a picosecond to a few away.
-    codes = [(record["coarse"], record["fine"]) for record in step_records[:-1]]
-    predicted = [model.line_delay(fit, *code) - PERIOD * 1e12 for code in codes]
-    offset = loop.line_offset(codes, measured, predicted)
-    local = replace(fit, thresholds_ps=tuple(value + offset for value in fit.thresholds_ps))
-    spice.log(f"the transistors' line is {offset:+.2f} ps longer than the model's at the step's codes")
-    spice.figure("line_offset_ps", offset)
-
-    # Start the second run inside the steady dither of the moved model
-    moved, moved_settle, moved_period = steady_model(local, step_preset, folder)
-    cycle = moved[moved_settle:moved_settle + moved_period]
-    spice.log(f"moved model after the step: steady from update {moved_settle}, dither of {moved_period} updates"
-              f" over fine {min(r['fine'] for r in cycle)} to {max(r['fine'] for r in cycle)}")
-    preset, lock_settle, window, lock_period = lock_preset(local, step_preset, cycle, folder)
-    spice.log(f"lock run from fine {preset['fine']}: window of {window} updates from update {lock_settle}")
-    spice.figure("dither_period_updates", lock_period)
-
-    # Run the transistors from that dither, through the moved model's settling and the window
-    lock_response = model.step_response(local, preset, lock_settle + window, folder / "model")
-    first = step_records[1]["time_ps"] * 1e-12 + 0.2e-9
-    _, lock_records, lock_cpu, lock_stop = run_deck(folder, "loop_lock", lock_settle + window, vdd, wire_scale,
-                                                   preset, first)
-    read_run(folder, vdd, lock_records, lock_response, lock_settle, window, zero_code == round(RESET_ZERO * 16))
-    spice.figure("loop_cpu_s", step_cpu + lock_cpu)
-    spice.figure("loop_cpu_per_ns_s", (step_cpu + lock_cpu) / ((step_stop + lock_stop) * 1e9))
+    records = run_deck(folder, updates, vdd, wire_scale, preset)
+    run = waves.read_wrdata(folder / "loop_waves.txt")
+    compare_step(run, vdd, response, records[:loop.COMPARE_UPDATES + 1])
+    read_run(run, vdd, records, response, opens, window, fit.thresholds_ps, zero_code / 16)
 
 
-def compare_step(folder, vdd, response, records, step):
+def compare_step(run, vdd, response, records):
     """model_error_pct from the integrator states of the phase step, update by update."""
     if len(response) < len(records):
         raise spice.SimulationError(f"the model gave {len(response)} records, not {len(records)}")
-    transistors = loop.integrator_states(records, step)
-    predicted = loop.integrator_states(response[:len(records)], step)
+    transistors = loop.integrator_states(records, STEP)
+    predicted = loop.integrator_states(response[:len(records)], STEP)
 
     # Phase error of the line in each update interval, for the datasheet's plot
-    run = waves.read_wrdata(folder / "loop_waves.txt")
     time = run["time"]
     tap0 = waves.crossings(time, run["v(xdll.tap0_t)"], vdd / 2)
     tap4 = waves.crossings(time, run["v(xdll.tap4_t)"], vdd / 2)
@@ -254,12 +219,10 @@ def compare_step(folder, vdd, response, records, step):
         spice.log(f"{index:6d}  {transistors[index]:6.3f}  {record['fine']:3d}  {record['acc']:3d}  {record['count']:3d}"
                   f"  |  {predicted[index]:6.3f}  {expected['fine']:3d}  {expected['acc']:3d}  {expected['count']:3d}")
     spice.figure("model_error_pct", loop.state_error_pct(predicted, transistors))
-    return measured
 
 
-def read_run(folder, vdd, records, response, settle, window, reset_zero):
+def read_run(run, vdd, records, response, settle, window, thresholds, zero):
     """Lock, static error, jitter and power in the window after the model's settling."""
-    run = waves.read_wrdata(folder / "loop_lock_waves.txt")
     time = run["time"]
     if len(waves.crossings(time, run["v(zcal)"], vdd / 2)):
         raise spice.SimulationError("the controller wrote a second ZERO during the run")
@@ -307,12 +270,13 @@ def read_run(folder, vdd, records, response, settle, window, reset_zero):
         spice.figure("dj_pp_ps", max(jitter.values()) * 1e12)
         for name, value in jitter.items():
             spice.figure(f"dj_{name}_ps", value * 1e12)
-        if reset_zero:
-            spice.log("the calibrated ZERO equals the reset ZERO, so the window gives the uncalibrated error too")
-            spice.figure("static_error_uncal_ps", abs(static) * 1e12)
-        else:
-            spice.log("the calibrated ZERO differs from the reset ZERO, and the run holds no window on the reset"
-                      " ZERO: no uncalibrated static error")
+
+        # Move the window's error by the lead between the two zero points on the measured thresholds
+        uncalibrated = loop.uncalibrated_error(static * 1e12, thresholds, zero, RESET_ZERO)
+        spice.log(f"on the measured thresholds the reset ZERO of {RESET_ZERO:g} lies"
+                  f" {model.zero_lead(thresholds, RESET_ZERO) - model.zero_lead(thresholds, zero):+.3f} ps of"
+                  f" lead from the calibrated ZERO, so the loop would hold a tap error of {uncalibrated:+.3f} ps")
+        spice.figure("static_error_uncal_ps", abs(uncalibrated))
     else:
         spice.log("the window did not hold lock with the code still: no static error or jitter")
     spice.figure("analog_power_mw", power * 1e3)
@@ -348,7 +312,7 @@ def main():
     spice.figure("counts_per_unit", counts_per_unit)
 
     # Close the loop on transistors
-    transistor_loop(folder, fit, line, zero, vdd, wire_scale, counts_per_unit)
+    transistor_loop(folder, fit, zero, vdd, wire_scale, counts_per_unit)
 
 
 if __name__ == "__main__":

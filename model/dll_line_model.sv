@@ -69,7 +69,12 @@ module dll_line_model (
       flag($sformatf("fine %h is not a thermometer code of 0 to 32 ones", fine));
       return;
     end
+    // A gated line carries no edge, so the reset code ahead of a track-only preset needs no fit
     if (!dll_fit_pkg::holds_coarse(coarse)) begin
+      if (line_en !== 1'b1) begin
+        last_units = -1;
+        return;
+      end
       flag($sformatf("coarse %0d lies outside the local fit at coarse %0d", coarse, dll_fit_pkg::lock_coarse));
       return;
     end

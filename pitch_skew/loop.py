@@ -153,21 +153,17 @@ def state_error_pct(model_states, transistor_states):
     return float(np.sum(np.abs(model_states - transistor_states)) / travel * 100)
 
 
-def line_offset(codes, measured_ps, model_ps):
-    """Median of the measured less the model's phase error over the update intervals that hold one code throughout.
+def uncalibrated_error(error_ps, thresholds_ps, zero, reset_zero):
+    """Tap error that the loop would hold on the reset ZERO, from the error it holds on the calibrated one.
 
-    `codes` gives the code in force in each interval, which is the code of the update that opens it. The first
-    interval counts, and any other counts only when the update before it held the same code, so that no edge in
-    it lands on a code change.
+    The loop holds the lead at which the count meets ZERO, so moving ZERO from the calibrated value to the reset
+    value moves the held lead by the distance between the two on the thresholds, and the error, which is
+    positive for a line that is too long, by the same distance the other way.
     """
-    codes = [tuple(code) if isinstance(code, (tuple, list)) else code for code in codes]
-    measured_ps, model_ps = np.asarray(measured_ps, float), np.asarray(model_ps, float)
-    if not len(codes) == len(measured_ps) == len(model_ps) or not codes:
-        raise ValueError("every interval needs its code and both errors")
-    if not (np.all(np.isfinite(measured_ps)) and np.all(np.isfinite(model_ps))):
-        raise ValueError("an error is not finite")
-    steady = [index for index in range(len(codes)) if index == 0 or codes[index] == codes[index - 1]]
-    return float(np.median(measured_ps[steady] - model_ps[steady]))
+    if not np.isfinite(error_ps):
+        raise ValueError("the calibrated error is not finite")
+    moved = model.zero_lead(thresholds_ps, reset_zero) - model.zero_lead(thresholds_ps, zero)
+    return float(error_ps - moved)
 
 
 def steady_state(records, longest=32, least=12):

@@ -753,7 +753,8 @@ def step_response(fit, preset, updates, build_dir=BUILD, rate_ghz=STEP_RATE_GHZ)
                                                f"+zero_update={preset['zero_update']}", f"+updates={updates}"]
     results, records = simulate(testbench, "step", args)
     if results["code_errors"]:
-        log(f"{fit.corner} step response: the line model saw {results['code_errors']} bad codes")
+        raise ModelError(f"{fit.corner} step response: the line and detector models saw {results['code_errors']}"
+                         " bad codes")
     return records
 
 

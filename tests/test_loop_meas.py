@@ -238,36 +238,38 @@ def test_state_error_needs_one_preset_and_a_travel():
         loop.state_error_pct([5.0, float("nan")], [5.0, 6.0])
 
 
-# Line offset
+# Static error on the reset ZERO
 
-def test_line_offset_of_a_longer_line():
-    codes = [(6, 0), (6, 0), (6, 0), (6, 1), (6, 1)]
-    measured = [-1.6, -1.6, -1.6, -0.9, -0.9]
-    predicted = [-2.5, -2.5, -2.5, -1.6, -1.6]
-    assert loop.line_offset(codes, measured, predicted) == pytest.approx(0.9)
+THRESHOLDS = [-4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 11.0]
 
 
-def test_line_offset_passes_over_an_interval_with_a_code_change():
-    codes = [(6, 0), (6, 0), (6, 1), (6, 1), (6, 1)]
-    measured = [-1.0, -1.0, 5.0, -0.5, -0.5]
-    predicted = [-2.0, -2.0, -1.5, -1.5, -1.5]
-    assert loop.line_offset(codes, measured, predicted) == pytest.approx(1.0)
+def test_uncalibrated_error_of_a_zero_below_the_reset_zero():
+    # Count 4 sits at -0.5 ps of lead and count 8 at +3.5 ps, so the reset ZERO holds the line 4 ps shorter
+    assert loop.uncalibrated_error(0.3, THRESHOLDS, 4.0, 8.0) == pytest.approx(-3.7)
 
 
-def test_line_offset_of_a_shorter_line_keeps_its_sign():
-    assert loop.line_offset([3, 3, 3], [-2.0, -2.0, -2.0], [-1.5, -1.5, -1.5]) == pytest.approx(-0.5)
+def test_uncalibrated_error_of_a_zero_above_the_reset_zero():
+    assert loop.uncalibrated_error(-0.3, THRESHOLDS, 12.0, 8.0) == pytest.approx(3.7)
 
 
-def test_line_offset_needs_whole_inputs():
+def test_uncalibrated_error_on_unequal_steps():
+    thresholds = [-6.0, -2.0, -1.0, 0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 7.0, 9.0, 12.0]
+    # Count 2 lies at -1.5 ps and count 8 at 2.25 ps
+    assert loop.uncalibrated_error(1.0, thresholds, 2.0, 8.0) == pytest.approx(1.0 - 3.75)
+
+
+def test_uncalibrated_error_equals_the_error_when_the_zeros_agree():
+    assert loop.uncalibrated_error(0.42, THRESHOLDS, 8.0, 8.0) == pytest.approx(0.42)
+
+
+def test_uncalibrated_error_needs_whole_inputs():
     with pytest.raises(ValueError):
-        loop.line_offset([3, 3], [1.0], [1.0, 1.0])
+        loop.uncalibrated_error(float("nan"), THRESHOLDS, 4.0, 8.0)
     with pytest.raises(ValueError):
-        loop.line_offset([], [], [])
+        loop.uncalibrated_error(0.0, [1.0], 4.0, 8.0)
     with pytest.raises(ValueError):
-        loop.line_offset([3, 3], [1.0, float("nan")], [1.0, 1.0])
+        loop.uncalibrated_error(0.0, THRESHOLDS, 0.0, 8.0)
 
-
-# Steady dither
 
 def test_steady_state_after_a_transient():
     cycle = [record(21, 30), record(21, 31), record(22, 2), record(22, 0)]
