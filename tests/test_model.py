@@ -594,6 +594,23 @@ def test_step_response_runs_on_a_local_fit(testbench):
     assert records[-1]["locked"] == 1
 
 
+def test_local_fit_passes_over_the_reset_code_of_a_gated_line(testbench):
+    # Reset holds coarse 0 with the line gated, before the preset moves it to the lock code 5
+    fit = local_fit()
+    args = model.fit_args(fit, 250.0, testbench.parent) + [
+        "+coarse=5", "+fine=17", "+shift=5", "+slew=2", "+window=6", "+hold=4", "+step=12", "+zero=8.0",
+        "+zero_update=0", "+updates=4"]
+    results, _ = model.simulate(testbench, "step", args)
+    assert results["code_errors"] == 0
+
+
+def test_step_response_fails_on_a_bad_code(testbench):
+    # A preset at coarse 6 runs the line outside a local fit at coarse 5
+    preset = model.parse_preset(PRESET.replace("coarse 5", "coarse 6"))
+    with pytest.raises(model.ModelError):
+        model.step_response(local_fit(), preset, 4, testbench.parent)
+
+
 def test_cold_start_needs_a_full_fit(testbench):
     with pytest.raises(ValueError):
         model.cold_start(local_fit(), 4.0, testbench)
