@@ -76,7 +76,7 @@ def measure(folder, vdd, wire_scale, full):
     fit = replace(fit, thresholds_ps=tuple(round(value, 4) for value in thresholds), cal_count=round(zero, 4))
     header = [f"Line and detector at {corner}, measured on transistors by benches/loop.py in {folder.name}"]
     model.write_fit(fit, folder / "fit.txt", header)
-    return model.read_fit(folder / "fit.txt"), line, zero
+    return model.read_fit(folder / "fit.txt"), zero
 
 
 def line_figures(folder, vdd, full):
@@ -296,7 +296,7 @@ def main():
 
     # Measure the blocks and run the model
     started = os.times().children_user
-    fit, line, zero = measure(folder, vdd, wire_scale, full=mode == "model")
+    fit, zero = measure(folder, vdd, wire_scale, full=mode == "model")
     spice.log(f"measurements: {os.times().children_user - started:.0f} s of ngspice CPU")
     spice.figure("zero_count", zero)
     spice.figure("lock_coarse", fit.lock_coarse)
@@ -318,6 +318,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, OSError, KeyError) as error:
+    except (spice.SimulationError, model.ModelError, ValueError, OSError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -55,7 +55,7 @@ def benches(monkeypatch, tmp_path):
 
 
 def test_model_bench_writes_a_full_fit(benches, tmp_path):
-    fit, _, zero = loop_bench.measure(tmp_path, 0.7, "1", full=True)
+    fit, zero = loop_bench.measure(tmp_path, 0.7, "1", full=True)
     assert model.read_fit(tmp_path / "fit.txt") == fit
     assert fit.kind == "full" and fit.corner == "tt" and zero == 7.25 and fit.cal_count == 7.25
     assert benches.calls["line"] is True
@@ -74,12 +74,12 @@ def test_counts_follow_their_rates_in_either_order(monkeypatch, tmp_path):
     monkeypatch.setattr(loop_bench.line_bench, "line_fit", fake.line_fit)
     monkeypatch.setattr(loop_bench.arbiter_bench, "thresholds_at", fake.thresholds_at)
     monkeypatch.setattr(loop_bench.arbiter_bench, "detector_fit_at", fake.detector_fit_at)
-    fit, _, _ = loop_bench.measure(tmp_path, 0.7, "1", full=True)
+    fit, _ = loop_bench.measure(tmp_path, 0.7, "1", full=True)
     assert fit.cal_counts == (9.0, 6.5, 4.0)
 
 
 def test_loop_bench_writes_a_local_fit(benches, tmp_path):
-    fit, _, _ = loop_bench.measure(tmp_path, 0.7, "1", full=False)
+    fit, _ = loop_bench.measure(tmp_path, 0.7, "1", full=False)
     assert fit.kind == "local" and fit.coarse_ps is None and fit.drift_ps is None
     assert benches.calls["line"] is False and "counts" not in benches.calls
     text = (tmp_path / "fit.txt").read_text()

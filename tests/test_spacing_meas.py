@@ -198,3 +198,40 @@ def test_table_garbled_or_short_fails(tmp_path):
         spacing.read_table(path)
     with pytest.raises(OSError):
         spacing.read_table(tmp_path / "absent.txt")
+
+
+# Plate snapshot
+
+def cell_dump(cell, value=0.5):
+    names = [f"pc{bit}_{rail}" for bit in range(5) for rail in "tc"] + [f"pf{rail}{unit}" for rail in "tc"
+                                                                       for unit in range(8)]
+    return [f".ic v({cell}.{name}) = {value}" for name in names]
+
+
+def test_plate_lines_keep_the_plates_alone():
+    text = "\n".join(["* Intermediate Transient Solution", ".ic v(tap0_t) = 0.7", ".ic v(xline.xlead.out_t) = 0.7"]
+                     + cell_dump("xline.xlead", 0.61) + cell_dump("xline.xseg0.xa", -0.02))
+    lines, cells = spacing.plate_lines(text, "dump")
+    assert cells == 2 and len(lines) == 2 * spacing.PLATES_PER_CELL
+    assert ".ic v(xline.xlead.pc0_t) = 0.61" in lines
+    assert ".ic v(xline.xseg0.xa.pfc7) = -0.02" in lines
+    assert not any("out_t" in line or "tap0_t" in line for line in lines)
+
+
+def test_plate_lines_refuse_a_dump_without_plates():
+    with pytest.raises(ValueError):
+        spacing.plate_lines(".ic v(tap0_t) = 0.7\n", "dump")
+    with pytest.raises(ValueError):
+        spacing.plate_lines("", "dump")
+
+
+def test_plate_lines_refuse_a_cell_short_of_a_plate():
+    with pytest.raises(ValueError):
+        spacing.plate_lines("\n".join(cell_dump("xline.xlead")[1:]), "dump")
+
+
+def test_plate_lines_refuse_a_value_that_is_not_a_number():
+    lines = cell_dump("xline.xlead")
+    for bad in ("nan", "0.5v", "high"):
+        with pytest.raises(ValueError):
+            spacing.plate_lines("\n".join(lines[:-1] + [lines[-1].replace("0.5", bad)]), "dump")
