@@ -24,17 +24,22 @@ $(DEPS_STAMP): requirements.txt
 	@touch $@
 
 # Closed loop at one corner, with the bench's log shown as it runs
-# The wire loads stay at their drawn value, because the doubled-load point is a sign-off study.
+# The wire loads stay at their drawn value, because the doubled-load point is a sign-off study. The sign-off
+# command's own report goes to a file, because under --at it also names the doubled-load rows of the loop's
+# figures, which this run does not measure.
 LOOP_OUT := build/signoff_loop_$(CORNER)
+LOOP_REPORT := build/signoff_loop_$(CORNER).txt
 
 loop: build
-	@rm -rf $(LOOP_OUT)
-	@$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at arb_wire_scale=1 --out $(LOOP_OUT) -j 1 & \
+	@rm -rf $(LOOP_OUT) $(LOOP_REPORT)
+	@$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at arb_wire_scale=1 --out $(LOOP_OUT) -j 1 > $(LOOP_REPORT) 2>&1 & \
 	  sim=$$!; \
 	  while kill -0 $$sim 2>/dev/null && [ -z "$$(find $(LOOP_OUT) -name command.log 2>/dev/null)" ]; do sleep 2; done; \
 	  log=$$(find $(LOOP_OUT) -name command.log 2>/dev/null | head -n 1); \
 	  if [ -n "$$log" ]; then tail -n +1 -f --pid=$$sim "$$log"; fi; \
-	  wait $$sim
+	  wait $$sim; status=$$?; \
+	  echo "loop at $(CORNER): the sign-off command's report is in $(LOOP_REPORT), exit status $$status"; \
+	  exit $$status
 
 # Everything the benches need
 build: deps $(CTRL_BUILD)
@@ -44,7 +49,8 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # Short tests, then the whole sign-off
-check: build test $(CTRL_TESTS) signoff
+# The controller's bench and reset test are left to the sign-off, which runs both.
+check: build test logic-lint signoff
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
