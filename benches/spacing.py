@@ -29,7 +29,7 @@ SEEDS = list(mismatch.NAMED_SEEDS.items()) + [(str(seed), seed) for seed in (
 WARM_CYCLES = {"ss": 9}
 WARM_DEFAULT = 5
 SNAPSHOT_SETTLE = 100e-12
-SEED_WARM = 1
+SEED_WARM = 2
 MEASURED_EDGES = 3
 SETTLE_LIMIT = 0.05e-12
 SEED_STEP = 2e-12
@@ -309,7 +309,7 @@ def main():
 
     # Run every seed at the lock code from the nominal plates
     plate_snapshot(folder, coarse, fine, *timing)
-    spice.log(f"seed runs at {coarse}/{fine}, {SEED_WARM} warm cycle, {MEASURED_EDGES} measured edges")
+    spice.log(f"seed runs at {coarse}/{fine}, {SEED_WARM} warm cycles, {MEASURED_EDGES} measured edges")
     errors, rows_out = [], []
     for name, seed in SEEDS:
         error, settle = seed_run(folder, level, name, seed, coarse, fine, *timing)
