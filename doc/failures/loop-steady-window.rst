@@ -15,3 +15,8 @@ Placing the second run by the fitted model alone failed at ff (development run r
 The offset is now measured in the first run: the median, over the update intervals that hold one code throughout, of the transistors' tap4 error less the model's at the same code. The model's detector thresholds are moved by that offset, which is the same as lengthening its line, and the moved model chooses the second run's start, its settling and its window. On the logs of the r2 runs the offset is 0.66, 2.26 and 0.84 ps at tt, ss and ff, and the moved model puts the steady dither at fine 2 to 3, 16 to 17 and 19 to 20, where the transistors held or crept toward. The figure of model agreement still comes from the fit as measured.
 
 With this placement (development runs r3_tt, r3_ss and r3_ff, schematic), the second run started at fine 2, 17 and 20, and at every corner the transistors' count met ZERO from the first update on, so fine and the accumulator held still through the window. The jitter in the window, 0.11 to 0.14 ps on the worst phase, is the kick-back of the detector, divider and drivers through the supply network (about 0.001 ps on the ideal supply before), and the rail across the block moved by 1.7 to 3.8 mV peak to peak.
+
+One run a corner
+----------------
+
+The two runs were later merged to save the second deck's start-up and its local placement (see the note on the run cost). Of the phase-step starts that lie 35 to 65% of the way from the zero point to saturation, on either side, the bench takes the one whose model response reaches its steady dither soonest. The single run holds the 8 compared updates, carries on until that model has stopped moving, and ends with a window of whole dither periods. The line offset and the moved model are no longer needed, because nothing is placed from the first run.
