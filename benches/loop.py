@@ -114,39 +114,26 @@ def write_preset(folder, preset):
 
 
 def step_plan(fit, coarse, zero, folder):
-    """Phase-step preset whose model response reaches its steady dither soonest, with the run it needs.
+    """Phase-step preset, its model response, the update that opens the window and the window's length.
 
-    Every start code about half way from the zero point to saturation, on either side, is tried on the model.
-    The run holds the compared updates and then a window of whole dither periods, which starts where the model
-    turns steady or after the compared updates, whichever is later. Returns the preset, the model response,
-    the update that opens the window and the window's length.
+    The step starts at the code nearest half way from the zero point to saturation, as the comparison with the
+    model always has. The run holds the compared updates and then a window of whole dither periods, which
+    starts where the model turns steady or after the compared updates, whichever is later.
     """
-    leads = {fine: PERIOD * 1e12 - model.line_delay(fit, coarse, fine) for fine in range(lock_code.FINE_UNITS + 1)}
-    counts = {fine: model.count_at(fit.thresholds_ps, lead) for fine, lead in leads.items()}
-    low, high = model.linear_range(fit)
-    zero_lead = model.zero_lead(fit.thresholds_ps, zero)
-    best = None
-    for fine in loop.step_starts(leads, counts, zero_lead, low, high):
-        preset = {"coarse": coarse, "fine": fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
-                  "hold": LOCK_HOLD, "step": STEP, "zero": zero, "zero_update": 0}
-        response = model.step_response(fit, preset, MODEL_UPDATES, folder / "model")
-        try:
-            settle, period = loop.steady_state(response)
-        except ValueError as error:
-            spice.log(f"step from fine {fine}: {error}")
-            continue
-        if not all(record["locked"] for record in response[settle:]):
-            spice.log(f"step from fine {fine}: the model's steady dither does not hold lock")
-            continue
-        window = loop.dither_window(period, LEAST_WINDOW)
-        opens = max(loop.COMPARE_UPDATES, settle)
-        spice.log(f"step from fine {fine}, {leads[fine] - zero_lead:+.2f} ps from the zero point at a count of"
-                  f" {counts[fine]}: model steady from update {settle}, dither of {period} updates")
-        if best is None or opens + window < best[2] + best[3]:
-            best = (preset, response, opens, window, settle, period)
-    if best is None:
-        raise spice.SimulationError("no phase step gives the model a steady dither that holds lock")
-    preset, response, opens, window, settle, period = best
+    fine, lead, count = loop.phase_step_fine(fit, coarse, zero, PERIOD * 1e12, lock_code.FINE_UNITS)
+    preset = {"coarse": coarse, "fine": fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
+              "hold": LOCK_HOLD, "step": STEP, "zero": zero, "zero_update": 0}
+    response = model.step_response(fit, preset, MODEL_UPDATES, folder / "model")
+    try:
+        settle, period = loop.steady_state(response)
+    except ValueError as error:
+        raise spice.SimulationError(f"the model's response to the step from fine {fine}: {error}") from None
+    if not all(record["locked"] for record in response[settle:]):
+        raise spice.SimulationError(f"the model's steady dither after the step from fine {fine} does not hold lock")
+    window = loop.dither_window(period, LEAST_WINDOW)
+    opens = max(loop.COMPARE_UPDATES, settle)
+    spice.log(f"step from fine {fine}, {lead - model.zero_lead(fit.thresholds_ps, zero):+.2f} ps from the zero"
+              f" point at a count of {count}: model steady from update {settle}, dither of {period} updates")
     spice.figure("model_settle_updates", settle)
     spice.figure("dither_period_updates", period)
     return preset, response, opens, window

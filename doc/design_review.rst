@@ -155,7 +155,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
    * - M5
      - The jitter window held one fine value at tt and ff, and the code moved just after it. The whole DLL sat on an ideal supply, so kick-back through the supply could not appear.
      - medium
-     - The loop bench runs the transistors once a corner. Of the phase-step starts about half way to saturation, it takes the one whose model response reaches its steady dither soonest, and the run carries on past the 8 compared updates until the model has stopped moving, then holds a window of whole dither periods. The DLL sits on a supply network (package inductance, grid resistance, on-die decoupling with its series resistance) shared by the line, code drivers, detector and divider.
+     - The loop bench runs the transistors once a corner. The run carries on past the 8 updates compared after the phase step until the model's response to that step has stopped moving, then holds a window of whole dither periods. The DLL sits on a supply network (package inductance, grid resistance, on-die decoupling with its series resistance) shared by the line, code drivers, detector and divider.
      - Loop bench at every corner (dj_pp_ps, settled, window_updates, supply_pp_mv), and the short tests of the steady dither and the window.
    * - M6
      - Only the detector carried mismatch from a named seed. The line, lead cell, phase buffers, input buffer, code drivers and dummy muxes drew agauss behind a switch that was 0 in every deck, and the divider had no hook.

@@ -345,18 +345,9 @@ def model_build(tmp_path_factory):
     return folder
 
 
-def step_starts(fit):
+def step_states(fit, shift, build):
     zero = round(fit.cal_count * 16) / 16
-    leads = {fine: 250.0 - model.line_delay(fit, fit.lock_coarse, fine) for fine in range(33)}
-    counts = {fine: model.count_at(fit.thresholds_ps, lead) for fine, lead in leads.items()}
-    low, high = model.linear_range(fit)
-    return loop.step_starts(leads, counts, model.zero_lead(fit.thresholds_ps, zero), low, high)
-
-
-def step_states(fit, shift, build, fine=None):
-    zero = round(fit.cal_count * 16) / 16
-    if fine is None:
-        fine, _, _ = loop.phase_step_fine(fit, fit.lock_coarse, zero, 250.0)
+    fine, _, _ = loop.phase_step_fine(fit, fit.lock_coarse, zero, 250.0)
     preset = {"coarse": fit.lock_coarse, "fine": fine, "gain": shift, "slew": SLEW, "window": LOCK_WINDOW,
               "hold": LOCK_HOLD, "step": 18, "zero": zero, "zero_update": 0}
     records = model.step_response(fit, preset, loop.COMPARE_UPDATES, build)
@@ -373,14 +364,3 @@ def test_a_factor_of_two_in_loop_gain_fails_the_comparison(corner, model_build):
         print(f"{corner}: shift {shift} against {GAIN} gives {figure:.1f}%")
         assert figure > 40.0
 
-
-# The loop bench may take any start code of the phase step, so every one must tell a factor of 2
-@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_every_step_start_tells_a_factor_of_two(corner, model_build):
-    fit = model.read_fit(CASES / f"fit_{corner}.txt")
-    for fine in step_starts(fit):
-        reference = step_states(fit, GAIN, model_build, fine)
-        for shift in (GAIN - 1, GAIN + 1):
-            figure = loop.state_error_pct(reference, step_states(fit, shift, model_build, fine))
-            print(f"{corner}, start {fine}: shift {shift} against {GAIN} gives {figure:.1f}%")
-            assert figure > 40.0

@@ -19,4 +19,6 @@ With this placement (development runs r3_tt, r3_ss and r3_ff, schematic), the se
 One run a corner
 ----------------
 
-The two runs were later merged to save the second deck's start-up and its local placement (see the note on the run cost). Of the phase-step starts that lie 35 to 65% of the way from the zero point to saturation, on either side, the bench takes the one whose model response reaches its steady dither soonest. The single run holds the 8 compared updates, carries on until that model has stopped moving, and ends with a window of whole dither periods. The line offset and the moved model are no longer needed, because nothing is placed from the first run.
+The two runs were later merged to save the second deck's start-up and its local placement (see the note on the run cost). The single run starts at the same phase step as before, holds the 8 compared updates, carries on until the model's response to that step has stopped moving, and ends with a window of whole dither periods. The line offset and the moved model are no longer needed, because nothing is placed from the first run.
+
+Taking instead the step start whose model response turns steady soonest (35 to 65% of the way to saturation, either side) saved up to 7 updates, but at ff it started at fine 11 instead of 18, where the transistors' line, 0.6 ps longer than the model's, took the count from 9 to 7 at the first fine step and the model agreement came to 22.7% against 20% (development run cs_loop_ff, schematic). It was not kept, because the comparison must not change with the run's length.
