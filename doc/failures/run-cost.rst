@@ -95,3 +95,142 @@ Leaving the line bench's fine sweep (fine 12 to 16 at coarse 4) out of the model
 What is left is the line's sweep, 33 to 72 ns of single pulses at a 2 ps step, which the model's table must share with the line bench, and the threshold sweep of 35 to 41 cycles at 4.0 GHz. At ss one period lies outside the codes of the first lock deck, because the sweep reads short of the running clock at the lock code, and a second deck of 8.9 ns follows. A short running-clock hold of the search code before the lock deck would place the first deck, but it changes the lock deck's codes, which the model's cold lock follows closely, so it was not tried here. Aiming the planted circuit faults at a shorter bench stays the largest lever, because the model bench runs three times at each corner.
 
 The sign-off run of commit 19fb9bd, with this deck, the spacing bench and the layout fault, took 83.9 minutes on 8 cores and 439 CPU-minutes. The model bench took 14.2 to 20.2 CPU-minutes a corner there, the spacing bench 14.5 to 17.1 a run at four points, and the layout fault's three arbiter runs 31.5 CPU-minutes. The run stays far over its aim, and the pending row on the run cost carries its figures. The levers left are a warm start of the spacing seeds' floating plates, which settle from the operating point over five to nine cycles, aiming the planted circuit faults at a shorter bench, and a shorter lock search in the model bench.
+
+Fourth attempt: one loop deck, warm spacing seeds and faults on short benches
+-----------------------------------------------------------------------------
+
+The run-cost review of the run of commit 19fb9bd proposed three cuts: one closed-loop deck a corner instead of two, a warm start for the spacing seeds, and every planted fault on the shortest bench whose row catches it. Each run below was made with ``signoff sim`` at one corner with the drawn wire loads, on the schematic of the circuits of commit 5ac691f, while other benches shared the machine.
+
+One loop deck a corner
+~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench now runs the phase step, its 8 compared updates and the steady window in one deck. The window must hold the model's steady dither (design review row M5), so the run lasts until the model's response to the step has stopped moving, and then one window. After the step the model's lock flag is high from about update 8, but the accumulator then creeps by 1/32 to 2/32 of a unit an update toward a last carry, so the response turns steady only after 24 updates at tt and ss and 30 at ff (at tt the last fine step, 17 to 16, comes at update 23). The two decks that this replaces skipped the creep, because the second deck started inside the dither. On the same runs the placement of the two decks gives less simulated time than the one deck:
+
+.. list-table:: Loop bench, one deck against the two decks placed as before on the same run
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - One deck
+     - Two decks
+     - Deck CPU
+     - Bench CPU
+   * - tt
+     - cs_loop2_tt
+     - 30 updates, 66.1 ns
+     - 22.1 + 29.0 ns
+     - 1001 s
+     - 1239 s
+   * - ss
+     - cs_loop2_ss
+     - 30 updates, 66.1 ns
+     - 22.1 + 25.1 ns
+     - 985 s
+     - 1228 s
+   * - ff
+     - cs_loop2_ff
+     - 36 updates, 78.1 ns
+     - 22.1 + 29.0 ns
+     - 1202 s
+     - 1486 s
+
+The deck ran at 14.9 to 15.4 s of CPU a nanosecond, so the one deck costs 4 to 7 CPU-minutes a corner more than the two decks at today's fits. It saves the second deck's start-up of 6 to 7 ns, but the creep still makes it 15 to 27 ns longer. The figures are the same as with the two decks where they are measured the same way: the model agreement is 8.06% at tt and ss and 16.42% at ff (8.1, 8.1 and 16.4% in the run of commit 19fb9bd), because the compared updates come from the same preset.
+
+What the one deck buys is not CPU. The transistors settle from the phase step in the same run that compares them with the model, so the loop no longer rests on a second run started from the model's own prediction of the steady dither. At tt the window held fine still. At ss and ff the transistors' creep ran behind the model's, and they took a last fine step inside the window (11 to 10 in its sixth update at ss, 14 to 13 in its fourth at ff), which the window rule allows and which the jitter figure then includes (1.68 and 0.59 ps).
+
+A start of the phase step chosen for the soonest steady dither among the codes 35 to 65% of the way to saturation saved up to 7 updates, but it gave a model agreement of 22.7% at ff and 42.0% at ss against 20% (runs cs_loop_ff and cs_loop_ss), so the step keeps its start nearest half way.
+
+The uncalibrated static error now comes from the same run at no cost. The loop holds the lead at which the count meets ZERO, so the reset ZERO of 8 would hold it further along the measured thresholds by the distance between the two zero points, and the bench moves the window's own error by that distance. A second window on the reset ZERO would cost about 13 updates a corner.
+
+Warm spacing seeds
+~~~~~~~~~~~~~~~~~~
+
+A short nominal deck at the lock code runs the old warm edges, holds the clock high for 100 ps until every rail has come to rest at its level of the operating point, and writes its node voltages with ngspice's ``wrnodev``. The bench keeps the 260 floating plates of the 10 delay cells from that dump as ``.ic`` lines, and each seed starts from them with 2 warm edges instead of 5 at tt and 9 at ss. The dump must hold 26 plates in every delay cell, or the bench fails.
+
+.. list-table:: Spacing bench at tt before and after
+   :header-rows: 1
+
+   * - Figure
+     - cs_spacing_before_tt
+     - cs_spacing_after_tt
+   * - error_3sigma_ps (ph180 to ph270)
+     - 8.2063 ps
+     - 8.2133 ps
+   * - spacing_mean_error_ps
+     - -0.83905 ps
+     - -0.83898 ps
+   * - spacing_sigma_ps
+     - 2.4557 ps
+     - 2.4581 ps
+   * - fine_spacing_move_ps, nominal_error_ps
+     - 0.066248, 0.69548 ps
+     - the same
+   * - Move of the last two measured edges, worst seed
+     - 0.017 ps
+     - 0.007 ps
+   * - ngspice CPU of the bench
+     - 551 s
+     - 414 s
+
+The rows moved by up to 0.007 ps, not the 0.002 ps that the review expected, and single seeds by up to 0.041 ps. The old start was not settled either. Held for 30 edges, seeds anchor and harbor settle within 0.0011 ps of the same values from either start. The old start with 5 warm edges lay up to 0.017 ps from them, and the snapshot start with 2 warm edges up to 0.006 ps (runs cs_warm_tt and cs_warm_tt_long, the bench's seed runs on the netlists of cs_spacing_before_tt). The snapshot is of the nominal line, so each seed still settles from it toward its own levels. The bench saves 137 s at tt (25%). At ss, where the seeds ran 9 warm edges, the seed decks shrink from 3.38 to 1.63 ns.
+
+Faults on short benches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A fault reruns its row's bench at every corner. The mux fault was aimed at the model's cold lock, which it no longer moves, so it cost three model-bench runs (14 to 20 CPU-minutes each) for nothing. It is now aimed at the arbiter bench, whose rows were run with the patch applied to a copy of the tree:
+
+.. list-table:: Arbiter bench with the mux fault (runs cs_mux_arbiter_tt, _ss and _ff), against the run of commit 19fb9bd without it
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - zero_point (3 to 13)
+     - 7 (6)
+     - 7 (6)
+     - 7 (6)
+   * - sampling_margin (at least 10 ps)
+     - 40.7 ps (34.9)
+     - 49.2 ps (43.3)
+     - 24.7 ps (26.8)
+   * - smp_en_separation (at least 10 ps)
+     - 15.1 ps (24.6)
+     - 20.1 ps (36.6)
+     - 12.0 ps (17.9)
+   * - cal_blind_offset (at most 0.5 ps)
+     - 0.394 ps (0.36)
+     - 0.473 ps (0.45)
+     - 0.272 ps (0.25)
+   * - CPU
+     - 380 s
+     - 410 s
+     - 404 s
+
+No row catches it. The fault is aimed at smp_en_separation, the row it moves most, and stays a listed miss. The ladder fault is caught by the arbiter bench as well: at ff its zero count reads 2 at 2.5 GHz and 3 at 3.2 and 4.0 GHz, and zero_point fails (run cs_ladder_arbiter_ff, 482 s). It stays on the model's cold lock all the same, because it is the only circuit fault that moves a row of the model, which the specification asks of one of them. On the arbiter bench it would take the fault phase from 31 to about 20 minutes. The layout fault stays on the zero point and the logic fault on the controller's bench. Moving the mux fault saves about 22 CPU-minutes, but not wall time, because the ladder fault's model runs end the fault phase.
+
+Schedule
+~~~~~~~~
+
+The spec check starts one run a bench and condition in the order in which the rows first name them, the locked rows first, on 8 slots, and the planted faults run after every bench with 2 cores each. The projection below takes each unchanged bench's CPU from the run of commit 19fb9bd, which ran under the sign-off's own load, and scales the changed ones by what they cost here against the same bench before: the loop bench by 1.22, 1.30 and 1.39 at tt, ss and ff against the two decks placed on the same runs, and the spacing bench by 0.75 (0.61 at ss, for its seven fewer edges a seed). The divider bench (6 runs), the random-jitter budget (3 runs of 2 minutes, as planned) and the supply bench (3 runs) have no measured cost yet, so they are taken as 3, 2 and 8 CPU-minutes a run.
+
+.. list-table:: Projected sign-off run on 8 cores
+   :header-rows: 1
+
+   * - Loop bench
+     - Bench CPU
+     - Bench phase
+     - Faults
+     - Whole run
+   * - one deck a corner (this branch)
+     - 374 min
+     - 48 min
+     - 31 min
+     - 79 min
+   * - two decks a corner
+     - 344 min
+     - 45 min
+     - 31 min
+     - 76 min
+
+Neither reaches 60 minutes. The bench phase is set by the CPU itself, because 344 to 374 CPU-minutes on 8 slots take at least 43 to 47 minutes. The faults add 31 minutes, because the ladder fault must stay on a row of the model, and its three model-bench runs (14 to 20 CPU-minutes each) take two rounds on their two cores. Without that fault's second round the run would take about 60 minutes with the two decks.
