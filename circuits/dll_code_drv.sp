@@ -22,156 +22,157 @@
 + dv145=0 dv146=0 dv147=0 dv148=0
 
 * Coarse bits, output stages sized to the switch fins on each line
-Np_c0a cb0 c0 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv1}
-Nn_c0a cb0 c0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv2}
-Np_c0b cg0 cb0 vdd vdd pmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dv3} $ 20 switch fins
-Nn_c0b cg0 cb0 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dv4}
-Np_c1a cb1 c1 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv5}
-Nn_c1a cb1 c1 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv6}
-Np_c1b cg1 cb1 vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv7} $ 40 switch fins
-Nn_c1b cg1 cb1 vss vss nmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-07 pdej=3.52e-07 delvtrand={dv8}
-Np_c2a cb2 c2 vdd vdd pmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dv9} $ a quarter of the output stage
-Nn_c2a cb2 c2 vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dv10} $ a quarter of the output stage
-Np_c2b cg2 cb2 vdd vdd pmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 delvtrand={dv11} $ 80 switch fins
-Nn_c2b cg2 cb2 vss vss nmos_rvt nfin=8 l=20n asej=9.6e-15 adej=9.6e-15 psej=7.04e-07 pdej=7.04e-07 delvtrand={dv12}
-Np_c3a cb3 c3 vdd vdd pmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-07 pdej=2.64e-07 delvtrand={dv13} $ a quarter of the output stage
-Nn_c3a cb3 c3 vss vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-07 pdej=2.64e-07 delvtrand={dv14} $ a quarter of the output stage
-Np_c3b cg3 cb3 vdd vdd pmos_rvt nfin=12 l=20n asej=1.44e-14 adej=1.44e-14 psej=1.06e-06 pdej=1.06e-06 delvtrand={dv15} $ 120 switch fins
-Nn_c3b cg3 cb3 vss vss nmos_rvt nfin=12 l=20n asej=1.44e-14 adej=1.44e-14 psej=1.06e-06 pdej=1.06e-06 delvtrand={dv16}
-Np_c4a cb4 c4 vdd vdd pmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-07 pdej=2.64e-07 delvtrand={dv17} $ about a third of the output stage
-Nn_c4a cb4 c4 vss vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-07 pdej=2.64e-07 delvtrand={dv18} $ about a third of the output stage
-Np_c4b cg4 cb4 vdd vdd pmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-07 pdej=8.8e-07 delvtrand={dv19} $ 100 switch fins
-Nn_c4b cg4 cb4 vss vss nmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-07 pdej=8.8e-07 delvtrand={dv20}
+* Every stage is five times the first cut, as the switches it drives are.
+Np_c0a cb0 c0 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv1}
+Nn_c0a cb0 c0 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv2}
+Np_c0b cg0 cb0 vdd vdd pmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-07 pdej=8.8e-07 delvtrand={dv3} $ 100 switch fins
+Nn_c0b cg0 cb0 vss vss nmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-07 pdej=8.8e-07 delvtrand={dv4}
+Np_c1a cb1 c1 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv5}
+Nn_c1a cb1 c1 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv6}
+Np_c1b cg1 cb1 vdd vdd pmos_rvt nfin=20 l=20n asej=2.4e-14 adej=2.4e-14 psej=1.76e-06 pdej=1.76e-06 delvtrand={dv7} $ 200 switch fins
+Nn_c1b cg1 cb1 vss vss nmos_rvt nfin=20 l=20n asej=2.4e-14 adej=2.4e-14 psej=1.76e-06 pdej=1.76e-06 delvtrand={dv8}
+Np_c2a cb2 c2 vdd vdd pmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-07 pdej=8.8e-07 delvtrand={dv9} $ a quarter of the output stage
+Nn_c2a cb2 c2 vss vss nmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-07 pdej=8.8e-07 delvtrand={dv10} $ a quarter of the output stage
+Np_c2b cg2 cb2 vdd vdd pmos_rvt nfin=40 l=20n asej=4.8e-14 adej=4.8e-14 psej=3.52e-06 pdej=3.52e-06 delvtrand={dv11} $ 400 switch fins
+Nn_c2b cg2 cb2 vss vss nmos_rvt nfin=40 l=20n asej=4.8e-14 adej=4.8e-14 psej=3.52e-06 pdej=3.52e-06 delvtrand={dv12}
+Np_c3a cb3 c3 vdd vdd pmos_rvt nfin=15 l=20n asej=1.8e-14 adej=1.8e-14 psej=1.32e-06 pdej=1.32e-06 delvtrand={dv13} $ a quarter of the output stage
+Nn_c3a cb3 c3 vss vss nmos_rvt nfin=15 l=20n asej=1.8e-14 adej=1.8e-14 psej=1.32e-06 pdej=1.32e-06 delvtrand={dv14} $ a quarter of the output stage
+Np_c3b cg3 cb3 vdd vdd pmos_rvt nfin=60 l=20n asej=7.2e-14 adej=7.2e-14 psej=5.28e-06 pdej=5.28e-06 delvtrand={dv15} $ 600 switch fins
+Nn_c3b cg3 cb3 vss vss nmos_rvt nfin=60 l=20n asej=7.2e-14 adej=7.2e-14 psej=5.28e-06 pdej=5.28e-06 delvtrand={dv16}
+Np_c4a cb4 c4 vdd vdd pmos_rvt nfin=15 l=20n asej=1.8e-14 adej=1.8e-14 psej=1.32e-06 pdej=1.32e-06 delvtrand={dv17} $ about a third of the output stage
+Nn_c4a cb4 c4 vss vss nmos_rvt nfin=15 l=20n asej=1.8e-14 adej=1.8e-14 psej=1.32e-06 pdej=1.32e-06 delvtrand={dv18} $ about a third of the output stage
+Np_c4b cg4 cb4 vdd vdd pmos_rvt nfin=50 l=20n asej=6e-14 adej=6e-14 psej=4.4e-06 pdej=4.4e-06 delvtrand={dv19} $ 500 switch fins
+Nn_c4b cg4 cb4 vss vss nmos_rvt nfin=50 l=20n asej=6e-14 adej=6e-14 psej=4.4e-06 pdej=4.4e-06 delvtrand={dv20}
 
-* Fine units, five 1-fin switches a line
-Np_f0a fb0 f0 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv21}
-Nn_f0a fb0 f0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv22}
-Np_f0b fg0 fb0 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv23}
-Nn_f0b fg0 fb0 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv24}
-Np_f1a fb1 f1 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv25}
-Nn_f1a fb1 f1 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv26}
-Np_f1b fg1 fb1 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv27}
-Nn_f1b fg1 fb1 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv28}
-Np_f2a fb2 f2 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv29}
-Nn_f2a fb2 f2 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv30}
-Np_f2b fg2 fb2 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv31}
-Nn_f2b fg2 fb2 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv32}
-Np_f3a fb3 f3 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv33}
-Nn_f3a fb3 f3 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv34}
-Np_f3b fg3 fb3 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv35}
-Nn_f3b fg3 fb3 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv36}
-Np_f4a fb4 f4 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv37}
-Nn_f4a fb4 f4 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv38}
-Np_f4b fg4 fb4 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv39}
-Nn_f4b fg4 fb4 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv40}
-Np_f5a fb5 f5 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv41}
-Nn_f5a fb5 f5 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv42}
-Np_f5b fg5 fb5 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv43}
-Nn_f5b fg5 fb5 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv44}
-Np_f6a fb6 f6 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv45}
-Nn_f6a fb6 f6 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv46}
-Np_f6b fg6 fb6 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv47}
-Nn_f6b fg6 fb6 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv48}
-Np_f7a fb7 f7 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv49}
-Nn_f7a fb7 f7 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv50}
-Np_f7b fg7 fb7 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv51}
-Nn_f7b fg7 fb7 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv52}
-Np_f8a fb8 f8 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv53}
-Nn_f8a fb8 f8 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv54}
-Np_f8b fg8 fb8 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv55}
-Nn_f8b fg8 fb8 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv56}
-Np_f9a fb9 f9 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv57}
-Nn_f9a fb9 f9 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv58}
-Np_f9b fg9 fb9 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv59}
-Nn_f9b fg9 fb9 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv60}
-Np_f10a fb10 f10 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv61}
-Nn_f10a fb10 f10 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv62}
-Np_f10b fg10 fb10 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv63}
-Nn_f10b fg10 fb10 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv64}
-Np_f11a fb11 f11 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv65}
-Nn_f11a fb11 f11 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv66}
-Np_f11b fg11 fb11 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv67}
-Nn_f11b fg11 fb11 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv68}
-Np_f12a fb12 f12 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv69}
-Nn_f12a fb12 f12 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv70}
-Np_f12b fg12 fb12 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv71}
-Nn_f12b fg12 fb12 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv72}
-Np_f13a fb13 f13 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv73}
-Nn_f13a fb13 f13 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv74}
-Np_f13b fg13 fb13 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv75}
-Nn_f13b fg13 fb13 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv76}
-Np_f14a fb14 f14 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv77}
-Nn_f14a fb14 f14 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv78}
-Np_f14b fg14 fb14 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv79}
-Nn_f14b fg14 fb14 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv80}
-Np_f15a fb15 f15 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv81}
-Nn_f15a fb15 f15 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv82}
-Np_f15b fg15 fb15 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv83}
-Nn_f15b fg15 fb15 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv84}
-Np_f16a fb16 f16 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv85}
-Nn_f16a fb16 f16 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv86}
-Np_f16b fg16 fb16 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv87}
-Nn_f16b fg16 fb16 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv88}
-Np_f17a fb17 f17 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv89}
-Nn_f17a fb17 f17 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv90}
-Np_f17b fg17 fb17 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv91}
-Nn_f17b fg17 fb17 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv92}
-Np_f18a fb18 f18 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv93}
-Nn_f18a fb18 f18 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv94}
-Np_f18b fg18 fb18 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv95}
-Nn_f18b fg18 fb18 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv96}
-Np_f19a fb19 f19 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv97}
-Nn_f19a fb19 f19 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv98}
-Np_f19b fg19 fb19 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv99}
-Nn_f19b fg19 fb19 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv100}
-Np_f20a fb20 f20 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv101}
-Nn_f20a fb20 f20 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv102}
-Np_f20b fg20 fb20 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv103}
-Nn_f20b fg20 fb20 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv104}
-Np_f21a fb21 f21 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv105}
-Nn_f21a fb21 f21 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv106}
-Np_f21b fg21 fb21 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv107}
-Nn_f21b fg21 fb21 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv108}
-Np_f22a fb22 f22 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv109}
-Nn_f22a fb22 f22 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv110}
-Np_f22b fg22 fb22 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv111}
-Nn_f22b fg22 fb22 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv112}
-Np_f23a fb23 f23 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv113}
-Nn_f23a fb23 f23 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv114}
-Np_f23b fg23 fb23 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv115}
-Nn_f23b fg23 fb23 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv116}
-Np_f24a fb24 f24 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv117}
-Nn_f24a fb24 f24 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv118}
-Np_f24b fg24 fb24 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv119}
-Nn_f24b fg24 fb24 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv120}
-Np_f25a fb25 f25 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv121}
-Nn_f25a fb25 f25 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv122}
-Np_f25b fg25 fb25 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv123}
-Nn_f25b fg25 fb25 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv124}
-Np_f26a fb26 f26 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv125}
-Nn_f26a fb26 f26 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv126}
-Np_f26b fg26 fb26 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv127}
-Nn_f26b fg26 fb26 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv128}
-Np_f27a fb27 f27 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv129}
-Nn_f27a fb27 f27 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv130}
-Np_f27b fg27 fb27 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv131}
-Nn_f27b fg27 fb27 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv132}
-Np_f28a fb28 f28 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv133}
-Nn_f28a fb28 f28 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv134}
-Np_f28b fg28 fb28 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv135}
-Nn_f28b fg28 fb28 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv136}
-Np_f29a fb29 f29 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv137}
-Nn_f29a fb29 f29 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv138}
-Np_f29b fg29 fb29 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv139}
-Nn_f29b fg29 fb29 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv140}
-Np_f30a fb30 f30 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv141}
-Nn_f30a fb30 f30 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv142}
-Np_f30b fg30 fb30 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv143}
-Nn_f30b fg30 fb30 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv144}
-Np_f31a fb31 f31 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv145}
-Nn_f31a fb31 f31 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv146}
-Np_f31b fg31 fb31 vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv147}
-Nn_f31b fg31 fb31 vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-08 pdej=8.8e-08 delvtrand={dv148}
+* Fine units, five 5-fin switches a line
+Np_f0a fb0 f0 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv21}
+Nn_f0a fb0 f0 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv22}
+Np_f0b fg0 fb0 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv23}
+Nn_f0b fg0 fb0 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv24}
+Np_f1a fb1 f1 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv25}
+Nn_f1a fb1 f1 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv26}
+Np_f1b fg1 fb1 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv27}
+Nn_f1b fg1 fb1 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv28}
+Np_f2a fb2 f2 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv29}
+Nn_f2a fb2 f2 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv30}
+Np_f2b fg2 fb2 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv31}
+Nn_f2b fg2 fb2 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv32}
+Np_f3a fb3 f3 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv33}
+Nn_f3a fb3 f3 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv34}
+Np_f3b fg3 fb3 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv35}
+Nn_f3b fg3 fb3 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv36}
+Np_f4a fb4 f4 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv37}
+Nn_f4a fb4 f4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv38}
+Np_f4b fg4 fb4 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv39}
+Nn_f4b fg4 fb4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv40}
+Np_f5a fb5 f5 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv41}
+Nn_f5a fb5 f5 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv42}
+Np_f5b fg5 fb5 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv43}
+Nn_f5b fg5 fb5 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv44}
+Np_f6a fb6 f6 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv45}
+Nn_f6a fb6 f6 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv46}
+Np_f6b fg6 fb6 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv47}
+Nn_f6b fg6 fb6 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv48}
+Np_f7a fb7 f7 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv49}
+Nn_f7a fb7 f7 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv50}
+Np_f7b fg7 fb7 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv51}
+Nn_f7b fg7 fb7 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv52}
+Np_f8a fb8 f8 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv53}
+Nn_f8a fb8 f8 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv54}
+Np_f8b fg8 fb8 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv55}
+Nn_f8b fg8 fb8 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv56}
+Np_f9a fb9 f9 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv57}
+Nn_f9a fb9 f9 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv58}
+Np_f9b fg9 fb9 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv59}
+Nn_f9b fg9 fb9 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv60}
+Np_f10a fb10 f10 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv61}
+Nn_f10a fb10 f10 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv62}
+Np_f10b fg10 fb10 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv63}
+Nn_f10b fg10 fb10 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv64}
+Np_f11a fb11 f11 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv65}
+Nn_f11a fb11 f11 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv66}
+Np_f11b fg11 fb11 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv67}
+Nn_f11b fg11 fb11 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv68}
+Np_f12a fb12 f12 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv69}
+Nn_f12a fb12 f12 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv70}
+Np_f12b fg12 fb12 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv71}
+Nn_f12b fg12 fb12 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv72}
+Np_f13a fb13 f13 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv73}
+Nn_f13a fb13 f13 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv74}
+Np_f13b fg13 fb13 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv75}
+Nn_f13b fg13 fb13 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv76}
+Np_f14a fb14 f14 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv77}
+Nn_f14a fb14 f14 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv78}
+Np_f14b fg14 fb14 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv79}
+Nn_f14b fg14 fb14 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv80}
+Np_f15a fb15 f15 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv81}
+Nn_f15a fb15 f15 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv82}
+Np_f15b fg15 fb15 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv83}
+Nn_f15b fg15 fb15 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv84}
+Np_f16a fb16 f16 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv85}
+Nn_f16a fb16 f16 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv86}
+Np_f16b fg16 fb16 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv87}
+Nn_f16b fg16 fb16 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv88}
+Np_f17a fb17 f17 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv89}
+Nn_f17a fb17 f17 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv90}
+Np_f17b fg17 fb17 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv91}
+Nn_f17b fg17 fb17 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv92}
+Np_f18a fb18 f18 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv93}
+Nn_f18a fb18 f18 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv94}
+Np_f18b fg18 fb18 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv95}
+Nn_f18b fg18 fb18 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv96}
+Np_f19a fb19 f19 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv97}
+Nn_f19a fb19 f19 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv98}
+Np_f19b fg19 fb19 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv99}
+Nn_f19b fg19 fb19 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv100}
+Np_f20a fb20 f20 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv101}
+Nn_f20a fb20 f20 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv102}
+Np_f20b fg20 fb20 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv103}
+Nn_f20b fg20 fb20 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv104}
+Np_f21a fb21 f21 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv105}
+Nn_f21a fb21 f21 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv106}
+Np_f21b fg21 fb21 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv107}
+Nn_f21b fg21 fb21 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv108}
+Np_f22a fb22 f22 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv109}
+Nn_f22a fb22 f22 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv110}
+Np_f22b fg22 fb22 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv111}
+Nn_f22b fg22 fb22 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv112}
+Np_f23a fb23 f23 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv113}
+Nn_f23a fb23 f23 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv114}
+Np_f23b fg23 fb23 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv115}
+Nn_f23b fg23 fb23 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv116}
+Np_f24a fb24 f24 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv117}
+Nn_f24a fb24 f24 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv118}
+Np_f24b fg24 fb24 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv119}
+Nn_f24b fg24 fb24 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv120}
+Np_f25a fb25 f25 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv121}
+Nn_f25a fb25 f25 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv122}
+Np_f25b fg25 fb25 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv123}
+Nn_f25b fg25 fb25 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv124}
+Np_f26a fb26 f26 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv125}
+Nn_f26a fb26 f26 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv126}
+Np_f26b fg26 fb26 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv127}
+Nn_f26b fg26 fb26 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv128}
+Np_f27a fb27 f27 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv129}
+Nn_f27a fb27 f27 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv130}
+Np_f27b fg27 fb27 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv131}
+Nn_f27b fg27 fb27 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv132}
+Np_f28a fb28 f28 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv133}
+Nn_f28a fb28 f28 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv134}
+Np_f28b fg28 fb28 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv135}
+Nn_f28b fg28 fb28 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv136}
+Np_f29a fb29 f29 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv137}
+Nn_f29a fb29 f29 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv138}
+Np_f29b fg29 fb29 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv139}
+Nn_f29b fg29 fb29 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv140}
+Np_f30a fb30 f30 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv141}
+Nn_f30a fb30 f30 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv142}
+Np_f30b fg30 fb30 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv143}
+Nn_f30b fg30 fb30 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv144}
+Np_f31a fb31 f31 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv145}
+Nn_f31a fb31 f31 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv146}
+Np_f31b fg31 fb31 vdd vdd pmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv147}
+Nn_f31b fg31 fb31 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv148}
 
 * Wire loads
 * Every input carries 1 fF of route from the controller, and every output 2 fF along the ten cells of the line.
