@@ -46,16 +46,16 @@ Nn_g1 gate_n ck_ref g_n1 vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 pse
 Nn_g2 g_n1 en_q vss vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv26}
 
 * Split into true and complement
-Np_tg split_t vss gate_n vdd pmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv27} $ 3 fins, pass gate matched to the split inverter
-Nn_tg split_t vdd gate_n vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv28}
-Np_sc split_c gate_n vdd vdd pmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv29} $ 3 fins, same delay as the pass gate
-Nn_sc split_c gate_n vss vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv30}
+Np_tg split_t vss gate_n vdd pmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 delvtrand={dv27} $ 2 fins, pass gate matched to the split inverter
+Nn_tg split_t vdd gate_n vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 delvtrand={dv28}
+Np_sc split_c gate_n vdd vdd pmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 delvtrand={dv29} $ 2 fins, same delay as the pass gate, for the wider line drivers
+Nn_sc split_c gate_n vss vss nmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 delvtrand={dv30}
 
 * Cross-coupled pair aligning the split
-Np_xt split_t split_c vdd vdd pmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv31} $ 3 fins, holds the split within a few ps at ss on the wider drivers
-Nn_xt split_t split_c vss vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv32}
-Np_xc split_c split_t vdd vdd pmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv33}
-Nn_xc split_c split_t vss vss nmos_rvt nfin=3 l=20n asej=3.6e-15 adej=3.6e-15 psej=2.64e-7 pdej=2.64e-7 delvtrand={dv34}
+Np_xt split_t split_c vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 delvtrand={dv31} $ 1 fin, holds the split within a few ps at ss
+Nn_xt split_t split_c vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 delvtrand={dv32}
+Np_xc split_c split_t vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 delvtrand={dv33}
+Nn_xc split_c split_t vss vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 delvtrand={dv34}
 
 * Line drivers
 Np_dt lin_t split_t vdd vdd pmos_rvt nfin=10 l=20n asej=1.2e-14 adej=1.2e-14 psej=8.8e-7 pdej=8.8e-7 delvtrand={dv35} $ 10 fins for one 20-fin inverter gate of the lead cell, the edge of a tap
