@@ -80,8 +80,8 @@ Xnext_ref tap0_t tap0_c next0_t next0_c
 + dv17={line_seg0_a_dv17} dv18={line_seg0_a_dv18} dv19={line_seg0_a_dv19} dv20={line_seg0_a_dv20} dv21={line_seg0_a_dv21} dv22={line_seg0_a_dv22} dv23={line_seg0_a_dv23} dv24={line_seg0_a_dv24}
 + dv25={line_seg0_a_dv25} dv26={line_seg0_a_dv26} dv27={line_seg0_a_dv27} dv28={line_seg0_a_dv28} dv29={line_seg0_a_dv29} dv30={line_seg0_a_dv30} dv31={line_seg0_a_dv31} dv32={line_seg0_a_dv32}
 + dv33={line_seg0_a_dv33} dv34={line_seg0_a_dv34}
-Xbuf_ref tap0_c ph0 vdd vss dll_phase_buf
-+ dv1={line_buf0_dv1} dv2={line_buf0_dv2} dv3={line_buf0_dv3} dv4={line_buf0_dv4} dv5={line_buf0_dv5} dv6={line_buf0_dv6}
+Xbuf_ref tap0_t ph0 vdd vss dll_phase_buf
++ dv1={line_buf0_dv1} dv2={line_buf0_dv2} dv3={line_buf0_dv3} dv4={line_buf0_dv4} dv5={line_buf0_dv5} dv6={line_buf0_dv6} dv7={line_buf0_dv7} dv8={line_buf0_dv8}
 Cph0 ph0 vss {36e-15*cap_scale}
 Cw_tap0_t tap0_t vss {0.15e-15*cap_scale}
 Cw_tap0_c tap0_c vss {0.15e-15*cap_scale}
@@ -133,8 +133,8 @@ Xnext_tap4 tap4_t tap4_c next4_t next4_c
 + dv17={line_dummy_dv17} dv18={line_dummy_dv18} dv19={line_dummy_dv19} dv20={line_dummy_dv20} dv21={line_dummy_dv21} dv22={line_dummy_dv22} dv23={line_dummy_dv23} dv24={line_dummy_dv24}
 + dv25={line_dummy_dv25} dv26={line_dummy_dv26} dv27={line_dummy_dv27} dv28={line_dummy_dv28} dv29={line_dummy_dv29} dv30={line_dummy_dv30} dv31={line_dummy_dv31} dv32={line_dummy_dv32}
 + dv33={line_dummy_dv33} dv34={line_dummy_dv34}
-Xbuf_tap4 tap4_c ph360 vdd vss dll_phase_buf
-+ dv1={line_buf4_dv1} dv2={line_buf4_dv2} dv3={line_buf4_dv3} dv4={line_buf4_dv4} dv5={line_buf4_dv5} dv6={line_buf4_dv6}
+Xbuf_tap4 tap4_t ph360 vdd vss dll_phase_buf
++ dv1={line_buf4_dv1} dv2={line_buf4_dv2} dv3={line_buf4_dv3} dv4={line_buf4_dv4} dv5={line_buf4_dv5} dv6={line_buf4_dv6} dv7={line_buf4_dv7} dv8={line_buf4_dv8}
 Cph360 ph360 vss {36e-15*cap_scale}
 Cw_tap4_t tap4_t vss {0.15e-15*cap_scale}
 Cw_tap4_c tap4_c vss {0.15e-15*cap_scale}

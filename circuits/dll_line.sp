@@ -40,8 +40,8 @@
 + dummy_dv5=0 dummy_dv6=0 dummy_dv7=0 dummy_dv8=0 dummy_dv9=0 dummy_dv10=0 dummy_dv11=0 dummy_dv12=0 dummy_dv13=0 dummy_dv14=0
 + dummy_dv15=0 dummy_dv16=0 dummy_dv17=0 dummy_dv18=0 dummy_dv19=0 dummy_dv20=0 dummy_dv21=0 dummy_dv22=0 dummy_dv23=0 dummy_dv24=0
 + dummy_dv25=0 dummy_dv26=0 dummy_dv27=0 dummy_dv28=0 dummy_dv29=0 dummy_dv30=0 dummy_dv31=0 dummy_dv32=0 dummy_dv33=0 dummy_dv34=0
-+ buf0_dv1=0 buf0_dv2=0 buf0_dv3=0 buf0_dv4=0 buf0_dv5=0 buf0_dv6=0 buf1_dv1=0 buf1_dv2=0 buf1_dv3=0 buf1_dv4=0 buf1_dv5=0 buf1_dv6=0 buf2_dv1=0 buf2_dv2=0
-+ buf2_dv3=0 buf2_dv4=0 buf2_dv5=0 buf2_dv6=0 buf3_dv1=0 buf3_dv2=0 buf3_dv3=0 buf3_dv4=0 buf3_dv5=0 buf3_dv6=0 buf4_dv1=0 buf4_dv2=0 buf4_dv3=0 buf4_dv4=0 buf4_dv5=0 buf4_dv6=0
++ buf0_dv1=0 buf0_dv2=0 buf0_dv3=0 buf0_dv4=0 buf0_dv5=0 buf0_dv6=0 buf0_dv7=0 buf0_dv8=0 buf1_dv1=0 buf1_dv2=0 buf1_dv3=0 buf1_dv4=0 buf1_dv5=0 buf1_dv6=0 buf1_dv7=0 buf1_dv8=0 buf2_dv1=0 buf2_dv2=0
++ buf2_dv3=0 buf2_dv4=0 buf2_dv5=0 buf2_dv6=0 buf2_dv7=0 buf2_dv8=0 buf3_dv1=0 buf3_dv2=0 buf3_dv3=0 buf3_dv4=0 buf3_dv5=0 buf3_dv6=0 buf3_dv7=0 buf3_dv8=0 buf4_dv1=0 buf4_dv2=0 buf4_dv3=0 buf4_dv4=0 buf4_dv5=0 buf4_dv6=0 buf4_dv7=0 buf4_dv8=0
 + mux1_dv1=0 mux1_dv2=0 mux1_dv3=0 mux1_dv4=0 mux1_dv5=0 mux1_dv6=0 mux1_dv7=0 mux1_dv8=0 mux1_dv9=0 mux1_dv10=0
 + mux1_dv11=0 mux1_dv12=0 mux1_dv13=0 mux1_dv14=0 mux1_dv15=0 mux1_dv16=0 mux1_dv17=0 mux1_dv18=0 mux1_dv19=0 mux1_dv20=0 mux2_dv1=0 mux2_dv2=0 mux2_dv3=0 mux2_dv4=0 mux2_dv5=0 mux2_dv6=0
 + mux2_dv7=0 mux2_dv8=0 mux2_dv9=0 mux2_dv10=0 mux2_dv11=0 mux2_dv12=0 mux2_dv13=0 mux2_dv14=0 mux2_dv15=0 mux2_dv16=0 mux2_dv17=0 mux2_dv18=0 mux2_dv19=0 mux2_dv20=0 mux3_dv1=0 mux3_dv2=0
@@ -136,17 +136,17 @@ xdummy tap4_t tap4_c next_t next_c c0 c1 c2 c3 c4
 + dv25={dummy_dv25} dv26={dummy_dv26} dv27={dummy_dv27} dv28={dummy_dv28} dv29={dummy_dv29} dv30={dummy_dv30} dv31={dummy_dv31} dv32={dummy_dv32}
 + dv33={dummy_dv33} dv34={dummy_dv34}
 
-* Phase buffers on the complement rails, and a dummy on tap4
-xbuf0 tap0_c ph0 vdd vss dll_phase_buf
-+ dv1={buf0_dv1} dv2={buf0_dv2} dv3={buf0_dv3} dv4={buf0_dv4} dv5={buf0_dv5} dv6={buf0_dv6}
-xbuf1 tap1_c ph90 vdd vss dll_phase_buf
-+ dv1={buf1_dv1} dv2={buf1_dv2} dv3={buf1_dv3} dv4={buf1_dv4} dv5={buf1_dv5} dv6={buf1_dv6}
-xbuf2 tap2_c ph180 vdd vss dll_phase_buf
-+ dv1={buf2_dv1} dv2={buf2_dv2} dv3={buf2_dv3} dv4={buf2_dv4} dv5={buf2_dv5} dv6={buf2_dv6}
-xbuf3 tap3_c ph270 vdd vss dll_phase_buf
-+ dv1={buf3_dv1} dv2={buf3_dv2} dv3={buf3_dv3} dv4={buf3_dv4} dv5={buf3_dv5} dv6={buf3_dv6}
-xbuf4 tap4_c ph360 vdd vss dll_phase_buf
-+ dv1={buf4_dv1} dv2={buf4_dv2} dv3={buf4_dv3} dv4={buf4_dv4} dv5={buf4_dv5} dv6={buf4_dv6}
+* Phase buffers, and a dummy on tap4
+xbuf0 tap0_t ph0 vdd vss dll_phase_buf
++ dv1={buf0_dv1} dv2={buf0_dv2} dv3={buf0_dv3} dv4={buf0_dv4} dv5={buf0_dv5} dv6={buf0_dv6} dv7={buf0_dv7} dv8={buf0_dv8}
+xbuf1 tap1_t ph90 vdd vss dll_phase_buf
++ dv1={buf1_dv1} dv2={buf1_dv2} dv3={buf1_dv3} dv4={buf1_dv4} dv5={buf1_dv5} dv6={buf1_dv6} dv7={buf1_dv7} dv8={buf1_dv8}
+xbuf2 tap2_t ph180 vdd vss dll_phase_buf
++ dv1={buf2_dv1} dv2={buf2_dv2} dv3={buf2_dv3} dv4={buf2_dv4} dv5={buf2_dv5} dv6={buf2_dv6} dv7={buf2_dv7} dv8={buf2_dv8}
+xbuf3 tap3_t ph270 vdd vss dll_phase_buf
++ dv1={buf3_dv1} dv2={buf3_dv2} dv3={buf3_dv3} dv4={buf3_dv4} dv5={buf3_dv5} dv6={buf3_dv6} dv7={buf3_dv7} dv8={buf3_dv8}
+xbuf4 tap4_t ph360 vdd vss dll_phase_buf
++ dv1={buf4_dv1} dv2={buf4_dv2} dv3={buf4_dv3} dv4={buf4_dv4} dv5={buf4_dv5} dv6={buf4_dv6} dv7={buf4_dv7} dv8={buf4_dv8}
 Cph360 ph360 vss {36e-15*cap_scale}
 
 * Dummy detector muxes, so every tap carries two mux inputs

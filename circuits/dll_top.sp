@@ -102,9 +102,9 @@ xline lin_t lin_c tap0_t tap0_c tap4_t tap4_c ph0 ph90 ph180 ph270 cg0 cg1 cg2 c
 + dummy_dv19={line_dummy_dv19} dummy_dv20={line_dummy_dv20} dummy_dv21={line_dummy_dv21} dummy_dv22={line_dummy_dv22} dummy_dv23={line_dummy_dv23} dummy_dv24={line_dummy_dv24}
 + dummy_dv25={line_dummy_dv25} dummy_dv26={line_dummy_dv26} dummy_dv27={line_dummy_dv27} dummy_dv28={line_dummy_dv28} dummy_dv29={line_dummy_dv29} dummy_dv30={line_dummy_dv30}
 + dummy_dv31={line_dummy_dv31} dummy_dv32={line_dummy_dv32} dummy_dv33={line_dummy_dv33} dummy_dv34={line_dummy_dv34} buf0_dv1={line_buf0_dv1} buf0_dv2={line_buf0_dv2}
-+ buf0_dv3={line_buf0_dv3} buf0_dv4={line_buf0_dv4} buf0_dv5={line_buf0_dv5} buf0_dv6={line_buf0_dv6} buf1_dv1={line_buf1_dv1} buf1_dv2={line_buf1_dv2} buf1_dv3={line_buf1_dv3} buf1_dv4={line_buf1_dv4} buf1_dv5={line_buf1_dv5} buf1_dv6={line_buf1_dv6}
-+ buf2_dv1={line_buf2_dv1} buf2_dv2={line_buf2_dv2} buf2_dv3={line_buf2_dv3} buf2_dv4={line_buf2_dv4} buf2_dv5={line_buf2_dv5} buf2_dv6={line_buf2_dv6} buf3_dv1={line_buf3_dv1} buf3_dv2={line_buf3_dv2}
-+ buf3_dv3={line_buf3_dv3} buf3_dv4={line_buf3_dv4} buf3_dv5={line_buf3_dv5} buf3_dv6={line_buf3_dv6} buf4_dv1={line_buf4_dv1} buf4_dv2={line_buf4_dv2} buf4_dv3={line_buf4_dv3} buf4_dv4={line_buf4_dv4} buf4_dv5={line_buf4_dv5} buf4_dv6={line_buf4_dv6}
++ buf0_dv3={line_buf0_dv3} buf0_dv4={line_buf0_dv4} buf0_dv5={line_buf0_dv5} buf0_dv6={line_buf0_dv6} buf0_dv7={line_buf0_dv7} buf0_dv8={line_buf0_dv8} buf1_dv1={line_buf1_dv1} buf1_dv2={line_buf1_dv2} buf1_dv3={line_buf1_dv3} buf1_dv4={line_buf1_dv4} buf1_dv5={line_buf1_dv5} buf1_dv6={line_buf1_dv6} buf1_dv7={line_buf1_dv7} buf1_dv8={line_buf1_dv8}
++ buf2_dv1={line_buf2_dv1} buf2_dv2={line_buf2_dv2} buf2_dv3={line_buf2_dv3} buf2_dv4={line_buf2_dv4} buf2_dv5={line_buf2_dv5} buf2_dv6={line_buf2_dv6} buf2_dv7={line_buf2_dv7} buf2_dv8={line_buf2_dv8} buf3_dv1={line_buf3_dv1} buf3_dv2={line_buf3_dv2}
++ buf3_dv3={line_buf3_dv3} buf3_dv4={line_buf3_dv4} buf3_dv5={line_buf3_dv5} buf3_dv6={line_buf3_dv6} buf3_dv7={line_buf3_dv7} buf3_dv8={line_buf3_dv8} buf4_dv1={line_buf4_dv1} buf4_dv2={line_buf4_dv2} buf4_dv3={line_buf4_dv3} buf4_dv4={line_buf4_dv4} buf4_dv5={line_buf4_dv5} buf4_dv6={line_buf4_dv6} buf4_dv7={line_buf4_dv7} buf4_dv8={line_buf4_dv8}
 + mux1_dv1={line_mux1_dv1} mux1_dv2={line_mux1_dv2} mux1_dv3={line_mux1_dv3} mux1_dv4={line_mux1_dv4} mux1_dv5={line_mux1_dv5} mux1_dv6={line_mux1_dv6}
 + mux1_dv7={line_mux1_dv7} mux1_dv8={line_mux1_dv8} mux1_dv9={line_mux1_dv9} mux1_dv10={line_mux1_dv10} mux1_dv11={line_mux1_dv11} mux1_dv12={line_mux1_dv12}
 + mux1_dv13={line_mux1_dv13} mux1_dv14={line_mux1_dv14} mux1_dv15={line_mux1_dv15} mux1_dv16={line_mux1_dv16} mux1_dv17={line_mux1_dv17} mux1_dv18={line_mux1_dv18} mux1_dv19={line_mux1_dv19} mux1_dv20={line_mux1_dv20} mux2_dv1={line_mux2_dv1} mux2_dv2={line_mux2_dv2} mux2_dv3={line_mux2_dv3} mux2_dv4={line_mux2_dv4}

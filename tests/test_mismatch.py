@@ -142,13 +142,13 @@ def test_detector_instances_come_first_in_their_order():
 def test_a_device_added_outside_the_detector_moves_no_other_value(tmp_path):
     before = mismatch.draw_all(4217)
     folder = copy_circuits(tmp_path)
-    add_device(folder / "dll_phase_buf.sp", 6)
+    add_device(folder / "dll_phase_buf.sp", 8)
     after = mismatch.draw_all(4217, mismatch.read_cells(folder))
     assert after.keys() == before.keys()
     for name in before:
         if name.startswith("line_buf"):
-            assert len(after[name]) == 7
-            assert np.array_equal(after[name][:6], before[name]), name
+            assert len(after[name]) == 9
+            assert np.array_equal(after[name][:8], before[name]), name
         else:
             assert np.array_equal(after[name], before[name]), name
 
@@ -175,7 +175,7 @@ GARBLED = {
     "expression": (r"delvtrand=\{dv2\}", "delvtrand={2*dv2}"),
     "no default": (r" dv4=0", ""),
     "nonzero default": (r"dv4=0", "dv4=1m"),
-    "extra default": (r"dv6=0", "dv6=0 dv7=0"),
+    "extra default": (r"dv8=0", "dv8=0 dv9=0"),
     "no nfin": (r"(Nn_out\s.*?) nfin=84", r"\1"),
     "zero fins": (r"nfin=96", "nfin=0"),
     "no ends": (r"\.ends dll_phase_buf", ""),
