@@ -13,9 +13,11 @@ TEMPERATURE_CARD
 .options method=trap klu
 
 * Supplies, the line on its own source for power
-Vdd vdd 0 {vdd}
-Vline vdd_line 0 {vdd}
-Ven line_en 0 {vdd}
+* They ramp from zero, because the line of 20-fin cells found no DC operating point at ff and -40 C,
+* nor at tt for two of the spacing bench's seeds.
+Vdd vdd 0 pwl(0 0 50p {vdd})
+Vline vdd_line 0 pwl(0 0 50p {vdd})
+Ven line_en 0 pwl(0 0 50p {vdd})
 
 * Clock source, 100 ohm Thevenin
 Rsrc ck_src ck_in 100

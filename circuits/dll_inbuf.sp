@@ -42,8 +42,8 @@ Nn_s4 s_x ck_ref s_f vss nmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.
 * Clock gate
 Np_g1 gate_n ck_ref vdd vdd pmos_rvt nfin=4 l=20n asej=4.8e-15 adej=4.8e-15 psej=3.52e-7 pdej=3.52e-7 delvtrand={dv23} $ 4 fins, ck_ref edge of the gate into the 2-fin split stage
 Np_g2 gate_n en_q vdd vdd pmos_rvt nfin=1 l=20n asej=1.2e-15 adej=1.2e-15 psej=8.8e-8 pdej=8.8e-8 delvtrand={dv24} $ static after enable, minimum
-Nn_g1 gate_n ck_ref g_n1 vss nmos_rvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 delvtrand={dv25} $ 6 fins each, sets equal rise and fall delay to lin_t
-Nn_g2 g_n1 en_q vss vss nmos_rvt nfin=6 l=20n asej=7.2e-15 adej=7.2e-15 psej=5.28e-7 pdej=5.28e-7 delvtrand={dv26}
+Nn_g1 gate_n ck_ref g_n1 vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-7 pdej=4.4e-7 delvtrand={dv25} $ 5 fins each, sets equal rise and fall delay to lin_t
+Nn_g2 g_n1 en_q vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-7 pdej=4.4e-7 delvtrand={dv26}
 
 * Split into true and complement
 Np_tg split_t vss gate_n vdd pmos_rvt nfin=2 l=20n asej=2.4e-15 adej=2.4e-15 psej=1.76e-7 pdej=1.76e-7 delvtrand={dv27} $ 2 fins, pass gate matched to the split inverter
