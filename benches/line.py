@@ -39,6 +39,10 @@ MARGIN_TIME = 5e-12
 LEAD_TIME = 5e-12
 FINE_RANGE_GUESS = 1.5
 
+# The decks ramp their supplies from zero, and the line takes up to about 300 ps at ss to settle at the
+# clock's high level, so the first code of a single-pulse run starts after that
+SCHEDULE_START = 400e-12
+
 # Probe guesses of the shortest and longest line delay and the input delay, generous for each corner
 PROBE_GUESS = {"tt": (175e-12, 800e-12, 70e-12), "ss": (255e-12, 1250e-12, 90e-12), "ff": (120e-12, 490e-12, 50e-12)}
 PROBE_UNKNOWN = (400e-12, 2000e-12, 100e-12)
@@ -78,7 +82,7 @@ def linear_estimate(low, high):
     return estimate
 
 
-def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12, start=100e-12, grid=1e-12):
+def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12, start=None, grid=1e-12):
     """Place code changes and clock edges so that every measured edge crosses the line at one code.
 
     A point that switches loads off changes its code while the whole line is high. The falling edge
@@ -91,7 +95,7 @@ def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12
     def on_grid(value):
         return round(value / grid) * grid
 
-    now, previous = start, None
+    now, previous = on_grid(SCHEDULE_START if start is None else start), None
     for point in points:
         point.estimate = estimate(point.coarse, point.fine)
         cell = point.estimate / CELLS

@@ -169,6 +169,15 @@ def test_schedule_keeps_codes_still_during_each_edge():
             assert point.fall + 52 * PS >= point.code_time + line.CODE_EDGE - 1 * PS
 
 
+def test_schedule_starts_after_the_supply_ramp():
+    estimate = line.linear_estimate(200 * PS, 1000 * PS)
+    first = line.build_schedule([line.Point(0, 0), line.Point(1, 0)], estimate, 60 * PS, 0.15)[0]
+    assert first.code_time == pytest.approx(line.SCHEDULE_START)
+    assert first.fall > 300 * PS
+    moved = line.build_schedule([line.Point(0, 0)], estimate, 60 * PS, 0.15, start=100 * PS)[0]
+    assert moved.code_time == pytest.approx(100 * PS)
+
+
 def test_schedule_keeps_every_time_on_its_grid():
     estimate = line.linear_estimate(223 * PS, 1141 * PS)
 
