@@ -42,6 +42,7 @@ FINE_RANGE_GUESS = 1.5
 # The decks ramp their supplies from zero, and the line takes up to about 300 ps at ss to settle at the
 # clock's high level, so the first code of a single-pulse run starts after that
 SCHEDULE_START = 400e-12
+RAMP_LOADS_END = 150e-12
 
 # Probe guesses of the shortest and longest line delay and the input delay, generous for each corner
 PROBE_GUESS = {"tt": (175e-12, 800e-12, 70e-12), "ss": (255e-12, 1250e-12, 90e-12), "ff": (120e-12, 490e-12, 50e-12)}
@@ -132,13 +133,23 @@ def clock_source(points, vdd="{vdd}", tail=()):
 
 
 def code_sources(points, vdd="{vdd}", tail=()):
-    """One source a code line, switching with CODE_EDGE edges at each point's code time."""
+    """One source a code line, switching with CODE_EDGE edges at each point's code time.
+
+    Every load is in while the supplies ramp, so that each plate starts at vss under its rail as at a DC
+    operating point, and the first code follows at RAMP_LOADS_END or at its own code time if later.
+    """
+    changes = [(p.code_time, p.coarse, p.fine) for p in points] + list(tail)
+    if not changes:
+        raise ValueError("no code to drive")
+    first_time, first_coarse, first_fine = changes[0]
+    changes = [(0.0, COARSE_CODES - 1, FINE_UNITS),
+               (max(first_time, RAMP_LOADS_END), first_coarse, first_fine)] + changes[1:]
     lines = []
     names = [(f"Vc{bit}", f"c{bit}", lambda c, f, bit=bit: (c >> bit) & 1) for bit in range(5)]
     names += [(f"Vf{unit}", f"f{unit}", lambda c, f, unit=unit: unit < f) for unit in range(FINE_UNITS)]
     for name, node, level in names:
         pairs, state = [], None
-        for when, coarse, fine in [(p.code_time, p.coarse, p.fine) for p in points] + list(tail):
+        for when, coarse, fine in changes:
             value = level(coarse, fine)
             if state is None:
                 pairs.append((0.0, vdd if value else 0))

@@ -178,6 +178,20 @@ def test_schedule_starts_after_the_supply_ramp():
     assert moved.code_time == pytest.approx(100 * PS)
 
 
+def test_code_sources_hold_every_load_in_during_the_ramp():
+    text = line.code_sources([], tail=[(0.0, 5, 3), (900 * PS, 6, 3)])
+    rows = {row.split()[0]: row for row in text.replace("\n+", "").splitlines()}
+    # Bit 0 stays in until the second code, bits 1 and 4 and fine 3 and up leave at the end of the ramp
+    assert rows["Vc0"] == "Vc0 c0 0 pwl(0p {vdd} 900p {vdd} 910p 0)"
+    assert rows["Vc1"] == "Vc1 c1 0 pwl(0p {vdd} 150p {vdd} 160p 0 900p 0 910p {vdd})"
+    assert rows["Vc2"] == "Vc2 c2 0 {vdd}"
+    assert "pwl(0p {vdd} 150p {vdd} 160p 0)" in rows["Vc4"]
+    assert "pwl(0p {vdd} 150p {vdd} 160p 0)" in rows["Vf3"]
+    assert rows["Vf2"] == "Vf2 f2 0 {vdd}"
+    with pytest.raises(ValueError):
+        line.code_sources([])
+
+
 def test_schedule_keeps_every_time_on_its_grid():
     estimate = line.linear_estimate(223 * PS, 1141 * PS)
 
