@@ -598,25 +598,40 @@ def clock_run(folder, level, vdd, carries, lock, estimate, input_delay, lead_sha
     outputs = [waves.crossings(vectors["time"], vectors[name], level, rising=True) for name in PHASES]
     hits = []
     for hold, first, second in handovers:
+        hits += judge_handover(edges, outputs, hold, first, second)
+    result["handover"] = hits
+    return result
+
+
+def judge_handover(edges, outputs, hold, first, second):
+    """(hit, where) pairs of one carry's switches, for ph0 to ph270 and tap4.
+
+    An edge that is lost in the line or in a phase buffer outranks any phase hit, so it counts as one hit
+    of a whole period and the carry's switches are not judged further.
+    """
+    rises = np.array(hold.rises)
+    judged, last = [], []
+    try:
         settled = hold_edges(edges, hold)[0][-1]
-        rises = np.array(hold.rises)
-        judged, last = [], []
         for rise in rises:
             what = f"handover at {first[0]}/{first[1]}, edge at {rise * 1e12:.0f} ps"
             times = follow_edge(edges, rise, hold.period, what)
             judged.append(output_times(outputs, times[1:5], hold.period, what) + [times[-1]])
             last.append(times[-1])
-        judged, last = np.array(judged), np.array(last)
-        for number, switch in enumerate(hold.switches):
-            stable = max(settled, switch - 2 * hold.period)
-            until = hold.switches[number + 1] if number + 1 < len(hold.switches) else hold.end
-            direction = "up" if number % 2 == 0 else "down"
-            phase = (number // 2) * 360 // HANDOVER_PHASES
-            for column, name in enumerate(JUDGED_NAMES):
-                hit = phase_hit(rises, judged[:, [column]], last, switch, stable, until)
-                hits.append((hit, f"{first[0]} to {second[0]} {direction}, clock phase {phase} degrees, {name}"))
-    result["handover"] = hits
-    return result
+    except ValueError as error:
+        spice.log(f"{error}: counted as a hit of one period")
+        return [(hold.period, f"{first[0]} to {second[0]}, an edge lost ({error})")]
+    judged, last = np.array(judged), np.array(last)
+    hits = []
+    for number, switch in enumerate(hold.switches):
+        stable = max(settled, switch - 2 * hold.period)
+        until = hold.switches[number + 1] if number + 1 < len(hold.switches) else hold.end
+        direction = "up" if number % 2 == 0 else "down"
+        phase = (number // 2) * 360 // HANDOVER_PHASES
+        for column, name in enumerate(JUDGED_NAMES):
+            hit = phase_hit(rises, judged[:, [column]], last, switch, stable, until)
+            hits.append((hit, f"{first[0]} to {second[0]} {direction}, clock phase {phase} degrees, {name}"))
+    return hits
 
 
 def releases(previous, code):

@@ -341,6 +341,34 @@ def edge_lists(source_rises, delays):
     return [np.array(found) for found in lists]
 
 
+def handover_case(lose_tap4_at=None):
+    """A carry held at 300 ps a cycle with two switches, ph0 to ph270 20 ps after their taps."""
+    hold = line.Hold(15, 31, period=300 * PS, edges=8)
+    hold.rises = [1000 * PS + k * 300 * PS for k in range(8)]
+    hold.code_time, hold.end = 0.0, 4000 * PS
+    hold.switches = [1900 * PS, 2800 * PS]
+    edges = edge_lists(hold.rises, [80 * PS, 30 * PS, 100 * PS, 100 * PS, 100 * PS, 100 * PS])
+    if lose_tap4_at is not None:
+        edges[5] = np.delete(edges[5], lose_tap4_at)
+    outputs = [found + 20 * PS for found in edges[1:5]]
+    return edges, outputs, hold
+
+
+def test_judge_handover_reads_no_hit_on_a_steady_line():
+    edges, outputs, hold = handover_case()
+    hits = line.judge_handover(edges, outputs, hold, (15, 31), (16, 11))
+    assert len(hits) == 2 * len(line.JUDGED_NAMES)
+    assert max(hit for hit, _ in hits) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_judge_handover_counts_a_lost_edge_as_one_period():
+    edges, outputs, hold = handover_case(lose_tap4_at=4)
+    hits = line.judge_handover(edges, outputs, hold, (15, 31), (16, 11))
+    assert len(hits) == 1
+    assert hits[0][0] == pytest.approx(300 * PS)
+    assert "lost" in hits[0][1]
+
+
 def test_follow_edge_known_times_with_edges_in_flight():
     # 80 ps to the lead cell input, 30 ps of lead cell and four 120 ps segments, with a 250 ps clock
     rises = [250 * PS * k for k in range(1, 8)]
