@@ -11,7 +11,7 @@ The input buffer had been balanced for equal rise and fall delays to lin_t on it
 Fix
 ---
 
-The gate stage now has 4 fins of pull-up and 6-fin stack devices, twice its first sizes, for twice its first load. On a bench of the input buffer driving the lead cell and the next cell (development deck, schematic, no mismatch) a 60 ps low pulse at the source leaves lin_t as follows:
+The gate stage now has 4 fins of pull-up and 5-fin stack devices for about twice its first load. On a bench of the input buffer driving the lead cell and the next cell (development deck, schematic, no mismatch) a 60 ps low pulse at the source leaves lin_t as follows:
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +28,13 @@ The gate stage now has 4 fins of pull-up and 6-fin stack devices, twice its firs
      - 50.7 ps
      - lost
      - not run
-   * - 2-fin split, 4/6-fin gate (built)
+   * - 2-fin split, 4/6-fin gate
      - 57.7 ps
      - 51.1 ps
      - 59.3 ps
+   * - 2-fin split, 4/5-fin gate (built)
+     - 60.9 ps
+     - 55.5 ps
+     - 61.8 ps
 
-The delay from ck_in to lin_t is 52.7 ps (fall) and 50.4 ps (rise) at tt, against 56.3 and 53.8 ps for the first cut.
+The 4/6-fin gate was built first, and with it the spacing deck at tt found no operating point for the seed flint, while 4/5 fins converged for every seed (see "Operating point of the line with 20-fin cells"). With the built gate the delay from ck_in to lin_t is 52.0 ps (fall) and 52.9 ps (rise) at tt, against 56.3 and 53.8 ps for the first cut.

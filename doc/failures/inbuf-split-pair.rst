@@ -11,4 +11,4 @@ split_t is reached from gate_n through a pass gate, so gate_n's 2-fin pull-up dr
 Fix
 ---
 
-The pair stays at 1 fin, as in the first cut, and the split stage takes 2 fins, which keeps the pull-up ahead of the pair and the split stage's fan-out into the 10-fin drivers at 5. In run ln_line_tt the probe then read lin_t edges of 10.5 ps (rise) and 9.0 ps (fall), 20 to 80% at code 0, against 13.4 ps and 28.2 ps on taps 1 to 4.
+The pair stays at 1 fin, as in the first cut, and the split stage takes 2 fins, which keeps the pull-up ahead of the pair and the split stage's fan-out into the 10-fin drivers at 5. The line bench's probe at tt (development run, schematic) then read lin_t edges of 10.5 ps (rise) and 9.0 ps (fall), 20 to 80% at code 0, against 13.4 ps and 28.2 ps on taps 1 to 4.
