@@ -6,7 +6,7 @@ The tapered phase buffer first had three inverting stages, so it took its input 
 Cause
 -----
 
-The detector and the spacing's referral to lock read the true rails, while the phases came from the complement rails, so every spacing took up the skew between the two rails of its taps. That skew is set by the cells' keepers and decays from cell to cell, and tap0 starts from the skew of lin_t and lin_c in the input buffer. The errors fell along the line by a factor of about 0.6 a segment, as a skew decaying from tap0 does. The skew also moves with the fine units, because a unit on one rail of cell A skews the inputs of every cell B but not of the lead cell, which the input buffer drives.
+The detector and the spacing's referral to lock read the true rails, while the phases came from the complement rails, so every spacing took up the skew between the two rails of its taps. That skew is set by the cells' keepers and decays from cell to cell, and tap0 starts from the skew of lin_t and lin_c in the input buffer. The errors fell along the line by a factor of about 0.6 a segment, which fits a skew that starts at tap0 and decays from cell to cell. The skew also moves with the fine units, because a unit on one rail of cell A skews the inputs of every cell B but not of the lead cell, which the input buffer drives.
 
 Fix
 ---

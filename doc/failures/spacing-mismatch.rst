@@ -75,3 +75,46 @@ Three sizings were run on the spacing bench at tt, each on a clone of commit 4fb
      - 0.078 ps
 
 The worst pair stays ph180 to ph270 in every attempt. Both changes together take the sigma down by about the square root of two that the doubled fins predict, and the figure at tt misses 5 ps by 0.24 ps. The ss figure runs about 1.25 times the tt one on the built line (10.29 against 8.21 ps), so meeting the specification at ss needs a tt figure near 4 ps, a sigma near 1.2 ps. That takes about three to four times the fins of the built cell and buffer input, with the line's power rising in proportion. The range rows and the analog power were not run on any attempt.
+
+Fix
+---
+
+The delay cell now has five times the first cut's fins, junctions and plates, with its code drivers scaled alike, and the phase buffer tapers from a 16-fin input through four stages of fan-out 1.4 to 3.7 (see "Phase buffers on the complement rail" for why four). The net loads stay at 0.15 fF, so bits 1 to 4 and the fine plate were trimmed again (see the comments in the delay cell). The spacing bench on these circuits (schematic, the same 30 seeds) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, run
+     - Lock code
+     - Worst pair
+     - Mean
+     - Sigma
+     - Mean plus 3 sigma
+     - Fine move without mismatch
+     - CPU
+   * - tt, ln_spacing4_tt
+     - 8/6
+     - ph0 to ph90
+     - -0.36 ps
+     - 0.87 ps
+     - 2.96 ps
+     - 0.078 ps
+     - 561 s
+   * - ss, ln_spacing4_ss
+     - 3/13
+     - ph0 to ph90
+     - -0.68 ps
+     - 0.95 ps
+     - 3.52 ps
+     - 0.118 ps
+     - 691 s
+   * - ff, ln_spacing4_ff
+     - 16/1
+     - ph180 to ph270
+     - -0.15 ps
+     - 0.93 ps
+     - 2.94 ps
+     - 0.056 ps
+     - 570 s
+
+The sigmas of the four pairs are 0.77 to 0.95 ps at tt, 0.85 to 1.07 ps at ss and 0.78 to 0.93 ps at ff. The spacing at ss moves with the fine code by more than the project's 0.1 ps (see "Phase spacing moves with the fine code at ss").
