@@ -1,8 +1,18 @@
 Phase spacing moves with the fine code at ss
 ============================================
 
-Design review R5 asks that four consecutive fine codes around the lock code move no adjacent phase spacing by 0.1 ps or more. Without mismatch the spacing bench reads 0.066 ps at tt (lock code 6/1), but 0.142 ps at ss (lock code 0/14, fine 14 to 17).
+Design review R5 asks that four consecutive fine codes around the lock code move no adjacent phase spacing by 0.1 ps or more. Without mismatch the spacing bench reads 0.078 ps at tt and 0.056 ps at ff, but 0.118 ps at ss over fine 11 to 14 at the lock code 3/13 (runs ln_spacing4_tt, ln_spacing4_ff and ln_spacing4_ss, schematic). The first cut read 0.142 ps at ss.
 
-The move is not noise of the time step. Codes 12 to 16 at ss, simulated again with a 1 ps step, read within 0.012 ps of the 2 ps run and moved by 0.134 ps. The move repeats every four units, so it follows where a unit sits. In the 1 ps run ph0 to ph90 moves by -0.11, +0.07, +0.06 and -0.05 ps as a unit lands on cell A's true rail, cell A's complement rail, cell B's true rail and cell B's complement rail, while the other spacings move by up to 0.07 ps. Every unit loads the same place in all four segments, so the segments' shares of a unit differ by about a third of the 0.32 ps that each segment should take at ss. Segment 0 differs from the others at its input, which the lead cell drives, and at tap0, which carries the detector's mux input and route, so the boundary of the line at tap0 is the first place to look. The cause was not traced further and no circuit was changed.
+The move repeats every four units. In ln_spacing4_ss ph0 to ph90 shortens by 0.09 ps as unit 12 lands on the true rail of every cell A, and lengthens again by 0.09 ps with unit 13 on the complement rail, while the other spacings move by less than 0.07 ps. Segment 0 is also the shortest segment at ss (ph0 to ph90 is 0.60 ps short without mismatch).
 
-The row spacing_fine_move fails at ss with this figure.
+Cause
+-----
+
+Every cell of the line is driven by a cell on the same codes, except the lead cell, which the input buffer drives. A unit on the rails of every cell A slows the edges that reach each cell B, and so the edge that cell B hands on to the next segment's cell A. Tap0 does not follow, because the lead cell's input edge comes from the input buffer and does not change with the code. Segment 0 therefore takes a smaller share of every A unit than segments 1 to 3.
+
+A development run shows it. The spacing bench's nominal holds were run over fine 9 to 17 at 3/13 at ss, without mismatch, once on the built line and once with one more cell ahead of the lead cell, loaded like a segment's cell A on the same codes (development runs fm_A_ss and fm_B_ss, schematic, about 100 s of CPU each). The built line moved by 0.142 to 0.193 ps over every four codes, and the line with the added cell by 0.055 to 0.111 ps, 0.055 ps over fine 11 to 14 (fine 9 had not settled). The raw segment delays of the built line grew from 61.7 ps in segment 0 to 62.8 ps in segment 3 at fine 13, so tap0's sharper edge also makes segment 0 short.
+
+Fix
+---
+
+The added cell ahead of the lead cell is a design fix, but it was not built. It turns segment 0 from 0.6 ps short into 1.0 ps long at ss, it adds one cell of power and about 20 ps of input delay at ss, which moves the detector's sampling edge against smp_en, and the arbiter bench's paths and the line bench's lead-share guesses would have to carry it. Without it the row spacing_fine_move fails at ss with 0.118 ps.
