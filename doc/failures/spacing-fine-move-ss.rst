@@ -15,4 +15,4 @@ A development run shows it. The spacing bench's nominal holds were run over fine
 Fix
 ---
 
-The added cell ahead of the lead cell is a design fix, but it was not built. It turns segment 0 from 0.6 ps short into 1.0 ps long at ss, it adds one cell of power and about 20 ps of input delay at ss, which moves the detector's sampling edge against smp_en, and the arbiter bench's paths and the line bench's lead-share guesses would have to carry it. Without it the row spacing_fine_move fails at ss with 0.118 ps.
+The added cell ahead of the lead cell is a design fix, but it was not built. It turns segment 0 from 0.6 ps short into 1.0 ps long at ss, it adds one cell of power and about 30 ps of input delay at ss, which moves the detector's sampling edge against smp_en, and the arbiter bench's paths and the line bench's lead-share guesses would have to carry it. Without it the row spacing_fine_move fails at ss with 0.118 ps.
