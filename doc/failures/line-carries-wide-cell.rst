@@ -21,9 +21,9 @@ With the delay cell at five times the first cut, the line bench's carry spread m
    * - ss
      - 3.55 units
      - 16 to 17
-     - 19.19 units
-     - 18.85 units
-     - 24.05 units
+     - 18.38 units
+     - 19.01 units
+     - 23.13 units
    * - ff
      - 2.88 units
      - 15 to 16
@@ -34,7 +34,7 @@ With the delay cell at five times the first cut, the line bench's carry spread m
 Cause
 -----
 
-Three effects add up. Bit 3 now carries 0.77 fF of plate a switch fin against 0.59 to 0.62 fF for bits 0 to 2, because its plate was raised by 14% in the trim for the 0.15 fF nets, so its step grows faster than theirs as the edges slow: carry 7 to 8 is about 2 units short and carry 23 to 24 about 2 units long. The bit-0 carries also rise along the codes, from about 20 to about 22.4 units at ff, because the fine plates are small against their switches and see their whole plate at every edge rate. Finally, the sweep reads the first edge after a large release long. Run again with repeated points at ss (development run rep_ss, schematic), 16/0 read 619.4 ps on its first edge and 598.2 and 599.6 ps on the next two, and 16/32 read 658.5 and then 654.6 ps. Carry 16 to 17 at ss and the small fine range at coarse 16 (36 ps against about 47 ps for its neighbours) come from that reading.
+Three effects add up. Bit 3 now carries 0.77 fF of plate a switch fin against 0.59 to 0.62 fF for bits 0 to 2, because its plate was raised by 14% in the trim for the 0.15 fF nets, so its step grows faster than theirs as the edges slow: carry 7 to 8 is about 2 units short and carry 23 to 24 about 2 units long. The bit-0 carries also rise along the codes, from about 20 to about 22.4 units at ff, because the fine plates are small against their switches and see their whole plate at every edge rate. Finally, the sweep reads the first edge after a large release long. Run again with repeated points at ss (development run rep_ss, schematic), 16/0 read 619.4 ps on its first edge and 598.2 and 599.6 ps on the next two, and 16/32 read 658.5 and then 654.6 ps. Carry 16 to 17 at ss and the small fine range at coarse 16 (36.7 ps against 48.1 and 53.5 ps at coarse 15 and 17) come from that reading.
 
 Attempt
 -------

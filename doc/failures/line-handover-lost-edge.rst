@@ -1,7 +1,7 @@
 Edge lost at the 15 to 16 handover
 ==================================
 
-The line bench's running-clock run hands over from 15/31 to 16/11 and back at four clock phases. With the delay cell at five times the first cut, one of these switches loses an edge at tt and at ss (runs ln_line2_tt and ln_line2_ss, schematic): a low pulse in flight shrinks from about 170 ps at tap0 to 112 ps at tap3 at tt and dies before tap4, so the run's edge following stopped the bench. The first cut hit the phases by 60.2 ps at tt and 86.0 ps at ss at the same handovers without losing an edge. At ff the new line hits by 29.15 ps (run ln_line2_ff).
+The line bench's running-clock run hands over from 15/31 to 16/11 and back at four clock phases. With the delay cell at five times the first cut, one of these switches loses an edge at tt and at ss (runs ln_line2_tt and ln_line2_ss, schematic). In a first run at tt (development run, schematic) the low pulse in flight shrank from about 170 ps at tap0 to 112 ps at tap3 and died before tap4, and the bench stopped there. The first cut hit the phases by 60.2 ps at tt and 86.0 ps at ss at the same handovers without losing an edge. At ff the new line hits by 29.15 ps (run ln_line2_ff).
 
 Cause
 -----
