@@ -55,39 +55,39 @@ Cc4_c out_c pc4_c {48.34e-15*cap_scale} $ 16 x bit 0's step, trimmed on the 15 t
 Nsc4_c pc4_c c4 vss vss nmos_rvt nfin=25 l=20n asej=3e-14 adej=3e-14 psej=2.2e-06 pdej=2.2e-06 delvtrand={dv18} $ 25 fins, limits the bank's junction at code 0
 
 * Fine loads, true rail
-Cf0_t out_t pft0 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf0_t out_t pft0 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf0_t pft0 ft0 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv19} $ 5 fins, the first cut's fin times five
-Cf1_t out_t pft1 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf1_t out_t pft1 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf1_t pft1 ft1 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv20} $ 5 fins, the first cut's fin times five
-Cf2_t out_t pft2 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf2_t out_t pft2 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf2_t pft2 ft2 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv21} $ 5 fins, the first cut's fin times five
-Cf3_t out_t pft3 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf3_t out_t pft3 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf3_t pft3 ft3 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv22} $ 5 fins, the first cut's fin times five
-Cf4_t out_t pft4 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf4_t out_t pft4 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf4_t pft4 ft4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv23} $ 5 fins, the first cut's fin times five
-Cf5_t out_t pft5 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf5_t out_t pft5 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf5_t pft5 ft5 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv24} $ 5 fins, the first cut's fin times five
-Cf6_t out_t pft6 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf6_t out_t pft6 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf6_t pft6 ft6 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv25} $ 5 fins, the first cut's fin times five
-Cf7_t out_t pft7 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf7_t out_t pft7 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf7_t pft7 ft7 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv26} $ 5 fins, the first cut's fin times five
 
 * Fine loads, complement rail
-Cf0_c out_c pfc0 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf0_c out_c pfc0 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf0_c pfc0 fc0 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv27} $ 5 fins, the first cut's fin times five
-Cf1_c out_c pfc1 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf1_c out_c pfc1 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf1_c pfc1 fc1 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv28} $ 5 fins, the first cut's fin times five
-Cf2_c out_c pfc2 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf2_c out_c pfc2 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf2_c pfc2 fc2 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv29} $ 5 fins, the first cut's fin times five
-Cf3_c out_c pfc3 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf3_c out_c pfc3 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf3_c pfc3 fc3 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv30} $ 5 fins, the first cut's fin times five
-Cf4_c out_c pfc4 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf4_c out_c pfc4 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf4_c pfc4 fc4 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv31} $ 5 fins, the first cut's fin times five
-Cf5_c out_c pfc5 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf5_c out_c pfc5 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf5_c pfc5 fc5 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv32} $ 5 fins, the first cut's fin times five
-Cf6_c out_c pfc6 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf6_c out_c pfc6 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf6_c pfc6 fc6 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv33} $ 5 fins, the first cut's fin times five
-Cf7_c out_c pfc7 {0.7619e-15*cap_scale} $ sets the fine range, about 1.45 coarse steps
+Cf7_c out_c pfc7 {0.7619e-15*cap_scale} $ sets the fine unit, about a 21st of the coarse step
 Nsf7_c pfc7 fc7 vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-07 pdej=4.4e-07 delvtrand={dv34} $ 5 fins, the first cut's fin times five
 
 * Wire loads
