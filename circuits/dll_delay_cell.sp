@@ -26,9 +26,9 @@ Nkn_c out_c out_t vss vss nmos_rvt nfin=5 l=20n asej=6e-15 adej=6e-15 psej=4.4e-
 
 * A plate is reached through its switch, so a slow edge sees more of it than a fast one. Each bit's step (in less
 * out, with the switch junction and the 0.15 fF net) is trimmed to its binary weight. The net stays 0.15 fF while
-* the plates and junctions grew fivefold, so bits 1 to 4 and the fine plate were trimmed again on the measured
-* carries: bits 1 to 4 take 6.5 to 18% more than five times the first cut, and the fine plate 17% less. Bit 4 sets
-* the 15 to 16 carry alone and takes 25 fins, because every fin adds junction to code 0.
+* the plates and junctions grew fivefold, so bits 1 to 4 and the fine plate were trimmed again to keep the first
+* cut's steps on a chain of cells: bits 1 to 4 take 6.5 to 18% more than five times the first cut, and the fine
+* plate 17% less. Bit 4 sets the 15 to 16 carry alone and takes 25 fins, because every fin adds junction to code 0.
 
 * Coarse bank, true rail
 Cc0_t out_t pc0_t {3.108e-15*cap_scale} $ sets the coarse step, about 21 fine units
