@@ -39,6 +39,11 @@ MARGIN_TIME = 5e-12
 LEAD_TIME = 5e-12
 FINE_RANGE_GUESS = 1.5
 
+# The decks ramp their supplies from zero, and the line takes up to about 300 ps at ss to settle at the
+# clock's high level, so the first code of a single-pulse run starts after that
+SCHEDULE_START = 400e-12
+RAMP_LOADS_END = 150e-12
+
 # Probe guesses of the shortest and longest line delay and the input delay, generous for each corner
 PROBE_GUESS = {"tt": (175e-12, 800e-12, 70e-12), "ss": (255e-12, 1250e-12, 90e-12), "ff": (120e-12, 490e-12, 50e-12)}
 PROBE_UNKNOWN = (400e-12, 2000e-12, 100e-12)
@@ -78,7 +83,7 @@ def linear_estimate(low, high):
     return estimate
 
 
-def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12, start=100e-12, grid=1e-12):
+def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12, start=None, grid=1e-12):
     """Place code changes and clock edges so that every measured edge crosses the line at one code.
 
     A point that switches loads off changes its code while the whole line is high. The falling edge
@@ -91,7 +96,7 @@ def build_schedule(points, estimate, input_delay, lead_share, input_spread=8e-12
     def on_grid(value):
         return round(value / grid) * grid
 
-    now, previous = start, None
+    now, previous = on_grid(SCHEDULE_START if start is None else start), None
     for point in points:
         point.estimate = estimate(point.coarse, point.fine)
         cell = point.estimate / CELLS
@@ -128,13 +133,23 @@ def clock_source(points, vdd="{vdd}", tail=()):
 
 
 def code_sources(points, vdd="{vdd}", tail=()):
-    """One source a code line, switching with CODE_EDGE edges at each point's code time."""
+    """One source a code line, switching with CODE_EDGE edges at each point's code time.
+
+    Every load is in while the supplies ramp, so that each plate starts at vss under its rail as at a DC
+    operating point, and the first code follows at RAMP_LOADS_END or at its own code time if later.
+    """
+    changes = [(p.code_time, p.coarse, p.fine) for p in points] + list(tail)
+    if not changes:
+        raise ValueError("no code to drive")
+    first_time, first_coarse, first_fine = changes[0]
+    changes = [(0.0, COARSE_CODES - 1, FINE_UNITS),
+               (max(first_time, RAMP_LOADS_END), first_coarse, first_fine)] + changes[1:]
     lines = []
     names = [(f"Vc{bit}", f"c{bit}", lambda c, f, bit=bit: (c >> bit) & 1) for bit in range(5)]
     names += [(f"Vf{unit}", f"f{unit}", lambda c, f, unit=unit: unit < f) for unit in range(FINE_UNITS)]
     for name, node, level in names:
         pairs, state = [], None
-        for when, coarse, fine in [(p.code_time, p.coarse, p.fine) for p in points] + list(tail):
+        for when, coarse, fine in changes:
             value = level(coarse, fine)
             if state is None:
                 pairs.append((0.0, vdd if value else 0))
@@ -583,25 +598,40 @@ def clock_run(folder, level, vdd, carries, lock, estimate, input_delay, lead_sha
     outputs = [waves.crossings(vectors["time"], vectors[name], level, rising=True) for name in PHASES]
     hits = []
     for hold, first, second in handovers:
+        hits += judge_handover(edges, outputs, hold, first, second)
+    result["handover"] = hits
+    return result
+
+
+def judge_handover(edges, outputs, hold, first, second):
+    """(hit, where) pairs of one carry's switches, for ph0 to ph270 and tap4.
+
+    An edge that is lost in the line or in a phase buffer outranks any phase hit, so it counts as one hit
+    of a whole period and the carry's switches are not judged further.
+    """
+    rises = np.array(hold.rises)
+    judged, last = [], []
+    try:
         settled = hold_edges(edges, hold)[0][-1]
-        rises = np.array(hold.rises)
-        judged, last = [], []
         for rise in rises:
             what = f"handover at {first[0]}/{first[1]}, edge at {rise * 1e12:.0f} ps"
             times = follow_edge(edges, rise, hold.period, what)
             judged.append(output_times(outputs, times[1:5], hold.period, what) + [times[-1]])
             last.append(times[-1])
-        judged, last = np.array(judged), np.array(last)
-        for number, switch in enumerate(hold.switches):
-            stable = max(settled, switch - 2 * hold.period)
-            until = hold.switches[number + 1] if number + 1 < len(hold.switches) else hold.end
-            direction = "up" if number % 2 == 0 else "down"
-            phase = (number // 2) * 360 // HANDOVER_PHASES
-            for column, name in enumerate(JUDGED_NAMES):
-                hit = phase_hit(rises, judged[:, [column]], last, switch, stable, until)
-                hits.append((hit, f"{first[0]} to {second[0]} {direction}, clock phase {phase} degrees, {name}"))
-    result["handover"] = hits
-    return result
+    except ValueError as error:
+        spice.log(f"{error}: counted as a hit of one period")
+        return [(hold.period, f"{first[0]} to {second[0]}, an edge lost ({error})")]
+    judged, last = np.array(judged), np.array(last)
+    hits = []
+    for number, switch in enumerate(hold.switches):
+        stable = max(settled, switch - 2 * hold.period)
+        until = hold.switches[number + 1] if number + 1 < len(hold.switches) else hold.end
+        direction = "up" if number % 2 == 0 else "down"
+        phase = (number // 2) * 360 // HANDOVER_PHASES
+        for column, name in enumerate(JUDGED_NAMES):
+            hit = phase_hit(rises, judged[:, [column]], last, switch, stable, until)
+            hits.append((hit, f"{first[0]} to {second[0]} {direction}, clock phase {phase} degrees, {name}"))
+    return hits
 
 
 def releases(previous, code):

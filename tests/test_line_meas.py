@@ -169,6 +169,29 @@ def test_schedule_keeps_codes_still_during_each_edge():
             assert point.fall + 52 * PS >= point.code_time + line.CODE_EDGE - 1 * PS
 
 
+def test_schedule_starts_after_the_supply_ramp():
+    estimate = line.linear_estimate(200 * PS, 1000 * PS)
+    first = line.build_schedule([line.Point(0, 0), line.Point(1, 0)], estimate, 60 * PS, 0.15)[0]
+    assert first.code_time == pytest.approx(line.SCHEDULE_START)
+    assert first.fall > 300 * PS
+    moved = line.build_schedule([line.Point(0, 0)], estimate, 60 * PS, 0.15, start=100 * PS)[0]
+    assert moved.code_time == pytest.approx(100 * PS)
+
+
+def test_code_sources_hold_every_load_in_during_the_ramp():
+    text = line.code_sources([], tail=[(0.0, 5, 3), (900 * PS, 6, 3)])
+    rows = {row.split()[0]: row for row in text.replace("\n+", "").splitlines()}
+    # Bit 0 stays in until the second code, bits 1 and 4 and fine 3 and up leave at the end of the ramp
+    assert rows["Vc0"] == "Vc0 c0 0 pwl(0p {vdd} 900p {vdd} 910p 0)"
+    assert rows["Vc1"] == "Vc1 c1 0 pwl(0p {vdd} 150p {vdd} 160p 0 900p 0 910p {vdd})"
+    assert rows["Vc2"] == "Vc2 c2 0 {vdd}"
+    assert "pwl(0p {vdd} 150p {vdd} 160p 0)" in rows["Vc4"]
+    assert "pwl(0p {vdd} 150p {vdd} 160p 0)" in rows["Vf3"]
+    assert rows["Vf2"] == "Vf2 f2 0 {vdd}"
+    with pytest.raises(ValueError):
+        line.code_sources([])
+
+
 def test_schedule_keeps_every_time_on_its_grid():
     estimate = line.linear_estimate(223 * PS, 1141 * PS)
 
@@ -316,6 +339,34 @@ def edge_lists(source_rises, delays):
             time += hop
             lists[node].append(time)
     return [np.array(found) for found in lists]
+
+
+def handover_case(lose_tap4_at=None):
+    """A carry held at 300 ps a cycle with two switches, ph0 to ph270 20 ps after their taps."""
+    hold = line.Hold(15, 31, period=300 * PS, edges=8)
+    hold.rises = [1000 * PS + k * 300 * PS for k in range(8)]
+    hold.code_time, hold.end = 0.0, 4000 * PS
+    hold.switches = [1900 * PS, 2800 * PS]
+    edges = edge_lists(hold.rises, [80 * PS, 30 * PS, 100 * PS, 100 * PS, 100 * PS, 100 * PS])
+    if lose_tap4_at is not None:
+        edges[5] = np.delete(edges[5], lose_tap4_at)
+    outputs = [found + 20 * PS for found in edges[1:5]]
+    return edges, outputs, hold
+
+
+def test_judge_handover_reads_no_hit_on_a_steady_line():
+    edges, outputs, hold = handover_case()
+    hits = line.judge_handover(edges, outputs, hold, (15, 31), (16, 11))
+    assert len(hits) == 2 * len(line.JUDGED_NAMES)
+    assert max(hit for hit, _ in hits) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_judge_handover_counts_a_lost_edge_as_one_period():
+    edges, outputs, hold = handover_case(lose_tap4_at=4)
+    hits = line.judge_handover(edges, outputs, hold, (15, 31), (16, 11))
+    assert len(hits) == 1
+    assert hits[0][0] == pytest.approx(300 * PS)
+    assert "lost" in hits[0][1]
 
 
 def test_follow_edge_known_times_with_edges_in_flight():
