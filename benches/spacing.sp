@@ -9,9 +9,6 @@ DLL phase spacing bench
 
 * Mismatch of one seed, every block with its values in the top level
 .include MISMATCH_FILE
-
-* Floating plates of the nominal line at the lock code, where the deck starts from them
-.include INITIAL_FILE
 .options method=trap klu
 
 * Supplies
@@ -173,7 +170,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata WAVE_FILE v(lin_t) v(tap0_t) v(xline.tap1_t) v(xline.tap2_t) v(xline.tap3_t) v(tap4_t) v(ph0) v(ph90) v(ph180) v(ph270)
-SNAPSHOT_COMMAND
 .endc
 
 .end

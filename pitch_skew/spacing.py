@@ -1,6 +1,5 @@
 """Phase spacing measurements"""
 
-import re
 from collections import namedtuple
 from pathlib import Path
 
@@ -164,28 +163,3 @@ def read_table(path):
     if len(rows) < 2 or not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: fewer than two seeds or a value that is not finite")
     return names, table
-
-
-# Floating plates of a delay cell: the coarse bits and fine units of both rails
-PLATE = re.compile(r"^\.ic v\(((?:\w+\.)+(?:pc[0-4]_[tc]|pf[tc][0-7]))\) = (\S+)$")
-PLATES_PER_CELL = 26
-
-
-def plate_lines(text, source):
-    """The .ic lines of every floating plate in a node dump, checked to fill whole delay cells."""
-    lines, cells = [], {}
-    for line in text.splitlines():
-        found = PLATE.match(line.strip())
-        if found:
-            node, value = found.groups()
-            if not np.isfinite(float(value)):
-                raise ValueError(f"{source}: {node} is not finite")
-            lines.append(f".ic v({node}) = {value}")
-            cell = node.rsplit(".", 1)[0]
-            cells[cell] = cells.get(cell, 0) + 1
-    if not lines:
-        raise ValueError(f"{source} holds no floating plate")
-    short = sorted(cell for cell, count in cells.items() if count != PLATES_PER_CELL)
-    if short:
-        raise ValueError(f"{source}: the cells {', '.join(short)} do not hold {PLATES_PER_CELL} plates each")
-    return lines, len(cells)
