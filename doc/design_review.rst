@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, a reading of the first closed loop on transistors added the L rows, and a reading of the loop with its fitted model and corners added the M rows. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
+The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, a reading of the first closed loop on transistors added the L rows, a reading of the loop with its fitted model and corners added the M rows, and a reading of the phase spacing, the wire loads and the controller's mode changes added the N rows. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,53 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - medium
      - tests/cases/fit_*.txt are the recorded fits of a named sign-off run, written by `python3 -m pitch_skew.model cases` with the run in their header. The model bench runs the range-failure and relock cases on its own fit at every corner.
      - The controller testbench on the recorded fits, and the model bench at every corner.
+   * - N1
+     - A rate change between bursts relocked at two periods with the lock flag high. Locked at 2.5 GHz, put to sleep and woken at 4.0 GHz, the held 400 ps read tap leading, because the detector wraps at half a period, and the loop slewed up to about 500 ps and locked there. At ff it sat at coarse 31 and full fine, unlocked, with no flag.
+     - high
+     - Until its first lock a wake counts the fine units that tracking commands, a coarse step counting as STEP units. Past 64 units (the largest 40 C drift of the recorded fits is 37.5 units, and a wrong relock moves the line at least 77 units), after 48 updates without a lock, or with fine saturated at coarse 31, the controller runs the search and calibration again. The controller's guide says that a rate change needs a start.
+     - Controller testbench: lock at 2.5 GHz and wake at 3.2, 3.8 and 4.0 GHz, and the reverse, on every corner's recorded fit (18 cases). Every wake ends locked at one period. Four cases stay listed misses, because the wake's slew crosses a carry of the fit more than 2 units off STEP before the search starts again.
+   * - N2
+     - The sticky loss-of-lock flag missed almost every loss that the loop recovered from. A slew dropped the lock flag without setting it, and every new lock cleared it, so a STATUS read after a 6 or 15 ps phase step showed a clean lock.
+     - high
+     - Once armed, every fall of the lock flag in tracking sets loss of lock. Only a STATUS read with reg_re high, a STATUS write or a start clears it. This replaces the clearing at the next lock of row M10.
+     - Controller testbench: phase steps of plus and minus 3 to 40 ps after lock on every recorded fit (30 cases). The first STATUS read after the relock shows loss of lock, and the second shows it clear. At ss the 3 ps steps stay inside the lock window and keep the lock.
+   * - N3
+     - The wake gear at four times the gain made a GAIN shift of 2 or less unstable, and it ended only at a lock. At shift 0 a wake after the tt drift cycled fine over 10 units and never locked.
+     - high
+     - The wake's shift is the GAIN shift less 2, never below 2 and never above the GAIN shift. The gear ends at the first lock or after 16 updates.
+     - Controller testbench: wakes after each recorded fit's measured drift at GAIN shifts 1 to 4 (16 cases), each relocked within 120 ns.
+   * - N4
+     - The first-lock flag threw away a finished search and calibration. With bursts of 520 ns and gaps of 100 ns at 2.5 GHz, sleep came before the lock hold ended, and every wake started from coarse 0, so the link never locked.
+     - high
+     - The codes are worth keeping once calibration is done (or the search, for a start without calibration, or a track-only start in tracking). A sleep during calibration keeps the search result, and the wake calibrates again at it.
+     - Controller testbench: bursts of 520 ns with gaps of 100 ns at 2.5 GHz on every recorded fit, locked in the second burst.
+   * - N5
+     - The search's probe at coarse 0 refused a line just under one period. At 4.0 GHz, delay(0,0) of 248.5 to 249.8 ps reported a range failure while the lock lay a few fine units up.
+     - low
+     - A falling count at the probe ends the search at coarse 0 and fine 0, and calibration and the tracking range check decide. An unchanged count still reports a range failure.
+     - Controller testbench: delay(0,0) of 248.5, 249.0, 249.5 and 249.8 ps on every recorded fit (12 cases) lock at one period, and the 251 and 252 ps cases still report a range failure.
+   * - N6
+     - A coarse handover hit a lane phase by up to 36 ps and tap4 by up to 100 ps, because the binary bank breaks before it makes for one gate edge and plates engaged on a high rail kick it.
+     - high
+     - Each segment's codes should change only in its rail's settled-low window. Not built. With the delay cell at five times the first cut, the 15 to 16 handover loses an edge in flight at tt and ss, which the line bench counts as a hit of one period.
+     - Line bench handover_jump_ps at every corner, still open in the pending list with its three recorded attempts.
+   * - N7
+     - The phase spacing missed at every corner (8.21, 10.29 and 6.87 ps at tt, ss and ff against 5 ps). The phase buffer's 4-fin input drove 44 fins and took 1.0 to 1.9 ps of the sigma, and the delay cells as much again.
+     - high
+     - The delay cell, its banks, switches, keepers and code drivers are scaled by 5, with the cell's own RC kept. The phase buffer tapers from a 16-fin input in four stages of fan-out at most 4 from the true rail of its tap. Three stages from the complement rail were tried first, and they carried tap0's skew from the input buffer into every spacing (see the failure note on complement-rail buffers).
+     - Spacing bench phase_spacing at every corner, with range_low, range_high, coarse_overlap and analog_power on the same circuits. In the spacing bench runs ln_spacing4_tt, _ss and _ff (schematic) the worst pair reads 2.96, 3.52 and 2.94 ps, with range_low 103.5, 149.1 and 72.5 ps and range_high 724.2, 1149 and 449.3 ps in the line bench runs ln_line2_tt, _ss and _ff. The carry spread of the wider cell misses its project limit (failure note on the coarse carries of the wide cell).
+   * - N8
+     - The divide-by-8 stopped at 4.0 GHz at ss, -40 C and 0.665 V with the anchor instance, because its TSPC keepers of 1 fin at 80 nm fought a 1-fin stage. The kit has one gate length, 20 nm.
+     - high
+     - The divider is four static C2MOS master-slave flops with 2-fin stacks, local clock inverters and a clock buffer of fan-out at most 4. Every device is drawn at 20 nm, and the sampling clock's delay chain is built from stacks of two 20 nm devices.
+     - Divider bench divider_count at every corner at -40 and 125 C, over the 8 named seeds at 4.4 GHz from the input buffer (the old divider gives 10 wrong periods at ss and -40 C), and the arbiter bench at the slow-cold crossing.
+   * - N9
+     - The arbiters' offset ladder steps a latch load by 35 aF, so a drawn bank would reorder it, and at ss its thresholds leave a band of about 2.5 ps around the zero point with no detector gain.
+     - medium
+     - A calibrated trim of one mux path or 32 arbiters, after the specification stands. Not built. The band is measured.
+     - Arbiter bench dead_band_ps at every corner. It reads 1.01, 2.01 and 1.02 ps at tt, ss and ff, and 2.00 ps at the slow-cold crossing (runs dv_arb_tt, dv_arb_ss, dv_arb_ff and dv_arb_ss_cold, schematic).
+   * - N10
+     - The sign-off run took 84 minutes and 439 CPU-minutes on 8 cores, against an aim of 30 and a landing limit of 120, with the flow, budget and supply benches still to come.
+     - high
+     - The loop bench runs one closed-loop deck a corner, the mux fault is aimed at the arbiter bench, ``make check`` leaves the controller's benches to the sign-off, and the locked rows start the longest runs first.
+     - The clean-clone sign-off run of each landing, its wall time and each bench's CPU in the notes. One loop deck costs 4 to 7 CPU-minutes a corner more than the two decks it replaced, because the run must reach the model's steady dither, and the plate snapshot of the spacing seeds did not survive the ramped supplies of the wider line, so it was taken out again (failure note on the run cost). The run stays over 60 minutes, which is open in the pending list.

@@ -174,6 +174,8 @@ A short nominal deck at the lock code runs the old warm edges, holds the clock h
 
 The rows moved by up to 0.007 ps, not the 0.002 ps that the review expected, and single seeds by up to 0.041 ps. The old start was not settled either. Held for 30 edges, seeds anchor and harbor settle within 0.0011 ps of the same values from either start. The old start with 5 warm edges lay up to 0.017 ps from them, and the snapshot start with 2 warm edges up to 0.006 ps (runs cs_warm_tt and cs_warm_tt_long, the bench's seed runs on the netlists of cs_spacing_before_tt). The snapshot is of the nominal line, so each seed still settles from it toward its own levels. The bench saves 137 s at tt (25%). At ss, where the seeds ran 9 warm edges, the seed decks shrink from 3.38 to 1.63 ns.
 
+With the delay cell at five times the first cut the snapshot start was taken out again. The line and spacing decks of the wider line ramp their supplies from zero and hold every load in for the first 150 ps, because the 20-fin cells found no DC operating point at ff and for two seeds at tt, and that start discharges every plate that the snapshot set. The seeds of the merged bench then missed the settling check on their second warm edge (0.083 ps at tt and 0.408 ps at ss for seed anchor, against 0.05 ps). The seeds warm from the operating point over 5 edges, 9 at ss, as before.
+
 Faults on short benches
 ~~~~~~~~~~~~~~~~~~~~~~~
 
