@@ -29,6 +29,10 @@ FINE_SPAN = 2
 
 # Least jitter window, in updates, and the model response searched for the steady dither
 LEAST_WINDOW = 6
+
+# The transistors' line runs on the supply network and the model's on an ideal supply, so at ff the transistors
+# reached their lock code two updates after the model turned steady. The window opens this many updates later.
+SETTLE_MARGIN = 8
 MODEL_UPDATES = 160
 
 # ZERO out of reset, in counts
@@ -118,7 +122,7 @@ def step_plan(fit, coarse, zero, folder):
 
     The step starts at the code nearest half way from the zero point to saturation, as the comparison with the
     model always has. The run holds the compared updates and then a window of whole dither periods, which
-    starts where the model turns steady or after the compared updates, whichever is later.
+    starts SETTLE_MARGIN updates after the model turns steady or after the compared updates, whichever is later.
     """
     fine, lead, count = loop.phase_step_fine(fit, coarse, zero, PERIOD * 1e12, lock_code.FINE_UNITS)
     preset = {"coarse": coarse, "fine": fine, "gain": GAIN, "slew": SLEW, "window": LOCK_WINDOW,
@@ -131,7 +135,7 @@ def step_plan(fit, coarse, zero, folder):
     if not all(record["locked"] for record in response[settle:]):
         raise spice.SimulationError(f"the model's steady dither after the step from fine {fine} does not hold lock")
     window = loop.dither_window(period, LEAST_WINDOW)
-    opens = max(loop.COMPARE_UPDATES, settle)
+    opens = max(loop.COMPARE_UPDATES, settle) + SETTLE_MARGIN
     spice.log(f"step from fine {fine}, {lead - model.zero_lead(fit.thresholds_ps, zero):+.2f} ps from the zero"
               f" point at a count of {count}: model steady from update {settle}, dither of {period} updates")
     spice.figure("model_settle_updates", settle)

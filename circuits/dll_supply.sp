@@ -10,11 +10,11 @@ lpkg_vss src_vss pkg_vss 0.2n $ the return pin, laid out as the supply pin
 rpkg_vss pkg_vss grid_vss 0.05 $ as the supply pin
 
 * On-die grid from the bumps to the block
-rgrid_vdd grid_vdd vdd {0.5*res_scale} $ sized for the first cut's 1.5 mA; about 1.8 mV of IR drop at the 3.5 mA of the wide line cells
-rgrid_vss grid_vss vss {0.5*res_scale} $ ground grid drawn as the supply grid
+rgrid_vdd grid_vdd vdd {0.2*res_scale} $ under 1 mV of IR drop at the DLL's 3.5 mA mean current with the wide line cells
+rgrid_vss grid_vss vss {0.2*res_scale} $ ground grid drawn as the supply grid
 
 * On-die decoupling across the block's rails
-cdecap vdd decap {20e-12*cap_scale} $ about 17 times the 1.2 pF that the wide line switches in a 4.0 GHz cycle
-rdecap decap vss {1*res_scale} $ channel resistance of the decap fingers, which damps the package resonance near 2.5 GHz
+cdecap vdd decap {50e-12*cap_scale} $ about 40 times the 1.2 pF that the DLL switches in a 4.0 GHz cycle
+rdecap decap vss {0.4*res_scale} $ channel resistance of the decap fingers, which damps the package resonance
 
 .ends dll_supply

@@ -19,10 +19,10 @@ Blocks
      - input buffer, glitch-free line gate (line_en captured on the falling edge of ck_ref), split into lin_t and lin_c
    * - dll_delay_cell
      - 34
-     - pseudo-differential inverter pair with cross-coupled keepers, 5-bit binary coarse bank and eight fine loads on each rail
+     - pseudo-differential inverter pair of 20-fin rail inverters with cross-coupled keepers, 5-bit binary coarse bank and eight fine loads on each rail, five times the first cut
    * - dll_phase_buf
-     - 4
-     - two-stage buffer from a tap's true rail to one phase output
+     - 8
+     - four-stage buffer from a tap's true rail to one phase output, tapered from a 16-fin input at a fan-out of at most 4
    * - dll_pd_mux
      - 20
      - 2:1 mux whose select sits ahead of one shared input stage (matched pass gates, a spare stage for the input not selected), with a slow fan-out driver for 16 arbiters, which widens their spread in time
@@ -33,18 +33,18 @@ Blocks
      - 12
      - flop that samples one arbiter once in eight cycles
    * - dll_smp_clk
-     - 26
-     - sampling clock from mux A's fan-out, gated by smp_en and delayed
+     - 34
+     - sampling clock from mux A's fan-out, gated by smp_en and delayed by four stages of two stacked 20 nm devices
    * - dll_div8
-     - 68
-     - self-starting synchronous divide-by-8 giving ck_div and smp_en
+     - 114
+     - self-starting divide-by-8 of four static C2MOS master-slave flops with local clock inverters, giving ck_div and smp_en
    * - dll_code_drv
      - 148
-     - two sized inverters with wire loads on each of the 37 code lines, between the controller and the switch gates
+     - two sized inverters with wire loads on each of the 37 code lines, between the controller and the switch gates, five times the first cut
 
-The line holds a lead cell, eight cells in four segments and a dummy cell on tap4 (420 devices with its phase buffers and dummy muxes). The detector holds 428 devices, and the closed loop 1102 with the code drivers.
+The line holds a lead cell, eight cells in four segments and a dummy cell on tap4 (440 devices with its phase buffers and dummy muxes), and the closed loop holds 1176 with the detector, divider and code drivers. Every device is drawn at the kit's gate length of 20 nm.
 
-Every one of the 1102 transistors carries a threshold offset (delvtrand), Gaussian with a sigma of 20 mV / sqrt(nfin). The benches carry the instance of the named seed anchor (4217), which ``python3 -m pitch_skew.mismatch anchor --out FILE`` writes as one parameter a device, named after the instance path (for example line_seg2_b_dv7). The other named seeds are birch, cobalt, dune, ember, flint, garnet and harbor. In the sign-off run of commit 464237e only the detector's 416 devices carried mismatch.
+Every one of the 1176 transistors carries a threshold offset (delvtrand), Gaussian with a sigma of 20 mV / sqrt(nfin). The benches carry the instance of the named seed anchor (4217), which ``python3 -m pitch_skew.mismatch anchor --out FILE`` writes as one parameter a device, named after the instance path (for example line_seg2_b_dv7). The other named seeds are birch, cobalt, dune, ember, flint, garnet and harbor. In the sign-off run of commit 464237e only the detector's 416 devices carried mismatch.
 
 Ports
 -----
@@ -312,7 +312,7 @@ Every figure comes from the sign-off run of commit 19fb9bd: the line, arbiter, s
      -
      -
 
-The transistor loop runs twice at each corner, both times with the DLL on its supply network. The first run starts one phase step from lock and lasts 8 tracking updates, for the comparison with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The first run also gives the line offset, the median difference between the transistors' tap4 error and the model's at the codes it holds, and the model's detector is moved by that offset to place the second run. The second run starts at a fine code of the moved model's steady dither, chosen so that the moved model's own response from it turns steady soonest. The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period, and the window starts there and holds whole dither periods, at least 6 updates. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The transistor loop runs once at each corner, with the DLL on its supply network. The run starts one phase step from lock, and its first 8 tracking updates are compared with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The run goes on until the model's response to the same step has stopped moving, which is 18 to 34 updates after the step at the corners of this landing, waits 8 updates more, because the transistors' line on the supply network settles a little behind the model's, and then holds a window of whole dither periods, at least 6 updates. The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
 The supply network sits between the ideal source and the block's one supply pin, so the line, code drivers, detector and divider share it. Analog power is taken from the ideal source's current.
 
@@ -329,16 +329,16 @@ The supply network sits between the ideal source and the block's one supply pin,
      - 50 mohm
      - the same path
    * - Grid resistance, each rail
-     - 0.5 ohm, times res_scale
-     - under 1 mV of IR drop at the DLL's mean current
+     - 0.2 ohm, times res_scale
+     - under 1 mV of IR drop at the DLL's 3.5 mA mean current with the wide line cells
    * - On-die decoupling
-     - 20 pF, times cap_scale
-     - about 40 times the charge that the DLL switches in a 4.0 GHz cycle
+     - 50 pF, times cap_scale
+     - about 40 times the 1.2 pF that the DLL switches in a 4.0 GHz cycle
    * - Decoupling series resistance
-     - 1 ohm, times res_scale
+     - 0.4 ohm, times res_scale
      - the channel of the decap fingers, which damps the package resonance
 
-The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.25 to 0.45 ps at mean plus 3 sigma over the 8 named seeds, and the static error is 0.01 to 0.21 ps. In the sign-off run of commit 464237e, with separate input stages for the two mux inputs, the static error was 1.40 to 2.12 ps, most of it that offset. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The fixed seed's calibration count is 6 at every rate and corner (see the failure note on the zero-count ladder). The loop runs on the calibrated ZERO alone, so no figure before calibration is printed, since the calibrated ZERO differs from the reset ZERO at every corner.
+The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.27 to 0.45 ps at mean plus 3 sigma over the 8 named seeds. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The fixed seed's calibration count is 6 at every rate and corner (see the failure note on the zero-count ladder). The static error before calibration is printed from the same run: the loop holds the lead at which the count meets the calibrated ZERO, and the bench moves the window's error by the lead between that ZERO and the reset ZERO of 8 on the run's own measured thresholds.
 
 The model's response to the phase step is compared with the transistors' through the integrator state, fine plus the accumulator's fraction, at each of the first 8 updates from the common preset, which the co-simulation logs. The figure is the summed difference of the two state sequences in percent of the shorter of their travels from the preset, so a loop gain twice or half the model's moves it by more than 40%.
 
@@ -351,7 +351,7 @@ Every seed then runs at that code, untrimmed. Each device carries a threshold of
 
 Without mismatch the bench also reads the spacings at four consecutive fine codes around the lock code. The largest move of one spacing against the mean spacing is the project's row spacing_fine_move, at most 0.1 ps (design review R5).
 
-The table gives the figures of the spacing bench in the sign-off run of commit 19fb9bd on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs of the bench of commit 4fb4f4a (build/s15_spacing_tt, _ss, _ff and _tt_w2) read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
+The table gives the figures of the spacing bench in the sign-off run of commit {RUN} on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs ln_spacing4_tt, _ss, _ff and ln_spacing4w_tt read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
 
 .. list-table::
    :header-rows: 1
@@ -364,46 +364,43 @@ The table gives the figures of the spacing bench in the sign-off run of commit 1
      - tt, wire loads doubled
    * - Lock code at 4.0 GHz without mismatch (coarse/fine)
      -
-     - 6/1
-     - 0/14
-     - 15/1
-     - 5/19
+     - 8/6
+     - 3/13
+     - 16/1
+     - 8/6
    * - Largest spacing move over four fine codes, no mismatch (spacing_fine_move)
      - at most 0.1 ps (project)
-     - 0.066 ps
-     - 0.142 ps
-     - 0.040 ps
-     - 0.077 ps
-   * - Worst spacing error at the lock code without mismatch, and its pair
+     - 0.078 ps
+     - 0.118 ps
+     - 0.056 ps
+     - 0.095 ps
+   * - Worst spacing error at the lock code without mismatch
      -
-     - +0.70 ps, 0
-     - +1.06 ps, 0
-     - +0.61 ps, 0
-     - +1.18 ps, 3
+     - 0.29 ps
+     - 0.60 ps
+     - 0.03 ps
+     - 0.42 ps
    * - Worst pair, |mean| plus 3 sigma over 30 seeds (phase_spacing)
      - at most 5 ps
-     - 8.21 ps
-     - 10.29 ps
-     - 6.87 ps
-     - 8.59 ps
+     - 2.96 ps
+     - 3.52 ps
+     - 2.94 ps
+     - 3.09 ps
    * - Worst pair, its mean error and sigma
      -
-     - 2, -0.84 ps, 2.46 ps
-     - 2, -1.02 ps, 3.09 ps
-     - 2, -0.74 ps, 2.04 ps
-     - 2, -1.22 ps, 2.46 ps
+     - 0, -0.36 ps, 0.87 ps
+     - 0, -0.68 ps, 0.95 ps
+     - 2, -0.15 ps, 0.93 ps
+     - 0, -0.49 ps, 0.87 ps
    * - ngspice CPU of the run
      -
-     - 14.5 min
-     - 16.9 min
-     - 17.1 min
-     - 15.3 min
+     - {SPCPU}
 
-With the arbiter bank's wire loads doubled, the heavier detector routes on tap0 and tap4 move the lock code to 5/19 and shift the systematic error from ph0 to ph90 onto ph270 to ph0, while the random part stays as it is. The phase spacing row misses at every corner, and spacing_fine_move misses at ss. Both stand in the failure notes on the spacing mismatch and on the fine move at ss. Every seed's run starts from the operating point, so more than half of its simulated time goes to settling (see the failure note on seed settling).
+The first cut (sign-off run of commit 19fb9bd) read 8.21, 10.29 and 6.87 ps, with a sigma of 2.0 to 3.1 ps on its worst pair. The wide delay cells and the tapered phase buffers bring every pair's sigma to 0.77 to 1.07 ps (see the failure note on the phase spacing under mismatch). spacing_fine_move still misses at ss, because the lead cell is driven by the input buffer and not by a cell on the same codes (see the failure note on the spacing's fine move at ss). Every seed's run starts from the operating point and settles over 5 unmeasured edges, 9 at ss (see the failure note on seed settling).
 
 .. image:: spacing_tt.png
 
-The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the run build/s15_spacing_tt on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
+The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the spacing bench at tt in the sign-off run of commit {RUN} on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
 
 Plots
 -----
