@@ -405,19 +405,19 @@ The spacing error of each of the 30 seeds at tt (blue), with each pair's mean an
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 19fb9bd on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 28e6960 on the schematic netlists.
 
 .. image:: tuning_curves.png
 
-The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse codes, at tt, ss and ff (line bench). The grey lines are one period at 4.0 and 2.5 GHz. The right panel gives the overlap of each pair of adjacent coarse codes at tt, in coarse steps, with the arbiter bank's wire loads as estimated and doubled, against the specification's 0.25 steps. The doubled loads lengthen the line by about 1.2 ps at every code and leave the overlap almost unchanged (see Arbiter bank wire loads).
+The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse codes, at tt, ss and ff (line bench). The grey lines are one period at 4.0 and 2.5 GHz. The right panel gives the overlap of each pair of adjacent coarse codes at tt, in coarse steps, with the arbiter bank's wire loads as estimated and doubled, against the specification's 0.25 steps. The doubled loads leave the least overlap at 0.37 steps (see Arbiter bank wire loads).
 
 .. image:: lock_transient_tt.png
 
-The phase-step run of the closed loop at tt (loop bench): tap4's error and the fine code over 8 tracking updates from a preset three fine units longer than the lock code (fine 19 against 16). From the fourth update the transistors' counts read 3 where the model reads 4, so their integrator falls a little faster, and the comparison reads 8.1% against the limit of 20%.
+The closed loop at tt (loop bench): tap4's error and the fine code from the preset at fine 1 of coarse 8, through the 8 compared updates and on to the window. The first count reads 16 where the model reads 11, because it was sampled while the line and the supply network settled, and from the second update the counts follow the model's within 2, so the comparison reads 8.1% against the limit of 20%.
 
 .. image:: step_response_ss.png
 
-The same phase-step run at ss, from fine 14 against the lock code's 11. The counts follow the same pattern as at tt, and the comparison reads 8.1%.
+The phase-step run at ss, from fine 15 against the lock code's 12. From the same preset the transistors' tap4 error lies about 1.5 ps above the model's, and their first counts read 16 and 4 where the model reads 3, because they were sampled on the ring of the supply network after its ramp, so the comparison reads 173% (see the failure note on the model agreement with the wide line cells).
 
 Simulation cost
 ---------------

@@ -15,4 +15,4 @@ A grid of 0.2 ohm a rail (from 0.5 ohm) and 50 pF of decap (from 20 pF, with 0.4
 
 The same stiffer network was run with the one-deck loop bench at ss and ff (development runs pre_loop_ss and pre_loop_ff, schematic). Both locked, with static errors of 0.92 and 0.52 ps and deterministic jitter of 0.12 ps, but the first counts of the run read 16 at ss and 0 at ff where the model reads 3 and 2, and the agreement read 173% and 117%. From the third update on, the transistors' counts follow the model's within one count. The larger decap rings longer after the supply's 100 ps ramp (about 0.9 ns against 0.4 ns), and the controller, released at 1 ns, registers its first samples on that ring. The run at tt timed out under the machine's load.
 
-With the first network the one-deck bench read 65% at ff in a sign-off run that was stopped, and its transistors, whose line ran longer than the model's, had not settled when the window opened at the model's steady update, so the lock flag was low in the window's first update and the run read no lock. The sign-off therefore keeps the stiffer network, which brings the line within 0.6 ps of the model's, and opens the window 8 updates after the model turns steady. A later release of the controller on the stiffer network, so that its first samples fall after the ring, is the next attempt.
+With the first network the one-deck bench read 65% at ff in a sign-off run that was stopped, and its transistors, whose line ran longer than the model's, had not settled when the window opened at the model's steady update, so the lock flag was low in the window's first update and the run read no lock. The sign-off therefore keeps the stiffer network, which brings the line within 0.6 ps of the model's, and opens the window 8 updates after the model turns steady. In the sign-off run of commit 28e6960 the loop locks at every corner on it, with static errors of 0.58, 0.95 and 0.25 ps, and the agreement reads 8.1% at tt, 173% at ss and 117% at ff. At tt the first count is 16 where the model reads 11, and from the second update the counts follow the model's within 2. A later release of the controller on the stiffer network, so that its first samples fall after the ring, is the next attempt.
