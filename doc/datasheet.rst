@@ -351,7 +351,7 @@ Every seed then runs at that code, untrimmed. Each device carries a threshold of
 
 Without mismatch the bench also reads the spacings at four consecutive fine codes around the lock code. The largest move of one spacing against the mean spacing is the project's row spacing_fine_move, at most 0.1 ps (design review R5).
 
-The table gives the figures of the spacing bench in the sign-off run of commit {RUN} on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs ln_spacing4_tt, _ss, _ff and ln_spacing4w_tt read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
+The table gives the figures of the spacing bench in the sign-off run of commit 28e6960 on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs ln_spacing4_tt, _ss, _ff and ln_spacing4w_tt read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
 
 .. list-table::
    :header-rows: 1
@@ -394,13 +394,16 @@ The table gives the figures of the spacing bench in the sign-off run of commit {
      - 0, -0.49 ps, 0.87 ps
    * - ngspice CPU of the run
      -
-     - {SPCPU}
+     - 11.3 min
+     - 14.3 min
+     - 12.4 min
+     - 11.1 min
 
 The first cut (sign-off run of commit 19fb9bd) read 8.21, 10.29 and 6.87 ps, with a sigma of 2.0 to 3.1 ps on its worst pair. The wide delay cells and the tapered phase buffers bring every pair's sigma to 0.77 to 1.07 ps (see the failure note on the phase spacing under mismatch). spacing_fine_move still misses at ss, because the lead cell is driven by the input buffer and not by a cell on the same codes (see the failure note on the spacing's fine move at ss). Every seed's run starts from the operating point and settles over 5 unmeasured edges, 9 at ss (see the failure note on seed settling).
 
 .. image:: spacing_tt.png
 
-The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the spacing bench at tt in the sign-off run of commit {RUN} on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
+The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the spacing bench at tt in the sign-off run of commit 28e6960 on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
 
 Plots
 -----
