@@ -347,7 +347,7 @@ Phase spacing
 
 The four phases come from the taps of four equal segments, so their spacing error is set by the line's and the phase buffers' mismatch. The spacing bench (benches/spacing.py) simulates the input buffer, the code drivers, the line with its five phase buffers and three dummy muxes, both detector muxes with their input routes and fan-out loads, a 100 ohm source and 36 fF on every phase. It runs at 4.0 GHz at the corner's lock code, which it finds on the line without mismatch: the coarse code is the one that the search keeps, and the fine code is the one nearest one period under the running clock.
 
-Every seed then runs at that code, untrimmed. Each device carries a threshold offset drawn by pitch_skew.mismatch from the seed, Gaussian with a sigma of 20 mV / sqrt(nfin). The seeds are the eight named seeds followed by 22 fixed integers, all listed in the bench. The loop would hold each seed's tap4 one period after tap0, and every fine unit is split equally over the four segments, so the bench refers each seed to lock. The line's excess e = (tap4 - tap0) - T comes off each of the first three spacings (ph0 to ph90, ph90 to ph180, ph180 to ph270) in quarters, and the fourth (ph270 to ph0 of the next cycle) is T less their sum. Spacings are read on mid-rail rising crossings after the seed has settled, which the bench checks. The figure is the worst pair's |mean| plus 3 sigma of its error against T/4 over the 30 seeds.
+Every seed then runs at that code, untrimmed. Each device carries a threshold offset drawn by pitch_skew.mismatch from the seed, Gaussian with a sigma of 20 mV / sqrt(nfin). The seeds are the eight named seeds followed by 22 fixed integers, all listed in the bench. The loop would hold each seed's tap4 one period after tap0, and every fine unit is split equally over the four segments, so the bench refers each seed to lock. The line's excess e = (tap4 - tap0) - T comes off each of the first three spacings (ph0 to ph90, ph90 to ph180, ph180 to ph270) in quarters, and the fourth (ph270 to ph0 of the next cycle) is T less their sum. Spacings are read on mid-rail rising crossings after the seed has settled, which the bench checks. The figure is the worst pair's absolute mean plus 3 sigma of its error against T/4 over the 30 seeds.
 
 Without mismatch the bench also reads the spacings at four consecutive fine codes around the lock code. The largest move of one spacing against the mean spacing is the project's row spacing_fine_move, at most 0.1 ps (design review R5).
 
@@ -380,7 +380,7 @@ The table gives the figures of the spacing bench in the sign-off run of commit 2
      - 0.60 ps
      - 0.03 ps
      - 0.42 ps
-   * - Worst pair, |mean| plus 3 sigma over 30 seeds (phase_spacing)
+   * - Worst pair, absolute mean plus 3 sigma over 30 seeds (phase_spacing)
      - at most 5 ps
      - 2.96 ps
      - 3.52 ps
