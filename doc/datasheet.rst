@@ -90,7 +90,7 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit 19fb9bd: the line, arbiter, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
+Every figure comes from the sign-off run of commit 28e6960: the line, arbiter, divider, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
 
 .. list-table::
    :header-rows: 1
@@ -104,21 +104,21 @@ Every figure comes from the sign-off run of commit 19fb9bd: the line, arbiter, s
    * - Line delay at coarse 0, fine 0, running 4.0 GHz clock (range_low)
      - schematic
      - at most 250 ps
-     - 159.0 ps
-     - 236.5 ps
-     - 107.4 ps
+     - 103.5 ps
+     - 149.1 ps
+     - 72.5 ps
    * - Line delay at coarse 31, fine 32 (range_high)
      - schematic
      - at least 400 ps
-     - 691.6 ps
-     - 1094.5 ps
-     - 431.1 ps
+     - 724.2 ps
+     - 1149.0 ps
+     - 449.3 ps
    * - Least overlap of adjacent coarse codes
      - schematic
      - at least 0.25 step
-     - 0.47
-     - 0.49
-     - 0.42
+     - 0.37
+     - 0.38
+     - 0.35
    * - Every coarse and fine step lengthens the line
      - schematic
      - 1
@@ -128,39 +128,39 @@ Every figure comes from the sign-off run of commit 19fb9bd: the line, arbiter, s
    * - Worst carry against the mean coarse step (carry_spread)
      - schematic
      - at most 2 units (project)
-     - 1.35
-     - 1.32
-     - 1.22
+     - 2.22
+     - 3.55
+     - 2.88
    * - Fine unit, mean over the range
      - schematic
      - at most 1 ps (plan)
-     - 0.79 ps
-     - 1.30 ps
-     - 0.47 ps
+     - 0.90 ps
+     - 1.50 ps
+     - 0.54 ps
    * - Coarse step in mean fine units
      - schematic
      -
-     - 20.9
+     - 21.1
      - 20.5
-     - 21.3
+     - 21.6
    * - Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, ph0 to ph270 and tap4
      - schematic
      - at most 2.5 ps (project)
-     - 60.2 ps
-     - 86.0 ps
-     - 29.5 ps
+     - edge lost (326 ps)
+     - edge lost (512 ps)
+     - 29.1 ps
    * - Sampling margin, 2.5 and 4.0 GHz
      - schematic
      - at least 10 ps
-     - 34.9 ps
-     - 43.3 ps
-     - 26.8 ps
+     - 39.5 ps
+     - 24.3 ps
+     - 23.5 ps
    * - smp_en separation from the gate latch clock
      - schematic
      - at least 10 ps (project)
-     - 24.6 ps
-     - 36.6 ps
-     - 17.9 ps
+     - 48.8 ps
+     - 65.2 ps
+     - 38.4 ps
    * - Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz
      - schematic
      - 3 to 13
@@ -170,63 +170,75 @@ Every figure comes from the sign-off run of commit 19fb9bd: the line, arbiter, s
    * - Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset)
      - schematic
      - at most 0.5 ps (project)
-     - 0.36 ps
+     - 0.37 ps
      - 0.45 ps
-     - 0.25 ps
+     - 0.27 ps
    * - Detector gain at the zero point
      - schematic
      -
      - 1.75 counts/ps
      - 1.0 counts/ps
      - 2.5 counts/ps
+   * - Widest gap between thresholds within 3 ps of the zero point (dead band)
+     - schematic
+     - reported
+     - 1.01 ps
+     - 2.00 ps
+     - 1.01 ps
+   * - Divider output periods that are not 8 input periods, 4.4 GHz, 8 named seeds, at -40 and 125 C (divider_count)
+     - schematic
+     - 0 (project)
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Each adjacent phase spacing, worst pair, mean plus 3 sigma over 30 seeds, 4.0 GHz (phase_spacing)
      - schematic
      - at most 5 ps
-     - 8.21 ps
-     - 10.29 ps
-     - 6.87 ps
+     - 2.96 ps
+     - 3.52 ps
+     - 2.94 ps
    * - Move of one phase spacing over four fine codes at the lock code, no mismatch (spacing_fine_move)
      - schematic
      - at most 0.1 ps (project)
-     - 0.066 ps
-     - 0.142 ps
-     - 0.040 ps
+     - 0.078 ps
+     - 0.118 ps
+     - 0.056 ps
    * - Count change of one fine unit at the lock code
      - model fit
      - at most 5 (project)
-     - 1.05
-     - 1.07
-     - 1.36
+     - 1.16
+     - 1.30
+     - 1.34
    * - Cold lock with calibration, 2.5 GHz
      - model
      - at most 1000 ns
-     - 555.2 ns
-     - 440.0 ns
-     - 734.4 ns
+     - 568.0 ns
+     - 465.6 ns
+     - 721.6 ns
    * - Cold lock with calibration, 4.0 GHz
      - model
      - at most 1000 ns
-     - 213 ns
-     - 165 ns
      - 291 ns
+     - 251 ns
+     - 303 ns
    * - Relock from standby after the 40 C drift measured at the 2.5 GHz lock code, each allowed sign
      - model
      - at most 120 ns, 90 ns (project)
-     - 62.4 ns
+     - 59.2 ns
      - 36.8 ns
-     - 75.2 ns
-   * - Drift of the 2.5 GHz lock code 40 C away (tt both ways, ss cooling, ff warming)
+     - 59.2 ns
+   * - Drift of the 2.5 GHz lock code 40 C away (largest)
      - schematic
      -
-     - -14.8 and +11.4 ps
-     - -5.1 ps
-     - +17.7 ps
+     - -13.2 ps
+     - -4.8 ps
+     - +17.4 ps
    * - Loop bandwidth at shift 4, 500 MHz updates
      - model
      - at most 30 MHz
-     - 5.8 MHz
-     - 5.9 MHz
-     - 7.9 MHz
+     - 6.5 MHz
+     - 7.5 MHz
+     - 7.7 MHz
    * - Cold starts failing to lock at one period, 2.5 to 4.0 GHz in 0.1 GHz steps
      - model
      - 0 (project)
@@ -254,49 +266,55 @@ Every figure comes from the sign-off run of commit 19fb9bd: the line, arbiter, s
    * - Static phase error of tap4 after calibration
      - schematic
      - at most 3 ps
-     - 0.06 ps
+     - 0.58 ps
+     - 0.95 ps
+     - 0.25 ps
+   * - Static phase error of tap4 before calibration, at the reset ZERO of 8 on the run's thresholds
+     - schematic
+     - reported
+     - 0.57 ps
+     - 0.55 ps
      - 0.62 ps
-     - 0.05 ps
    * - Deterministic jitter, worst phase
      - schematic
      - at most 5 ps
-     - 0.64 ps
      - 0.13 ps
-     - 0.59 ps
+     - 0.12 ps
+     - 0.55 ps
    * - Analog power, 4.0 GHz, controller excluded
      - schematic
      - at most 3 mW (tt)
-     - 0.85 mW
-     - 0.70 mW
-     - 1.06 mW
+     - 2.45 mW
+     - 1.80 mW
+     - 3.46 mW
    * - Model against transistors, integrator state over 8 updates after a phase step
      - model and schematic
      - at most 20%
      - 8.1%
-     - 8.1%
-     - 16.4%
+     - 173.1%
+     - 117.2%
    * - Static phase error, arbiter-bank wire loads doubled
      - schematic
      - reported
-     - 1.00 ps
+     - 0.20 ps
      -
      -
    * - Phase spacing, arbiter-bank wire loads doubled
      - schematic
      - reported
-     - 8.59 ps
+     - 3.09 ps
      -
      -
    * - Least coarse overlap, arbiter-bank wire loads doubled
      - schematic
      - reported
-     - 0.47
+     - 0.37
      -
      -
    * - Controller testbench: failures / listed misses / cases
      - model
      - 0 / - / at least 6
-     - 0 / 11 / 84
+     - 0 / 15 / 163
      -
      -
    * - Controller outputs unknown after reset
@@ -308,7 +326,7 @@ Every figure comes from the sign-off run of commit 19fb9bd: the line, arbiter, s
    * - Routed controller: setup / hold slack, violations
      - flow
      - at least 0 / 0, 0
-     - 9.7 ps / 16.9 ps, 0
+     - 80.4 ps / 18.8 ps, 0
      -
      -
 
@@ -425,9 +443,9 @@ The phase-step run at ss, from fine 15 against the lock code's 12. From the same
 Simulation cost
 ---------------
 
-The closed loop holds 1102 devices. At each corner the loop bench runs a phase-step deck of 8 tracking updates and a deck from the model's steady dither, 45 to 50 ns together. In the sign-off run of commit 19fb9bd the loop bench took 24.0 to 28.5 minutes of ngspice CPU a corner (one thread), of which 5.8 to 7.5 minutes measure the local fit, and the model bench 14.2 to 20.2 minutes, for the line's whole table, the lock code, the drifts, and the thresholds and calibration counts of three rates from one arbiter deck. The spacing bench took 14.5 to 17.1 minutes a run. CPU figures move by up to a fifth between runs with the machine's load. The whole run took 83.9 minutes on 8 cores and 439 CPU-minutes, far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The closed loop holds 1176 devices. At each corner the loop bench runs one deck: the phase step, its 8 compared updates, the updates until the model's response to the step has stopped moving and 8 more, and a window of at least 6 updates, 67 to 104 ns. The whole sign-off run of commit 28e6960 took 70.8 minutes on 8 cores and 436 CPU-minutes, over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
-The table gives the ngspice CPU of every run of each bench in the run of commit 19fb9bd.
+The table gives the ngspice CPU of every run of each bench in the run of commit 28e6960, one thread a run.
 
 .. list-table::
    :header-rows: 1
@@ -436,35 +454,39 @@ The table gives the ngspice CPU of every run of each bench in the run of commit 
      - tt
      - ss
      - ff
-   * - line
-     - 12.7 min
-     - 18.5 min
-     - 10.0 min
-   * - line, arbiter-bank wire loads doubled, no handover deck
-     - 8.2 min
+   * - line (sweep, running-clock handovers)
+     - 12.0 min
+     - 16.2 min
+     - 9.4 min
+   * - line, arbiter-bank wire loads doubled (no handover deck)
+     - 5.4 min
      -
      -
    * - arbiter (lock codes, mux-pair deck, main deck)
-     - 9.2 min
-     - 9.2 min
-     - 10.5 min
+     - 7.6 min
+     - 8.2 min
+     - 9.0 min
+   * - divider (8 seeds at 4.4 GHz)
+     - 6.2 min for both temperatures
+     - 7.6 min for both temperatures
+     - 8.5 min for both temperatures
    * - spacing (lock code, fine move, 30 seeds)
-     - 14.5 min
-     - 16.9 min
-     - 17.1 min
+     - 11.3 min
+     - 14.3 min
+     - 12.4 min
    * - spacing, arbiter-bank wire loads doubled
-     - 15.3 min
+     - 11.1 min
      -
      -
-   * - model, measurements
-     - 16.8 min
-     - 20.2 min
-     - 14.2 min
-   * - loop, local fit and both transistor decks
-     - 25.6 min
-     - 24.0 min
-     - 28.5 min
+   * - model (table, lock code, drifts, thresholds and counts by rate, then Icarus)
+     - 11.9 min
+     - 12.6 min
+     - 10.9 min
+   * - loop (local fit, one closed-loop deck)
+     - 39.0 min
+     - 34.0 min
+     - 32.3 min
    * - loop, arbiter-bank wire loads doubled
-     - 27.4 min
+     - 44.4 min
      -
      -

@@ -236,3 +236,8 @@ The spec check starts one run a bench and condition in the order in which the ro
      - 76 min
 
 Neither reaches 60 minutes. The bench phase is set by the CPU itself, because 344 to 374 CPU-minutes on 8 slots take at least 43 to 47 minutes. The faults add 31 minutes, because the ladder fault must stay on a row of the model, and its three model-bench runs (14 to 20 CPU-minutes each) take two rounds on their two cores. Without that fault's second round the run would take about 60 minutes with the two decks.
+
+Sign-off run of commit 28e6960
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sign-off run with the wide line cells, the one loop deck and the window 8 updates after the model's settling took 70.8 minutes on 8 cores and 436 CPU-minutes. The bench phase took 45 minutes. The loop bench took 39.0, 34.0 and 32.3 CPU-minutes at tt, ss and ff and 44.4 at tt with doubled wire loads, because the wide line costs about 20 s of CPU a simulated nanosecond and the runs last 67 to 110 ns. The faults ran after every bench, and the ladder fault's three model-bench runs of 11 to 13 CPU-minutes took two rounds on their two cores.
