@@ -265,7 +265,7 @@ def read_run(run, vdd, records, response, settle, window, thresholds, zero):
         # Move the window's error by the lead between the two zero points on the measured thresholds
         uncalibrated = loop.uncalibrated_error(static * 1e12, thresholds, zero, RESET_ZERO)
         spice.log(f"on the measured thresholds the reset ZERO of {RESET_ZERO:g} lies"
-                  f" {model.zero_lead(thresholds, RESET_ZERO) - model.zero_lead(thresholds, zero):+.3f} ps of"
+                  f" {static * 1e12 - uncalibrated:+.3f} ps of"
                   f" lead from the calibrated ZERO, so the loop would hold a tap error of {uncalibrated:+.3f} ps")
         spice.figure("static_error_uncal_ps", abs(uncalibrated))
     else:

@@ -407,6 +407,7 @@ def dead_band(thresholds_ps, cal_count, span_ps=DEAD_BAND_SPAN_PS):
     chosen = np.unique(np.concatenate([near, [below[-1], above[0]]]))
     return float(np.max(np.diff(chosen)))
 
+
 def counts_per_unit(fit):
     """Count change of one fine unit at the zero point.
 
