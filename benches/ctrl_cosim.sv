@@ -154,9 +154,10 @@ module ctrl_cosim (
     reg_we = 1'b0;
   endtask
 
-  // Run the track-only start
-  // The register writes run on a 2 ps private clock so that tracking starts
-  // on the first edges of ck_div, and the clock is handed over while both are low.
+  // Set up the track-only start
+  // The register writes run on a 2 ps private clock, so the line runs on the
+  // preset codes from the start of the run, through the supply's ramp, and
+  // settles before the bench hands the controller its clock.
   task automatic preset();
     logic [7:0] zero_code;
     preset_done = 1'b0;
@@ -174,11 +175,18 @@ module ctrl_cosim (
     preset_write(ADDR_CTRL, 8'h05);
 
     // Run the line fill on the private clock as well, all but its last update
-    // The bench releases rst_n once the supply has settled, with the clock and divider running, and
-    // the line fills within a period of the preset. The divider edge after the next one runs the last
-    // fill update and registers the first sample taken on the preset codes.
     for (int fill = 0; fill < 2 * FILL_UPDATES &&
          !(dut.state_q == ST_FILL && dut.timer_q == 6'(FILL_UPDATES - 1)); fill++) tick();
+    $display("ctrl_cosim: line on the preset codes at %0t ps", $time);
+  endtask
+
+  // Hand ck_div to the controller
+  // The bench raises rst_n once the supply and the line have settled, with
+  // the clock and divider running. The divider edge after the next one runs
+  // the last fill update and registers the first sample taken on the preset codes.
+  task automatic hand_over();
+    logic [7:0] zero_code;
+    zero_code = 8'($rtoi(preset_zero * 16.0 + 0.5));
     @(posedge ck_div);
     wait (!ck_div);
     preset_done = 1'b1;
@@ -224,7 +232,8 @@ module ctrl_cosim (
     end
   end
 
-  // Reset the controller at once, then start it whenever rst_n is high
+  // Reset the controller and set up the preset at once, then hand it the
+  // clock whenever rst_n is high; a fall of rst_n sets up the preset again
   initial begin
     repeat (2) tick();
     read_preset();
@@ -232,10 +241,11 @@ module ctrl_cosim (
       $display("ctrl_cosim: error: controller held in reset after %0d preset errors", preset_errors);
     end else begin
       forever begin
+        preset();
         wait (rst_n === 1'b1);
         fork
           begin
-            preset();
+            hand_over();
             wait (rst_n !== 1'b1);
           end
           wait (rst_n !== 1'b1);

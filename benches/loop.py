@@ -22,17 +22,21 @@ PERIOD = 250e-12
 UPDATE = 8 * PERIOD
 CLOCK_START = 200e-12
 
-# The deck releases the controller at 1 ns, and the first tracking update follows the next divider edge by two
-# updates, so it comes at most this late. The run is sized from it.
-LATEST_FIRST_UPDATE = 7.1e-9
+# The deck hands the controller its clock at 3.5 ns, and the first tracking update comes at most two updates
+# later, at 7.5 ns (7.3 ns at tt in development run relD_loop_tt). The run is sized from this time, one update
+# later, so that it ends at least half an update after the last update that it reads.
+LATEST_FIRST_UPDATE = 8.6e-9
 FINE_SPAN = 2
 
 # Least jitter window, in updates, and the model response searched for the steady dither
 LEAST_WINDOW = 6
 
-# The transistors' line runs on the supply network and the model's on an ideal supply, so at ff the transistors
-# reached their lock code two updates after the model turned steady. The window opens this many updates later.
-SETTLE_MARGIN = 8
+# The transistors' line runs on the supply network and the model's on an ideal supply. On the first network the
+# transistors reached their lock code at ff two updates after the model turned steady, so the window opens this
+# many updates later. On the stiffer network they settled 5 to 13 updates before the model at tt, ss and with
+# doubled wire loads, and within a dither of the model's update at ff (sign-off run of commit 28e6960 and
+# development runs relD_loop_ss and relD_loop_ff), so the 8 updates held there measured nothing.
+SETTLE_MARGIN = 2
 MODEL_UPDATES = 160
 
 # ZERO out of reset, in counts

@@ -166,7 +166,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - The model's agreement compared areas of a 1 to 3 unit step above each response's final value, so a model with half the loop gain scored 12.5% at ff.
      - high
      - model_error_pct compares the integrator state, fine plus the accumulator's fraction, over the first 8 updates after a phase step of about half the detector's linear range, with the transistors' states read from the co-simulation's own log. The figure is the summed difference in percent of the shorter of the two travels from the preset.
-     - A short test in Icarus scores the model at shift 4 and 6 against shift 5 on every corner's recorded fit (63 to 133%, against more than 40%), and model_agreement at every corner, met since the sign-off run of commit c3a7c19.
+     - A short test in Icarus scores the model at shift 4 and 6 against shift 5 on every corner's recorded fit (63 to 133%, against more than 40%), and model_agreement at every corner. It was met from the sign-off run of commit c3a7c19 until the delay cell grew to five times the first cut; with the wide line it misses at ff by one count boundary (20.97%), which is open in the pending list (failure note on the model agreement with the wide line cells).
    * - M8
      - The model's range and step checks fired but gated nothing, and the detector model checked nothing.
      - high

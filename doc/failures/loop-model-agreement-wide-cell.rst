@@ -16,3 +16,33 @@ A grid of 0.2 ohm a rail (from 0.5 ohm) and 50 pF of decap (from 20 pF, with 0.4
 The same stiffer network was run with the one-deck loop bench at ss and ff (development runs pre_loop_ss and pre_loop_ff, schematic). Both locked, with static errors of 0.92 and 0.52 ps and deterministic jitter of 0.12 ps, but the first counts of the run read 16 at ss and 0 at ff where the model reads 3 and 2, and the agreement read 173% and 117%. From the third update on, the transistors' counts follow the model's within one count. The larger decap rings longer after the supply's 100 ps ramp (about 0.9 ns against 0.4 ns), and the controller, released at 1 ns, registers its first samples on that ring. The run at tt timed out under the machine's load.
 
 With the first network the one-deck bench read 65% at ff in a sign-off run that was stopped, and its transistors, whose line ran longer than the model's, had not settled when the window opened at the model's steady update, so the lock flag was low in the window's first update and the run read no lock. The sign-off therefore keeps the stiffer network, which brings the line within 0.6 ps of the model's, and opens the window 8 updates after the model turns steady. In the sign-off run of commit 28e6960 the loop locks at every corner on it, with static errors of 0.58, 0.95 and 0.25 ps, and the agreement reads 8.1% at tt, 173% at ss and 117% at ff. At tt the first count is 16 where the model reads 11, and from the second update the counts follow the model's within 2. A later release of the controller on the stiffer network, so that its first samples fall after the ring, is the next attempt.
+
+Clean start
+-----------
+
+The ring was larger than a ring of the decap alone. The deck ramped the supply in 100 ps into the package inductance and 50 pF of decap, which rang the block's rail up to 1.2 V at 0.5 ns and kept it ringing by 20 to 60 mV until about 3.5 ns. The controller enabled the line only at its release, so the line also started from rest there, and the current step of its 3.5 mA rang the network again. The first counts were sampled 1.7 ns after that start: in the sign-off run of commit 28e6960 at ff the rail read 667 to 788 mV around the first sample, and the transistors' tap error read 3.6 ps at the first update where the model's reads 1.7 ps. A later release alone would have kept the line's own start ahead of the first samples, so it was not run to its end (run relC was stopped).
+
+The co-simulation wrapper now writes the preset and the track-only start on its private clock at the start of the run, so the line runs on the preset codes from the first picoseconds and draws its current through the supply's ramp. The deck ramps the supply over 2 ns, about two periods of the package resonance, and hands the controller its clock at 3.5 ns, so the first samples see a settled rail and a settled line. Nothing in the controller changed.
+
+.. list-table:: Loop bench with the clean start (schematic), against the sign-off run of commit 28e6960
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - First counts, transistors and model
+     - Model agreement
+     - Static error
+   * - ss
+     - relD_loop_ss
+     - 3, 3, 3, 3 and 3, 3, 3, 3 (16, 4 and 3, 3 before)
+     - 11.4% (173% before)
+     - 0.956 ps (0.95 ps)
+   * - ff
+     - relD_loop_ff
+     - 1, 2, 2, 2 and 2, 2, 2, 2 (0, 0 and 2, 2 before)
+     - 20.97% (117% before)
+     - 0.256 ps (0.25 ps)
+
+At tt the same run stopped one update short of its window, because the first update now comes up to two updates after the release (7.3 ns at tt) and the run was still sized for a first update by 6.1 ns (run relD_loop_tt); the run is now sized for one at 7.5 ns. Its first three counts read 11, as the model's do.
+
+At ff one count boundary is left. From the third update the transistors' line lies within 0.03 ps of the model's (tap errors of 1.17 and 1.14 ps at fine 20), but the transistors' detector reads 2 there where the model's reads 4, and reads 4 only at fine 19, about 0.25 ps further on. The model's thresholds at -1.24 and -1.61 ps of lead lie beyond the fit's quarter-unit grid of two units (1.25 ps at ff), on leads 0.5 ps apart. A grid a quarter unit apart out to 3 ps moved them to -1.30 and -1.55 ps, and the model read the same counts, so the agreement read 20.97% again (run relE_loop_ff, with the same figures at ss in relE_loop_ss); that grid cost 100 to 190 s of CPU a run and was not kept. The threshold sweep steps the lead by moving the input edge once a cycle, while the loop holds its lead for eight cycles at a steady period, so the detector's thresholds under a held lead are the next thing to measure.

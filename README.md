@@ -62,7 +62,7 @@ Every figure below comes from the sign-off run of commit 28e6960 (`.ci/run`, whi
 
 The delay cell is five times its first cut, with its banks, switches, keepers and code drivers scaled together so that its own RC and its range are kept, and each phase buffer tapers from a 16-fin input in four stages of fan-out at most 4 from its tap's true rail. That brought the phase spacing under its 5 ps at every corner. The divide-by-8 is built from static C2MOS flops, and every device in the IP is drawn at the kit's 20 nm gate length, with the sampling clock's longer devices made as stacks. A divider bench counts the divider's output periods at 4.4 GHz from the input buffer's real edge over the 8 named seeds at -40 and 125 C at every corner. The controller now searches again when a wake travels too far, finds no lock or saturates at coarse 31, sets loss of lock on every fall of the lock flag, bounds its wake gear, keeps its codes once calibration is done, and ends the search at coarse 0 when the coarse-0 probe sees the count fall (see the controller's guide). The static error before calibration is printed at every corner, from the same run's measured thresholds at the reset ZERO of 8.
 
-Still open, and listed in `signoff/pending`: the model's agreement with the transistors at ss and ff, where the first counts of the phase-step run fall on the ring of the supply network that the wider line's 3.5 mA needs (see the failure note on the model agreement with the wide line cells), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the random-jitter budget, the supply-induced jitter, the planted mux fault that no row catches, fifteen listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` was last run whole on the circuits of commit acbcdb9, before the wide line cells, the four-stage phase buffers and the static divider, so the crossings document describes those circuits (see the pending list).
+Still open, and listed in `signoff/pending`: the model's agreement with the transistors at ff, where one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the random-jitter budget, the supply-induced jitter, the planted mux fault that no row catches, fifteen listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list).
 
 The sign-off run of commit 28e6960 took 70.8 minutes on 8 cores and 436 CPU-minutes, over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The one closed-loop deck a corner costs more than the two decks it replaced, because the run must reach the model's steady dither and 8 updates more, and the ladder fault's three model-bench runs take two rounds on their two cores after every bench (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
 

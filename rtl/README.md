@@ -311,7 +311,7 @@ xctrl ck_div rst_n pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 p
 
 The inputs are sensed at vdd/2 against vss. The outputs are driven between vss and vdd with 10 ps edges, and switch 20 ps after the ck_div edge (d_cosim delay). The debug outputs a4 to a0 carry the accumulator in 1/32 of a fine unit, and `zcal` rises in the update that writes the calibrated ZERO.
 
-The wrapper holds the controller in reset while rst_n is low. When rst_n is high it writes ZERO = 8.0, COARSE, FINE, GAIN, LOCKWIN and STEP and a track-only start on a private 2 ps clock, and runs all but the last fill update on that clock too. The line holds no edge before the forwarded clock starts, and the divider's first two ck_div edges come before any sample is taken, so the clock is handed over after the second edge. The third edge is the last fill update and loads the first real sample into the detector register, and tracking starts on the fourth. ZERO = 8.0 serves tracking updates 1 to N. The calibrated ZERO is written in update N, serves from update N + 1 and clears `locked`, so one run settles first uncalibrated and then calibrated.
+At the start of the run, and again after every fall of rst_n, the wrapper resets the controller and writes ZERO, COARSE, FINE, GAIN, LOCKWIN and STEP and a track-only start on a private 2 ps clock, and runs all but the last fill update on that clock too. The line is therefore enabled on the preset codes from the first picoseconds of the run and draws its current through the supply's ramp, while the controller waits on the private clock. When rst_n is high, the wrapper hands ck_div to the controller after the next ck_div edge. The edge after that is the last fill update and loads the first sample taken on the settled line into the detector register, and tracking starts on the one after. With `zero_update` 0 the calibrated ZERO is written with the preset. Otherwise ZERO = 8.0 serves tracking updates 1 to N, and the calibrated ZERO is written in update N, serves from update N + 1 and clears `locked`, so one run settles first uncalibrated and then calibrated.
 
 The preset file holds one key and value a line, and `#` starts a comment line. Every key is required.
 
@@ -325,7 +325,7 @@ The preset file holds one key and value a line, and `#` starts a comment line. E
 | hold | lock hold in updates, 1 to 16 | LOCKWIN[3:0] |
 | step | coarse step in fine units, 0 to 63 | STEP |
 | zero | calibrated zero point in counts, 0 to 15.9375 | ZERO |
-| zero_update | tracking update N that writes the calibrated ZERO, 0 for never | |
+| zero_update | tracking update N that writes the calibrated ZERO, 0 to write it with the preset | |
 
 ```
 # track-only start at 4 GHz
