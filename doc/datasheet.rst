@@ -90,7 +90,7 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit 28e6960: the line, arbiter, divider, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
+Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, divider, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
 
 .. list-table::
    :header-rows: 1
@@ -267,14 +267,14 @@ Every figure comes from the sign-off run of commit 28e6960: the line, arbiter, d
      - schematic
      - at most 3 ps
      - 0.58 ps
-     - 0.95 ps
-     - 0.25 ps
+     - 0.94 ps
+     - 0.26 ps
    * - Static phase error of tap4 before calibration, at the reset ZERO of 8 on the run's thresholds
      - schematic
      - reported
      - 0.57 ps
-     - 0.55 ps
-     - 0.62 ps
+     - 0.57 ps
+     - 0.61 ps
    * - Deterministic jitter, worst phase
      - schematic
      - at most 5 ps
@@ -290,9 +290,9 @@ Every figure comes from the sign-off run of commit 28e6960: the line, arbiter, d
    * - Model against transistors, integrator state over 8 updates after a phase step
      - model and schematic
      - at most 20%
-     - 8.1%
-     - 173.1%
-     - 117.2%
+     - 1.4%
+     - 11.4%
+     - 21.0%
    * - Static phase error, arbiter-bank wire loads doubled
      - schematic
      - reported
@@ -330,7 +330,7 @@ Every figure comes from the sign-off run of commit 28e6960: the line, arbiter, d
      -
      -
 
-The transistor loop runs once at each corner, with the DLL on its supply network. The run starts one phase step from lock, and its first 8 tracking updates are compared with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The run goes on until the model's response to the same step has stopped moving, which is 18 to 34 updates after the step at the corners of this landing, waits 8 updates more, because the transistors' line on the supply network settles a little behind the model's, and then holds a window of whole dither periods, at least 6 updates. The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The transistor loop runs once at each corner, with the DLL on its supply network. The run starts one phase step from lock, and its first 8 tracking updates are compared with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The run goes on until the model's response to the same step has stopped moving, which is 18 to 34 updates after the step at the corners of this landing, waits 2 updates more, because on a softer supply network the transistors' line once settled a little behind the model's, and then holds a window of whole dither periods, at least 6 updates. The line runs on the preset codes from the start of the deck, through a 2 ns ramp of the supply, and the controller takes its clock at 3.5 ns, so the first compared samples see a settled supply and line. The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
 The supply network sits between the ideal source and the block's one supply pin, so the line, code drivers, detector and divider share it. Analog power is taken from the ideal source's current.
 
@@ -369,7 +369,7 @@ Every seed then runs at that code, untrimmed. Each device carries a threshold of
 
 Without mismatch the bench also reads the spacings at four consecutive fine codes around the lock code. The largest move of one spacing against the mean spacing is the project's row spacing_fine_move, at most 0.1 ps (design review R5).
 
-The table gives the figures of the spacing bench in the sign-off run of commit 28e6960 on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs ln_spacing4_tt, _ss, _ff and ln_spacing4w_tt read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
+The table gives the figures of the spacing bench in the sign-off run of commit 11415f2 on the schematic netlists, at each corner and at tt with arb_wire_scale = 2. The development runs ln_spacing4_tt, _ss, _ff and ln_spacing4w_tt read the same figures. Pairs are numbered 0 to 3 from ph0 to ph90.
 
 .. list-table::
    :header-rows: 1
@@ -421,12 +421,12 @@ The first cut (sign-off run of commit 19fb9bd) read 8.21, 10.29 and 6.87 ps, wit
 
 .. image:: spacing_tt.png
 
-The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the spacing bench at tt in the sign-off run of commit 28e6960 on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
+The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the spacing bench at tt in the sign-off run of commit 11415f2 on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
 
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 28e6960 on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 11415f2 on the schematic netlists.
 
 .. image:: tuning_curves.png
 
@@ -434,18 +434,18 @@ The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse code
 
 .. image:: lock_transient_tt.png
 
-The closed loop at tt (loop bench): tap4's error and the fine code from the preset at fine 1 of coarse 8, through the 8 compared updates and on to the window. The first count reads 16 where the model reads 11, because it was sampled while the line and the supply network settled, and from the second update the counts follow the model's within 2, so the comparison reads 8.1% against the limit of 20%.
+The closed loop at tt (loop bench): tap4's error and the fine code from the preset at fine 1 of coarse 8, through the 8 compared updates and on to the window. The line runs on the preset codes from the start of the deck and settles before the controller takes its clock at 3.5 ns. The transistors' counts read as the model's for the first seven updates, and the comparison reads 1.4% against the limit of 20%.
 
 .. image:: step_response_ss.png
 
-The phase-step run at ss, from fine 15 against the lock code's 12. From the same preset the transistors' tap4 error lies about 1.5 ps above the model's, and their first counts read 16 and 4 where the model reads 3, because they were sampled on the ring of the supply network after its ramp, so the comparison reads 173% (see the failure note on the model agreement with the wide line cells).
+The phase-step run at ss, from fine 15 against the lock code's 12. From the same preset the transistors' tap4 error lies 0.7 ps above the model's at the preset code and within 0.1 ps of it from the fourth update, their counts follow the model's within one count, and the comparison reads 11.4%. At ff it reads 20.97%, over the limit, because one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells).
 
 Simulation cost
 ---------------
 
-The closed loop holds 1176 devices. At each corner the loop bench runs one deck: the phase step, its 8 compared updates, the updates until the model's response to the step has stopped moving and 8 more, and a window of at least 6 updates, 67 to 104 ns. The whole sign-off run of commit 28e6960 took 70.8 minutes on 8 cores and 436 CPU-minutes, over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The closed loop holds 1176 devices. At each corner the loop bench runs one deck: the phase step, its 8 compared updates, the updates until the model's response to the step has stopped moving and 2 more, and a window of at least 6 updates, 60 to 104 ns. The whole sign-off run of commit 11415f2 took 65.1 minutes on 8 cores and 403 CPU-minutes, over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
-The table gives the ngspice CPU of every run of each bench in the run of commit 28e6960, one thread a run.
+The table gives the ngspice CPU of every run of each bench in the run of commit 11415f2, one thread a run.
 
 .. list-table::
    :header-rows: 1
@@ -455,38 +455,38 @@ The table gives the ngspice CPU of every run of each bench in the run of commit 
      - ss
      - ff
    * - line (sweep, running-clock handovers)
-     - 12.0 min
-     - 16.2 min
-     - 9.4 min
+     - 10.0 min
+     - 13.9 min
+     - 8.1 min
    * - line, arbiter-bank wire loads doubled (no handover deck)
-     - 5.4 min
+     - 6.3 min
      -
      -
    * - arbiter (lock codes, mux-pair deck, main deck)
-     - 7.6 min
-     - 8.2 min
-     - 9.0 min
+     - 7.0 min
+     - 6.8 min
+     - 7.1 min
    * - divider (8 seeds at 4.4 GHz)
-     - 6.2 min for both temperatures
-     - 7.6 min for both temperatures
-     - 8.5 min for both temperatures
+     - 5.9 min for both temperatures
+     - 5.6 min for both temperatures
+     - 5.9 min for both temperatures
    * - spacing (lock code, fine move, 30 seeds)
-     - 11.3 min
-     - 14.3 min
-     - 12.4 min
+     - 11.0 min
+     - 13.5 min
+     - 10.5 min
    * - spacing, arbiter-bank wire loads doubled
-     - 11.1 min
+     - 11.5 min
      -
      -
    * - model (table, lock code, drifts, thresholds and counts by rate, then Icarus)
-     - 11.9 min
+     - 12.1 min
      - 12.6 min
-     - 10.9 min
+     - 11.3 min
    * - loop (local fit, one closed-loop deck)
-     - 39.0 min
-     - 34.0 min
-     - 32.3 min
+     - 34.7 min
+     - 30.4 min
+     - 27.7 min
    * - loop, arbiter-bank wire loads doubled
-     - 44.4 min
+     - 38.1 min
      -
      -

@@ -241,4 +241,4 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - The sign-off run took 84 minutes and 439 CPU-minutes on 8 cores, against an aim of 30 and a landing limit of 120, with the flow, budget and supply benches still to come.
      - high
      - The loop bench runs one closed-loop deck a corner, the mux fault is aimed at the arbiter bench, ``make check`` leaves the controller's benches to the sign-off, and the locked rows start the longest runs first.
-     - The clean-clone sign-off run of each landing, its wall time and each bench's CPU in the notes. One loop deck costs 4 to 7 CPU-minutes a corner more than the two decks it replaced, because the run must reach the model's steady dither, and the plate snapshot of the spacing seeds did not survive the ramped supplies of the wider line, so it was taken out again (failure note on the run cost). The sign-off run of commit 28e6960 took 70.8 minutes on 8 cores and 436 CPU-minutes, which is open in the pending list.
+     - The clean-clone sign-off run of each landing, its wall time and each bench's CPU in the notes. One loop deck costs 4 to 7 CPU-minutes a corner more than the two decks it replaced, because the run must reach the model's steady dither, and the plate snapshot of the spacing seeds did not survive the ramped supplies of the wider line, so it was taken out again (failure note on the run cost). The sign-off run of commit 28e6960 took 70.8 minutes on 8 cores and 436 CPU-minutes, and that of commit 11415f2, with the loop's window 2 updates after the model's settling, 65.1 minutes and 403 CPU-minutes, which is open in the pending list.

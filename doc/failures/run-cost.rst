@@ -241,3 +241,41 @@ Sign-off run of commit 28e6960
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first sign-off run with the wide line cells, the one loop deck and the window 8 updates after the model's settling took 70.8 minutes on 8 cores and 436 CPU-minutes. The bench phase took 45 minutes. The loop bench took 39.0, 34.0 and 32.3 CPU-minutes at tt, ss and ff and 44.4 at tt with doubled wire loads, because the wide line costs about 20 s of CPU a simulated nanosecond and the runs last 67 to 110 ns. The faults ran after every bench, and the ladder fault's three model-bench runs of 11 to 13 CPU-minutes took two rounds on their two cores.
+
+Fifth attempt: a window on the settled loop
+-------------------------------------------
+
+The window opened 8 updates after the model's response to the step turned steady, because on the first supply network the transistors' line ran behind the model's and reached its lock code at ff two updates late. On the stiffer network the transistors settled 5 to 13 updates before the model at tt, ss and with doubled wire loads, and within a dither of the model's settling at ff (sign-off run of commit 28e6960, development runs relD_loop_ss and relD_loop_ff), so the window now opens 2 updates after it. The same landing starts the line on its preset codes from the start of the deck and hands the controller its clock at 3.5 ns (failure note on the model agreement with the wide line cells), which sizes each run from a first update at 7.5 ns and adds 1.5 ns to it.
+
+.. list-table:: Loop bench in the sign-off runs of commits 28e6960 and 11415f2 (schematic)
+   :header-rows: 1
+
+   * - Point
+     - Deck before
+     - Deck after
+     - Bench CPU before
+     - Bench CPU after
+   * - tt
+     - 102.1 ns
+     - 91.6 ns
+     - 39.0 min
+     - 34.7 min
+   * - ss
+     - 86.1 ns
+     - 75.6 ns
+     - 34.0 min
+     - 30.4 min
+   * - ff
+     - 70.1 ns
+     - 59.6 ns
+     - 32.3 min
+     - 27.7 min
+   * - tt, doubled wire loads
+     - 114.1 ns
+     - 103.6 ns
+     - 44.4 min
+     - 38.1 min
+
+Every figure of the other benches came out the same to the last digit. The sign-off run of commit 11415f2 took 65.1 minutes on 8 cores and 403 CPU-minutes: the benches took 39.7 minutes, against 45.2, and the planted faults 25.2 minutes, against 25.4. The faults now set the run. The ladder fault's three model-bench runs (11.9, 13.2 and 13.1 CPU-minutes) take two rounds on its two cores, while the arbiter bench's two faults end after 19 minutes. A model bench of at most 9 CPU-minutes a corner would bring the fault phase to the arbiter faults' 19 minutes, and the run to about 60; the line sweep is half of the model bench, and the model's table, which feeds every model row, comes from it, so a cheaper sweep must be run again with every model row at every corner. The transistors' own settling, which comes 5 to 13 updates before the model's, would open the window about 10 updates sooner, but the window must hold the model's steady dither (design review row M5), so that is a change of the bench's rule and not of its cost alone.
+
+A threshold grid a quarter unit apart out to 3 ps in the loop bench (development runs relE_loop_tt, _ss and _ff) cost 49 to 192 s of CPU a run and changed no figure of the comparison at ff, so it was not kept.

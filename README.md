@@ -17,7 +17,7 @@ The circuits are hand-written SPICE on the ASAP7 predictive models at 0.7 V, sim
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 28e6960 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that no row catches, stand in `signoff/pending`.
+Every figure below comes from the sign-off run of commit 11415f2 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that no row catches, stand in `signoff/pending`.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -48,11 +48,11 @@ Every figure below comes from the sign-off run of commit 28e6960 (`.ci/run`, whi
 | Bad codes and handovers more than 2 units off in the model's runs (code_errors) | model | 0 (project) | 0 | 0 | 0 |
 | Starts with delay(0,0) at 251 and 252 ps that report a range failure | model | reported | 2 of 2 | 2 of 2 | 2 of 2 |
 | Closed loop locked at 4.0 GHz, DLL on its supply network | schematic | 1 | 1 | 1 | 1 |
-| Static phase error of tap4 after calibration | schematic | at most 3 ps | 0.58 ps | 0.95 ps | 0.25 ps |
-| Static phase error of tap4 before calibration, at the reset ZERO of 8 on the run's thresholds | schematic | reported | 0.57 ps | 0.55 ps | 0.62 ps |
+| Static phase error of tap4 after calibration | schematic | at most 3 ps | 0.58 ps | 0.94 ps | 0.26 ps |
+| Static phase error of tap4 before calibration, at the reset ZERO of 8 on the run's thresholds | schematic | reported | 0.57 ps | 0.57 ps | 0.61 ps |
 | Deterministic jitter, worst phase | schematic | at most 5 ps | 0.13 ps | 0.12 ps | 0.55 ps |
 | Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 2.45 mW | 1.80 mW | 3.46 mW |
-| Model against transistors, integrator state over 8 updates after a phase step | model and schematic | at most 20% | 8.1% | 173.1% | 117.2% |
+| Model against transistors, integrator state over 8 updates after a phase step | model and schematic | at most 20% | 1.4% | 11.4% | 21.0% |
 | Static phase error, arbiter-bank wire loads doubled | schematic | reported | 0.20 ps |  |  |
 | Phase spacing, arbiter-bank wire loads doubled | schematic | reported | 3.09 ps | | |
 | Least coarse overlap, arbiter-bank wire loads doubled | schematic | reported | 0.37 | | |
@@ -64,19 +64,19 @@ The delay cell is five times its first cut, with its banks, switches, keepers an
 
 Still open, and listed in `signoff/pending`: the model's agreement with the transistors at ff, where one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the random-jitter budget, the supply-induced jitter, the planted mux fault that no row catches, fifteen listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list).
 
-The sign-off run of commit 28e6960 took 70.8 minutes on 8 cores and 436 CPU-minutes, over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The one closed-loop deck a corner costs more than the two decks it replaced, because the run must reach the model's steady dither and 8 updates more, and the ladder fault's three model-bench runs take two rounds on their two cores after every bench (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
+The sign-off run of commit 11415f2 took 65.1 minutes on 8 cores and 403 CPU-minutes (39.7 minutes of benches, then 25.2 minutes of planted faults), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The benches take at least their CPU over 8 cores, and the ladder fault's three model-bench runs of 12 to 13 CPU-minutes take two rounds on their two cores after every bench (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
 
 | Bench (ngspice CPU, one thread) | tt | ss | ff |
 |---|---|---|---|
-| line (sweep, running-clock handovers) | 12.0 min | 16.2 min | 9.4 min |
-| line, arbiter-bank wire loads doubled (no handover deck) | 5.4 min | | |
-| arbiter (lock codes, mux-pair deck, main deck) | 7.6 min | 8.2 min | 9.0 min |
-| divider (8 seeds at 4.4 GHz) | 6.2 min for both temperatures | 7.6 min for both temperatures | 8.5 min for both temperatures |
-| spacing (lock code, fine move, 30 seeds) | 11.3 min | 14.3 min | 12.4 min |
-| spacing, arbiter-bank wire loads doubled | 11.1 min | | |
-| model (table, lock code, drifts, thresholds and counts by rate, then Icarus) | 11.9 min | 12.6 min | 10.9 min |
-| loop (local fit, one closed-loop deck) | 39.0 min | 34.0 min | 32.3 min |
-| loop, arbiter-bank wire loads doubled | 44.4 min | | |
+| line (sweep, running-clock handovers) | 10.0 min | 13.9 min | 8.1 min |
+| line, arbiter-bank wire loads doubled (no handover deck) | 6.3 min | | |
+| arbiter (lock codes, mux-pair deck, main deck) | 7.0 min | 6.8 min | 7.1 min |
+| divider (8 seeds at 4.4 GHz) | 5.9 min for both temperatures | 5.6 min for both temperatures | 5.9 min for both temperatures |
+| spacing (lock code, fine move, 30 seeds) | 11.0 min | 13.5 min | 10.5 min |
+| spacing, arbiter-bank wire loads doubled | 11.5 min | | |
+| model (table, lock code, drifts, thresholds and counts by rate, then Icarus) | 12.1 min | 12.6 min | 11.3 min |
+| loop (local fit, one closed-loop deck) | 34.7 min | 30.4 min | 27.7 min |
+| loop, arbiter-bank wire loads doubled | 38.1 min | | |
 
 ## Using it
 
@@ -94,7 +94,7 @@ You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under 
 | `make spacing-plot` | draws doc/spacing_tt.png from a spacing bench run at tt (`SPACING_RUN` names its folder) |
 | `make spacing-blocks LOCK="8 6"` | runs the named seeds at tt with mismatch on one block group at a time, at the lock code that the spacing run printed, outside sign-off |
 
-A whole sign-off run takes about 70.8 minutes on 8 cores, because the loop bench's four runs start first and the planted ladder fault reruns the model bench at every corner after the benches.
+A whole sign-off run takes about 65 minutes on 8 cores, because the loop bench's four runs start first and the planted ladder fault reruns the model bench at every corner after the benches.
 
 ## Layout
 
