@@ -14,7 +14,8 @@
 * Supply behind the package
 * Ramp it from zero, because the operating point of the dynamic flop nodes does not converge. A ramp of
 * 100 ps rang the package and decap up to 1.2 V and kept them ringing for 3 ns; over 2 ns, about two
-* periods of that resonance, the ring is about a tenth of the supply and has died out before the release.
+* periods of that resonance, the rail overshoots by 40 mV, rings by 12 mV at the release and by 3 mV at
+* the first samples near 5 ns (ff, sign-off run of commit 11415f2).
 vdd vdd 0 pwl(0 0 2n {vdd})
 xsupply vdd 0 vdd_dll vss_dll dll_supply
 
@@ -37,7 +38,7 @@ cph270 ph270 0 {36e-15*cap_scale}
 
 * Controller, track-only start from ctrl_preset.txt
 * The line runs on the preset codes from the start, so its current is drawn through the ramp. Hand the
-* controller its clock once the supply network has rung out, so that its first samples see a settled line.
+* controller its clock once most of the ring has died, so that its first samples see a settled line.
 vrst rst_n 0 pwl(0 0 3.5n 0 3.51n {vdd})
 xctrl ck_div rst_n
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15

@@ -330,7 +330,7 @@ Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, d
      -
      -
 
-The transistor loop runs once at each corner, with the DLL on its supply network. The run starts one phase step from lock, and its first 8 tracking updates are compared with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The run goes on until the model's response to the same step has stopped moving, which is 18 to 34 updates after the step at the corners of this landing, waits 2 updates more, because on a softer supply network the transistors' line once settled a little behind the model's, and then holds a window of whole dither periods, at least 6 updates. The line runs on the preset codes from the start of the deck, through a 2 ns ramp of the supply, and the controller takes its clock at 3.5 ns, so the first compared samples see a settled supply and line. The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The transistor loop runs once at each corner, with the DLL on its supply network. The run starts one phase step from lock, and its first 8 tracking updates are compared with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The run goes on until the model's response to the same step has stopped moving, which is 18 to 34 updates after the step at the corners of this landing, waits 2 updates more, because on a softer supply network the transistors' line once settled a little behind the model's, and then holds a window of whole dither periods, at least 6 updates. The line runs on the preset codes from the start of the deck, through a 2 ns ramp of the supply, and the controller takes its clock at 3.5 ns, so at ff the rail lies within 3 mV of its level by the first compared samples near 5 ns (sign-off run of commit 11415f2, schematic). The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
 The supply network sits between the ideal source and the block's one supply pin, so the line, code drivers, detector and divider share it. Analog power is taken from the ideal source's current.
 

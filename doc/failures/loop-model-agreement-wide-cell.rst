@@ -22,7 +22,7 @@ Clean start
 
 The ring was larger than a ring of the decap alone. The deck ramped the supply in 100 ps into the package inductance and 50 pF of decap, which rang the block's rail up to 1.2 V at 0.5 ns and kept it ringing by 20 to 60 mV until about 3.5 ns. The controller enabled the line only at its release, so the line also started from rest there, and the current step of its 3.5 mA rang the network again. The first counts were sampled 1.7 ns after that start: in the sign-off run of commit 28e6960 at ff the rail read 667 to 788 mV around the first sample, and the transistors' tap error read 3.6 ps at the first update where the model's reads 1.7 ps. A later release alone would have kept the line's own start ahead of the first samples, so it was not run to its end (run relC was stopped).
 
-The co-simulation wrapper now writes the preset and the track-only start on its private clock at the start of the run, so the line runs on the preset codes from the first picoseconds and draws its current through the supply's ramp. The deck ramps the supply over 2 ns, about two periods of the package resonance, and hands the controller its clock at 3.5 ns, so the first samples see a settled rail and a settled line. Nothing in the controller changed.
+The co-simulation wrapper now writes the preset and the track-only start on its private clock at the start of the run, so the line runs on the preset codes from the first picoseconds and draws its current through the supply's ramp. The deck ramps the supply over 2 ns, about two periods of the package resonance, and hands the controller its clock at 3.5 ns. In the sign-off run of commit 11415f2 at ff the rail overshoots by 40 mV at 2.5 ns, rings by 12 mV at the release and lies within 3 mV of its level by the first samples near 5 ns. Nothing in the controller changed.
 
 .. list-table:: Loop bench with the clean start (schematic), against the sign-off run of commit 28e6960
    :header-rows: 1
