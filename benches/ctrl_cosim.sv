@@ -154,19 +154,22 @@ module ctrl_cosim (
     reg_we = 1'b0;
   endtask
 
+  // The calibrated ZERO of the preset in sixteenths of a count
+  function automatic logic [7:0] zero_code();
+    return 8'($rtoi(preset_zero * 16.0 + 0.5));
+  endfunction
+
   // Set up the track-only start
   // The register writes run on a 2 ps private clock, so the line runs on the
   // preset codes from the start of the run, through the supply's ramp, and
   // settles before the bench hands the controller its clock.
   task automatic preset();
-    logic [7:0] zero_code;
     preset_done = 1'b0;
     dut_rst_n   = 1'b0;
     repeat (2) tick();
     dut_rst_n = 1'b1;
     repeat (2) tick();
-    zero_code = 8'($rtoi(preset_zero * 16.0 + 0.5));
-    preset_write(ADDR_ZERO, preset_zero_update == 0 ? zero_code : ZERO_RESET);
+    preset_write(ADDR_ZERO, preset_zero_update == 0 ? zero_code() : ZERO_RESET);
     preset_write(ADDR_COARSE, 8'(preset_coarse));
     preset_write(ADDR_FINE, 8'(preset_fine));
     preset_write(ADDR_GAIN, {4'(preset_slew), 1'b0, 3'(preset_gain)});
@@ -185,13 +188,11 @@ module ctrl_cosim (
   // the clock and divider running. The divider edge after the next one runs
   // the last fill update and registers the first sample taken on the preset codes.
   task automatic hand_over();
-    logic [7:0] zero_code;
-    zero_code = 8'($rtoi(preset_zero * 16.0 + 0.5));
     @(posedge ck_div);
     wait (!ck_div);
     preset_done = 1'b1;
     $display("ctrl_cosim: track-only start at %0t ps, ZERO %h, calibrated ZERO %h", $time,
-             preset_zero_update == 0 ? zero_code : ZERO_RESET, zero_code);
+             preset_zero_update == 0 ? zero_code() : ZERO_RESET, zero_code());
 
     // Write the calibrated ZERO in tracking update N so that it serves from N + 1, or at the preset for N = 0
     if (preset_zero_update > 0) begin
@@ -204,7 +205,7 @@ module ctrl_cosim (
         end
       end
       reg_addr  = ADDR_ZERO;
-      reg_wdata = zero_code;
+      reg_wdata = zero_code();
       reg_we    = 1'b1;
       @(posedge ck_div);
       zero_written = 1'b1;
