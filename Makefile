@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/dll.toml
 CORNER ?= tt
 
-.PHONY: all loop build deps test check signoff plots spacing-plot spacing-blocks clean
+.PHONY: all loop build deps test check signoff plots spacing-plot layout-plot spacing-blocks clean
 
 all: loop
 
@@ -64,6 +64,13 @@ SPACING_RUN ?= build/s15_spacing_tt/spec/spacing/tt_arb_wire_scale_1.0
 
 spacing-plot: deps
 	$(PYTHON) -m pitch_skew.plots $(SPACING_RUN) --spacing --out doc
+
+# Routed controller plot from the flow's last run, drawn with KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+FLOW_GDS := build/flow/results/asap7/dll_ctrl/base/6_final.gds
+
+layout-plot:
+	$(KLAYOUT_PYTHON) flow/layout_plot.py $(FLOW_GDS) --out doc/controller_layout.png --size 700
 
 # Spread with mismatch on one block group at a time, on the named seeds at tt, outside sign-off
 # It reuses the header, cells and ngspice start-up file of the spacing run above, at the lock code LOCK that it printed.

@@ -94,6 +94,9 @@ def parse_slack(text):
     for corner, checks in slacks.items():
         if sorted(checks) != ["max", "min"]:
             raise BenchError(f"corner {corner} lacks a setup or hold slack")
+    for corner, checks in slacks.items():
+        log(f"timed at the {corner} library corner: worst setup slack {checks['max'] * scale:.2f} ps, "
+            f"worst hold slack {checks['min'] * scale:.2f} ps")
     setup = min(checks["max"] for checks in slacks.values()) * scale
     hold = min(checks["min"] for checks in slacks.values()) * scale
     return setup, hold
