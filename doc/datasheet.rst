@@ -80,17 +80,108 @@ Ports
      - supply
      - 0.7 V plus or minus 5%
 
-The controller's ports and registers are described in its user guide (rtl/README.md).
+The controller (dll_ctrl) runs on ck_div and is reached through an 8-bit register port sampled on the rising edge of ck_div. Its ports and the details of every mode are given in its user guide (rtl/README.md).
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+   * - 0x0
+     - CTRL
+     - [0] enable, [1] calibrate, [2] track only, [3] manual
+     - 0x00
+   * - 0x1
+     - STATUS
+     - [0] locked, [1] loss of lock, [2] calibration done, [3] calibration failed, [4] range failed, [7:5] state
+     - 0x00
+   * - 0x2
+     - COARSE
+     - [4:0] coarse code
+     - 0x00
+   * - 0x3
+     - FINE
+     - [5:0] fine units, 0 to 32
+     - 0x00
+   * - 0x4
+     - ZERO
+     - [7:0] zero point in counts, 4 fractional bits
+     - 0x80 (8.0)
+   * - 0x5
+     - GAIN
+     - [2:0] shift, [7:4] slew step in fine units
+     - 0x44
+   * - 0x6
+     - LOCKWIN
+     - [3:0] updates to hold, less one, [7:4] window in counts
+     - 0x3F (16 updates, 3 counts)
+   * - 0x7
+     - STEP
+     - [5:0] coarse step in fine units, measured by the search
+     - 0x15 (21)
+
+STATUS is read-only. A write to it, or a read of it with reg_re high, clears the loss-of-lock flag. COARSE and FINE accept writes only while the controller is idle or in manual mode. The reset values of GAIN, LOCKWIN and STEP serve every corner and rate, so a cold start needs only the CTRL write.
+
+Start-up
+--------
+
+You start the DLL in this order:
+
+1. Bring up vdd with the forwarded clock held low, because the divider has a static state only with its clock low.
+2. Hold rst_n low, then start the clock. rst_n is released through a two-flop synchroniser, so the controller leaves reset 2 ck_div cycles after its release.
+3. Write CTRL = 0x03 for a cold start with calibration. The controller fills the line, searches the coarse code, measures the coarse step, calibrates the zero point at the code found and tracks.
+4. Wait for locked, or poll STATUS. A STATUS read with calibration failed or range failed set means that the DLL did not lock, and the line is gated again.
+
+The table gives the length of each step in updates (ck_div cycles) and its time at both ends of the rate range. An update is 8 input periods, 3.2 ns at 2.5 GHz and 2.0 ns at 4.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Updates
+     - 2.5 GHz
+     - 4.0 GHz
+   * - reset release through the synchroniser
+     - 2
+     - 6.4 ns
+     - 4.0 ns
+   * - line fill
+     - 4
+     - 12.8 ns
+     - 8.0 ns
+   * - coarse search, 4 updates a code, at most 32 codes, with the coarse-0 probe and the full-fine test at code 31 when they run
+     - at most 136
+     - at most 435 ns
+     - at most 272 ns
+   * - coarse step measurement (5 when the lock lies in one code)
+     - 46
+     - 147 ns
+     - 92 ns
+   * - calibration
+     - 36
+     - 115 ns
+     - 72 ns
+   * - one discarded count and the lock window, after a fine acquisition that starts within a unit or two of the lock code
+     - 17 and the acquisition
+     - 54.4 ns and the acquisition
+     - 34.0 ns and the acquisition
+
+The cold lock with calibration, from the CTRL write to locked, is 568.0, 465.6 and 721.6 ns at 2.5 GHz and 291, 251 and 303 ns at 4.0 GHz at tt, ss and ff (model, sign-off run of commit 11415f2), against the specification's 1 us. The search ends near the lock, so the fine acquisition is short, and a search at 4.0 GHz passes fewer codes than at 2.5 GHz.
 
 Interface requirements
 ----------------------
 
-Sleep must stay asserted with the forwarded clock running for 4 controller cycles, so that the synchroniser can gate the line and freeze the codes. locked falls at once with sleep. The forwarded clock must start low after power-up, because the divider has a static state only with its clock low.
+Sleep must stay asserted with the forwarded clock running for 4 controller cycles, so that the synchroniser can gate the line and freeze the codes. locked falls at once with sleep. Every register and code is kept in standby, and after sleep falls the DLL relocks within 59.2, 36.8 and 59.2 ns at 2.5 GHz after the drift that 40 C causes at tt, ss and ff (model, sign-off run of commit 11415f2). A wake assumes the rate of the last burst, so you must write a start to CTRL when the input rate changes. The forwarded clock must start low after power-up, because the divider has a static state only with its clock low.
 
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, divider, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout.
+Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, divider, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout. The Margin column gives the least distance to the limit over the three corners, and the corner where it is least. A limit marked (project) is the project's own row, and one marked (plan) is a budget of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -98,47 +189,55 @@ Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, d
    * - Figure
      - Source
      - Limit
+     - Margin
      - tt
      - ss
      - ff
    * - Line delay at coarse 0, fine 0, running 4.0 GHz clock (range_low)
      - schematic
      - at most 250 ps
+     - 100.9 ps (ss)
      - 103.5 ps
      - 149.1 ps
      - 72.5 ps
    * - Line delay at coarse 31, fine 32 (range_high)
      - schematic
      - at least 400 ps
+     - 49.3 ps (ff)
      - 724.2 ps
      - 1149.0 ps
      - 449.3 ps
    * - Least overlap of adjacent coarse codes
      - schematic
      - at least 0.25 step
+     - 0.10 step (ff)
      - 0.37
      - 0.38
      - 0.35
    * - Every coarse and fine step lengthens the line
      - schematic
      - 1
+     - met
      - 1
      - 1
      - 1
    * - Worst carry against the mean coarse step (carry_spread)
      - schematic
      - at most 2 units (project)
+     - missed by 1.55 (ss)
      - 2.22
      - 3.55
      - 2.88
    * - Fine unit, mean over the range
      - schematic
      - at most 1 ps (plan)
+     - 0.50 ps over (ss)
      - 0.90 ps
      - 1.50 ps
      - 0.54 ps
    * - Coarse step in mean fine units
      - schematic
+     -
      -
      - 21.1
      - 20.5
@@ -146,35 +245,41 @@ Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, d
    * - Phase hit of a coarse handover at carries 7 and 15, both ways, four clock phases, ph0 to ph270 and tap4
      - schematic
      - at most 2.5 ps (project)
+     - missed (edge lost, tt and ss)
      - edge lost (326 ps)
      - edge lost (512 ps)
      - 29.1 ps
    * - Sampling margin, 2.5 and 4.0 GHz
      - schematic
      - at least 10 ps
+     - 13.5 ps (ff)
      - 39.5 ps
      - 24.3 ps
      - 23.5 ps
    * - smp_en separation from the gate latch clock
      - schematic
      - at least 10 ps (project)
+     - 28.4 ps (ff)
      - 48.8 ps
      - 65.2 ps
      - 38.4 ps
    * - Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz
      - schematic
      - 3 to 13
+     - 3 counts
      - 6, 6, 6
      - 6, 6, 6
      - 6, 6, 6
    * - Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset)
      - schematic
      - at most 0.5 ps (project)
+     - 0.05 ps (ss)
      - 0.37 ps
      - 0.45 ps
      - 0.27 ps
    * - Detector gain at the zero point
      - schematic
+     -
      -
      - 1.75 counts/ps
      - 1.0 counts/ps
@@ -182,53 +287,62 @@ Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, d
    * - Widest gap between thresholds within 3 ps of the zero point (dead band)
      - schematic
      - reported
+     -
      - 1.01 ps
      - 2.00 ps
      - 1.01 ps
    * - Divider output periods that are not 8 input periods, 4.4 GHz, 8 named seeds, at -40 and 125 C (divider_count)
      - schematic
      - 0 (project)
+     - met
      - 0, 0
      - 0, 0
      - 0, 0
    * - Each adjacent phase spacing, worst pair, mean plus 3 sigma over 30 seeds, 4.0 GHz (phase_spacing)
      - schematic
      - at most 5 ps
+     - 1.48 ps (ss)
      - 2.96 ps
      - 3.52 ps
      - 2.94 ps
    * - Move of one phase spacing over four fine codes at the lock code, no mismatch (spacing_fine_move)
      - schematic
      - at most 0.1 ps (project)
+     - missed by 0.018 ps (ss)
      - 0.078 ps
      - 0.118 ps
      - 0.056 ps
    * - Count change of one fine unit at the lock code
      - model fit
      - at most 5 (project)
+     - 3.66 (ff)
      - 1.16
      - 1.30
      - 1.34
    * - Cold lock with calibration, 2.5 GHz
      - model
      - at most 1000 ns
+     - 278.4 ns (ff)
      - 568.0 ns
      - 465.6 ns
      - 721.6 ns
    * - Cold lock with calibration, 4.0 GHz
      - model
      - at most 1000 ns
+     - 697 ns (ff)
      - 291 ns
      - 251 ns
      - 303 ns
    * - Relock from standby after the 40 C drift measured at the 2.5 GHz lock code, each allowed sign
      - model
      - at most 120 ns, 90 ns (project)
+     - 30.8 ns (tt, ff)
      - 59.2 ns
      - 36.8 ns
      - 59.2 ns
    * - Drift of the 2.5 GHz lock code 40 C away (largest)
      - schematic
+     -
      -
      - -13.2 ps
      - -4.8 ps
@@ -236,96 +350,112 @@ Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, d
    * - Loop bandwidth at shift 4, 500 MHz updates
      - model
      - at most 30 MHz
+     - 22.3 MHz (ff)
      - 6.5 MHz
      - 7.5 MHz
      - 7.7 MHz
    * - Cold starts failing to lock at one period, 2.5 to 4.0 GHz in 0.1 GHz steps
      - model
      - 0 (project)
+     - met
      - 0
      - 0
      - 0
    * - Bad codes and handovers more than 2 units off in the model's runs (code_errors)
      - model
      - 0 (project)
+     - met
      - 0
      - 0
      - 0
    * - Starts with delay(0,0) at 251 and 252 ps that report a range failure
      - model
      - reported
+     -
      - 2 of 2
      - 2 of 2
      - 2 of 2
    * - Closed loop locked at 4.0 GHz, DLL on its supply network
      - schematic
      - 1
+     - met
      - 1
      - 1
      - 1
    * - Static phase error of tap4 after calibration
      - schematic
      - at most 3 ps
+     - 2.06 ps (ss)
      - 0.58 ps
      - 0.94 ps
      - 0.26 ps
    * - Static phase error of tap4 before calibration, at the reset ZERO of 8 on the run's thresholds
      - schematic
      - reported
+     -
      - 0.57 ps
      - 0.57 ps
      - 0.61 ps
    * - Deterministic jitter, worst phase
      - schematic
      - at most 5 ps
+     - 4.45 ps (ff)
      - 0.13 ps
      - 0.12 ps
      - 0.55 ps
    * - Analog power, 4.0 GHz, controller excluded
      - schematic
      - at most 3 mW (tt)
+     - 0.55 mW (tt)
      - 2.45 mW
      - 1.80 mW
      - 3.46 mW
    * - Model against transistors, integrator state over 8 updates after a phase step
      - model and schematic
      - at most 20%
+     - missed by 0.97% (ff)
      - 1.4%
      - 11.4%
      - 21.0%
    * - Static phase error, arbiter-bank wire loads doubled
      - schematic
      - reported
+     -
      - 0.20 ps
      -
      -
    * - Phase spacing, arbiter-bank wire loads doubled
      - schematic
      - reported
+     -
      - 3.09 ps
      -
      -
    * - Least coarse overlap, arbiter-bank wire loads doubled
      - schematic
      - reported
+     -
      - 0.37
      -
      -
    * - Controller testbench: failures / listed misses / cases
      - model
      - 0 / - / at least 6
+     - met
      - 0 / 15 / 163
      -
      -
    * - Controller outputs unknown after reset
      - logic
      - 0
+     - met
      - 0
      -
      -
    * - Routed controller: setup / hold slack, violations
      - flow
      - at least 0 / 0, 0
+     - 18.8 ps (hold, fast corner)
      - 80.4 ps / 18.8 ps, 0
      -
      -
@@ -439,6 +569,39 @@ The closed loop at tt (loop bench): tap4's error and the fine code from the pres
 .. image:: step_response_ss.png
 
 The phase-step run at ss, from fine 15 against the lock code's 12. From the same preset the transistors' tap4 error lies 0.7 ps above the model's at the preset code and within 0.1 ps of it from the fourth update, their counts follow the model's within one count, and the comparison reads 11.4%. At ff it reads 20.97%, over the limit, because one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells).
+
+.. image:: controller_layout.png
+
+The controller routed by the kit's OpenROAD flow on ASAP7 LVT cells, 27.7 um square (flow run of commit 6d4480a, ``bash flow/run.sh``), drawn by ``make layout-plot`` from the flow's final GDS. M1 is grey, and M2 to M7 are blue, green, red, orange, purple and brown. The wide purple and orange straps are the power grid. The same flow timed both library corners with a 5% derate: the worst setup slack is 80.38 ps at the slow corner and the worst hold slack 18.83 ps at the fast corner, with no route violation.
+
+Planted faults
+--------------
+
+Each planted fault is a patch that the sign-off applies to a copy of the project, and it must make the named row fail. The patches are in tests/faults/, and each begins by saying that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Bench
+     - Row that catches it
+   * - the take-back after a slew turned into a second blind step (logic)
+     - controller testbench
+     - logic_bench
+   * - the arbiters' offset ladder written in aF in place of fF (circuit)
+     - model
+     - rate_sweep
+   * - the arbiters' q route load on the stack node (wire load)
+     - arbiter
+     - zero_point
+   * - flop 2 of the divider with its slave on its master's clock phases (circuit)
+     - divider
+     - divider_count
+   * - a fast 12-fin output stage in the detector mux (circuit)
+     - arbiter
+     - none, listed in the pending file
+
+The divider fault opens both latches of flop 2 while ck is low, so the counter no longer divides by 8. It reads 112 wrong output periods at tt at both -40 and 125 C against 0 (development run of the divider bench with the patch, schematic, 157 and 149 s of ngspice CPU). The mux fault moves smp_en separation to 38.6, 48.3 and 31.8 ps at tt, ss and ff, still above 10 ps, and no row of the arbiter bench catches it.
 
 Simulation cost
 ---------------
