@@ -92,6 +92,7 @@ You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under 
 | `make crossings` | runs the line and arbiter benches at the four crossings outside CI and writes the crossings document (`make -j2 crossings` runs two at once) |
 | `make plots` | draws the datasheet plots from the last whole sign-off run |
 | `make spacing-plot` | draws doc/spacing_tt.png from a spacing bench run at tt (`SPACING_RUN` names its folder) |
+| `make layout-plot` | draws doc/controller_layout.png from the routed controller's GDS that the flow bench left in build/flow, with KLayout's Python module (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`) |
 | `make spacing-blocks LOCK="8 6"` | runs the named seeds at tt with mismatch on one block group at a time, at the lock code that the spacing run printed, outside sign-off |
 
 A whole sign-off run takes about 65 minutes on 8 cores, because the loop bench's four runs start first and the planted ladder fault reruns the model bench at every corner after the benches.
