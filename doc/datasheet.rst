@@ -423,6 +423,58 @@ The first cut (sign-off run of commit 19fb9bd) read 8.21, 10.29 and 6.87 ps, wit
 
 The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the spacing bench at tt in the sign-off run of commit 11415f2 on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
 
+Supply-induced jitter
+---------------------
+
+The supply bench (benches/supply.py) runs the blocks of the spacing bench on the DLL's supply network, so the input buffer, code drivers, line, phase buffers and detector muxes share the package, grid and decoupling of the closed loop. Every transistor carries the offsets of the fixed seed anchor (4217). The detector's arbiters and flops and the divider are not in the deck, so their current does not load the network. The codes are held at the corner's 4.0 GHz lock code, which the bench finds on the line without mismatch as the spacing bench does, because the loop's bandwidth of at most 7.7 MHz cannot follow 50 MHz. The clock comes from a 100 ohm source with 20 ps edges.
+
+The supply ramps from zero over 2 ns. At 8 ns a ripple of 10 mV amplitude (20 mV peak-to-peak) at 50 MHz is added to the source ahead of the package. The specification does not say whether its 10 mV is an amplitude or a peak-to-peak value, so the bench takes the harder reading. Every phase must have stayed within 0.3 ps over the 1.5 ns before the ripple, or the bench fails. The window holds the 80 source edges of one whole ripple period. For each phase the bench reads every rising mid-rail crossing, takes off the time of the source edge that launched it, and then takes off the mean of these delays over the window. The result is the phase's error against an ideal 4.0 GHz grid locked to the input clock's own edges, and sij_peak_ps is the largest absolute error over the four phases.
+
+The table gives the figures of development runs sup2_tt, sup2_ss and sup2_ff of the supply bench (``signoff sim signoff/dll.toml supply --corner tt --at arb_wire_scale=1``, and likewise at ss and ff) on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Lock code at 4.0 GHz without mismatch (coarse/fine)
+     -
+     - 8/6
+     - 3/13
+     - 16/1
+   * - Ripple at the line's supply pin, 50 MHz amplitude
+     -
+     - 9.99 mV
+     - 10.00 mV
+     - 9.98 mV
+   * - Mean delay from the source edge to ph270
+     -
+     - 307.8 ps
+     - 340.3 ps
+     - 282.2 ps
+   * - Peak error of ph0, ph90, ph180
+     -
+     - 2.88, 4.26, 5.69 ps
+     - 3.37, 4.76, 5.95 ps
+     - 1.03, 2.22, 3.99 ps
+   * - Peak error of ph270, the worst phase (sij_peak_ps)
+     - at most 6 ps (stretch)
+     - 7.05 ps
+     - 7.31 ps
+     - 5.18 ps
+   * - ngspice CPU, lock code and ripple run
+     -
+     - 97 s and 136 s
+     - 96 s and 134 s
+     - 98 s and 142 s
+
+The row is missed at tt and ss and is listed in the pending file. The package and decoupling pass 50 MHz without loss, and every stage from the input buffer to the phase buffers slows by about 2.2% for 10 mV. The error therefore grows with each phase's delay from the source. Each segment adds 0.13 to 0.14 ps/mV at every corner, on top of the 0.09 to 0.34 ps/mV of the input buffer, lead cell and phase buffer that ph0 sees. Meeting 6 ps needs a rail for these blocks that attenuates 50 MHz, such as a local regulator, or cells whose delay is compensated against the supply. Neither is built.
+
+The ripple run steps at 2 ps, as the spacing bench's seed runs do. At tt a 1 ps step read every phase's peak 0.06 to 0.08 ps higher (development run dev1ps, the same deck).
+
 Plots
 -----
 
