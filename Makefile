@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/dll.toml
 CORNER ?= tt
 
-.PHONY: all loop build deps test check signoff plots spacing-plot spacing-blocks clean
+.PHONY: all loop build deps test check signoff plots spacing-plot budget-plot spacing-blocks clean
 
 all: loop
 
@@ -64,6 +64,12 @@ SPACING_RUN ?= build/s15_spacing_tt/spec/spacing/tt_arb_wire_scale_1.0
 
 spacing-plot: deps
 	$(PYTHON) -m pitch_skew.plots $(SPACING_RUN) --spacing --out doc
+
+# Phase-noise plot from one budget bench run at tt
+BUDGET_RUN ?= build/rj_budget_tt/spec/budget/tt_arb_wire_scale_1.0
+
+budget-plot: deps
+	$(PYTHON) -m pitch_skew.plots $(BUDGET_RUN) --budget --out doc
 
 # Spread with mismatch on one block group at a time, on the named seeds at tt, outside sign-off
 # It reuses the header, cells and ngspice start-up file of the spacing run above, at the lock code LOCK that it printed.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pitch_skew import loop, spacing, waves
+from pitch_skew import budget, loop, spacing, waves
 
 ROW = re.compile(r"^\s+(\d+)\s+([-0-9.]+)\s+([-0-9.]+)\s*$")
 RESPONSE = re.compile(r"^\s*(\d+)\s+([-+0-9.]+)\s+([-+0-9.]+)\s+(\d+)\s*$")
@@ -177,6 +177,31 @@ def spacing_spread(folder, corner, out):
     figure.savefig(out)
 
 
+def phase_noise(folder, corner, out):
+    """Phase noise by source from the table that the budget bench writes in its run folder."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = Path(folder) / "phase_noise.txt"
+    frequency, columns = budget.read_table(path)
+    title = [line[2:] for line in path.read_text().splitlines() if line.startswith("# Phase noise of ")]
+    phase = title[0].split()[3] if title else "worst phase"
+    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    for name, style in (("delay_cells", "-"), ("input_buffer", "--"), ("phase_buffer", ":"), ("total", "-")):
+        if name not in columns:
+            raise ValueError(f"{path}: no column {name}")
+        axes.semilogx(frequency, columns[name], style, linewidth=2 if name == "total" else 1.2,
+                      color="black" if name == "total" else None, label=name.replace("_", " "))
+    axes.set_xlabel("offset from 4.0 GHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Estimated phase noise of {phase}, {corner} (schematic, budget bench)", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pitch_skew.plots",
                                      description="Draw the datasheet plots from a sign-off run folder.")
@@ -184,10 +209,16 @@ def main(argv=None):
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     parser.add_argument("--spacing", action="store_true",
                         help="draw only the spacing plot, from a spacing bench folder given as the run")
+    parser.add_argument("--budget", action="store_true",
+                        help="draw only the phase-noise plot, from a budget bench folder at tt given as the run")
     options = parser.parse_args(argv)
     if options.spacing:
         print("plots: spacing spread", file=sys.stderr)
         spacing_spread(options.run, "tt", Path(options.out) / "spacing_tt.png")
+        return 0
+    if options.budget:
+        print("plots: phase noise", file=sys.stderr)
+        phase_noise(options.run, "tt", Path(options.out) / "phase_noise_tt.png")
         return 0
     spec = Path(options.run) / "spec"
     out = Path(options.out)
@@ -202,6 +233,8 @@ def main(argv=None):
     step_response(spec / "loop" / "ss" / "command.log", "ss", out / "step_response_ss.png")
     print("plots: spacing spread", file=sys.stderr)
     spacing_spread(spec / "spacing" / "tt", "tt", out / "spacing_tt.png")
+    print("plots: phase noise", file=sys.stderr)
+    phase_noise(spec / "budget" / "tt", "tt", out / "phase_noise_tt.png")
     return 0
 
 
