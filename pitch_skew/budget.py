@@ -250,13 +250,15 @@ def tap_density(frequency, tap, line_cells, fixed, g, f_update, segments=4):
 
     The detector reads tap4 against tap0, so the loop takes its correction out of the whole line, and each of
     the segments takes an equal share of it. Tap k therefore carries the cells ahead of it less k/4 of the
-    correction and the cells behind it through k/4 of the correction.
+    correction and the cells behind it through k/4 of the correction. The loop corrects nothing above half its
+    update rate, where its sampled transfer would only repeat.
     """
     if not 0 <= tap <= segments:
         raise ValueError(f"tap {tap} is outside 0 to {segments}")
     if len(line_cells) % segments:
         raise ValueError(f"{len(line_cells)} line cells do not fill {segments} segments")
-    closed = closed_loop(g, frequency, f_update)
+    frequency = np.asarray(frequency, float)
+    closed = np.where(frequency <= f_update / 2, closed_loop(g, frequency, f_update), 0)
     share = tap / segments
     ahead = len(line_cells) // segments * tap
     density = sum(np.asarray(value, float) for value in fixed)

@@ -62,10 +62,11 @@ def test_tap4_carries_the_line_high_passed():
     grid = budget.offsets(*BAND)
     cell = np.full(len(grid), 1e-38)
     density = budget.tap_density(grid, 4, [cell] * 8, [], 0.1, UPDATE)
-    expected = 8 * 1e-38 * np.abs(1 - budget.closed_loop(0.1, grid, UPDATE)) ** 2
-    assert density == pytest.approx(expected)
+    below = grid <= UPDATE / 2
+    expected = 8 * 1e-38 * np.abs(1 - budget.closed_loop(0.1, grid[below], UPDATE)) ** 2
+    assert density[below] == pytest.approx(expected)
+    assert density[~below] == pytest.approx(np.full((~below).sum(), 8e-38))
     assert density[0] < 1e-3 * 8e-38
-    assert density[-1] == pytest.approx(8e-38, rel=0.02)
 
 
 def test_middle_tap_keeps_half_its_line_noise_at_low_frequency():
