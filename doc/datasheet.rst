@@ -423,6 +423,59 @@ The first cut (sign-off run of commit 19fb9bd) read 8.21, 10.29 and 6.87 ps, wit
 
 The spacing error of each of the 30 seeds at tt (blue), with each pair's mean and 3 sigma (red) and the specification's 5 ps (dashed), from the spacing bench at tt in the sign-off run of commit 11415f2 on the schematic netlists. ``make spacing-plot`` draws it with pitch_skew.plots.spacing_spread from that run's spacing_seeds.txt.
 
+Random jitter
+-------------
+
+The random jitter that the DLL adds to its phases is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The budget bench (benches/budget.py) builds it at 4.0 GHz at each corner on the schematic netlists, without mismatch, in three steps.
+
+One transient measures the impulse sensitivity. Its deck holds the input buffer, the lead cell, two segments, a dummy cell, phase buffers with 36 fF on tap0 to tap2 and the detector muxes on tap0 and tap2, so that tap2 is loaded as tap4 is in the line. The codes are held at the spacing bench's lock code of the corner (8/6, 3/13 and 16/1), and the bench fails unless its two segments take half a period within 5 ps. After 8 warm cycles, small charge kicks (2 ps triangles) land on the switching nodes of the input buffer, on both rails of a cell A and a cell B, and on the four stages of the tap1 phase buffer, at 8 to 10 phases across each node's transition and each in a cycle of its own. The shift of the following edge over the kick's charge is the sensitivity in s/C. The keepers tie the rails of the line, so a kick on one rail reaches the later taps as the mean of the two rails' shifts, and the line is read on both rails of tap2. The phase buffer is read at ph90 against tap1. Every sixth cycle carries no kick and serves as the reference. The same run checks the kicks: a kick of either sign at the crossing of lin_t, tap1_t and the buffer's second stage must give sensitivities within 10% of each other, a readout must stay within 5% of its largest shift in the cycles that kick only the other group, and no node's sensitivity may end its span above half its peak.
+
+A noise deck then holds every net of each block at its level from the transient at each kick's phase, and .noise gives the current noise into the kicked node, read through the source that holds it. Each spectrum is fitted as white plus flicker up to 1 GHz. The white part adds half the cycle integral of the sensitivity squared times the white density to the variance of each edge, and the edges come at 4.0 GHz, so that variance spreads over 0 to 2 GHz. The flicker part passes through the cycle integral of the sensitivity times the flicker amplitude, taking the devices of a node as one source, which is the larger estimate. The result is integrated from 10 kHz to 2 GHz.
+
+The detector reads tap4 against tap0, so the loop high-passes the line's noise at tap4 through 1 - L/(1+L) with L(z) = g z^-2 / (1 - z^-1) at 500 MHz updates. Tap k keeps k/4 of the correction, so it carries the cells behind it through k/4 of L/(1+L) and the cells ahead of it through the rest. Above 250 MHz the loop corrects nothing. The gain that the model bench fits is not available to another bench, so the budget takes half the gain fitted in the sign-off run of commit 11415f2 (0.58, 0.65 and 0.67 counts a unit at shift 4, a bandwidth of 3.1 to 3.6 MHz). That is the weakest high-pass that is plausible, which makes the figure an upper bound. The input buffer and the lead cell sit ahead of tap0 and move tap0 and tap4 alike, and the phase buffers sit behind the taps, so their noise reaches the phases unfiltered. Every cell of the line is taken as the measured cell A or B, and the lead cell as cell B.
+
+The table gives the figures of development runs rj_budget_tt, _ss and _ff of commit 677beed, estimated from the schematic. ph270 is the worst phase at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Added random jitter, worst phase, 10 kHz to 2 GHz (random_jitter)
+     - at most 1 ps rms
+     - 0.268 ps
+     - 0.422 ps
+     - 0.183 ps
+   * - Share of the delay cells (lead cell and line)
+     -
+     - 0.103 ps
+     - 0.146 ps
+     - 0.079 ps
+   * - Share of the input buffer
+     -
+     - 0.241 ps
+     - 0.387 ps
+     - 0.159 ps
+   * - Share of the phase buffer
+     -
+     - 0.055 ps
+     - 0.082 ps
+     - 0.041 ps
+   * - ngspice CPU of the run
+     -
+     - 150 s
+     - 150 s
+     - 160 s
+
+The white part sets nearly all of the figure, so the loop's high-pass moves no figure by 0.001 ps, and the input buffer, whose stages have 1 to 5 fins, sets most of it. The budget leaves out the code drivers, whose outputs sit at the rails at lock, the detector and the divider, which are not on the path of a phase, noise on the supply, mismatch, and the line noise that the detector's sampling folds into the loop's band.
+
+.. image:: phase_noise_tt.png
+
+The estimated phase noise of ph270 at tt by source, from the budget bench's phase_noise.txt in development run rj_budget_tt of commit 677beed (schematic). ``make budget-plot`` draws it with pitch_skew.plots.phase_noise.
+
 Plots
 -----
 

@@ -62,7 +62,7 @@ Every figure below comes from the sign-off run of commit 11415f2 (`.ci/run`, whi
 
 The delay cell is five times its first cut, with its banks, switches, keepers and code drivers scaled together so that its own RC and its range are kept, and each phase buffer tapers from a 16-fin input in four stages of fan-out at most 4 from its tap's true rail. That brought the phase spacing under its 5 ps at every corner. The divide-by-8 is built from static C2MOS flops, and every device in the IP is drawn at the kit's 20 nm gate length, with the sampling clock's longer devices made as stacks. A divider bench counts the divider's output periods at 4.4 GHz from the input buffer's real edge over the 8 named seeds at -40 and 125 C at every corner. The controller now searches again when a wake travels too far, finds no lock or saturates at coarse 31, sets loss of lock on every fall of the lock flag, bounds its wake gear, keeps its codes once calibration is done, and ends the search at coarse 0 when the coarse-0 probe sees the count fall (see the controller's guide). The static error before calibration is printed at every corner, from the same run's measured thresholds at the reset ZERO of 8.
 
-Still open, and listed in `signoff/pending`: the model's agreement with the transistors at ff, where one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the random-jitter budget, the supply-induced jitter, the planted mux fault that no row catches, fifteen listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list).
+Still open, and listed in `signoff/pending`: the model's agreement with the transistors at ff, where one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the supply-induced jitter, the planted mux fault that no row catches, fifteen listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list).
 
 The sign-off run of commit 11415f2 took 65.1 minutes on 8 cores and 403 CPU-minutes (39.7 minutes of benches, then 25.2 minutes of planted faults), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The benches take at least their CPU over 8 cores, and the ladder fault's three model-bench runs of 12 to 13 CPU-minutes take two rounds on their two cores after every bench (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
 
@@ -92,6 +92,7 @@ You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under 
 | `make crossings` | runs the line and arbiter benches at the four crossings outside CI and writes the crossings document (`make -j2 crossings` runs two at once) |
 | `make plots` | draws the datasheet plots from the last whole sign-off run |
 | `make spacing-plot` | draws doc/spacing_tt.png from a spacing bench run at tt (`SPACING_RUN` names its folder) |
+| `make budget-plot` | draws doc/phase_noise_tt.png from a budget bench run at tt (`BUDGET_RUN` names its folder) |
 | `make spacing-blocks LOCK="8 6"` | runs the named seeds at tt with mismatch on one block group at a time, at the lock code that the spacing run printed, outside sign-off |
 
 A whole sign-off run takes about 65 minutes on 8 cores, because the loop bench's four runs start first and the planted ladder fault reruns the model bench at every corner after the benches.
