@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/dll.toml
 CORNER ?= tt
 
-.PHONY: all loop build deps test check signoff plots spacing-plot layout-plot spacing-blocks clean
+.PHONY: all loop build deps test check signoff plots spacing-plot budget-plot layout-plot spacing-blocks clean
 
 all: loop
 
@@ -64,6 +64,12 @@ SPACING_RUN ?= build/s15_spacing_tt/spec/spacing/tt_arb_wire_scale_1.0
 
 spacing-plot: deps
 	$(PYTHON) -m pitch_skew.plots $(SPACING_RUN) --spacing --out doc
+
+# Phase-noise plot from one budget bench run at tt
+BUDGET_RUN ?= build/rj_budget_tt/spec/budget/tt_arb_wire_scale_1.0
+
+budget-plot: deps
+	$(PYTHON) -m pitch_skew.plots $(BUDGET_RUN) --budget --out doc
 
 # Routed controller plot from the flow's last run, drawn with KLayout's Python module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
