@@ -181,7 +181,7 @@ Sleep must stay asserted with the forwarded clock running for 4 controller cycle
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, divider, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout. The Margin column gives the least distance to the limit over the three corners, and the corner where it is least. A limit marked (project) is the project's own row, and one marked (plan) is a budget of the plan.
+Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, divider, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout. The random-jitter and supply-jitter rows come from development runs of the budget and supply benches (rj_budget_tt, _ss and _ff of commit 677beed and sup2_tt, _ss and _ff of commit 34674b2), which are described in their own sections below. The Margin column gives the least distance to the limit over the three corners, and the corner where it is least. A limit marked (project) is the project's own row, and one marked (plan) is a budget of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -417,6 +417,20 @@ Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, d
      - 1.4%
      - 11.4%
      - 21.0%
+   * - Added random jitter, worst phase (ph270), 10 kHz to 2 GHz (random_jitter)
+     - model budget on the schematic
+     - at most 1 ps rms
+     - 0.58 ps (ss)
+     - 0.268 ps
+     - 0.422 ps
+     - 0.183 ps
+   * - Supply-induced jitter, worst phase (ph270), 10 mV amplitude at 50 MHz, 4.0 GHz (supply_jitter)
+     - schematic
+     - at most 6 ps peak (stretch)
+     - missed by 1.31 ps (ss)
+     - 7.05 ps
+     - 7.31 ps
+     - 5.18 ps
    * - Static phase error, arbiter-bank wire loads doubled
      - schematic
      - reported

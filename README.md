@@ -53,6 +53,8 @@ Every figure below comes from the sign-off run of commit 11415f2 (`.ci/run`, whi
 | Deterministic jitter, worst phase | schematic | at most 5 ps | 0.13 ps | 0.12 ps | 0.55 ps |
 | Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 2.45 mW | 1.80 mW | 3.46 mW |
 | Model against transistors, integrator state over 8 updates after a phase step | model and schematic | at most 20% | 1.4% | 11.4% | 21.0% |
+| Added random jitter, worst phase, 10 kHz to 2 GHz (estimate; development runs rj_budget_tt, _ss, _ff) | model budget | at most 1 ps rms | 0.268 ps | 0.422 ps | 0.183 ps |
+| Supply-induced jitter, worst phase, 10 mV amplitude at 50 MHz (development runs sup2_tt, _ss, _ff) | schematic | at most 6 ps (stretch) | 7.05 ps | 7.31 ps | 5.18 ps |
 | Static phase error, arbiter-bank wire loads doubled | schematic | reported | 0.20 ps |  |  |
 | Phase spacing, arbiter-bank wire loads doubled | schematic | reported | 3.09 ps | | |
 | Least coarse overlap, arbiter-bank wire loads doubled | schematic | reported | 0.37 | | |
@@ -62,7 +64,9 @@ Every figure below comes from the sign-off run of commit 11415f2 (`.ci/run`, whi
 
 The delay cell is five times its first cut, with its banks, switches, keepers and code drivers scaled together so that its own RC and its range are kept, and each phase buffer tapers from a 16-fin input in four stages of fan-out at most 4 from its tap's true rail. That brought the phase spacing under its 5 ps at every corner. The divide-by-8 is built from static C2MOS flops, and every device in the IP is drawn at the kit's 20 nm gate length, with the sampling clock's longer devices made as stacks. A divider bench counts the divider's output periods at 4.4 GHz from the input buffer's real edge over the 8 named seeds at -40 and 125 C at every corner. The controller now searches again when a wake travels too far, finds no lock or saturates at coarse 31, sets loss of lock on every fall of the lock flag, bounds its wake gear, keeps its codes once calibration is done, and ends the search at coarse 0 when the coarse-0 probe sees the count fall (see the controller's guide). The static error before calibration is printed at every corner, from the same run's measured thresholds at the reset ZERO of 8.
 
-Still open, and listed in `signoff/pending`: the model's agreement with the transistors at ff, where one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the supply-induced jitter, the planted mux fault that no row catches, fifteen listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list).
+The random-jitter budget estimates the jitter that the DLL adds from .noise at the bias points of the switching cycle, weighted by the impulse sensitivity from charge kicks, and the input buffer sets most of it. The supply bench runs the line and phase buffers on the DLL's supply network with the codes held and 50 MHz of ripple on the source. A fifth planted fault, flop 2 of the divider with its slave on its master's clock phases, is caught by the divider bench.
+
+Still open, and listed in `signoff/pending`: the model's agreement with the transistors at ff, where one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the supply-induced jitter (a stretch row, 7.05 and 7.31 ps at tt and ss against 6 ps, because the supply network passes 50 MHz and every stage slows by about 2.2% for 10 mV), the planted mux fault that no row catches, fifteen listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list).
 
 The sign-off run of commit 11415f2 took 65.1 minutes on 8 cores and 403 CPU-minutes (39.7 minutes of benches, then 25.2 minutes of planted faults), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The benches take at least their CPU over 8 cores, and the ladder fault's three model-bench runs of 12 to 13 CPU-minutes take two rounds on their two cores after every bench (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
 
