@@ -171,17 +171,17 @@ The table gives the length of each step in updates (ck_div cycles) and its time 
      - 54.4 ns and the acquisition
      - 34.0 ns and the acquisition
 
-The cold lock with calibration, from the CTRL write to locked, is 568.0, 465.6 and 721.6 ns at 2.5 GHz and 291, 251 and 303 ns at 4.0 GHz at tt, ss and ff (model, sign-off run of commit 11415f2), against the specification's 1 us. The search ends near the lock, so the fine acquisition is short, and a search at 4.0 GHz passes fewer codes than at 2.5 GHz.
+The cold lock with calibration, from the CTRL write to locked, is 568.0, 465.6 and 721.6 ns at 2.5 GHz and 291, 251 and 303 ns at 4.0 GHz at tt, ss and ff (model, sign-off run of commit af07182), against the specification's 1 us. The search ends near the lock, so the fine acquisition is short, and a search at 4.0 GHz passes fewer codes than at 2.5 GHz.
 
 Interface requirements
 ----------------------
 
-Sleep must stay asserted with the forwarded clock running for 4 controller cycles, so that the synchroniser can gate the line and freeze the codes. locked falls at once with sleep. Every register and code is kept in standby, and after sleep falls the DLL relocks within 59.2, 36.8 and 59.2 ns at 2.5 GHz after the drift that 40 C causes at tt, ss and ff (model, sign-off run of commit 11415f2). A wake assumes the rate of the last burst, so you must write a start to CTRL when the input rate changes. The forwarded clock must start low after power-up, because the divider has a static state only with its clock low.
+Sleep must stay asserted with the forwarded clock running for 4 controller cycles, so that the synchroniser can gate the line and freeze the codes. locked falls at once with sleep. Every register and code is kept in standby, and after sleep falls the DLL relocks within 59.2, 36.8 and 59.2 ns at 2.5 GHz after the drift that 40 C causes at tt, ss and ff (model, sign-off run of commit af07182). A wake assumes the rate of the last burst, so you must write a start to CTRL when the input rate changes. The forwarded clock must start low after power-up, because the divider has a static state only with its clock low.
 
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit 11415f2: the line, arbiter, divider, spacing, model and loop benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout. The random-jitter and supply-jitter rows come from development runs of the budget and supply benches (rj_budget_tt, _ss and _ff of commit 677beed and sup2_tt, _ss and _ff of commit 34674b2), which are described in their own sections below. The Margin column gives the least distance to the limit over the three corners, and the corner where it is least. A limit marked (project) is the project's own row, and one marked (plan) is a budget of the plan.
+Every figure comes from the sign-off run of commit af07182: the line, arbiter, divider, spacing, model, loop, budget and supply benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout. Every row that the run of commit 11415f2 also printed read the same to the last digit there, and the budget and supply benches read as their development runs (rj_budget_tt, _ss and _ff and sup2_tt, _ss and _ff), which their own sections below describe. The Margin column gives the least distance to the limit over the three corners, and the corner where it is least. A limit marked (project) is the project's own row, and one marked (plan) is a budget of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -720,14 +720,14 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
      - arbiter
      - none, listed in the pending file
 
-The divider fault opens both latches of flop 2 while ck is low, so the counter no longer divides by 8. It reads 112 wrong output periods at tt at both -40 and 125 C against 0 (development run of the divider bench with the patch, schematic, 157 and 149 s of ngspice CPU). The mux fault moves smp_en separation to 38.6, 48.3 and 31.8 ps at tt, ss and ff, still above 10 ps, and no row of the arbiter bench catches it.
+The divider fault opens both latches of flop 2 while ck is low, so the counter no longer divides by 8. In the sign-off run of commit af07182 it read 112 wrong output periods at tt and ff at -40 and 125 C and 110 at ss and -40 C, against 0 without it. At ss and 125 C, the slowest point, it read 0. Why the counter still divides by 8 there was not examined, because the other five points catch the fault. The mux fault moves smp_en separation to 38.6, 48.3 and 31.8 ps at tt, ss and ff, still above 10 ps, and no row of the arbiter bench catches it.
 
 Simulation cost
 ---------------
 
-The closed loop holds 1176 devices. At each corner the loop bench runs one deck: the phase step, its 8 compared updates, the updates until the model's response to the step has stopped moving and 2 more, and a window of at least 6 updates, 60 to 104 ns. The whole sign-off run of commit 11415f2 took 65.1 minutes on 8 cores and 403 CPU-minutes, over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The closed loop holds 1176 devices. At each corner the loop bench runs one deck: the phase step, its 8 compared updates, the updates until the model's response to the step has stopped moving and 2 more, and a window of at least 6 updates, 60 to 104 ns. The whole sign-off run of commit af07182 took 74.6 minutes on 8 cores and 423 CPU-minutes (65.1 minutes for commit 11415f2, before the budget and supply benches and the divider fault), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
-The table gives the ngspice CPU of every run of each bench in the run of commit 11415f2, one thread a run.
+The table gives the ngspice CPU of every run of each bench in the run of commit af07182, one thread a run.
 
 .. list-table::
    :header-rows: 1
@@ -737,38 +737,46 @@ The table gives the ngspice CPU of every run of each bench in the run of commit 
      - ss
      - ff
    * - line (sweep, running-clock handovers)
-     - 10.0 min
-     - 13.9 min
-     - 8.1 min
+     - 11.3 min
+     - 14.8 min
+     - 8.5 min
    * - line, arbiter-bank wire loads doubled (no handover deck)
-     - 6.3 min
+     - 5.0 min
      -
      -
    * - arbiter (lock codes, mux-pair deck, main deck)
-     - 7.0 min
-     - 6.8 min
      - 7.1 min
+     - 6.7 min
+     - 7.5 min
    * - divider (8 seeds at 4.4 GHz)
-     - 5.9 min for both temperatures
-     - 5.6 min for both temperatures
-     - 5.9 min for both temperatures
+     - 7.1 min for both temperatures
+     - 6.9 min for both temperatures
+     - 7.2 min for both temperatures
    * - spacing (lock code, fine move, 30 seeds)
-     - 11.0 min
+     - 11.6 min
      - 13.5 min
-     - 10.5 min
-   * - spacing, arbiter-bank wire loads doubled
      - 11.5 min
+   * - spacing, arbiter-bank wire loads doubled
+     - 9.7 min
      -
      -
    * - model (table, lock code, drifts, thresholds and counts by rate, then Icarus)
-     - 12.1 min
-     - 12.6 min
-     - 11.3 min
+     - 10.5 min
+     - 11.5 min
+     - 11.2 min
    * - loop (local fit, one closed-loop deck)
-     - 34.7 min
-     - 30.4 min
-     - 27.7 min
+     - 33.3 min
+     - 28.2 min
+     - 26.3 min
    * - loop, arbiter-bank wire loads doubled
-     - 38.1 min
+     - 36.2 min
      -
      -
+   * - budget (warm run, charge kicks, .noise)
+     - 3.2 min
+     - 3.2 min
+     - 3.1 min
+   * - supply (lock code, ripple run)
+     - 5.2 min
+     - 5.3 min
+     - 5.7 min

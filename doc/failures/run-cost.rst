@@ -279,3 +279,10 @@ The window opened 8 updates after the model's response to the step turned steady
 Every figure of the other benches came out the same to the last digit. The sign-off run of commit 11415f2 took 65.1 minutes on 8 cores and 403 CPU-minutes: the benches took 39.7 minutes, against 45.2, and the planted faults 25.2 minutes, against 25.4. The faults now set the run. The ladder fault's three model-bench runs (11.9, 13.2 and 13.1 CPU-minutes) take two rounds on its two cores, while the arbiter bench's two faults end after 19 minutes. A model bench of at most 9 CPU-minutes a corner would bring the fault phase to the arbiter faults' 19 minutes, and the run to about 60; the line sweep is half of the model bench, and the model's table, which feeds every model row, comes from it, so a cheaper sweep must be run again with every model row at every corner. The transistors' own settling, which comes 5 to 13 updates before the model's, would open the window about 10 updates sooner, but the window must hold the model's steady dither (design review row M5), so that is a change of the bench's rule and not of its cost alone.
 
 A threshold grid a quarter unit apart out to 3 ps in the loop bench (development runs relE_loop_tt, _ss and _ff) cost 49 to 192 s of CPU a run and changed no figure of the comparison at ff, so it was not kept.
+
+Sign-off run of commit af07182
+------------------------------
+
+The random-jitter budget, the supply bench and the divider fault came in with this landing. The clean-clone run of commit af07182 took 74.6 minutes on 8 cores and 423 CPU-minutes. The benches took 42.9 minutes, 3.2 more than in the run of commit 11415f2, because the budget bench adds 3.1 to 3.2 CPU-minutes a corner and the supply bench 5.2 to 5.7. The planted faults took 31.5 minutes against 25.2. They start together after every bench with two cores each, so the five faults asked for ten cores on eight, and every run of the fault phase slowed down. The ladder fault's model-bench runs took 10.4 minutes at tt and about 22 minutes at ss and ff for about 11 CPU-minutes each, and the divider fault's six runs ended after 18 minutes. Every row that both runs printed read the same to the last digit.
+
+The divider fault was aimed at the divider bench, the shortest bench of the run, and the mux fault stays a listed miss, so no fault can be dropped. A model bench of at most 9 CPU-minutes a corner is still the lever that would shorten the fault phase most, because the ladder fault must stay on a row of the model.

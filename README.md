@@ -17,7 +17,7 @@ The circuits are hand-written SPICE on the ASAP7 predictive models at 0.7 V, sim
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 11415f2 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that no row catches, stand in `signoff/pending`.
+Every figure below comes from the sign-off run of commit af07182 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Every row that the run of commit 11415f2 also printed read the same to the last digit there. Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that no row catches, stand in `signoff/pending`.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -53,8 +53,8 @@ Every figure below comes from the sign-off run of commit 11415f2 (`.ci/run`, whi
 | Deterministic jitter, worst phase | schematic | at most 5 ps | 0.13 ps | 0.12 ps | 0.55 ps |
 | Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 2.45 mW | 1.80 mW | 3.46 mW |
 | Model against transistors, integrator state over 8 updates after a phase step | model and schematic | at most 20% | 1.4% | 11.4% | 21.0% |
-| Added random jitter, worst phase, 10 kHz to 2 GHz (estimate; development runs rj_budget_tt, _ss, _ff) | model budget | at most 1 ps rms | 0.268 ps | 0.422 ps | 0.183 ps |
-| Supply-induced jitter, worst phase, 10 mV amplitude at 50 MHz (development runs sup2_tt, _ss, _ff) | schematic | at most 6 ps (stretch) | 7.05 ps | 7.31 ps | 5.18 ps |
+| Added random jitter, worst phase, 10 kHz to 2 GHz (estimate) | model budget | at most 1 ps rms | 0.268 ps | 0.422 ps | 0.183 ps |
+| Supply-induced jitter, worst phase, 10 mV amplitude at 50 MHz | schematic | at most 6 ps (stretch) | 7.05 ps | 7.31 ps | 5.18 ps |
 | Static phase error, arbiter-bank wire loads doubled | schematic | reported | 0.20 ps |  |  |
 | Phase spacing, arbiter-bank wire loads doubled | schematic | reported | 3.09 ps | | |
 | Least coarse overlap, arbiter-bank wire loads doubled | schematic | reported | 0.37 | | |
@@ -68,19 +68,21 @@ The random-jitter budget estimates the jitter that the DLL adds from .noise at t
 
 Still open, and listed in `signoff/pending`: the model's agreement with the transistors at ff, where one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the supply-induced jitter (a stretch row, 7.05 and 7.31 ps at tt and ss against 6 ps, because the supply network passes 50 MHz and every stage slows by about 2.2% for 10 mV), the planted mux fault that no row catches, fifteen listed misses of the controller testbench, and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list).
 
-The sign-off run of commit 11415f2 took 65.1 minutes on 8 cores and 403 CPU-minutes (39.7 minutes of benches, then 25.2 minutes of planted faults), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The benches take at least their CPU over 8 cores, and the ladder fault's three model-bench runs of 12 to 13 CPU-minutes take two rounds on their two cores after every bench (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
+The sign-off run of commit af07182 took 74.6 minutes on 8 cores and 423 CPU-minutes (42.9 minutes of benches, then 31.5 minutes of planted faults), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The benches take at least their CPU over 8 cores. The planted faults run after every bench on two cores each, so the five faults of this landing ask for ten cores on eight, and the ladder fault's three model-bench runs of about 11 CPU-minutes each took 10 to 22 minutes of wall time in two rounds (see the failure note on the run cost). The run of commit 11415f2, with four faults and without the budget and supply benches, took 65.1 minutes. CPU figures move by up to a fifth between runs with the machine's load.
 
 | Bench (ngspice CPU, one thread) | tt | ss | ff |
 |---|---|---|---|
-| line (sweep, running-clock handovers) | 10.0 min | 13.9 min | 8.1 min |
-| line, arbiter-bank wire loads doubled (no handover deck) | 6.3 min | | |
-| arbiter (lock codes, mux-pair deck, main deck) | 7.0 min | 6.8 min | 7.1 min |
-| divider (8 seeds at 4.4 GHz) | 5.9 min for both temperatures | 5.6 min for both temperatures | 5.9 min for both temperatures |
-| spacing (lock code, fine move, 30 seeds) | 11.0 min | 13.5 min | 10.5 min |
-| spacing, arbiter-bank wire loads doubled | 11.5 min | | |
-| model (table, lock code, drifts, thresholds and counts by rate, then Icarus) | 12.1 min | 12.6 min | 11.3 min |
-| loop (local fit, one closed-loop deck) | 34.7 min | 30.4 min | 27.7 min |
-| loop, arbiter-bank wire loads doubled | 38.1 min | | |
+| line (sweep, running-clock handovers) | 11.3 min | 14.8 min | 8.5 min |
+| line, arbiter-bank wire loads doubled (no handover deck) | 5.0 min |  |  |
+| arbiter (lock codes, mux-pair deck, main deck) | 7.1 min | 6.7 min | 7.5 min |
+| divider (8 seeds at 4.4 GHz) | 7.1 min for both temperatures | 6.9 min for both temperatures | 7.2 min for both temperatures |
+| spacing (lock code, fine move, 30 seeds) | 11.6 min | 13.5 min | 11.5 min |
+| spacing, arbiter-bank wire loads doubled | 9.7 min |  |  |
+| model (table, lock code, drifts, thresholds and counts by rate, then Icarus) | 10.5 min | 11.5 min | 11.2 min |
+| loop (local fit, one closed-loop deck) | 33.3 min | 28.2 min | 26.3 min |
+| loop, arbiter-bank wire loads doubled | 36.2 min |  |  |
+| budget (warm run, charge kicks, .noise) | 3.2 min | 3.2 min | 3.1 min |
+| supply (lock code, ripple run) | 5.2 min | 5.3 min | 5.7 min |
 
 ## Using it
 
@@ -100,7 +102,7 @@ You need the sign-off command `signoff`, ngspice 45 with the ASAP7 models under 
 | `make layout-plot` | draws doc/controller_layout.png from the routed controller's GDS that the flow bench left in build/flow, with KLayout's Python module (`KLAYOUT_PYTHON`, by default `$PYTHON_EXE`) |
 | `make spacing-blocks LOCK="8 6"` | runs the named seeds at tt with mismatch on one block group at a time, at the lock code that the spacing run printed, outside sign-off |
 
-A whole sign-off run takes about 65 minutes on 8 cores, because the loop bench's four runs start first and the planted ladder fault reruns the model bench at every corner after the benches.
+A whole sign-off run takes about 75 minutes on 8 cores, because the loop bench's four runs start first and the planted ladder fault reruns the model bench at every corner after the benches.
 
 ## Layout
 
