@@ -161,14 +161,7 @@ def write_deck(folder, name, netlist, coarse, fine, kicks, cycles):
              "CODE_SOURCES": line_bench.code_sources([], tail=[(line_bench.RAMP_LOADS_END, coarse, fine)]),
              "KICK_SOURCES": "\n".join(sources) or "* none in this run", "SAVED": saved,
              "MAX_STEP": picoseconds(MAX_STEP), "STOP_TIME": picoseconds(stop), "WAVE_FILE": f"{name}_waves.txt"}
-    text = (ROOT / "benches" / "budget.sp").read_text()
-    for word, value in words.items():
-        if word not in text:
-            raise spice.SimulationError(f"budget.sp holds no {word}")
-        text = text.replace(word, value)
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
-    return deck
+    return spice.place_deck("budget.sp", folder, words, target=f"{name}.sp")
 
 
 def simulate(deck, analyses=1):
@@ -265,13 +258,15 @@ def readout_shifts(run, vdd, quiet, cycles, warm_last):
 
 def kick_phases(run, vdd, kicks, quiet, cycles, warm_last):
     """Each kick's time from its node's mid-rail crossing in the quiet cycles around it."""
-    phases = []
-    for kick in kicks:
-        node = kick.node
+    # Find each node's quiet crossings once, for all of its kicks
+    steady_phase = {}
+    for node in {kick.node for kick in kicks}:
         expected = steady_edges(run, node.net, vdd / 2, node.rising, WARM_CYCLES + cycles, warm_last)[WARM_CYCLES:]
         found = node_crossings(run, node.net, vdd / 2, node.rising)
-        crossings = budget.cycle_edges(found, expected[quiet], PERIOD)
-        steady = np.interp(kick.cycle, quiet, crossings - np.asarray(quiet) * PERIOD) + kick.cycle * PERIOD
+        steady_phase[node] = budget.cycle_edges(found, expected[quiet], PERIOD) - np.asarray(quiet) * PERIOD
+    phases = []
+    for kick in kicks:
+        steady = np.interp(kick.cycle, quiet, steady_phase[kick.node]) + kick.cycle * PERIOD
         phases.append(kick.time - steady)
     return np.array(phases)
 
@@ -427,7 +422,8 @@ def main():
     simulate(deck)
     run = waves.read_wrdata(folder / "budget_kicks_waves.txt")
     shifts = readout_shifts(run, vdd, quiet, cycles, last)
-    sensitivity = np.array([shifts[GROUP[kick.node.block]][kick.cycle] / kick.charge for kick in kicks])
+    sensitivity = np.array([budget.sensitivities(shifts[GROUP[kick.node.block]], [kick.cycle], [kick.charge])[0]
+                            for kick in kicks])
     check_kicks(kicks, shifts, sensitivity)
     phases = kick_phases(run, vdd, kicks, quiet, cycles, last)
 

@@ -50,14 +50,7 @@ def write_deck(folder, seed_name):
              "WAVE_FILE": f"divider_{seed_name}_waves.txt"}
     for word, cell, prefix in BLOCKS:
         words[word] = parameter_lines(len(cells[cell].fins), prefix)
-    text = (spice.ROOT / "benches" / "divider.sp").read_text()
-    for word, value in words.items():
-        if word not in text:
-            raise spice.SimulationError(f"divider.sp holds no {word}")
-        text = text.replace(word, value)
-    deck = folder / f"divider_{seed_name}.sp"
-    deck.write_text(text)
-    return deck
+    return spice.place_deck("divider.sp", folder, words, target=f"divider_{seed_name}.sp")
 
 
 def picoseconds(moment, whole=True):

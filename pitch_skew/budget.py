@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pitch_skew import model
+
 # Elements that a flattened block may hold, with their node count
 NODE_COUNT = {"n": 4, "c": 2, "r": 2}
 PARAMETER = re.compile(r"\{([^{}]*)\}")
@@ -239,12 +241,6 @@ def timing_density(frequency, variance, flicker, rate):
 
 # Loop and phases
 
-def closed_loop(g, frequency, f_update):
-    """L/(1+L) with L(z) = g z^-2 / (1 - z^-1), as a complex transfer."""
-    z = np.exp(2j * np.pi * np.asarray(frequency, float) / f_update)
-    return g * z ** -2 / (1 - z ** -1 + g * z ** -2)
-
-
 def tap_density(frequency, tap, line_cells, fixed, g, f_update, segments=4):
     """Timing density of one tap from the line cells' densities, in line order, and unfiltered ones.
 
@@ -258,7 +254,7 @@ def tap_density(frequency, tap, line_cells, fixed, g, f_update, segments=4):
     if len(line_cells) % segments:
         raise ValueError(f"{len(line_cells)} line cells do not fill {segments} segments")
     frequency = np.asarray(frequency, float)
-    closed = np.where(frequency <= f_update / 2, closed_loop(g, frequency, f_update), 0)
+    closed = np.where(frequency <= f_update / 2, model.closed_loop_transfer(g, frequency, f_update), 0)
     share = tap / segments
     ahead = len(line_cells) // segments * tap
     density = sum(np.asarray(value, float) for value in fixed)

@@ -437,10 +437,15 @@ def loop_gain(fit, shift):
     return counts_per_unit(fit) * 2.0 ** -shift
 
 
+def closed_loop_transfer(g, frequency, f_update):
+    """L/(1+L) with L(z) = g z^-2 / (1 - z^-1), as a complex transfer."""
+    z = np.exp(2j * np.pi * np.asarray(frequency, float) / f_update)
+    return g * z ** -2 / (1 - z ** -1 + g * z ** -2)
+
+
 def closed_loop(g, frequency, f_update):
     """Magnitude of L/(1+L) with L(z) = g z^-2 / (1 - z^-1)."""
-    z = np.exp(2j * np.pi * np.asarray(frequency, float) / f_update)
-    return np.abs(g * z ** -2 / (1 - z ** -1 + g * z ** -2))
+    return np.abs(closed_loop_transfer(g, frequency, f_update))
 
 
 def loop_bandwidth(g, f_update):

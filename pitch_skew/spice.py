@@ -39,14 +39,14 @@ def run_folder():
     return folder
 
 
-def place_deck(name, folder, replace=None):
-    """Copy a deck from benches/ into the run folder, with named words replaced."""
+def place_deck(name, folder, replace=None, target=None):
+    """Copy a deck from benches/ into the run folder as target (its own name by default), with named words replaced."""
     text = (ROOT / "benches" / name).read_text()
     for old, new in (replace or {}).items():
         if old not in text:
             raise SimulationError(f"{name} holds no {old} to replace")
         text = text.replace(old, str(new))
-    target = Path(folder) / name
+    target = Path(folder) / (target or name)
     target.write_text(text)
     return target
 

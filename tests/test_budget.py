@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from pitch_skew import budget
+from pitch_skew import budget, model
 
 RATE = 4e9
 UPDATE = RATE / 8
@@ -54,8 +54,8 @@ def test_band_outside_the_density_fails():
 
 def test_closed_loop_at_dc_and_at_half_the_update_rate():
     g = 0.1
-    assert abs(budget.closed_loop(g, 1.0, UPDATE)) == pytest.approx(1.0, abs=1e-6)
-    assert budget.closed_loop(g, UPDATE / 2, UPDATE) == pytest.approx(g / (2 + g))
+    assert abs(model.closed_loop_transfer(g, 1.0, UPDATE)) == pytest.approx(1.0, abs=1e-6)
+    assert model.closed_loop_transfer(g, UPDATE / 2, UPDATE) == pytest.approx(g / (2 + g))
 
 
 def test_tap4_carries_the_line_high_passed():
@@ -63,7 +63,7 @@ def test_tap4_carries_the_line_high_passed():
     cell = np.full(len(grid), 1e-38)
     density = budget.tap_density(grid, 4, [cell] * 8, [], 0.1, UPDATE)
     below = grid <= UPDATE / 2
-    expected = 8 * 1e-38 * np.abs(1 - budget.closed_loop(0.1, grid[below], UPDATE)) ** 2
+    expected = 8 * 1e-38 * np.abs(1 - model.closed_loop_transfer(0.1, grid[below], UPDATE)) ** 2
     assert density[below] == pytest.approx(expected)
     assert density[~below] == pytest.approx(np.full((~below).sum(), 8e-38))
     assert density[0] < 1e-3 * 8e-38
