@@ -666,7 +666,7 @@ The table gives the figures of development runs rj_budget_tt, _ss and _ff of com
      - 150 s
      - 160 s
 
-The white part sets nearly all of the figure, so the loop's high-pass moves no figure by 0.001 ps, and the input buffer, whose stages have 1 to 5 fins, sets most of it. The budget leaves out the code drivers, whose outputs sit at the rails at lock, the detector and the divider, which are not on the path of a phase, noise on the supply, mismatch, and the line noise that the detector's sampling folds into the loop's band.
+The white part sets nearly all of the figure, so the loop's high-pass moves no figure by 0.001 ps, and the input buffer, whose stages have 1 to 5 fins, sets most of it. The budget runs at 4.0 GHz alone. The longer line at 2.5 GHz, with slower edges in its cells, has not been estimated, and the pending list carries it. The budget also leaves out the code drivers, whose outputs sit at the rails at lock, the detector and the divider, which are not on the path of a phase, noise on the supply, mismatch, and the line noise that the detector's sampling folds into the loop's band.
 
 .. image:: phase_noise_tt.png
 
@@ -720,7 +720,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
      - arbiter
      - none, listed in the pending file
 
-The divider fault opens both latches of flop 2 while ck is low, so the counter no longer divides by 8. In the sign-off run of commit af07182 it read 112 wrong output periods at tt and ff at -40 and 125 C and 110 at ss and -40 C, against 0 without it. At ss and 125 C, the slowest point, it read 0. Why the counter still divides by 8 there was not examined, because the other five points catch the fault. The mux fault moves smp_en separation to 38.6, 48.3 and 31.8 ps at tt, ss and ff, still above 10 ps, and no row of the arbiter bench catches it.
+The divider fault opens both latches of flop 2 while ck is low, so the counter no longer divides by 8. In the sign-off run of commit af07182 it read 112 wrong output periods at tt and ff at -40 and 125 C and 110 at ss and -40 C, against 0 without it. At ss and 125 C, the slowest point, it read 0. Why the counter still divides by 8 there was not examined, because the other five points catch the fault. The mux fault moves smp_en separation to 38.6, 48.3 and 31.8 ps at tt, ss and ff, still above 10 ps, and no row of the arbiter bench catches it (development runs mux_arbiter_tt, _ss and _ff of the arbiter bench, schematic).
 
 Simulation cost
 ---------------
