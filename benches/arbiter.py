@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import line as line_bench  # noqa: E402
-from pitch_skew import lock_code, mismatch, model, spice, waves  # noqa: E402
+from pitch_skew import lock_code, mismatch, model, spice, waves, zero_point  # noqa: E402
 from pitch_skew.model import zero_lead  # noqa: E402
 
 ARBITERS = 16
@@ -68,6 +68,10 @@ SIGN_LEAD = 5.0
 # Arbiter outputs are read where the earlier input has fallen to this share of the supply
 READ_LEVEL = 0.9
 
+# Sampled instances of the zero-point spread, and the detector netlist that holds the offset ladder
+ZERO_DRAWS = 200000
+DETECTOR = Path(__file__).resolve().parent.parent / "circuits" / "dll_detector.sp"
+
 
 # One read cycle: arbiter bits, tap4 lead, each tap's delay from its source edge, and input b less input a
 CycleRead = namedtuple("CycleRead", "bits lead tap0_delay tap4_delay fan_skew")
@@ -118,7 +122,7 @@ def schedule(codes):
     groups += sweep_groups(coarse, fine)
     for suffix, period in RATES[1:]:
         coarse, fine = codes[suffix]
-        groups.append(Group(f"cal_{suffix}", period, 1, 0.0, coarse, fine=fine))
+        groups.append(Group(f"cal_{suffix}", period, 1, 0.0, coarse, fine=fine, read=True))
     groups.append(Group("cal_2g5_c31", PERIOD_2G5, 1, 0.0, COARSE_CODES - 1, fine=FINE_UNITS))
     return groups
 
@@ -419,16 +423,24 @@ def device_params(row):
     return " ".join(f"dv{device}={value:.6e}" for device, value in enumerate(row, start=1))
 
 
-def pair_netlist(seeds):
-    """One detector input pair a named seed, each on its own tap0 and tap4 with the line's tap loads.
-
-    Every pair carries its seed's mux offsets. SLVT gates of the arbiters' fin count stand for the arbiter
-    bank on each fan-out net, and the sample flops and the sampling clock are left out on both nets alike.
-    On the old mux this read the fixed seed's path offset within 0.03 ps of the full bench.
-    """
-    lines = [f"* Mux pairs of seeds {', '.join(f'{name} {seed}' for name, seed in seeds.items())}"]
+def seed_pairs(seeds):
+    """Mux offsets of every named seed, as pair_netlist takes them."""
+    pairs = {}
     for name, seed in seeds.items():
         draws = mismatch.draw_all(seed)
+        pairs[name] = {"mux_a": draws["mux_a"], "mux_b": draws["mux_b"]}
+    return pairs
+
+
+def pair_netlist(pairs, title="Mux pairs"):
+    """One detector input pair a name, each on its own tap0 and tap4 with the line's tap loads.
+
+    pairs maps a name to the offsets in volts of its mux_a and mux_b. SLVT gates of the arbiters' fin count
+    stand for the arbiter bank on each fan-out net, and the sample flops and the sampling clock are left out
+    on both nets alike. On the old mux this read the fixed seed's path offset within 0.03 ps of the full bench.
+    """
+    lines = [f"* {title}: {', '.join(pairs)}"]
+    for name, draws in pairs.items():
 
         # Build both taps as the arbiter bench does, with the line's loads on each
         for side, source in (("0", "ck_in"), ("4", "ck_in4")):
@@ -518,14 +530,37 @@ def pair_offset(time, taps, fans, starts, owners, groups, vdd, reads=PAIR_READS)
     return path_offset(cal, tracking)
 
 
+def group_skews(time, fans, starts, owners, groups, names, vdd, reads):
+    """Mean rise of input b less that of input a in seconds over the last reads cycles of each named group."""
+    owners = np.asarray(owners)
+    edges_a, edges_b = (waves.crossings(time, values, vdd / 2) for values in fans)
+    indices = {group.name: index for index, group in enumerate(groups)}
+    found = {}
+    for name in names:
+        if name not in indices:
+            raise ValueError(f"no group {name}")
+        cycles = np.nonzero(owners == indices[name])[0]
+        if len(cycles) < reads + 1:
+            raise ValueError(f"group {name} has too few cycles to settle and read")
+        period = groups[indices[name]].period
+        skews = []
+        for cycle in cycles[-reads:]:
+            inside = edges_a[(edges_a > starts[cycle] + MIN_LATENCY) & (edges_a < starts[cycle] + period)]
+            if len(inside) != 1:
+                raise ValueError(f"input a rises {len(inside)} times in cycle {cycle} of {name}")
+            skews.append(skew_before(edges_a, edges_b, inside[0] + 1e-15, period / 4))
+        found[name] = float(np.mean(skews))
+    return found
+
+
 def run_pairs(folder, coarse, fine, wire_scale, vdd, seeds=None):
     """Offset that calibration cannot see for every named seed in seconds, the late-fall node's worst
-    shortfall from vdd, and the ngspice CPU it took."""
+    shortfall from vdd, the ngspice CPU it took, and each seed's skew of input b after input a in calibration."""
     seeds = dict(mismatch.NAMED_SEEDS if seeds is None else seeds)
     groups = pair_groups(coarse, fine)
     text, starts, owners = stimulus(groups, fine)
     (folder / "mux_pairs_stimulus.spice").write_text(text)
-    (folder / "mux_pairs_instances.spice").write_text(pair_netlist(seeds))
+    (folder / "mux_pairs_instances.spice").write_text(pair_netlist(seed_pairs(seeds)))
     vectors = pair_vectors(seeds)
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     deck = spice.place_deck("mux_pairs.sp", folder, replace={
@@ -540,18 +575,120 @@ def run_pairs(folder, coarse, fine, wire_scale, vdd, seeds=None):
     missing = [name for name in vectors if name not in found]
     if missing:
         raise spice.SimulationError(f"mux pair waveforms lack {', '.join(missing)}")
-    offsets, shortfall = {}, 0.0
+    offsets, skews, shortfall = {}, {}, 0.0
     for name in seeds:
         taps = [found[f"v(tap0_{name})"], found[f"v(tap4_{name})"]]
         fans = [found[f"v(fan_a_{name})"], found[f"v(fan_b_{name})"]]
         offsets[name] = pair_offset(found["time"], taps, fans, starts, owners, groups, vdd)
+        skews[name] = group_skews(found["time"], fans, starts, owners, groups, ["pair_cal"], vdd, PAIR_READS)["pair_cal"]
         for mux, fan in (("mux_a", fans[0]), ("mux_b", fans[1])):
             rises = waves.crossings(found["time"], fan, vdd / 2)
             shortfall = max(shortfall, settle_shortfall(found["time"], found[f"v(x{mux}_{name}.mid_b)"],
                                                         rises[rises > starts[1]], vdd))
         spice.log(f"seed {name:8s} {seeds[name]:5d}: offset calibration cannot see {offsets[name] * 1e12:+.3f} ps")
     spice.log(f"late-fall node of the muxes at most {shortfall * 1e3:.1f} mV below vdd before an input rise")
-    return offsets, shortfall, used
+    return offsets, shortfall, used, skews
+
+
+# Skew between the muxes in calibration
+
+# Devices of mux B in the path from tap0 to its output while cal is high, which set the skew between the muxes
+SKEW_DEVICES = ("Nn_pass1", "Np_pass1", "Np_in", "Nn_in", "Np_out", "Nn_out")
+NOMINAL_PAIR = "nominal"
+SKEW_SETTLE = 1
+SKEW_READS = 2
+
+
+def skew_groups(codes):
+    """Calibration cycles at each rate's own code and period, after one cycle at the 4.0 GHz code."""
+    coarse, fine = codes["4g0"]
+    groups = [Group("skew_start", PERIOD_4G0, 1, 0.0, coarse, measured=False, fine=fine, cycles=1)]
+    for suffix, period in RATES:
+        coarse, fine = codes[suffix]
+        groups.append(Group(f"skew_{suffix}", period, 1, 0.0, coarse, measured=False, fine=fine,
+                            cycles=SKEW_SETTLE + SKEW_READS))
+    return groups
+
+
+def skew_pairs(devices=SKEW_DEVICES, cells=None):
+    """Mux pairs of the skew deck: one without mismatch, the fixed seed's, and one a device of mux B moved by
+    one sigma."""
+    cell = (mismatch.read_cells() if cells is None else cells)["dll_pd_mux"]
+    zero = np.zeros(len(cell.fins))
+    fixed = mismatch.draw_all(mismatch.FIXED_SEED, cells)
+    pairs = {NOMINAL_PAIR: {"mux_a": zero, "mux_b": zero},
+             mismatch.FIXED_NAME: {"mux_a": fixed["mux_a"], "mux_b": fixed["mux_b"]}}
+    for device in devices:
+        if device not in cell.devices:
+            raise ValueError(f"the detector mux has no device {device}")
+        index = cell.devices.index(device)
+        moved = zero.copy()
+        moved[index] = mismatch.SIGMA_ONE_FIN / np.sqrt(cell.fins[index])
+        pairs[device] = {"mux_a": zero, "mux_b": moved}
+    return pairs
+
+
+def run_skew_pairs(folder, codes, wire_scale, vdd):
+    """Skew of input b after input a in calibration, in seconds, for every pair of skew_pairs at every rate,
+    and the ngspice CPU it took."""
+    pairs = skew_pairs()
+    groups = skew_groups(codes)
+    text, starts, owners = stimulus(groups)
+    (folder / "skew_pairs_stimulus.spice").write_text(text)
+    (folder / "skew_pairs_instances.spice").write_text(pair_netlist(pairs, "Skew pairs"))
+    vectors = [f"v({net}_{name})" for name in pairs for net in ("fan_a", "fan_b")]
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    deck = spice.place_deck("mux_pairs.sp", folder, target="skew_pairs.sp", replace={
+        "Mux pairs: offset that calibration cannot see, one pair a named seed":
+            "Mux pairs: skew between the muxes in calibration",
+        ".include cells.spice": f".include {netlist}",
+        ".param arb_wire_scale=1": f".param arb_wire_scale={float(wire_scale):g}",
+        ".include mux_pairs_stimulus.spice": ".include skew_pairs_stimulus.spice",
+        ".include mux_pairs_instances.spice": ".include skew_pairs_instances.spice",
+        "WRITE_VECTORS": "wrdata skew_pairs_waves.txt " + " ".join(vectors)})
+    started = os.times().children_user
+    spice.run(deck, analyses=1, minutes=30)
+    used = os.times().children_user - started
+    spice.log(f"skew pair deck: {used:.0f} s of ngspice CPU for {len(pairs)} pairs")
+    found = waves.read_wrdata(folder / "skew_pairs_waves.txt")
+    missing = [name for name in vectors if name not in found]
+    if missing:
+        raise spice.SimulationError(f"skew pair waveforms lack {', '.join(missing)}")
+    names = [f"skew_{suffix}" for suffix, _ in RATES]
+    skews = {}
+    for name in pairs:
+        fans = [found[f"v(fan_a_{name})"], found[f"v(fan_b_{name})"]]
+        by_group = group_skews(found["time"], fans, starts, owners, groups, names, vdd, SKEW_READS)
+        skews[name] = {suffix: by_group[f"skew_{suffix}"] for suffix, _ in RATES}
+        spice.log(f"pair {name:10s} skew in calibration " + "  ".join(
+            f"{suffix} {skews[name][suffix] * 1e12:+.3f} ps" for suffix, _ in RATES))
+    return skews, used
+
+
+def calibration_leads(reads, groups, owners, suffixes, skip=2):
+    """Mean lead of input b over input a in ps in each rate's calibration group cal_<suffix>, after its first
+    cycles, which follow a change of code or rate."""
+    found = {}
+    for suffix in suffixes:
+        leads = [-read.fan_skew * 1e12 for cycle, read in sorted(reads.items())
+                 if groups[owners[cycle]].name == f"cal_{suffix}"]
+        if len(leads) <= skip:
+            raise ValueError(f"calibration at {suffix} has {len(leads)} read cycles, not more than {skip}")
+        found[suffix] = float(np.mean(leads[skip:]))
+    return found
+
+
+def zero_spread(found_inputs, loads, calibration, skews, draws=ZERO_DRAWS, seed=mismatch.FIXED_SEED):
+    """Ladder fit and the share of instances outside 3 to 13 at each rate, from the arbiter deck's thresholds in
+    input terms, the designed loads, the fixed seed's calibration leads and the skew deck's skews in seconds."""
+    nominal, fixed = skews[NOMINAL_PAIR], skews[mismatch.FIXED_NAME]
+    devices = [name for name in skews if name not in (NOMINAL_PAIR, mismatch.FIXED_NAME)]
+    if not devices:
+        raise ValueError("the skew deck moved no device")
+    suffixes = list(calibration)
+    fixed_lead = {suffix: -(fixed[suffix] - nominal[suffix]) * 1e12 for suffix in suffixes}
+    moves = {suffix: [(skews[name][suffix] - nominal[suffix]) * 1e12 for name in devices] for suffix in suffixes}
+    return zero_point.spread_by_rate(found_inputs, loads, calibration, fixed_lead, moves, draws, seed)
 
 
 # Runs
@@ -863,10 +1000,16 @@ def main():
     coarse, fine = codes["4g0"]
 
     # Measure the offset that calibration cannot see on a mux pair of every named seed
-    offsets, shortfall, pair_cpu = run_pairs(folder, coarse, fine, wire_scale, vdd)
+    offsets, shortfall, pair_cpu, seed_skews = run_pairs(folder, coarse, fine, wire_scale, vdd)
     blind = mismatch.seed_spread({name: value * 1e12 for name, value in offsets.items()})
     spice.log(f"offset calibration cannot see: mean {blind.mean:+.3f} ps, sigma {blind.sigma:.3f} ps,"
               f" worst seed {blind.worst_name} {blind.worst_value:+.3f} ps, |mean| + 3 sigma {blind.figure:.3f} ps")
+    seed_skew = mismatch.seed_spread({name: value * 1e12 for name, value in seed_skews.items()})
+    spice.log(f"skew between the muxes in calibration over the named seeds: mean {seed_skew.mean:+.3f} ps, sigma"
+              f" {seed_skew.sigma:.3f} ps, worst seed {seed_skew.worst_name} {seed_skew.worst_value:+.3f} ps")
+
+    # Measure how each device of the mux path moves the skew in calibration at every rate's code
+    skews, skew_cpu = run_skew_pairs(folder, codes, wire_scale, vdd)
 
     # Run the schedule
     groups = schedule(codes)
@@ -893,6 +1036,15 @@ def main():
     for read in sweep:
         spice.log(f"tap4 lead {read.lead * 1e12:+6.2f} ps  count {int(np.sum(read.bits)):2d}")
 
+    # Spread of the zero-point count over instances, from the thresholds in the arbiters' own input terms
+    found_inputs = thresholds([-read.fan_skew * 1e12 for read in sweep], [read.bits for read in sweep])
+    calibration = calibration_leads(reads, groups, owners, [suffix for suffix, _ in RATES])
+    fit, spread = zero_spread(found_inputs, zero_point.ladder_loads(DETECTOR.read_text()), calibration, skews)
+    spice.log(f"ladder {fit.ps_per_ff:.2f} ps/fF, random threshold sigma {fit.random_sigma_ps:.2f} ps; outside 3 to"
+              f" 13 of {ZERO_DRAWS} instances: " + ", ".join(
+                  f"{suffix} {spread[suffix].outside * 100:.3f}% (skew sigma {spread[suffix].skew_sigma_ps:.2f} ps,"
+                  f" centre {spread[suffix].centre_ps:+.2f} ps)" for suffix, _ in RATES))
+
     # Zero count of every rate, and the gain where the loop holds the 4.0 GHz one
     zeros = zero_counts(samples, [suffix for suffix, _ in RATES])
     zero = zeros["4g0"]
@@ -917,6 +1069,14 @@ def main():
     power = waves.average_power(time, vectors["i(vdd_det)"], vdd, starts[swept[0]],
                                 starts[swept[-1]] + PERIOD_4G0)
 
+    spice.figure("zero_outside_pct", max(value.outside for value in spread.values()) * 100)
+    for suffix, _ in RATES:
+        spice.figure(f"zero_outside_pct_{suffix}", spread[suffix].outside * 100)
+        spice.figure(f"skew_sigma_ps_{suffix}", spread[suffix].skew_sigma_ps)
+        spice.figure(f"ladder_centre_ps_{suffix}", spread[suffix].centre_ps)
+    spice.figure("ladder_ps_per_ff", fit.ps_per_ff)
+    spice.figure("threshold_random_sigma_ps", fit.random_sigma_ps)
+    spice.figure("skew_seed_sigma_ps", seed_skew.sigma)
     spice.figure("zero_count", farthest_from_middle(zeros.values()))
     for suffix, _ in RATES:
         spice.figure(f"zero_count_{suffix}", zeros[suffix])
@@ -944,6 +1104,7 @@ def main():
     spice.figure("lock_fine", fine)
     spice.figure("arbiter_cpu_s", used)
     spice.figure("pair_cpu_s", pair_cpu)
+    spice.figure("skew_cpu_s", skew_cpu)
     return 0
 
 

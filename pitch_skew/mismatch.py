@@ -47,6 +47,7 @@ class Cell:
     path: Path
     parameters: dict = field(default_factory=dict)
     fins: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
     instances: list = field(default_factory=list)
 
 
@@ -93,6 +94,7 @@ def read_transistor(cell, words):
         raise NetlistError(f"{cell.name}: transistor {index} ({words[0]}) must carry delvtrand={{dv{index}}},"
                            f" not {values.get('delvtrand')}")
     cell.fins.append(fins)
+    cell.devices.append(words[0])
 
 
 def read_instance(cell, words):

@@ -888,3 +888,86 @@ def test_detector_fit_without_a_rate_read_fails(monkeypatch, tmp_path):
 def test_rate_groups_refuse_an_unknown_rate():
     with pytest.raises(ValueError):
         arbiter.rate_groups({"1g0": (3, 4)})
+
+
+# Skew between the muxes in calibration
+
+def test_group_skews_read_the_last_cycles_of_each_group():
+    time, _, fans = pair_waves(0.0, 2.5e-12, -0.75e-12)
+    found = arbiter.group_skews(time, fans, PAIR_STARTS, PAIR_OWNERS, PAIR_GROUPS,
+                                [group.name for group in PAIR_GROUPS], VDD, 2)
+    print(found)
+    assert found[PAIR_GROUPS[0].name] == pytest.approx(2.5e-12, abs=0.01e-12)
+    assert found[PAIR_GROUPS[1].name] == pytest.approx(-0.75e-12, abs=0.01e-12)
+
+
+def test_group_skews_need_each_read_cycle_and_a_known_group():
+    time, _, fans = pair_waves(0.0, 1e-12, 0.0, garble_cycle=7)
+    with pytest.raises(ValueError):
+        arbiter.group_skews(time, fans, PAIR_STARTS, PAIR_OWNERS, PAIR_GROUPS, [PAIR_GROUPS[1].name], VDD, 2)
+    time, _, fans = pair_waves(0.0, 1e-12, 0.0)
+    with pytest.raises(ValueError):
+        arbiter.group_skews(time, fans, PAIR_STARTS, PAIR_OWNERS, PAIR_GROUPS, ["absent"], VDD, 2)
+
+
+def test_skew_groups_calibrate_every_rate_at_its_own_code():
+    groups = arbiter.skew_groups({"4g0": (6, 14), "3g2": (9, 20), "2g5": (13, 10)})
+    found = {group.name: group for group in groups}
+    for suffix, period_ps, coarse, fine in (("4g0", 250, 6, 14), ("3g2", 312, 9, 20), ("2g5", 400, 13, 10)):
+        group = found[f"skew_{suffix}"]
+        assert group.cal == 1 and group.cycles == arbiter.SKEW_SETTLE + arbiter.SKEW_READS
+        assert group.period * 1e12 == pytest.approx(period_ps) and (group.coarse, group.fine) == (coarse, fine)
+    assert all(group.cal == 1 for group in groups)
+
+
+def test_skew_pairs_move_one_device_of_mux_b_by_one_sigma():
+    pairs = arbiter.skew_pairs(("Nn_in", "Np_out"))
+    cell = arbiter.mismatch.read_cells()["dll_pd_mux"]
+    assert not np.any(pairs[arbiter.NOMINAL_PAIR]["mux_a"]) and not np.any(pairs[arbiter.NOMINAL_PAIR]["mux_b"])
+    for device, fins in (("Nn_in", 6), ("Np_out", 4)):
+        moved = pairs[device]["mux_b"]
+        index = cell.devices.index(device)
+        assert moved[index] == pytest.approx(0.020 / np.sqrt(fins))
+        assert np.count_nonzero(moved) == 1 and not np.any(pairs[device]["mux_a"])
+    fixed = arbiter.mismatch.draw_all(arbiter.mismatch.FIXED_SEED)
+    assert np.array_equal(pairs[arbiter.mismatch.FIXED_NAME]["mux_b"], fixed["mux_b"])
+    with pytest.raises(ValueError):
+        arbiter.skew_pairs(("Nn_nothing",))
+
+
+def calibration_reads(leads_by_group):
+    """Reads of calibration groups whose input b leads input a by the given ps, one list a group."""
+    groups, owners, reads = [], [], {}
+    for name, leads in leads_by_group.items():
+        groups.append(arbiter.Group(name, 250e-12, 1, 0.0, 5, fine=10, cycles=len(leads), read=True))
+        for lead in leads:
+            reads[len(owners)] = arbiter.CycleRead(None, 0.0, None, None, -lead * 1e-12)
+            owners.append(len(groups) - 1)
+    return reads, groups, owners
+
+
+def test_calibration_leads_skip_the_first_cycles():
+    reads, groups, owners = calibration_reads({"cal_4g0": [5.0, 3.0, 1.0, 1.2], "cal_2g5": [-9.0, -9.0, -0.5, -0.7]})
+    found = arbiter.calibration_leads(reads, groups, owners, ["4g0", "2g5"])
+    assert found["4g0"] == pytest.approx(1.1) and found["2g5"] == pytest.approx(-0.6)
+
+
+def test_calibration_leads_need_cycles_past_the_skip():
+    reads, groups, owners = calibration_reads({"cal_4g0": [1.0, 1.0]})
+    with pytest.raises(ValueError):
+        arbiter.calibration_leads(reads, groups, owners, ["4g0"])
+    with pytest.raises(ValueError):
+        arbiter.calibration_leads(reads, groups, owners, ["3g2"])
+
+
+def test_zero_spread_takes_the_skews_as_input_b_after_input_a():
+    loads = (np.arange(16) - 7.5) / 10
+    # The fixed pair's input b rises 1.5 ps after the nominal pair's, so its own skew lowers its lead by 1.5 ps
+    skews = {arbiter.NOMINAL_PAIR: {"4g0": 0.2e-12}, arbiter.mismatch.FIXED_NAME: {"4g0": 1.7e-12},
+             "Nn_in": {"4g0": 1.0e-12}}
+    fit, found = arbiter.zero_spread(10.0 * loads, loads, {"4g0": -1.5}, skews, draws=20000)
+    print(found)
+    assert found["4g0"].centre_ps == pytest.approx(0.0, abs=1e-9)
+    assert found["4g0"].skew_sigma_ps == pytest.approx(0.8 * np.sqrt(2))
+    with pytest.raises(ValueError):
+        arbiter.zero_spread(10.0 * loads, loads, {"4g0": -1.5}, {key: skews[key] for key in list(skews)[:2]})

@@ -1,6 +1,7 @@
 """Zero-point count spread tests"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -84,3 +85,130 @@ def test_a_bad_ladder_step_fails():
         zero_point.ladder(float("nan"))
     with pytest.raises(ValueError):
         zero_point.ladder(-0.5)
+
+
+# Ladder loads read from a netlist
+
+def ladder_text(loads):
+    lines = ["* Offset ladder"]
+    for index, load in enumerate(loads):
+        node = f"arb_q{index}" if load < 0 else f"arb_qb{index}"
+        lines.append(f"Coff{index} {node} vss {{{abs(load):.4f}e-15*cap_scale}} $ step {index}")
+    return "\n".join(lines) + "\n"
+
+
+def test_the_project_ladder_is_antisymmetric_and_rises():
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "dll_detector.sp").read_text()
+    loads = zero_point.ladder_loads(text)
+    print("loads", loads)
+    assert len(loads) == 16
+    assert np.all(np.diff(loads) > 0)
+    assert np.allclose(loads, -loads[::-1])
+
+
+def test_a_load_on_q_reads_negative():
+    loads = zero_point.ladder_loads(ladder_text([-0.5] + [0.1 * index for index in range(1, 16)]))
+    assert loads[0] == pytest.approx(-0.5) and loads[1] == pytest.approx(0.1) and loads[15] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("Coff3 arb_qb3", "Coff3 arb_qb4"),
+    lambda text: text.replace("Coff5 arb_qb5 vss {0.5000e-15*cap_scale}", "Coff5 arb_qb5 vss 0.5f"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("Coff9 ")),
+    lambda text: text + "Coff2 arb_qb2 vss {0.1e-15*cap_scale}\n",
+    lambda text: text.replace("{0.7000e-15*cap_scale}", "{-0.7e-15*cap_scale}"),
+])
+def test_a_garbled_or_missing_ladder_card_fails(edit):
+    text = ladder_text([0.1 * index for index in range(16)])
+    zero_point.ladder_loads(text)
+    with pytest.raises(ValueError):
+        zero_point.ladder_loads(edit(text))
+
+
+# Ladder fit
+
+LOADS = np.linspace(-0.6, 0.6, 16)
+RANDOM = np.array([0.9, -1.1, 0.4, -0.2, 1.3, -0.7, 0.1, -1.6, 0.8, 0.0, -0.5, 1.0, -0.9, 0.6, -0.3, 0.2])
+
+
+def test_fit_recovers_centre_slope_and_random_sigma():
+    random = RANDOM - np.polyval(np.polyfit(LOADS, RANDOM, 1), LOADS)
+    fit = zero_point.fit_ladder(0.7 + 14.0 * LOADS + random, LOADS)
+    print(fit)
+    assert fit.centre_ps == pytest.approx(0.7, abs=1e-9)
+    assert fit.ps_per_ff == pytest.approx(14.0, abs=1e-9)
+    assert fit.random_sigma_ps == pytest.approx(np.sqrt(np.sum(random ** 2) / 14), rel=1e-9)
+
+
+def test_fit_of_a_clean_ladder_leaves_no_random_spread():
+    assert zero_point.fit_ladder(-1.0 + 22.0 * LOADS, LOADS).random_sigma_ps == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("thresholds, loads", [
+    (0.5 - 10.0 * LOADS, LOADS),
+    (np.ones(16), np.zeros(16)),
+    (LOADS[:2], LOADS[:2]),
+    (np.append(LOADS[:-1], np.nan), LOADS),
+    (LOADS, LOADS[:-1]),
+])
+def test_a_falling_flat_short_or_garbled_ladder_fails(thresholds, loads):
+    with pytest.raises(ValueError):
+        zero_point.fit_ladder(thresholds, loads)
+
+
+# Skew sigma from sensitivities
+
+def test_skew_sigma_adds_both_muxes():
+    assert zero_point.skew_sigma([0.6, -0.8]) == pytest.approx(math.sqrt(2.0))
+    assert zero_point.skew_sigma([0.6, -0.8], muxes=1) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("values", [[], [0.5, float("nan")], [[0.5, 0.2]]])
+def test_garbled_sensitivities_fail(values):
+    with pytest.raises(ValueError):
+        zero_point.skew_sigma(values)
+
+
+# Share outside at each rate
+
+def test_spread_without_random_offsets_follows_the_skew_alone():
+    # A clean ladder of 1 ps steps: counts 3 to 13 need the lead within -5.5 to +5.5 steps of its centre
+    loads = (np.arange(16) - 7.5) / 10
+    sigma = 5.5 / 1.96
+    fit, found = zero_point.spread_by_rate(10.0 * loads + 2.0, loads, {"4g0": 2.0}, {"4g0": 0.0},
+                                           {"4g0": [sigma / math.sqrt(2)]}, DRAWS, SEED)
+    print(fit, found)
+    assert fit.ps_per_ff == pytest.approx(10.0) and fit.random_sigma_ps == pytest.approx(0.0, abs=1e-9)
+    assert found["4g0"].centre_ps == pytest.approx(0.0, abs=1e-9)
+    assert found["4g0"].skew_sigma_ps == pytest.approx(sigma)
+    assert found["4g0"].outside == pytest.approx(0.05, abs=0.004)
+
+
+def test_the_fixed_instance_skew_is_taken_off_its_calibration_lead():
+    loads = (np.arange(16) - 7.5) / 10
+    _, found = zero_point.spread_by_rate(10.0 * loads, loads, {"3g2": 1.5, "2g5": 1.5}, {"3g2": 1.5, "2g5": -1.5},
+                                         {"3g2": [1.0], "2g5": [1.0]}, DRAWS, SEED)
+    print(found)
+    assert found["3g2"].centre_ps == pytest.approx(0.0, abs=1e-9)
+    assert found["2g5"].centre_ps == pytest.approx(3.0, abs=1e-9)
+    assert found["2g5"].outside > 2 * found["3g2"].outside
+
+
+def test_a_wider_skew_at_one_rate_loses_more_instances_in_either_order():
+    loads = (np.arange(16) - 7.5) / 10
+    steps = 10.0 * loads
+    first = zero_point.spread_by_rate(steps, loads, {"a": 0.0, "b": 0.0}, {"a": 0.0, "b": 0.0},
+                                      {"a": [1.5], "b": [2.5]}, DRAWS, SEED)[1]
+    second = zero_point.spread_by_rate(steps, loads, {"b": 0.0, "a": 0.0}, {"b": 0.0, "a": 0.0},
+                                       {"b": [2.5], "a": [1.5]}, DRAWS, SEED)[1]
+    assert first["b"].outside > first["a"].outside
+    assert first == second
+
+
+def test_rates_that_do_not_match_fail():
+    loads = (np.arange(16) - 7.5) / 10
+    with pytest.raises(ValueError):
+        zero_point.spread_by_rate(10.0 * loads, loads, {"4g0": 0.0}, {"2g5": 0.0}, {"4g0": [1.0]}, DRAWS, SEED)
+    with pytest.raises(ValueError):
+        zero_point.spread_by_rate(10.0 * loads, loads, {"4g0": float("nan")}, {"4g0": 0.0}, {"4g0": [1.0]}, DRAWS,
+                                  SEED)
