@@ -42,8 +42,9 @@ MIN_LATENCY = 40e-12
 # At tt they land in cycles 1 and 3 and the regular ones in every eighth cycle from 11.
 START_CYCLES = 5
 
-# Tap4 leads in ps of the threshold sweep, 1 ps apart where the thresholds crowd
-THRESHOLD_LEADS = (-12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 9, 12)
+# Tap4 leads in ps of the threshold sweep, 1 ps apart where the thresholds crowd and 4 ps apart out to the
+# ladder's outer loads, which reach about 17 ps at ss
+THRESHOLD_LEADS = (-24, -20, -16, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 9, 12, 16, 20, 24)
 
 # Threshold leads within this many fine units of the zero point lie a quarter unit apart or closer, on a grid
 # rounded down to GRID_ROUNDING
@@ -55,10 +56,12 @@ GRID_ROUNDING = 0.025
 MIDDLE_SPAN_PS = 3.0
 MIDDLE_STEP_PS = 0.5
 
-# Tap4 leads in ps of the bench's own sweep, which with its settling cycles spans three samples
+# Tap4 leads in ps of the bench's own sweep, which with its settling cycles spans four samples
 # The outer leads come after the first thirteen, so the first two samples keep their leads. They read
-# thresholds that the ss corner or a slip in the bank's routes pushes past 9 ps.
-SWEEP_LEADS = (-9, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 9, 12, 16, -12, -16, 7, -7, 5, -5)
+# thresholds that the ladder's outer loads, the ss corner or a slip in the bank's routes push past 9 ps.
+# The sweep holds a whole number of samples, because the calibration groups after it must not start on one.
+SWEEP_LEADS = (-9, -6, -4, -3, -2, -1, 0, 1, 2, 3, 4, 6, 9, 12, 16, -12, -16, 7, -7, 5, -5, 20, -20, 24, -24, 28, -28,
+               10, -10)
 SWEEP_SETTLE = 3
 
 # Leads that set the gain and the sign check

@@ -47,27 +47,28 @@ Xarb15 fan_a fan_b arb_q15 arb_qb15 vdd vss dll_arbiter
 + dv1={arb15_dv1} dv2={arb15_dv2} dv3={arb15_dv3} dv4={arb15_dv4} dv5={arb15_dv5} dv6={arb15_dv6} dv7={arb15_dv7} dv8={arb15_dv8} dv9={arb15_dv9} dv10={arb15_dv10}
 
 * Offset ladder
-* Each arbiter carries a designed load on one latch output, so that the thresholds step by about 0.5 ps
-* at tt (0.75 ps at ss, 0.35 ps at ff) on top of their random spread. The ladder must cover the skew
-* between mux A and mux B (1.2 ps sigma at tt), which alone would put about a third of instances outside
-* a zero-point count of 3 to 13. A load on q favours input b and lowers the threshold, one on qb raises
-* it, by about 15 ps a fF at tt. One step is 0.035 fF.
-Coff0 arb_q0 vss {0.2625e-15*cap_scale} $ -7.5 steps, -3.9 ps at tt
-Coff1 arb_q1 vss {0.2275e-15*cap_scale} $ -6.5 steps, -3.4 ps at tt
-Coff2 arb_q2 vss {0.1925e-15*cap_scale} $ -5.5 steps, -2.9 ps at tt
-Coff3 arb_q3 vss {0.1575e-15*cap_scale} $ -4.5 steps, -2.4 ps at tt
-Coff4 arb_q4 vss {0.1225e-15*cap_scale} $ -3.5 steps, -1.8 ps at tt
-Coff5 arb_q5 vss {0.0875e-15*cap_scale} $ -2.5 steps, -1.3 ps at tt
-Coff6 arb_q6 vss {0.0525e-15*cap_scale} $ -1.5 steps, -0.8 ps at tt
-Coff7 arb_q7 vss {0.0175e-15*cap_scale} $ -0.5 steps, -0.3 ps at tt
-Coff8 arb_qb8 vss {0.0175e-15*cap_scale} $ +0.5 steps, +0.3 ps at tt
-Coff9 arb_qb9 vss {0.0525e-15*cap_scale} $ +1.5 steps, +0.8 ps at tt
-Coff10 arb_qb10 vss {0.0875e-15*cap_scale} $ +2.5 steps, +1.3 ps at tt
-Coff11 arb_qb11 vss {0.1225e-15*cap_scale} $ +3.5 steps, +1.8 ps at tt
-Coff12 arb_qb12 vss {0.1575e-15*cap_scale} $ +4.5 steps, +2.4 ps at tt
-Coff13 arb_qb13 vss {0.1925e-15*cap_scale} $ +5.5 steps, +2.9 ps at tt
-Coff14 arb_qb14 vss {0.2275e-15*cap_scale} $ +6.5 steps, +3.4 ps at tt
-Coff15 arb_qb15 vss {0.2625e-15*cap_scale} $ +7.5 steps, +3.9 ps at tt
+* Each arbiter carries a designed load on one latch output on top of the random spread of its threshold.
+* A load on q favours input b and lowers the threshold, one on qb raises it, by about 14, 22 and 10 ps
+* a fF at tt, ss and ff. The six middle loads step by 0.035 fF, which keeps the gain near lock. The ten
+* outer ones step by 0.14 fF, so that a calibration count of 3 to 13 covers 3 sigma of the skew between
+* mux A and mux B, which is widest at the 2.5 GHz lock code (1.4 ps at tt, 1.2 ps at ff), where a load
+* moves a threshold least.
+Coff0 arb_q0 vss {0.7875e-15*cap_scale} $ -10.9 ps at tt
+Coff1 arb_q1 vss {0.6475e-15*cap_scale} $ -9.0 ps at tt
+Coff2 arb_q2 vss {0.5075e-15*cap_scale} $ -7.1 ps at tt
+Coff3 arb_q3 vss {0.3675e-15*cap_scale} $ -5.1 ps at tt
+Coff4 arb_q4 vss {0.2275e-15*cap_scale} $ -3.2 ps at tt
+Coff5 arb_q5 vss {0.0875e-15*cap_scale} $ -1.2 ps at tt
+Coff6 arb_q6 vss {0.0525e-15*cap_scale} $ -0.7 ps at tt
+Coff7 arb_q7 vss {0.0175e-15*cap_scale} $ -0.2 ps at tt
+Coff8 arb_qb8 vss {0.0175e-15*cap_scale} $ +0.2 ps at tt
+Coff9 arb_qb9 vss {0.0525e-15*cap_scale} $ +0.7 ps at tt
+Coff10 arb_qb10 vss {0.0875e-15*cap_scale} $ +1.2 ps at tt
+Coff11 arb_qb11 vss {0.2275e-15*cap_scale} $ +3.2 ps at tt
+Coff12 arb_qb12 vss {0.3675e-15*cap_scale} $ +5.1 ps at tt
+Coff13 arb_qb13 vss {0.5075e-15*cap_scale} $ +7.1 ps at tt
+Coff14 arb_qb14 vss {0.6475e-15*cap_scale} $ +9.0 ps at tt
+Coff15 arb_qb15 vss {0.7875e-15*cap_scale} $ +10.9 ps at tt
 
 * Sample flops
 Xflop0 arb_q0 ck_smp pd0 vdd vss dll_pd_flop

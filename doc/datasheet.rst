@@ -271,12 +271,12 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
      - 6, 6, 6
      - 6, 6, 6
    * - Instances whose calibration count lies outside 3 to 13, worst of 4.0, 3.2 and 2.5 GHz (zero_point_spread)
-     - schematic, estimate
+     - schematic, estimate (development runs)
      - at most 0.3% (project)
-     - missed (ff)
-     - 3.12%
-     - 2.11%
-     - 8.17%
+     - 0.274% (ff)
+     - 0.009%
+     - 0.000%
+     - 0.026%
    * - Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset)
      - schematic
      - at most 0.5 ps (project)
@@ -507,7 +507,7 @@ The supply network sits between the ideal source and the block's one supply pin,
      - 0.4 ohm, times res_scale
      - the channel of the decap fingers, which damps the package resonance
 
-The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.27 to 0.45 ps at mean plus 3 sigma over the 8 named seeds. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The fixed seed's calibration count is 6 at every rate and corner (see the failure note on the zero-count ladder). Over instances the ladder is too narrow: by the project's estimate from arbiter bench runs zs1_arb_tt, _ss and _ff, about 8% of instances at ff, 3% at tt and 2% at ss read a calibration count outside 3 to 13 at the 2.5 GHz lock code, so they fail calibration and never lock (see the failure note on the calibration count outside 3 to 13). The static error before calibration is printed from the same run: the loop holds the lead at which the count meets the calibrated ZERO, and the bench moves the window's error by the lead between that ZERO and the reset ZERO of 8 on the run's own measured thresholds.
+The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.27 to 0.45 ps at mean plus 3 sigma over the 8 named seeds. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The fixed seed's calibration count is 6 at every rate and corner (see the failure note on the zero-count ladder). The six middle loads step by 0.035 fF, which keeps the gain near lock, and the ten outer ones by 0.14 fF, so that a calibration count of 3 to 13 covers 3 sigma of the skew between the muxes at the 2.5 GHz lock code, where that skew is widest. By the project's estimate, 0.009%, 0.000% and 0.026% of instances at tt, ss and ff read a calibration count outside 3 to 13 at the worst rate (development runs arb_tt, _ss and _ff of the arbiter bench, schematic); the figure rests on a ladder fit of the fixed seed's thresholds and on one-sigma moves of the mux devices (see the failure note on the calibration count outside 3 to 13). The static error before calibration is printed from the same run: the loop holds the lead at which the count meets the calibrated ZERO, and the bench moves the window's error by the lead between that ZERO and the reset ZERO of 8 on the run's own measured thresholds.
 
 The model's response to the phase step is compared with the transistors' through the integrator state, fine plus the accumulator's fraction, at each of the first 8 updates from the common preset, which the co-simulation logs. The figure is the summed difference of the two state sequences in percent of the shorter of their travels from the preset, so a loop gain twice or half the model's moves it by more than 40%.
 

@@ -710,7 +710,7 @@ def test_threshold_leads_half_a_picosecond_apart_up_to_3_ps():
     leads, _, (low, high) = arbiter.threshold_leads(0.4, center=0.2)
     middle = [lead for lead in leads if high < lead <= 3.2 + 1e-9]
     assert middle == pytest.approx([1.2, 1.7, 2.2, 2.7, 3.2])
-    assert [lead for lead in leads if lead > 3.2 + 1e-9] == [4.0, 5.0, 6.0, 7.0, 9.0, 12.0]
+    assert [lead for lead in leads if lead > 3.2 + 1e-9] == [4.0, 5.0, 6.0, 7.0, 9.0, 12.0, 16.0, 20.0, 24.0]
     assert [lead for lead in leads if -2.8 - 1e-9 <= lead < low] == pytest.approx([-2.8, -2.3, -1.8, -1.3, -0.8])
 
 

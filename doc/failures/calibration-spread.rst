@@ -43,3 +43,56 @@ The skew grows at the slower rates, because the 2.5 GHz lock code sits at a high
      - 1.97%, 4.28%, 8.17%
 
 The ladder's step of 0.035 fF moves a threshold by about 0.5, 0.8 and 0.35 ps at tt, ss and ff, so the 3-to-13 window spans about 5.5 steps either side of the centre, 1.9 ps at ff, against a 2.5 GHz skew sigma of 1.21 ps there. The random thresholds of the 1-fin arbiters spread about three steps, which widens the count further. The failure note on the zero-count ladder sized the ladder on the 4.0 GHz skew alone.
+
+Fix
+---
+
+The ladder keeps its six middle loads at 0.035 fF steps (0.0175 to 0.0875 fF), which keep the gain near lock, and steps the ten outer ones by 0.14 fF, out to 0.7875 fF on q of arbiter 0 and on qb of arbiter 15. A nominal detector with loads out to 0.7 fF moved its thresholds by about 14, 22 and 10 ps a fF at tt, ss and ff, with the top step at ff a little smaller (development runs curve_tt, _ss and _ff). The arbiter bench's sweep and the model bench's threshold deck now reach leads of 28 and 24 ps, because the outer thresholds lie near 17 ps at ss. Both benches kept a whole number of samples in the sweep, because a calibration group that starts on a sample is refused.
+
+An outer step of 0.12 fF was also run. It left 0.17% outside at ff and 2.5 GHz, too close to the limit for a figure that rests on one seed's fit.
+
+.. list-table:: Development runs on the new ladder, arbiter bench arb_tt, _ss and _ff, model bench model_tt, _ss and _ff, loop bench loop_tt, _ss and _ff (schematic; the spread is an estimate)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Outside 3 to 13, worst rate (2.5 GHz)
+     - 0.009%
+     - 0.000%
+     - 0.026%
+   * - Zero count of the fixed seed at every rate
+     - 7
+     - 7
+     - 7
+   * - Dead band (ps)
+     - 2.00
+     - 2.00
+     - 2.00
+   * - Sampling margin (ps)
+     - 42.6
+     - 24.4
+     - 23.0
+   * - Count change of one fine unit
+     - 1.17
+     - 0.65
+     - 1.19
+   * - Relock after the 40 C drift (ns)
+     - 68.8
+     - 36.8
+     - 84.8
+   * - Cold lock at 2.5 and 4.0 GHz (ns)
+     - 568.0, 291
+     - 465.6, 251
+     - 721.6, 343
+   * - Static error after calibration (ps)
+     - 0.60
+     - 0.50
+     - 0.16
+   * - Model against transistors after the phase step
+     - 0%
+     - 0%
+     - 0%
+
+The dead band doubles at tt and ff, from 1.0 to 2.0 ps on the bench's 1 ps grid, and stays within the plan's 2.5 ps. The relock at ff takes 84.8 ns against the project's 90 ns, because the tracking crosses about 6 ps of the ladder's outer part at a count 5 or 6 below ZERO, where each update moves the line by about one fine unit. The phase step of the loop bench is sized on the wider linear range, so it grows to 4.0 to 8.7 ps and the model settles 36 to 40 updates after it. The loop deck still took 27.5 to 29.7 CPU-minutes a corner.
