@@ -176,7 +176,7 @@ The cold lock with calibration, from the CTRL write to locked, is 568.0, 465.6 a
 Interface requirements
 ----------------------
 
-Sleep must stay asserted with the forwarded clock running for 4 controller cycles, so that the synchroniser can gate the line and freeze the codes. locked falls at once with sleep. Every register and code is kept in standby, and after sleep falls the DLL relocks within 59.2, 36.8 and 59.2 ns at 2.5 GHz after the drift that 40 C causes at tt, ss and ff (model, sign-off run of commit af07182). A wake assumes the rate of the last burst, so you must write a start to CTRL when the input rate changes. The forwarded clock must start low after power-up, because the divider has a static state only with its clock low.
+Sleep must stay asserted with the forwarded clock running for 4 controller cycles, so that the synchroniser can gate the line and freeze the codes. locked falls at once with sleep. Every register and code is kept in standby, and after sleep falls the DLL relocks in 59.2, 36.8 and 59.2 ns at 2.5 GHz after the drift that 40 C causes at tt, ss and ff on the anchor instance (model, sign-off run of commit af07182); a drift that crosses more coarse carries takes longer. A wake assumes the rate of the last burst, so you must write a start to CTRL when the input rate changes. The forwarded clock must start low after power-up, because the divider has a static state only with its clock low.
 
 Performance
 -----------
@@ -200,7 +200,7 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
      - 103.5 ps
      - 149.1 ps
      - 72.5 ps
-   * - Line delay at coarse 31, fine 32 (range_high)
+   * - Line delay at coarse 31, fine 32, under a clock slow enough to pass it (range_high)
      - schematic
      - at least 400 ps
      - 49.3 ps (ff)
@@ -403,10 +403,10 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
      - 0.57 ps
      - 0.57 ps
      - 0.61 ps
-   * - Deterministic jitter, worst phase
+   * - Deterministic jitter, worst phase, in a window without a coarse handover
      - schematic
      - at most 5 ps
-     - 4.45 ps (ff)
+     - missed at a coarse handover
      - 0.13 ps
      - 0.12 ps
      - 0.55 ps
@@ -480,6 +480,8 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
      - 80.4 ps / 18.8 ps, 0
      -
      -
+
+Under a running 2.5 GHz clock the top coarse codes pass no edge at tt and ss, so they serve only slower clocks. A coarse handover while locked misses the 5 ps by the hit of the handover row, whenever drift carries the lock across a carry.
 
 The transistor loop runs once at each corner, with the DLL on its supply network. The run starts one phase step from lock, and its first 8 tracking updates are compared with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The run goes on until the model's response to the same step has stopped moving, which is 18 to 34 updates after the step at the corners of this landing, waits 2 updates more, because on a softer supply network the transistors' line once settled a little behind the model's, and then holds a window of whole dither periods, at least 6 updates. The line runs on the preset codes from the start of the deck, through a 2 ns ramp of the supply, and the controller takes its clock at 3.5 ns, so at ff the rail lies within 3 mV of its level by the first compared samples near 5 ns (sign-off run of commit 11415f2, schematic). The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 

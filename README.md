@@ -22,7 +22,7 @@ Every figure below comes from the sign-off run of commit af07182 (`.ci/run`, whi
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | Line delay at coarse 0, fine 0, running 4.0 GHz clock (range_low) | schematic | at most 250 ps | 103.5 ps | 149.1 ps | 72.5 ps |
-| Line delay at coarse 31, fine 32 (range_high) | schematic | at least 400 ps | 724.2 ps | 1149.0 ps | 449.3 ps |
+| Line delay at coarse 31, fine 32, under a clock slow enough to pass it (range_high) | schematic | at least 400 ps | 724.2 ps | 1149.0 ps | 449.3 ps |
 | Least overlap of adjacent coarse codes | schematic | at least 0.25 step | 0.37 | 0.38 | 0.35 |
 | Every coarse and fine step lengthens the line | schematic | 1 | 1 | 1 | 1 |
 | Worst carry against the mean coarse step (carry_spread) | schematic | at most 2 units (project) | 2.22 | 3.55 | 2.88 |
@@ -50,7 +50,7 @@ Every figure below comes from the sign-off run of commit af07182 (`.ci/run`, whi
 | Closed loop locked at 4.0 GHz, DLL on its supply network | schematic | 1 | 1 | 1 | 1 |
 | Static phase error of tap4 after calibration | schematic | at most 3 ps | 0.58 ps | 0.94 ps | 0.26 ps |
 | Static phase error of tap4 before calibration, at the reset ZERO of 8 on the run's thresholds | schematic | reported | 0.57 ps | 0.57 ps | 0.61 ps |
-| Deterministic jitter, worst phase | schematic | at most 5 ps | 0.13 ps | 0.12 ps | 0.55 ps |
+| Deterministic jitter, worst phase, in a window without a coarse handover | schematic | at most 5 ps | 0.13 ps | 0.12 ps | 0.55 ps |
 | Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 2.45 mW | 1.80 mW | 3.46 mW |
 | Model against transistors, integrator state over 8 updates after a phase step | model and schematic | at most 20% | 1.4% | 11.4% | 21.0% |
 | Added random jitter, worst phase, 10 kHz to 2 GHz (estimate) | model budget | at most 1 ps rms | 0.268 ps | 0.422 ps | 0.183 ps |
