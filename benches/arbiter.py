@@ -556,28 +556,38 @@ def group_skews(time, fans, starts, owners, groups, names, vdd, reads):
     return found
 
 
+def run_pair_deck(folder, name, title, pairs, groups, vectors, wire_scale):
+    """Run mux pairs through a copy of mux_pairs.sp named after name, and return its waveforms, the source edge
+    and group of every cycle, and the ngspice CPU it took."""
+    text, starts, owners = stimulus(groups)
+    (folder / f"{name}_stimulus.spice").write_text(text)
+    (folder / f"{name}_instances.spice").write_text(pair_netlist(pairs, title))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    deck = spice.place_deck("mux_pairs.sp", folder, target=f"{name}.sp", replace={
+        "Mux pairs: offset that calibration cannot see, one pair a named seed": f"Mux pairs: {title}",
+        ".include cells.spice": f".include {netlist}",
+        ".param arb_wire_scale=1": f".param arb_wire_scale={float(wire_scale):g}",
+        ".include mux_pairs_stimulus.spice": f".include {name}_stimulus.spice",
+        ".include mux_pairs_instances.spice": f".include {name}_instances.spice",
+        "WRITE_VECTORS": f"wrdata {name}_waves.txt " + " ".join(vectors)})
+    started = os.times().children_user
+    spice.run(deck, analyses=1, minutes=30)
+    used = os.times().children_user - started
+    spice.log(f"{name} deck: {used:.0f} s of ngspice CPU for {len(pairs)} pairs")
+    found = waves.read_wrdata(folder / f"{name}_waves.txt")
+    missing = [vector for vector in vectors if vector not in found]
+    if missing:
+        raise spice.SimulationError(f"{name} waveforms lack {', '.join(missing)}")
+    return found, starts, owners, used
+
+
 def run_pairs(folder, coarse, fine, wire_scale, vdd, seeds=None):
     """Offset that calibration cannot see for every named seed in seconds, the late-fall node's worst
     shortfall from vdd, the ngspice CPU it took, and each seed's skew of input b after input a in calibration."""
     seeds = dict(mismatch.NAMED_SEEDS if seeds is None else seeds)
     groups = pair_groups(coarse, fine)
-    text, starts, owners = stimulus(groups, fine)
-    (folder / "mux_pairs_stimulus.spice").write_text(text)
-    (folder / "mux_pairs_instances.spice").write_text(pair_netlist(seed_pairs(seeds)))
-    vectors = pair_vectors(seeds)
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    deck = spice.place_deck("mux_pairs.sp", folder, replace={
-        ".include cells.spice": f".include {netlist}",
-        ".param arb_wire_scale=1": f".param arb_wire_scale={float(wire_scale):g}",
-        "WRITE_VECTORS": "wrdata mux_pairs_waves.txt " + " ".join(vectors)})
-    started = os.times().children_user
-    spice.run(deck, analyses=1, minutes=30)
-    used = os.times().children_user - started
-    spice.log(f"mux pair deck: {used:.0f} s of ngspice CPU for {len(seeds)} seeds")
-    found = waves.read_wrdata(folder / "mux_pairs_waves.txt")
-    missing = [name for name in vectors if name not in found]
-    if missing:
-        raise spice.SimulationError(f"mux pair waveforms lack {', '.join(missing)}")
+    found, starts, owners, used = run_pair_deck(folder, "mux_pairs", "offset that calibration cannot see, one pair a"
+                                                " named seed", seed_pairs(seeds), groups, pair_vectors(seeds), wire_scale)
     offsets, skews, shortfall = {}, {}, 0.0
     for name in seeds:
         taps = [found[f"v(tap0_{name})"], found[f"v(tap4_{name})"]]
@@ -636,27 +646,9 @@ def run_skew_pairs(folder, codes, wire_scale, vdd):
     and the ngspice CPU it took."""
     pairs = skew_pairs()
     groups = skew_groups(codes)
-    text, starts, owners = stimulus(groups)
-    (folder / "skew_pairs_stimulus.spice").write_text(text)
-    (folder / "skew_pairs_instances.spice").write_text(pair_netlist(pairs, "Skew pairs"))
     vectors = [f"v({net}_{name})" for name in pairs for net in ("fan_a", "fan_b")]
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    deck = spice.place_deck("mux_pairs.sp", folder, target="skew_pairs.sp", replace={
-        "Mux pairs: offset that calibration cannot see, one pair a named seed":
-            "Mux pairs: skew between the muxes in calibration",
-        ".include cells.spice": f".include {netlist}",
-        ".param arb_wire_scale=1": f".param arb_wire_scale={float(wire_scale):g}",
-        ".include mux_pairs_stimulus.spice": ".include skew_pairs_stimulus.spice",
-        ".include mux_pairs_instances.spice": ".include skew_pairs_instances.spice",
-        "WRITE_VECTORS": "wrdata skew_pairs_waves.txt " + " ".join(vectors)})
-    started = os.times().children_user
-    spice.run(deck, analyses=1, minutes=30)
-    used = os.times().children_user - started
-    spice.log(f"skew pair deck: {used:.0f} s of ngspice CPU for {len(pairs)} pairs")
-    found = waves.read_wrdata(folder / "skew_pairs_waves.txt")
-    missing = [name for name in vectors if name not in found]
-    if missing:
-        raise spice.SimulationError(f"skew pair waveforms lack {', '.join(missing)}")
+    found, starts, owners, used = run_pair_deck(folder, "skew_pairs", "skew between the muxes in calibration", pairs,
+                                                groups, vectors, wire_scale)
     names = [f"skew_{suffix}" for suffix, _ in RATES]
     skews = {}
     for name in pairs:
