@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, a reading of the first closed loop on transistors added the L rows, a reading of the loop with its fitted model and corners added the M rows, and a reading of the phase spacing, the wire loads and the controller's mode changes added the N rows. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
+The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, a reading of the first closed loop on transistors added the L rows, a reading of the loop with its fitted model and corners added the M rows, a reading of the phase spacing, the wire loads and the controller's mode changes added the N rows, and a sampled estimate of the calibration count added row C1. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,8 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - high
      - The loop bench runs one closed-loop deck a corner, the mux fault is aimed at the arbiter bench, ``make check`` leaves the controller's benches to the sign-off, and the locked rows start the longest runs first.
      - The clean-clone sign-off run of each landing, its wall time and each bench's CPU in the notes. One loop deck costs 4 to 7 CPU-minutes a corner more than the two decks it replaced, because the run must reach the model's steady dither, and the plate snapshot of the spacing seeds did not survive the ramped supplies of the wider line, so it was taken out again (failure note on the run cost). The sign-off run of commit 28e6960 took 70.8 minutes on 8 cores and 436 CPU-minutes, and that of commit 11415f2, with the loop's window 2 updates after the model's settling, 65.1 minutes and 403 CPU-minutes, which is open in the pending list.
+   * - C1
+     - About 8% of ff instances calibrate outside 3 to 13 at 2.5 GHz and never lock.
+     - high
+     - Outer ladder steps of 0.14 fF.
+     - Arbiter bench zero_point_spread at every corner.

@@ -145,7 +145,7 @@ You can compare a drawn bank with the schematic through the capacitances below, 
      - about 38 fF at tt
      - The sampling edge moves 1.55 ps a fF at tt (2.5 at ss, 0.97 at ff) toward the input fall, which is 65.8 ps away at tt against at least 10 ps. A lighter ck_smp moves the edge toward the latest decision instead. The margins at ss and ff were not run on these circuits.
 
-A difference between q and qb that varies from arbiter to arbiter adds to the threshold spread. Keep it well under the ladder's step of 0.035 fF, so that the ladder keeps its order.
+A difference between q and qb that varies from arbiter to arbiter adds to the threshold spread. Keep it well under the ladder's middle step of 0.035 fF, so that the ladder keeps its order.
 
 The layout fault
 ----------------

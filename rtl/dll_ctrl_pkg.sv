@@ -19,10 +19,9 @@ package dll_ctrl_pkg;
   localparam int CTRL_MANUAL    = 3;
 
   // Reset values
-  // GAIN holds shift 4. The arbiters' offset ladder moves the count by only 1 to 2
-  // a fine unit, which puts the closed-loop bandwidth near 10 MHz at shift 4 and
-  // leaves shift 3 at the specification's 30 MHz. STEP is the line's mean carry,
-  // 20.5 to 21.3 fine units over the corners.
+  // GAIN holds shift 4. The arbiters' offset ladder moves the count by only 0.6 to
+  // 1.2 a fine unit, which puts the closed-loop bandwidth at 3 to 7 MHz at shift 4.
+  // STEP is the line's mean carry, 20.5 to 21.3 fine units over the corners.
   localparam logic [3:0] CTRL_RESET    = 4'h0;
   localparam logic [7:0] ZERO_RESET    = 8'h80;
   localparam logic [7:0] GAIN_RESET    = 8'h44;

@@ -101,7 +101,7 @@ While armed, 8 saturated counts in a row or a saturated fine code at either end 
 
 The rule of 3 in 8 comes from two figures. The slew limit cycle of the first transistor loop (sign-off run of commit 1cc29e9, schematic) had a period of 8 updates with 3 or 4 saturated counts in each, so 3 of 8 drops the flag on such a cycle even without the slew rule. One fine unit may move the count by up to 5 counts, the project's limit on counts per unit, which is close to the width of the default window. The dither of the last unit and a coarse handover can then each put a single count outside the window, and two such counts in 8 updates keep the flag.
 
-Note that the window rule sees only the count. A dither or cycle whose counts stay inside the window keeps the flag high. On the tt fit at shift 2, after a 2 ps phase step, fine dithers over 4 to 6 units (phase error 1.02 to 3.05 ps) with counts of 3 to 12, which never leave the 6-count window around a ZERO of 8.0, and `locked` stays high. The testbench case expects a cycle and a falling flag there, so it is a listed miss.
+Note that the window rule sees only the count. A dither or cycle whose counts stay inside the window keeps the flag high. On the tt fit at shift 0, after a 2 ps phase step, the loop cycles over fine 18 to 22 (phase error -2.89 to 0.66 ps) with counts of 6 to 10, which never leave the 3-count window around a ZERO of 8, and `locked` stays high. The testbench cases expect a cycle and a falling flag there, so they are listed misses.
 
 ### Loop gain
 
@@ -109,11 +109,11 @@ With the register's update of delay, the small-signal loop is fine[k] = fine[k-1
 
 | Corner | Kpd | Kfine | Counts per unit | g at shift 4 | Bandwidth at shift 4 |
 |---|---|---|---|---|---|
-| tt | 1.75 counts/ps | 0.92 ps | 1.61 | 0.101 | 9.58 MHz |
-| ss | 1.0 counts/ps | 1.48 ps | 1.48 | 0.093 | 8.66 MHz |
-| ff | 2.5 counts/ps | 0.573 ps | 1.43 | 0.090 | 8.33 MHz |
+| tt | 1.5 counts/ps | 0.774 ps | 1.16 | 0.073 | 6.53 MHz |
+| ss | 0.5 counts/ps | 1.303 ps | 0.65 | 0.041 | 3.46 MHz |
+| ff | 2.0 counts/ps | 0.595 ps | 1.19 | 0.074 | 6.71 MHz |
 
-The figures come from the model bench of commit 6d9f35c, run through `signoff sim` at each corner on the schematic, whose fits are the corners in tests/cases. The detector's offset ladder spreads the sixteen thresholds over about 8 to 15 ps, so one fine unit moves the count by only 1.4 to 1.6, and GAIN resets to shift 4. Shift 3 would put the bandwidth near the specification's 30 MHz, and shift 5 halves the gain to about 0.05 a update, which slows the cold lock at ff towards its 1 us limit. The lock window of 3 counts is about 2 fine units at every corner. With the 6 counts used before the ladder, lock was declared up to 4 units from the settled code.
+The figures come from the model bench runs fit_model_tt, _ss and _ff of commit 3e8cb0c, run through `signoff sim` at each corner on the schematic, whose fits are the corners in tests/cases. The detector's offset ladder spreads the sixteen thresholds over about 16 to 36 ps, so that the calibration count covers the skew between the muxes, and one fine unit moves the count by only 0.65 to 1.2. GAIN resets to shift 4. Shift 3 would double the bandwidth, and shift 5 halves the gain to 0.02 to 0.04 a update, which slows the cold lock at ff towards its 1 us limit. Counts 4 to 10, the 3-count window around the fits' ZERO of 7, span 7.0, 10.0 and 4.5 ps at tt, ss and ff, which is 9, 8 and 8 fine units, so the flag can rise while the loop still settles from a step of a few units (see the listed misses of the testbench). A reset window of 2 counts was tried on these fits in a development run. It cleared five of the testbench's settling and loss-of-lock cases, left two track-only starts at tt failing, and lengthened the model's relock at tt from 68.8 to 78.4 ns, so the reset value stays at 3.
 
 A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill takes 4, the search 4 a code (at most 128, plus 4 for the probe and 4 for the full-fine test), the step measurement at most 46, calibration 36, the discarded count 1 and the lock window 16, so fine acquisition has at least 73 updates left. After a measurement it starts within a unit or two of the lock code.
 
