@@ -33,11 +33,11 @@ LOCK_CODES = {"tt": (8, 6), "ss": (3, 13), "ff": (16, 1)}
 CODE_TOLERANCE = 5e-12
 
 # Lowest loop gain taken as plausible, in counts a fine unit
-# The fitted gain comes from the model bench, which a bench cannot read. The sign-off run of commit 11415f2
-# fitted 1.16, 1.30 and 1.34 counts a unit at tt, ss and ff. Half of that stands for a zero point in the
-# detector's widest threshold gap (1.0 to 2.0 ps), and gives the weakest high-pass, so the figure is an upper
-# bound.
-LOW_COUNTS_PER_UNIT = {"tt": 0.58, "ss": 0.65, "ff": 0.67}
+# The fitted gain comes from the model bench, which a bench cannot read. The sign-off run of commit b3b8310
+# fitted 1.16, 0.65 and 1.19 counts a unit at tt, ss and ff. Half of that stands for a zero point in the
+# detector's widest threshold gap (2.0 ps at every corner), and gives the weakest high-pass, so the figure is an
+# upper bound.
+LOW_COUNTS_PER_UNIT = {"tt": 0.58, "ss": 0.33, "ff": 0.60}
 
 # Largest difference of the sensitivities from kicks of either sign at one phase
 LINEARITY_LIMIT = 0.1

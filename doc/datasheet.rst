@@ -171,17 +171,17 @@ The table gives the length of each step in updates (ck_div cycles) and its time 
      - 54.4 ns and the acquisition
      - 34.0 ns and the acquisition
 
-The cold lock with calibration, from the CTRL write to locked, is 568.0, 465.6 and 721.6 ns at 2.5 GHz and 291, 251 and 303 ns at 4.0 GHz at tt, ss and ff (model, sign-off run of commit af07182), against the specification's 1 us. The search ends near the lock, so the fine acquisition is short, and a search at 4.0 GHz passes fewer codes than at 2.5 GHz.
+The cold lock with calibration, from the CTRL write to locked, is 568.0, 465.6 and 721.6 ns at 2.5 GHz and 291, 251 and 343 ns at 4.0 GHz at tt, ss and ff (model, sign-off run of commit b3b8310), against the specification's 1 us. The search ends near the lock, so the fine acquisition is short, and a search at 4.0 GHz passes fewer codes than at 2.5 GHz.
 
 Interface requirements
 ----------------------
 
-Sleep must stay asserted with the forwarded clock running for 4 controller cycles, so that the synchroniser can gate the line and freeze the codes. locked falls at once with sleep. Every register and code is kept in standby, and after sleep falls the DLL relocks in 59.2, 36.8 and 59.2 ns at 2.5 GHz after the drift that 40 C causes at tt, ss and ff on the anchor instance (model, sign-off run of commit af07182); a drift that crosses more coarse carries takes longer. A wake assumes the rate of the last burst, so you must write a start to CTRL when the input rate changes. The forwarded clock must start low after power-up, because the divider has a static state only with its clock low.
+Sleep must stay asserted with the forwarded clock running for 4 controller cycles, so that the synchroniser can gate the line and freeze the codes. locked falls at once with sleep. Every register and code is kept in standby, and after sleep falls the DLL relocks in 68.8, 36.8 and 84.8 ns at 2.5 GHz after the drift that 40 C causes at tt, ss and ff on the anchor instance (model, sign-off run of commit b3b8310); a drift that crosses more coarse carries takes longer. A wake assumes the rate of the last burst, so you must write a start to CTRL when the input rate changes. The forwarded clock must start low after power-up, because the divider has a static state only with its clock low.
 
 Performance
 -----------
 
-Every figure comes from the sign-off run of commit af07182: the line, arbiter, divider, spacing, model, loop, budget and supply benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout. Every row that the run of commit 11415f2 also printed read the same to the last digit there, and the budget and supply benches read as their development runs (rj_budget_tt, _ss and _ff and sup2_tt, _ss and _ff), which their own sections below describe. The Margin column gives the least distance to the limit over the three corners, and the corner where it is least. A limit marked (project) is the project's own row, and one marked (plan) is a budget of the plan.
+Every figure comes from the sign-off run of commit b3b8310: the line, arbiter, divider, spacing, model, loop, budget and supply benches at tt, ss and ff on the schematic netlists, with every transistor on the named seed anchor (4217), and the doubled arbiter-bank wire loads at tt. The Source column says whether a figure comes from the schematic or from the real-number model, which is fitted in the same run at each corner from short transistor runs of the line and the arbiter bank. None comes from a layout. Every row of the line, spacing, divider and supply benches and of the flow read as in the sign-off run of commit af07182 to the last digit, because their circuits and decks did not change. The detector's new offset ladder moves the rows of the arbiter, model and loop benches. The random-jitter row comes from budget bench reruns on the commit after it (see Random jitter). The Margin column gives the least distance to the limit over the three corners, and the corner where it is least. A limit marked (project) is the project's own row, and one marked (plan) is a budget of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -252,26 +252,26 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
    * - Sampling margin, 2.5 and 4.0 GHz
      - schematic
      - at least 10 ps
-     - 13.5 ps (ff)
-     - 39.5 ps
-     - 24.3 ps
-     - 23.5 ps
+     - 13.0 ps (ff)
+     - 42.6 ps
+     - 24.4 ps
+     - 23.0 ps
    * - smp_en separation from the gate latch clock
      - schematic
      - at least 10 ps (project)
-     - 28.4 ps (ff)
+     - 28.3 ps (ff)
      - 48.8 ps
      - 65.2 ps
-     - 38.4 ps
+     - 38.3 ps
    * - Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz
      - schematic
      - 3 to 13
-     - 3 counts
-     - 6, 6, 6
-     - 6, 6, 6
-     - 6, 6, 6
+     - 4 counts
+     - 7, 7, 7
+     - 7, 7, 7
+     - 7, 7, 7
    * - Instances whose calibration count lies outside 3 to 13, worst of 4.0, 3.2 and 2.5 GHz (zero_point_spread)
-     - schematic, estimate (development runs)
+     - schematic, estimate
      - at most 0.3% (project)
      - 0.274% (ff)
      - 0.009%
@@ -288,16 +288,16 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
      - schematic
      -
      -
-     - 1.75 counts/ps
-     - 1.0 counts/ps
-     - 2.5 counts/ps
+     - 1.5 counts/ps
+     - 0.75 counts/ps
+     - 2.0 counts/ps
    * - Widest gap between thresholds within 3 ps of the zero point (dead band)
      - schematic
      - reported
      -
-     - 1.01 ps
      - 2.00 ps
-     - 1.01 ps
+     - 2.00 ps
+     - 2.00 ps
    * - Divider output periods that are not 8 input periods, 4.4 GHz, 8 named seeds, at -40 and 125 C (divider_count)
      - schematic
      - 0 (project)
@@ -322,10 +322,10 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
    * - Count change of one fine unit at the lock code
      - model fit
      - at most 5 (project)
-     - 3.66 (ff)
+     - 3.81 (ff)
      - 1.16
-     - 1.30
-     - 1.34
+     - 0.65
+     - 1.19
    * - Cold lock with calibration, 2.5 GHz
      - model
      - at most 1000 ns
@@ -336,17 +336,17 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
    * - Cold lock with calibration, 4.0 GHz
      - model
      - at most 1000 ns
-     - 697 ns (ff)
+     - 657 ns (ff)
      - 291 ns
      - 251 ns
-     - 303 ns
+     - 343 ns
    * - Relock from standby after the 40 C drift measured at the 2.5 GHz lock code, each allowed sign
      - model
      - at most 120 ns, 90 ns (project)
-     - 30.8 ns (tt, ff)
-     - 59.2 ns
+     - 5.2 ns (ff)
+     - 68.8 ns
      - 36.8 ns
-     - 59.2 ns
+     - 84.8 ns
    * - Drift of the 2.5 GHz lock code 40 C away (largest)
      - schematic
      -
@@ -357,10 +357,10 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
    * - Loop bandwidth at shift 4, 500 MHz updates
      - model
      - at most 30 MHz
-     - 22.3 MHz (ff)
+     - 23.3 MHz (ff)
      - 6.5 MHz
-     - 7.5 MHz
-     - 7.7 MHz
+     - 3.5 MHz
+     - 6.7 MHz
    * - Cold starts failing to lock at one period, 2.5 to 4.0 GHz in 0.1 GHz steps
      - model
      - 0 (project)
@@ -392,38 +392,38 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
    * - Static phase error of tap4 after calibration
      - schematic
      - at most 3 ps
-     - 2.06 ps (ss)
-     - 0.58 ps
-     - 0.94 ps
-     - 0.26 ps
+     - 2.40 ps (tt)
+     - 0.60 ps
+     - 0.50 ps
+     - 0.16 ps
    * - Static phase error of tap4 before calibration, at the reset ZERO of 8 on the run's thresholds
      - schematic
      - reported
      -
-     - 0.57 ps
-     - 0.57 ps
-     - 0.61 ps
+     - 0.11 ps
+     - 1.70 ps
+     - 0.72 ps
    * - Deterministic jitter, worst phase, in a window without a coarse handover
      - schematic
      - at most 5 ps
      - missed at a coarse handover
-     - 0.13 ps
      - 0.12 ps
-     - 0.55 ps
+     - 0.12 ps
+     - 0.11 ps
    * - Analog power, 4.0 GHz, controller excluded
      - schematic
      - at most 3 mW (tt)
      - 0.55 mW (tt)
      - 2.45 mW
-     - 1.80 mW
-     - 3.46 mW
+     - 1.79 mW
+     - 3.45 mW
    * - Model against transistors, integrator state over 8 updates after a phase step
      - model and schematic
      - at most 20%
-     - missed by 0.97% (ff)
-     - 1.4%
-     - 11.4%
-     - 21.0%
+     - 20% (every corner)
+     - 0%
+     - 0%
+     - 0%
    * - Added random jitter, worst phase (ph270), 10 kHz to 2 GHz (random_jitter)
      - model budget on the schematic
      - at most 1 ps rms
@@ -442,7 +442,7 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
      - schematic
      - reported
      -
-     - 0.20 ps
+     - 0.21 ps
      -
      -
    * - Phase spacing, arbiter-bank wire loads doubled
@@ -463,7 +463,7 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
      - model
      - 0 / - / at least 6
      - met
-     - 0 / 15 / 163
+     - 0 / 27 / 163
      -
      -
    * - Controller outputs unknown after reset
@@ -483,7 +483,7 @@ Every figure comes from the sign-off run of commit af07182: the line, arbiter, d
 
 Under a running 2.5 GHz clock the top coarse codes pass no edge at tt and ss, so they serve only slower clocks. A coarse handover while locked misses the 5 ps by the hit of the handover row, whenever drift carries the lock across a carry.
 
-The transistor loop runs once at each corner, with the DLL on its supply network. The run starts one phase step from lock, and its first 8 tracking updates are compared with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The run goes on until the model's response to the same step has stopped moving, which is 18 to 34 updates after the step at the corners of this landing, waits 2 updates more, because on a softer supply network the transistors' line once settled a little behind the model's, and then holds a window of whole dither periods, at least 6 updates. The line runs on the preset codes from the start of the deck, through a 2 ns ramp of the supply, and the controller takes its clock at 3.5 ns, so at ff the rail lies within 3 mV of its level by the first compared samples near 5 ns (sign-off run of commit 11415f2, schematic). The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The transistor loop runs once at each corner, with the DLL on its supply network. The run starts one phase step from lock, and its first 8 tracking updates are compared with the model. The step is the fine code whose lead lies nearest half way from the calibrated ZERO to the end of the detector's linear range on its side, by the model's line and detector, where the model's count stays off saturation. The run goes on until the model's response to the same step has stopped moving, which is 36 to 40 updates after the step at the corners of this landing (58 with the arbiter-bank wire loads doubled), waits 2 updates more, because on a softer supply network the transistors' line once settled a little behind the model's, and then holds a window of whole dither periods, at least 6 updates. The line runs on the preset codes from the start of the deck, through a 2 ns ramp of the supply, and the controller takes its clock at 3.5 ns, so at ff the rail lies within 3 mV of its level by the first compared samples near 5 ns (sign-off run of commit 11415f2, schematic). The model is steady from the first update after which its coarse, fine, accumulator, count and lock flag repeat with one period. A static error and a jitter are printed only from a window in which the lock flag is high at every update and fine moves by at most 2 units. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
 The supply network sits between the ideal source and the block's one supply pin, so the line, code drivers, detector and divider share it. Analog power is taken from the ideal source's current.
 
@@ -509,7 +509,7 @@ The supply network sits between the ideal source and the block's one supply pin,
      - 0.4 ohm, times res_scale
      - the channel of the decap fingers, which damps the package resonance
 
-The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.27 to 0.45 ps at mean plus 3 sigma over the 8 named seeds. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The fixed seed's calibration count is 6 at every rate and corner (see the failure note on the zero-count ladder). The six middle loads step by 0.035 fF, which keeps the gain near lock, and the ten outer ones by 0.14 fF, so that a calibration count of 3 to 13 covers 3 sigma of the skew between the muxes at the 2.5 GHz lock code, where that skew is widest. By the project's estimate, 0.009%, 0.000% and 0.026% of instances at tt, ss and ff read a calibration count outside 3 to 13 at the worst rate (development runs arb_tt, _ss and _ff of the arbiter bench, schematic); the figure rests on a ladder fit of the fixed seed's thresholds and on one-sigma moves of the mux devices (see the failure note on the calibration count outside 3 to 13). The static error before calibration is printed from the same run: the loop holds the lead at which the count meets the calibrated ZERO, and the bench moves the window's error by the lead between that ZERO and the reset ZERO of 8 on the run's own measured thresholds.
+The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.27 to 0.45 ps at mean plus 3 sigma over the 8 named seeds. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The six middle loads step by 0.035 fF, which keeps the gain near lock, and the ten outer ones by 0.14 fF, so that a calibration count of 3 to 13 covers 3 sigma of that skew at the 2.5 GHz lock code, where it is widest (1.41, 1.77 and 1.21 ps sigma at tt, ss and ff). The fixed seed's calibration count is 7 at every rate and corner. By the project's estimate, 0.009%, 0.000% and 0.026% of instances at tt, ss and ff read a calibration count outside 3 to 13 at the worst rate. The estimate samples 200,000 instances on a ladder fitted to the fixed seed's thresholds and on the skew that one-sigma moves of the mux devices give, so it rests on one seed's arbiters (see the failure note on the calibration count outside 3 to 13). The wider ladder lowers the detector's gain near lock at ss, and the 3-count lock window then spans 4.5 to 10 ps of phase, so the flag can rise while the loop still settles from a step of a few units. The static error before calibration is printed from the same run: the loop holds the lead at which the count meets the calibrated ZERO, and the bench moves the window's error by the lead between that ZERO and the reset ZERO of 8 on the run's own measured thresholds.
 
 The model's response to the phase step is compared with the transistors' through the integrator state, fine plus the accumulator's fraction, at each of the first 8 updates from the common preset, which the co-simulation logs. The figure is the summed difference of the two state sequences in percent of the shorter of their travels from the preset, so a loop gain twice or half the model's moves it by more than 40%.
 
@@ -565,9 +565,9 @@ The table gives the figures of the spacing bench in the sign-off run of commit 1
      - 0, -0.49 ps, 0.87 ps
    * - ngspice CPU of the run
      -
-     - 11.3 min
-     - 14.3 min
-     - 12.4 min
+     - 155 s
+     - 148 s
+     - 153 s
      - 11.1 min
 
 The first cut (sign-off run of commit 19fb9bd) read 8.21, 10.29 and 6.87 ps, with a sigma of 2.0 to 3.1 ps on its worst pair. The wide delay cells and the tapered phase buffers bring every pair's sigma to 0.77 to 1.07 ps (see the failure note on the phase spacing under mismatch). spacing_fine_move still misses at ss, because the lead cell is driven by the input buffer and not by a cell on the same codes (see the failure note on the spacing's fine move at ss). Every seed's run starts from the operating point and settles over 5 unmeasured edges, 9 at ss (see the failure note on seed settling).
@@ -637,9 +637,9 @@ One transient measures the impulse sensitivity. Its deck holds the input buffer,
 
 A noise deck then holds every net of each block at its level from the transient at each kick's phase, and .noise gives the current noise into the kicked node, read through the source that holds it. Each spectrum is fitted as white plus flicker up to 1 GHz. The white part adds half the cycle integral of the sensitivity squared times the white density to the variance of each edge, and the edges come at 4.0 GHz, so that variance spreads over 0 to 2 GHz. The flicker part passes through the cycle integral of the sensitivity times the flicker amplitude, taking the devices of a node as one source, which is the larger estimate. The result is integrated from 10 kHz to 2 GHz.
 
-The detector reads tap4 against tap0, so the loop high-passes the line's noise at tap4 through 1 - L/(1+L) with L(z) = g z^-2 / (1 - z^-1) at 500 MHz updates. Tap k keeps k/4 of the correction, so it carries the cells behind it through k/4 of L/(1+L) and the cells ahead of it through the rest. Above 250 MHz the loop corrects nothing. The gain that the model bench fits is not available to another bench, so the budget takes half the gain fitted in the sign-off run of commit 11415f2 (0.58, 0.65 and 0.67 counts a unit at shift 4, a bandwidth of 3.1 to 3.6 MHz). That is the weakest high-pass that is plausible, which makes the figure an upper bound. The input buffer and the lead cell sit ahead of tap0 and move tap0 and tap4 alike, and the phase buffers sit behind the taps, so their noise reaches the phases unfiltered. Every cell of the line is taken as the measured cell A or B, and the lead cell as cell B.
+The detector reads tap4 against tap0, so the loop high-passes the line's noise at tap4 through 1 - L/(1+L) with L(z) = g z^-2 / (1 - z^-1) at 500 MHz updates. Tap k keeps k/4 of the correction, so it carries the cells behind it through k/4 of L/(1+L) and the cells ahead of it through the rest. Above 250 MHz the loop corrects nothing. The gain that the model bench fits is not available to another bench, so the budget takes half the gain fitted in the sign-off run of commit b3b8310 (0.58, 0.33 and 0.60 counts a unit at shift 4, a bandwidth of 1.7 to 3.2 MHz). That is the weakest high-pass that is plausible, which makes the figure an upper bound. The input buffer and the lead cell sit ahead of tap0 and move tap0 and tap4 alike, and the phase buffers sit behind the taps, so their noise reaches the phases unfiltered. Every cell of the line is taken as the measured cell A or B, and the lead cell as cell B.
 
-The table gives the figures of development runs rj_budget_tt, _ss and _ff of commit 677beed, estimated from the schematic. ph270 is the worst phase at every corner.
+The table gives the figures of budget bench runs rj2_budget_tt, _ss and _ff on the commit after that sign-off run, which takes those gains, estimated from the schematic. They read as the sign-off run, which still took the earlier gains, to 0.0001 ps. ph270 is the worst phase at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -684,7 +684,7 @@ The estimated phase noise of ph270 at tt by source, from the budget bench's phas
 Plots
 -----
 
-The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit 11415f2 on the schematic netlists.
+The plots are drawn by ``python3 -m pitch_skew.plots`` (``make plots``) from the sign-off run of commit b3b8310 on the schematic netlists. The line, spacing and budget benches did not change, so their plots are as before.
 
 .. image:: tuning_curves.png
 
@@ -692,11 +692,11 @@ The line delay from tap0 to tap4 at fine 0 and full fine over the 32 coarse code
 
 .. image:: lock_transient_tt.png
 
-The closed loop at tt (loop bench): tap4's error and the fine code from the preset at fine 1 of coarse 8, through the 8 compared updates and on to the window. The line runs on the preset codes from the start of the deck and settles before the controller takes its clock at 3.5 ns. The transistors' counts read as the model's for the first seven updates, and the comparison reads 1.4% against the limit of 20%.
+The closed loop at tt (loop bench): tap4's error and the fine code from the preset at fine 10 of coarse 8, through the 8 compared updates and on to the window. The line runs on the preset codes from the start of the deck and settles before the controller takes its clock at 3.5 ns. The preset lies 5.46 ps from the zero point at a count of 3, in the ladder's outer part, so the loop steps down one fine unit every 4 to 8 updates and holds fine 5 from about 64 ns. The transistors' integrator state reads as the model's at every compared update, and the comparison reads 0% against the limit of 20%.
 
 .. image:: step_response_ss.png
 
-The phase-step run at ss, from fine 15 against the lock code's 12. From the same preset the transistors' tap4 error lies 0.7 ps above the model's at the preset code and within 0.1 ps of it from the fourth update, their counts follow the model's within one count, and the comparison reads 11.4%. At ff it reads 20.97%, over the limit, because one count boundary of the detector lies about 0.25 ps apart in the model and on the transistors (see the failure note on the model agreement with the wide line cells).
+The phase-step run at ss, from fine 6 against the lock code's 12, 8.71 ps from the zero point at a count of 11. From the same preset the transistors' tap4 error lies within 0.1 ps of the model's for the first six updates and 0.5 ps apart at the seventh, their fine code and accumulator follow the model's at every compared update, and the comparison reads 0% at every corner.
 
 .. image:: controller_layout.png
 
@@ -721,7 +721,7 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
      - rate_sweep
    * - the arbiters' q route load on the stack node (wire load)
      - arbiter
-     - zero_point
+     - zero_point_spread
    * - flop 2 of the divider with its slave on its master's clock phases (circuit)
      - divider
      - divider_count
@@ -729,14 +729,14 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
      - arbiter
      - none, listed in the pending file
 
-The divider fault opens both latches of flop 2 while ck is low, so the counter no longer divides by 8. In the sign-off run of commit af07182 it read 112 wrong output periods at tt and ff at -40 and 125 C and 110 at ss and -40 C, against 0 without it. At ss and 125 C, the slowest point, it read 0. Why the counter still divides by 8 there was not examined, because the other five points catch the fault. The mux fault moves smp_en separation to 38.6, 48.3 and 31.8 ps at tt, ss and ff, still above 10 ps, and no row of the arbiter bench catches it (development runs mux_arbiter_tt, _ss and _ff of the arbiter bench, schematic).
+The divider fault opens both latches of flop 2 while ck is low, so the counter no longer divides by 8. In the sign-off runs of commits af07182 and b3b8310 it read 112 wrong output periods at tt and ff at -40 and 125 C and 110 at ss and -40 C, against 0 without it. At ss and 125 C, the slowest point, it read 0. Why the counter still divides by 8 there was not examined, because the other five points catch the fault. The route fault raises every threshold by about 2 to 4 ps. The fixed seed still reads 5, but the ladder's centre then lies 3.2, 4.7 and 2.1 ps from the calibration point at tt, ss and ff, and 0.66%, 0.16% and 1.34% of sampled instances read outside 3 to 13. The mux fault moves smp_en separation to 38.6, 48.2 and 31.8 ps at tt, ss and ff, still above 10 ps. Its faster output edge shrinks the ladder's step in time, but the share outside 3 to 13 reaches only 0.12% at ff, so no row of the arbiter bench catches it. Both sets of figures come from the planted-fault runs of the sign-off run of commit b3b8310.
 
 Simulation cost
 ---------------
 
-The closed loop holds 1176 devices. At each corner the loop bench runs one deck: the phase step, its 8 compared updates, the updates until the model's response to the step has stopped moving and 2 more, and a window of at least 6 updates, 60 to 104 ns. The whole sign-off run of commit af07182 took 74.6 minutes on 8 cores and 423 CPU-minutes (65.1 minutes for commit 11415f2, before the budget and supply benches and the divider fault), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
+The closed loop holds 1176 devices. At each corner the loop bench runs one deck: the phase step, its 8 compared updates, the updates until the model's response to the step has stopped moving and 2 more, and a window of at least 6 updates, 96 to 104 ns at the corners and 140 ns with the arbiter-bank wire loads doubled. The whole sign-off run of commit b3b8310 took 82.5 minutes on 8 cores and 499 CPU-minutes, 51.7 minutes of benches and 30.6 minutes of planted faults (74.6 minutes and 423 CPU-minutes for commit af07182, before the wider ladder lengthened the loop decks), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. This is listed in the pending file. Settling from a large phase error, cold lock with calibration and relock run on the model, which is the specification's two-run fallback with the phase step kept on transistors.
 
-The table gives the ngspice CPU of every run of each bench in the run of commit af07182, one thread a run.
+The table gives the ngspice CPU of every run of each bench in the run of commit b3b8310, one thread a run.
 
 .. list-table::
    :header-rows: 1
@@ -746,46 +746,46 @@ The table gives the ngspice CPU of every run of each bench in the run of commit 
      - ss
      - ff
    * - line (sweep, running-clock handovers)
-     - 11.3 min
-     - 14.8 min
-     - 8.5 min
+     - 12.1 min
+     - 16.2 min
+     - 9.3 min
    * - line, arbiter-bank wire loads doubled (no handover deck)
-     - 5.0 min
+     - 4.7 min
      -
      -
-   * - arbiter (lock codes, mux-pair deck, main deck)
-     - 7.1 min
-     - 6.7 min
-     - 7.5 min
+   * - arbiter (lock codes, mux-pair deck, skew-pair deck, main deck)
+     - 13.2 min
+     - 12.1 min
+     - 13.7 min
    * - divider (8 seeds at 4.4 GHz)
-     - 7.1 min for both temperatures
-     - 6.9 min for both temperatures
-     - 7.2 min for both temperatures
+     - 6.8 min for both temperatures
+     - 7.3 min for both temperatures
+     - 8.1 min for both temperatures
    * - spacing (lock code, fine move, 30 seeds)
+     - 11.2 min
+     - 14.2 min
      - 11.6 min
-     - 13.5 min
-     - 11.5 min
    * - spacing, arbiter-bank wire loads doubled
-     - 9.7 min
+     - 9.6 min
      -
      -
    * - model (table, lock code, drifts, thresholds and counts by rate, then Icarus)
-     - 10.5 min
-     - 11.5 min
-     - 11.2 min
+     - 11.1 min
+     - 12.1 min
+     - 11.8 min
    * - loop (local fit, one closed-loop deck)
-     - 33.3 min
-     - 28.2 min
-     - 26.3 min
+     - 38.1 min
+     - 38.5 min
+     - 39.6 min
    * - loop, arbiter-bank wire loads doubled
-     - 36.2 min
+     - 51.4 min
      -
      -
    * - budget (warm run, charge kicks, .noise)
+     - 3.4 min
      - 3.2 min
-     - 3.2 min
-     - 3.1 min
+     - 2.8 min
    * - supply (lock code, ripple run)
-     - 5.2 min
-     - 5.3 min
-     - 5.7 min
+     - 6.3 min
+     - 5.9 min
+     - 6.3 min

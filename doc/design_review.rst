@@ -236,7 +236,7 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - The arbiters' offset ladder steps a latch load by 35 aF, so a drawn bank would reorder it, and at ss its thresholds leave a band of about 2.5 ps around the zero point with no detector gain.
      - medium
      - A calibrated trim of one mux path or 32 arbiters, after the specification stands. Not built. The band is measured.
-     - Arbiter bench dead_band_ps at every corner. It reads 1.01, 2.01 and 1.02 ps at tt, ss and ff, and 2.00 ps at the slow-cold crossing (runs dv_arb_tt, dv_arb_ss, dv_arb_ff and dv_arb_ss_cold, schematic).
+     - Arbiter bench dead_band_ps at every corner. It reads 1.01, 2.01 and 1.02 ps at tt, ss and ff, and 2.00 ps at the slow-cold crossing (runs dv_arb_tt, dv_arb_ss, dv_arb_ff and dv_arb_ss_cold, schematic). With the ladder's outer steps of 0.14 fF it reads 2.00 ps at every corner (sign-off run of commit b3b8310).
    * - N10
      - The sign-off run took 84 minutes and 439 CPU-minutes on 8 cores, against an aim of 30 and a landing limit of 120, with the flow, budget and supply benches still to come.
      - high

@@ -115,6 +115,8 @@ The phase spacing moves with the input routes alone. At doubled loads tap0 and t
 
 Note that the loop bench at doubled loads misses the model agreement row, with 24.1% against at most 20% (8.1% at the estimated loads). See the failure note on the model agreement with doubled bank loads. Only the static error is a row of the doubled-load study.
 
+On the offset ladder with outer steps of 0.14 fF, the sign-off run of commit b3b8310 reads a static error of 0.21 ps at doubled loads against 0.60 ps at the estimated loads, a phase spacing error of 3.09 ps and a least coarse overlap of 0.37 steps. One fine unit moves the count by 0.97 at doubled loads against 1.17 in the loop bench, and the model then settles 58 updates after the loop bench's phase step against 40, and the model agreement reads 0% at both loads.
+
 What a layout must hold
 -----------------------
 
@@ -150,26 +152,26 @@ A difference between q and qb that varies from arbiter to arbiter adds to the th
 The layout fault
 ----------------
 
-The planted fault tests/faults/arbiter_q_route.patch stands for a slip in the bank's routes. The route load of each arbiter's q is connected to the side-a stack node instead of q, so q loses 0.15 fF and stack_a gains it. Every arbiter then favours input a, and the fixed seed's zero-point count falls to 2, below the specification's 3, at one or more rates. The fault entry in signoff/dll.toml expects the zero_point row to fail. The runs are on a clone of commit e2b1d35 with the patch applied, schematic, and the figures without the slip come from run s15_arb_tt.
+The planted fault tests/faults/arbiter_q_route.patch stands for a slip in the bank's routes. The route load of each arbiter's q is connected to the side-a stack node instead of q, so q loses 0.15 fF and stack_a gains it. Every arbiter then favours input a and every threshold rises. On the offset ladder with outer steps of 0.14 fF the fixed seed's count falls only to 5, so the fault entry in signoff/dll.toml expects the zero_point_spread row to fail, which it does at tt and ff. The figures come from the planted-fault runs of the sign-off run of commit b3b8310 (schematic), and those without the slip from the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Zero count at 4.0, 3.2 and 2.5 GHz
-     - Lowest and highest threshold
-     - Run
+     - Zero count, every rate
+     - Ladder centre from the calibration point
+     - Outside 3 to 13, worst rate
    * - tt
-     - 3, 2, 2 (6, 6, 6 without the slip)
-     - -1.99 and +8.05 ps (-4.49 and +5.54 ps)
-     - s15_fault_tt
-   * - ff
-     - 2, 2, 2
-     - -1.15 and +5.35 ps
-     - s15_fault_ff
+     - 5 (7 without the slip)
+     - -3.16 ps (-0.53 ps)
+     - 0.66% (0.009%)
    * - ss
-     - 3, 3, 3
-     - -4.83 and +14.71 ps
-     - fq_ss, commit 19fb9bd
+     - 5 (7)
+     - -4.66 ps (-0.84 ps)
+     - 0.16% (0.000%)
+   * - ff
+     - 5 (7)
+     - -2.09 ps (-0.11 ps)
+     - 1.34% (0.026%)
 
-At tt and ff the zero_point row fails. At ss the slip leaves the count at 3, inside the limits, so the catch rests on tt and ff. The first ss run stopped because the raised thresholds passed the bench's top lead of 9 ps, and a run that gives no figure hides the catch at the other corners, so the bench's sweep now reaches 16 ps either side (run fq_ss on a patched clone of commit 19fb9bd). See the failure note on the layout fault on a fan-out route for the range of slips that the arbiter bench can read as a count out of range.
+At ss the slip moves the centre furthest, but the ladder's steps are widest there in time, so the share stays under 0.3% and the catch rests on tt and ff. On the earlier ladder, with 0.035 fF steps throughout, the same slip took the fixed seed's count to 2 at tt and ff and the zero_point row caught it (runs s15_fault_tt and s15_fault_ff on commit e2b1d35). See the failure note on the layout fault on a fan-out route for the range of slips that the arbiter bench can read as a count out of range.

@@ -75,7 +75,7 @@ An outer step of 0.12 fF was also run. It left 0.17% outside at ff and 2.5 GHz, 
      - 24.4
      - 23.0
    * - Count change of one fine unit
-     - 1.17
+     - 1.16
      - 0.65
      - 1.19
    * - Relock after the 40 C drift (ns)
@@ -96,3 +96,7 @@ An outer step of 0.12 fF was also run. It left 0.17% outside at ff and 2.5 GHz, 
      - 0%
 
 The dead band doubles at tt and ff, from 1.0 to 2.0 ps on the bench's 1 ps grid, and stays within the plan's 2.5 ps. The relock at ff takes 84.8 ns against the project's 90 ns, because the tracking crosses about 6 ps of the ladder's outer part at a count 5 or 6 below ZERO, where each update moves the line by about one fine unit. The phase step of the loop bench is sized on the wider linear range, so it grows to 4.0 to 8.7 ps and the model settles 36 to 40 updates after it. The loop deck still took 27.5 to 29.7 CPU-minutes a corner.
+
+The sign-off run of commit b3b8310 reads every figure of the table above as the development runs did, and the fixed seed's calibration count is 7 at every rate and corner. Its planted-fault runs show the new row catching the arbiters' q route slip (0.66% at tt, 1.34% at ff), which the fixed seed's count of 5 no longer shows, so that fault is now aimed at zero_point_spread. The planted mux fault's faster output edge shrinks the ladder's step in time, but it reads only 0.12% at ff and stays a listed miss.
+
+The controller testbench, run on fits of these circuits, fails six track-only starts, the ss cycle at GAIN 20 and the ss loss of lock after a 6 ps step that it passes on fits with the earlier ladder. Near lock the count now changes by one for 0.5 to 2 ps of phase, so the 3-count lock window spans 4.5 to 10 ps, and the flag rises while the loop still settles from a step of a few units. The cases are listed misses with their causes. A reset window of 2 counts cleared five of them in a development run, but it broke the cases that test the 3-count window and lengthened the model's relock at tt from 68.8 to 78.4 ns, so it was not kept.

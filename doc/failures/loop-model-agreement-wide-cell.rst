@@ -48,3 +48,5 @@ At tt the same run stopped one update short of its window, because the first upd
 At ff one count boundary is left. From the third update the transistors' line lies within 0.03 ps of the model's (tap errors of 1.17 and 1.14 ps at fine 20), but the transistors' detector reads 2 there where the model's reads 4, and reads 4 only at fine 19, about 0.25 ps further on. The model's thresholds at -1.24 and -1.61 ps of lead lie beyond the fit's quarter-unit grid of two units (1.25 ps at ff), on leads 0.5 ps apart. A grid a quarter unit apart out to 3 ps moved them to -1.30 and -1.55 ps, and the model read the same counts, so the agreement read 20.97% again (run relE_loop_ff, with the same figures at ss in relE_loop_ss); that grid cost 49 to 192 s of CPU a run and was not kept. The threshold sweep steps the lead by moving the input edge once a cycle, while the loop holds its lead for eight cycles at a steady period. An arbiter deck at ff on the loop's code 15/18 that held each lead for eight cycles, 0.125 ps apart from -0.50 to -1.61 ps of measured lead, read the same count in every cycle of each hold: 4 from -0.63 to -1.24 ps, 3 at -1.36 and -1.49 ps and 2 at -1.61 ps, as the stepped sweep's thresholds give (development run relF_arbiter_ff, 432 s of CPU; a script of that run alone, not kept). The detector alone therefore reads as the model does, and the two counts are lost in the closed loop's surroundings: its supply network, which droops 5.1 mV at ff where the arbiter deck runs on an ideal supply, or the path from the taps to the arbiters in the whole DLL. Measuring the thresholds on the loop's own supply network is what is left.
 
 The sign-off run of commit 11415f2, with the clean start and the window 2 updates after the model's settling, reads 1.35% at tt, 11.4% at ss and 20.97% at ff, and 6.9% at tt with the arbiter bank's wire loads doubled (24.1% before, reported only), with static errors of 0.58, 0.94 and 0.26 ps and 0.20 ps. The miss at ff stands in the pending list.
+
+On the offset ladder with outer steps of 0.14 fF (failure note on the calibration count outside 3 to 13) the loop bench's phase step starts in the ladder's outer part, 5.46, 8.71 and 4.03 ps from the zero point at tt, ss and ff, and the transistors' integrator state reads as the model's at every one of the 8 compared updates, so the comparison reads 0% at every corner and with the doubled wire loads (sign-off run of commit b3b8310). The count boundary at ff that the model placed 0.25 ps off is no longer crossed by the compared updates, so the cause found above still stands for a step near the zero point.

@@ -286,3 +286,8 @@ Sign-off run of commit af07182
 The random-jitter budget, the supply bench and the divider fault came in with this landing. The clean-clone run of commit af07182 took 74.6 minutes on 8 cores and 423 CPU-minutes. The benches took 42.9 minutes, 3.2 more than in the run of commit 11415f2, because the budget bench adds 3.1 to 3.2 CPU-minutes a corner and the supply bench 5.2 to 5.7. The planted faults took 31.5 minutes against 25.2. They start together after every bench with two cores each, so the five faults asked for ten cores on eight, and every run of the fault phase slowed down. The ladder fault's model-bench runs took 10.4 minutes at tt and about 22 minutes at ss and ff for about 11 CPU-minutes each, and the divider fault's six runs ended after 18 minutes. Every row that both runs printed read the same to the last digit.
 
 The divider fault was aimed at the divider bench, the shortest bench of the run, and the mux fault stays a listed miss, so no fault can be dropped. A model bench of at most 9 CPU-minutes a corner is still the lever that would shorten the fault phase most, because the ladder fault must stay on a row of the model.
+
+Sign-off run of commit b3b8310
+------------------------------
+
+The detector's offset ladder widened in this landing (failure note on the calibration count outside 3 to 13). The clean-clone run of commit b3b8310 took 82.5 minutes on 8 cores and 499 CPU-minutes: 51.7 minutes of benches and 30.6 minutes of planted faults. The loop bench sizes its phase step on the detector's linear range, which the outer ladder steps made wider, so the step starts 4.0 to 8.7 ps from the zero point and the model settles 36 to 40 updates after it, 58 with the doubled wire loads, against 18 to 34 before. The loop decks grew to 38 to 40 CPU-minutes a corner and 51 with the doubled loads, which now ends the bench phase. The arbiter bench adds a skew-pair deck of about 2.4 CPU-minutes a run, which the two arbiter faults repeat at every corner. A phase step sized on the ladder's middle part, which holds the compared updates' counts but settles sooner, is a further lever, not built.
