@@ -99,4 +99,4 @@ The dead band doubles at tt and ff, from 1.0 to 2.0 ps on the bench's 1 ps grid,
 
 The sign-off run of commit b3b8310 reads every figure of the table above as the development runs did, and the fixed seed's calibration count is 7 at every rate and corner. Its planted-fault runs show the new row catching the arbiters' q route slip (0.66% at tt, 1.34% at ff), which the fixed seed's count of 5 no longer shows, so that fault is now aimed at zero_point_spread. The planted mux fault's faster output edge shrinks the ladder's step in time, but it reads only 0.12% at ff and stays a listed miss.
 
-The controller testbench, run on fits of these circuits, fails six track-only starts, the ss cycle at GAIN 20 and the ss loss of lock after a 6 ps step that it passes on fits with the earlier ladder. Near lock the count now changes by one for 0.5 to 2 ps of phase, so the 3-count lock window spans 4.5 to 10 ps, and the flag rises while the loop still settles from a step of a few units. The cases are listed misses with their causes. A reset window of 2 counts cleared five of them in a development run, but it broke the cases that test the 3-count window and lengthened the model's relock at tt from 68.8 to 78.4 ns, so it was not kept.
+The controller testbench, run on fits of these circuits, fails six track-only starts, the ss cycle at GAIN 20 and the ss loss of lock after a 6 ps step that it passes on fits with the earlier ladder. Near lock the count now changes by one for 0.5 to 2 ps of phase, so the 3-count lock window spans 4.5 to 10 ps, and the flag rises while the loop still settles from a step of a few units. The cases are listed misses with their causes. A reset window of 2 counts cleared five of them in development run logic_lw on the same fits (model), but it broke the cases that test the 3-count window and lengthened the model's relock at tt from 68.8 to 78.4 ns, so it was not kept.

@@ -65,7 +65,7 @@ Every figure below comes from the sign-off run of commit b3b8310 (`.ci/run`, whi
 
 The delay cell is five times its first cut, with its banks, switches, keepers and code drivers scaled together so that its own RC and its range are kept, and each phase buffer tapers from a 16-fin input in four stages of fan-out at most 4 from its tap's true rail. That brought the phase spacing under its 5 ps at every corner. The divide-by-8 is built from static C2MOS flops, and every device in the IP is drawn at the kit's 20 nm gate length, with the sampling clock's longer devices made as stacks. A divider bench counts the divider's output periods at 4.4 GHz from the input buffer's real edge over the 8 named seeds at -40 and 125 C at every corner. The controller now searches again when a wake travels too far, finds no lock or saturates at coarse 31, sets loss of lock on every fall of the lock flag, bounds its wake gear, keeps its codes once calibration is done, and ends the search at coarse 0 when the coarse-0 probe sees the count fall (see the controller's guide). The static error before calibration is printed at every corner, from the same run's measured thresholds at the reset ZERO of 8.
 
-The detector's offset ladder keeps its six middle loads at 0.035 fF steps and steps the ten outer ones by 0.14 fF, so that a calibration count of 3 to 13 covers 3 sigma of the skew between the muxes at every rate and corner. The skew is widest at the 2.5 GHz lock code (1.41, 1.77 and 1.21 ps sigma at tt, ss and ff). On the earlier ladder the arbiter bench estimated 3.12%, 2.11% and 8.17% of instances outside 3 to 13, which fail calibration and never lock (failure note on the calibration count outside 3 to 13). The wider ladder costs detector gain near lock at ss and lengthens the relock at ff to 84.8 ns. The controller testbench now runs on fits of the present circuits in tests/cases, and its 27 failing cases are listed with their causes.
+The detector's offset ladder keeps its six middle loads at 0.035 fF steps and steps the ten outer ones by 0.14 fF, so that a calibration count of 3 to 13 covers 3 sigma of the skew between the muxes at every rate and corner. The skew is widest at the 2.5 GHz lock code (1.41, 1.77 and 1.21 ps sigma at tt, ss and ff). On the earlier ladder the arbiter bench estimated 3.12%, 2.11% and 8.17% of instances outside 3 to 13, which fail calibration and never lock (arbiter bench runs zs1_arb_tt, _ss and _ff, schematic, estimate; failure note on the calibration count outside 3 to 13). The wider ladder costs detector gain near lock at ss and lengthens the relock at ff to 84.8 ns. The controller testbench now runs on fits of the present circuits in tests/cases, and its 27 failing cases are listed with their causes.
 
 The random-jitter budget estimates the jitter that the DLL adds from .noise at the bias points of the switching cycle, weighted by the impulse sensitivity from charge kicks, and the input buffer sets most of it. The supply bench runs the line and phase buffers on the DLL's supply network with the codes held and 50 MHz of ripple on the source. A fifth planted fault, flop 2 of the divider with its slave on its master's clock phases, is caught by the divider bench.
 

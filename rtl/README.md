@@ -113,7 +113,7 @@ With the register's update of delay, the small-signal loop is fine[k] = fine[k-1
 | ss | 0.5 counts/ps | 1.303 ps | 0.65 | 0.041 | 3.46 MHz |
 | ff | 2.0 counts/ps | 0.595 ps | 1.19 | 0.074 | 6.71 MHz |
 
-The figures come from the model bench runs fit_model_tt, _ss and _ff of commit 3e8cb0c, run through `signoff sim` at each corner on the schematic, whose fits are the corners in tests/cases. The detector's offset ladder spreads the sixteen thresholds over about 16 to 36 ps, so that the calibration count covers the skew between the muxes, and one fine unit moves the count by only 0.65 to 1.2. GAIN resets to shift 4. Shift 3 would double the bandwidth, and shift 5 halves the gain to 0.02 to 0.04 a update, which slows the cold lock at ff towards its 1 us limit. Counts 4 to 10, the 3-count window around the fits' ZERO of 7, span 7.0, 10.0 and 4.5 ps at tt, ss and ff, which is 9, 8 and 8 fine units, so the flag can rise while the loop still settles from a step of a few units (see the listed misses of the testbench). A reset window of 2 counts was tried on these fits in a development run. It cleared five of the testbench's settling and loss-of-lock cases, left two track-only starts at tt failing, and lengthened the model's relock at tt from 68.8 to 78.4 ns, so the reset value stays at 3.
+The figures come from the model bench runs fit_model_tt, _ss and _ff of commit 3e8cb0c, run through `signoff sim` at each corner on the schematic, whose fits are the corners in tests/cases. The detector's offset ladder spreads the sixteen thresholds over about 16 to 36 ps, so that the calibration count covers the skew between the muxes, and one fine unit moves the count by only 0.65 to 1.2. GAIN resets to shift 4. Shift 3 would double the bandwidth, and shift 5 halves the gain to 0.02 to 0.04 a update, which slows the cold lock at ff towards its 1 us limit. Counts 4 to 10, the 3-count window around the fits' ZERO of 7, span 7.0, 10.0 and 4.5 ps at tt, ss and ff, which is 9, 8 and 8 fine units, so the flag can rise while the loop still settles from a step of a few units (see the listed misses of the testbench). A reset window of 2 counts was tried on these fits in development run logic_lw (Icarus, with the model's figures from the same fits). It cleared five of the testbench's settling and loss-of-lock cases, left two track-only starts at tt failing, and lengthened the model's relock at tt from 68.8 to 78.4 ns, so the reset value stays at 3.
 
 A cold start at 2.5 GHz must lock within 1 us, which is 312 updates. The fill takes 4, the search 4 a code (at most 128, plus 4 for the probe and 4 for the full-fine test), the step measurement at most 46, calibration 36, the discarded count 1 and the lock window 16, so fine acquisition has at least 73 updates left. After a measurement it starts within a unit or two of the lock code.
 
