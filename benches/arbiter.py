@@ -1039,6 +1039,8 @@ def main():
               f" 13 of {ZERO_DRAWS} instances: " + ", ".join(
                   f"{suffix} {spread[suffix].outside * 100:.3f}% (skew sigma {spread[suffix].skew_sigma_ps:.2f} ps,"
                   f" centre {spread[suffix].centre_ps:+.2f} ps)" for suffix, _ in RATES))
+    spice.log(f"instances whose loop can rest more than {zero_point.REST_LIMIT:g} ps from the zero point: " + ", ".join(
+        f"{suffix} {spread[suffix].beyond * 100:.3f}%" for suffix, _ in RATES))
 
     # Zero count of every rate, and the gain where the loop holds the 4.0 GHz one
     zeros = zero_counts(samples, [suffix for suffix, _ in RATES])
@@ -1065,8 +1067,10 @@ def main():
                                 starts[swept[-1]] + PERIOD_4G0)
 
     spice.figure("zero_outside_pct", max(value.outside for value in spread.values()) * 100)
+    spice.figure("rest_far_pct", spread["4g0"].beyond * 100)
     for suffix, _ in RATES:
         spice.figure(f"zero_outside_pct_{suffix}", spread[suffix].outside * 100)
+        spice.figure(f"rest_far_pct_{suffix}", spread[suffix].beyond * 100)
         spice.figure(f"skew_sigma_ps_{suffix}", spread[suffix].skew_sigma_ps)
         spice.figure(f"ladder_centre_ps_{suffix}", spread[suffix].centre_ps)
     spice.figure("ladder_ps_per_ff", fit.ps_per_ff)

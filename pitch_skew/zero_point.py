@@ -8,6 +8,8 @@ import numpy as np
 ARBITERS = 16
 COUNT_LOW = 3
 COUNT_HIGH = 13
+# Static phase error of the 360-degree tap after calibration at 4.0 GHz, at most (ps)
+REST_LIMIT = 3.0
 
 
 def ladder(step_ps, arbiters=ARBITERS):
@@ -17,12 +19,13 @@ def ladder(step_ps, arbiters=ARBITERS):
     return (np.arange(arbiters) - (arbiters - 1) / 2) * step_ps
 
 
-def counts(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centres_ps=(0.0,)):
-    """Zero-point counts of sampled instances, one row an instance and one column a centre.
+def instances(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centres_ps=(0.0,)):
+    """Thresholds and calibration levels of sampled instances, one row an instance.
 
     Each instance draws one random offset an arbiter on top of its designed offset, and one skew between
-    the muxes. An arbiter counts where its threshold lies below the skew plus the centre, which is where
-    calibration sits at one rate on an instance without mismatch.
+    the muxes. Its calibration level at a centre is the skew plus the centre, which is where calibration sits
+    at one rate on an instance without mismatch. The thresholds come back as draws by arbiters, the levels
+    as draws by centres.
     """
     offsets = np.asarray(offsets_ps, float)
     centres = np.asarray(centres_ps, float)
@@ -36,8 +39,50 @@ def counts(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centres_p
     generator = np.random.default_rng(seed)
     thresholds = offsets[None, :] + generator.standard_normal((draws, len(offsets))) * threshold_sigma_ps
     skew = generator.standard_normal(draws) * skew_sigma_ps
-    levels = skew[:, None] + centres[None, :]
+    return thresholds, skew[:, None] + centres[None, :]
+
+
+def counts(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centres_ps=(0.0,)):
+    """Zero-point counts of sampled instances, one row an instance and one column a centre.
+
+    An arbiter counts where its threshold lies below the instance's calibration level.
+    """
+    thresholds, levels = instances(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centres_ps)
     return np.sum(thresholds[:, None, :] < levels[:, :, None], axis=2)
+
+
+def rest_reach(thresholds_ps, levels_ps):
+    """Farthest point from the calibration level, in ps, at which each instance's count still equals its
+    zero count.
+
+    thresholds_ps holds one row of thresholds an instance and levels_ps one calibration level an instance.
+    The controller makes no correction while the count equals the zero count, so the loop can rest anywhere
+    between the two thresholds that bound the level. A level below every threshold or above every one has no
+    bound on that side, and its reach is infinite.
+    """
+    thresholds = np.sort(np.asarray(thresholds_ps, float), axis=1)
+    levels = np.asarray(levels_ps, float)
+    if thresholds.ndim != 2 or thresholds.shape[1] == 0 or levels.shape != (thresholds.shape[0],):
+        raise ValueError("rest reach needs one row of thresholds and one level for each instance")
+    if not np.all(np.isfinite(thresholds)) or not np.all(np.isfinite(levels)):
+        raise ValueError("thresholds and levels must be finite")
+    count = np.sum(thresholds < levels[:, None], axis=1)
+    rows = np.arange(len(levels))
+    below = np.full(len(levels), -np.inf)
+    above = np.full(len(levels), np.inf)
+    has_below = count > 0
+    has_above = count < thresholds.shape[1]
+    below[has_below] = thresholds[rows[has_below], count[has_below] - 1]
+    above[has_above] = thresholds[rows[has_above], count[has_above]]
+    return np.maximum(levels - below, above - levels)
+
+
+def rest_beyond(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centre_ps=0.0, limit_ps=REST_LIMIT):
+    """Share of sampled instances whose loop can rest more than limit_ps from the calibration level."""
+    if not np.isfinite(limit_ps) or limit_ps <= 0:
+        raise ValueError(f"the rest limit must be a positive number of ps, not {limit_ps!r}")
+    thresholds, levels = instances(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, (centre_ps,))
+    return float(np.mean(rest_reach(thresholds, levels[:, 0]) > limit_ps))
 
 
 def inside(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centres_ps=(0.0,), low=COUNT_LOW,
@@ -125,11 +170,12 @@ def outside(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centres_
     return 1.0 - inside(offsets_ps, threshold_sigma_ps, skew_sigma_ps, draws, seed, centres_ps, low, high)
 
 
-RateSpread = namedtuple("RateSpread", "outside skew_sigma_ps centre_ps")
+RateSpread = namedtuple("RateSpread", "outside beyond skew_sigma_ps centre_ps")
 
 
 def spread_by_rate(thresholds_ps, loads_ff, calibration_ps, fixed_skew_ps, sensitivities_ps, draws, seed):
-    """Ladder fit of one measured instance, and the share of sampled instances outside 3 to 13 at each rate.
+    """Ladder fit of one measured instance, and at each rate the shares of sampled instances whose count lies
+    outside 3 to 13 and whose loop can rest more than REST_LIMIT from the calibration level.
 
     Every figure is in the terms of the arbiters' own inputs: the lead of input b over input a in ps, so that
     an arbiter counts where its threshold lies below that lead. thresholds_ps holds the measured instance's
@@ -152,5 +198,6 @@ def spread_by_rate(thresholds_ps, loads_ff, calibration_ps, fixed_skew_ps, sensi
             raise ValueError(f"the calibration lead at {rate} is not finite")
         sigma = skew_sigma(sensitivities_ps[rate])
         share = outside(offsets, fit.random_sigma_ps, sigma, draws, seed, centres_ps=(centre,))
-        found[rate] = RateSpread(share, sigma, centre)
+        beyond = rest_beyond(offsets, fit.random_sigma_ps, sigma, draws, seed, centre_ps=centre)
+        found[rate] = RateSpread(share, beyond, sigma, centre)
     return fit, found

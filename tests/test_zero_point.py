@@ -212,3 +212,61 @@ def test_rates_that_do_not_match_fail():
     with pytest.raises(ValueError):
         zero_point.spread_by_rate(10.0 * loads, loads, {"4g0": float("nan")}, {"4g0": 0.0}, {"4g0": [1.0]}, DRAWS,
                                   SEED)
+
+
+# Rest point after calibration
+
+def test_rest_reach_is_the_farther_bounding_threshold():
+    # Level 1.0 between thresholds 0.5 and 4.0: the loop rests up to 3.0 ps above the level
+    thresholds = np.array([[-2.0, 0.5, 4.0, 6.0], [6.0, 4.0, 0.5, -2.0]])
+    reach = zero_point.rest_reach(thresholds, np.array([1.0, 3.0]))
+    assert reach == pytest.approx([3.0, 2.5])
+
+
+def test_rest_reach_below_or_above_every_threshold_is_infinite():
+    thresholds = np.array([[0.0, 1.0], [0.0, 1.0], [0.0, 1.0]])
+    reach = zero_point.rest_reach(thresholds, np.array([-0.5, 0.5, 1.5]))
+    assert np.isinf(reach[0]) and np.isinf(reach[2]) and reach[1] == pytest.approx(0.5)
+
+
+def test_rest_beyond_of_a_clean_ladder_follows_its_step():
+    # Steps of 4 ps with no random spread: a level reaches past 3 ps wherever it lies more than 1 ps from the
+    # middle of its step, which is half of all levels spread evenly over many steps
+    share = zero_point.rest_beyond(zero_point.ladder(4.0), 0.0, 8.0, DRAWS, SEED)
+    inside = normal_inside(30.0, 8.0)
+    assert share == pytest.approx(0.5 * inside + (1 - inside), abs=0.01)
+    assert zero_point.rest_beyond(zero_point.ladder(2.0), 0.0, 3.0, DRAWS, SEED) < 1e-3
+
+
+def test_rest_beyond_grows_with_the_ladder_step_in_either_order():
+    steps = [zero_point.rest_beyond(zero_point.ladder(step), 1.0, 1.5, DRAWS, SEED) for step in (2.5, 1.0)]
+    assert steps[0] > 2 * steps[1]
+    assert [zero_point.rest_beyond(zero_point.ladder(step), 1.0, 1.5, DRAWS, SEED) for step in (1.0, 2.5)] == \
+        steps[::-1]
+
+
+def test_the_rate_spread_carries_the_rest_share():
+    loads = (np.arange(16) - 7.5) / 10
+    _, found = zero_point.spread_by_rate(40.0 * loads, loads, {"4g0": 0.0}, {"4g0": 0.0}, {"4g0": [1.0]}, DRAWS,
+                                         SEED)
+    assert found["4g0"].beyond == pytest.approx(zero_point.rest_beyond(zero_point.ladder(4.0), 0.0, math.sqrt(2),
+                                                                       DRAWS, SEED))
+    assert found["4g0"].beyond > 0.2
+
+
+@pytest.mark.parametrize("thresholds, levels", [
+    (np.array([[0.0, 1.0]]), np.array([0.5, 0.5])),
+    (np.array([0.0, 1.0]), np.array([0.5])),
+    (np.array([[0.0, float("nan")]]), np.array([0.5])),
+    (np.array([[0.0, 1.0]]), np.array([float("inf")])),
+    (np.zeros((1, 0)), np.array([0.5])),
+])
+def test_garbled_rest_input_fails(thresholds, levels):
+    with pytest.raises(ValueError):
+        zero_point.rest_reach(thresholds, levels)
+
+
+@pytest.mark.parametrize("limit", [0.0, -1.0, float("nan")])
+def test_a_bad_rest_limit_fails(limit):
+    with pytest.raises(ValueError):
+        zero_point.rest_beyond(zero_point.ladder(1.0), 1.0, 1.0, 1000, SEED, limit_ps=limit)
