@@ -277,6 +277,13 @@ Every figure comes from the sign-off run of commit b3b8310: the line, arbiter, d
      - 0.009%
      - 0.000%
      - 0.026%
+   * - Instances that can rest more than 3 ps from the zero point after calibration, 4.0 GHz (zero_point_rest)
+     - schematic, estimate
+     - at most 0.3% (project)
+     - missed by 15.49% (ss)
+     - 5.97%
+     - 15.79%
+     - 0.99%
    * - Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset)
      - schematic
      - at most 0.5 ps (project)
@@ -389,7 +396,7 @@ Every figure comes from the sign-off run of commit b3b8310: the line, arbiter, d
      - 1
      - 1
      - 1
-   * - Static phase error of tap4 after calibration
+   * - Static phase error of tap4 after calibration, on the anchor instance. A die whose calibration count lies in the ladder's outer part can lock several ps from the zero point, and by the project's estimate 5.97%, 15.79% and 0.99% of instances at tt, ss and ff can rest more than 3 ps from it (zero_point_rest)
      - schematic
      - at most 3 ps
      - 2.40 ps (tt)
@@ -509,7 +516,7 @@ The supply network sits between the ideal source and the block's one supply pin,
      - 0.4 ohm, times res_scale
      - the channel of the decap fingers, which damps the package resonance
 
-The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.27 to 0.45 ps at mean plus 3 sigma over the 8 named seeds. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The six middle loads step by 0.035 fF, which keeps the gain near lock, and the ten outer ones by 0.14 fF, so that a calibration count of 3 to 13 covers 3 sigma of that skew at the 2.5 GHz lock code, where it is widest (1.41, 1.77 and 1.21 ps sigma at tt, ss and ff). The fixed seed's calibration count is 7 at every rate and corner. By the project's estimate, 0.009%, 0.000% and 0.026% of instances at tt, ss and ff read a calibration count outside 3 to 13 at the worst rate. The estimate samples 200,000 instances on a ladder fitted to the fixed seed's thresholds and on the skew that one-sigma moves of the mux devices give, so it rests on one seed's arbiters (see the failure note on the calibration count outside 3 to 13). The wider ladder lowers the detector's gain near lock at ss, and the 3-count lock window then spans 4.5 to 10 ps of phase, so the flag can rise while the loop still settles from a step of a few units. The static error before calibration is printed from the same run: the loop holds the lead at which the count meets the calibrated ZERO, and the bench moves the window's error by the lead between that ZERO and the reset ZERO of 8 on the run's own measured thresholds.
+The detector's mux puts its select ahead of one shared input stage, so calibration and tracking differ only by the matched pass gate that is open. The offset that calibration cannot see is 0.27 to 0.45 ps at mean plus 3 sigma over the 8 named seeds. Each arbiter carries a designed offset, a load on one latch output stepped as a ladder of sixteen around zero, so that the count covers the skew between the two muxes. The six middle loads step by 0.035 fF, which keeps the gain near lock, and the ten outer ones by 0.14 fF, so that a calibration count of 3 to 13 covers 3 sigma of that skew at the 2.5 GHz lock code, where it is widest (1.41, 1.77 and 1.21 ps sigma at tt, ss and ff). The fixed seed's calibration count is 7 at every rate and corner. By the project's estimate, 0.009%, 0.000% and 0.026% of instances at tt, ss and ff read a calibration count outside 3 to 13 at the worst rate. The estimate samples 200,000 instances on a ladder fitted to the fixed seed's thresholds and on the skew that one-sigma moves of the mux devices give, so it rests on one seed's arbiters (see the failure note on the calibration count outside 3 to 13). The controller makes no correction while the count equals ZERO, so the loop can rest anywhere between the two thresholds that bound the calibration level. The ladder's outer steps are 1.5 to 3.4 ps wide and the 1-fin arbiters' random spread is as wide as the mux skew, so an instance whose calibration count lies off the middle can lock several ps from the zero point. The static error after calibration is therefore measured on the anchor instance alone, and the estimate of instances that can rest more than 3 ps from the zero point at 4.0 GHz is in the row zero_point_rest (arbiter bench runs arb_tt, arb_ss and arb_ff of commit 0b1fb74, schematic, estimate; failure note on the loop resting far from the zero point). The wider ladder lowers the detector's gain near lock at ss, and the 3-count lock window then spans 4.5 to 10 ps of phase, so the flag can rise while the loop still settles from a step of a few units. The static error before calibration is printed from the same run: the loop holds the lead at which the count meets the calibrated ZERO, and the bench moves the window's error by the lead between that ZERO and the reset ZERO of 8 on the run's own measured thresholds.
 
 The model's response to the phase step is compared with the transistors' through the integrator state, fine plus the accumulator's fraction, at each of the first 8 updates from the common preset, which the co-simulation logs. The figure is the summed difference of the two state sequences in percent of the shorter of their travels from the preset, so a loop gain twice or half the model's moves it by more than 40%.
 

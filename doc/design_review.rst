@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, a reading of the first closed loop on transistors added the L rows, a reading of the loop with its fitted model and corners added the M rows, a reading of the phase spacing, the wire loads and the controller's mode changes added the N rows, and a sampled estimate of the calibration count added row C1. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
+The plan of the DLL was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner with real loads. Each row below is a case that broke the plan, the fix that was taken, and the bench or run that covers it. A second reading of the plan added rows S1 to S4, a reading of the first closed loop on transistors added the L rows, a reading of the loop with its fitted model and corners added the M rows, a reading of the phase spacing, the wire loads and the controller's mode changes added the N rows, and sampled estimates of the calibration count and of the rest point after calibration added rows C1 and C2. Two of their fixes (calibration after the search, and the first-lock flag) change the loop operation of the plan, and that change has not yet had a review of its own. Severity is high when the case stops lock or misses a binding row, and medium when it costs margin.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,8 @@ The plan of the DLL was reviewed before any circuit was drawn, by working concre
      - high
      - Outer ladder steps of 0.14 fF.
      - Arbiter bench zero_point_spread at every corner.
+   * - C2
+     - An instance calibrating in the ladder's outer part rests on a step several ps wide, up to 15.8% of ss instances beyond 3 ps.
+     - high
+     - Not yet mended (pending list).
+     - Arbiter bench zero_point_rest at every corner.

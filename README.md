@@ -17,7 +17,7 @@ The circuits are hand-written SPICE on the ASAP7 predictive models at 0.7 V, sim
 
 ## Results
 
-Every figure below comes from the sign-off run of commit b3b8310 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Every row of the line, spacing, divider and supply benches and of the flow read as in the run of commit af07182 to the last digit, and the detector's new offset ladder moves the rows of the arbiter, model and loop benches. The random-jitter row comes from budget bench reruns on the commit after it. Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that no row catches, stand in `signoff/pending`.
+Every figure below comes from the sign-off run of commit b3b8310 (`.ci/run`, which calls `signoff run signoff/dll.toml`, on a clean clone with an empty HOME). Every row of the line, spacing, divider and supply benches and of the flow read as in the run of commit af07182 to the last digit, and the detector's new offset ladder moves the rows of the arbiter, model and loop benches. The random-jitter row comes from budget bench reruns on the commit after it. The zero_point_rest row comes from arbiter bench runs arb_tt, arb_ss and arb_ff of commit 0b1fb74, on the same circuits. Transistor figures are from the schematic netlists, with every transistor carrying the threshold offsets of the named seed anchor (4217). Figures marked model come from the real-number model of the line and detector, fitted in the same run at each corner from short transistor runs of the line and the arbiter bank, and run with the RTL in Icarus. Nothing on ASAP7 is drawn, so no figure comes from an extracted layout. That run ended SIGNOFF OPEN: every row that failed, and the planted mux fault that no row catches, stand in `signoff/pending`.
 
 | Row | Source | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -33,6 +33,7 @@ Every figure below comes from the sign-off run of commit b3b8310 (`.ci/run`, whi
 | smp_en separation from the gate latch clock | schematic | at least 10 ps (project) | 48.8 ps | 65.2 ps | 38.3 ps |
 | Zero-point count of the fixed seed at 4.0, 3.2 and 2.5 GHz | schematic | 3 to 13 | 7, 7, 7 | 7, 7, 7 | 7, 7, 7 |
 | Instances whose calibration count lies outside 3 to 13, worst of 4.0, 3.2 and 2.5 GHz (zero_point_spread) | schematic, estimate | at most 0.3% (project) | 0.009% | 0.000% | 0.026% |
+| Instances that can rest more than 3 ps from the zero point after calibration, 4.0 GHz (zero_point_rest) | schematic, estimate | at most 0.3% (project) | 5.97% | 15.79% | 0.99% |
 | Offset that calibration cannot see, mean plus 3 sigma over 8 named seeds (cal_blind_offset) | schematic | at most 0.5 ps (project) | 0.37 ps | 0.45 ps | 0.27 ps |
 | Detector gain at the zero point | schematic | | 1.5 counts/ps | 0.75 counts/ps | 2.0 counts/ps |
 | Widest gap between thresholds within 3 ps of the zero point (dead band) | schematic | reported | 2.00 ps | 2.00 ps | 2.00 ps |
@@ -49,7 +50,7 @@ Every figure below comes from the sign-off run of commit b3b8310 (`.ci/run`, whi
 | Bad codes and handovers more than 2 units off in the model's runs (code_errors) | model | 0 (project) | 0 | 0 | 0 |
 | Starts with delay(0,0) at 251 and 252 ps that report a range failure | model | reported | 2 of 2 | 2 of 2 | 2 of 2 |
 | Closed loop locked at 4.0 GHz, DLL on its supply network | schematic | 1 | 1 | 1 | 1 |
-| Static phase error of tap4 after calibration | schematic | at most 3 ps | 0.60 ps | 0.50 ps | 0.16 ps |
+| Static phase error of tap4 after calibration, on the anchor instance (a die whose calibration count lies in the ladder's outer part can lock several ps from the zero point, see zero_point_rest) | schematic | at most 3 ps | 0.60 ps | 0.50 ps | 0.16 ps |
 | Static phase error of tap4 before calibration, at the reset ZERO of 8 on the run's thresholds | schematic | reported | 0.11 ps | 1.70 ps | 0.72 ps |
 | Deterministic jitter, worst phase, in a window without a coarse handover | schematic | at most 5 ps | 0.12 ps | 0.12 ps | 0.11 ps |
 | Analog power, 4.0 GHz, controller excluded | schematic | at most 3 mW (tt) | 2.45 mW | 1.79 mW | 3.45 mW |
@@ -69,7 +70,7 @@ The detector's offset ladder keeps its six middle loads at 0.035 fF steps and st
 
 The random-jitter budget estimates the jitter that the DLL adds from .noise at the bias points of the switching cycle, weighted by the impulse sensitivity from charge kicks, and the input buffer sets most of it. The supply bench runs the line and phase buffers on the DLL's supply network with the codes held and 50 MHz of ripple on the source. A fifth planted fault, flop 2 of the divider with its slave on its master's clock phases, is caught by the divider bench.
 
-Still open, and listed in `signoff/pending`: the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the supply-induced jitter (a stretch row, 7.05 and 7.31 ps at tt and ss against 6 ps, because the supply network passes 50 MHz and every stage slows by about 2.2% for 10 mV), the planted mux fault that no row catches, 27 listed misses of the controller testbench (among them track-only starts that raise the lock flag while the loop still settles, because the 3-count window spans 4.5 to 10 ps on the new ladder, and an ss wake to 4.0 GHz that locks at two periods after handovers with a STEP measured on the short 7 to 8 carry), and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list). The new ladder and its zero_point_spread row have not run at the crossings.
+Still open, and listed in `signoff/pending`: the rest point after calibration, which on 5.97%, 15.79% and 0.99% of instances at tt, ss and ff can lie more than 3 ps from the zero point (failure note on the loop resting far from the zero point), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the supply-induced jitter (a stretch row, 7.05 and 7.31 ps at tt and ss against 6 ps, because the supply network passes 50 MHz and every stage slows by about 2.2% for 10 mV), the planted mux fault that no row catches, 27 listed misses of the controller testbench (among them track-only starts that raise the lock flag while the loop still settles, because the 3-count window spans 4.5 to 10 ps on the new ladder, and an ss wake to 4.0 GHz that locks at two periods after handovers with a STEP measured on the short 7 to 8 carry), and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list). The new ladder and its zero_point_spread row have not run at the crossings.
 
 The sign-off run of commit b3b8310 took 82.5 minutes on 8 cores and 499 CPU-minutes (51.7 minutes of benches, then 30.6 minutes of planted faults), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The run of commit af07182 took 74.6 minutes and 423 CPU-minutes. The wider ladder moves the loop bench's phase step into the ladder's outer part, so the model settles 36 to 40 updates after the step (58 with the arbiter-bank wire loads doubled), and the loop decks grow to 38 to 40 CPU-minutes a corner and 51 with the doubled loads, which now ends the bench phase. The arbiter bench adds its skew-pair deck. The planted faults run after every bench on two cores each (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
 
