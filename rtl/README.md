@@ -155,7 +155,7 @@ The controller guards against a missed start. Until its first lock, a wake adds 
 | updates without a lock | 48 | a normal relock takes at most 23 updates on the fits |
 | fine saturated at coarse 31 | | the line ran out of range |
 
-A search that follows a wake clears calibration done, and a track-only CTRL still runs the search. Such a wake then ends as a cold start does, locked at one period or with calibration or range failed, never at two periods, and it takes as long as a cold start. A rate change that the held codes can serve at one period, for example from 2.5 to 3.2 GHz, still moves the line more than 64 units and so also searches again.
+A search that follows a wake clears calibration done, and a track-only CTRL still runs the search. Such a wake then ends as a cold start does, locked at one period or with calibration or range failed, and it takes as long as a cold start. A wake that stops short of the travel bound is not searched again, and on the ss fit a wake from 2.5 to 4.0 GHz locks at two periods with `locked` high, so the guard does not replace the start. A rate change that the held codes can serve at one period, for example from 2.5 to 3.2 GHz, still moves the line more than 64 units and so also searches again.
 
 ### Sleep timing
 
@@ -247,17 +247,17 @@ The results below come from the controller testbench (`python3 benches/logic.py`
 | sleep during the search or the step measurement before the first lock | new search, measurement and calibration, locked 151 updates after release |
 | sleep during calibration before the first lock | calibration again at the held codes without a search, locked 57 updates after release |
 | sleep during tracking before the first lock, after calibration | relock from the held codes, locked 10 updates after release |
-| tt, ss and ff fits, lock at 2.5 GHz, sleep, wake at 3.2, 3.8 and 4.0 GHz | every wake searches again and locks at one period, never at two; miss at tt for 3.8 and 4.0 GHz (a handover error, see below) |
+| tt, ss and ff fits, lock at 2.5 GHz, sleep, wake at 3.2, 3.8 and 4.0 GHz | every wake but one locks at one period, and the ss wake to 4.0 GHz locks at two periods; misses at tt for 3.8 and 4.0 GHz and at ss for all three (see below) |
 | tt, ss and ff fits, lock at 3.2, 3.8 and 4.0 GHz, sleep, wake at 2.5 GHz | every wake searches again and locks at one period; miss at ff from 3.8 and 4.0 GHz (a handover error, see below) |
-| tt, ss and ff fits, lock at 3.2 GHz, phase steps of +-3, 6, 10, 20 and 40 ps | lock falls 4 or 5 updates after the step and returns within 68 updates, the first STATUS read after 32 locked updates shows locked and loss of lock, and the second shows locked alone; at ss the steps of +-3 ps stay inside the 3-count window, so lock and a clear flag are kept |
+| tt, ss and ff fits, lock at 3.2 GHz, phase steps of +-3, 6, 10, 20 and 40 ps | lock falls 4 or 5 updates after the step and returns within 68 updates, the first STATUS read after 32 locked updates shows locked and loss of lock, and the second shows locked alone; at ss the steps of +-3 ps and the step of -6 ps stay inside the 3-count window, so lock is kept |
 | tt (both drifts), ss and ff fits, lock at 2.5 GHz, GAIN shift 1, 2, 3 and 4, sleep through the fit's 40 C drift | all 16 relock within 12 to 23 updates (38.4 to 73.6 ns) at one period |
 | tt, ss and ff fits, bursts of 520 ns with gaps of 100 ns at 2.5 GHz | locked in the second and third bursts at every corner, ss already in the first |
 
 The tracking cases at shifts 0 to 2 are described under Lock and loss of lock. The loop there is stable or dithers within the window, which the cases do not expect. The hand-set line with seed 1 at 252.0 ps has no threshold more than 2 ps past one period, so its count at coarse 0 is 0, and the case cannot be decided from the count (see Coarse search).
 
-Four rate-change cases fail only on a handover check. Before the wake's distance of 64 units ends it, the wake slews across a carry of the fit at which the fine range is 10 to 12% short of its neighbours' (22.5 ps at coarse 16 against 25.1 ps at tt, and 13.2 ps at coarse 16 against 15.1 ps at ff). There an 8-unit slew moves the line 2.2 units (tt) and 2.5 to 3.9 units (ff) off the STEP in force, against the testbench's limit of 2. The search that follows locks at one period in all four.
+Seven rate-change cases are listed misses: the tt wakes from 2.5 to 3.8 and 4.0 GHz, the ss wakes from 2.5 to 3.2, 3.8 and 4.0 GHz, and the ff wakes from 3.8 and 4.0 to 2.5 GHz. Each wake slews across carries of its fit at which an 8-unit handover lands more than the testbench's limit of 2 units off the STEP in force. At tt and ff the fine range at coarse 16 is short of its neighbours', and at ss the STEP of 18 measured on the 7 to 8 carry is short of the carries above it. Five of them lock at one period after the search. The ss wake to 3.2 GHz locks at one period without a search, and the ss wake to 4.0 GHz locks at two periods.
 
-The same cases were run on the controller of commit 5ac691f, before these changes. The wakes from 2.5 to 3.8 and 4.0 GHz locked at two periods at tt and ss (coarse 21 or 22 at tt, coarse 11 at ss) with `locked` high, and ended at coarse 31, fine 32, unlocked and with no flag at ff. The wake from 3.8 to 2.5 GHz at ss failed a handover check at the 5 to 6 carry. Every phase step that dropped lock read loss of lock 0 after the relock. The wakes at GAIN shifts 1 and 2 at tt and ss did not relock within 37 updates. The bursts never locked at tt and ff. The starts at delay(0,0) of 249.0 to 249.8 ps reported range failed, except at ff 249.0 ps, which reads tap leading at coarse 0 and needs no probe. The other new cases passed there too: the rate changes between 2.5 and 3.2 GHz, the wakes to 2.5 GHz at tt and from 4.0 GHz at ss, the steps of 3 ps at ss, the wakes at shifts 3 and 4 and at ff at shifts 1 and 2, the bursts at ss, and the starts at 248.5 ps. The four rate-change misses above failed there as well.
+The same cases were run on the controller of commit 5ac691f, before these changes. The wakes from 2.5 to 3.8 and 4.0 GHz locked at two periods at tt and ss (coarse 21 or 22 at tt, coarse 11 at ss) with `locked` high, and ended at coarse 31, fine 32, unlocked and with no flag at ff. The wake from 3.8 to 2.5 GHz at ss failed a handover check at the 5 to 6 carry. Every phase step that dropped lock read loss of lock 0 after the relock. The wakes at GAIN shifts 1 and 2 at tt and ss did not relock within 37 updates. The bursts never locked at tt and ff. The starts at delay(0,0) of 249.0 to 249.8 ps reported range failed, except at ff 249.0 ps, which reads tap leading at coarse 0 and needs no probe. The other new cases passed there too: the rate changes between 2.5 and 3.2 GHz, the wakes to 2.5 GHz at tt and from 4.0 GHz at ss, the steps of 3 ps at ss, the wakes at shifts 3 and 4 and at ff at shifts 1 and 2, the bursts at ss, and the starts at 248.5 ps. The four tt and ff rate-change misses above failed there as well.
 
 The fault tests/faults/logic_take_back_sign.patch turns the take-back after a slew into a second blind step. With the fault applied to a copy of this tree, benches/logic.py printed `failures = 18`, `listed_misses = 13` and `cases = 163`.
 
