@@ -72,7 +72,7 @@ The random-jitter budget estimates the jitter that the DLL adds from .noise at t
 
 Still open, and listed in `signoff/pending`: the rest point after calibration, which on 5.97%, 15.79% and 0.99% of instances at tt, ss and ff can lie more than 3 ps from the zero point (failure note on the loop resting far from the zero point), the carry spread of the wider cell, the handover hit, which now loses an edge in flight at tt and ss, the spacing's move with the fine code at ss, the supply-induced jitter (a stretch row, 7.05 and 7.31 ps at tt and ss against 6 ps, because the supply network passes 50 MHz and every stage slows by about 2.2% for 10 mV), the planted mux fault that no row catches, 27 listed misses of the controller testbench (among them track-only starts that raise the lock flag while the loop still settles, because the 3-count window spans 4.5 to 10 ps on the new ladder, and an ss wake to 4.0 GHz that locks at two periods after handovers with a STEP measured on the short 7 to 8 carry), and the run cost below. Outside CI, `make crossings` ran on these circuits: at the four crossings the carry spread and the handover hit miss as at the corners, and at ss, -40 C and 0.665 V the offset that calibration cannot see reads 0.698 ps against 0.5 ps (crossings document, and the pending list). The new ladder and its zero_point_spread row have not run at the crossings.
 
-The sign-off run of commit b3b8310 took 82.5 minutes on 8 cores and 499 CPU-minutes (51.7 minutes of benches, then 30.6 minutes of planted faults), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The run of commit af07182 took 74.6 minutes and 423 CPU-minutes. The wider ladder moves the loop bench's phase step into the ladder's outer part, so the model settles 36 to 40 updates after the step (58 with the arbiter-bank wire loads doubled), and the loop decks grow to 38 to 40 CPU-minutes a corner and 51 with the doubled loads, which now ends the bench phase. The arbiter bench adds its skew-pair deck. The planted faults run after every bench on two cores each (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
+The sign-off run of commit b3b8310 took 82.5 minutes on 8 cores and 499 CPU-minutes (51.7 minutes of benches, then 30.6 minutes of planted faults), over the 60 minutes that a landing may take here and far over the 30 minutes and 150 CPU-minutes that CI aims at. The run of commit af07182 took 74.6 minutes and 423 CPU-minutes. The run of commit d3510ea, which adds the zero_point_rest row and changes no circuit, took 87.0 minutes and 511 CPU-minutes (49.9 minutes of benches and 36.7 minutes of planted faults). The wider ladder moves the loop bench's phase step into the ladder's outer part, so the model settles 36 to 40 updates after the step (58 with the arbiter-bank wire loads doubled), and the loop decks grow to 38 to 40 CPU-minutes a corner and 51 with the doubled loads, which now ends the bench phase. The arbiter bench adds its skew-pair deck. The planted faults run after every bench on two cores each (see the failure note on the run cost). CPU figures move by up to a fifth between runs with the machine's load.
 
 | Bench (ngspice CPU, one thread) | tt | ss | ff |
 |---|---|---|---|
