@@ -168,9 +168,9 @@ It breaks two rows of the loop that hold now, so it is not landed:
 - rate_sweep: the model bench's cold starts at ss fail to lock at 2.6 GHz (development run c1_model_ss, model). On a 0.02 GHz grid 7 of 76 rates fail, from 2.58 to 2.86 GHz. The larger input stage loads every tap, so the ss fine unit grows from 1.50 to 1.71 ps, and the fixed seed has five thresholds within 1.3 ps of its zero point. One fine unit then moves the count by 4, the loop dithers between codes whose counts lie on either side of the 3-count lock window, and the flag never rises.
 - model_agreement: 52.0% at tt and 21.9% at ss against 20% (development runs c1_loop_tt and c1_loop_ss, schematic and model). The loop bench's phase step lands at 2.43 ps of lead at tt, where three thresholds lie within one 0.5 ps step of the loop bench's threshold sweep. The fit puts all three at 2.47 ps, so the model reads a count of 10 and the transistors 13.
 
-Re-sizing the ladder on the model does not mend both. The fixed seed's offsets from its ladder, moved onto a trial ladder, and 40 sampled instances a corner were cold-started over the rate sweep in the loop model. With a middle step of 0.09 fF a side no instance fails to lock, but 0.78% of ss instances can rest beyond 3 ps. With a step of 0.07 fF the rest share falls to 0.21%, and 3, 1 and 2 of the 40 instances at tt, ss and ff fail to lock at some rate. With the landed detector none of 40 instances a corner fails. At ss a random sigma of 0.9 ps leaves thresholds in clusters. Resting within 3 ps needs them dense, and the lock window needs at most about 3 of them in a 1.7 ps fine unit, so no ladder meets both.
+Re-sizing the ladder on the model does not mend both. The fixed seed's offsets from its ladder, moved onto a trial ladder, and 40 sampled instances a corner were cold-started over the rate sweep in the loop model, on the line of the fits of runs c1_model_tt, _ss and _ff and the ladder fit, random sigma and skew of runs c1_arb_tt, _ss and _ff (model). With a middle step of 0.09 fF a side no instance fails to lock, but 0.78% of ss instances can rest beyond 3 ps. With a step of 0.07 fF the rest share falls to 0.21%, and 3, 1 and 2 of the 40 instances at tt, ss and ff fail to lock at some rate. With the landed detector, on the fits of the sign-off run of commit d3510ea, none of 40 instances a corner fails. At ss a random sigma of 0.9 ps leaves thresholds in clusters. Resting within 3 ps needs them dense, and the lock window needs at most about 3 of them in a 1.7 ps fine unit, and none of the 14 ladders tried met both.
 
-Larger latches do not shrink the random spread enough. Latches of 4 fins, on variant G with the ladder 1.6 times as large, gave a random sigma of 0.47 and 0.35 ps at tt and ff (4.01 and 2.56 ps/fF). Latches of 8 fins, with the ladder 2.6 times as large, gave 0.59 and 0.39 ps (2.60 and 1.58 ps/fF), and 1.79% of ff instances fell outside 3 to 13 (runs r3_tt, _ss and _ff of variants H and J). At ss both benches stopped, because arbiter 0 changed its decision more than once over the sweep. Its decisions follow the skew at the arbiter inputs without a break. That skew, though, moves by about 1 ps against the tap lead from one cycle to the next, because the mux remembers the previous cycle's low time and the sweep jumps between leads.
+Larger latches do not shrink the random spread enough. Latches of 4 fins, on variant G with the ladder 1.6 times as large, gave a random sigma of 0.47 and 0.35 ps at tt and ff (4.01 and 2.56 ps/fF). Latches of 8 fins, with the ladder 2.6 times as large, gave 0.59 and 0.39 ps (2.60 and 1.58 ps/fF), and 1.79% of ff instances fell outside 3 to 13 (runs r3_tt, _ss and _ff of variants H and J). At ss both benches stopped, because arbiter 0 changed its decision more than once over the sweep. In the 4-fin run at ss, read again from its waveforms, its decisions follow the skew at the arbiter inputs without a break; the 8-fin run was not read that way. That skew, though, moves by about 1 ps against the tap lead from one cycle to the next, because the mux remembers the previous cycle's low time and the sweep jumps between leads.
 
 Why it stays open
 -----------------
